@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan of cicala was reviewed before any design work, by reviewers who had only the
+requirements, the plan, the locked specification and the reference documents. They worked
+concrete cases through the plan at the worst corner and reported only faults that they could
+show. Every finding below changed the plan; no limit of the specification was changed.
+
+The last column names what covers each finding in the project. A test named there is in
+``tests/``; "not built yet" means that the part is still on ``signoff/pending`` and the
+planned test is named instead.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The schematic's ``inductor2`` instance carries w, s, d and nr_r for LVS, and signoff
+       passes them to ngspice. A model subcircuit that declares no parameters stops ngspice
+       ("0 formal but 4 actual params"), which voids every bench. signoff also holds these
+       values to 1 percent, not to the kit deck's 5 percent.
+     - The model declares w, s, d, nr_r and shunt. The netlist writer computes the deck's
+       reading from the drawn spiral, in the same way as the deck.
+     - ``tests/test_netlist.py`` (the instance's w, s, d and nr_r against a hand calculation
+       for the first-cut spiral) and ``tests/test_spiral.py`` (the reading of the drawn
+       cell); signoff lvs of ``tia`` with the kit's deck. The ngspice run of the instance
+       line against the model is not built yet (spiral model).
+   * - R2
+     - high
+     - gm/ID capacitances taken from PSP operating-point values leave out overlap and
+       junction parts (Cgg 4.4 fF against 13.3 fF in AC at W = 10 um), so the fast model
+       would rank designs on capacitance that is not there. Current per width also moves
+       by 17 to 44 percent with finger width.
+     - Capacitances from an AC solve at each point, and finger width as a table axis that
+       the record, the schematic and the layout all carry.
+     - ``tests/test_views.py`` (finger width and count agree between the record, the
+       schematic and the layout). The gm/ID checks against AC runs are not built yet.
+   * - R3
+     - high
+     - Removing a spiral turn at fixed d_out takes away the innermost turn, which carries
+       only 14 to 19 percent of L on a hollow spiral, so the bandwidth moves by about
+       5 percent and ``spec:bandwidth`` could still pass.
+     - The fault is planted twice, outermost turn and innermost turn. A miss stays listed
+       and the guard band is not touched.
+     - Not built yet (the two [[fault]] entries come with the benches and the optimiser).
+   * - R4
+     - medium
+     - The budgets did not close: the inverter core's gate capacitance was 10 times low,
+       the common-source gain is capped at (gm/ID)(VDD - VGS), RF A/(1 + A) overstates the
+       transimpedance by 2 to 3 dB, and the single-stage peaking rule does not hold in the
+       cascade.
+     - Budgets rewritten from the review's runs, with the common-source core as the lead
+       and the full transimpedance expression.
+     - Not built yet (the fast model against ngspice on the kept design, in the sizing
+       report).
+   * - R5
+     - medium
+     - The spiral's shunt capacitance was the area term only. TopMetal2 sits 9.73 um over
+       the Metal1 shield, so the fringe is as large as the area term and the SRF falls from
+       28 GHz to about 20 GHz.
+     - Cox is area plus fringe from the kit's stack.
+     - ``tests/test_kit.py`` holds the 9.73 um height over Metal1. The model against
+       Magic's extraction of ``spiral`` is not built yet.
+   * - R6
+     - medium
+     - One model file could not both hold the spiral's shunt capacitors for schematic runs
+       and lack them in the extracted netlist, where they stand as plain elements.
+     - A shunt parameter, 1 on the schematic's instance and 0 on the extracted one.
+     - Not built yet (own extraction).
+   * - R7
+     - medium
+     - The hexagon points of the Greenhouse sweep cannot be drawn with 0, 45 and 90 degree
+       edges, the inclined-pair term was given for 45 and 135 degrees only, grid snapping
+       breaks exact parallel matching, and the sweep's budget did not fit one core.
+     - A sweep-only 60 degree mode, pairing within an angle tolerance, the inclined-pair
+       term for any angle, and two workers.
+     - Not built yet (Greenhouse check).
+   * - R8
+     - medium
+     - Headroom and current were budgeted at ff_cold, but the drop across RD is largest at
+       ff, 85 C, 1.14 V with RD at wcs, where a design at the ff_cold limit puts M3 in
+       triode.
+     - Headroom and current constrained at that crossing.
+     - Not built yet (crossing runs and the optimiser's constraints).
+
+Second review
+-------------
+
+The cases of the second review were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - The far quadrants of the shield reach VSS only through Metal1 drawn in ``spiral``.
+       If one link is missing, the planned shield rule still passes (it checks existence,
+       coverage, slots and loops), DRC passes, LVS sees no device on the floating metal, and
+       the extracted netlist ties the spiral's capacitors to VSS by construction. The
+       opposite error also escapes: an open outer ring whose two ends land on the core's
+       VSS rail closes the loop outside ``spiral``.
+     - The shield rule runs on the flattened ``tia``: every finger connects to the VSS
+       port, and no VSS metal, the core's included, closes a loop around the spiral's
+       centre. A failing case for each.
+     - Not built yet: the own shield rule is on ``signoff/pending`` with this rule in its
+       reason. ``tests/test_spiral.py`` holds, for the ``spiral`` cell alone, that every
+       shield finger joins the Metal1 that reaches the core's edge and that no shield metal
+       encloses the centre.

@@ -1,0 +1,246 @@
+"""Values read from the IHP SG13G2 kit: the ITF stack and the layer table."""
+
+import dataclasses
+import os
+import re
+from pathlib import Path
+
+KIT_NAME = "ihp-sg13g2"
+ITF = "libs.tech/parasitics/itf/sg13g2_typ.itf"
+LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Dielectric:
+    name: str
+    thickness_um: float
+    permittivity: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Conductor:
+    name: str
+    thickness_um: float
+    sheet_ohm: float
+    min_width_um: float
+    min_space_um: float
+    bottom_um: float  # height of the conductor's bottom over the bottom of the stack
+
+
+@dataclasses.dataclass(frozen=True)
+class Via:
+    name: str
+    lower: str
+    upper: str
+    area_um2: float
+    ohms: float
+
+
+@dataclasses.dataclass
+class Kit:
+    root: Path
+    dielectrics: list
+    conductors: dict
+    vias: dict
+    layers: dict
+
+    def conductor(self, name):
+        try:
+            return self.conductors[name]
+        except KeyError:
+            raise KitError(f"{self.root / ITF}: no CONDUCTOR {name}") from None
+
+    def via(self, name):
+        try:
+            return self.vias[name]
+        except KeyError:
+            raise KitError(f"{self.root / ITF}: no VIA {name}") from None
+
+    def layer(self, name, purpose="drawing"):
+        try:
+            return self.layers[f"{name}.{purpose}"]
+        except KeyError:
+            raise KitError(f"{self.root / LAYER_PROPERTIES}: no layer {name}.{purpose}") from None
+
+    def isolation_um(self, lower, upper):
+        """Oxide between the top of one conductor and the bottom of the next one up."""
+        below, above = self.conductor(lower), self.conductor(upper)
+        gap = above.bottom_um - (below.bottom_um + below.thickness_um)
+        if gap <= 0:
+            raise KitError(f"{self.root / ITF}: {upper} does not lie above {lower}")
+        return gap
+
+    def height_um(self, name):
+        """Height of a conductor's bottom over the substrate (the bottom of the ITF stack)."""
+        return self.conductor(name).bottom_um
+
+
+def kit_root(name=KIT_NAME, pdk_root=None):
+    if name != KIT_NAME:
+        raise KitError(f"unknown kit '{name}': cicala knows only {KIT_NAME}")
+    base = pdk_root or os.environ.get("PDK_ROOT")
+    if not base:
+        raise KitError("PDK_ROOT is not set")
+    root = Path(base) / name
+    if not root.is_dir():
+        raise KitError(f"{root}: no such kit folder")
+    return root
+
+
+def _fields(path, number, body):
+    values = {}
+    for word in body.split():
+        key, equals, value = word.partition("=")
+        if not equals or not value:
+            raise KitError(f"{path}:{number}: cannot read '{word}'")
+        values[key] = value
+    return values
+
+
+def _number(path, number, values, key):
+    if key not in values:
+        raise KitError(f"{path}:{number}: missing {key}")
+    try:
+        return float(values[key])
+    except ValueError:
+        raise KitError(f"{path}:{number}: {key}={values[key]} is not a number") from None
+
+
+LINE = re.compile(r"(DIELECTRIC|CONDUCTOR|VIA)\s+(\w+)\s*\{([^}]*)\}\s*$")
+
+
+def read_itf(path):
+    """Layers of the ITF stack, top first, as (kind, name, fields, line number)."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: no such file")
+    layers = []
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("$") or line.startswith("#"):
+            continue
+        if line.startswith("TECHNOLOGY"):
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise KitError(f"{path}:{number}: cannot read '{line[:60]}'")
+        kind, name, body = match.groups()
+        layers.append((kind, name, _fields(path, number, body), number))
+    return layers
+
+
+def stack(path):
+    """Dielectrics, conductors and vias of an ITF file.
+
+    ITF lists the stack from the top down. A conductor sits on the dielectric
+    listed below it. The kit's file repeats the line of oxTopMetal2, so a
+    dielectric equal to the one just above it is taken once.
+    """
+    path = Path(path)
+    layers = read_itf(path)
+    planar = []
+    for kind, name, values, number in layers:
+        if kind == "VIA":
+            continue
+        if kind == "DIELECTRIC" and planar and planar[-1][:3] == (kind, name, values):
+            continue
+        planar.append((kind, name, values, number))
+    if not planar:
+        raise KitError(f"{path}: no DIELECTRIC or CONDUCTOR lines")
+
+    dielectrics, conductors, height = [], {}, 0.0
+    for kind, name, values, number in reversed(planar):
+        thickness = _number(path, number, values, "THICKNESS")
+        if thickness <= 0:
+            raise KitError(f"{path}:{number}: THICKNESS of {name} is not positive")
+        if kind == "DIELECTRIC":
+            dielectrics.append(Dielectric(name, thickness, _number(path, number, values, "ER")))
+            height += thickness
+        else:
+            conductors[name] = Conductor(name, thickness, _number(path, number, values, "RPSQ"),
+                                         _number(path, number, values, "WMIN"), _number(path, number, values, "SMIN"),
+                                         height)
+    dielectrics.reverse()
+
+    vias = {}
+    for kind, name, values, number in layers:
+        if kind != "VIA":
+            continue
+        for key in ("FROM", "TO"):
+            if values.get(key) not in conductors:
+                raise KitError(f"{path}:{number}: VIA {name} {key}={values.get(key)} names no conductor")
+        vias[name] = Via(name, values["FROM"], values["TO"], _number(path, number, values, "AREA"),
+                         _number(path, number, values, "RPV"))
+    return dielectrics, conductors, vias
+
+
+SOURCE = re.compile(r"<name>([^<]+)</name>\s*<source>(\d+)/(\d+)(?:@\d+)?</source>")
+
+
+def read_layers(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: no such file")
+    layers = {}
+    for name, layer, datatype in SOURCE.findall(path.read_text()):
+        layers.setdefault(name, (int(layer), int(datatype)))
+    if not layers:
+        raise KitError(f"{path}: no layer entries")
+    return layers
+
+
+def load_kit(name=KIT_NAME, pdk_root=None):
+    root = kit_root(name, pdk_root)
+    dielectrics, conductors, vias = stack(root / ITF)
+    return Kit(root, dielectrics, conductors, vias, read_layers(root / LAYER_PROPERTIES))
+
+
+@dataclasses.dataclass(frozen=True)
+class Rppd:
+    sheet_ohm: float
+    width_offset_um: float
+    end_ohm_um: float
+
+    def length_um(self, ohms, width_um):
+        """Body length that gives the resistance at the typical corner, with both contact ends."""
+        body = ohms - 2 * self.end_ohm_um / width_um
+        if body <= 0:
+            raise ValueError(f"{ohms} Ohm is below the contact resistance of a {width_um} um rppd")
+        return body * (width_um + self.width_offset_um) / self.sheet_ohm
+
+
+CORNER_RES = "libs.tech/ngspice/models/cornerRES.lib"
+RESISTORS = "libs.tech/ngspice/models/resistors_mod.lib"
+
+
+def _param(path, text, pattern, key):
+    match = re.search(pattern, text, re.S | re.M)
+    if not match:
+        raise KitError(f"{path}: no {key}")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise KitError(f"{path}: {key} = {match.group(1)} is not a number") from None
+
+
+def read_rppd(root):
+    """rppd sheet resistance at res_typ, its width offset and its end resistance."""
+    corners, models = Path(root) / CORNER_RES, Path(root) / RESISTORS
+    for path in (corners, models):
+        if not path.is_file():
+            raise KitError(f"{path}: no such file")
+    text = corners.read_text()
+    section = re.search(r"^\.lib\s+res_typ\b(.*?)^\.endl", text, re.S | re.M | re.I)
+    if not section:
+        raise KitError(f"{corners}: no section res_typ")
+    sheet = _param(corners, section.group(1), r"rsh_rppd\s*=\s*([-+0-9.eE]+)", "rsh_rppd")
+    body = re.search(r"^\.subckt\s+rppd\b(.*?)^\.ends", models.read_text(), re.S | re.M | re.I)
+    if not body:
+        raise KitError(f"{models}: no subckt rppd")
+    offset = _param(models, body.group(1), r"weff\s*=\s*w\s*\+\s*([-+0-9.eE]+)", "weff")
+    end = _param(models, body.group(1), r"rzspec\s*=\s*([-+0-9.eE]+)", "rzspec")
+    return Rppd(sheet, offset * 1e6, end * 1e6)

@@ -1,0 +1,119 @@
+import shutil
+
+import pytest
+
+from cicala.kit import ITF, KitError, kit_root, load_kit, read_itf, read_layers, read_rppd, stack
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit()
+
+
+def test_tm2_isolation_is_tiltm2(kit):
+    # oxTopMetal1 (4.8 um) holds TopMetal1 (2.0 um); TopMetal2 sits on its top
+    assert kit.isolation_um("TopMetal1", "TopMetal2") == pytest.approx(4.8 - 2.0, abs=1e-9)
+    assert kit.isolation_um("TopMetal1", "TopMetal2") == pytest.approx(2.8, abs=1e-9)
+
+
+def test_tm2_height_over_substrate(kit):
+    hand = 4.8 + 1.34 + 3 * 1.03 + 0.92 + 0.64 + 0.04 + 0.4 + 0.4
+    print(f"TopMetal2 bottom over substrate: {kit.height_um('TopMetal2'):.3f} um, hand sum {hand:.3f} um")
+    assert kit.height_um("TopMetal2") == pytest.approx(hand, abs=1e-9)
+
+
+def test_tm2_over_metal1_shield(kit):
+    # 0.5 um of ox1 over Metal1, three 1.03 um oxides, ox5 and oxTopMetal1
+    assert kit.isolation_um("Metal1", "TopMetal2") == pytest.approx(0.5 + 3 * 1.03 + 1.34 + 4.8, abs=1e-9)
+
+
+def test_conductor_and_via_values(kit):
+    tm2 = kit.conductor("TopMetal2")
+    assert (tm2.thickness_um, tm2.sheet_ohm) == (3.0, 0.011)
+    assert kit.via("TopVia2").ohms == 1.1
+    assert kit.via("TopVia2").lower == "TopMetal1"
+
+
+def test_layer_map(kit):
+    assert kit.layer("TopMetal2") == (134, 0)
+    assert kit.layer("IND") == (27, 0)
+    assert kit.layer("IND", "pin") == (27, 2)
+    assert kit.layer("IND", "text") == (27, 25)
+    assert kit.layer("TEXT") == (63, 0)
+
+
+def test_missing_layer_names_it(kit):
+    with pytest.raises(KitError, match="TopMetal9.drawing"):
+        kit.layer("TopMetal9")
+    with pytest.raises(KitError, match="TopMetal9"):
+        kit.conductor("TopMetal9")
+
+
+def test_rppd_length(kit):
+    rppd = read_rppd(kit.root)
+    assert rppd.sheet_ohm == 260.0
+    # 200 Ohm at 4 um: 8.75 Ohm at each end, 182.5 Ohm of body, 2.81 squares
+    assert rppd.length_um(200, 4.0) == pytest.approx(182.5 * 4.006 / 260, rel=1e-9)
+    with pytest.raises(ValueError):
+        rppd.length_um(10, 4.0)
+
+
+def test_nokit_fails():
+    with pytest.raises(KitError, match="nokit"):
+        load_kit("nokit")
+
+
+def test_missing_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        kit_root()
+
+
+def test_missing_itf_fails(tmp_path):
+    with pytest.raises(KitError, match="no such file"):
+        stack(tmp_path / "absent.itf")
+
+
+def _itf_copy(kit, tmp_path, old, new):
+    path = tmp_path / "stack.itf"
+    text = (kit.root / ITF).read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_garbled_line_fails(kit, tmp_path):
+    path = _itf_copy(kit, tmp_path, "CONDUCTOR TopMetal1         {THICKNESS=2.0", "CONDUCTOR TopMetal1         {THICKNESS=2.0.0")
+    with pytest.raises(KitError, match=r"stack.itf:\d+: THICKNESS"):
+        stack(path)
+
+
+def test_unreadable_line_fails(kit, tmp_path):
+    path = _itf_copy(kit, tmp_path, "DIELECTRIC ox5", "DIELECTRC ox5")
+    with pytest.raises(KitError, match="cannot read"):
+        read_itf(path)
+
+
+def test_missing_key_fails(kit, tmp_path):
+    path = _itf_copy(kit, tmp_path, "RPSQ=0.018", "")
+    with pytest.raises(KitError, match="missing RPSQ"):
+        stack(path)
+
+
+def test_missing_layer_file_fails(tmp_path):
+    with pytest.raises(KitError, match="no such file"):
+        read_layers(tmp_path / "absent.lyp")
+    empty = tmp_path / "empty.lyp"
+    empty.write_text("<layer-properties></layer-properties>")
+    with pytest.raises(KitError, match="no layer entries"):
+        read_layers(empty)
+
+
+def test_missing_rppd_section(kit, tmp_path):
+    root = tmp_path / "kit"
+    models = root / "libs.tech/ngspice/models"
+    models.mkdir(parents=True)
+    shutil.copy(kit.root / "libs.tech/ngspice/models/resistors_mod.lib", models)
+    (models / "cornerRES.lib").write_text("* no sections\n")
+    with pytest.raises(KitError, match="res_typ"):
+        read_rppd(root)
