@@ -1,0 +1,161 @@
+import dataclasses
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from cicala.kit import KitError, load_kit
+from cicala.layout import spiral
+
+FIRST_CUT = {"turns": 4, "width_um": 5.0, "space_um": 2.0, "outer_um": 130.0}
+DESIGN = Path(__file__).resolve().parents[1] / "designs" / "tia150.sized.toml"
+DEVICE_LAYERS = ("Activ", "GatPoly", "nSD", "pSD", "NWell", "nBuLay", "ThickGateOx", "SalBlock", "PolyRes",
+                 "MIM", "Cont", "RES", "EXTBlock", "Substrate")
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit()
+
+
+@pytest.fixture(scope="module")
+def layout(kit):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    spiral.draw(layout, spiral.SpiralGeometry(**FIRST_CUT), kit)
+    return layout
+
+
+@pytest.fixture
+def cell(layout):
+    return layout.cell("spiral")
+
+
+def region(cell, kit, name, purpose="drawing"):
+    index = cell.layout().find_layer(*kit.layer(name, purpose))
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+
+
+def texts(cell, kit, name, purpose="drawing"):
+    index = cell.layout().find_layer(*kit.layer(name, purpose))
+    return {} if index is None else {text.string: text for text in db.Texts(cell.begin_shapes_rec(index)).each()}
+
+
+def test_edges_at_0_45_90_degrees_on_grid(cell):
+    for index in cell.layout().layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                continue
+            polygon = shape.polygon
+            for edge in polygon.each_edge():
+                dx, dy = abs(edge.dx()), abs(edge.dy())
+                assert dx == 0 or dy == 0 or dx == dy, f"{cell.layout().get_info(index)}: {edge}"
+            for point in polygon.each_point_hull():
+                assert point.x % 5 == 0 and point.y % 5 == 0, f"{cell.layout().get_info(index)}: {point}"
+
+
+def test_spiral_is_one_top_metal2_piece(cell, kit):
+    metal = region(cell, kit, "TopMetal2").merged()
+    assert metal.count() == 1
+    assert next(metal.each()).holes() == 0
+
+
+def test_marker_contains_everything(cell, kit):
+    marker = region(cell, kit, "IND")
+    assert marker.bbox() == db.Box(0, 0, 150000, 150000)
+    for index in cell.layout().layer_indexes():
+        assert (db.Region(cell.begin_shapes_rec(index)) - marker).count() == 0
+        for text in db.Texts(cell.begin_shapes_rec(index)).each():
+            assert marker.bbox().contains(text.position())
+
+
+def test_no_device_layer_inside_marker(cell, kit):
+    for name in DEVICE_LAYERS:
+        assert region(cell, kit, name).is_empty(), name
+
+
+def test_pins_on_left_marker_edge(cell, kit):
+    ends = spiral.leads(spiral.SpiralGeometry(**FIRST_CUT))
+    pins = region(cell, kit, "IND", "pin")
+    labels = texts(cell, kit, "IND", "text")
+    assert sorted(labels) == ["LA", "LB"]
+    assert "inductor2" in texts(cell, kit, "TEXT")
+    for end, own, other in ((ends.la, "TopMetal2", "TopMetal1"), (ends.lb, "TopMetal1", "TopMetal2")):
+        box = db.Box(0, round(end.low_um * 1000), 1000, round(end.high_um * 1000))
+        assert end.high_um - end.low_um == pytest.approx(5.0)
+        assert (pins & db.Region(box)).area() == box.area()
+        assert box.contains(labels[end.name].position())
+        assert (region(cell, kit, own) & db.Region(box)).area() == box.area()
+        assert (region(cell, kit, other) & db.Region(box)).is_empty()
+    assert ends.lb.low_um - ends.la.high_um >= 2 * 2.0
+    assert pins.bbox().left == 0
+
+
+def test_shield_reaches_left_edge_at_vss(cell, kit):
+    ends = spiral.leads(spiral.SpiralGeometry(**FIRST_CUT))
+    assert ends.vss.layer == "Metal1"
+    edge = db.Region(db.Box(0, round(ends.vss.low_um * 1000), 5, round(ends.vss.high_um * 1000)))
+    assert (region(cell, kit, "Metal1") & edge).area() == edge.area()
+    assert region(cell, kit, "Metal1").merged().count() == 1
+
+
+def test_shield_has_no_closed_loop(cell, kit):
+    shield = region(cell, kit, "Metal1")
+    centre = db.Point(75000, 75000)
+    assert not spiral.closed_loop_around(shield, centre)
+
+    ring = db.Region(db.Box(20000, 20000, 130000, 130000)) - db.Region(db.Box(22000, 22000, 128000, 128000))
+    assert spiral.closed_loop_around(ring, centre)
+    assert spiral.closed_loop_around(shield + ring, centre)
+    assert not spiral.closed_loop_around(ring, db.Point(10000, 10000))
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"turns": 1}, "at least 2 turns"),
+    ({"turns": 10}, "d_in"),
+    ({"width_um": 1.0}, "TM2.a"),
+    ({"space_um": 1.0}, "TM2.b"),
+    ({"width_um": 6.0, "space_um": 4.0}, "TM2.bR"),
+])
+def test_bad_geometry_raises(values, message):
+    with pytest.raises(ValueError, match=message):
+        spiral.SpiralGeometry(**{**FIRST_CUT, **values})
+
+
+def test_inner_diameter():
+    assert spiral.SpiralGeometry(**FIRST_CUT).inner_um == pytest.approx(130 - 2 * 4 * 5 - 2 * 3 * 2)
+
+
+def test_deck_reading_of_first_cut(cell, kit):
+    # Only the right edge of the core's extent is kept, the full d_out.
+    width, space, turns = 5.0, 2.0, 1
+    diameter = 130.0 - 2 * (turns - 1) * space - 2 * turns * width
+    reading = spiral.deck_reading(cell, kit)
+    assert reading["nr_r"] == turns
+    for key, hand in (("w", width), ("s", space), ("d", diameter)):
+        assert reading[key] == pytest.approx(hand, rel=1e-3), key
+
+
+def test_missing_layer_raises(kit):
+    layers = {key: value for key, value in kit.layers.items() if not key.startswith("TopMetal2.")}
+    layout = db.Layout()
+    layout.dbu = 0.001
+    with pytest.raises(KitError, match="TopMetal2"):
+        spiral.draw(layout, spiral.SpiralGeometry(**FIRST_CUT), dataclasses.replace(kit, layers=layers))
+
+
+def test_reading_without_marker_raises(kit):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    bare = layout.create_cell("bare")
+    bare.shapes(layout.layer(*kit.layer("TopMetal2"))).insert(db.Box(0, 0, 5000, 50000))
+    with pytest.raises(ValueError, match="no IND marker"):
+        spiral.deck_reading(bare, kit)
+
+
+def test_main_writes_first_cut(tmp_path):
+    output = tmp_path / "spiral.gds"
+    assert spiral.main([str(output), "--design", str(DESIGN)]) == 0
+    layout = db.Layout()
+    layout.read(str(output))
+    assert [cell.name for cell in layout.top_cells()] == ["spiral"]

@@ -1,0 +1,49 @@
+# cicala
+
+cicala (Compact Inductor and Cascade Amplifier Layout Assistant) sizes inductively peaked
+transimpedance amplifiers on IHP SG13G2 1.2 V CMOS, draws them and signs them off. Its first
+block is `tia`, the front end of an optical receiver for a 150 fF photodiode: a
+common-source shunt-feedback TIA (core NMOS M1, rppd load RL, rppd feedback RF) followed by a
+common-source post-stage (M3 into RD), whose load is peaked by an octagonal TopMetal2 spiral
+over a slotted Metal1 ground shield.
+
+| Port | Direction | Description |
+|---|---|---|
+| IN | input | photodiode current; the DC level is the VGS of M1 |
+| OUT | output | voltage output, drain of M3, into 100 fF |
+| VDD | supply | 1.2 V; also the LA end of the spiral |
+| VSS | ground | substrate, shield and every source |
+
+The sizes are kept in the design record `designs/tia150.sized.toml`. The schematics in
+`cells/` and every layout are generated from that record, so a change of size is a rebuild,
+never a redraw. The kit has no spiral-inductor model that we rely on, so cicala carries its
+own, and it computes the values that the kit's LVS deck reads from the drawn spiral
+(w, s, d, nr_r) for the schematic's `inductor2` instance.
+
+## Use
+
+```
+make setup views     # the .venv, then the schematics and the GDS of the default design in build/
+make test            # pytest, the views, then signoff run signoff/tia.toml
+```
+
+`make schematics` copies rebuilt schematics into `cells/` after a change of the record.
+`bash .ci/run` installs what the project uses (Debian packages, and the pinned Python
+packages in `.venv`) and runs `make test`.
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool that the project needs and that is installed
+on the machine (`signoff help`). The specification is `signoff/tia.limits.toml`, a copy of
+the locked file, and `signoff/tia.toml` configures the run. Only SIGNOFF PASS, the last line
+of `signoff run signoff/tia.toml`, is signed off. Everything that is not met or not built yet
+stands in `signoff/pending`, one row each with its reason, and CI prints that list.
+
+## Packages
+
+Python 3.11 with numpy, scipy, sympy, optuna, spicelib, klayout, gdstk, laygo2, pypdf and
+pytest, pinned in `requirements.txt`. Every named package is served at the pinned version;
+numpy is 2.4.6, the newest release that runs on Python 3.11. The tools ngspice 45, Magic,
+netgen and KLayout, and the kit under `PDK_ROOT` (ihp-sg13g2), are taken from the machine.
+
+## Status
