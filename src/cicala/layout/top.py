@@ -65,7 +65,7 @@ def write(design_path, folder):
         options = db.SaveLayoutOptions()
         options.add_cell(cell.cell_index())
         layout.write(str(folder / f"{name}.gds"), options)
-    return top
+    return top.dbbox()
 
 
 def main(argv=None):
@@ -73,8 +73,7 @@ def main(argv=None):
     parser.add_argument("design")
     parser.add_argument("folder")
     options = parser.parse_args(argv)
-    top = write(options.design, options.folder)
-    box = top.dbbox()
+    box = write(options.design, options.folder)
     print(f"{options.folder}/tia.gds: tia, {box.width():g} um x {box.height():g} um, {box.width() * box.height():.0f} um2")
     return 0
 

@@ -1,0 +1,140 @@
+import collections
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from cicala.design import DesignError, load_design
+from cicala.kit import load_kit
+from cicala.layout import core
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = ROOT / core.DESIGN
+
+# the default leads, and LB over LA as the spiral draws them, which mirrors the block
+LEADS = [core.Pads(), core.Pads(core.Lead("TopMetal2", 54.14, 59.14), core.Lead("TopMetal1", 82.14, 87.14),
+                                core.Lead("Metal1", 5.0, 10.0))]
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit()
+
+
+@pytest.fixture(scope="module")
+def design(kit):
+    return load_design(RECORD, kit)
+
+
+@pytest.fixture(scope="module", params=LEADS, ids=["la_over_lb", "lb_over_la"])
+def pads(request):
+    return request.param
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory, kit, design, pads):
+    layout = db.Layout()
+    core.draw_core(layout, design, kit, pads)
+    path = tmp_path_factory.mktemp("core") / "tia_core.gds"
+    layout.write(str(path))
+    return path
+
+
+@pytest.fixture(scope="module")
+def read_back(gds, kit):
+    core.load_library(kit)
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout
+
+
+@pytest.fixture(scope="module")
+def cell(read_back):
+    return read_back.cell(core.CELL)
+
+
+def region(cell, kit, name, purpose="drawing"):
+    layout = cell.layout()
+    return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name, purpose)))).merged()
+
+
+def micron(text):
+    assert text.endswith("u")
+    return round(float(text[:-1]), 6)
+
+
+def test_pcells_hold_the_record(cell, kit, design):
+    found = collections.Counter()
+    for instance in cell.each_inst():
+        assert instance.is_pcell() and instance.cell.library().name() == core.LIBRARY
+        values = instance.pcell_parameters_by_name()
+        name = instance.cell.pcell_declaration().name()
+        if name == "nmos":
+            fingers = int(values["ng"])
+            gates = region(instance.cell, kit, "GatPoly") & region(instance.cell, kit, "Activ")
+            boxes = [polygon.bbox() for polygon in gates.each()]
+            assert len(boxes) == fingers
+            assert {(box.width(), box.height()) for box in boxes} == {(core.nm(micron(values["l"])),
+                                                                       core.nm(micron(values["w"]) / fingers))}
+            found["nmos", round(micron(values["w"]) / fingers, 6), fingers, micron(values["l"])] += 1
+        else:
+            assert name == "rppd" and values["b"] == "0"
+            body = region(instance.cell, kit, "PolyRes").bbox()
+            assert (body.width(), body.height()) == (core.nm(micron(values["w"])), core.nm(micron(values["l"])))
+            found["rppd", micron(values["w"]), micron(values["l"])] += 1
+    wanted = collections.Counter()
+    for transistor in design.transistors.values():
+        wanted["nmos", transistor.finger_width_um, transistor.fingers, transistor.length_um] += 1
+    for resistor in design.resistors.values():
+        wanted["rppd", resistor.width_um, resistor.length_um] += 1
+    assert found == wanted
+
+
+def test_ports_are_labelled_on_metal(cell, kit):
+    layout = cell.layout()
+    placed = {}
+    for name in core.METALS:
+        metal = region(cell, kit, name)
+        for text in db.Texts(cell.shapes(layout.layer(*kit.layer(name, "text")))).each():
+            point = text.position()
+            if metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).count():
+                placed[text.string] = name
+    assert set(placed) == set(core.LABELS)
+
+
+def test_devices_keep_out_of_the_marker(cell, kit):
+    assert cell.bbox().right == 0
+    for name in core.DEVICE_LAYERS:
+        shapes = region(cell, kit, name)
+        if not shapes.is_empty():
+            assert shapes.bbox().right <= -core.nm(core.KEEP_OUT_UM), name
+
+
+def test_pads_meet_the_leads_on_the_edge(cell, kit, pads):
+    edge = db.Region(db.Box(-1, cell.bbox().bottom - 1, 0, cell.bbox().top + 1))
+    for lead in (pads.la, pads.lb, pads.shield):
+        pieces = [polygon.bbox() for polygon in (region(cell, kit, lead.layer) & edge).each()]
+        assert [(box.bottom, box.top) for box in pieces] == [(core.nm(lead.bottom_um), core.nm(lead.top_um))]
+
+
+@pytest.mark.parametrize("bottom", [43.0, 46.0], ids=["overlap", "under_topmetal1_space"])
+def test_leads_too_close_are_refused(kit, design, bottom):
+    pads = core.Pads(la=core.Lead("TopMetal2", bottom, bottom + 5.0))
+    with pytest.raises(core.LayoutError):
+        core.draw_core(db.Layout(), design, kit, pads)
+
+
+def test_a_bad_finger_width_is_refused(tmp_path, kit):
+    path = tmp_path / "bad.toml"
+    path.write_text(RECORD.read_text().replace("finger_width_um = 2.0", "finger_width_um = 0.25", 1))
+    with pytest.raises(DesignError):
+        load_design(path, kit)
+
+
+def test_a_resistor_the_pcell_cannot_draw_is_refused(tmp_path, kit):
+    path = tmp_path / "narrow.toml"
+    path.write_text(RECORD.read_text().replace("ohms = 450\nwidth_um = 2.0", "ohms = 450\nwidth_um = 0.3"))
+    design = load_design(path, kit)
+    assert design.resistors["RF"].width_um == 0.3
+    with pytest.raises(core.LayoutError):
+        core.draw_core(db.Layout(), design, kit)
