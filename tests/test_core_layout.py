@@ -77,11 +77,14 @@ def test_pcells_hold_the_record(cell, kit, design):
             assert {(box.width(), box.height()) for box in boxes} == {(core.nm(micron(values["l"])),
                                                                        core.nm(micron(values["w"]) / fingers))}
             found["nmos", round(micron(values["w"]) / fingers, 6), fingers, micron(values["l"])] += 1
+        elif name == "ptap1":
+            found["ptap1"] += 1
         else:
             assert name == "rppd" and values["b"] == "0"
             body = region(instance.cell, kit, "PolyRes").bbox()
             assert (body.width(), body.height()) == (core.nm(micron(values["w"])), core.nm(micron(values["l"])))
             found["rppd", micron(values["w"]), micron(values["l"])] += 1
+    assert found.pop("ptap1") == 5  # four sides of the guard ring and the tie between the transistors
     wanted = collections.Counter()
     for transistor in design.transistors.values():
         wanted["nmos", transistor.finger_width_um, transistor.fingers, transistor.length_um] += 1

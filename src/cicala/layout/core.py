@@ -268,20 +268,14 @@ def moved_rppd(resistor, dx, dy):
     return Rppd(resistor.cell, shift * resistor.trans, shift * resistor.outline, [shift * head for head in resistor.heads])
 
 
-def draw_tap(canvas, rules, box, joined=()):
-    """A plain p+ substrate tie, so the kit's LVS deck takes it for a wire and not for a ptap1 device.
-
-    joined names the sides where the Activ runs on into another tie, whose contacts the array keeps clear of.
-    """
-    canvas.box("Activ", box)
-    canvas.box("pSD", box.enlarged(rules.psd_over_activ, rules.psd_over_activ))
+def draw_tap(canvas, rules, box):
+    """A ptap1 PCell over the box, with Metal1 over all of it for the VSS routing."""
+    tie = canvas.layout.create_cell("ptap1", LIBRARY, {"w": size_text(box.width() / 1000), "l": size_text(box.height() / 1000)})
+    activ = merged_boxes(tie, canvas.index("Activ"))
+    if len(activ) != 1 or (activ[0].width(), activ[0].height()) != (box.width(), box.height()):
+        raise LayoutError(f"ptap1 drew {activ} for a tie of {box}")
+    canvas.place(tie, db.Trans(box.left - activ[0].left, box.bottom - activ[0].bottom))
     canvas.box("Metal1", box, "VSS")
-    margin = {side: rules.contact_in_activ + (rules.contact_space if side in joined else 0)
-              for side in ("left", "bottom", "right", "top")}
-    inner = db.Box(box.left + margin["left"], box.bottom + margin["bottom"], box.right - margin["right"],
-                   box.top - margin["top"])
-    for contact in grid_array(inner, rules.contact, rules.contact_space):
-        canvas.box("Cont", contact)
 
 
 def draw_ring(canvas, rules, outer, width):
@@ -289,8 +283,8 @@ def draw_ring(canvas, rules, outer, width):
     inner = outer.enlarged(-width, -width)
     draw_tap(canvas, rules, db.Box(outer.left, outer.bottom, outer.right, inner.bottom))
     draw_tap(canvas, rules, db.Box(outer.left, inner.top, outer.right, outer.top))
-    draw_tap(canvas, rules, db.Box(outer.left, inner.bottom, inner.left, inner.top), ("bottom", "top"))
-    draw_tap(canvas, rules, db.Box(inner.right, inner.bottom, outer.right, inner.top), ("bottom", "top"))
+    draw_tap(canvas, rules, db.Box(outer.left, inner.bottom, inner.left, inner.top))
+    draw_tap(canvas, rules, db.Box(inner.right, inner.bottom, outer.right, inner.top))
 
 
 def draw_vias(canvas, rules, name, box, net):
@@ -439,7 +433,7 @@ def draw_core(layout, design, kit, pads=Pads()):
     ring = db.Box(0, 0, width, height)
     draw_ring(canvas, rules, ring, tap)
     middle = db.Box(tap, middle_tap, max(lower.activ.right, upper.activ.right) + nm(0.2), middle_tap + tap)
-    draw_tap(canvas, rules, middle, ("left",))
+    draw_tap(canvas, rules, middle)
 
     # sources
     sources_down(canvas, lower, tap - nm(0.1))
