@@ -159,3 +159,54 @@ def test_main_writes_first_cut(tmp_path):
     layout = db.Layout()
     layout.read(str(output))
     assert [cell.name for cell in layout.top_cells()] == ["spiral"]
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"width_um": 1.995}, "TM2.a"),
+    ({"space_um": 1.995}, "TM2.b"),
+    ({"width_um": 5.005, "space_um": 4.995}, "TM2.bR"),
+    ({"outer_um": 52.0}, "d_in"),
+])
+def test_just_past_each_limit_raises(values, message):
+    with pytest.raises(ValueError, match=message):
+        spiral.SpiralGeometry(**{**FIRST_CUT, **values})
+
+
+@pytest.mark.parametrize("values", [{"width_um": 2.0, "space_um": 2.0}, {"width_um": 5.0, "space_um": 2.0},
+                                    {"width_um": 5.005, "space_um": 5.0}])
+def test_at_each_limit_draws(values, kit):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    spiral.draw(layout, spiral.SpiralGeometry(**{**FIRST_CUT, "outer_um": 160.0, **values}), kit)
+
+
+def comb(kit, widths, gaps):
+    """Three TopMetal2 bars on a right-hand spine, LA on the top bar and LB on the bottom one."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("comb")
+    metal = layout.layer(*kit.layer("TopMetal2"))
+    bottom, bars = 10000, []
+    for index, width in enumerate(widths):
+        bars.append((bottom, bottom + width))
+        bottom += width + (gaps[index] if index < len(gaps) else 0)
+    length = 60000
+    for index, (low, high) in enumerate(bars):
+        cell.shapes(metal).insert(db.Box(0 if index != 1 else 3000, low, length, high))
+    cell.shapes(metal).insert(db.Box(length, bars[0][0], length + 6000, bars[-1][1]))
+    cell.shapes(layout.layer(*kit.layer("IND"))).insert(db.Box(0, 0, 80000, bars[-1][1] + 10000))
+    for name, (low, high) in (("LB", bars[0]), ("LA", bars[-1])):
+        cell.shapes(layout.layer(*kit.layer("IND", "pin"))).insert(db.Box(0, low, 1000, high))
+        cell.shapes(layout.layer(*kit.layer("IND", "text"))).insert(db.Text(name, db.Trans(500, (low + high) // 2)))
+    cell.shapes(layout.layer(*kit.layer("TEXT"))).insert(db.Text("inductor2", db.Trans(30000, bars[1][0])))
+    return layout, cell
+
+
+@pytest.mark.parametrize("widths, gaps", [((4000, 5000, 5000), (2000, 3000)), ((5000, 5000, 4000), (3000, 2000))],
+                         ids=["narrow_first", "narrow_last"])
+def test_reading_takes_least_width_and_space_in_either_order(kit, widths, gaps):
+    layout, cell = comb(kit, widths, gaps)
+    reading = spiral.deck_reading(cell, kit)
+    assert reading["w"] == pytest.approx(4.0)
+    assert reading["s"] == pytest.approx(2.0)
+    assert reading["nr_r"] == 1

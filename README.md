@@ -47,3 +47,10 @@ numpy is 2.4.6, the newest release that runs on Python 3.11. The tools ngspice 4
 netgen and KLayout, and the kit under `PDK_ROOT` (ihp-sg13g2), are taken from the machine.
 
 ## Status
+
+The layouts of `tia_core` and `tia` pass the kit's DRC and LVS under `signoff run
+signoff/tia.toml` (run by `.ci/run` in a clean clone, 2026-12-25), which ends in SIGNOFF OPEN.
+The block measures 178.76 um x 150 um (26,814 um2, against the specification's 50,000 um2).
+The benches, the spiral model and the own extraction are not built yet, and every open row
+stands in `signoff/pending`. `doc/design.md` describes the block, and `doc/design_review.rst`
+the review of the plan.
