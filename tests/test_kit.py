@@ -117,3 +117,16 @@ def test_missing_rppd_section(kit, tmp_path):
     (models / "cornerRES.lib").write_text("* no sections\n")
     with pytest.raises(KitError, match="res_typ"):
         read_rppd(root)
+
+
+def test_drc_rule(kit):
+    assert kit.drc_rule("TM2_a") == 2.0
+    assert kit.drc_rule("TM2_bR") == 5.0
+    with pytest.raises(KitError, match="no rule TM2_zz"):
+        kit.drc_rule("TM2_zz")
+
+
+def test_drc_rule_missing_tables(kit, tmp_path):
+    import dataclasses
+    with pytest.raises(KitError, match="no such file"):
+        dataclasses.replace(kit, root=tmp_path).drc_rule("TM2_a")

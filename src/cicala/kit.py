@@ -1,6 +1,8 @@
 """Values read from the IHP SG13G2 kit: the ITF stack and the layer table."""
 
 import dataclasses
+import functools
+import json
 import os
 import re
 from pathlib import Path
@@ -8,6 +10,9 @@ from pathlib import Path
 KIT_NAME = "ihp-sg13g2"
 ITF = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
+# the rule tables of the kit's DRC deck, in the order that run_drc.py reads them
+DRC_RULES = ("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json",
+             "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 
 
 class KitError(Exception):
@@ -66,6 +71,20 @@ class Kit:
         except KeyError:
             raise KitError(f"{self.root / LAYER_PROPERTIES}: no layer {name}.{purpose}") from None
 
+    def drc_rule(self, key):
+        """One value of the kit's DRC deck, in um."""
+        paths = [self.root / name for name in DRC_RULES]
+        for path in paths:
+            if path.is_file() and key in _rule_table(path):
+                value = _rule_table(path)[key]
+                try:
+                    return float(value)
+                except (TypeError, ValueError):
+                    raise KitError(f"{path}: rule {key} = {value} is not a number") from None
+        if not any(path.is_file() for path in paths):
+            raise KitError(f"{paths[-1]}: no such file")
+        raise KitError(f"{paths[-1]}: no rule {key}")
+
     def isolation_um(self, lower, upper):
         """Oxide between the top of one conductor and the bottom of the next one up."""
         below, above = self.conductor(lower), self.conductor(upper)
@@ -77,6 +96,17 @@ class Kit:
     def height_um(self, name):
         """Height of a conductor's bottom over the substrate (the bottom of the ITF stack)."""
         return self.conductor(name).bottom_um
+
+
+@functools.lru_cache(maxsize=None)
+def _rule_table(path):
+    try:
+        table = json.loads(Path(path).read_text()).get("drc_rules")
+    except json.JSONDecodeError as error:
+        raise KitError(f"{path}: {error}") from None
+    if not isinstance(table, dict):
+        raise KitError(f"{path}: no drc_rules table")
+    return table
 
 
 def kit_root(name=KIT_NAME, pdk_root=None):

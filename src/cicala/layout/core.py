@@ -2,7 +2,6 @@
 
 import argparse
 import dataclasses
-import json
 import math
 import sys
 import tempfile
@@ -16,7 +15,6 @@ from cicala.kit import load_kit
 CELL = "tia_core"
 LIBRARY = "SG13_dev"
 DESIGN = "designs/tia150.sized.toml"
-DRC_RULES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 PCELL_CODE = "libs.tech/klayout/python"
 
 GRID = 5  # nm
@@ -97,15 +95,8 @@ def snap(value, up=False):
 
 
 def read_rules(kit):
-    path = kit.root / DRC_RULES
-    if not path.is_file():
-        raise LayoutError(f"{path}: no such file")
-    values = json.loads(path.read_text())["drc_rules"]
-
     def rule(key):
-        if key not in values:
-            raise LayoutError(f"{path}: no rule {key}")
-        return nm(float(values[key]))
+        return nm(kit.drc_rule(key))
 
     vias = {}
     for index in range(1, 5):

@@ -3,7 +3,6 @@
 import argparse
 import dataclasses
 import functools
-import json
 import math
 import numbers
 import sys
@@ -17,8 +16,6 @@ from cicala.kit import KitError, load_kit
 DBU_UM = 0.001
 GRID = 5
 ROOT2 = math.sqrt(2.0)
-DRC_RULES = ("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json",
-             "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 
 # marker edge to the spiral's outer flats, so also the lead length
 MARGIN_UM = 10.0
@@ -57,27 +54,6 @@ def on_grid(um, step=GRID):
 
 
 @functools.lru_cache(maxsize=None)
-def _rule_table(path):
-    if not path.is_file():
-        raise KitError(f"{path}: no such file")
-    table = json.loads(path.read_text()).get("drc_rules")
-    if not isinstance(table, dict):
-        raise KitError(f"{path}: no drc_rules table")
-    return table
-
-
-def drc_rule(kit, key):
-    """One value of the kit's DRC deck in um, looked up in the same files as run_drc.py."""
-    paths = [Path(kit.root) / name for name in DRC_RULES]
-    for path in paths:
-        if path.is_file() and key in _rule_table(path):
-            return float(_rule_table(path)[key])
-    if not any(path.is_file() for path in paths):
-        raise KitError(f"{paths[-1]}: no such file")
-    raise KitError(f"{paths[-1]}: no rule {key}")
-
-
-@functools.lru_cache(maxsize=None)
 def _default_kit():
     return load_kit()
 
@@ -110,12 +86,12 @@ class SpiralGeometry:
 
         # The DRC deck's TM2.a and TM2.b, not the ITF's WMIN and SMIN: both give 2.0 um for
         # TopMetal2, but on TopMetal1 the ITF says 1.5 um where the deck checks 1.64 um.
-        min_width, min_space = drc_rule(kit, "TM2_a"), drc_rule(kit, "TM2_b")
+        min_width, min_space = kit.drc_rule("TM2_a"), kit.drc_rule("TM2_b")
         if self.width_um < min_width:
             raise ValueError(f"width_um = {self.width_um}: under the TopMetal2 minimum width of {min_width} um (TM2.a)")
         if self.space_um < min_space:
             raise ValueError(f"space_um = {self.space_um}: under the TopMetal2 minimum space of {min_space} um (TM2.b)")
-        wide, wide_space = drc_rule(kit, "TM2_bR_w"), drc_rule(kit, "TM2_bR")
+        wide, wide_space = kit.drc_rule("TM2_bR_w"), kit.drc_rule("TM2_bR")
         if self.width_um > wide and self.space_um < wide_space:
             raise ValueError(f"width_um = {self.width_um} with space_um = {self.space_um}: TopMetal2 wider than "
                              f"{wide} um needs a space of at least {wide_space} um (TM2.bR)")
@@ -218,8 +194,8 @@ def underpass(plan):
 
 
 def via_array(plan, kit):
-    size, gap = to_dbu(drc_rule(kit, "TV2_a")), to_dbu(drc_rule(kit, "TV2_b"))
-    enclosure = to_dbu(max(drc_rule(kit, "TV2_c"), drc_rule(kit, "TV2_d")))
+    size, gap = to_dbu(kit.drc_rule("TV2_a")), to_dbu(kit.drc_rule("TV2_b"))
+    enclosure = to_dbu(max(kit.drc_rule("TV2_c"), kit.drc_rule("TV2_d")))
     count = (plan.width - 2 * enclosure + gap) // (size + gap)
     if count < 1:
         raise ValueError(f"a {plan.width * DBU_UM} um landing holds no TopVia2")

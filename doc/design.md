@@ -20,8 +20,8 @@ The sizes in the table are those that `make views` prints and that `signoff run`
 
 ## First-cut sizes
 
-The sizes are the lead design of the review, written by hand into
-`designs/tia150.sized.toml` until the optimiser writes that file. The rppd lengths are
+The sizes are the lead design of the review. They are kept in `designs/tia150.sized.toml`,
+whose first line says that the file is not generated, until the optimiser writes it. The rppd lengths are
 computed from the kit's sheet resistance at res_typ (260 Ohm per square) and its contact
 resistance, and `tests/test_rppd_sim.py` holds each against an ngspice operating point of the
 kit's model within 1 percent.
@@ -59,7 +59,11 @@ Both leads end on the left edge of the marker, where the core abuts:
 The shield is a square of Metal1 fingers from 5 to 145 um, 1.0 um wide with 0.8 um slots,
 running across the spiral's current in each of the four quadrants. The fingers of a quadrant
 are joined by a 2 um spine along its outer edge, and the spines are broken at the top right
-corner, so that the merged shield is one piece with no hole around the centre. Fill-block
+corner, so that the merged shield is one piece with no hole around the centre. Note that the
+far quadrants reach VSS only through this Metal1, and that the core's VSS metal could close a
+loop around the spiral outside the cell, so the own shield rule (not written yet) must run on
+the flattened `tia`: every finger must reach the VSS port, and no VSS metal may encircle the
+centre. Fill-block
 shapes over the marker keep fill out of the inductor. No device layer enters the marker; the
 core keeps its devices 5 um left of it.
 
