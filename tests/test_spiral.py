@@ -210,3 +210,29 @@ def test_reading_takes_least_width_and_space_in_either_order(kit, widths, gaps):
     assert reading["w"] == pytest.approx(4.0)
     assert reading["s"] == pytest.approx(2.0)
     assert reading["nr_r"] == 1
+
+
+def sweep_points():
+    """The octagon points of the Greenhouse sweep: d_out = 200 um, s = 5 um, w solved from n and rho."""
+    outer, space = 200.0, 5.0
+    for turns in (2, 3, 4, 5):
+        for rho in (0.3, 0.4, 0.5, 0.6, 0.7, 0.8):
+            inner = outer * (1 - rho) / (1 + rho)
+            width = round((outer - inner - 2 * (turns - 1) * space) / (2 * turns) / 0.005) * 0.005
+            yield turns, rho, round(width, 3), space, outer
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:spiral:sweep_points: the jogs, the LA lead and the "
+                                       "via landing must all fit on the left flats, which wide tracks leave too short")
+def test_every_octagon_sweep_point_draws(kit):
+    refused = []
+    for turns, rho, width, space, outer in sweep_points():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        try:
+            spiral.draw(layout, spiral.SpiralGeometry(turns, width, space, outer), kit)
+        except ValueError as error:
+            refused.append(f"n = {turns}, rho = {rho}, w = {width} um: {error}")
+    print(f"{24 - len(refused)} of 24 sweep points drawn")
+    print("\n".join(refused))
+    assert not refused
