@@ -1,4 +1,4 @@
-"""Values read from the IHP SG13G2 kit: the ITF stack and the layer table."""
+"""Values read from the IHP SG13G2 kit: the ITF stack, the layer table, the DRC rules and the rppd model."""
 
 import dataclasses
 import functools

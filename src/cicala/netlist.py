@@ -65,7 +65,7 @@ def spiral_reading(design):
 
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = spiral.draw(layout, spiral.read_design(design.path), load_kit())
+    cell = spiral.draw(layout, spiral.geometry_of(design.spiral, design.path), load_kit())
     return spiral.deck_reading(cell)
 
 

@@ -259,7 +259,7 @@ def moved_rppd(resistor, dx, dy):
     return Rppd(resistor.cell, shift * resistor.trans, shift * resistor.outline, [shift * head for head in resistor.heads])
 
 
-def draw_tap(canvas, rules, box):
+def draw_tap(canvas, box):
     """A ptap1 PCell over the box, with Metal1 over all of it for the VSS routing."""
     tie = canvas.layout.create_cell("ptap1", LIBRARY, {"w": size_text(box.width() / 1000), "l": size_text(box.height() / 1000)})
     activ = merged_boxes(tie, canvas.index("Activ"))
@@ -269,13 +269,13 @@ def draw_tap(canvas, rules, box):
     canvas.box("Metal1", box, "VSS")
 
 
-def draw_ring(canvas, rules, outer, width):
+def draw_ring(canvas, outer, width):
     """Four ties that meet at the corners; the sides stop where the bottom and top begin."""
     inner = outer.enlarged(-width, -width)
-    draw_tap(canvas, rules, db.Box(outer.left, outer.bottom, outer.right, inner.bottom))
-    draw_tap(canvas, rules, db.Box(outer.left, inner.top, outer.right, outer.top))
-    draw_tap(canvas, rules, db.Box(outer.left, inner.bottom, inner.left, inner.top))
-    draw_tap(canvas, rules, db.Box(inner.right, inner.bottom, outer.right, inner.top))
+    draw_tap(canvas, db.Box(outer.left, outer.bottom, outer.right, inner.bottom))
+    draw_tap(canvas, db.Box(outer.left, inner.top, outer.right, outer.top))
+    draw_tap(canvas, db.Box(outer.left, inner.bottom, inner.left, inner.top))
+    draw_tap(canvas, db.Box(inner.right, inner.bottom, outer.right, inner.top))
 
 
 def draw_vias(canvas, rules, name, box, net):
@@ -422,9 +422,9 @@ def draw_core(layout, design, kit, pads=Pads()):
 
     # guard ring and the tap between the transistors
     ring = db.Box(0, 0, width, height)
-    draw_ring(canvas, rules, ring, tap)
+    draw_ring(canvas, ring, tap)
     middle = db.Box(tap, middle_tap, max(lower.activ.right, upper.activ.right) + nm(0.2), middle_tap + tap)
-    draw_tap(canvas, rules, middle)
+    draw_tap(canvas, middle)
 
     # sources
     sources_down(canvas, lower, tap - nm(0.1))

@@ -403,19 +403,19 @@ def deck_reading(cell, kit=None):
     return {"w": width * dbu, "s": space * dbu, "d": diameter * dbu, "nr_r": turns}
 
 
-def read_design(path):
-    path = Path(path)
-    record = tomllib.loads(path.read_text())
-    section = record.get("spiral")
+def geometry_of(section, source):
+    """The geometry of a record's [spiral] table; source names the record in errors."""
     if not isinstance(section, dict):
-        raise ValueError(f"{path}: no [spiral] table")
-    values = {}
+        raise ValueError(f"{source}: no [spiral] table")
     for key in ("turns", "width_um", "space_um", "outer_um"):
         if key not in section:
-            raise ValueError(f"{path}: [spiral] has no {key}")
-        values[key] = section[key]
-    return SpiralGeometry(values["turns"], float(values["width_um"]), float(values["space_um"]),
-                          float(values["outer_um"]), section.get("shape", "octagon"))
+            raise ValueError(f"{source}: [spiral] has no {key}")
+    return SpiralGeometry(section["turns"], float(section["width_um"]), float(section["space_um"]),
+                          float(section["outer_um"]), section.get("shape", "octagon"))
+
+
+def read_design(path):
+    return geometry_of(tomllib.loads(Path(path).read_text()).get("spiral"), path)
 
 
 def main(argv=None):

@@ -24,21 +24,20 @@ def core_labels(cell, kit):
     """Texts of the top ports in tia_core, by metal, in the core's own coordinates."""
     layout, found = cell.layout(), []
     for metal in LABEL_METALS:
-        for purpose in ("text", "pin"):
-            index = layout.find_layer(*kit.layer(metal, purpose))
-            if index is None:
-                continue
-            for shape in cell.shapes(index).each():
-                if shape.is_text() and shape.text.string in PORTS:
-                    found.append((metal, purpose, shape.text))
-    missing = set(PORTS) - {text.string for _, _, text in found}
+        index = layout.find_layer(*kit.layer(metal, "text"))
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text() and shape.text.string in PORTS:
+                found.append((metal, shape.text))
+    missing = set(PORTS) - {text.string for _, text in found}
     if missing:
         raise ValueError(f"tia_core has no label for {', '.join(sorted(missing))}")
     return found
 
 
 def draw_top(layout, design, kit):
-    geometry = spiral.read_design(design.path)
+    geometry = spiral.geometry_of(design.spiral, design.path)
     spiral_cell = spiral.draw(layout, geometry, kit)
     core_cell = core.draw_core(layout, design, kit, pads_of(spiral.leads(geometry)))
     top = layout.create_cell("tia")
@@ -46,8 +45,8 @@ def draw_top(layout, design, kit):
     # Both cells share the origin: the core ends and the marker starts at x = 0.
     top.insert(db.CellInstArray(core_cell.cell_index(), db.Trans()))
     top.insert(db.CellInstArray(spiral_cell.cell_index(), db.Trans()))
-    for metal, purpose, text in core_labels(core_cell, kit):
-        top.shapes(layout.layer(*kit.layer(metal, purpose))).insert(text)
+    for metal, text in core_labels(core_cell, kit):
+        top.shapes(layout.layer(*kit.layer(metal, "text"))).insert(text)
     return top
 
 
