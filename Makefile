@@ -7,8 +7,10 @@ PY := $(VENV)/bin/python
 export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+# the source tree wins over the editable install, so a copy of the project runs its own code
+export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: setup views schematics test pytest signoff clean
+.PHONY: setup views pex schematics test pytest signoff clean
 
 setup: $(VENV)/.installed
 
@@ -21,18 +23,25 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 views: setup
 	$(PY) -m cicala.netlist $(DESIGN) build/cells
 	$(PY) -m cicala.layout.top $(DESIGN) build/gds
+	$(PY) -m cicala.spiral build/gds/tia.gds build/models/inductor2.spice
+
+pex: views
+	signoff extract signoff/tia.toml tia_core
+	$(PY) -m cicala.pex build/gds/tia.gds build/extracted/tia_core.spice build/pex/tia.spice
 
 # refresh the committed schematics after a change of the record
 schematics: views
 	cp build/cells/tia.spice build/cells/tia_core.spice cells/
+	mkdir -p models
+	cp build/models/inductor2.spice models/
 
 pytest: setup
 	$(PY) -m pytest -q
 
-signoff: views
+signoff: pex
 	signoff run signoff/tia.toml
 
-test: pytest views signoff
+test: pytest views pex signoff
 
 clean:
 	rm -rf build

@@ -27,6 +27,15 @@ def test_tm2_over_metal1_shield(kit):
     assert kit.isolation_um("Metal1", "TopMetal2") == pytest.approx(0.5 + 3 * 1.03 + 1.34 + 4.8, abs=1e-9)
 
 
+def test_oxide_permittivity_in_series(kit):
+    # Activ's top at 0.798 um to Metal1 at 1.48 um: 0.002 um of fox (3.95), 0.04 um of
+    # nitride (6.5) and 0.64 um of dummyOx (4.1) in series give 0.682 / 0.16276 = 4.190.
+    thickness, permittivity = kit.oxide_between("Activ", "Metal1")
+    assert thickness == pytest.approx(0.682, abs=1e-9)
+    assert permittivity == pytest.approx(4.190, abs=1e-3)
+    assert kit.oxide_between("Metal1", "TopMetal2") == pytest.approx((9.73, 4.1), abs=1e-9)
+
+
 def test_conductor_and_via_values(kit):
     tm2 = kit.conductor("TopMetal2")
     assert (tm2.thickness_um, tm2.sheet_ohm) == (3.0, 0.011)

@@ -24,6 +24,7 @@ class Dielectric:
     name: str
     thickness_um: float
     permittivity: float
+    bottom_um: float
 
 
 @dataclasses.dataclass(frozen=True)
@@ -92,6 +93,18 @@ class Kit:
         if gap <= 0:
             raise KitError(f"{self.root / ITF}: {upper} does not lie above {lower}")
         return gap
+
+    def oxide_between(self, lower, upper):
+        """Thickness and series permittivity of the dielectric from the top of one conductor to the bottom of another."""
+        low = self.conductor(lower).bottom_um + self.conductor(lower).thickness_um
+        high = self.conductor(upper).bottom_um
+        thickness = self.isolation_um(lower, upper)
+        inverse = 0.0
+        for layer in self.dielectrics:
+            overlap = min(high, layer.bottom_um + layer.thickness_um) - max(low, layer.bottom_um)
+            if overlap > 0:
+                inverse += overlap / layer.permittivity
+        return thickness, thickness / inverse
 
     def height_um(self, name):
         """Height of a conductor's bottom over the substrate (the bottom of the ITF stack)."""
@@ -188,7 +201,7 @@ def stack(path):
         if thickness <= 0:
             raise KitError(f"{path}:{number}: THICKNESS of {name} is not positive")
         if kind == "DIELECTRIC":
-            dielectrics.append(Dielectric(name, thickness, _number(path, number, values, "ER")))
+            dielectrics.append(Dielectric(name, thickness, _number(path, number, values, "ER"), height))
             height += thickness
         else:
             conductors[name] = Conductor(name, thickness, _number(path, number, values, "RPSQ"),
