@@ -30,10 +30,12 @@ First review
        values to 1 percent, not to the kit deck's 5 percent.
      - The model declares w, s, d, nr_r and shunt. The netlist writer computes the deck's
        reading from the drawn spiral, in the same way as the deck.
-     - ``tests/test_netlist.py`` (the instance's w, s, d and nr_r against a hand calculation
-       for the first-cut spiral) and ``tests/test_spiral.py`` (the reading of the drawn
-       cell); signoff lvs of ``tia`` with the kit's deck. The ngspice run of the instance
-       line against the model is not built yet (spiral model).
+     - ``tests/test_model.py::test_instance_line_runs_against_the_model`` (the schematic's
+       instance line in ngspice against the emitted model, with L read back from the AC
+       run); ``tests/test_netlist.py`` (the instance's w, s, d and nr_r against a hand
+       calculation for the first-cut spiral) and ``tests/test_spiral.py`` (the reading of
+       the drawn cell); signoff lvs of ``tia`` with the kit's deck, and every bench of
+       ``signoff run``, which would be void if the instance stopped ngspice.
    * - R2
      - high
      - gm/ID capacitances taken from PSP operating-point values leave out overlap and
@@ -51,7 +53,10 @@ First review
        5 percent and ``spec:bandwidth`` could still pass.
      - The fault is planted twice, outermost turn and innermost turn. A miss stays listed
        and the guard band is not touched.
-     - Not built yet (the two [[fault]] entries come with the benches and the optimiser).
+     - The [[fault]] entries ``spiral_outer_turn_removed`` and ``spiral_inner_turn_removed``
+       of ``signoff/tia.toml``, both with fails = "spec:bandwidth". In the run recorded in
+       ``doc/design.md`` both are caught at ss_hot, at 3.95 GHz and 4.20 GHz. The fast
+       model's view of the two faults is not built yet (optimiser).
    * - R4
      - medium
      - The budgets did not close: the inverter core's gate capacitance was 10 times low,
@@ -68,14 +73,20 @@ First review
        the Metal1 shield, so the fringe is as large as the area term and the SRF falls from
        28 GHz to about 20 GHz.
      - Cox is area plus fringe from the kit's stack.
-     - ``tests/test_kit.py`` holds the 9.73 um height over Metal1. The model against
-       Magic's extraction of ``spiral`` is not built yet.
+     - ``tests/test_kit.py`` holds the 9.73 um height over Metal1;
+       ``tests/test_model.py::test_capacitances_against_hand_calculation`` holds the model's
+       Cox against a hand sum of area and fringe.
+       ``tests/test_model.py::test_shunt_capacitance_against_magic`` holds it against Magic's
+       extraction of ``spiral`` and misses (listed miss, finding M1 below).
    * - R6
      - medium
      - One model file could not both hold the spiral's shunt capacitors for schematic runs
        and lack them in the extracted netlist, where they stand as plain elements.
      - A shunt parameter, 1 on the schematic's instance and 0 on the extracted one.
-     - Not built yet (own extraction).
+     - ``tests/test_pex.py::test_each_spiral_capacitor_appears_once`` (one ``inductor2``
+       instance with shunt=0, and each half of Cox once as a plain capacitor); signoff pex
+       on ``build/pex/tia.spice`` (114.7 fF against Magic's whole ``tia``) and spec on the
+       same netlist.
    * - R7
      - medium
      - The hexagon points of the Greenhouse sweep cannot be drawn with 0, 45 and 90 degree
@@ -119,3 +130,33 @@ The cases of the second review were found by reading the plan and the specificat
        reason. ``tests/test_spiral.py`` holds, for the ``spiral`` cell alone, that every
        shield finger joins the Metal1 that reaches the core's edge and that no shield metal
        encloses the centre.
+
+Findings of the first measured run
+----------------------------------
+
+Found while the first spiral model was held against Magic, by extracting the ``spiral`` cell
+with and without its fill-block layers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - Magic's extraction of the ``spiral`` cell is not a fair reference for the model's
+       shunt capacitance. The kit's Magic technology reads the fill-block layers over the
+       marker as obstruction metal on every level, and the first-cut cell then gives 25.8 fF,
+       about the area term of the drawn metal alone, so an area-only model would pass the
+       planned 20 percent test and the model with fringe (61.4 fF) fails it. Without the
+       fill-block layers Magic gives 88.6 fF, because it keeps the full fringe of every
+       track although the turns are 2 um apart and 9.73 um over the shield.
+     - The model keeps area plus fringe, with the gaps between turns closed and fringe only
+       on the free edges (``doc/design.md``, Spiral model). The fill-block layers stay, since
+       they keep fill out of the inductor. The signoff pex rule is not affected, since the
+       own netlist holds more than Magic's capacitance.
+     - ``tests/test_model.py::test_shunt_capacitance_against_magic``, a listed miss
+       (``cicala:tests:model:magic_capacitance``) with both figures. An independent
+       reference for the capacitance (a field solve) is not built yet.

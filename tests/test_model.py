@@ -1,15 +1,14 @@
-import os
 import re
-import subprocess
 
 import klayout.db as db
 import pytest
 
 from cicala import magic
-from cicala.kit import kit_root, load_kit
+from cicala.bench import simulate
+from cicala.kit import load_kit
 from cicala.layout import spiral as drawing
 from cicala.netlist import inductor_line
-from cicala.spiral import ModelError, current_sheet_h, load_spiral, model_of, read_back, subcircuit
+from cicala.spiral import ModelError, current_sheet_h, load_spiral, read_back, subcircuit
 
 FIRST_CUT = {"turns": 4, "width_um": 5.0, "space_um": 2.0, "outer_um": 130.0}
 
@@ -98,24 +97,12 @@ def test_subcircuit_declares_the_deck_reading_and_scales_the_shunt(model):
     assert all("{shunt*" in line for line in text.splitlines() if line.startswith("Cox"))
 
 
-def run_ngspice(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    init = kit_root() / "libs.tech/ngspice/.spiceinit"
-    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0 and not re.search(r"error|mismatch", output, re.I), output
-    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.M)}
-
-
 def test_instance_line_runs_against_the_model(tmp_path, model):
     # The schematic's instance line against the emitted model: ngspice refuses actual
     # parameters that the subcircuit does not declare.
     (tmp_path / "inductor2.spice").write_text(subcircuit(model, "spiral.gds"))
     line = inductor_line(model.spiral.reading, "la", "0", "0")
-    figures = run_ngspice(tmp_path, "\n".join([
+    figures = simulate("\n".join([
         "* inductor2 instance",
         ".include inductor2.spice",
         "Idrive 0 la dc 0 ac 1",
@@ -126,14 +113,14 @@ def test_instance_line_runs_against_the_model(tmp_path, model):
         "print inductance_nh",
         ".endc",
         ".end",
-    ]) + "\n")
+    ]) + "\n", tmp_path)
     assert figures["inductance_nh"] == pytest.approx(model.inductance_h * 1e9, rel=0.01)
 
 
 def test_self_resonance_against_a_second_simulation(tmp_path, model):
     # LB grounded: the resonance of Ls with Cs and the LA half of Cox, found by ngspice
     (tmp_path / "inductor2.spice").write_text(subcircuit(model, "spiral.gds"))
-    figures = run_ngspice(tmp_path, "\n".join([
+    figures = simulate("\n".join([
         "* inductor2 self-resonance",
         ".include inductor2.spice",
         "Idrive 0 la dc 0 ac 1",
@@ -145,7 +132,7 @@ def test_self_resonance_against_a_second_simulation(tmp_path, model):
         "print srf_hz",
         ".endc",
         ".end",
-    ]) + "\n")
+    ]) + "\n", tmp_path)
     assert figures["srf_hz"] / 1e9 == pytest.approx(model.resonance_hz / 1e9, rel=0.02)
 
 

@@ -66,6 +66,32 @@ def first_error(text):
     return None
 
 
+def simulate(text, folder, name="run.sp"):
+    """Run one ngspice deck in its folder, beside a one-thread copy of the kit's .spiceinit; returns its figures."""
+    folder = Path(folder)
+    pdk_root = os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
+    root = kit_root(KIT_NAME, pdk_root)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+    (folder / ".spiceinit").write_text(spiceinit(root))
+
+    environment = dict(os.environ, PDK=KIT_NAME, PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError(f"{name}: ngspice is not installed") from None
+    output = result.stdout + result.stderr
+    (folder / Path(name).with_suffix(".log")).write_text(output)
+
+    error = first_error(output)
+    if error:
+        raise BenchError(f"{name}: {error}")
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
+    return figures(result.stdout)
+
+
 def run(deck, cells, folder, corner="tt", vdd=1.2, temp=27, seed=1):
     """Figures (name = number) that the deck prints, from a run in a folder of its own."""
     deck, cells, folder = Path(deck), Path(cells), Path(folder)
@@ -74,32 +100,14 @@ def run(deck, cells, folder, corner="tt", vdd=1.2, temp=27, seed=1):
             raise BenchError(f"{path}: no such file")
 
     pdk_root = os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
-    root = kit_root(KIT_NAME, pdk_root)
     body = deck.read_text().splitlines()[1:]
-    lines = header(root, corner, vdd, temp, seed) + body
-
-    # run folder
+    lines = header(kit_root(KIT_NAME, pdk_root), corner, vdd, temp, seed) + body
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
     shutil.copyfile(cells, folder / "cells.spice")
-    (folder / ".spiceinit").write_text(spiceinit(root))
-
-    # ngspice
-    environment = dict(os.environ, PDK=KIT_NAME, PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise BenchError(f"{deck}: ngspice is not installed") from None
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-
-    error = first_error(output)
-    if error:
-        raise BenchError(f"{deck}: {error}")
-    if result.returncode != 0:
-        raise BenchError(f"{deck}: ngspice exited with {result.returncode}")
-    return figures(result.stdout)
+        return simulate("\n".join(lines) + "\n", folder)
+    except BenchError as error:
+        raise BenchError(f"{deck}: {error}") from None
 
 
 def main(argv=None):

@@ -23,11 +23,15 @@ own, and it computes the values that the kit's LVS deck reads from the drawn spi
 ## Use
 
 ```
-make setup views     # the .venv, then the schematics and the GDS of the default design in build/
-make test            # pytest, the views, then signoff run signoff/tia.toml
+make setup views     # the .venv, the schematics, the GDS and the spiral model of the default design in build/
+make pex             # Magic's extraction of tia_core and the composed netlist build/pex/tia.spice
+make test            # pytest, the views, pex, then signoff run signoff/tia.toml
 ```
 
-`make schematics` copies rebuilt schematics into `cells/` after a change of the record.
+`make schematics` copies rebuilt schematics and the spiral model into `cells/` and `models/`
+after a change of the record. The benches are in `benches/`; `signoff sim signoff/tia.toml ac
+--corner ss_hot` runs one of them on the extracted netlist while designing, and
+`python -m cicala.bench DECK NETLIST FOLDER` runs one on any netlist of `tia` at tt.
 `bash .ci/run` installs what the project uses (Debian packages, and the pinned Python
 packages in `.venv`) and runs `make test`.
 
@@ -48,9 +52,12 @@ netgen and KLayout, and the kit under `PDK_ROOT` (ihp-sg13g2), are taken from th
 
 ## Status
 
-The layouts of `tia_core` and `tia` pass the kit's DRC and LVS under `signoff run
-signoff/tia.toml` (run by `.ci/run` in a clean clone, 2026-12-25), which ends in SIGNOFF OPEN.
-The block measures 178.76 um x 150 um (26,814 um2, against the specification's 50,000 um2).
-The benches, the spiral model and the own extraction are not built yet, and every open row
-stands in `signoff/pending`. `doc/design.md` describes the block, and `doc/design_review.rst`
-the review of the plan.
+`signoff run signoff/tia.toml` (run by `.ci/run` in a clean clone, 2026-12-25) ends in SIGNOFF
+PASS: DRC and LVS of `tia_core` and `tia`, every row of the specification at tt, ss_hot and
+ff_cold on the extracted netlist, both mismatch rows over 40 samples, and the three circuit
+faults. The worst margin is the bandwidth at ss_hot, 5.06 GHz against 5 GHz. The block measures
+178.76 um x 150 um (26,814 um2). The spiral model is a first model (current-sheet inductance,
+DC resistance, area and fringe capacitance), and the optimiser, the gm/ID tables, the
+Greenhouse check, the own layout rules and the views are not built yet. Each of those, and each
+listed miss, stands in `signoff/pending`. `doc/design.md` describes the block and its figures,
+and `doc/design_review.rst` the review of the plan.
