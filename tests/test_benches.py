@@ -137,3 +137,19 @@ def test_print_of_undefined_vector_raises(tmp_path):
 def test_unknown_corner_raises(tmp_path):
     with pytest.raises(BenchError, match="corner"):
         run(BENCHES / "op.sp", CASES / "supply_1k2.spice", tmp_path / "run", corner="ss")
+
+
+def test_rising_group_delay_of_a_peaked_pair(tmp_path):
+    # The other order of the ripple: a second-order low pass at Q = 1.5, f0 = 10 GHz has
+    # its least delay at 100 MHz and its greatest at 5 GHz,
+    # tau(x) = (1 + x^2) / ((1 - x^2)^2 + (x / Q)^2) / (Q w0) with x = f / f0.
+    q, f0 = 1.5, 10e9
+
+    def delay(f):
+        x = f / f0
+        return (1 + x ** 2) / ((1 - x ** 2) ** 2 + (x / q) ** 2) / (q * 2 * math.pi * f0)
+
+    ripple_hand = (delay(5e9) - delay(1e8)) * 1e12
+    found = bench("ac", "rlc_peak", tmp_path)
+    print(f"gd_ripple_ps {found['gd_ripple_ps']:.3f} against {ripple_hand:.3f}")
+    assert found["gd_ripple_ps"] == pytest.approx(ripple_hand, rel=0.01)
