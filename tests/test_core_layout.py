@@ -1,4 +1,7 @@
 import collections
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -141,3 +144,16 @@ def test_a_resistor_the_pcell_cannot_draw_is_refused(tmp_path, kit):
     assert design.resistors["RF"].width_um == 0.3
     with pytest.raises(core.LayoutError):
         core.draw_core(db.Layout(), design, kit)
+
+
+def test_the_kit_library_loads_beside_a_build_that_holds_its_scratch_names(tmp_path):
+    """The kit's loader writes each pre-processed module to one name in the temporary
+    folder and removes it again; a second build loading at the same moment holds that
+    name. Here it is held by a folder, which fails any load that writes to it."""
+    (tmp_path / "bondpad_code_pre.py").mkdir()
+    script = "from cicala.kit import load_kit\nfrom cicala.layout import core\ncore.load_library(load_kit())\n"
+    environment = dict(os.environ, TMPDIR=str(tmp_path), PYTHONPATH=str(ROOT / "src"))
+    done = subprocess.run([sys.executable, "-c", script], env=environment, cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert (tmp_path / "bondpad_code_pre.py").is_dir()
+    assert not [p.name for p in tmp_path.iterdir() if p.name.startswith("cicala-pycell-")]

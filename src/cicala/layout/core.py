@@ -3,6 +3,7 @@
 import argparse
 import dataclasses
 import math
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -129,7 +130,16 @@ def load_library(kit):
     if sys.pycache_prefix is None:
         sys.pycache_prefix = str(Path(tempfile.gettempdir()) / "cicala-pycache")
     import pya  # noqa: F401  the kit's PCell code imports KLayout under this name
-    import sg13g2_pycell_lib  # noqa: F401
+    # The kit's loader writes each pre-processed module to one fixed name in the
+    # temporary folder and removes it after loading, so two builds that load it at
+    # once remove each other's file. Each load gets a folder of its own.
+    shared = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="cicala-pycell-")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared
     library = db.Library.library_by_name(LIBRARY)
     if library is None:
         raise LayoutError(f"{folder}: the PCell code did not register the library {LIBRARY}")
