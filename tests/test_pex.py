@@ -100,3 +100,11 @@ def test_core_without_a_lead_net_is_refused(tmp_path, gds):
     renamed.write_text(re.sub(r"\bPK\b", "PEAK", CORE.read_text()))
     with pytest.raises(PexError, match="PK"):
         write(gds, renamed, tmp_path / "tia.spice")
+
+
+def test_core_ends_at_its_own_ends_line(tmp_path):
+    later = tmp_path / "later.spice"
+    later.write_text(CORE.read_text() + "\n.subckt other A B\nR1 A B 1k\n.ends\n")
+    ports, body = core_subcircuit(later)
+    assert body == core_subcircuit(CORE)[1]
+    assert not any(line.startswith("R1 A B") for line in body)

@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from cicala.kit import KitError, load_kit
+from cicala.layout.spiral import layer_region
 from cicala.spiral import ModelError, model_of, read_back, shunt_elements
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -18,16 +19,9 @@ class PexError(Exception):
     pass
 
 
-def _region(cell, layout, kit, name, purpose="drawing"):
-    index = layout.find_layer(*kit.layer(name, purpose))
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
-
 def nets_at_leads(layout, top, kit):
     """Names of the nets that the spiral's LA and LB pins land on, outside the marker."""
-    marker = _region(top, layout, kit, "IND").merged()
+    marker = layer_region(top, kit, "IND").merged()
     if marker.count() != 1:
         raise PexError(f"{top.name}: {marker.count()} IND markers, expected one")
 
@@ -36,7 +30,7 @@ def nets_at_leads(layout, top, kit):
     flat.dbu = layout.dbu
     cell = flat.create_cell(top.name)
     for name in METALS + VIAS:
-        cell.shapes(flat.layer(*kit.layer(name))).insert(_region(top, layout, kit, name) - marker)
+        cell.shapes(flat.layer(*kit.layer(name))).insert(layer_region(top, kit, name) - marker)
     for name in METALS:
         index = layout.find_layer(*kit.layer(name, "text"))
         if index is not None:
@@ -55,7 +49,7 @@ def nets_at_leads(layout, top, kit):
         l2n.connect(region, metals[upper])
     l2n.extract_netlist()
 
-    pins = _region(top, layout, kit, "IND", "pin")
+    pins = layer_region(top, kit, "IND", "pin")
     labels = db.Texts(top.begin_shapes_rec(layout.find_layer(*kit.layer("IND", "text"))))
     found = {}
     for terminal in ("LA", "LB"):
@@ -83,10 +77,12 @@ def core_subcircuit(path):
         raise PexError(f"{path}: no such file")
     lines = path.read_text().splitlines()
     starts = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt tia_core ")]
-    ends = [k for k, line in enumerate(lines) if line.lower().startswith(".ends")]
-    if len(starts) != 1 or not ends or ends[-1] < starts[0]:
+    if len(starts) != 1:
         raise PexError(f"{path}: no single .subckt tia_core ... .ends")
-    body = lines[starts[0]:ends[-1] + 1]
+    ends = [k for k, line in enumerate(lines) if k > starts[0] and line.lower().startswith(".ends")]
+    if not ends:
+        raise PexError(f"{path}: no single .subckt tia_core ... .ends")
+    body = lines[starts[0]:ends[0] + 1]
     return lines[starts[0]].split()[2:], body
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from cicala.kit import KitError, load_kit
-from cicala.layout.spiral import deck_reading
+from cicala.layout.spiral import deck_reading, layer_region
 
 MU0 = 4e-7 * math.pi
 EPSILON0 = 8.8541878128e-12
@@ -67,23 +67,16 @@ class ReadBack:
     reading: dict
 
 
-def _layer_region(cell, kit, name):
-    index = cell.layout().find_layer(*kit.layer(name))
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def read_back(cell, kit):
     """Measure the spiral in `cell`: turns, width and space along a ray from the centre to the right."""
     dbu = cell.layout().dbu
-    marker = _layer_region(cell, kit, "IND")
+    marker = layer_region(cell, kit, "IND").merged()
     if marker.count() != 1:
         raise ModelError(f"cell {cell.name}: {marker.count()} IND markers, the model reads one")
     box = marker.bbox()
-    metal = _layer_region(cell, kit, "TopMetal2") & marker
-    underpass = _layer_region(cell, kit, "TopMetal1") & marker
-    vias = _layer_region(cell, kit, "TopVia2") & marker
+    metal = layer_region(cell, kit, "TopMetal2").merged() & marker
+    underpass = layer_region(cell, kit, "TopMetal1").merged() & marker
+    vias = layer_region(cell, kit, "TopVia2").merged() & marker
     if metal.is_empty() or underpass.is_empty() or vias.is_empty():
         raise ModelError(f"cell {cell.name}: the spiral needs TopMetal2, TopMetal1 and TopVia2 inside the marker")
 

@@ -327,7 +327,7 @@ def draw(layout, geometry, kit):
     return cell
 
 
-def _region(cell, kit, name, purpose="drawing"):
+def layer_region(cell, kit, name, purpose="drawing"):
     index = cell.layout().find_layer(*kit.layer(name, purpose))
     if index is None:
         return db.Region()
@@ -349,7 +349,7 @@ def deck_reading(cell, kit=None):
     """w, s, d and nr_r as the kit's LVS deck reads them (calc_ind_params), in um."""
     kit = kit or _default_kit()
     dbu = cell.layout().dbu
-    marker = _region(cell, kit, "IND").merged()
+    marker = layer_region(cell, kit, "IND").merged()
     if marker.is_empty():
         raise ValueError(f"cell {cell.name} has no IND marker")
     if marker.count() != 1:
@@ -359,15 +359,15 @@ def deck_reading(cell, kit=None):
 
     excluded = db.Region()
     for name, purpose in EXCLUDED:
-        excluded += _region(cell, kit, name, purpose)
+        excluded += layer_region(cell, kit, name, purpose)
 
     def metal(name):
-        return (_region(cell, kit, name) + _region(cell, kit, name, "filler")) - _region(cell, kit, name, "slit")
+        return (layer_region(cell, kit, name) + layer_region(cell, kit, name, "filler")) - layer_region(cell, kit, name, "slit")
 
     top_metal2 = metal("TopMetal2")
     core_all = (top_metal2 + metal("TopMetal1")).merged() & marker
     core_all -= excluded
-    ports = (_region(cell, kit, "IND", "pin") & core_all).interacting(marker.edges())
+    ports = (layer_region(cell, kit, "IND", "pin") & core_all).interacting(marker.edges())
     la = ports.interacting(_texts(cell, kit, "IND", "text", _case_free("LA")))
     lb = ports.interacting(_texts(cell, kit, "IND", "text", _case_free("LB")))
     if la.count() != 1 or lb.count() != 1:
