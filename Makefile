@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 # the source tree wins over the editable install, so a copy of the project runs its own code
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: setup views pex schematics test pytest signoff clean
+.PHONY: setup views pex schematics model check-model benchmark test pytest signoff clean
 
 setup: $(VENV)/.installed
 
@@ -34,6 +34,17 @@ schematics: views
 	cp build/cells/tia.spice build/cells/tia_core.spice cells/
 	mkdir -p models
 	cp build/models/inductor2.spice models/
+
+# L, R, Q and SRF of the drawn spiral against frequency
+model: views
+	$(PY) -m cicala.model_report build/gds/tia.gds build/model
+
+# the spiral model's own tests, which the model faults must fail
+check-model: setup
+	$(PY) -m pytest -q -p no:cacheprovider tests/test_current_sheet.py tests/test_loss.py
+
+benchmark: setup
+	$(PY) scripts/benchmark_spiral.py
 
 pytest: setup
 	$(PY) -m pytest -q

@@ -2,7 +2,10 @@ import shutil
 
 import pytest
 
-from cicala.kit import ITF, KitError, kit_root, load_kit, read_itf, read_layers, read_rppd, stack
+import pypdf
+
+from cicala.kit import (ITF, PROCESS_SPEC, KitError, kit_root, load_kit, parse_substrate, read_itf, read_layers,
+                        read_rppd, read_substrate, stack)
 
 
 @pytest.fixture(scope="module")
@@ -139,3 +142,47 @@ def test_drc_rule_missing_tables(kit, tmp_path):
     import dataclasses
     with pytest.raises(KitError, match="no such file"):
         dataclasses.replace(kit, root=tmp_path).drc_rule("TM2_a")
+
+
+# Substrate resistivity
+
+def test_substrate_resistivity(kit):
+    # Process specification, section 2.13: RSBLK 37.5, 50 and 62.5 Ohm cm
+    substrate = kit.substrate()
+    assert (substrate.minimum_ohm_cm, substrate.target_ohm_cm, substrate.maximum_ohm_cm) == (37.5, 50.0, 62.5)
+
+
+def test_substrate_missing_file(tmp_path):
+    with pytest.raises(KitError, match="absent.pdf: no such file"):
+        read_substrate(tmp_path / "absent.pdf")
+
+
+def test_substrate_garbled_pdf(kit, tmp_path):
+    garbled = tmp_path / "garbled.pdf"
+    garbled.write_bytes((kit.root / PROCESS_SPEC).read_bytes()[:2000])
+    with pytest.raises(KitError, match="garbled.pdf: cannot read"):
+        read_substrate(garbled)
+
+
+def test_substrate_pdf_without_the_key(tmp_path):
+    blank = tmp_path / "blank.pdf"
+    writer = pypdf.PdfWriter()
+    writer.add_blank_page(width=595, height=842)
+    with blank.open("wb") as stream:
+        writer.write(stream)
+    with pytest.raises(KitError, match="blank.pdf: 0 lines of RSBLK"):
+        read_substrate(blank)
+
+
+@pytest.mark.parametrize("line, words", [
+    ("Substrate Resistivity RSBLK Wcm 37.5 50 62.5\nSubstrate Resistivity RSBLK Wcm 37.5 50 62.5", "2 lines"),
+    ("Substrate Resistivity RSBLK kWcm 37.5 50 62.5", "in 'kWcm'"),
+    ("Substrate Resistivity RSBLK Wcm 37.5 fifty 62.5", "not numbers"),
+    ("Substrate Resistivity RSBLK Wcm 62.5 50 37.5", "not a positive minimum"),
+    ("Substrate Resistivity RSBLK Wcm 0 50 62.5", "not a positive minimum"),
+])
+def test_substrate_bad_text(line, words):
+    with pytest.raises(KitError, match="^spec.pdf: ") as caught:
+        parse_substrate(line, "spec.pdf")
+    assert words in str(caught.value)
+    assert parse_substrate("Substrate Resistivity RSBLK Wcm 37.5 50 62.5", "spec.pdf").target_ohm_cm == 50.0

@@ -1,4 +1,7 @@
+import dataclasses
+import math
 import re
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -8,9 +11,11 @@ from cicala.bench import simulate
 from cicala.kit import load_kit
 from cicala.layout import spiral as drawing
 from cicala.netlist import inductor_line
-from cicala.spiral import ModelError, current_sheet_h, load_spiral, read_back, subcircuit
+from cicala.spiral import (ModelError, load_spiral, model_of, read_back, shunt_elements, subcircuit,
+                           substrate_network)
 
 FIRST_CUT = {"turns": 4, "width_um": 5.0, "space_um": 2.0, "outer_um": 130.0}
+DESIGN = Path(__file__).parents[1] / "designs/tia150.sized.toml"
 
 
 @pytest.fixture(scope="module")
@@ -54,23 +59,27 @@ def test_resistance_against_hand_calculation(model):
     assert model.resistance_ohm == pytest.approx(3.438, rel=0.02)
 
 
+def test_quality_against_hand_calculation(model):
+    # R at 2 GHz by eq. 4: delta = 2.0444 um, 275.7 / (3.0303e7 x 2.0444e-6 x 0.7695) = 5.783 Ohm,
+    # plus 0.405 Ohm; omega L / R = 2 pi 2e9 x 2.4911 nH / 6.188 Ohm = 5.06. The ladder's L and
+    # the shunt capacitors move the port's Q by a few percent.
+    # The drawn track holds the jogs too, as in the DC resistance above.
+    assert float(model.loss.ohms(2e9)) == pytest.approx(6.188, rel=0.01)
+    assert float(model.quality(2e9)) == pytest.approx(5.06, rel=0.1)
+
+
+def test_resonance_against_hand_calculation(model):
+    # 1 / (2 pi sqrt(2.4911 nH x (0.97 fF + 61.4 fF / 2))) = 17.92 GHz. The ladder gives up
+    # 9 percent of L near 19 GHz, which raises the port's resonance by about 5 percent.
+    assert model.resonance_hz / 1e9 == pytest.approx(17.92, rel=0.08)
+
+
 def test_capacitances_against_hand_calculation(model):
     # Cs: three crossings of 5 um x 5 um under 2.8 um of oxide (er 4.1) = 75 um2 x 12.96 aF/um2
     assert model.series_f * 1e15 == pytest.approx(0.972, rel=0.01)
     # Cox: the octagonal ring 2 (sqrt 2 - 1)(130^2 - 78^2) = 8960 um2 at 3.731 aF/um2 over 9.73 um,
     # plus its outer and inner edges, 8 tan(22.5 deg)(130 + 78) = 689 um at 39.14 aF/um = 60.4 fF
     assert model.shunt_f * 1e15 == pytest.approx(60.4, rel=0.05)
-
-
-def test_current_sheet_rejects_bad_input():
-    with pytest.raises(ModelError, match="shape"):
-        current_sheet_h(4, 130, 78, "pentagon")
-    with pytest.raises(ModelError, match="d_in"):
-        current_sheet_h(4, 130, 0)
-    with pytest.raises(ModelError, match="d_in"):
-        current_sheet_h(4, 78, 130)
-    with pytest.raises(ModelError, match="turns"):
-        current_sheet_h(0, 130, 78)
 
 
 def test_missing_file_and_cell(tmp_path, gds, kit):
@@ -95,6 +104,9 @@ def test_subcircuit_declares_the_deck_reading_and_scales_the_shunt(model):
     assert ".subckt inductor2 LA LB SUB w=5u s=2u d=120u nr_r=1 shunt=1" in text
     assert len(re.findall(r"^Cox\d LA|^Cox\d LB", text, re.M)) == 2
     assert all("{shunt*" in line for line in text.splitlines() if line.startswith("Cox"))
+    for name, nodes in (("Ls", "LA n1"), ("Rs0", "n1 n2"), ("R1", "n2 n3"), ("L1", "n2 n3"),
+                        ("R2", "n3 LB"), ("L2", "n3 LB"), ("Cs", "LA LB")):
+        assert re.search(rf"^{name} {nodes} \S+$", text, re.M), name
 
 
 def test_instance_line_runs_against_the_model(tmp_path, model):
@@ -114,7 +126,56 @@ def test_instance_line_runs_against_the_model(tmp_path, model):
         ".endc",
         ".end",
     ]) + "\n", tmp_path)
-    assert figures["inductance_nh"] == pytest.approx(model.inductance_h * 1e9, rel=0.01)
+    # the ladder's inductance at 100 MHz, a few percent over the current sheet
+    assert figures["inductance_nh"] == pytest.approx(float(model.ladder.inductance_h(1e8)) * 1e9, rel=0.01)
+    assert figures["inductance_nh"] == pytest.approx(model.inductance_h * 1e9, rel=0.12)
+
+
+def _port(tmp_path, model, frequency):
+    (tmp_path / "inductor2.spice").write_text(subcircuit(model, "spiral.gds"))
+    return simulate("\n".join([
+        "* inductor2 port impedance",
+        ".include inductor2.spice",
+        "Idrive 0 la dc 0 ac 1",
+        "XL1 la 0 0 inductor2",
+        ".control",
+        f"ac lin 1 {frequency:g} {frequency:g}",
+        "let real_ohm = real(v(la))",
+        "let imag_ohm = imag(v(la))",
+        "print real_ohm imag_ohm",
+        ".endc",
+        ".end",
+    ]) + "\n", tmp_path)
+
+
+@pytest.mark.parametrize("shielded", [True, False])
+def test_port_impedance_against_a_second_simulation(tmp_path, gds, kit, model, shielded):
+    # ngspice on the emitted subcircuit against the model's own port impedance, LB and SUB grounded
+    if not shielded:
+        model = model_of(dataclasses.replace(model.spiral, shielded=False), kit)
+    for frequency in (1e9, 5e9):
+        figures = _port(tmp_path, model, frequency)
+        expected = complex(model.port_impedance(frequency))
+        assert figures["real_ohm"] == pytest.approx(expected.real, rel=0.01)
+        assert figures["imag_ohm"] == pytest.approx(expected.imag, rel=0.01)
+
+
+def test_substrate_network_against_hand_calculation():
+    # 8960 um2 is a disc of radius 53.40 um: R = 0.5 Ohm m / (4 x 53.40 um) = 2340.6 Ohm,
+    # C = 4 eps_si a = 4 x 11.7 x 8.854e-12 x 53.40e-6 = 22.13 fF
+    ohms, farads = substrate_network(8960, 50)
+    assert ohms == pytest.approx(2340.6, rel=1e-4)
+    assert farads * 1e15 == pytest.approx(22.13, rel=1e-3)
+
+
+def test_unshielded_spiral_has_a_substrate_network(kit, model):
+    bare = model_of(dataclasses.replace(model.spiral, shielded=False), kit)
+    text = subcircuit(bare, "spiral.gds")
+    assert len(re.findall(r"^(Cox|Csi|Rsi)[12] ", text, re.M)) == 6
+    # over 11.63 um of oxide to the substrate, not 9.73 um to the shield
+    assert bare.shunt_f < model.shunt_f
+    with pytest.raises(ModelError, match="substrate network"):
+        shunt_elements(bare)
 
 
 def test_self_resonance_against_a_second_simulation(tmp_path, model):
@@ -157,7 +218,28 @@ def test_shunt_capacitance_against_magic(tmp_path, gds, kit, model):
         f"model {model.shunt_f * 1e15:.1f} fF, Magic {extracted * 1e15:.1f} fF"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:model:srf_budget")
-def test_first_cut_spiral_meets_the_resonance_budget(model):
-    # The plan budgets at least 20 GHz of self-resonance, four times the bandwidth
-    assert model.resonance_hz / 1e9 >= 20, f"SRF {model.resonance_hz / 1e9:.2f} GHz"
+def test_design_spiral_meets_the_resonance_budget(tmp_path, kit):
+    # at least 20 GHz of self-resonance, four times the bandwidth
+    layout = db.Layout()
+    layout.dbu = 0.001
+    drawing.draw(layout, drawing.read_design(DESIGN), kit)
+    path = tmp_path / "spiral.gds"
+    layout.write(str(path))
+    resonance = load_spiral(path, kit).resonance_hz / 1e9
+    print(f"SRF of the design's spiral: {resonance:.2f} GHz")
+    assert resonance >= 20
+
+
+def test_report_table(tmp_path, gds, model, capsys):
+    from cicala import model_report
+    text = model_report.table(model, "spiral.gds")
+    body = [line for line in text.splitlines() if re.match(r"\| [\d.]+ \|", line)]
+    assert len(body) == len(model_report.FREQUENCIES_GHZ)
+    # the 2 GHz row against the hand Q of 5.06 above
+    frequency, _, resistance, quality, loss = model_report.rows(model, (2,))[0]
+    assert quality == pytest.approx(5.06, rel=0.1)
+    assert loss == pytest.approx(6.188, rel=0.01)
+    assert model_report.main([str(gds), str(tmp_path / "report")]) == 0
+    assert (tmp_path / "report/spiral_model.png").stat().st_size > 1000
+    assert model_report.main([str(tmp_path / "none.gds"), str(tmp_path / "report")]) == 1
+    assert "none.gds: no such file" in capsys.readouterr().err

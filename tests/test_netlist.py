@@ -23,15 +23,15 @@ def micro(text):
 
 
 def test_inductor_instance_against_hand_reading(design):
-    # First cut: 4 turns, w = 5 um, s = 2 um, d_out = 130 um, drawn as one TopMetal2 piece.
+    # The record's spiral: 4 turns, w = 4 um, s = 2 um, d_out = 120 um, drawn as one TopMetal2 piece.
     # Both leads leave the left flat, so the deck keeps only the right edge of the core's
-    # extent (130 um) and takes off 2 nr_r w: d = 130 - 10 = 120 um.
+    # extent (120 um) and takes off 2 nr_r w: d = 120 - 8 = 112 um.
     line = [line for line in top_netlist(design, spiral_reading(design)).splitlines() if line.startswith("XL1")][0]
     found = values(line)
     assert line.split()[1:5] == ["VDD", "PK", "VSS", "inductor2"]
-    assert micro(found["w"]) == pytest.approx(5.0, rel=0.01)
+    assert micro(found["w"]) == pytest.approx(4.0, rel=0.01)
     assert micro(found["s"]) == pytest.approx(2.0, rel=0.01)
-    assert micro(found["d"]) == pytest.approx(120.0, rel=0.01)
+    assert micro(found["d"]) == pytest.approx(112.0, rel=0.01)
     assert int(found["nr_r"]) == 1
 
 

@@ -1,4 +1,4 @@
-"""Values read from the IHP SG13G2 kit: the ITF stack, the layer table, the DRC rules and the rppd model."""
+"""Values read from the IHP SG13G2 kit: the ITF stack, the substrate, the layer table, the DRC rules and the rppd model."""
 
 import dataclasses
 import functools
@@ -7,9 +7,12 @@ import os
 import re
 from pathlib import Path
 
+import pypdf
+
 KIT_NAME = "ihp-sg13g2"
 ITF = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
+PROCESS_SPEC = "libs.doc/doc/SG13G2_os_process_spec.pdf"
 # the rule tables of the kit's DRC deck, in the order that run_drc.py reads them
 DRC_RULES = ("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json",
              "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
@@ -97,18 +100,27 @@ class Kit:
     def oxide_between(self, lower, upper):
         """Thickness and series permittivity of the dielectric from the top of one conductor to the bottom of another."""
         low = self.conductor(lower).bottom_um + self.conductor(lower).thickness_um
-        high = self.conductor(upper).bottom_um
-        thickness = self.isolation_um(lower, upper)
+        self.isolation_um(lower, upper)
+        return self._series(low, self.conductor(upper).bottom_um)
+
+    def oxide_below(self, name):
+        """Thickness and series permittivity of the dielectric from the substrate to a conductor's bottom."""
+        return self._series(0.0, self.conductor(name).bottom_um)
+
+    def _series(self, low, high):
         inverse = 0.0
         for layer in self.dielectrics:
             overlap = min(high, layer.bottom_um + layer.thickness_um) - max(low, layer.bottom_um)
             if overlap > 0:
                 inverse += overlap / layer.permittivity
-        return thickness, thickness / inverse
+        return high - low, (high - low) / inverse
 
     def height_um(self, name):
         """Height of a conductor's bottom over the substrate (the bottom of the ITF stack)."""
         return self.conductor(name).bottom_um
+
+    def substrate(self):
+        return read_substrate(self.root / PROCESS_SPEC)
 
 
 @functools.lru_cache(maxsize=None)
@@ -234,6 +246,47 @@ def read_layers(path):
     if not layers:
         raise KitError(f"{path}: no layer entries")
     return layers
+
+
+@dataclasses.dataclass(frozen=True)
+class Substrate:
+    minimum_ohm_cm: float
+    target_ohm_cm: float
+    maximum_ohm_cm: float
+
+
+# pypdf gives the Symbol font's Omega as a W
+RSBLK = re.compile(r"Substrate\s+Resistivity\s+RSBLK\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
+
+
+@functools.lru_cache(maxsize=None)
+def read_substrate(path):
+    """Substrate resistivity RSBLK (minimum, target, maximum) from section 2.13 of the process specification."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: no such file")
+    try:
+        pages = pypdf.PdfReader(path).pages
+        text = "\n".join(page.extract_text() for page in pages)
+    except (pypdf.errors.PyPdfError, ValueError, KeyError) as error:
+        raise KitError(f"{path}: cannot read the PDF ({error})") from None
+    return parse_substrate(text, path)
+
+
+def parse_substrate(text, source):
+    found = RSBLK.findall(text)
+    if len(found) != 1:
+        raise KitError(f"{source}: {len(found)} lines of RSBLK, expected one")
+    unit, *values = found[0]
+    if unit not in ("Wcm", "\u03a9cm", "Ohmcm"):
+        raise KitError(f"{source}: RSBLK in '{unit}', expected Ohm cm")
+    try:
+        minimum, target, maximum = (float(value) for value in values)
+    except ValueError:
+        raise KitError(f"{source}: RSBLK values {' '.join(values)} are not numbers") from None
+    if not 0 < minimum <= target <= maximum:
+        raise KitError(f"{source}: RSBLK {minimum} {target} {maximum} is not a positive minimum, target and maximum")
+    return Substrate(minimum, target, maximum)
 
 
 def load_kit(name=KIT_NAME, pdk_root=None):

@@ -1,4 +1,4 @@
-"""First spiral model: current-sheet inductance, DC resistance and shunt capacitance of the drawn spiral."""
+"""Spiral model: current-sheet inductance, skin and eddy loss, and the pi subcircuit of the drawn spiral."""
 
 import argparse
 import dataclasses
@@ -7,12 +7,16 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
+from scipy.optimize import brentq, least_squares
 
 from cicala.kit import KitError, load_kit
 from cicala.layout.spiral import deck_reading, layer_region
 
 MU0 = 4e-7 * math.pi
 EPSILON0 = 8.8541878128e-12
+# a property of silicon, which the kit's files do not give
+SILICON_PERMITTIVITY = 11.7
 
 # Current-sheet coefficients c1 to c4 (Supplemental Notes on Planar Spiral Inductances, Table 1)
 COEFFICIENTS = {
@@ -20,25 +24,193 @@ COEFFICIENTS = {
     "hexagon": (1.09, 2.23, 0.00, 0.17),
     "octagon": (1.07, 2.29, 0.00, 0.19),
 }
+SIDES = {"square": 4, "hexagon": 6, "octagon": 8}
+
+# the band of the R-L ladder fit
+FIT_LOW_HZ = 1e8
+FIT_HIGH_HZ = 2e10
+FIT_POINTS = 41
+RESISTANCE_WEIGHT = 4
 
 
 class ModelError(Exception):
     pass
 
 
+# Inductance
+
+def fill_factor(outer_um, inner_um):
+    """rho of eq. 2, from d_out and d_in across flats."""
+    if inner_um <= 0:
+        raise ModelError(f"d_in = {inner_um} um: must be positive")
+    if outer_um <= inner_um:
+        raise ModelError(f"d_out = {outer_um} um, d_in = {inner_um} um: d_out must exceed d_in")
+    return (outer_um - inner_um) / (outer_um + inner_um)
+
+
+def sheet_inductance_h(turns, average_um, fill, coefficients):
+    """Eq. 1 with the coefficients c1 to c4."""
+    if turns < 1:
+        raise ModelError(f"turns = {turns}: at least one turn")
+    if average_um <= 0:
+        raise ModelError(f"d_avg = {average_um} um: must be positive")
+    if not 0 < fill < 1:
+        raise ModelError(f"rho = {fill}: must lie between 0 and 1")
+    c1, c2, c3, c4 = coefficients
+    return MU0 * turns ** 2 * average_um * 1e-6 * c1 / 2 * (math.log(c2 / fill) + c3 * fill + c4 * fill ** 2)
+
+
 def current_sheet_h(turns, outer_um, inner_um, shape="octagon"):
-    """Inductance in H from eq. 1 of the notes, diameters across flats."""
+    """Inductance in H of a square, hexagonal or octagonal spiral, diameters across flats."""
     if shape not in COEFFICIENTS:
         raise ModelError(f"shape '{shape}': the current sheet knows {', '.join(COEFFICIENTS)}")
-    if turns <= 0:
-        raise ModelError(f"turns = {turns}: must be positive")
-    if inner_um <= 0 or outer_um <= inner_um:
-        raise ModelError(f"d_out = {outer_um} um, d_in = {inner_um} um: need d_out > d_in > 0")
-    c1, c2, c3, c4 = COEFFICIENTS[shape]
-    average = (outer_um + inner_um) / 2 * 1e-6
-    fill = (outer_um - inner_um) / (outer_um + inner_um)
-    return MU0 * turns ** 2 * average * c1 / 2 * (math.log(c2 / fill) + c3 * fill + c4 * fill ** 2)
+    fill = fill_factor(outer_um, inner_um)
+    return sheet_inductance_h(turns, (outer_um + inner_um) / 2, fill, COEFFICIENTS[shape])
 
+
+def polygon_coefficients(sides):
+    """c1 to c4 of the general-polygon form (eq. 3) for a regular polygon of `sides` sides.
+
+    Eq. 3 as printed has the prefactor mu n^2 d_avg A_out/(pi d_out^2). Eq. 1 has
+    mu n^2 d_avg c1/2, and c1 is the outer area over the area of the inscribed
+    circle, A_out/(pi d_out^2/4). So c1/2 = 2 A_out/(pi d_out^2), twice the printed
+    prefactor, and the printed form gives half of Table 1 for every shape. We use
+    2 A_out/(pi d_out^2). With d_out across flats, A_out = N (d_out/2)^2 tan(pi/N).
+    """
+    if isinstance(sides, bool) or not isinstance(sides, int) or sides < 3:
+        raise ModelError(f"N = {sides}: a polygon has a whole number of at least 3 sides")
+    outer_area_over_circle = sides * math.tan(math.pi / sides) / math.pi
+    return outer_area_over_circle, 2.46 - 1.56 / sides, 0.0, 0.20 - 1.12 / sides ** 2
+
+
+def polygon_h(turns, outer_um, inner_um, sides):
+    """Inductance in H of a spiral on a regular polygon of any number of sides (eq. 3, corrected)."""
+    coefficients = polygon_coefficients(sides)
+    fill = fill_factor(outer_um, inner_um)
+    return sheet_inductance_h(turns, (outer_um + inner_um) / 2, fill, coefficients)
+
+
+# Series resistance
+
+def _frequencies(frequency_hz):
+    frequency = np.asarray(frequency_hz, dtype=float)
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise ModelError(f"frequency {frequency_hz} Hz: must be above zero")
+    return frequency
+
+
+def skin_resistance_ohm(length_um, width_um, sheet_ohm, thickness_um, frequency_hz):
+    """Eq. 4: a track of sheet resistance sheet_ohm and thickness thickness_um, at frequency_hz."""
+    frequency = _frequencies(frequency_hz)
+    thickness = thickness_um * 1e-6
+    conductivity = 1 / (sheet_ohm * thickness)
+    depth = 1 / np.sqrt(np.pi * frequency * MU0 * conductivity)
+    return length_um / width_um / (conductivity * depth * -np.expm1(-thickness / depth))
+
+
+def eddy_formula(conductivity, turns, frequency, average_m, fill, insulation, skin, e=math.e):
+    """Eq. 5 in SI units, with z_ins and z_sub already normalised to d_avg. Takes sympy symbols too."""
+    return conductivity / (4 * e) * (MU0 * turns * frequency) ** 2 * average_m ** 3 * \
+        fill ** 0.7 * insulation ** -0.55 * skin ** 0.1
+
+
+def eddy_resistance_ohm(turns, average_um, fill, frequency_hz, substrate_ohm_cm, insulation_um):
+    """Eq. 5: substrate eddy loss of a spiral insulation_um over a substrate of substrate_ohm_cm."""
+    frequency = _frequencies(frequency_hz)
+    if substrate_ohm_cm <= 0 or insulation_um <= 0 or average_um <= 0:
+        raise ModelError(f"substrate {substrate_ohm_cm} Ohm cm, insulation {insulation_um} um, "
+                         f"d_avg {average_um} um: each must be positive")
+    conductivity = 1 / (substrate_ohm_cm * 1e-2)
+    average = average_um * 1e-6
+    skin = 1 / np.sqrt(np.pi * frequency * MU0 * conductivity)
+    return eddy_formula(conductivity, turns, frequency, average, fill, insulation_um * 1e-6 / average, skin / average)
+
+
+@dataclasses.dataclass(frozen=True)
+class Loss:
+    """Series resistance of one spiral against frequency, lengths in um."""
+    track_um: float
+    width_um: float
+    sheet_ohm: float
+    thickness_um: float
+    fixed_ohm: float
+    turns: int
+    average_um: float
+    fill: float
+    substrate_ohm_cm: float
+    insulation_um: float
+
+    @property
+    def dc_ohm(self):
+        return self.sheet_ohm * self.track_um / self.width_um + self.fixed_ohm
+
+    def metal_ohm(self, frequency_hz):
+        return skin_resistance_ohm(self.track_um, self.width_um, self.sheet_ohm, self.thickness_um,
+                                   frequency_hz) + self.fixed_ohm
+
+    def eddy_ohm(self, frequency_hz):
+        return eddy_resistance_ohm(self.turns, self.average_um, self.fill, frequency_hz,
+                                   self.substrate_ohm_cm, self.insulation_um)
+
+    def ohms(self, frequency_hz):
+        return self.metal_ohm(frequency_hz) + self.eddy_ohm(frequency_hz)
+
+
+# R-L ladder
+
+@dataclasses.dataclass(frozen=True)
+class Ladder:
+    """Ls and Rs0 in series with branches of R parallel to L."""
+    series_h: float
+    dc_ohm: float
+    branches: tuple
+
+    def impedance(self, frequency_hz):
+        omega = 2 * np.pi * _frequencies(frequency_hz)
+        impedance = self.dc_ohm + 1j * omega * self.series_h
+        for ohms, henry in self.branches:
+            impedance = impedance + ohms * 1j * omega * henry / (ohms + 1j * omega * henry)
+        return impedance
+
+    def resistance_ohm(self, frequency_hz):
+        return self.impedance(frequency_hz).real
+
+    def inductance_h(self, frequency_hz):
+        return self.impedance(frequency_hz).imag / (2 * np.pi * _frequencies(frequency_hz))
+
+
+def fit_ladder(loss, inductance_h, low_hz=FIT_LOW_HZ, high_hz=FIT_HIGH_HZ, points=FIT_POINTS):
+    """Rs0, Ls and two R-L branches that follow loss.ohms(f) and the inductance over the band.
+
+    A branch that adds resistance at high frequency gives up its inductance there, so
+    the inductance cannot stay flat while the resistance rises as eq. 4 says. The fit
+    weighs the resistance four times the inductance. Eq. 4 already rises as sqrt(f) at
+    0.1 GHz, so Rs0 is fitted too and lies above the DC resistance.
+    """
+    frequency = np.geomspace(low_hz, high_hz, points)
+    target = loss.ohms(frequency)
+    rise = max(target[-1] - target[0], 1e-3 * target[0])
+
+    def ladder(values):
+        dc, first, second, first_h, second_h, series_h = np.exp(values)
+        return Ladder(series_h, dc, ((first, first_h), (second, second_h)))
+
+    def residuals(values):
+        impedance = ladder(values).impedance(frequency)
+        return np.concatenate([RESISTANCE_WEIGHT * (impedance.real / target - 1),
+                               impedance.imag / (2 * np.pi * frequency * inductance_h) - 1])
+
+    # branch corners at 1 and 10 GHz, or else at 0.5 and 40 GHz
+    for low_corner, high_corner in ((1e9, 1e10), (5e8, 4e10)):
+        start = np.log([target[0], 0.4 * rise, 0.6 * rise, 0.4 * rise / (2 * np.pi * low_corner),
+                        0.6 * rise / (2 * np.pi * high_corner), inductance_h])
+        result = least_squares(residuals, start, method="lm", xtol=1e-12, ftol=1e-12, max_nfev=4000)
+        if result.success:
+            return ladder(result.x)
+    raise ModelError(f"the R-L ladder fit did not converge: {result.message}")
+
+
+# Capacitance
 
 def edge_fringe_f_per_m(thickness_um, height_um, permittivity):
     """Fringe of one free edge of a line over a plane, in F/m.
@@ -49,9 +221,21 @@ def edge_fringe_f_per_m(thickness_um, height_um, permittivity):
     return EPSILON0 * permittivity * 1.40 * (thickness_um / height_um) ** 0.222
 
 
+def substrate_network(area_um2, resistivity_ohm_cm):
+    """Rsi and Csi under a footprint of area_um2: the spreading resistance of a disc of
+    that area on the half-space, and the capacitance that shares its field, R C = rho eps."""
+    radius = math.sqrt(area_um2 * 1e-12 / math.pi)
+    resistivity = resistivity_ohm_cm * 1e-2
+    ohms = resistivity / (4 * radius)
+    return ohms, EPSILON0 * SILICON_PERMITTIVITY * resistivity / ohms
+
+
+# Read-back
+
 @dataclasses.dataclass(frozen=True)
 class ReadBack:
     """What the model needs of a drawn spiral, measured on its GDS, lengths in um."""
+    shape: str
     turns: int
     width_um: float
     space_um: float
@@ -64,7 +248,24 @@ class ReadBack:
     underpass_width_um: float
     overlap_area_um2: float
     vias: int
+    shielded: bool
     reading: dict
+
+
+def shape_of(region):
+    """square, hexagon or octagon, from the directions of a region's edges."""
+    directions = set()
+    for edge in region.edges().each():
+        angle = math.degrees(math.atan2(edge.dy(), edge.dx())) % 180
+        directions.add(round(angle / 15) * 15 % 180)
+    if directions <= {0, 90}:
+        return "square"
+    # leads and jogs run at 0 and 90 degrees whichever way the hexagon's flats face
+    if directions <= {0, 60, 90, 120} or directions <= {0, 30, 90, 150}:
+        return "hexagon"
+    if directions <= {0, 45, 90, 135}:
+        return "octagon"
+    raise ModelError(f"edges at {sorted(directions)} degrees: not a square, hexagon or octagon")
 
 
 def read_back(cell, kit):
@@ -98,9 +299,14 @@ def read_back(cell, kit):
     half_gap = space // 2 + 1
     footprint = metal.sized(half_gap).sized(-half_gap)
 
+    # A Metal1 shield covers most of the footprint; slots leave about half of it open.
+    shield = layer_region(cell, kit, "Metal1").merged() & footprint.hulls()
+    shielded = shield.area() >= 0.25 * footprint.hulls().area()
+
     underpass_width = min(underpass.bbox().width(), underpass.bbox().height())
     overlap = (metal & underpass).merged().not_interacting(vias)
     return ReadBack(
+        shape=shape_of(metal),
         turns=len(crossings),
         width_um=width * dbu,
         space_um=space * dbu,
@@ -113,71 +319,137 @@ def read_back(cell, kit):
         underpass_width_um=underpass_width * dbu,
         overlap_area_um2=overlap.area() * dbu ** 2,
         vias=vias.count(),
+        shielded=shielded,
         reading=deck_reading(cell, kit),
     )
 
+
+# Model
 
 @dataclasses.dataclass(frozen=True)
 class Model:
     spiral: ReadBack
     inductance_h: float
-    resistance_ohm: float
+    loss: Loss
+    ladder: Ladder
     series_f: float
     shunt_f: float
+    substrate_ohm: float = 0.0
+    substrate_f: float = 0.0
+
+    @property
+    def resistance_ohm(self):
+        return self.loss.dc_ohm
+
+    def port_impedance(self, frequency_hz):
+        """Impedance at LA with LB and SUB grounded."""
+        omega = 2 * np.pi * _frequencies(frequency_hz)
+        admittance = 1 / self.ladder.impedance(frequency_hz) + 1j * omega * self.series_f
+        shunt = 1 / (1j * omega * self.shunt_f / 2)
+        if not self.spiral.shielded:
+            shunt = shunt + 1 / (1 / (2 * self.substrate_ohm) + 1j * omega * self.substrate_f / 2)
+        return 1 / (admittance + 1 / shunt)
+
+    def quality(self, frequency_hz):
+        impedance = self.port_impedance(frequency_hz)
+        return impedance.imag / impedance.real
 
     @property
     def resonance_hz(self):
-        """Self-resonance with LB grounded: Ls against Cs and the LA half of the shunt capacitance."""
-        return 1 / (2 * math.pi * math.sqrt(self.inductance_h * (self.series_f + self.shunt_f / 2)))
+        """Self-resonance with LB grounded, where the port's reactance turns capacitive."""
+        def reactance(frequency):
+            return float(self.port_impedance(frequency).imag)
+        estimate = 1 / (2 * math.pi * math.sqrt(self.inductance_h * (self.series_f + self.shunt_f / 2)))
+        low, high = estimate / 4, estimate * 4
+        if reactance(low) <= 0 or reactance(high) >= 0:
+            raise ModelError(f"no self-resonance between {low / 1e9:.3g} and {high / 1e9:.3g} GHz")
+        return brentq(reactance, low, high, xtol=1e3)
+
+
+def loss_of(spiral, kit):
+    """Series loss of the drawn spiral: TopMetal2 by eq. 4, underpass and vias at DC, eddy by eq. 5."""
+    top = kit.conductor("TopMetal2")
+    underpass = kit.conductor("TopMetal1").sheet_ohm * spiral.underpass_area_um2 / spiral.underpass_width_um ** 2
+    vias = kit.via("TopVia2").ohms / spiral.vias
+    return Loss(
+        track_um=spiral.metal_area_um2 / spiral.width_um,
+        width_um=spiral.width_um,
+        sheet_ohm=top.sheet_ohm,
+        thickness_um=top.thickness_um,
+        fixed_ohm=underpass + vias,
+        turns=spiral.turns,
+        average_um=(spiral.outer_um + spiral.inner_um) / 2,
+        fill=fill_factor(spiral.outer_um, spiral.inner_um),
+        substrate_ohm_cm=kit.substrate().target_ohm_cm,
+        insulation_um=kit.height_um("TopMetal2"),
+    )
 
 
 def model_of(spiral, kit):
-    inductance = current_sheet_h(spiral.turns, spiral.outer_um, spiral.inner_um, "octagon")
-
-    # DC resistance: the TopMetal2 track by squares, the TopMetal1 underpass and the via array
-    track = kit.conductor("TopMetal2").sheet_ohm * spiral.metal_area_um2 / spiral.width_um ** 2
-    underpass = kit.conductor("TopMetal1").sheet_ohm * spiral.underpass_area_um2 / spiral.underpass_width_um ** 2
-    vias = kit.via("TopVia2").ohms / spiral.vias
+    inductance = current_sheet_h(spiral.turns, spiral.outer_um, spiral.inner_um, spiral.shape)
+    loss = loss_of(spiral, kit)
 
     # Underpass under the turns, over the TopMetal1 to TopMetal2 oxide
     thickness, permittivity = kit.oxide_between("TopMetal1", "TopMetal2")
     series = EPSILON0 * permittivity * spiral.overlap_area_um2 * 1e-12 / (thickness * 1e-6)
 
-    # Area of the footprint and the fringe of its free edges, over the Metal1 shield. The
-    # shield's slots are far narrower than its 9.7 um depth, so it is taken as a plane.
-    height, permittivity = kit.oxide_between("Metal1", "TopMetal2")
+    # Area of the footprint and the fringe of its free edges, over the Metal1 shield or the
+    # substrate. The shield's slots are far narrower than its 9.7 um depth, so it is taken as a plane.
+    if spiral.shielded:
+        height, permittivity = kit.oxide_between("Metal1", "TopMetal2")
+    else:
+        height, permittivity = kit.oxide_below("TopMetal2")
     area = EPSILON0 * permittivity * spiral.footprint_area_um2 * 1e-12 / (height * 1e-6)
     fringe = edge_fringe_f_per_m(kit.conductor("TopMetal2").thickness_um, height, permittivity) * \
         spiral.footprint_perimeter_um * 1e-6
-    return Model(spiral, inductance, track + underpass + vias, series, area + fringe)
+    substrate = (0.0, 0.0) if spiral.shielded else \
+        substrate_network(spiral.footprint_area_um2, loss.substrate_ohm_cm)
+    return Model(spiral, inductance, loss, fit_ladder(loss, inductance), series, area + fringe, *substrate)
 
+
+# Subcircuit
 
 def _si(value):
     return f"{value:.6g}"
 
 
 def subcircuit(model, source):
-    reading = model.spiral.reading
-    shunt = _si(model.shunt_f / 2)
+    spiral, ladder, reading = model.spiral, model.ladder, model.spiral.reading
+    (first_ohm, first_h), (second_ohm, second_h) = ladder.branches
+    half = _si(model.shunt_f / 2)
     lines = [
-        f"* Generated by cicala.spiral from {source}: {model.spiral.turns} turns, w = {model.spiral.width_um:g} um, "
-        f"s = {model.spiral.space_um:g} um, d_out = {model.spiral.outer_um:g} um",
-        f"* L = {model.inductance_h * 1e9:.4g} nH, R = {model.resistance_ohm:.4g} Ohm, Cs = {model.series_f * 1e15:.4g} fF, "
+        f"* Generated by cicala.spiral from {source}: {spiral.shape}, {spiral.turns} turns, "
+        f"w = {spiral.width_um:g} um, s = {spiral.space_um:g} um, d_out = {spiral.outer_um:g} um",
+        f"* L = {model.inductance_h * 1e9:.4g} nH, R = {model.resistance_ohm:.4g} Ohm at DC and "
+        f"{float(model.loss.ohms(5e9)):.4g} Ohm at 5 GHz, Cs = {model.series_f * 1e15:.4g} fF, "
         f"Cox = {model.shunt_f * 1e15:.4g} fF, SRF = {model.resonance_hz / 1e9:.4g} GHz",
         f".subckt inductor2 LA LB SUB w={reading['w']:.6g}u s={reading['s']:.6g}u d={reading['d']:.6g}u "
         f"nr_r={reading['nr_r']} shunt=1",
-        f"Ls LA mid {_si(model.inductance_h)}",
-        f"Rs mid LB {_si(model.resistance_ohm)}",
+        f"Ls LA n1 {_si(ladder.series_h)}",
+        f"Rs0 n1 n2 {_si(ladder.dc_ohm)}",
+        f"R1 n2 n3 {_si(first_ohm)}",
+        f"L1 n2 n3 {_si(first_h)}",
+        f"R2 n3 LB {_si(second_ohm)}",
+        f"L2 n3 LB {_si(second_h)}",
         f"Cs LA LB {_si(model.series_f)}",
-        f"Cox1 LA SUB {{shunt*{shunt}}}",
-        f"Cox2 LB SUB {{shunt*{shunt}}}",
-        ".ends inductor2",
     ]
+    if spiral.shielded:
+        lines += [f"Cox1 LA SUB {{shunt*{half}}}", f"Cox2 LB SUB {{shunt*{half}}}"]
+    else:
+        # shunt = 0 leaves the substrate nodes on a resistance a billion times Rsi
+        ohms, farads = _si(2 * model.substrate_ohm), _si(model.substrate_f / 2)
+        for index, terminal in ((1, "LA"), (2, "LB")):
+            lines += [f"Cox{index} {terminal} sub{index} {{shunt*{half}}}",
+                      f"Csi{index} sub{index} SUB {{shunt*{farads}}}",
+                      f"Rsi{index} sub{index} SUB {{{ohms}/max(shunt, 1e-9)}}"]
+    lines.append(".ends inductor2")
     return "\n".join(lines) + "\n"
 
 
 def shunt_elements(model):
     """The shunt capacitors as (name, terminal, value in F), for a netlist that sets shunt=0."""
+    if not model.spiral.shielded:
+        raise ModelError("the substrate network of a spiral without a shield has no plain-element form yet")
     half = model.shunt_f / 2
     return [("Cox1", "LA", half), ("Cox2", "LB", half)]
 
