@@ -147,9 +147,10 @@ def test_drc_rule_missing_tables(kit, tmp_path):
 # Substrate resistivity
 
 def test_substrate_resistivity(kit):
-    # Process specification, section 2.13: RSBLK 37.5, 50 and 62.5 Ohm cm
+    # Process specification, section 2.13: RSBLK 37.5, 50 and 62.5 Ohm cm; section 1.2: eR = 11.9
     substrate = kit.substrate()
     assert (substrate.minimum_ohm_cm, substrate.target_ohm_cm, substrate.maximum_ohm_cm) == (37.5, 50.0, 62.5)
+    assert substrate.permittivity == 11.9
 
 
 def test_substrate_missing_file(tmp_path):
@@ -174,15 +175,26 @@ def test_substrate_pdf_without_the_key(tmp_path):
         read_substrate(blank)
 
 
-@pytest.mark.parametrize("line, words", [
-    ("Substrate Resistivity RSBLK Wcm 37.5 50 62.5\nSubstrate Resistivity RSBLK Wcm 37.5 50 62.5", "2 lines"),
-    ("Substrate Resistivity RSBLK kWcm 37.5 50 62.5", "in 'kWcm'"),
-    ("Substrate Resistivity RSBLK Wcm 37.5 fifty 62.5", "not numbers"),
-    ("Substrate Resistivity RSBLK Wcm 62.5 50 37.5", "not a positive minimum"),
-    ("Substrate Resistivity RSBLK Wcm 0 50 62.5", "not a positive minimum"),
+GOOD_RSBLK = "Substrate Resistivity RSBLK Wcm 37.5 50 62.5"
+GOOD_SILICON = "eR = 11.9,  s = 20 Wcm\neR = 11.9, s =50 Wcm"
+
+
+@pytest.mark.parametrize("text, words", [
+    (f"{GOOD_RSBLK}\n{GOOD_RSBLK}\n{GOOD_SILICON}", "2 lines"),
+    (f"Substrate Resistivity RSBLK kWcm 37.5 50 62.5\n{GOOD_SILICON}", "in 'kWcm'"),
+    (f"Substrate Resistivity RSBLK Wcm 37.5 fifty 62.5\n{GOOD_SILICON}", "not numbers"),
+    (f"Substrate Resistivity RSBLK Wcm 62.5 50 37.5\n{GOOD_SILICON}", "not a positive minimum"),
+    (f"Substrate Resistivity RSBLK Wcm 0 50 62.5\n{GOOD_SILICON}", "not a positive minimum"),
+    (GOOD_RSBLK, "silicon eR in the cross-section is missing"),
+    (f"{GOOD_RSBLK}\neR = 11.9, s = 20 Wcm\neR = 11.7, s = 50 Wcm", "silicon eR in the cross-section is 11.7, 11.9"),
+    (f"{GOOD_RSBLK}\neR = 11.9., s = 50 Wcm", "silicon eR 11.9. is not a number"),
 ])
-def test_substrate_bad_text(line, words):
+def test_substrate_bad_text(text, words):
     with pytest.raises(KitError, match="^spec.pdf: ") as caught:
-        parse_substrate(line, "spec.pdf")
+        parse_substrate(text, "spec.pdf")
     assert words in str(caught.value)
-    assert parse_substrate("Substrate Resistivity RSBLK Wcm 37.5 50 62.5", "spec.pdf").target_ohm_cm == 50.0
+
+
+def test_substrate_good_text():
+    substrate = parse_substrate(f"{GOOD_RSBLK}\n{GOOD_SILICON}", "spec.pdf")
+    assert (substrate.target_ohm_cm, substrate.permittivity) == (50.0, 11.9)

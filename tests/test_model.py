@@ -162,10 +162,10 @@ def test_port_impedance_against_a_second_simulation(tmp_path, gds, kit, model, s
 
 def test_substrate_network_against_hand_calculation():
     # 8960 um2 is a disc of radius 53.40 um: R = 0.5 Ohm m / (4 x 53.40 um) = 2340.6 Ohm,
-    # C = 4 eps_si a = 4 x 11.7 x 8.854e-12 x 53.40e-6 = 22.13 fF
-    ohms, farads = substrate_network(8960, 50)
+    # C = 4 eps_si a = 4 x 11.9 x 8.854e-12 x 53.40e-6 = 22.51 fF
+    ohms, farads = substrate_network(8960, 50, 11.9)
     assert ohms == pytest.approx(2340.6, rel=1e-4)
-    assert farads * 1e15 == pytest.approx(22.13, rel=1e-3)
+    assert farads * 1e15 == pytest.approx(22.51, rel=1e-3)
 
 
 def test_unshielded_spiral_has_a_substrate_network(kit, model):

@@ -253,10 +253,13 @@ class Substrate:
     minimum_ohm_cm: float
     target_ohm_cm: float
     maximum_ohm_cm: float
+    permittivity: float
 
 
 # pypdf gives the Symbol font's Omega as a W
 RSBLK = re.compile(r"Substrate\s+Resistivity\s+RSBLK\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
+# the silicon layers of the cross-section in section 1.2, as "eR = 11.9, s = 50 Wcm"
+SILICON = re.compile(r"eR\s*=\s*(\S+?),\s*s\s*=\s*\S+\s*(?:Wcm|\u03a9cm|Ohmcm)")
 
 
 @functools.lru_cache(maxsize=None)
@@ -286,7 +289,16 @@ def parse_substrate(text, source):
         raise KitError(f"{source}: RSBLK values {' '.join(values)} are not numbers") from None
     if not 0 < minimum <= target <= maximum:
         raise KitError(f"{source}: RSBLK {minimum} {target} {maximum} is not a positive minimum, target and maximum")
-    return Substrate(minimum, target, maximum)
+
+    permittivities = set(SILICON.findall(text))
+    if len(permittivities) != 1:
+        raise KitError(f"{source}: silicon eR in the cross-section is {', '.join(sorted(permittivities)) or 'missing'}, "
+                       f"expected one value")
+    permittivity = permittivities.pop()
+    try:
+        return Substrate(minimum, target, maximum, float(permittivity))
+    except ValueError:
+        raise KitError(f"{source}: silicon eR {permittivity} is not a number") from None
 
 
 def load_kit(name=KIT_NAME, pdk_root=None):

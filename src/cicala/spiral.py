@@ -15,8 +15,6 @@ from cicala.layout.spiral import deck_reading, layer_region
 
 MU0 = 4e-7 * math.pi
 EPSILON0 = 8.8541878128e-12
-# a property of silicon, which the kit's files do not give
-SILICON_PERMITTIVITY = 11.7
 
 # Current-sheet coefficients c1 to c4 (Supplemental Notes on Planar Spiral Inductances, Table 1)
 COEFFICIENTS = {
@@ -221,13 +219,13 @@ def edge_fringe_f_per_m(thickness_um, height_um, permittivity):
     return EPSILON0 * permittivity * 1.40 * (thickness_um / height_um) ** 0.222
 
 
-def substrate_network(area_um2, resistivity_ohm_cm):
+def substrate_network(area_um2, resistivity_ohm_cm, permittivity):
     """Rsi and Csi under a footprint of area_um2: the spreading resistance of a disc of
     that area on the half-space, and the capacitance that shares its field, R C = rho eps."""
     radius = math.sqrt(area_um2 * 1e-12 / math.pi)
     resistivity = resistivity_ohm_cm * 1e-2
     ohms = resistivity / (4 * radius)
-    return ohms, EPSILON0 * SILICON_PERMITTIVITY * resistivity / ohms
+    return ohms, EPSILON0 * permittivity * resistivity / ohms
 
 
 # Read-back
@@ -403,7 +401,7 @@ def model_of(spiral, kit):
     fringe = edge_fringe_f_per_m(kit.conductor("TopMetal2").thickness_um, height, permittivity) * \
         spiral.footprint_perimeter_um * 1e-6
     substrate = (0.0, 0.0) if spiral.shielded else \
-        substrate_network(spiral.footprint_area_um2, loss.substrate_ohm_cm)
+        substrate_network(spiral.footprint_area_um2, loss.substrate_ohm_cm, kit.substrate().permittivity)
     return Model(spiral, inductance, loss, fit_ladder(loss, inductance), series, area + fringe, *substrate)
 
 

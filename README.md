@@ -29,7 +29,10 @@ make test            # pytest, the views, pex, then signoff run signoff/tia.toml
 ```
 
 `make schematics` copies rebuilt schematics and the spiral model into `cells/` and `models/`
-after a change of the record. The benches are in `benches/`; `signoff sim signoff/tia.toml ac
+after a change of the record. `make model` prints L, R, Q and the self-resonance of the drawn
+spiral against frequency and plots them in `build/model/`, `make check-model` runs the spiral
+model's own tests, and `make benchmark` times one model evaluation and one subcircuit
+emission. `doc/model.md` explains the model. The benches are in `benches/`; `signoff sim signoff/tia.toml ac
 --corner ss_hot` runs one of them on the extracted netlist while designing, and
 `python -m cicala.bench DECK NETLIST FOLDER` runs one on any netlist of `tia` at tt.
 `bash .ci/run` installs what the project uses (Debian packages, and the pinned Python
@@ -45,8 +48,8 @@ stands in `signoff/pending`, one row each with its reason, and CI prints that li
 
 ## Packages
 
-Python 3.11 with numpy, scipy, sympy, optuna, spicelib, klayout, gdstk, laygo2, pypdf and
-pytest, pinned in `requirements.txt`. Every named package is served at the pinned version;
+Python 3.11 with numpy, scipy, sympy, optuna, spicelib, klayout, gdstk, laygo2, pypdf,
+matplotlib and pytest, pinned in `requirements.txt`. Every named package is served at the pinned version;
 numpy is 2.4.6, the newest release that runs on Python 3.11. The tools ngspice 45, Magic,
 netgen and KLayout, and the kit under `PDK_ROOT` (ihp-sg13g2), are taken from the machine.
 
@@ -54,10 +57,12 @@ netgen and KLayout, and the kit under `PDK_ROOT` (ihp-sg13g2), are taken from th
 
 `signoff run signoff/tia.toml` (run by `.ci/run` in a clean clone, 2026-12-25) ends in SIGNOFF
 PASS: DRC and LVS of `tia_core` and `tia`, every row of the specification at tt, ss_hot and
-ff_cold on the extracted netlist, both mismatch rows over 40 samples, and the three circuit
-faults. The worst margin is the bandwidth at ss_hot, 5.06 GHz against 5 GHz. The block measures
-178.76 um x 150 um (26,814 um2). The spiral model is a first model (current-sheet inductance,
-DC resistance, area and fringe capacitance), and the optimiser, the gm/ID tables, the
-Greenhouse check, the own layout rules and the views are not built yet. Each of those, and each
-listed miss, stands in `signoff/pending`. `doc/design.md` describes the block and its figures,
-and `doc/design_review.rst` the review of the plan.
+ff_cold on the extracted netlist, both mismatch rows over 40 samples, the three circuit faults
+and the three spiral-model faults. The worst margin is the bandwidth at ss_hot, 5.70 GHz
+against 5 GHz. The block measures 168.76 um x 140 um (23,626 um2). The spiral model carries
+the current sheet for the square, hexagon and octagon and the general polygon, the skin and
+eddy loss in a fitted R-L ladder, and the substrate network for a spiral without a shield.
+The optimiser, the gm/ID tables, the Greenhouse check, the own layout rules and the views are
+not built yet. Each of those, and each listed miss, stands in `signoff/pending`.
+`doc/design.md` describes the block and its figures, `doc/model.md` the spiral model, and
+`doc/design_review.rst` the review of the plan.

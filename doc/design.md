@@ -11,16 +11,34 @@ peaking node.
 
 | Cell | Contents | Size |
 |---|---|---|
-| `spiral` | the spiral, its TopMetal1 underpass, the slotted Metal1 shield and the IND marker | 150 um x 150 um |
-| `tia_core` | M1, M3, RL, RF and RD from the SG13_dev PCells, a ptap1 guard ring, the routing and the pads that meet the spiral's leads | 28.76 um x 83.47 um (the VSS run down to the shield's lead sets the height) |
-| `tia` | both cells abutted at x = 0, where the core ends and the marker starts, with the port labels; no wiring of its own | 178.76 um x 150 um, 26,814 um2 |
+| `spiral` | the spiral, its TopMetal1 underpass, the slotted Metal1 shield and the IND marker | 140 um x 140 um |
+| `tia_core` | M1, M3, RL, RF and RD from the SG13_dev PCells, a ptap1 guard ring, the routing and the pads that meet the spiral's leads | 28.76 um x 77.10 um (the VSS run down to the shield's lead sets the height) |
+| `tia` | both cells abutted at x = 0, where the core ends and the marker starts, with the port labels; no wiring of its own | 168.76 um x 140 um, 23,626 um2 |
 
 The sizes in the table are those that `make views` prints and that `signoff run` reports as
 `tia.area_um2`, from the run recorded at the end of this page.
 
-## First-cut sizes
+## Sizes
 
-The sizes are the lead design of the review. They are kept in `designs/tia150.sized.toml`,
+The sizes started as the lead design of the review (the first cut). When the spiral model
+gained the skin and eddy loss, the first cut's bandwidth at ss_hot fell from 5.06 to 4.85 GHz
+(`signoff run signoff/tia.toml --only spec` on 2026-12-25), so RD went from 120 to 100 Ohm and
+the spiral from w = 5 um and d_out = 130 um to w = 4 um and d_out = 120 um. The candidates
+were simulated at ss_hot and ff_cold on the first cut's extracted core, with each spiral's
+model and Cox swapped in and RD's length changed, by a script that is not kept (the optimiser
+will take this over):
+
+| Spiral (4 turns, s = 2 um) | RD (Ohm) | bandwidth at ss_hot (GHz) | peaking at ff_cold (dB) | SRF (GHz) |
+|---|---|---|---|---|
+| w = 5 um, d_out = 130 um (first cut) | 120 | 4.85 | 0.35 | 18.9 |
+| w = 5 um, d_out = 150 um | 120 | 5.59 | 1.45 | 15.2 |
+| w = 5 um, d_out = 130 um | 100 | 5.89 | 1.12 | 18.9 |
+| w = 5 um, d_out = 120 um | 100 | 5.34 | 0.45 | 21.4 |
+| w = 4 um, d_out = 115 um | 100 | 5.44 | 0.61 | 22.1 |
+| w = 4 um, d_out = 120 um (chosen) | 100 | 5.70 | 0.93 | 20.7 |
+
+The chosen pair leaves the widest bandwidth margin with under 1 dB of peaking and a
+self-resonance over 20 GHz, and it also shrinks the block. The sizes are kept in `designs/tia150.sized.toml`,
 whose first line says that the file is not generated, until the optimiser writes it. The rppd lengths are
 computed from the kit's sheet resistance at res_typ (260 Ohm per square) and its contact
 resistance, and `tests/test_rppd_sim.py` holds each against an ngspice operating point of the
@@ -32,11 +50,11 @@ kit's model within 1 percent.
 | RL | rppd | w = 4 um, l = 2.81 um (200 Ohm) | core load, VDD to X |
 | RF | rppd | w = 2 um, l = 3.2 um (450 Ohm) | feedback, X to IN |
 | M3 | sg13_lv_nmos | 30 fingers of 2 um, L = 0.13 um | post-stage, gate X, drain OUT |
-| RD | rppd | w = 4 um, l = 1.58 um (120 Ohm) | post-stage load, OUT to PK |
-| L1 | spiral | 4 turns, w = 5 um, s = 2 um, d_out = 130 um, d_in = 78 um | peaking, LA at VDD, LB at PK |
+| RD | rppd | w = 4 um, l = 1.27 um (100 Ohm) | post-stage load, OUT to PK |
+| L1 | spiral | 4 turns, w = 4 um, s = 2 um, d_out = 120 um, d_in = 76 um | peaking, LA at VDD, LB at PK |
 
-The spiral is near the review's 2.5 nH lead: the first spiral model gives 2.49 nH for the
-drawn geometry (below).
+The spiral is near the review's 2.5 nH lead: the spiral model gives 2.46 nH for the drawn
+geometry (`doc/model.md`).
 
 ## Spiral
 
@@ -52,11 +70,11 @@ Both leads end on the left edge of the marker, where the core abuts:
 
 | End | Layer | y on the left edge | Net |
 |---|---|---|---|
-| LA, outer end | TopMetal2 | 54.14 to 59.14 um | VDD |
-| LB, underpass | TopMetal1 | 82.14 to 87.14 um | PK |
+| LA, outer end | TopMetal2 | 52.265 to 56.265 um | VDD |
+| LB, underpass | TopMetal1 | 76.265 to 80.265 um | PK |
 | shield tap | Metal1 | 5.0 to 10.0 um | VSS |
 
-The shield is a square of Metal1 fingers from 5 to 145 um, 1.0 um wide with 0.8 um slots,
+The shield is a square of Metal1 fingers from 5 to 135 um, 1.0 um wide with 0.8 um slots,
 running across the spiral's current in each of the four quadrants. The fingers of a quadrant
 are joined by a 2 um spine along its outer edge, and the spines are broken at the top right
 corner, so that the merged shield is one piece with no hole around the centre. Note that the
@@ -73,12 +91,12 @@ The deck reads w and s as the smallest width and space of the TopMetal2 in the c
 the number of TopMetal2 pieces, and d from the edges of the core's extent that touch no pin,
 less 2 (nr_r - 1) s + 2 nr_r w. With both leads in the middle of the left side, the left edge
 and the two edges that meet it drop out, and only the right edge (d_out) is left. For the
-first cut this gives w = 5 um, s = 2 um, d = 130 - 2 x 5 = 120 um and nr_r = 1.
+record's spiral this gives w = 4 um, s = 2 um, d = 120 - 2 x 4 = 112 um and nr_r = 1.
 `cicala.layout.spiral.deck_reading` computes the same reading from the drawn cell, and
 `cicala.netlist` writes it onto the schematic's `inductor2` instance:
 
 ```
-XL1 VDD PK VSS inductor2 w=5u s=2u d=120u nr_r=1
+XL1 VDD PK VSS inductor2 w=4u s=2u d=112u nr_r=1
 ```
 
 The true turn count, d_out and d_in stay in the design record, for the model. The deck numbers
@@ -93,53 +111,26 @@ finger. RL and RD are turned so that one contact faces their transistor and the 
 the spiral's side. A ptap1 guard ring of four 1 um PCells surrounds the devices, and a fifth
 ties the substrate between the two transistors. Via stacks from TopMetal2 and TopMetal1 down to
 Metal2 meet the spiral's leads exactly at the edge. The core is mirrored in y when LB lies
-above LA, which is the case for the first cut, so that PK takes a straight run.
+above LA, which is the case for the record's spiral, so that PK takes a straight run.
 
 ## Spiral model
 
-`cicala.spiral` models the spiral that was drawn, never the record: it reads the `spiral` cell
-back from the GDS and measures it. A ray from the marker's centre to the right crosses each turn
-once, away from both leads, and gives the turn count, w, s, d_out and d_in. The areas of the
-TopMetal2 track, the TopMetal1 underpass and their overlap, and the TopVia2 count, come from the
-same cell. The model is emitted as the `inductor2` subcircuit, with the kit deck's reading of
-the cell as the defaults of its formal parameters:
+`cicala.spiral` reads the `spiral` cell back from the GDS, measures it and writes the
+`inductor2` subcircuit: Ls, Rs0 and an R-L ladder fitted to the skin and eddy loss, Cs for the
+underpass, and Cox1 and Cox2 to the shield, with the kit deck's reading of the cell as the
+defaults of its formal parameters. `doc/model.md` explains the model and its checks. For the
+record's spiral it gives 2.458 nH, 4.01 Ohm at DC and 9.67 Ohm at 5 GHz, 0.62 fF of Cs,
+53.0 fF of Cox and a self-resonance of 20.73 GHz with LB grounded (`make model`, 2026-12-25).
 
-```
-.subckt inductor2 LA LB SUB w=5u s=2u d=120u nr_r=1 shunt=1
-Ls LA mid 2.49105e-09
-Rs mid LB 3.45556
-Cs LA LB 9.7238e-16
-Cox1 LA SUB {shunt*3.06913e-14}
-Cox2 LB SUB {shunt*3.06913e-14}
-.ends inductor2
-```
-
-| Element | How it is computed | First cut |
-|---|---|---|
-| Ls | current-sheet expression of the planar-spiral notes (section 1.1, eq. 1), octagon row, with d_avg = 104 um and rho = 0.25 | 2.49 nH |
-| Rs | DC only: TopMetal2 squares (track area / w^2) at 11 mOhm, the underpass at 18 mOhm, four TopVia2 of 1.1 Ohm in parallel | 3.46 Ohm |
-| Cs | underpass overlap with the turns it crosses (75 um2), 2.8 um of oxide with er = 4.1 | 0.97 fF |
-| Cox1 + Cox2 | footprint area over the shield (9.73 um, er = 4.1) plus the fringe of its free edges | 61.4 fF |
-
-The shunt capacitance needs a word. The turns are 2 um apart and 9.73 um above the Metal1
-shield, so the field under a gap ends on the shield just as it does under the metal, and the
-edges that face a neighbouring turn have almost no fringe of their own. We therefore close the
-gaps between turns (the footprint, 9,012 um2) and add the fringe only on its free edges (the
-outer and inner rim and the lead, 709 um) at 39.1 aF/um, which is half of the edge term of
-Sakurai and Tamaru's line-over-plane fit at t/h = 3/9.73. Counting the fringe on both edges of
-every track instead would give 135 fF. The shield's 0.8 um slots are far narrower than its
-depth, so it is taken as a plane. The self-resonance with LB grounded (Ls against Cs and Cox1)
-is 17.9 GHz, under the plan's 20 GHz budget (listed miss `cicala:tests:model:srf_budget`).
-The skin and eddy loss, the ladder and the other shapes are the next step.
-
-Magic does not agree with this capacitance. Extracted alone with the kit's technology, the
-`spiral` cell gives 17.7 fF to the shield and 8.1 fF to the substrate, 25.8 fF in all, which is
-about the area term of the drawn metal alone. The kit's Magic technology reads the fill-block
-layers over the marker as obstruction metal on every level, and those shapes take most of the
-fringe. Without the fill-block layers Magic gives 88.6 fF, because it then counts the full
-fringe of every track. Both figures are from runs of `cicala.magic` on the first-cut cell on
-2026-12-25, the second on a copy with the fill-block layers deleted, and the test that holds the model within 20 percent of Magic stays in as a listed
-miss (`cicala:tests:model:magic_capacitance`).
+Magic does not agree with the model's shunt capacitance. Extracted alone with the kit's
+technology, the first-cut `spiral` cell gives 17.7 fF to the shield and 8.1 fF to the
+substrate, 25.8 fF in all, against the model's 61.4 fF, which is about the area term of the
+drawn metal alone. The kit's Magic technology reads the fill-block layers over the marker as
+obstruction metal on every level, and those shapes take most of the fringe. Without the
+fill-block layers Magic gives 88.6 fF, because it then counts the full fringe of every track.
+Both figures are from runs of `cicala.magic` on the first-cut cell on 2026-12-25, the second on
+a copy with the fill-block layers deleted, and the test that holds the model within 20 percent
+of Magic stays in as a listed miss (`cicala:tests:model:magic_capacitance`).
 
 ## Extracted netlist
 
@@ -147,7 +138,7 @@ Magic cannot extract the inductor, so `tia` is signed off on `build/pex/tia.spic
 `make pex` composes:
 
 1. `signoff extract signoff/tia.toml tia_core` writes Magic's netlist of the core, with its
-   devices and 53.3 fF of wiring capacitance.
+   devices and 51.4 fF of wiring capacitance.
 2. `cicala.pex` copies that subcircuit, finds the nets that the spiral's LA and LB pins land
    on (a KLayout connectivity run on `tia` with everything inside the marker cut away, so the
    spiral cannot join the two), and places one `inductor2` between them with shunt=0.
@@ -156,9 +147,9 @@ Magic cannot extract the inductor, so `tia` is signed off on `build/pex/tia.spic
 ```
 .subckt tia IN OUT VDD VSS
 Xcore IN OUT PK VDD VSS tia_core
-XL1 VDD PK VSS inductor2 w=5u s=2u d=120u nr_r=1 shunt=0
-Cox1_l1 VDD VSS 3.06913e-14
-Cox2_l1 PK VSS 3.06913e-14
+XL1 VDD PK VSS inductor2 w=4u s=2u d=112u nr_r=1 shunt=0
+Cox1_l1 VDD VSS 2.65066e-14
+Cox2_l1 PK VSS 2.65066e-14
 .ends tia
 ```
 
@@ -190,36 +181,41 @@ resistor (1.000 mA) and a 90/10 Ohm divider (20.0 dB). A circuit with no crossin
 ## Faults
 
 Three faults are planted in copies of the design record, and `signoff run` rebuilds the
-schematics, the layout and the extracted netlist from each (`make schematics pex`):
+schematics, the layout and the extracted netlist from each (`make schematics pex`). Three more
+are planted in the spiral model's source, and each must fail a named test of
+`make check-model` (`doc/model.md`).
 
 | Fault | Must fail | Caught by, in the run below |
 |---|---|---|
-| RF halved (225 Ohm) | `spec:transimpedance` | 49.73 dBOhm at ss_hot |
-| outermost spiral turn removed (3 turns, d_out 116 um, 1.45 nH) | `spec:bandwidth` | 3.95 GHz at ss_hot |
-| innermost spiral turn removed (3 turns, d_out 130 um, 1.75 nH) | `spec:bandwidth` | 4.20 GHz at ss_hot |
+| RF halved (225 Ohm) | `spec:transimpedance` | 48.49 dBOhm at ss_hot |
+| outermost spiral turn removed (3 turns, d_out 108 um, 1.44 nH) | `spec:bandwidth` | 4.33 GHz at ss_hot |
+| innermost spiral turn removed (3 turns, d_out 120 um, 1.70 nH) | `spec:bandwidth` | 4.63 GHz at ss_hot |
+| square and octagon rows of Table 1 swapped | `test_each_shape_against_hand_calculation` | FAILED |
+| fill factor inverted | `test_fill_factor_against_hand_calculation` | FAILED |
+| eddy term dropped | `test_eddy_term_at_5_ghz_on_a_10_mohm_cm_substrate` | FAILED |
 
 ## Status
 
 `signoff run signoff/tia.toml`, run by `.ci/run` in a clean clone on 2026-12-25, ends in
 SIGNOFF PASS. DRC and LVS pass for `tia_core` and `tia`, pex and every bench run on the
-extracted netlist, and the three faults are caught. These are the figures of that run:
+extracted netlist, and the six faults are caught. These are the figures of that run:
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| transimpedance (dBOhm) | at least 54 | 57.19 | 57.11 | 57.08 |
-| bandwidth (GHz) | at least 5 | 6.20 | 5.06 | 7.23 |
-| peaking (dB) | at most 1.5 | 0 | 0 | 0.40 |
-| noise (uA rms) | at most 1.2 | 0.659 | 0.735 | 0.579 |
-| supply current (mA) | at most 10 | 5.41 | 4.77 | 6.10 |
-| area (um2) | at most 50,000 | 26,814 | | |
-| bandwidth, stretch (GHz) | at least 7 | 6.20 | 5.06 | 7.23 |
-| PSRR at 1 GHz (dB) | none | 6.52 | 6.49 | 6.51 |
-| group delay ripple (ps) | none | 10.3 | 3.86 | 21.1 |
+| transimpedance (dBOhm) | at least 54 | 56.01 | 55.87 | 55.94 |
+| bandwidth (GHz) | at least 5 | 6.80 | 5.70 | 7.75 |
+| peaking (dB) | at most 1.5 | 0.25 | 0.06 | 0.93 |
+| noise (uA rms) | at most 1.2 | 0.660 | 0.737 | 0.580 |
+| supply current (mA) | at most 10 | 5.45 | 4.81 | 6.14 |
+| area (um2) | at most 50,000 | 23,626 | | |
+| bandwidth, stretch (GHz) | at least 7 | 6.80 | 5.70 | 7.75 |
+| PSRR at 1 GHz (dB) | none | 5.42 | 5.35 | 5.46 |
+| group delay ripple (ps) | none | 17.9 | 8.6 | 28.1 |
 
-Over 40 mismatch samples at tt, the transimpedance lies from 57.12 to 57.45 dBOhm (sigma
-0.083 dB) and the bandwidth from 6.05 to 6.25 GHz (sigma 0.045 GHz), so both mismatch rows
-hold. The bandwidth at ss_hot has 1.1 percent of margin, so the first cut has no room for
-the layout's later changes. On the schematic the same corner gives 6.01 GHz (`signoff sim
-signoff/tia.toml ac --corner ss_hot --schematic`, run on the same day), so the core's wiring
-capacitance costs about 16 percent of the bandwidth. The own items that are not built yet, and the listed
-misses, stand in `signoff/pending`.
+Over 40 mismatch samples at tt, the transimpedance lies from 55.91 to 56.25 dBOhm (sigma
+0.090 dB) and the bandwidth from 6.60 to 6.84 GHz (sigma 0.047 GHz), so both mismatch rows
+hold. The bandwidth at ss_hot has 14 percent of margin and the peaking at ff_cold 0.57 dB. On
+the schematic the same corner gives 6.73 GHz (`signoff sim signoff/tia.toml ac --corner ss_hot
+--schematic`, run on the same day), so the core's wiring capacitance costs about 15 percent of
+the bandwidth. The own items that are not built yet, and the listed misses, stand in
+`signoff/pending`.

@@ -1,0 +1,206 @@
+# The spiral model
+
+`cicala.spiral` models the spiral that was drawn, not the one in the design record. It reads
+the `spiral` cell back from the GDS, measures it, and writes the `inductor2` subcircuit that
+every schematic and extracted run of `tia` uses. Every metal, oxide and substrate value comes
+from the kit's files through `cicala.kit`. This page explains each part of the model with the
+numbers of the first-cut spiral (4 turns, w = 5 um, s = 2 um, d_out = 130 um, d_in = 78 um),
+which the tests use as their hand-calculated case, and then gives the figures of the spiral in
+the design record.
+
+## Reading the drawn spiral
+
+A ray from the marker's centre to the right crosses each turn once, away from both leads, and
+gives the turn count, w, s, d_out and d_in (across flats). The edge directions of the
+TopMetal2 give the shape (square, hexagon or octagon). The area of the TopMetal2 track, the
+TopMetal1 underpass and their overlap, and the TopVia2 count come from the same cell. The
+spiral counts as shielded when Metal1 covers at least a quarter of its footprint's hull. The
+slotted shield covers about half of it.
+
+## Inductance
+
+Eq. 1 of the planar-spiral notes (section 1.1) gives
+
+L = mu n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2),
+
+with d_avg = (d_out + d_in) / 2, rho = (d_out - d_in) / (d_out + d_in) and c1 to c4 from
+Table 1 for the square, hexagon and octagon. For the first cut, d_avg = 104 um and
+rho = 0.25, and the octagon row gives 2.4911 nH.
+
+For any other number of sides N we use the general-polygon form of eq. 3, with
+c2 = 2.46 - 1.56/N, c3 = 0 and c4 = 0.20 - 1.12/N^2. The prefactor needs a correction. As
+printed, eq. 3 has mu n^2 d_avg A_out / (pi d_out^2). In eq. 1, c1 is the outer area over the
+area of the inscribed circle, A_out / (pi d_out^2 / 4), so the prefactor c1 / 2 is
+2 A_out / (pi d_out^2), twice the printed one. The printed form gives half of Table 1 for every
+shape (0.486 to 0.490 of the octagon row in `tests/test_current_sheet.py`), and we use
+2 A_out / (pi d_out^2). With d_out across flats, A_out = N (d_out / 2)^2 tan(pi / N), so
+c1 = N tan(pi / N) / pi, which is 4/pi = 1.273 for the square and 1.055 for the octagon.
+
+With the corrected prefactor, N = 8 stays within 3 percent of the octagon row. The table is
+the output of `pytest -s tests/test_current_sheet.py` on 2026-12-25 (n = 3, d_out = 200 um):
+
+| rho | N = 8 (nH) | octagon row (nH) | difference |
+|---|---|---|---|
+| 0.3 | 1.8701 | 1.9080 | -1.98 % |
+| 0.4 | 1.5023 | 1.5345 | -2.10 % |
+| 0.5 | 1.2377 | 1.2660 | -2.23 % |
+| 0.6 | 1.0394 | 1.0648 | -2.38 % |
+| 0.7 | 0.8868 | 0.9100 | -2.55 % |
+| 0.8 | 0.7671 | 0.7888 | -2.75 % |
+
+The same run puts N = 6 within 0.5 percent of the hexagon row. N = 4 lies 2.5 to 12.0 percent
+under the square row, because eq. 3 has no c3 term and the square row's c3 is 0.18. That test
+stays in as a listed miss (`cicala:tests:model:polygon_square`). The drawn spirals take their
+shape's own row, so this affects only other values of N.
+
+## Series resistance
+
+The TopMetal2 track follows eq. 4 of the notes,
+
+R = l / (w sigma delta (1 - exp(-t / delta))), with delta = 1 / sqrt(pi f mu sigma),
+
+where l is the drawn track area over w (the jogs and the lead included) and sigma comes from
+the kit's sheet resistance and thickness (11 mOhm and 3 um, so 3.03e7 S/m). The TopMetal1
+underpass (18 mOhm per square) and the TopVia2 array (1.1 Ohm per via, four in parallel) add
+their DC values. For the first cut this is 3.46 Ohm at DC and 8.21 Ohm of metal at 5 GHz.
+
+Note that eq. 4 does not tend to the DC value smoothly. At 100 MHz the skin depth is 9.1 um,
+three times the track's thickness, yet eq. 4 already puts the first cut 15 percent over DC,
+because for thin metal it gives R_dc (1 + t / 2 delta). The test holds the limit at 1 Hz, where the two
+agree within 1e-4.
+
+The substrate eddy term is eq. 5,
+
+R_eddy = sigma_sub / (4e) (mu n f)^2 d_avg^3 rho^0.7 z_ins^-0.55 z_sub^0.1,
+
+with sigma_sub from the RSBLK target of the process specification (50 Ohm cm, read with pypdf
+from section 2.13), z_ins = 11.63 um / d_avg (the height of TopMetal2 over the substrate in
+the kit's stack) and z_sub = delta_sub / d_avg. On the kit's substrate the term is tiny, 0.24
+mOhm for the first cut at 5 GHz. The test therefore also holds it on a 10 mOhm cm substrate,
+where it is 0.795 Ohm against 8.21 Ohm of metal, against a hand calculation. A sympy test
+takes the logarithmic derivatives of the same expression and finds f^2, n^2 and d_avg^3 with
+z_ins and z_sub held fixed. Written out, the z terms turn these into f^1.95 and d_avg^3.45.
+
+The model uses the RSBLK target. The minimum and maximum (37.5 and 62.5 Ohm cm) are read as
+well but not used, because the eddy term is four orders of magnitude below the metal.
+
+## The pi subcircuit
+
+```
+.subckt inductor2 LA LB SUB w=4u s=2u d=112u nr_r=1 shunt=1
+Ls LA n1 2.12588e-09
+Rs0 n1 n2 4.82376
+R1 n2 n3 2.7657
+L1 n2 n3 4.15339e-10
+R2 n3 LB 11.9739
+L2 n3 LB 1.70948e-10
+Cs LA LB 6.22323e-16
+Cox1 LA SUB {shunt*2.65066e-14}
+Cox2 LB SUB {shunt*2.65066e-14}
+.ends inductor2
+```
+
+This is `models/inductor2.spice`, the model of the spiral in the design record. The formal
+parameters w, s, d and nr_r carry the kit deck's reading of the cell and are not used inside.
+shunt scales the shunt branch, so that the extracted netlist can set it to 0 and carry Cox1
+and Cox2 as plain capacitors.
+
+### Ladder
+
+Ls, Rs0 and two R-L branches are fitted to eq. 4 plus eq. 5 and to the current-sheet L at 41
+points from 0.1 to 20 GHz, with the resistance weighted four times the inductance. A branch
+that adds resistance at high frequency gives up its inductance there, so no ladder can hold L
+flat while R rises as the square root of f. The fit keeps R within 5 percent over the band and
+lets L move. The table is from `pytest -s tests/test_loss.py` on 2026-12-25, for the first cut
+on 50 Ohm cm:
+
+| f (GHz) | R of eq. 4 + 5 (Ohm) | R of the ladder (Ohm) | L of the ladder against the current sheet |
+|---|---|---|---|
+| 0.10 | 3.962 | 4.132 | +8.7 % |
+| 0.38 | 4.504 | 4.394 | +7.2 % |
+| 1.41 | 5.684 | 5.785 | -0.6 % |
+| 5.32 | 8.392 | 8.238 | -6.1 % |
+| 10.31 | 10.886 | 11.099 | -8.1 % |
+| 20.00 | 14.619 | 14.137 | -9.9 % |
+
+Rs0 follows eq. 4 at 100 MHz, so it lies over the DC resistance, by 0.81 Ohm for the
+record's spiral. Even if all of the 5.4 mA that the block draws at tt went through the
+spiral, this would move the operating point by 4.4 mV.
+
+### Capacitance
+
+Cs is the overlap of the underpass with the turns it crosses, under 2.8 um of oxide
+(er = 4.1). Cox is the capacitance of the spiral to the Metal1 shield, split equally between
+LA and LB. The turns are 2 um apart and 9.73 um above the shield, so the field under a gap
+ends on the shield just as it does under the metal, and an edge that faces a neighbouring turn
+has almost no fringe of its own. We therefore close the gaps between turns (the footprint) and
+add a fringe only on its free edges, the outer and inner rims and the lead. The fringe per
+edge is half of the edge term of Sakurai and Tamaru's line-over-plane fit,
+C / eps = 1.15 w / h + 2.80 (t / h)^0.222, which is 39.1 aF/um at t/h = 3/9.73. The shield's
+0.8 um slots are far narrower than its depth, so it is taken as a plane. For the first cut the
+footprint is 9,012 um2 and its free edges 709 um, which gives 61.4 fF. Counting the fringe on
+both edges of every track instead would give about 135 fF.
+
+Magic does not agree. Extracted alone with the kit's technology, the first-cut cell gives
+25.8 fF, and 88.6 fF without the fill-block layers (runs of `cicala.magic` on 2026-12-25). The
+design page explains why, and the test that holds the model within 20 percent of Magic stays
+in as a listed miss (`cicala:tests:model:magic_capacitance`).
+
+### Without a shield
+
+A spiral without a shield sees the substrate through 11.63 um of oxide. Each of Cox1 and
+Cox2 then goes to a node of its own, which reaches SUB through Rsi and Csi in parallel. The
+network is the spreading resistance of a disc of the footprint's area on the half-space,
+R = rho / 4a, with the capacitance that shares its field, R C = rho eps_si, and each half of
+the spiral takes 2R and C/2. rho is the RSBLK target and eps_si = 11.9 comes from the
+cross-section in section 1.2 of the process specification. The same figure shows a 3.75 um
+epitaxial layer of 20 Ohm cm on top, which we leave out because it is thin against the
+footprint's radius of about 50 um. For a footprint of 8,960 um2 the network is 2.34 kOhm and
+22.5 fF. Every element of the branch scales with shunt (Rsi as its conductance). The extracted
+netlist cannot yet carry this branch as plain elements, so `cicala.pex` refuses a spiral
+without a shield.
+
+## Checks
+
+The tests compare each kind of figure with a hand calculation at one point and with a second
+simulation where ngspice can give one:
+
+| Figure | Case | Hand or second value | Test |
+|---|---|---|---|
+| L, eq. 1 | n = 3, d_out 200 um, d_in 100 um | 2.0474, 1.7747 and 1.7683 nH (square, hexagon, octagon) | `test_current_sheet.py` |
+| L of the drawn spiral | first cut | 2.4911 nH | `test_model.py` |
+| R, eq. 4 | first cut, 5 GHz | 7.8032 Ohm of track | `test_loss.py` |
+| R, eq. 5 | first cut, 5 GHz, 10 mOhm cm | 0.79545 Ohm | `test_loss.py` |
+| Q | first cut, 2 GHz | 2 pi f L / R = 5.06, within 10 percent | `test_model.py` |
+| SRF | first cut | 1 / (2 pi sqrt(L (Cs + Cox/2))) = 17.92 GHz, within 8 percent | `test_model.py` |
+| port impedance | first cut, 1 and 5 GHz, with and without shield | ngspice on the emitted subcircuit, within 1 percent | `test_model.py` |
+| substrate network | 8,960 um2 at 50 Ohm cm, eps 11.9 | 2340.6 Ohm and 22.51 fF | `test_model.py` |
+| RSBLK and silicon eR | the kit's process specification | 37.5, 50 and 62.5 Ohm cm; 11.9 | `test_kit.py` |
+
+`make check-model` runs the current-sheet and loss
+tests, and three faults planted in the model's source (square and octagon rows swapped, the
+fill factor inverted, the eddy term dropped) must each fail one named test there.
+
+## The design's spiral
+
+`make model` prints L, R, Q and the self-resonance of the spiral in `build/gds/tia.gds` and
+draws them in `build/model/spiral_model.png`. For the record's spiral (4 turns, w = 4 um,
+s = 2 um, d_out = 120 um, d_in = 76 um) it gave on 2026-12-25: current-sheet L 2.458 nH, DC
+resistance 4.01 Ohm, Cs 0.62 fF, Cox 53.0 fF and a self-resonance of 20.73 GHz with LB
+grounded, which meets the 20 GHz budget of four times the bandwidth.
+
+| f (GHz) | L at the port (nH) | R at the port (Ohm) | Q |
+|---|---|---|---|
+| 0.1 | 2.708 | 4.849 | 0.35 |
+| 1 | 2.521 | 6.256 | 2.53 |
+| 2 | 2.406 | 7.509 | 4.03 |
+| 5 | 2.432 | 10.751 | 7.11 |
+| 10 | 2.911 | 22.213 | 8.23 |
+| 15 | 4.572 | 68.000 | 6.34 |
+
+## Speed
+
+`make benchmark` times the model on the record's spiral. On 2026-12-25 one evaluation (the
+current-sheet L and R at 5 GHz, what the optimiser asks of a candidate) took a median of
+0.024 ms over 2,000 calls, and one subcircuit emission (the ladder fit, the capacitances, the
+resonance and the text) a median of 8.4 ms over 50, against targets of 1 ms and 50 ms.
