@@ -99,9 +99,9 @@ class Kit:
 
     def oxide_between(self, lower, upper):
         """Thickness and series permittivity of the dielectric from the top of one conductor to the bottom of another."""
+        thickness = self.isolation_um(lower, upper)
         low = self.conductor(lower).bottom_um + self.conductor(lower).thickness_um
-        self.isolation_um(lower, upper)
-        return self._series(low, self.conductor(upper).bottom_um)
+        return self._series(low, low + thickness)
 
     def oxide_below(self, name):
         """Thickness and series permittivity of the dielectric from the substrate to a conductor's bottom."""
@@ -264,7 +264,8 @@ SILICON = re.compile(r"eR\s*=\s*(\S+?),\s*s\s*=\s*\S+\s*(?:Wcm|\u03a9cm|Ohmcm)")
 
 @functools.lru_cache(maxsize=None)
 def read_substrate(path):
-    """Substrate resistivity RSBLK (minimum, target, maximum) from section 2.13 of the process specification."""
+    """RSBLK (minimum, target, maximum) from section 2.13 of the process specification, and the
+    silicon permittivity from the cross-section in its section 1.2."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: no such file")
