@@ -22,7 +22,6 @@ COEFFICIENTS = {
     "hexagon": (1.09, 2.23, 0.00, 0.17),
     "octagon": (1.07, 2.29, 0.00, 0.19),
 }
-SIDES = {"square": 4, "hexagon": 6, "octagon": 8}
 
 # the band of the R-L ladder fit
 FIT_LOW_HZ = 1e8
