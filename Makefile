@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 # the source tree wins over the editable install, so a copy of the project runs its own code
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: setup views pex schematics model check-model benchmark test pytest signoff clean
+.PHONY: setup views pex schematics model check-model benchmark greenhouse spirals test pytest signoff clean
 
 setup: $(VENV)/.installed
 
@@ -32,7 +32,9 @@ pex: views
 # refresh the committed schematics after a change of the record
 schematics: views
 	cp build/cells/tia.spice build/cells/tia_core.spice cells/
-	mkdir -p models
+	$(PY) -m cicala.layout.corners build/spirals build/cells/spirals
+	mkdir -p cells/spirals models
+	cp build/cells/spirals/*.spice cells/spirals/
 	cp build/models/inductor2.spice models/
 
 # L, R, Q and SRF of the drawn spiral against frequency
@@ -45,6 +47,17 @@ check-model: setup
 
 benchmark: setup
 	$(PY) scripts/benchmark_spiral.py
+	$(PY) scripts/benchmark_greenhouse.py
+
+# Greenhouse sum of every sweep point against the current sheet
+greenhouse: setup
+	$(PY) -m cicala.greenhouse_sweep doc/greenhouse.md --build build/greenhouse --workers 2
+
+# the generator's range: standalone corner cells through the kit's DRC and LVS; spec and
+# pex stay out, so the run ends PARTIAL and is judged by its drc, lvs and rebuilt lines
+spirals: views
+	$(PY) -m cicala.layout.corners build/spirals build/cells/spirals
+	signoff run signoff/spirals.toml --only drc,lvs,rebuilt
 
 pytest: setup
 	$(PY) -m pytest -q

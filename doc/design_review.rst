@@ -94,7 +94,10 @@ First review
        breaks exact parallel matching, and the sweep's budget did not fit one core.
      - A sweep-only 60 degree mode, pairing within an angle tolerance, the inclined-pair
        term for any angle, and two workers.
-     - Not built yet (Greenhouse check).
+     - ``tests/test_greenhouse.py``: the N = 6 read-back holds only 0, 60 and 120 degree
+       directions, the 45 and 60 degree pairs (touching and apart) and a crossing pair are
+       held against a numerical Neumann integral, and the whole sweep runs on two workers
+       (0.6 s for 72 points in ``make benchmark``).
    * - R8
      - medium
      - Headroom and current were budgeted at ff_cold, but the drop across RD is largest at
@@ -102,6 +105,22 @@ First review
        triode.
      - Headroom and current constrained at that crossing.
      - Not built yet (crossing runs and the optimiser's constraints).
+   * - R9
+     - high
+     - The plan drew each turn as a closed octagon with one jog to the next. Built that way,
+       the generator drew 2 of the 24 octagon points of the Greenhouse sweep. At 2 turns and
+       rho = 0.8 the track is 41.9 um wide and the innermost flat 9.2 um long, while a jog
+       needs more than a pitch of 46.9 um. The Greenhouse check could not run on generated
+       GDS, and the optimiser's range would hold spirals that cannot be drawn.
+     - A jog-free spiral whose sides keep their direction and step in by (w + s)/N, and the
+       range's corners drawn as standalone cells through the kit's DRC and LVS.
+     - ``tests/test_spiral.py::test_every_sweep_point_draws``, a listed miss
+       (``cicala:tests:spiral:sweep_points``): 64 of the 72 points draw, and eight of the
+       fullest (rho = 0.8, and 2 turns at 0.7) are refused because no face across the last
+       sides of their inner turn leaves the end w wide and s clear of the turn across the hole. ``tests/test_spiral.py::test_turns_stay_one_space_apart``
+       and ``test_every_side_keeps_its_direction``; ``tests/test_greenhouse.py`` reads every
+       drawn point back; ``signoff run signoff/spirals.toml --only drc,lvs`` in CI on the
+       range's corners.
 
 Second review
 -------------

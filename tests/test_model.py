@@ -52,34 +52,36 @@ def test_inductance_against_hand_calculation(model):
 
 
 def test_resistance_against_hand_calculation(model):
-    # TopMetal2: centre lines across flats 125, 111, 97 and 83 um, an octagon's perimeter
-    # is 8 tan(22.5 deg) = 3.3137 times that, so 1378.5 um / 5 um x 11 mOhm = 3.033 Ohm.
-    # Underpass 36 um x 5 um of TopMetal1 at 18 mOhm = 0.130 Ohm, four TopVia2 of 1.1 Ohm = 0.275 Ohm.
-    # The drawn track also holds the jogs and the lead inside the marker.
-    assert model.resistance_ohm == pytest.approx(3.438, rel=0.02)
+    # TopMetal2: four turns whose centre line averages 104 um across flats, and an octagon's
+    # perimeter is 8 tan(22.5 deg) = 3.3137 times that, so 1378.5 um. The lead adds 12.5 um
+    # inside the marker and the landing 2.5 um past the via centre: 1393.5 um / 5 um x 11 mOhm
+    # = 3.066 Ohm. Underpass 43 um x 5 um of TopMetal1 at 18 mOhm = 0.155 Ohm, four TopVia2 of
+    # 1.1 Ohm = 0.275 Ohm. Sum 3.495 Ohm.
+    assert model.resistance_ohm == pytest.approx(3.495, rel=0.02)
 
 
 def test_quality_against_hand_calculation(model):
-    # R at 2 GHz by eq. 4: delta = 2.0444 um, 275.7 / (3.0303e7 x 2.0444e-6 x 0.7695) = 5.783 Ohm,
-    # plus 0.405 Ohm; omega L / R = 2 pi 2e9 x 2.4911 nH / 6.188 Ohm = 5.06. The ladder's L and
+    # R at 2 GHz by eq. 4: delta = 2.0444 um, 278.7 / (3.0303e7 x 2.0444e-6 x 0.7695) = 5.846 Ohm,
+    # plus 0.430 Ohm; omega L / R = 2 pi 2e9 x 2.4911 nH / 6.276 Ohm = 4.99. The ladder's L and
     # the shunt capacitors move the port's Q by a few percent.
-    # The drawn track holds the jogs too, as in the DC resistance above.
-    assert float(model.loss.ohms(2e9)) == pytest.approx(6.188, rel=0.01)
-    assert float(model.quality(2e9)) == pytest.approx(5.06, rel=0.1)
+    assert float(model.loss.ohms(2e9)) == pytest.approx(6.276, rel=0.01)
+    assert float(model.quality(2e9)) == pytest.approx(4.99, rel=0.1)
 
 
 def test_resonance_against_hand_calculation(model):
-    # 1 / (2 pi sqrt(2.4911 nH x (0.97 fF + 61.4 fF / 2))) = 17.92 GHz. The ladder gives up
+    # 1 / (2 pi sqrt(2.4911 nH x (1.30 fF + 61.6 fF / 2))) = 17.71 GHz. The ladder gives up
     # 9 percent of L near 19 GHz, which raises the port's resonance by about 5 percent.
-    assert model.resonance_hz / 1e9 == pytest.approx(17.92, rel=0.08)
+    assert model.resonance_hz / 1e9 == pytest.approx(17.71, rel=0.08)
 
 
 def test_capacitances_against_hand_calculation(model):
-    # Cs: three crossings of 5 um x 5 um under 2.8 um of oxide (er 4.1) = 75 um2 x 12.96 aF/um2
-    assert model.series_f * 1e15 == pytest.approx(0.972, rel=0.01)
+    # Cs: the underpass crosses the left side of all four turns, 5 um x 5 um each under
+    # 2.8 um of oxide (er 4.1), so 100 um2 x 12.96 aF/um2
+    assert model.series_f * 1e15 == pytest.approx(1.296, rel=0.01)
     # Cox: the octagonal ring 2 (sqrt 2 - 1)(130^2 - 78^2) = 8960 um2 at 3.731 aF/um2 over 9.73 um,
-    # plus its outer and inner edges, 8 tan(22.5 deg)(130 + 78) = 689 um at 39.14 aF/um = 60.4 fF
-    assert model.shunt_f * 1e15 == pytest.approx(60.4, rel=0.05)
+    # plus its outer and inner edges, 8 tan(22.5 deg)(130 + 78) = 689 um at 39.14 aF/um = 60.4 fF,
+    # plus the lead's 12.5 um x 5 um and its two edges, 0.23 + 0.98 fF = 61.6 fF
+    assert model.shunt_f * 1e15 == pytest.approx(61.6, rel=0.05)
 
 
 def test_missing_file_and_cell(tmp_path, gds, kit):
@@ -235,10 +237,10 @@ def test_report_table(tmp_path, gds, model, capsys):
     text = model_report.table(model, "spiral.gds")
     body = [line for line in text.splitlines() if re.match(r"\| [\d.]+ \|", line)]
     assert len(body) == len(model_report.FREQUENCIES_GHZ)
-    # the 2 GHz row against the hand Q of 5.06 above
+    # the 2 GHz row against the hand Q of 4.99 above
     frequency, _, resistance, quality, loss = model_report.rows(model, (2,))[0]
-    assert quality == pytest.approx(5.06, rel=0.1)
-    assert loss == pytest.approx(6.188, rel=0.01)
+    assert quality == pytest.approx(4.99, rel=0.1)
+    assert loss == pytest.approx(6.276, rel=0.01)
     assert model_report.main([str(gds), str(tmp_path / "report")]) == 0
     assert (tmp_path / "report/spiral_model.png").stat().st_size > 1000
     assert model_report.main([str(tmp_path / "none.gds"), str(tmp_path / "report")]) == 1

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -61,8 +62,10 @@ def test_spiral_is_one_top_metal2_piece(cell, kit):
 
 
 def test_marker_contains_everything(cell, kit):
+    # The first side's outer edge lies (d_out + w + s) / 2 = 68.5 um from the centre, and
+    # the marker is a square 10 um past it.
     marker = region(cell, kit, "IND")
-    assert marker.bbox() == db.Box(0, 0, 150000, 150000)
+    assert marker.bbox() == db.Box(0, 0, 157000, 157000)
     for index in cell.layout().layer_indexes():
         assert (db.Region(cell.begin_shapes_rec(index)) - marker).count() == 0
         for text in db.Texts(cell.begin_shapes_rec(index)).each():
@@ -213,26 +216,108 @@ def test_reading_takes_least_width_and_space_in_either_order(kit, widths, gaps):
 
 
 def sweep_points():
-    """The octagon points of the Greenhouse sweep: d_out = 200 um, s = 5 um, w solved from n and rho."""
+    """The points of the Greenhouse sweep: d_out = 200 um, s = 5 um, w solved from n and rho."""
     outer, space = 200.0, 5.0
-    for turns in (2, 3, 4, 5):
-        for rho in (0.3, 0.4, 0.5, 0.6, 0.7, 0.8):
-            inner = outer * (1 - rho) / (1 + rho)
-            width = round((outer - inner - 2 * (turns - 1) * space) / (2 * turns) / 0.005) * 0.005
-            yield turns, rho, round(width, 3), space, outer
+    for shape in ("octagon", "hexagon", "square"):
+        for turns in (2, 3, 4, 5):
+            for rho in (0.3, 0.4, 0.5, 0.6, 0.7, 0.8):
+                inner = outer * (1 - rho) / (1 + rho)
+                width = round((outer - inner - 2 * (turns - 1) * space) / (2 * turns) / 0.005) * 0.005
+                yield shape, turns, rho, round(width, 3), space, outer
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:spiral:sweep_points: the jogs, the LA lead and the "
-                                       "via landing must all fit on the left flats, which wide tracks leave too short")
-def test_every_octagon_sweep_point_draws(kit):
+@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:spiral:sweep_points: the inner end of eight of the "
+                                       "fullest spirals finds no face that leaves it w wide and s clear")
+def test_every_sweep_point_draws(kit):
     refused = []
-    for turns, rho, width, space, outer in sweep_points():
+    for shape, turns, rho, width, space, outer in sweep_points():
         layout = db.Layout()
         layout.dbu = 0.001
         try:
-            spiral.draw(layout, spiral.SpiralGeometry(turns, width, space, outer), kit)
+            spiral.draw(layout, spiral.SpiralGeometry(turns, width, space, outer, shape, sweep=True), kit)
         except ValueError as error:
-            refused.append(f"n = {turns}, rho = {rho}, w = {width} um: {error}")
-    print(f"{24 - len(refused)} of 24 sweep points drawn")
+            refused.append(f"{shape}, n = {turns}, rho = {rho}, w = {width} um: {error}")
+    print(f"{72 - len(refused)} of 72 sweep points drawn")
     print("\n".join(refused))
     assert not refused
+
+
+@pytest.mark.parametrize("shape, directions", [("octagon", {0, 45, 90, 135}), ("square", {0, 90}),
+                                               ("hexagon", {0, 60, 120})])
+def test_every_side_keeps_its_direction(kit, shape, directions):
+    geometry = spiral.SpiralGeometry(3, 12.05, 5.0, 200.0, shape, sweep=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = spiral.draw(layout, geometry, kit)
+    seen = set()
+    # the lead's cut end on the marker's left edge is the one vertical edge that a hexagon has
+    for edge in region(cell, kit, "TopMetal2").merged().edges().each():
+        if edge.p1.x == 0 and edge.p2.x == 0:
+            continue
+        angle = math.degrees(math.atan2(edge.dy(), edge.dx())) % 180
+        nearest = min(directions, key=lambda direction: min(abs(angle - direction), 180 - abs(angle - direction)))
+        assert min(abs(angle - nearest), 180 - abs(angle - nearest)) < 0.01, f"{shape}: {edge} at {angle} degrees"
+        seen.add(nearest)
+    assert seen == directions
+
+
+def test_turns_stay_one_space_apart(kit):
+    """No jog: the least space is s exactly, and the deck reads no width under w."""
+    geometry = spiral.SpiralGeometry(4, 5.0, 2.0, 130.0)
+    assert spiral._plan(geometry).turns_drawn == pytest.approx(4, abs=0.02)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = spiral.draw(layout, geometry, kit)
+    metal = region(cell, kit, "TopMetal2").merged()
+    assert metal.space_check(2000).is_empty()
+    assert not metal.space_check(2005).is_empty()
+    assert metal.width_check(5000, False, db.Metrics.Projection, None, 10).is_empty()
+
+
+def test_hexagon_is_for_the_sweep_only(tmp_path):
+    with pytest.raises(ValueError, match="sweep only"):
+        spiral.SpiralGeometry(3, 12.05, 5.0, 200.0, "hexagon")
+    record = tmp_path / "hexagon.toml"
+    record.write_text('[spiral]\nturns = 3\nwidth_um = 12.05\nspace_um = 5.0\nouter_um = 200.0\nshape = "hexagon"\n')
+    with pytest.raises(ValueError, match="0, 45 and 90 degree"):
+        spiral.read_design(record)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"turns": 2, "width_um": 30.0, "space_um": 5.0, "outer_um": 300.0}, "Slt.c"),
+    ({"turns": 2, "width_um": 2.0, "space_um": 2.0, "outer_um": 376.01}, "GFil.i"),
+])
+def test_just_past_the_range_raises(values, message):
+    with pytest.raises(ValueError, match=message):
+        spiral.SpiralGeometry(**values)
+
+
+@pytest.mark.parametrize("values", [{"turns": 2, "width_um": 29.995, "space_um": 5.0, "outer_um": 300.0},
+                                    {"turns": 2, "width_um": 2.0, "space_um": 2.0, "outer_um": 376.0}])
+def test_at_the_range_edge_draws(values, kit):
+    # A 29.995 um track has diagonal sides of 29.9955 um; a 376 um spiral of 2 um tracks has
+    # its first side's outer edge at 190 um, so a marker of exactly 400 um.
+    geometry = spiral.SpiralGeometry(**values)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = spiral.draw(layout, geometry, kit)
+    assert region(cell, kit, "IND").bbox().width() <= 400000
+
+
+def test_square_reading_keeps_its_right_edge(kit):
+    # LA must not touch the extent's bottom edge, or the deck drops every edge: the reading
+    # is the right edge, d_out = 100 um, less 2 w.
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = spiral.draw(layout, spiral.SpiralGeometry(3, 4.0, 2.0, 100.0, "square"), kit)
+    assert spiral.deck_reading(cell, kit) == pytest.approx({"w": 4.0, "s": 2.0, "d": 92.0, "nr_r": 1})
+
+
+def test_range_corners_draw(tmp_path):
+    from cicala.layout import corners
+    assert corners.main([str(tmp_path / "gds"), str(tmp_path / "cells")]) == 0
+    names = sorted(corner.name for corner in corners.CORNERS)
+    assert sorted(path.stem for path in (tmp_path / "gds").glob("*.gds")) == names
+    for name in names:
+        assert (tmp_path / "cells" / f"{name}.spice").read_text() == \
+            (DESIGN.parents[1] / "cells" / "spirals" / f"{name}.spice").read_text()

@@ -45,6 +45,10 @@ def floor_grid(value):
     return math.floor(value / GRID) * GRID
 
 
+def round_grid(value):
+    return round(value / GRID) * GRID
+
+
 def ceil_grid(value):
     return math.ceil(value / GRID) * GRID
 
@@ -65,6 +69,7 @@ class SpiralGeometry:
     space_um: float
     outer_um: float
     shape: str = "octagon"
+    sweep: bool = False
 
     def __post_init__(self):
         self.check(_default_kit())
@@ -75,8 +80,11 @@ class SpiralGeometry:
         return self.outer_um - 2 * self.turns * self.width_um - 2 * (self.turns - 1) * self.space_um
 
     def check(self, kit):
-        if self.shape != "octagon":
-            raise ValueError(f"shape '{self.shape}': only 'octagon' is drawn")
+        if self.shape not in SHAPES:
+            raise ValueError(f"shape '{self.shape}': the generator draws {', '.join(SHAPES)}")
+        if self.shape not in RECORD_SHAPES and not self.sweep:
+            raise ValueError(f"shape '{self.shape}': drawn for the Greenhouse sweep only, because TopMetal2 "
+                             "takes only 0, 45 and 90 degree edges")
         if isinstance(self.turns, bool) or not isinstance(self.turns, numbers.Integral) or self.turns < 2:
             raise ValueError(f"turns = {self.turns}: the spiral needs a whole number of at least 2 turns")
         for name, value, step in (("width_um", self.width_um, GRID), ("space_um", self.space_um, GRID),
@@ -99,120 +107,399 @@ class SpiralGeometry:
         if self.inner_um <= 0:
             raise ValueError(f"d_in = {self.inner_um:.3f} um: {self.turns} turns of {self.width_um} um at "
                              f"{self.space_um} um do not fit in d_out = {self.outer_um} um")
-        _plan(self)
+        plan = _plan(self)
+        if self.sweep:
+            return
+
+        # The diagonal sides are drawn up to a grid step wider than w.
+        widest = kit.drc_rule("Slt_c")
+        diagonal = ceil_grid(to_dbu(self.width_um) * ROOT2) / ROOT2 * DBU_UM
+        if self.shape == "octagon" and diagonal > widest or self.width_um > widest:
+            raise ValueError(f"width_um = {self.width_um}: the diagonal sides are {diagonal:.4f} um wide, over the "
+                             f"{widest} um that TopMetal2 may have without slits (Slt.c)")
+        largest = kit.drc_rule("GFil_i")
+        if plan.marker * DBU_UM > largest:
+            raise ValueError(f"d_out = {self.outer_um} um: the marker and its fill blocks are {plan.marker * DBU_UM} um "
+                             f"wide, over the {largest} um of a GatPoly nofill block (GFil.i)")
+
+
+# Sides of each shape: their count and the outward normal of the first side, in degrees.
+# The winding runs clockwise from the outer end, so each next normal turns by -360/N.
+SHAPES = {"square": (4, 180.0), "hexagon": (6, 210.0), "octagon": (8, 180.0)}
+# shapes that a design record may ask for; the hexagon's 60 degree edges are for the sweep only
+RECORD_SHAPES = ("square", "octagon")
+ANGLE_STEPS = 24
+
+
+@dataclasses.dataclass(frozen=True)
+class Line:
+    """Points p with p . normal = offset, in dbu."""
+    normal: tuple
+    offset: float
+
+    def shifted(self, amount):
+        return Line(self.normal, self.offset + amount)
+
+
+def crossing(first, second):
+    (ax, ay), (bx, by) = first.normal, second.normal
+    det = ax * by - ay * bx
+    if abs(det) < 1e-9:
+        raise ValueError("parallel lines do not cross")
+    return ((first.offset * by - second.offset * ay) / det, (ax * second.offset - bx * first.offset) / det)
+
+
+def horizontal(y):
+    return Line((0.0, 1.0), float(y))
+
+
+@dataclasses.dataclass(frozen=True)
+class Side:
+    outer: Line
+    inner: Line
+
+    @property
+    def centre(self):
+        return Line(self.outer.normal, (self.outer.offset + self.inner.offset) / 2)
+
+    @property
+    def rising(self):
+        """True when the winding runs along this side with y growing."""
+        return -self.outer.normal[0] > 1e-9
+
+
+def _sides(geometry, count):
+    """Edge lines of the first `count` sides, from the outer end inward."""
+    sides_per_turn, first = SHAPES[geometry.shape]
+    width, pitch = to_dbu(geometry.width_um), to_dbu(geometry.width_um + geometry.space_um)
+
+    # Side 0's outer edge sits at (d_out + pitch) / 2, so the outer edge's mean across flats is d_out.
+    outer0 = round_grid((to_dbu(geometry.outer_um) + pitch) / 2)
+    diagonal_width = ceil_grid(width * ROOT2)
+    diagonal_pitch = diagonal_width + ceil_grid(to_dbu(geometry.space_um) * ROOT2)
+    sides = []
+    for index in range(count):
+        step, turn = index % sides_per_turn, index // sides_per_turn
+        angle = math.radians(first - step * 360.0 / sides_per_turn)
+        normal = (round(math.cos(angle), 12), round(math.sin(angle), 12))
+        distance = outer0 - step * pitch / sides_per_turn
+        if abs(normal[0]) < 1e-9 or abs(normal[1]) < 1e-9:
+            outer = round_grid(distance) - turn * pitch
+            inner = outer - width
+        elif abs(abs(normal[0]) - abs(normal[1])) < 1e-9:
+            # 45 degree lines: x +- y = c with c on the grid, so every crossing with an
+            # axis line is a grid point; the ceilings keep width and space at least w and s.
+            outer = (round_grid(distance * ROOT2) - turn * diagonal_pitch) / ROOT2
+            inner = outer - diagonal_width / ROOT2
+        else:
+            outer = distance - turn * pitch
+            inner = outer - width
+        sides.append(Side(Line(normal, float(outer)), Line(normal, float(inner))))
+    return outer0, sides
+
+
+def _point(xy):
+    return db.Point(round_grid(xy[0]), round_grid(xy[1]))
 
 
 @dataclasses.dataclass(frozen=True)
 class Plan:
-    """Spiral coordinates in dbu, relative to the spiral's centre unless named otherwise."""
-    centre: int
-    marker: int
+    """The drawn spiral in dbu, centred on the origin."""
+    geometry: object
+    outer0: int
     width: int
     space: int
-    half: tuple
-    diagonal_outer: tuple
-    diagonal_inner: tuple
-    steps: tuple
+    last: int
+    winding: db.Region
+    lead_low: int
+    landing: db.Box
+    start_point: tuple
+    end_point: tuple
+    path: tuple
+    margin: int
+    reach: int
 
     @property
     def pitch(self):
         return self.width + self.space
 
-    def step(self, index):
-        """Bottom of jog `index`; -1 is the LA lead and turns - 1 the via landing."""
-        return self.steps[index + 1]
+    @property
+    def centre(self):
+        return self.reach + self.margin
+
+    @property
+    def marker(self):
+        return 2 * self.centre
+
+    @property
+    def turns_drawn(self):
+        """Turns from the outer end to the inner end, from the clockwise angle that the centre line sweeps."""
+        swept = 0.0
+        for (ax, ay), (bx, by) in zip(self.path, self.path[1:]):
+            swept -= math.atan2(ax * by - ay * bx, ax * bx + ay * by)
+        return swept / (2 * math.pi)
+
+    def lead(self):
+        return db.Box(-self.centre, self.lead_low, round_grid(self.start_point[0]), self.lead_low + self.width)
+
+    def underpass(self):
+        return db.Box(-self.centre, self.landing.bottom, self.landing.right, self.landing.top)
+
+
+def _near(errors, point, radius):
+    box = db.Box(point.x - radius, point.y - radius, point.x + radius, point.y + radius)
+    return [pair for pair in errors.each() if pair.bbox().overlaps(box)]
+
+
+def _clip(polygon, normal, offset):
+    """The part of a convex polygon (float points) where p . normal <= offset."""
+    kept = []
+    for here, there in zip(polygon, polygon[1:] + polygon[:1]):
+        a = here[0] * normal[0] + here[1] * normal[1] - offset
+        b = there[0] * normal[0] + there[1] * normal[1] - offset
+        if a <= 0:
+            kept.append(here)
+        if (a < 0 < b) or (b < 0 < a):
+            t = a / (a - b)
+            kept.append((here[0] + t * (there[0] - here[0]), here[1] + t * (there[1] - here[1])))
+    return kept
+
+
+def _mitre(sides, index):
+    """The line through the outer and inner corners of side index with the next side, with
+    its normal along the winding, so side index lies where p . normal <= offset."""
+    outer = crossing(sides[index].outer, sides[index + 1].outer)
+    inner = crossing(sides[index].inner, sides[index + 1].inner)
+    normal = (inner[1] - outer[1], outer[0] - inner[0])
+    length = math.hypot(*normal)
+    normal = (normal[0] / length, normal[1] / length)
+    along = (sides[index].outer.normal[1], -sides[index].outer.normal[0])
+    if normal[0] * along[0] + normal[1] * along[1] < 0:
+        normal = (-normal[0], -normal[1])
+    return normal, normal[0] * outer[0] + normal[1] * outer[1]
+
+
+def _side(sides, index, start_y, face_y):
+    """One side of the track between its mitres, the start face and the end face, as grid points."""
+    side = sides[index]
+    reach = 8.0 * abs(side.outer.offset) + 8.0 * abs(sides[0].outer.offset)
+    polygon = [(-reach, -reach), (reach, -reach), (reach, reach), (-reach, reach)]
+    polygon = _clip(polygon, side.outer.normal, side.outer.offset)
+    polygon = _clip(polygon, (-side.inner.normal[0], -side.inner.normal[1]), -side.inner.offset)
+    if index:
+        normal, offset = _mitre(sides, index - 1)
+        polygon = _clip(polygon, (-normal[0], -normal[1]), -offset)
+    else:
+        polygon = _clip(polygon, (0.0, -1.0), -float(start_y))
+    polygon = _clip(polygon, *_mitre(sides, index))
+    if face_y is not None:
+        polygon = _clip(polygon, (0.0, 1.0), float(face_y))
+    # Corners shared with a neighbour snap to one grid point, so that no seam opens where
+    # a slope off the 45 degree grid rounds the two copies apart.
+    normal = sides[1].outer.normal
+    exact = min(abs(normal[0]), abs(normal[1])) < 1e-9 or abs(abs(normal[0]) - abs(normal[1])) < 1e-9
+    corners = []
+    if not exact:
+        corners = [_point(crossing(sides[k].outer, sides[k + 1].outer)) for k in (index - 1, index) if k >= 0]
+        corners += [_point(crossing(sides[k].inner, sides[k + 1].inner)) for k in (index - 1, index) if k >= 0]
+    points = []
+    for xy in polygon:
+        point = _point(xy)
+        for corner in corners:
+            if abs(corner.x - xy[0]) <= 2 * GRID and abs(corner.y - xy[1]) <= 2 * GRID:
+                point = corner
+        if not points or point != points[-1]:
+            points.append(point)
+    if len(points) > 1 and points[0] == points[-1]:
+        points.pop()
+    return points if len(points) >= 3 else None
+
+
+@dataclasses.dataclass(frozen=True)
+class _End:
+    """Where the winding stops: a horizontal face at `face_y` across side `last`, or for the
+    fullest sweep spirals across the last `tail` sides."""
+    last: int
+    face_y: int
+    tail: int = 1
+
+    def winding(self, sides, lead_low):
+        """The TopMetal2 track as one region, or None where it folds over itself."""
+        region, area = db.Region(), 0
+        for index in range(self.last + 1):
+            points = _side(sides, index, lead_low, self.face_y if index > self.last - self.tail else None)
+            if points is None:
+                continue
+            polygon = db.SimplePolygon(points, True)
+            region.insert(polygon)
+            area += polygon.area()
+        region.merge()
+        width = abs(sides[0].outer.offset - sides[0].inner.offset)
+        if region.count() != 1 or abs(region.area() - area) > (self.last + 1) * 4 * width * GRID:
+            return None
+        return region
+
+    def landing(self, sides, lead_low, width):
+        """The w x w square under the end, right-aligned on the last piece of track at the face."""
+        for index in range(self.last, self.last - self.tail, -1):
+            points = _side(sides, index, lead_low, self.face_y)
+            if points is None:
+                continue
+            piece = db.Region(db.SimplePolygon(points, True))
+            piece &= db.Region(db.Box(piece.bbox().left, self.face_y - width, piece.bbox().right, self.face_y))
+            if not piece.is_empty():
+                right = piece.bbox().right
+                return db.Box(right - width, self.face_y - width, right, self.face_y)
+        return db.Box()
+
+
+class _Trial:
+    """Draws one placement of both ends and lists what breaks the drawn width and space."""
+
+    def __init__(self, geometry, sides, outer0):
+        self.geometry, self.sides, self.outer0 = geometry, sides, outer0
+        self.width, self.space = to_dbu(geometry.width_um), to_dbu(geometry.space_um)
+
+    def start_point(self, lead_low):
+        return crossing(self.sides[0].centre, horizontal(lead_low + self.width / 2))
+
+    def lead(self, lead_low):
+        return db.Box(-(self.outer0 + to_dbu(MARGIN_UM)), lead_low, round_grid(self.start_point(lead_low)[0]),
+                      lead_low + self.width)
+
+    def errors(self, end, lead_low):
+        winding = end.winding(self.sides, lead_low)
+        if winding is None:
+            return None
+        metal = (winding + db.Region(self.lead(lead_low))).merged()
+        width, space = self.width, self.space
+
+        # Width as the deck reads it (projection metric), so that its w is the drawn one.
+        if not self.geometry.sweep:
+            return metal.width_check(width, False, db.Metrics.Projection, None, 10) + metal.space_check(space)
+
+        # Sweep only: the hexagon's vertices snap by up to half a grid step, and faces that
+        # meet a side at 45 or 60 degrees are neither a width nor a space.
+        slack = 4 * GRID
+        return metal.width_check(width - slack, False, db.Metrics.Projection, 40, 10) + \
+            metal.space_check(space - slack, False, db.Metrics.Euclidian, 40)
+
+
+def _ends(geometry, sides, width):
+    """Candidate inner ends, best first."""
+    last = SHAPES[geometry.shape][0] * geometry.turns
+
+    # A face across the first side of turn n, a full landing past its first corner where
+    # the side is long enough, else as near that corner as the width allows.
+    if sides[last].rising:
+        below, above = sides[last - 1], sides[last + 1]
+        low = max(crossing(below.inner, sides[last].inner)[1], crossing(below.outer, sides[last].outer)[1])
+        high = min(crossing(above.inner, sides[last].inner)[1], crossing(above.outer, sides[last].outer)[1])
+        low, high = ceil_grid(low) + GRID, floor_grid(high)
+        if high > low:
+            top = min(low + width, high)
+            for step in range(ANGLE_STEPS + 1):
+                yield _End(last, top - round_grid(step * (top - low) / ANGLE_STEPS))
+    if not geometry.sweep:
+        return
+
+    # Sweep spirals too full for that: the face cuts back across the last two sides, or
+    # across the sides of the last quarter turn.
+    for tail in range(2, SHAPES[geometry.shape][0] // 4 + 2):
+        top = ceil_grid(max(crossing(sides[last].outer, sides[last + 1].outer)[1],
+                            crossing(sides[last].inner, sides[last + 1].inner)[1]))
+        bottom = floor_grid(min(crossing(sides[last - tail].outer, sides[last - tail + 1].outer)[1],
+                                crossing(sides[last - tail].inner, sides[last - tail + 1].inner)[1]))
+        for step in range(1, 2 * ANGLE_STEPS):
+            yield _End(last, top - round_grid(step * (top - bottom) / (2 * ANGLE_STEPS)), tail=tail)
 
 
 @functools.lru_cache(maxsize=None)
 def _plan(geometry):
-    turns = geometry.turns
+    sides_per_turn = SHAPES[geometry.shape][0]
     width, space = to_dbu(geometry.width_um), to_dbu(geometry.space_um)
     pitch = width + space
-    outer = to_dbu(geometry.outer_um)
+    outer0, sides = _sides(geometry, sides_per_turn * geometry.turns + 3)
+    trial = _Trial(geometry, sides, outer0)
+    far = -(outer0 + 2 * pitch)
+    before = Line(_sides(geometry, sides_per_turn)[1][-1].centre.normal,
+                  sides[sides_per_turn - 1].centre.offset + pitch)
+    corner = crossing(before, sides[0].centre)[1]
+    reason = "no side of the inner turn holds the end of the track"
 
-    # Diagonals on x + y = c with c on the grid, rounded inward so that no turn is
-    # narrower than w and no gap closer than s.
-    half = [outer // 2 - k * pitch for k in range(turns)]
-    diagonal_outer, diagonal_inner = [], []
-    diagonal = round(half[0] * ROOT2 / GRID) * GRID
-    for k in range(turns):
-        if k:
-            diagonal = floor_grid(diagonal_inner[-1] - space * ROOT2)
-        diagonal_outer.append(diagonal)
-        diagonal_inner.append(floor_grid(diagonal - width * ROOT2))
-    flats = [diagonal_inner[k] - (half[k] - width) for k in range(turns)]
-    if min(flats) <= 0:
-        raise ValueError(f"d_in = {geometry.inner_um:.3f} um leaves no straight side on the inner turn")
+    # The deck measures d on the core's extent less the edges that touch a pin, and those
+    # that touch them, so LA's pin must not touch the extent's bottom edge as well.
+    floor = -outer0
+    if not geometry.sweep:
+        floor = max(floor, min(crossing(sides[k].outer, sides[k + 1].outer)[1]
+                               for k in range(1, sides_per_turn)) + GRID)
 
-    # Turn k needs its inner left flat over [step k - 1, step k + w].
-    low = max(-flats[k] - (k - 1) * pitch for k in range(turns))
-    high = min(flats[k] - k * pitch - width for k in range(turns))
-    if low > high:
-        raise ValueError(f"no room on the left flats for the lead, {turns - 1} jogs and the via landing at a "
-                         f"pitch of {pitch * DBU_UM:g} um: d_in = {geometry.inner_um:.3f} um is too small")
-    first = floor_grid((low + high) / 2)
-    steps = tuple(first + k * pitch for k in range(-1, turns))
+    for end in _ends(geometry, sides, width):
+        errors = trial.errors(end, far)
+        if errors is None:
+            continue
+        landing = end.landing(sides, far, width)
+        end_point = (landing.center().x, landing.center().y)
+        if landing.empty() or _near(errors, landing.center(), 2 * pitch):
+            continue
 
-    margin = to_dbu(MARGIN_UM)
-    return Plan(margin + outer // 2, outer + 2 * margin, width, space, tuple(half), tuple(diagonal_outer),
-                tuple(diagonal_inner), steps)
+        # Outer end: at the same angle as the inner end where LA's pin can still sit a space
+        # below LB's, but not below the first side's own corner unless LB's pin needs it, so
+        # that the first side does not grow past the outline. Lower, until the start face
+        # keeps its space.
+        highest = floor_grid(landing.bottom - space - width)
+        lead_low = highest
+        if end_point[0] < 0:
+            ray = Line((-end_point[1], end_point[0]), 0.0)
+            same_angle = crossing(sides[0].centre, ray)[1] - width / 2
+            lead_low = min(lead_low, max(same_angle, corner - width / 2, -outer0))
+        lead_low = min(max(floor_grid(lead_low), ceil_grid(floor)), highest)
+        while lead_low >= floor:
+            errors = trial.errors(end, lead_low)
+            if errors is not None and errors.is_empty():
+                start_point = trial.start_point(lead_low)
+                path = [start_point] + [crossing(sides[k].centre, sides[k + 1].centre)
+                                        for k in range(end.last - end.tail + 1)]
+                winding = end.winding(sides, lead_low)
 
-
-def _octagon(half, diagonal):
-    corner = diagonal - half
-    points = [(half, corner), (corner, half), (-corner, half), (-half, corner),
-              (-half, -corner), (-corner, -half), (corner, -half), (half, -corner)]
-    return db.Polygon([db.Point(x, y) for x, y in points])
+                # half the side of the square that holds every turn; a hexagon's vertices lie past its flats
+                box = winding.bbox()
+                reach = max(outer0, ceil_grid(max(-box.left, box.right, -box.bottom, box.top)))
+                return Plan(geometry, outer0, width, space, end.last, winding, lead_low, landing, start_point,
+                            end_point, tuple(path + [end_point]), to_dbu(MARGIN_UM), reach)
+            lead_low -= ceil_grid(pitch / sides_per_turn)
+        reason = "the outer end finds no place on the first side that keeps its space"
+    raise ValueError(f"d_in = {geometry.inner_um:.3f} um at a pitch of {pitch * DBU_UM:g} um: {reason}")
 
 
 def spiral_metal(plan):
     """TopMetal2 of the spiral and the LA lead, one piece."""
-    turns, width = len(plan.half), plan.width
-    metal = db.Region()
-    for k in range(turns):
-        metal += db.Region(_octagon(plan.half[k], plan.diagonal_outer[k])) - \
-            db.Region(_octagon(plan.half[k] - width, plan.diagonal_inner[k]))
-    cuts = db.Region()
-    for k in range(turns):
-        cuts.insert(db.Box(-plan.half[k], plan.step(k - 1) + width, -plan.half[k] + width, plan.step(k)))
-    metal -= cuts
-    for k in range(turns - 1):
-        metal.insert(db.Box(-plan.half[k], plan.step(k), -plan.half[k + 1] + width, plan.step(k) + width))
-    metal.insert(db.Box(-plan.centre, plan.step(-1), -plan.half[0] + width, plan.step(-1) + width))
-    return metal.merged()
-
-
-def via_landing(plan):
-    inner = plan.half[-1]
-    return db.Box(-inner, plan.step(len(plan.half) - 1), -inner + plan.width,
-                  plan.step(len(plan.half) - 1) + plan.width)
-
-
-def underpass(plan):
-    landing = via_landing(plan)
-    return db.Box(-plan.centre, landing.bottom, landing.right, landing.top)
+    return (plan.winding + db.Region(plan.lead())).merged()
 
 
 def via_array(plan, kit):
+    """TopVia2 under the inner end, where TopMetal2 and the underpass both enclose them."""
     size, gap = to_dbu(kit.drc_rule("TV2_a")), to_dbu(kit.drc_rule("TV2_b"))
     enclosure = to_dbu(max(kit.drc_rule("TV2_c"), kit.drc_rule("TV2_d")))
+    underpass = plan.underpass()
+    inside = (plan.winding & db.Region(plan.landing) & db.Region(underpass)).sized(-enclosure)
     count = (plan.width - 2 * enclosure + gap) // (size + gap)
-    if count < 1:
-        raise ValueError(f"a {plan.width * DBU_UM} um landing holds no TopVia2")
-    landing = via_landing(plan)
     start = floor_grid((plan.width - count * size - (count - 1) * gap) / 2)
     vias = db.Region()
     for row in range(count):
         for column in range(count):
-            x = landing.left + start + column * (size + gap)
-            y = landing.bottom + start + row * (size + gap)
+            x = underpass.right - plan.width + start + column * (size + gap)
+            y = underpass.bottom + start + row * (size + gap)
             vias.insert(db.Box(x, y, x + size, y + size))
+    vias = vias.inside(inside)
+    if vias.is_empty():
+        raise ValueError(f"the inner end of a {plan.width * DBU_UM} um track holds no TopVia2")
     return vias
 
 
 def shield_metal(plan):
     """Metal1 shield: fingers in four quadrants on spines broken at the top right corner."""
-    reach = plan.half[0] + to_dbu(SHIELD_OVERHANG_UM)
+    reach = plan.reach + to_dbu(SHIELD_OVERHANG_UM)
     spine, finger, slot = to_dbu(SPINE_UM), to_dbu(FINGER_UM), to_dbu(SLOT_UM)
 
     # Fingers end at least slot/sqrt(2) from the diagonals, so fingers of neighbouring
@@ -271,28 +558,29 @@ class Leads:
 
 
 def leads(geometry):
-    # Both leads leave the left flat well inside the spiral's height, so the left edge of
-    # the core's extent is the only one that touches a port and the deck's d is
-    # d_out - 2 (nr_r - 1) s - 2 nr_r w. LA is kept below LB because the deck numbers
-    # the ports by their lower left corner, which makes LA the first terminal.
+    # Both leads leave the first side of the outer and of the inner turn on the left, so the
+    # left edge of the core's extent is the only one that touches a port and the deck's d is
+    # d_out - 2 (nr_r - 1) s - 2 nr_r w. LA is kept below LB because the deck numbers the
+    # ports by their lower left corner, which makes LA the first terminal.
     plan = _plan(geometry)
 
     def end(name, layer, low, width):
         return LeadEnd(name, layer, round(low * DBU_UM, 3), round((low + width) * DBU_UM, 3))
 
+    lead, underpass = plan.lead(), plan.underpass()
     return Leads(round(plan.marker * DBU_UM, 3),
-                 end("LA", "TopMetal2", plan.centre + plan.step(-1), plan.width),
-                 end("LB", "TopMetal1", plan.centre + plan.step(len(plan.half) - 1), plan.width),
-                 end("VSS", "Metal1", plan.centre - plan.half[0] - to_dbu(SHIELD_OVERHANG_UM),
+                 end("LA", "TopMetal2", plan.centre + lead.bottom, lead.height()),
+                 end("LB", "TopMetal1", plan.centre + underpass.bottom, underpass.height()),
+                 end("VSS", "Metal1", plan.centre - plan.reach - to_dbu(SHIELD_OVERHANG_UM),
                      to_dbu(VSS_WIDTH_UM)))
 
 
-def draw(layout, geometry, kit):
-    """Draw the cell `spiral` into the layout and return it."""
+def draw(layout, geometry, kit, name="spiral"):
+    """Draw the spiral as a new cell `name` in the layout and return it."""
     if abs(layout.dbu - DBU_UM) > 1e-12:
         raise ValueError(f"layout dbu is {layout.dbu} um, the spiral is drawn at {DBU_UM} um")
-    if layout.has_cell("spiral"):
-        raise ValueError("the layout already holds a cell 'spiral'")
+    if layout.has_cell(name):
+        raise ValueError(f"the layout already holds a cell '{name}'")
     geometry.check(kit)
 
     def layer(name, purpose="drawing"):
@@ -304,11 +592,11 @@ def draw(layout, geometry, kit):
     nofill = [layer(name, "nofill") for name in NOFILL]
 
     plan = _plan(geometry)
-    cell = layout.create_cell("spiral")
+    cell = layout.create_cell(name)
     centre = db.Trans(plan.centre, plan.centre)
 
     cell.shapes(top_metal2).insert(spiral_metal(plan).transformed(centre))
-    cell.shapes(top_metal1).insert(db.Region(underpass(plan)).transformed(centre))
+    cell.shapes(top_metal1).insert(db.Region(plan.underpass()).transformed(centre))
     cell.shapes(top_via2).insert(via_array(plan, kit).transformed(centre))
     cell.shapes(metal1).insert(shield_metal(plan).transformed(centre))
 
@@ -410,8 +698,12 @@ def geometry_of(section, source):
     for key in ("turns", "width_um", "space_um", "outer_um"):
         if key not in section:
             raise ValueError(f"{source}: [spiral] has no {key}")
+    shape = section.get("shape", "octagon")
+    if shape not in RECORD_SHAPES:
+        raise ValueError(f"{source}: [spiral] shape '{shape}': a design may use {' or '.join(RECORD_SHAPES)}, "
+                         "because TopMetal2 takes only 0, 45 and 90 degree edges")
     return SpiralGeometry(section["turns"], float(section["width_um"]), float(section["space_um"]),
-                          float(section["outer_um"]), section.get("shape", "octagon"))
+                          float(section["outer_um"]), shape)
 
 
 def read_design(path):

@@ -31,8 +31,11 @@ make test            # pytest, the views, pex, then signoff run signoff/tia.toml
 `make schematics` copies rebuilt schematics and the spiral model into `cells/` and `models/`
 after a change of the record. `make model` prints L, R, Q and the self-resonance of the drawn
 spiral against frequency and plots them in `build/model/`, `make check-model` runs the spiral
-model's own tests, and `make benchmark` times one model evaluation and one subcircuit
-emission. `doc/model.md` explains the model. The benches are in `benches/`; `signoff sim signoff/tia.toml ac
+model's own tests, and `make benchmark` times the model and the Greenhouse check.
+`make greenhouse` draws the 72 points of the Greenhouse sweep, reads each back from its GDS,
+sums it by the Greenhouse method and writes `doc/greenhouse.md`. `make spirals` draws six
+corners of the spiral generator's range as standalone cells and runs the kit's DRC and LVS
+on them (`signoff/spirals.toml`). `doc/model.md` explains the model and the Greenhouse check. The benches are in `benches/`; `signoff sim signoff/tia.toml ac
 --corner ss_hot` runs one of them on the extracted netlist while designing, and
 `python -m cicala.bench DECK NETLIST FOLDER` runs one on any netlist of `tia` at tt.
 `bash .ci/run` installs what the project uses (Debian packages, and the pinned Python
@@ -59,10 +62,13 @@ netgen and KLayout, and the kit under `PDK_ROOT` (ihp-sg13g2), are taken from th
 PASS: DRC and LVS of `tia_core` and `tia`, every row of the specification at tt, ss_hot and
 ff_cold on the extracted netlist, both mismatch rows over 40 samples, the three circuit faults
 and the three spiral-model faults. The worst margin is the bandwidth at ss_hot, 5.70 GHz
-against 5 GHz. The block measures 168.76 um x 140 um (23,626 um2). The spiral model carries
-the current sheet for the square, hexagon and octagon and the general polygon, the skin and
-eddy loss in a fitted R-L ladder, and the substrate network for a spiral without a shield.
-The optimiser, the gm/ID tables, the Greenhouse check, the own layout rules and the views are
-not built yet. Each of those, and each listed miss, stands in `signoff/pending`.
+against 5 GHz. The block measures 174.76 um x 146 um (25,515 um2). The spiral is drawn
+without jogs, and the same generator draws six corners of its range, which pass the kit's DRC
+and LVS in CI. The spiral model carries the current sheet for the square, hexagon and octagon
+and the general polygon, the skin and eddy loss in a fitted R-L ladder, and the substrate
+network for a spiral without a shield. The Greenhouse check holds the current sheet against an
+independent sum over the generator's own GDS at 64 of the 72 sweep points. The optimiser, the
+gm/ID tables, the own layout rules and the views are not built yet. Each of those, and each
+listed miss, stands in `signoff/pending`.
 `doc/design.md` describes the block and its figures, `doc/model.md` the spiral model, and
 `doc/design_review.rst` the review of the plan.

@@ -11,9 +11,9 @@ peaking node.
 
 | Cell | Contents | Size |
 |---|---|---|
-| `spiral` | the spiral, its TopMetal1 underpass, the slotted Metal1 shield and the IND marker | 140 um x 140 um |
+| `spiral` | the spiral, its TopMetal1 underpass, the slotted Metal1 shield and the IND marker | 146 um x 146 um |
 | `tia_core` | M1, M3, RL, RF and RD from the SG13_dev PCells, a ptap1 guard ring, the routing and the pads that meet the spiral's leads | 28.76 um x 77.10 um (the VSS run down to the shield's lead sets the height) |
-| `tia` | both cells abutted at x = 0, where the core ends and the marker starts, with the port labels; no wiring of its own | 168.76 um x 140 um, 23,626 um2 |
+| `tia` | both cells abutted at x = 0, where the core ends and the marker starts, with the port labels; no wiring of its own | 174.76 um x 146 um, 25,515 um2 |
 
 The sizes in the table are those that `make views` prints and that `signoff run` reports as
 `tia.area_um2`, from the run recorded at the end of this page.
@@ -58,23 +58,52 @@ geometry (`doc/model.md`).
 
 ## Spiral
 
-Each turn is an octagon of constant width whose diagonal sides lie on x + y = c and x - y = c
-with c on the 5 nm grid, so every vertex is on the grid and every edge is at 0, 45 or 90
-degrees. The step from one turn to the next is a square-cornered jog on the left flat, a
-horizontal bar exactly w wide and s clear of its neighbours. We avoid a 45 degree jog because
-the kit's LVS deck reads the smallest width and space anywhere in the core, and a diagonal jog
-drawn at w reads as w/sqrt(2). The inner end drops through a 2 x 2 TopVia2 array onto a
-TopMetal1 underpass, which leaves under the turns to the marker's left edge.
+The spiral has no jogs. It is one TopMetal2 track that starts on the left side of the outer
+turn and winds clockwise inward, and every side keeps its direction while its distance from
+the centre shrinks by (w + s)/8 from one side to the next. After eight sides the track is
+exactly one pitch further in, so the same side of two turns is always s apart and the corners
+are simply the crossings of consecutive side lines. Axis sides sit on the 5 nm grid, and the
+diagonal sides lie on x + y = c and x - y = c with c on the grid, so every vertex is a grid
+point and every edge is at 0, 45 or 90 degrees. The diagonal width and pitch are rounded up
+to the grid, so no width or space anywhere is under w or s and the deck reads the drawn w
+and s.
+
+With this drawing the first side's outer edge lies (d_out + w + s)/2 from the centre and the
+right side's outer edge d_out/2, so d_out is the outer diameter across flats averaged over the
+outer turn, and d_in = d_out - 2 n w - 2 (n - 1) s likewise. For the record's spiral the first
+side is at 63 um and the right side at 60 um.
+
+The inner end is a horizontal face on the left side of the innermost turn, placed just past
+that side's lower corner so that the whole w x w landing is straight track. A 2 x 2 TopVia2
+array drops from it onto a TopMetal1 underpass, which leaves under the turns to the marker's
+left edge. The outer end is placed at the same angle from the centre as the inner end where
+LA's pin can still sit a space below LB's, so the winding sweeps n turns (4.000 for the
+record's spiral). The generator checks every drawing with the deck's own width measure
+(projection, as the deck reads w) and a space check at s, and refuses a geometry whose ends
+find no room, with the reason.
+
+The same code draws the square, and for the Greenhouse sweep only the hexagon, whose 60
+degree edges cannot be signed off on TopMetal2. A design record may ask for an octagon or a
+square. In the sweep's mode the inner end of the fullest spirals, whose innermost side is too
+short for a landing, may also be cut back by a horizontal face across the last two sides or
+the last quarter turn, and faces that meet a side at 45 or 60 degrees are accepted there.
+Each side is built as the part of its strip between the mitres at its two corners, so the
+drawing stays correct where a side of the inner turn shrinks to a point.
 
 Both leads end on the left edge of the marker, where the core abuts:
 
 | End | Layer | y on the left edge | Net |
 |---|---|---|---|
-| LA, outer end | TopMetal2 | 52.265 to 56.265 um | VDD |
-| LB, underpass | TopMetal1 | 76.265 to 80.265 um | PK |
+| LA, outer end | TopMetal2 | 48.69 to 52.69 um | VDD |
+| LB, underpass | TopMetal1 | 57.47 to 61.47 um | PK |
 | shield tap | Metal1 | 5.0 to 10.0 um | VSS |
 
-The shield is a square of Metal1 fingers from 5 to 135 um, 1.0 um wide with 0.8 um slots,
+The marker is a square centred on the spiral, 10 um past the first side's outer edge on
+every side (146 um for the record's spiral), because the model reads the turns along a ray
+from the marker's centre. The right, top and bottom of the marker are therefore 3, 1.5 and
+4.5 um looser than they need to be.
+
+The shield is a square of Metal1 fingers from 5 to 141 um, 1.0 um wide with 0.8 um slots,
 running across the spiral's current in each of the four quadrants. The fingers of a quadrant
 are joined by a 2 um spine along its outer edge, and the spines are broken at the top right
 corner, so that the merged shield is one piece with no hole around the centre. Note that the
@@ -85,11 +114,38 @@ centre. Fill-block
 shapes over the marker keep fill out of the inductor. No device layer enters the marker; the
 core keeps its devices 5 um left of it.
 
+## The generator's range
+
+The optimiser may draw 2 to 6 turns with w from 2 um to 29.995 um and s from 2 um (5 um over a
+5 um track, TM2.bR). The generator refuses anything wider, because an octagon's diagonal
+sides are rounded up to the grid and at w = 30 um come to 30.003 um, over the 30 um that
+TopMetal2 may have without slits (Slt.c). It also refuses a marker over 400 um, the largest
+GatPoly nofill block (GFil.i), so 6 turns of the widest track do not fit. Six corners of this
+range are drawn as standalone cells by `cicala.layout.corners` and run through the kit's DRC
+and LVS in CI (`make spirals`, which runs `signoff run signoff/spirals.toml --only
+drc,lvs,rebuilt`). Each cell carries short lead stubs left of the marker with the port labels
+and a ptap1 under the VSS stub, as the core's pads and ring do in `tia`, because the deck
+counts all TopMetal1 and TopMetal2 inside the marker as the inductor.
+
+| Cell | Shape | n | w (um) | s (um) | d_out (um) | d_in (um) | rho | deck w / s / d (um) |
+|---|---|---|---|---|---|---|---|---|
+| spiral_n2_w2_open | octagon | 2 | 2 | 2 | 60 | 48 | 0.111 | 2 / 2 / 56 |
+| spiral_n6_w2_full | octagon | 6 | 2 | 2 | 60 | 16 | 0.579 | 2 / 2 / 56 |
+| spiral_n2_w30_open | octagon | 2 | 29.995 | 5 | 300 | 170.02 | 0.277 | 29.995 / 5 / 240.015 |
+| spiral_n6_w20_full | octagon | 6 | 20 | 5 | 330 | 40 | 0.784 | 20 / 5 / 290 |
+| spiral_n4_w5_tight | octagon | 4 | 5 | 2 | 100 | 48 | 0.351 | 5 / 2 / 90 |
+| spiral_square_n3_w4 | square | 3 | 4 | 2 | 100 | 68 | 0.190 | 4 / 2 / 92 |
+
+The deck reads nr_r = 1 for all six. In the run of `make spirals` on 2026-12-25, DRC passed
+for all six cells and LVS matched one device and three ports in each, with the parameters
+above. A square drew LA's pin at the bottom of the core's extent at first, so the deck dropped
+every edge and read d = 0; the generator now keeps LA above the extent's bottom edge.
+
 ## What the kit's LVS deck reads
 
 The deck reads w and s as the smallest width and space of the TopMetal2 in the core, nr_r as
 the number of TopMetal2 pieces, and d from the edges of the core's extent that touch no pin,
-less 2 (nr_r - 1) s + 2 nr_r w. With both leads in the middle of the left side, the left edge
+less 2 (nr_r - 1) s + 2 nr_r w. With both leads on the left side, the left edge
 and the two edges that meet it drop out, and only the right edge (d_out) is left. For the
 record's spiral this gives w = 4 um, s = 2 um, d = 120 - 2 x 4 = 112 um and nr_r = 1.
 `cicala.layout.spiral.deck_reading` computes the same reading from the drawn cell, and
@@ -207,7 +263,7 @@ extracted netlist, and the six faults are caught. These are the figures of that 
 | peaking (dB) | at most 1.5 | 0.25 | 0.06 | 0.93 |
 | noise (uA rms) | at most 1.2 | 0.660 | 0.737 | 0.580 |
 | supply current (mA) | at most 10 | 5.45 | 4.81 | 6.14 |
-| area (um2) | at most 50,000 | 23,626 | | |
+| area (um2) | at most 50,000 | 25,515 | | |
 | bandwidth, stretch (GHz) | at least 7 | 6.80 | 5.70 | 7.75 |
 | PSRR at 1 GHz (dB) | none | 5.42 | 5.35 | 5.46 |
 | group delay ripple (ps) | none | 17.9 | 8.6 | 28.1 |

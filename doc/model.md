@@ -59,10 +59,10 @@ The TopMetal2 track follows eq. 4 of the notes,
 
 R = l / (w sigma delta (1 - exp(-t / delta))), with delta = 1 / sqrt(pi f mu sigma),
 
-where l is the drawn track area over w (the jogs and the lead included) and sigma comes from
+where l is the drawn track area over w (the lead and the landing included) and sigma comes from
 the kit's sheet resistance and thickness (11 mOhm and 3 um, so 3.03e7 S/m). The TopMetal1
 underpass (18 mOhm per square) and the TopVia2 array (1.1 Ohm per via, four in parallel) add
-their DC values. For the first cut this is 3.46 Ohm at DC and 8.21 Ohm of metal at 5 GHz.
+their DC values. For the first cut this is 3.52 Ohm at DC and 8.38 Ohm of metal at 5 GHz.
 
 Note that eq. 4 does not tend to the DC value smoothly. At 100 MHz the skin depth is 9.1 um,
 three times the track's thickness, yet eq. 4 already puts the first cut 15 percent over DC,
@@ -138,7 +138,7 @@ add a fringe only on its free edges, the outer and inner rims and the lead. The 
 edge is half of the edge term of Sakurai and Tamaru's line-over-plane fit,
 C / eps = 1.15 w / h + 2.80 (t / h)^0.222, which is 39.1 aF/um at t/h = 3/9.73. The shield's
 0.8 um slots are far narrower than its depth, so it is taken as a plane. For the first cut the
-footprint is 9,012 um2 and its free edges 709 um, which gives 61.4 fF. Counting the fringe on
+footprint is 9,116 um2 and its free edges 723 um, which gives 62.3 fF. Counting the fringe on
 both edges of every track instead would give about 135 fF.
 
 Magic does not agree. Extracted alone with the kit's technology, the first-cut cell gives
@@ -171,8 +171,8 @@ simulation where ngspice can give one:
 | L of the drawn spiral | first cut | 2.4911 nH | `test_model.py` |
 | R, eq. 4 | first cut, 5 GHz | 7.8032 Ohm of track | `test_loss.py` |
 | R, eq. 5 | first cut, 5 GHz, 10 mOhm cm | 0.79545 Ohm | `test_loss.py` |
-| Q | first cut, 2 GHz | 2 pi f L / R = 5.06, within 10 percent | `test_model.py` |
-| SRF | first cut | 1 / (2 pi sqrt(L (Cs + Cox/2))) = 17.92 GHz, within 8 percent | `test_model.py` |
+| Q | first cut, 2 GHz | 2 pi f L / R = 4.99, within 10 percent | `test_model.py` |
+| SRF | first cut | 1 / (2 pi sqrt(L (Cs + Cox/2))) = 17.71 GHz, within 8 percent | `test_model.py` |
 | port impedance | first cut, 1 and 5 GHz, with and without shield | ngspice on the emitted subcircuit, within 1 percent | `test_model.py` |
 | substrate network | 8,960 um2 at 50 Ohm cm, eps 11.9 | 2340.6 Ohm and 22.51 fF | `test_model.py` |
 | RSBLK and silicon eR | the kit's process specification | 37.5, 50 and 62.5 Ohm cm; 11.9 | `test_kit.py` |
@@ -186,17 +186,57 @@ fill factor inverted, the eddy term dropped) must each fail one named test there
 `make model` prints L, R, Q and the self-resonance of the spiral in `build/gds/tia.gds` and
 draws them in `build/model/spiral_model.png`. For the record's spiral (4 turns, w = 4 um,
 s = 2 um, d_out = 120 um, d_in = 76 um) it gave on 2026-12-25: current-sheet L 2.458 nH, DC
-resistance 4.01 Ohm, Cs 0.62 fF, Cox 53.0 fF and a self-resonance of 20.73 GHz with LB
+resistance 4.08 Ohm, Cs 0.83 fF, Cox 53.8 fF and a self-resonance of 20.52 GHz with LB
 grounded, which meets the 20 GHz budget of four times the bandwidth.
 
 | f (GHz) | L at the port (nH) | R at the port (Ohm) | Q |
 |---|---|---|---|
-| 0.1 | 2.708 | 4.849 | 0.35 |
-| 1 | 2.521 | 6.256 | 2.53 |
-| 2 | 2.406 | 7.509 | 4.03 |
-| 5 | 2.432 | 10.751 | 7.11 |
-| 10 | 2.911 | 22.213 | 8.23 |
-| 15 | 4.572 | 68.000 | 6.34 |
+| 0.1 | 2.710 | 4.928 | 0.35 |
+| 1 | 2.522 | 6.347 | 2.50 |
+| 2 | 2.406 | 7.620 | 3.97 |
+| 5 | 2.434 | 10.928 | 7.00 |
+| 10 | 2.927 | 22.792 | 8.07 |
+| 15 | 4.668 | 72.077 | 6.10 |
+
+The Greenhouse sum over the same drawn spiral (`cicala.greenhouse.read_spiral` on
+`build/gds/spiral.gds`, 2026-12-25) gives 2.316 nH, which is 6.6 percent under the current
+sheet at the turns and diameters read back from that GDS (2.481 nH for 4.000 turns and
+d_avg = 98.6 um). The Greenhouse sweep (`doc/greenhouse.md`) holds every point at s = 5 um,
+where the two agree within 6 percent except one hexagon. The record's spiral, with s = w/2,
+lies outside the sweep. Its difference is held by a test of its own, a listed miss
+(`cicala:tests:greenhouse:record_spiral`).
+
+## Greenhouse check
+
+`cicala.greenhouse` checks the current sheet by an independent method on the generator's own
+GDS. It reads TopMetal2 and TopMetal1 inside the IND marker back with klayout.db, and pairs
+every edge with the antiparallel edge that faces it across metal at the track width (within
+2 mrad, since the grid tilts long edges). Each pair gives one centre-line segment, whose ends
+are the midpoints of the paired edges' ends, so corners and the L-shaped lead land exactly on
+the crossings of the centre lines. The segments are chained from the LA lead inward, and the
+winding is cut where it passes nearest to the centre of the TopVia2 array.
+
+The sum follows section 2.2 of the spiral-inductor thesis. Each segment has the
+self-inductance of eq. 2.2.1. Parallel pairs take the exact Neumann integral of two parallel
+filaments of any length and offset, at the geometric mean distance of eq. 2.2.4. Pairs at any
+other angle take the double antiderivative of the Neumann integral for two coplanar lines,
+which for filaments that meet at a corner is Grover's formula. Perpendicular pairs give zero.
+Every filament is taken as coplanar, so the 2.8 um between TopMetal2 and TopMetal1 is left
+out. Only the winding, from the end of the LA lead to the vias, is compared. The lead and the
+underpass are listed beside it.
+
+The current sheet is evaluated at what the GDS holds, not at the sweep's nominal point. The
+turns are the clockwise angle that the centre line sweeps around the marker's centre over
+2 pi. d_avg is twice the centre line's distance from the centre, averaged over that angle.
+d_out - d_in is 2 (n w + (n - 1) s) with w and the pitch read from the segments.
+
+`make greenhouse` runs the sweep of 72 points (2 to 5 turns, rho from 0.3 to 0.8, octagon,
+hexagon and square, at d_out = 200 um and s = 5 um) on two workers and writes
+`doc/greenhouse.md`. A test runs the same sweep and requires the committed table to equal
+its output, so the table is always that of the current source. The tests also hold one
+square loop against a hand sum in the thesis's units, parallel pairs against eq. 2.2.2 and
+2.2.3, and the inclined, touching, crossing and 60 degree pairs against a numerical Neumann
+integral from scipy.
 
 ## Speed
 
@@ -204,3 +244,8 @@ grounded, which meets the 20 GHz budget of four times the bandwidth.
 current-sheet L and R at 5 GHz, what the optimiser asks of a candidate) took a median of
 0.024 ms over 2,000 calls, and one subcircuit emission (the ladder fit, the capacitances, the
 resonance and the text) a median of 8.4 ms over 50, against targets of 1 ms and 50 ms.
+
+`make benchmark` also times the Greenhouse check. On 2026-12-25 one sweep point (octagon, 5
+turns, rho = 0.3, drawn, written, read back and summed) took a median of 0.015 s over 20 runs,
+the sum of its 41 segments alone 4.1 ms, and the whole sweep of 72 points on two workers 1.0 s,
+against targets of 3 s and 2 minutes.
