@@ -114,7 +114,7 @@ class SpiralGeometry:
         # The diagonal sides are drawn up to a grid step wider than w.
         widest = kit.drc_rule("Slt_c")
         diagonal = ceil_grid(to_dbu(self.width_um) * ROOT2) / ROOT2 * DBU_UM
-        if self.shape == "octagon" and diagonal > widest or self.width_um > widest:
+        if (self.shape == "octagon" and diagonal > widest) or self.width_um > widest:
             raise ValueError(f"width_um = {self.width_um}: the diagonal sides are {diagonal:.4f} um wide, over the "
                              f"{widest} um that TopMetal2 may have without slits (Slt.c)")
         largest = kit.drc_rule("GFil_i")
@@ -136,9 +136,6 @@ class Line:
     """Points p with p . normal = offset, in dbu."""
     normal: tuple
     offset: float
-
-    def shifted(self, amount):
-        return Line(self.normal, self.offset + amount)
 
 
 def crossing(first, second):

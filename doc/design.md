@@ -175,15 +175,15 @@ above LA, which is the case for the record's spiral, so that PK takes a straight
 `inductor2` subcircuit: Ls, Rs0 and an R-L ladder fitted to the skin and eddy loss, Cs for the
 underpass, and Cox1 and Cox2 to the shield, with the kit deck's reading of the cell as the
 defaults of its formal parameters. `doc/model.md` explains the model and its checks. For the
-record's spiral it gives 2.458 nH, 4.01 Ohm at DC and 9.67 Ohm at 5 GHz, 0.62 fF of Cs,
-53.0 fF of Cox and a self-resonance of 20.73 GHz with LB grounded (`make model`, 2026-12-25).
+record's spiral it gives 2.458 nH, 4.08 Ohm at DC and 9.80 Ohm at 5 GHz, 0.83 fF of Cs,
+53.8 fF of Cox and a self-resonance of 20.52 GHz with LB grounded (`make model`, 2026-12-25).
 
 Magic does not agree with the model's shunt capacitance. Extracted alone with the kit's
-technology, the first-cut `spiral` cell gives 17.7 fF to the shield and 8.1 fF to the
-substrate, 25.8 fF in all, against the model's 61.4 fF, which is about the area term of the
-drawn metal alone. The kit's Magic technology reads the fill-block layers over the marker as
-obstruction metal on every level, and those shapes take most of the fringe. Without the
-fill-block layers Magic gives 88.6 fF, because it then counts the full fringe of every track.
+technology, the first-cut `spiral` cell gives 26.3 fF in all, against the model's 62.3 fF,
+which is about the area term of the drawn metal alone. The kit's Magic technology reads the
+fill-block layers over the marker as obstruction metal on every level, and those shapes take
+most of the fringe. Without the fill-block layers Magic gives 89.4 fF, because it then counts
+the full fringe of every track.
 Both figures are from runs of `cicala.magic` on the first-cut cell on 2026-12-25, the second on
 a copy with the fill-block layers deleted, and the test that holds the model within 20 percent
 of Magic stays in as a listed miss (`cicala:tests:model:magic_capacitance`).
@@ -258,20 +258,20 @@ extracted netlist, and the six faults are caught. These are the figures of that 
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| transimpedance (dBOhm) | at least 54 | 56.01 | 55.87 | 55.94 |
+| transimpedance (dBOhm) | at least 54 | 56.01 | 55.88 | 55.95 |
 | bandwidth (GHz) | at least 5 | 6.80 | 5.70 | 7.75 |
-| peaking (dB) | at most 1.5 | 0.25 | 0.06 | 0.93 |
+| peaking (dB) | at most 1.5 | 0.26 | 0.07 | 0.93 |
 | noise (uA rms) | at most 1.2 | 0.660 | 0.737 | 0.580 |
 | supply current (mA) | at most 10 | 5.45 | 4.81 | 6.14 |
 | area (um2) | at most 50,000 | 25,515 | | |
 | bandwidth, stretch (GHz) | at least 7 | 6.80 | 5.70 | 7.75 |
 | PSRR at 1 GHz (dB) | none | 5.42 | 5.35 | 5.46 |
-| group delay ripple (ps) | none | 17.9 | 8.6 | 28.1 |
+| group delay ripple (ps) | none | 18.0 | 8.6 | 28.1 |
 
-Over 40 mismatch samples at tt, the transimpedance lies from 55.91 to 56.25 dBOhm (sigma
-0.090 dB) and the bandwidth from 6.60 to 6.84 GHz (sigma 0.047 GHz), so both mismatch rows
+Over 40 mismatch samples at tt, the transimpedance lies from 55.92 to 56.27 dBOhm (sigma
+0.082 dB) and the bandwidth from 6.65 to 6.81 GHz (sigma 0.042 GHz), so both mismatch rows
 hold. The bandwidth at ss_hot has 14 percent of margin and the peaking at ff_cold 0.57 dB. On
-the schematic the same corner gives 6.73 GHz (`signoff sim signoff/tia.toml ac --corner ss_hot
+the schematic the same corner gives 6.72 GHz (`signoff sim signoff/tia.toml ac --corner ss_hot
 --schematic`, run on the same day), so the core's wiring capacitance costs about 15 percent of
 the bandwidth. The own items that are not built yet, and the listed misses, stand in
 `signoff/pending`.

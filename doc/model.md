@@ -142,7 +142,7 @@ footprint is 9,116 um2 and its free edges 723 um, which gives 62.3 fF. Counting 
 both edges of every track instead would give about 135 fF.
 
 Magic does not agree. Extracted alone with the kit's technology, the first-cut cell gives
-25.8 fF, and 88.6 fF without the fill-block layers (runs of `cicala.magic` on 2026-12-25). The
+26.3 fF, and 89.4 fF without the fill-block layers (runs of `cicala.magic` on 2026-12-25). The
 design page explains why, and the test that holds the model within 20 percent of Magic stays
 in as a listed miss (`cicala:tests:model:magic_capacitance`).
 
