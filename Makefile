@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 # the source tree wins over the editable install, so a copy of the project runs its own code
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: setup views pex schematics model check-model benchmark greenhouse spirals test pytest signoff clean
+.PHONY: setup views pex schematics model check-model benchmark greenhouse gmid spirals test pytest signoff clean
 
 setup: $(VENV)/.installed
 
@@ -48,10 +48,16 @@ check-model: setup
 benchmark: setup
 	$(PY) scripts/benchmark_spiral.py
 	$(PY) scripts/benchmark_greenhouse.py
+	$(PY) scripts/benchmark_gmid.py
 
 # Greenhouse sum of every sweep point against the current sheet
 greenhouse: setup
 	$(PY) -m cicala.greenhouse_sweep doc/greenhouse.md --build build/greenhouse --workers 2
+
+# gm/ID tables of both devices at every corner and temperature into build/gmid, with the
+# typical corner's CSV and PNG for the docs; one ngspice run a core
+gmid: setup
+	$(PY) -m cicala.gmid build/gmid --summary doc/gmid_typical.csv --plot doc/gmid_typical.png
 
 # the generator's range: standalone corner cells through the kit's DRC and LVS; spec and
 # pex stay out, so the run ends PARTIAL and is judged by its drc, lvs and rebuilt lines

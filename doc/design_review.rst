@@ -44,8 +44,11 @@ First review
        by 17 to 44 percent with finger width.
      - Capacitances from an AC solve at each point, and finger width as a table axis that
        the record, the schematic and the layout all carry.
-     - ``tests/test_views.py`` (finger width and count agree between the record, the
-       schematic and the layout). The gm/ID checks against AC runs are not built yet.
+     - ``tests/test_views.py`` and ``tests/test_gmid.py::test_record_schematic_and_layout_agree_on_fingers``
+       (finger width and count agree between the record, the schematic and the drawn
+       PCells). ``tests/test_gmid.py``: the tables' Cgg against a separate AC run (13.909 fF
+       in both, where PSP's operating point gives 4.59 fF), fT against PSP's fug, gm against
+       the difference of ID, and gamma against a separate noise run.
    * - R3
      - high
      - Removing a spiral turn at fixed d_out takes away the innermost turn, which carries

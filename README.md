@@ -35,7 +35,10 @@ model's own tests, and `make benchmark` times the model and the Greenhouse check
 `make greenhouse` draws the 72 points of the Greenhouse sweep, reads each back from its GDS,
 sums it by the Greenhouse method and writes `doc/greenhouse.md`. `make spirals` draws six
 corners of the spiral generator's range as standalone cells and runs the kit's DRC and LVS
-on them (`signoff/spirals.toml`). `doc/model.md` explains the model and the Greenhouse check. The benches are in `benches/`; `signoff sim signoff/tia.toml ac
+on them (`signoff/spirals.toml`). `doc/model.md` explains the model and the Greenhouse check.
+`make gmid` sweeps the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of
+cornerMOSlv and three temperatures into `build/gmid/`, with capacitances from AC solves;
+`doc/gmid.md` explains them. The benches are in `benches/`; `signoff sim signoff/tia.toml ac
 --corner ss_hot` runs one of them on the extracted netlist while designing, and
 `python -m cicala.bench DECK NETLIST FOLDER` runs one on any netlist of `tia` at tt.
 `bash .ci/run` installs what the project uses (Debian packages, and the pinned Python
@@ -67,8 +70,9 @@ without jogs, and the same generator draws six corners of its range, which pass 
 and LVS in CI. The spiral model carries the current sheet for the square, hexagon and octagon
 and the general polygon, the skin and eddy loss in a fitted R-L ladder, and the substrate
 network for a spiral without a shield. The Greenhouse check holds the current sheet against an
-independent sum over the generator's own GDS at 64 of the 72 sweep points. The optimiser, the
-gm/ID tables, the own layout rules and the views are not built yet. Each of those, and each
+independent sum over the generator's own GDS at 64 of the 72 sweep points. The gm/ID tables
+of both devices are swept at every corner, with capacitances from AC solves. The optimiser,
+the own layout rules and the views are not built yet. Each of those, and each
 listed miss, stands in `signoff/pending`.
 `doc/design.md` describes the block and its figures, `doc/model.md` the spiral model, and
 `doc/design_review.rst` the review of the plan.
