@@ -419,8 +419,7 @@ def _plan(geometry):
     outer0, sides = _sides(geometry, sides_per_turn * geometry.turns + 3)
     trial = _Trial(geometry, sides, outer0)
     far = -(outer0 + 2 * pitch)
-    before = Line(_sides(geometry, sides_per_turn)[1][-1].centre.normal,
-                  sides[sides_per_turn - 1].centre.offset + pitch)
+    before = Line(sides[sides_per_turn - 1].centre.normal, sides[sides_per_turn - 1].centre.offset + pitch)
     corner = crossing(before, sides[0].centre)[1]
     reason = "no side of the inner turn holds the end of the track"
 
