@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 # the source tree wins over the editable install, so a copy of the project runs its own code
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: setup views pex schematics model check-model benchmark greenhouse gmid spirals test pytest signoff clean
+.PHONY: setup views pex schematics model check-model benchmark greenhouse gmid tables spirals crossings fastmodel wiring test pytest signoff clean
 
 setup: $(VENV)/.installed
 
@@ -21,7 +21,7 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 	touch $@
 
 views: setup
-	$(PY) -m cicala.netlist $(DESIGN) build/cells
+	$(PY) -m cicala.netlist $(DESIGN) build/cells --benches build/benches
 	$(PY) -m cicala.layout.top $(DESIGN) build/gds
 	$(PY) -m cicala.spiral build/gds/tia.gds build/models/inductor2.spice
 
@@ -32,6 +32,7 @@ pex: views
 # refresh the committed schematics after a change of the record
 schematics: views
 	cp build/cells/tia.spice build/cells/tia_core.spice cells/
+	cp build/benches/op.sp benches/
 	$(PY) -m cicala.layout.corners build/spirals build/cells/spirals
 	mkdir -p cells/spirals models
 	cp build/cells/spirals/*.spice cells/spirals/
@@ -45,19 +46,31 @@ model: views
 check-model: setup
 	$(PY) -m pytest -q -p no:cacheprovider tests/test_current_sheet.py tests/test_loss.py
 
-benchmark: setup
+benchmark: setup tables
 	$(PY) scripts/benchmark_spiral.py
 	$(PY) scripts/benchmark_greenhouse.py
 	$(PY) scripts/benchmark_gmid.py
+	$(PY) scripts/benchmark_fastmodel.py
 
 # Greenhouse sum of every sweep point against the current sheet
 greenhouse: setup
 	$(PY) -m cicala.greenhouse_sweep doc/greenhouse.md --build build/greenhouse --workers 2
 
 # gm/ID tables of both devices at every corner and temperature into build/gmid, with the
-# typical corner's CSV and PNG for the docs; one ngspice run a core
+# typical corner's CSV and PNG for the docs; one ngspice run a worker
+GMID_WORKERS ?= $(shell nproc)
 gmid: setup
-	$(PY) -m cicala.gmid build/gmid --summary doc/gmid_typical.csv --plot doc/gmid_typical.png
+	$(PY) -m cicala.gmid build/gmid --workers $(GMID_WORKERS) --summary doc/gmid_typical.csv --plot doc/gmid_typical.png
+
+# only the tables that a sizing reads, rebuilt when the sweep or the design's range or corners change
+TABLES_DESIGN ?= designs/tia150.toml
+TABLES_WORKERS ?= 2
+tables: setup build/tables/.stamp
+
+build/tables/.stamp: src/cicala/gmid.py src/cicala/corners.py $(TABLES_DESIGN) designs/corners.toml \
+		$(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/cornerMOSlv.lib | $(VENV)/.installed
+	$(PY) -m cicala.gmid build/tables --for $(TABLES_DESIGN) --workers $(TABLES_WORKERS)
+	touch $@
 
 # the generator's range: standalone corner cells through the kit's DRC and LVS; spec and
 # pex stay out, so the run ends PARTIAL and is judged by its drc, lvs and rebuilt lines
@@ -65,7 +78,20 @@ spirals: views
 	$(PY) -m cicala.layout.corners build/spirals build/cells/spirals
 	signoff run signoff/spirals.toml --only drc,lvs,rebuilt
 
-pytest: setup
+# ac, noise and op once at every member of the corner set, on the extracted netlist
+crossings: pex
+	$(PY) -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md
+
+# the fast model of the record beside the extracted runs that make crossings wrote
+fastmodel: tables
+	$(PY) -m cicala.fastmodel_report $(DESIGN) tests/cases/extracted_figures.csv doc/fastmodel.md
+
+# the fast model's wiring capacitance per unit of device width, refitted to a new extraction
+wiring: pex
+	$(PY) -m cicala.wiring build/extracted/tia_core.spice $(DESIGN) designs/wiring.toml
+
+# the fast model's tests read the sizing's tables
+pytest: setup tables
 	$(PY) -m pytest -q
 
 signoff: pex

@@ -5,7 +5,7 @@ import pytest
 import pypdf
 
 from cicala.kit import (ITF, PROCESS_SPEC, KitError, kit_root, load_kit, parse_substrate, read_itf, read_layers,
-                        read_rppd, read_substrate, stack)
+                        read_rppd, read_rppd_model, read_substrate, stack)
 
 
 @pytest.fixture(scope="module")
@@ -68,6 +68,56 @@ def test_rppd_length(kit):
     assert rppd.length_um(200, 4.0) == pytest.approx(182.5 * 4.006 / 260, rel=1e-9)
     with pytest.raises(ValueError):
         rppd.length_um(10, 4.0)
+
+
+def _rppd_run(tmp_path, corner, temp):
+    """One rppd of 2 um by 3.2 um at a corner and temperature: DC resistance, then the terminal capacitance."""
+    from cicala import bench
+
+    root = load_kit().root
+    text = "\n".join([f"* rppd at res_{corner}, {temp} C",
+                      f".lib {root / 'libs.tech/ngspice/models/cornerRES.lib'} res_{corner}",
+                      f".temp {temp}",
+                      "V1 a 0 dc 0.1 ac 1", "V2 b 0 dc 0", "Vb bn 0 dc 0",
+                      "X1 a b bn rppd w=2u l=3.2u b=0",
+                      ".control", "op", "let ohms = -0.1 / i(V1)", "print ohms",
+                      "ac lin 1 1e9 1e9", "let farads = imag(i(Vb)) / (2 * pi * 1e9)", "print farads",
+                      ".endc", ".end"])
+    return bench.simulate(text + "\n", tmp_path / f"rppd_{corner}_{temp}")
+
+
+@pytest.mark.parametrize("corner, temp", [("typ", 27), ("wcs", 85), ("bcs", -40)])
+def test_rppd_model_against_ngspice(tmp_path, kit, corner, temp):
+    model = read_rppd_model(kit.root, corner)
+    found = _rppd_run(tmp_path, corner, temp)
+    ohms, farads = model.ohms(3.2, 2.0, temp), model.end_farads(3.2, 2.0)
+    print(f"res_{corner}, {temp} C: {ohms:.3f} Ohm against {found['ohms']:.3f}; "
+          f"{farads * 1e15:.4f} fF against {found['farads'] * 1e15:.4f}")
+    assert ohms == pytest.approx(found["ohms"], rel=2e-4)
+    assert farads == pytest.approx(found["farads"], rel=0.01)
+
+
+def test_rppd_model_by_hand(kit):
+    # typ at 85 C: 260 x 3.2 / 2.012 x (1 + 170e-6 x 58 + 0.4e-6 x 58^2) + 2 x 17.5 x (1 - 950e-6 x 58)
+    hand = 260 * 3.2 / 2.012 * (1 + 170e-6 * 58 + 0.4e-6 * 58 ** 2) + 35 * (1 - 950e-6 * 58)
+    assert read_rppd_model(kit.root, "typ").ohms(3.2, 2.0, 85) == pytest.approx(hand, rel=1e-9)
+    # each end: 90 aF/um2 over half of (3.2 + 0.86) x 2 um, 25 aF/um over 3.2 + 0.86 + 2 um
+    assert read_rppd_model(kit.root, "typ").end_farads(3.2, 2.0) == pytest.approx(0.5169e-15, rel=1e-6)
+    assert read_rppd_model(kit.root, "bcs").sheet_ohm == 234.0
+    assert read_rppd_model(kit.root, "wcs").sheet_ohm == 286.0
+
+
+def test_rppd_model_unknown_corner(kit):
+    with pytest.raises(KitError, match="res_mid"):
+        read_rppd_model(kit.root, "mid")
+    # res_typ_mismatch must not pass for a corner 'typ_m'
+    with pytest.raises(KitError, match="res_typ_m"):
+        read_rppd_model(kit.root, "typ_m")
+
+
+def test_rppd_model_missing_library(tmp_path):
+    with pytest.raises(KitError, match="no such file"):
+        read_rppd_model(tmp_path, "typ")
 
 
 def test_nokit_fails():

@@ -7,6 +7,7 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
 import pypdf
 
 KIT_NAME = "ihp-sg13g2"
@@ -353,3 +354,71 @@ def read_rppd(root):
     offset = _param(models, body.group(1), r"weff\s*=\s*w\s*\+\s*([-+0-9.eE]+)", "weff")
     end = _param(models, body.group(1), r"rzspec\s*=\s*([-+0-9.eE]+)", "rzspec")
     return Rppd(sheet, offset * 1e6, end * 1e6)
+
+
+@dataclasses.dataclass(frozen=True)
+class RppdModel:
+    """The kit's r3_cmc description of rppd at one resistor corner; lengths in um."""
+    corner: str
+    sheet_ohm: float
+    width_offset_um: float
+    model_width_offset_um: float
+    end_ohm_um: float
+    head_um: float
+    area_f_per_um2: float
+    perimeter_f_per_um: float
+    tc1: float
+    tc2: float
+    end_tc1: float
+    nominal_c: float = 27.0
+
+    def ohms(self, length_um, width_um, temp_c):
+        """Body and both contact ends at a temperature, as ngspice's r3_cmc gives them."""
+        rise = np.asarray(temp_c, float) - self.nominal_c
+        width = width_um + self.width_offset_um + self.model_width_offset_um
+        body = self.sheet_ohm * length_um / width * (1 + self.tc1 * rise + self.tc2 * rise ** 2)
+        return body + 2 * self.end_ohm_um / width_um * (1 + self.end_tc1 * rise)
+
+    def end_farads(self, length_um, width_um):
+        """Capacitance of each terminal to the body node."""
+        area = 0.5 * (length_um + self.head_um) * width_um
+        perimeter = length_um + self.head_um + width_um
+        return self.area_f_per_um2 * area + self.perimeter_f_per_um * perimeter
+
+
+def read_rppd_model(root, corner="typ"):
+    """rppd of resistors_mod.lib with the sheet resistance of section res_<corner> of cornerRES.lib."""
+    corners, models = Path(root) / CORNER_RES, Path(root) / RESISTORS
+    for path in (corners, models):
+        if not path.is_file():
+            raise KitError(f"{path}: no such file")
+    section = re.search(rf"^\.lib\s+res_{re.escape(corner)}\b(?!_)(.*?)^\.endl", corners.read_text(),
+                        re.S | re.M | re.I)
+    if not section:
+        raise KitError(f"{corners}: no section res_{corner}")
+    sheet = _param(corners, section.group(1), r"rsh_rppd\s*=\s*([-+0-9.eE]+)", "rsh_rppd")
+    text = models.read_text()
+    body = re.search(r"^\.subckt\s+rppd\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise KitError(f"{models}: no subckt rppd")
+    body = body.group(1)
+    number = r"\s*=\s*([-+0-9.eE]+)"
+
+    def value(key, pattern=None):
+        return _param(models, body, pattern or rf"^\+?\s*{key}{number}", key)
+
+    return RppdModel(
+        corner=corner,
+        sheet_ohm=sheet,
+        width_offset_um=value("weff", r"weff\s*=\s*w\s*\+\s*([-+0-9.eE]+)") * 1e6,
+        # The model card's xw, ca and cp are in um, F/um2 and F/um; ngspice's resistance
+        # and terminal capacitance agree with them read that way (tests/test_kit.py).
+        model_width_offset_um=value("xw"),
+        end_ohm_um=value("rzspec") * 1e6,
+        head_um=value("lhead") * 1e6,
+        area_f_per_um2=value("cax"),
+        perimeter_f_per_um=value("cpx"),
+        tc1=value("tc1"),
+        tc2=value("tc2"),
+        end_tc1=value("tc1rc"),
+    )

@@ -1,0 +1,210 @@
+"""Wiring capacitance of tia_core per unit of device width, fitted to Magic's extraction."""
+
+import argparse
+import hashlib
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from cicala.design import DesignError, load_design
+
+NETS = ("IN", "X", "OUT", "PK")
+GROUNDS = ("VDD", "VSS")
+CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$", re.I)
+
+
+class WiringError(Exception):
+    pass
+
+
+def reference_um(pair, m1_um, m3_um):
+    """Device width that a net or a pair of nets grows with: M1 sets IN, M3 sets OUT and PK, both set X."""
+    widths = {"IN": m1_um, "X": m1_um + m3_um, "OUT": m3_um, "PK": m3_um}
+    if len(pair) == 1:
+        return widths[pair[0]]
+    first, second = pair
+    if {first, second} == {"IN", "X"}:
+        return m1_um
+    if {first, second} <= {"X", "OUT", "PK"}:
+        return m3_um
+    return m1_um + m3_um
+
+
+def _key(pair):
+    return "-".join(pair)
+
+
+def read_capacitors(path):
+    """Every capacitor of an extracted netlist, as (net, net, farads) with upper-case net names."""
+    path = Path(path)
+    if not path.is_file():
+        raise WiringError(f"{path}: no such file")
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line[:1].upper() == "C":
+            continue
+        match = CAPACITOR.match(line)
+        if not match:
+            raise WiringError(f"{path}:{number}: unreadable capacitor line '{line.strip()}'")
+        farads = float(match.group(3))
+        if farads < 0:
+            raise WiringError(f"{path}:{number}: negative capacitance {farads}")
+        found.append((match.group(1).upper(), match.group(2).upper(), farads))
+    if not found:
+        raise WiringError(f"{path}: no capacitor lines, so there is nothing to fit")
+    return found
+
+
+def reduce(capacitors):
+    """Capacitance to AC ground of each net and between pairs, with floating nets folded in.
+
+    A net that is neither a signal net nor a supply only carries capacitors, so it is removed
+    exactly by the star-mesh transform of its capacitances.
+    """
+    known = set(NETS) | set(GROUNDS)
+    links = {}
+    for first, second, farads in capacitors:
+        if first == second:
+            continue
+        first = "GND" if first in GROUNDS else first
+        second = "GND" if second in GROUNDS else second
+        if first == second:
+            continue
+        pair = tuple(sorted((first, second)))
+        links[pair] = links.get(pair, 0.0) + farads
+
+    floating = sorted({net for pair in links for net in pair} - known - {"GND"})
+    for net in floating:
+        touching = {(pair[1] if pair[0] == net else pair[0]): farads for pair, farads in links.items() if net in pair}
+        links = {pair: farads for pair, farads in links.items() if net not in pair}
+        total = sum(touching.values())
+        others = sorted(touching)
+        for index, first in enumerate(others):
+            for second in others[index + 1:]:
+                pair = tuple(sorted((first, second)))
+                links[pair] = links.get(pair, 0.0) + touching[first] * touching[second] / total
+
+    ground = {net: 0.0 for net in NETS}
+    coupling = {}
+    for (first, second), farads in links.items():
+        if "GND" in (first, second):
+            ground[second if first == "GND" else first] += farads
+        else:
+            coupling[tuple(sorted((first, second), key=NETS.index))] = farads
+    return ground, coupling
+
+
+def fit(extraction, design_path):
+    design = load_design(design_path)
+    m1_um, m3_um = design.transistors["M1"].width_um, design.transistors["M3"].width_um
+    nets = {name.upper() for pair in read_capacitors(extraction) for name in pair[:2]}
+    missing = [net for net in NETS if net not in nets]
+    if missing:
+        raise WiringError(f"{extraction}: no capacitance on {', '.join(missing)}; not an extraction of tia_core")
+    ground, coupling = reduce(read_capacitors(extraction))
+    return {
+        "ground_f_per_um": {net: farads / reference_um((net,), m1_um, m3_um) for net, farads in ground.items()},
+        "coupling_f_per_um": {_key(pair): farads / reference_um(pair, m1_um, m3_um)
+                              for pair, farads in sorted(coupling.items())},
+        "m1_um": m1_um,
+        "m3_um": m3_um,
+    }
+
+
+def _revision():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True,
+                               check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + ("+changes" if dirty else "")
+
+
+def write(extraction, design_path, output):
+    found = fit(extraction, design_path)
+    digest = hashlib.sha256(Path(extraction).read_bytes()).hexdigest()[:16]
+    lines = [f"# Generated by python -m cicala.wiring {extraction} {design_path} {output} (make wiring); "
+             "never edit it.",
+             f"# Fitted to Magic's extraction of tia_core at {_revision()}, M1 {found['m1_um']:g} um and "
+             f"M3 {found['m3_um']:g} um wide.",
+             f'extraction = "{extraction}"',
+             f'extraction_sha256 = "{digest}"',
+             f'design = "{design_path}"',
+             f"m1_um = {found['m1_um']:g}",
+             f"m3_um = {found['m3_um']:g}",
+             "",
+             "# capacitance to VSS and VDD, over the width that the net grows with",
+             "[ground_f_per_um]"]
+    lines += [f'{net} = {value:.6g}' for net, value in found["ground_f_per_um"].items()]
+    lines += ["", "[coupling_f_per_um]"]
+    lines += [f'{pair} = {value:.6g}' for pair, value in found["coupling_f_per_um"].items()]
+    Path(output).write_text("\n".join(lines) + "\n")
+    return found
+
+
+def load(path):
+    """The fitted estimate: source lines, capacitance to ground by net and coupling by pair, per um."""
+    path = Path(path)
+    if not path.is_file():
+        raise WiringError(f"{path}: no such file")
+    try:
+        record = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise WiringError(f"{path}: {error}") from None
+    for key in ("extraction", "extraction_sha256", "ground_f_per_um", "coupling_f_per_um"):
+        if key not in record:
+            raise WiringError(f"{path}: no {key}")
+    ground = record["ground_f_per_um"]
+    if sorted(ground) != sorted(NETS):
+        raise WiringError(f"{path}: ground_f_per_um must name exactly {', '.join(NETS)}")
+    coupling = {}
+    for key, value in record["coupling_f_per_um"].items():
+        pair = tuple(key.split("-"))
+        if len(pair) != 2 or not set(pair) <= set(NETS) or pair[0] == pair[1]:
+            raise WiringError(f"{path}: coupling '{key}' is not a pair of {', '.join(NETS)}")
+        coupling[pair] = float(value)
+    for value in list(ground.values()) + list(coupling.values()):
+        if not isinstance(value, (int, float)) or value < 0:
+            raise WiringError(f"{path}: capacitance {value!r} is not a non-negative number")
+    return Estimate(str(path), record["extraction"], record["extraction_sha256"],
+                    {net: float(value) for net, value in ground.items()}, coupling)
+
+
+class Estimate:
+    def __init__(self, path, extraction, digest, ground, coupling):
+        self.path, self.extraction, self.digest = path, extraction, digest
+        self.ground, self.coupling = ground, coupling
+
+    def source(self):
+        return f"{self.path}, fitted to {self.extraction} (sha256 {self.digest})"
+
+    def farads(self, m1_um, m3_um):
+        """Capacitance to ground by net and coupling by pair, for a design of these widths."""
+        ground = {net: value * reference_um((net,), m1_um, m3_um) for net, value in self.ground.items()}
+        coupling = {pair: value * reference_um(pair, m1_um, m3_um) for pair, value in self.coupling.items()}
+        return ground, coupling
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m cicala.wiring",
+                                     description="Fit the wiring capacitance of tia_core per unit of device width.")
+    parser.add_argument("extraction", help="Magic's extraction of tia_core")
+    parser.add_argument("design", help="the sized record that the extraction was drawn from")
+    parser.add_argument("output")
+    options = parser.parse_args(argv)
+    try:
+        found = write(options.extraction, options.design, options.output)
+    except (WiringError, DesignError) as error:
+        print(f"wiring: {error}", file=sys.stderr)
+        return 1
+    for net, value in found["ground_f_per_um"].items():
+        print(f"{net}: {value * 1e18:.1f} aF/um to ground")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
