@@ -47,4 +47,4 @@ For reference, the same run at the specification's corners:
 
 Each crossing that misses is a row of the pending list until it is mended.
 
-Run: commit 101d0ba+changes, 2026-12-25 13:50 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.
+Run: commit be9f620+changes, 2026-12-25 14:01 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.
