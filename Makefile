@@ -84,7 +84,8 @@ crossings: pex
 
 # the fast model of the record beside the extracted runs that make crossings wrote
 fastmodel: tables
-	$(PY) -m cicala.fastmodel_report $(DESIGN) tests/cases/extracted_figures.csv doc/fastmodel.md
+	$(PY) -m cicala.fastmodel_report $(DESIGN) tests/cases/extracted_figures.csv doc/fastmodel.md \
+		--second tests/cases/second_design.sized.toml tests/cases/second_design_figures.csv
 
 # the fast model's wiring capacitance per unit of device width, refitted to a new extraction
 wiring: pex

@@ -68,8 +68,11 @@ First review
        cascade.
      - Budgets rewritten from the review's runs, with the common-source core as the lead
        and the full transimpedance expression.
-     - Not built yet (the fast model against ngspice on the kept design, in the sizing
-       report).
+     - ``tests/test_fastmodel.py::test_midband_transimpedance_by_hand`` holds the fast
+       model's transimpedance against the full expression (1 - gm RF)/(1/RL + gds + gm) times
+       the post-stage gain at all 13 members of the corner set, within 0.05 dB;
+       ``test_against_the_extracted_block`` holds the fast model against the extracted runs
+       (``doc/fastmodel.md``). The sizing report is not built yet (optimiser).
    * - R5
      - medium
      - The spiral's shunt capacitance was the area term only. TopMetal2 sits 9.73 um over
@@ -107,7 +110,9 @@ First review
        ff, 85 C, 1.14 V with RD at wcs, where a design at the ff_cold limit puts M3 in
        triode.
      - Headroom and current constrained at that crossing.
-     - Not built yet (crossing runs and the optimiser's constraints).
+     - The crossing ``ff_hot_low_wcs`` of ``designs/corners.toml``, run by ``make crossings``
+       (``doc/crossings.md``: 0.585 V of headroom for M3, printed by the op bench). The
+       optimiser's constraints are not built yet.
    * - R9
      - high
      - The plan drew each turn as a closed octagon with one jog to the next. Built that way,
@@ -124,6 +129,88 @@ First review
        and ``test_every_side_keeps_its_direction``; ``tests/test_greenhouse.py`` reads every
        drawn point back; ``signoff run signoff/spirals.toml --only drc,lvs`` in CI on the
        range's corners.
+
+Crossings of the signed-off block
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R11
+     - high
+     - The plan crossed passives against transistors at 27 C only. The signed-off block
+       with ss transistors, bcs passives and 85 C gives 53.32 dBOhm on its extracted
+       netlist, under the 54 dBOhm row. The rppd corner and the core's gain both lower the
+       transimpedance, and nothing sized against the two together.
+     - Passives crossed at both temperature extremes; a crossing that misses is mended and
+       kept as a corner of ``signoff/tia.toml``; the optimiser holds every member.
+     - ``make crossings`` (``doc/crossings.md``) measures 53.32 dBOhm at ``ss_hot_bcs``; the
+       row ``cicala:crossings:ss_hot_bcs`` stands on ``signoff/pending`` until the block is
+       re-sized. The fast model gives 53.32 dBOhm there too. Mending and keeping the corner
+       are not done yet (optimiser).
+
+Review of the optimiser plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - O1
+     - high
+     - The best five were to be checked on their schematics, which sign-off never measures:
+       the block reads 6.72 GHz at ss_hot on its schematic and 5.70 GHz extracted. Magic
+       writes one instance per finger with pre_layout=0, whose Cgd per width is higher than
+       the schematic's or the old tables'.
+     - The tables describe each device as Magic's extraction does; the fast model carries
+       the wiring capacitance of the extraction and is held against extracted runs.
+     - ``tests/test_gmid.py`` (Cgd in the extraction's form against a one-device run, and
+       the three descriptions: 0.433, 0.466 and 0.494 fF/um in our runs, ``doc/gmid.md``);
+       ``tests/test_fastmodel.py::test_against_the_extracted_block`` at all 13 members for
+       the record design and a second design (worst bandwidth difference 0.2 and 0.6
+       percent, ``doc/fastmodel.md``). Drawing and extracting the best five is not built
+       yet (optimiser).
+   * - O2
+     - high
+     - The tables held VDS at 0.3, 0.6 and 0.9 V only and refused any other value, while M1
+       sits at 0.59 to 0.75 V and M3 at 0.83 to 0.95 V. They had no VDS,sat for the
+       headroom constraint.
+     - VDS from 0.1 to 1.2 V in 0.1 V steps, interpolated, an error outside; vdss stored.
+     - ``tests/test_gmid.py``: a lookup at VDS 0.65 V and VGS 0.705 V against a one-device
+       run (105.932 against 105.931 uA), vdss against the model's operating point, VDS
+       0.05 and 1.25 V refused. ``tests/test_fastmodel.py::test_bias_against_ngspice_at_ss_hot``:
+       X and OUT within 10 mV of ngspice's operating point (0.6949 and 0.9175 V in both).
+   * - O3
+     - medium
+     - Supply current and headroom were held only at ff, 85 C, 1.14 V with wcs resistors.
+       The rppd load sets this core's current, so it is greatest with bcs resistors at full
+       supply and hot, and the headroom corner was in no simulation.
+     - The crossings ``ff_hot`` and ``ff_hot_low_wcs`` added, with op printing M3's VDS less
+       its VDS,sat.
+     - ``make crossings``: 6.62 mA at ``ff_hot`` and 0.585 V of headroom at
+       ``ff_hot_low_wcs`` (``doc/crossings.md``); ``tests/test_fastmodel.py`` picks the worst
+       member with unequal values in both orders. The optimiser's guard on supply current is
+       not built yet.
+   * - O4
+     - medium
+     - Neither time budget closed: the full table took 431 s on 2 workers, and the finer
+       VDS axis would push CI past 60 minutes if CI built all of it.
+     - A sizing and CI build only the tables they read; 1,500 trials by default.
+     - ``make tables`` builds the sizing's seven tables in 166 s on 2 workers, and
+       ``scripts/benchmark_gmid.py`` times it (159 s); ``scripts/benchmark_fastmodel.py``
+       times one solve of all 13 members (15 ms against 20 ms). The trial budget is not
+       built yet (optimiser).
 
 Second review
 -------------

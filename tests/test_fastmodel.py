@@ -231,26 +231,31 @@ def test_table_of_another_corner_under_the_name(tmp_path, tables):
 # Against the extracted block
 
 EXTRACTED = PROJECT / "tests/cases/extracted_figures.csv"
+SECOND = (PROJECT / "tests/cases/second_design.sized.toml", PROJECT / "tests/cases/second_design_figures.csv")
 # members outside a target, listed on signoff/pending as cicala:tests:fastmodel:MEMBER
 MISSES = {}
 
 
 @pytest.fixture(scope="module")
-def compared(solved):
+def compared(tables):
     from cicala import crossings, fastmodel_report
 
-    circuit, figures, _ = solved
-    return fastmodel_report.compare(circuit.names, figures, crossings.read_figures(EXTRACTED))
+    found = {}
+    for key, (design, figures) in {"record": (RECORD, EXTRACTED), "second": SECOND}.items():
+        circuit, fast, _ = fastmodel.evaluate(design, tables, WIRING)
+        found[key] = fastmodel_report.compare(circuit.names, fast, crossings.read_figures(figures))
+    return found
 
 
+@pytest.mark.parametrize("design", ["record", "second"])
 @pytest.mark.parametrize("name", [corner.name for corner in load_corner_set()])
-def test_against_the_extracted_block(compared, name):
-    if name in MISSES:
-        pytest.xfail(MISSES[name])
-    rows = [row for row in compared if row[0] == name]
+def test_against_the_extracted_block(compared, design, name):
+    if (design, name) in MISSES:
+        pytest.xfail(MISSES[design, name])
+    rows = [row for row in compared[design] if row[0] == name]
     assert len(rows) == 6
     for _, figure, value, reference, gap, kind, target, within in rows:
-        print(f"{name} {figure}: fast {value:.4g}, extracted {reference:.4g}, difference {gap:+.3f} {kind}")
+        print(f"{design} {name} {figure}: fast {value:.4g}, extracted {reference:.4g}, difference {gap:+.3f} {kind}")
     assert all(row[7] is not False for row in rows)
 
 

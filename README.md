@@ -38,7 +38,15 @@ corners of the spiral generator's range as standalone cells and runs the kit's D
 on them (`signoff/spirals.toml`). `doc/model.md` explains the model and the Greenhouse check.
 `make gmid` sweeps the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of
 cornerMOSlv and three temperatures into `build/gmid/`, with capacitances from AC solves;
-`doc/gmid.md` explains them. The benches are in `benches/`; `signoff sim signoff/tia.toml ac
+`doc/gmid.md` explains them. `make tables` builds only the tables that a sizing reads (the
+nmos at the corner set's process and temperature pairs, and the finger widths and lengths of
+`designs/tia150.toml`) into `build/tables/`, in about 3 minutes on two cores.
+`python -m cicala.fastmodel designs/tia150.sized.toml` prints the fast model's figures of a
+design at all 13 members of the corner set (`designs/corners.toml`: the specification's three
+corners and ten crossings of their ranges). `make crossings` runs the ac, noise and op
+benches once at every member on the extracted netlist and writes `doc/crossings.md`;
+`make fastmodel` holds the fast model against those runs in `doc/fastmodel.md`, and
+`make wiring` refits the fast model's wiring capacitance to a new extraction. The benches are in `benches/`; `signoff sim signoff/tia.toml ac
 --corner ss_hot` runs one of them on the extracted netlist while designing, and
 `python -m cicala.bench DECK NETLIST FOLDER` runs one on any netlist of `tia` at tt.
 `bash .ci/run` installs what the project uses (Debian packages, and the pinned Python
@@ -71,8 +79,13 @@ and LVS in CI. The spiral model carries the current sheet for the square, hexago
 and the general polygon, the skin and eddy loss in a fitted R-L ladder, and the substrate
 network for a spiral without a shield. The Greenhouse check holds the current sheet against an
 independent sum over the generator's own GDS at 64 of the 72 sweep points. The gm/ID tables
-of both devices are swept at every corner, with capacitances from AC solves. The optimiser,
-the own layout rules and the views are not built yet. Each of those, and each
+of both devices are swept at every corner and at VDS from 0.1 to 1.2 V, with each device
+described as Magic's extraction writes it and capacitances from AC solves. The fast model
+agrees with the extracted block within 0.03 dB of transimpedance and peaking and 1 percent of bandwidth,
+noise and supply current at every member of the corner set (`doc/fastmodel.md`). At the ten
+crossings the block holds every row but one: the transimpedance is 53.32 dBOhm with ss
+transistors, bcs passives and 85 C (`doc/crossings.md`). The optimiser, the own layout rules
+and the views are not built yet. Each of those, and each
 listed miss, stands in `signoff/pending`.
 `doc/design.md` describes the block and its figures, `doc/model.md` the spiral model, and
 `doc/design_review.rst` the review of the plan.

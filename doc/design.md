@@ -223,7 +223,7 @@ across it, loads OUT with 100 fF, and prints its figures as `name = value`.
 |---|---|---|
 | `ac.sp` | `zt_db`, `bw_ghz`, `peaking_db`, `gd_ripple_ps` | AC from 100 MHz to 50 GHz at 100 points a decade; the -3 dB point is a `meas` whose failure voids the run; group delay from 100 MHz to 5 GHz |
 | `noise.sp` | `in_rms_ua` | input-referred noise from 1 MHz to 5 GHz in 1 MHz steps, integrated as a power (`set sqrnoise`) |
-| `op.sp` | `idd_ma` | current out of VDD at the operating point |
+| `op.sp` | `idd_ma`, `m3_headroom_v` | current out of VDD at the operating point; VDS of M3 less its VDS,sat, from a one-finger replica of M3 set to M3's gate and drain voltages by a second operating point |
 | `psrr.sp` | `psrr_db` | 1 V of AC on VDD, IN loaded only by the photodiode capacitance, at 1 GHz |
 
 The noise sweep is linear because ngspice's decade sweep of a noise analysis ends short of
@@ -233,6 +233,30 @@ folder the way signoff does, on small circuits in `tests/cases/` with a known an
 Q = 1.5 (4.03 dB of peaking), the noise of a 1 kOhm resistor (0.288 uA), a 1.2 kOhm supply
 resistor (1.000 mA) and a 90/10 Ohm divider (20.0 dB). A circuit with no crossing below
 50 GHz voids the ac run.
+
+The op bench is generated from the record (`cicala.netlist`), because its replica of M3 must
+carry M3's finger width and L, and signoff's rebuilt check holds the committed copy to it. The
+replica sits on voltage sources of its own, so `idd_ma` does not change (4.805 mA at ss_hot
+with and without it, `signoff sim signoff/tia.toml op --corner ss_hot` on 2026-12-25). It reads
+M3's gate voltage at IN rather than at X, because signoff renames `xdut.xcore.x` to a flat name
+on an extracted cell and our extracted `tia` keeps `tia_core` as a subcircuit. No DC current
+flows in RF, so the two are equal.
+
+## Crossings and the fast model
+
+The corner set (`designs/corners.toml`) holds the specification's three corners and the ten
+crossings of their ranges. `make crossings` runs the ac, noise and op benches once at every
+member on the extracted netlist and writes `doc/crossings.md`. In the run named there, every crossing
+holds every row but one: with ss transistors, bcs passives and 85 C the transimpedance is
+53.32 dBOhm, under the 54 dBOhm row (`cicala:crossings:ss_hot_bcs`). The lowest bandwidth of
+all members is 5.67 GHz at ff, 85 C, 1.14 V with wcs passives, and the largest supply current
+6.62 mA at ff, 85 C, 1.2 V with bcs passives.
+
+`cicala.fastmodel` predicts the same figures from the gm/ID tables, the kit's rppd model and
+the spiral model, by nodal analysis over frequency, with the wiring capacitance of each net
+scaled by device width from the latest extraction of `tia_core` (`designs/wiring.toml`,
+written by `make wiring`). `doc/fastmodel.md` (`make fastmodel`) holds it against the
+extracted runs of the record design and of a second design that the wiring was not fitted to.
 
 ## Faults
 
