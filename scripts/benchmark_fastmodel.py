@@ -1,11 +1,10 @@
 """Time of one fast-model solve of the whole corner set, and of preparing a design; a benchmark, not a test."""
 
 import os
-import statistics
 import sys
-import time
 from pathlib import Path
 
+from benchmark_spiral import timed
 from cicala import fastmodel, wiring
 from cicala.corners import load_corner_set
 from cicala.design import load_design
@@ -17,15 +16,6 @@ WIRING = PROJECT / "designs/wiring.toml"
 SOLVES = 200
 PREPARES = 5
 TARGET_MS = 20
-
-
-def timed(step, count):
-    times = []
-    for _ in range(count):
-        start = time.perf_counter()
-        step()
-        times.append(time.perf_counter() - start)
-    return statistics.median(times), max(times)
 
 
 def main():

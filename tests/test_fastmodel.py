@@ -10,7 +10,7 @@ from cicala import bench, fastmodel, gmid, wiring
 from cicala.corners import CornerError, load_corner_set, member
 from cicala.design import load_design
 from cicala.fastmodel import FastModelError, Network
-from cicala.kit import kit_root, load_kit
+from cicala.kit import kit_root
 
 PROJECT = Path(__file__).resolve().parents[1]
 RECORD = PROJECT / "designs/tia150.sized.toml"

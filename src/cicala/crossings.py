@@ -14,6 +14,7 @@ import tomllib
 from pathlib import Path
 
 from cicala.corners import CornerError, load_corner_set
+from cicala.revision import RevisionError, tree_revision
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/tia.toml"
@@ -245,14 +246,11 @@ def run_all(config, members, folder, root=ROOT):
 
 def provenance(root=ROOT):
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True,
-                                 check=True).stdout.strip()
-    except (FileNotFoundError, subprocess.CalledProcessError) as error:
-        raise CrossingsError(f"cannot read the commit of the tree: {error}") from None
+        commit = tree_revision(root)
+    except RevisionError as error:
+        raise CrossingsError(str(error)) from None
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return commit + ("+changes" if changes else ""), date
+    return commit, date
 
 
 def figures_text(figures, command, commit, date):

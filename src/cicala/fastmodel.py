@@ -10,7 +10,6 @@ import argparse
 import dataclasses
 import math
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -23,23 +22,11 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 NODES = ("IN", "X", "OUT", "PK")
 IN, X, OUT, PK = range(4)
-MIDBAND_HZ = 1e8
 # the ac bench's sweep: ac dec 100 1e8 5e10
 AC_HZ = 10 ** (8 + np.arange(0, int(math.floor(100 * math.log10(5e10 / 1e8))) + 1) / 100)
 NOISE_LOW_HZ, NOISE_HIGH_HZ, NOISE_POINTS = 1e6, 5e9, 400
 # 1.2 V over 2^26 leaves 18 nV
 BISECTIONS = 26
-
-# (figure, limit sense) of the rows that the fast model predicts
-FIGURES = {
-    "zt_db": "min",
-    "bw_ghz": "min",
-    "peaking_db": "max",
-    "in_rms_ua": "max",
-    "idd_ma": "max",
-    "m3_headroom_v": "min",
-}
-
 
 class FastModelError(Exception):
     pass
