@@ -62,20 +62,17 @@ class Stack:
     def at(self, vds, vgs, names):
         """Every quantity at one point a member, with the interpolation weights found once."""
         vds, vgs = np.asarray(vds, float), np.asarray(vgs, float)
-        outside = ~((vds >= self.vds[0]) & (vds <= self.vds[-1]) & (vgs >= self.vgs[0]) & (vgs <= self.vgs[-1]))
-        outside |= ~(np.isfinite(vds) & np.isfinite(vgs))
+        row, row_above, across, off_vds = gmid.bracket(self.vds, vds)
+        column, column_above, up, off_vgs = gmid.bracket(self.vgs, vgs)
+        outside = off_vds | off_vgs
         if outside.any():
             index = int(np.flatnonzero(outside)[0])
             raise FastModelError(f"{names[index]}: VDS {vds[index]:.3f} V, VGS {vgs[index]:.3f} V is outside the "
                                  f"tables ({self.vds[0]:g} to {self.vds[-1]:g} V, {self.vgs[0]:g} to "
                                  f"{self.vgs[-1]:g} V)")
-        row = np.clip(np.searchsorted(self.vds, vds, side="right") - 1, 0, len(self.vds) - 2)
-        column = np.clip(np.searchsorted(self.vgs, vgs, side="right") - 1, 0, len(self.vgs) - 2)
-        across = (vds - self.vds[row]) / (self.vds[row + 1] - self.vds[row])
-        up = (vgs - self.vgs[column]) / (self.vgs[column + 1] - self.vgs[column])
         member = np.arange(len(vds))
-        corners = ((row, column, (1 - across) * (1 - up)), (row + 1, column, across * (1 - up)),
-                   (row, column + 1, (1 - across) * up), (row + 1, column + 1, across * up))
+        corners = ((row, column, (1 - across) * (1 - up)), (row_above, column, across * (1 - up)),
+                   (row, column_above, (1 - across) * up), (row_above, column_above, across * up))
 
         def value(quantity):
             plane = self.planes[quantity]
@@ -257,7 +254,7 @@ class Network:
             self.matrix[:, :, second, first] -= value
 
     def conductance(self, first, second, siemens):
-        self.admittance(first, second, self._column(siemens) + 0j * self.omega)
+        self.admittance(first, second, self._column(siemens))
 
     def capacitance(self, first, second, farads):
         self.admittance(first, second, 1j * self.omega * self._column(farads))

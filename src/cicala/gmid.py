@@ -387,6 +387,21 @@ def build(folder, selection=None, workers=2, root=None, kit=KIT_NAME):
     return written
 
 
+def bracket(axis, points):
+    """Lower and upper neighbours of each point on a rising axis, the fraction between them, and
+    a mask of the points outside the axis, which the caller must refuse."""
+    points = np.asarray(points, float)
+    low, high = axis[0], axis[-1]
+    outside = ~(np.isfinite(points) & (points >= low - 1e-9) & (points <= high + 1e-9))
+    if len(axis) == 1:
+        zero = np.zeros(points.shape, dtype=int)
+        return zero, zero, np.zeros(points.shape), outside
+    points = np.clip(np.where(outside, low, points), low, high)
+    lower = np.clip(np.searchsorted(axis, points, side="right") - 1, 0, len(axis) - 2)
+    fraction = np.clip((points - axis[lower]) / (axis[lower + 1] - axis[lower]), 0, 1)
+    return lower, lower + 1, fraction, outside
+
+
 def _blend(low, high, fraction):
     """Linear blend that keeps an end value exactly where the other end does not count."""
     return np.where(fraction == 0, low, np.where(fraction == 1, high, (1 - fraction) * low + fraction * high))
@@ -415,19 +430,11 @@ class Table:
 
     def _bracket(self, name, axis, points):
         """Lower and upper neighbours on an axis and the fraction between them; outside the axis is an error."""
-        points = np.asarray(points, float)
-        low, high = axis[0], axis[-1]
-        outside = ~(np.isfinite(points) & (points >= low - 1e-9) & (points <= high + 1e-9))
+        lower, upper, fraction, outside = bracket(axis, points)
         if outside.any():
-            raise GmidError(f"{self.path}: {name} = {points[outside].flat[0]:g} is outside the table "
-                            f"({low:g} to {high:g})")
-        if len(axis) == 1:
-            zero = np.zeros(points.shape, dtype=int)
-            return zero, zero, np.zeros(points.shape)
-        points = np.clip(points, low, high)
-        lower = np.clip(np.searchsorted(axis, points, side="right") - 1, 0, len(axis) - 2)
-        fraction = np.clip((points - axis[lower]) / (axis[lower + 1] - axis[lower]), 0, 1)
-        return lower, lower + 1, fraction
+            raise GmidError(f"{self.path}: {name} = {np.asarray(points, float)[outside].flat[0]:g} is outside "
+                            f"the table ({axis[0]:g} to {axis[-1]:g})")
+        return lower, upper, fraction
 
     def plane(self, quantity, length_um, finger_width_um):
         """A quantity over (VDS, VGS) at one L and finger width on the axes."""
