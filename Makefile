@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 # the source tree wins over the editable install, so a copy of the project runs its own code
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: setup views pex schematics model check-model benchmark greenhouse gmid tables spirals crossings fastmodel wiring test pytest signoff clean
+.PHONY: setup size views pex schematics model check-model benchmark greenhouse gmid tables spirals crossings fastmodel wiring test pytest signoff clean
 
 setup: $(VENV)/.installed
 
@@ -51,6 +51,7 @@ benchmark: setup tables
 	$(PY) scripts/benchmark_greenhouse.py
 	$(PY) scripts/benchmark_gmid.py
 	$(PY) scripts/benchmark_fastmodel.py
+	$(PY) scripts/benchmark_sizing.py
 
 # Greenhouse sum of every sweep point against the current sheet
 greenhouse: setup
@@ -62,8 +63,15 @@ GMID_WORKERS ?= $(shell nproc)
 gmid: setup
 	$(PY) -m cicala.gmid build/gmid --workers $(GMID_WORKERS) --summary doc/gmid_typical.csv --plot doc/gmid_typical.png
 
+# the main job: the least-area sizing of INPUTS, its best five candidates drawn, extracted and
+# simulated at every member of the corner set, the record and its report written
+INPUTS ?= designs/tia150.toml
+SIZE_WORKERS ?= 2
+size: setup tables
+	$(PY) -m cicala.optimise $(INPUTS) --build build/size --workers $(SIZE_WORKERS) --doc doc/sizing.md
+
 # only the tables that a sizing reads, rebuilt when the sweep or the design's range or corners change
-TABLES_DESIGN ?= designs/tia150.toml
+TABLES_DESIGN ?= $(INPUTS)
 TABLES_WORKERS ?= 2
 tables: setup build/tables/.stamp
 

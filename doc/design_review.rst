@@ -58,8 +58,8 @@ First review
        and the guard band is not touched.
      - The [[fault]] entries ``spiral_outer_turn_removed`` and ``spiral_inner_turn_removed``
        of ``signoff/tia.toml``, both with fails = "spec:bandwidth". In the run recorded in
-       ``doc/design.md`` both are caught at ss_hot, at 3.95 GHz and 4.20 GHz. The fast
-       model's view of the two faults is not built yet (optimiser).
+       ``doc/design.md`` both are caught at ss_hot on the sized design, at 3.13 GHz and
+       3.34 GHz, and the fast model gives 3.12 and 3.33 GHz for the same two faulted records.
    * - R4
      - medium
      - The budgets did not close: the inverter core's gate capacitance was 10 times low,
@@ -72,7 +72,8 @@ First review
        model's transimpedance against the full expression (1 - gm RF)/(1/RL + gds + gm) times
        the post-stage gain at all 13 members of the corner set, within 0.05 dB;
        ``test_against_the_extracted_block`` holds the fast model against the extracted runs
-       (``doc/fastmodel.md``). The sizing report is not built yet (optimiser).
+       (``doc/fastmodel.md``), and ``doc/sizing.md`` prints the fast model beside the
+       extracted runs of each of the five candidates of the sizing at all 13 members.
    * - R5
      - medium
      - The spiral's shunt capacitance was the area term only. TopMetal2 sits 9.73 um over
@@ -111,8 +112,8 @@ First review
        triode.
      - Headroom and current constrained at that crossing.
      - The crossing ``ff_hot_low_wcs`` of ``designs/corners.toml``, run by ``make crossings``
-       (``doc/crossings.md``: 0.585 V of headroom for M3, printed by the op bench). The
-       optimiser's constraints are not built yet.
+       (``doc/crossings.md``, printed by the op bench), and the optimiser holds the headroom
+       at every member: the sized design has 0.561 V at ``ff_hot_low``, its least.
    * - R9
      - high
      - The plan drew each turn as a closed octagon with one jog to the next. Built that way,
@@ -150,10 +151,9 @@ Crossings of the signed-off block
        transimpedance, and nothing sized against the two together.
      - Passives crossed at both temperature extremes; a crossing that misses is mended and
        kept as a corner of ``signoff/tia.toml``; the optimiser holds every member.
-     - ``make crossings`` (``doc/crossings.md``) measures 53.32 dBOhm at ``ss_hot_bcs``; the
-       row ``cicala:crossings:ss_hot_bcs`` stands on ``signoff/pending`` until the block is
-       re-sized. The fast model gives 53.32 dBOhm there too. Mending and keeping the corner
-       are not done yet (optimiser).
+     - ``make crossings`` measured 53.32 dBOhm at ``ss_hot_bcs`` on the first cut. The sized
+       design gives 54.41 dBOhm there (``doc/crossings.md``), ``ss_hot_bcs`` is a [[corner]]
+       of ``signoff/tia.toml``, and the optimiser holds every member of the corner set.
 
 Review of the optimiser plan
 ----------------------------
@@ -179,8 +179,9 @@ Review of the optimiser plan
        the three descriptions: 0.433, 0.466 and 0.494 fF/um in our runs, ``doc/gmid.md``);
        ``tests/test_fastmodel.py::test_against_the_extracted_block`` at all 13 members for
        the record design and a second design (worst bandwidth difference 0.2 and 0.6
-       percent, ``doc/fastmodel.md``). Drawing and extracting the best five is not built
-       yet (optimiser).
+       percent, ``doc/fastmodel.md``). ``make size`` draws, extracts and simulates the best
+       five at all 13 members (``doc/sizing.md``: the kept design's worst bandwidth difference
+       is 0.6 percent).
    * - O2
      - high
      - The tables held VDS at 0.3, 0.6 and 0.9 V only and refused any other value, while M1
@@ -200,8 +201,8 @@ Review of the optimiser plan
        its VDS,sat.
      - ``make crossings``: 6.62 mA at ``ff_hot`` and 0.585 V of headroom at
        ``ff_hot_low_wcs`` (``doc/crossings.md``); ``tests/test_fastmodel.py`` picks the worst
-       member with unequal values in both orders. The optimiser's guard on supply current is
-       not built yet.
+       member with unequal values in both orders. The optimiser holds the supply current at
+       every member: the sized design draws 8.34 mA at ``ff_cold`` and 9.14 mA at ``ff_hot``.
    * - O4
      - medium
      - Neither time budget closed: the full table took 431 s on 2 workers, and the finer
@@ -209,8 +210,8 @@ Review of the optimiser plan
      - A sizing and CI build only the tables they read; 1,500 trials by default.
      - ``make tables`` builds the sizing's seven tables in 166 s on 2 workers, and
        ``scripts/benchmark_gmid.py`` times it (159 s); ``scripts/benchmark_fastmodel.py``
-       times one solve of all 13 members (15 ms against 20 ms). The trial budget is not
-       built yet (optimiser).
+       times one solve of all 13 members (15 ms against 20 ms). ``scripts/benchmark_sizing.py``
+       times one whole sizing of 3,000 trials on 2 cores: BENCHMARK.
 
 Second review
 -------------
@@ -269,3 +270,71 @@ with and without its fill-block layers.
      - ``tests/test_model.py::test_shunt_capacitance_against_magic``, a listed miss
        (``cicala:tests:model:magic_capacitance``) with both figures. An independent
        reference for the capacitance (a field solve) is not built yet.
+
+Review of the sizing
+--------------------
+
+The optimiser's constraint set was changed before the first sizing, because with the guard
+band at every member of the corner set no design in the range met it: TPE over 1,500 trials
+found none, and a local search from the first cut reached at best 54.98 dBOhm against the
+55.05 dBOhm held, at 5.55 GHz, with 8.87 mA and a 200 um spiral in a block of 56,000 um2. The
+transimpedance is worst with bcs passives (ss_hot_bcs) and the bandwidth with wcs passives
+(ff_hot_low_wcs), so a guard at both ends of the passives' range costs both. The changed
+section 5 keeps the guard band at the specification's three corners and holds each crossing
+at the limit, with the fast model's own margin everywhere. One fresh reviewer had the
+requirements and the changed section, ran the optimiser's evaluator, searches with other
+seeds, the candidate check and mismatch samples, and reported the four faults below. Each
+was checked against the reviewer's runs before the plan was changed again; no limit moved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - The transimpedance miss was counted as a fraction of 54 dBOhm, so 1 dB short (11
+       percent of the ohms) weighed as 1.9 percent of bandwidth and TPE hardly saw it.
+       Without the first cut as a start, 1,433 of 1,500 trials missed the transimpedance and
+       none was feasible; with the miss counted in ohms, 37 were.
+     - The transimpedance's violation is counted in ohms, and the search starts from no
+       given design.
+     - ``tests/test_optimise.py::test_a_transimpedance_shortfall_is_weighed_in_ohms``. The
+       sizing of ``doc/sizing.md`` starts from no given design: its first feasible trial is
+       number 606 of 3,000, and 616 are feasible.
+   * - P2
+     - medium
+     - The least area depended on the seed: 18,337, 28,003 and 20,079 um2 for three seeds
+       with the first cut as a start, and every winner kept the start's finger width and
+       length.
+     - The trials end with a refinement that steps from the least feasible area found so far,
+       or from the least violation while none is feasible.
+     - ``tests/test_optimise.py::test_the_kept_area_does_not_hang_on_the_seed``, a listed
+       miss (``cicala:tests:optimiser:seed_spread``): seeds 1, 2 and 3 give 16,051, 19,073
+       and 13,462 um2 in the fast model, against the 15 percent that it allows. Without the
+       step from the least violation, seed 3 found no feasible design in 3,000 trials.
+   * - P3
+     - medium
+     - The area row was held nowhere: a design of 57,523 um2 (RF 630 Ohm, RD 61 Ohm, a
+       2-turn spiral with d_out = 200 um) passed every constraint.
+     - The estimated area is a constraint of every trial, and the drawn area is judged with
+       the extracted figures of each candidate.
+     - ``tests/test_optimise.py::test_a_design_over_the_area_limit_is_infeasible`` and
+       ``test_a_drawn_area_over_the_limit_is_a_miss``.
+   * - P4
+     - medium
+     - Held at the bare limit, the search's first winner sat 0.056 dB over 54 dBOhm at
+       ss_hot_bcs, and 2 of 40 mismatch samples there fell under it (mean 54.131, sigma
+       0.094, least 53.971 dBOhm). Sign-off runs the mismatch rows at tt only, so it would
+       still pass.
+     - At the crossings the transimpedance keeps 0.3 dB and the bandwidth 4 percent of room
+       for mismatch, about three sigma.
+     - ``tests/test_optimise.py::test_the_crossings_keep_room_for_mismatch``. 40 mismatch
+       samples of the kept design at ss_hot_bcs lie from 54.40 to 55.23 dBOhm (``signoff sim
+       signoff/tia.toml ac --corner ss_hot_bcs --samples 40``). Its sigma there is 0.203 dB,
+       twice the first winner's, so the 0.3 dB of room is 1.5 sigma for it; the room does
+       not follow the design's own spread.

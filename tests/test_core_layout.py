@@ -12,7 +12,7 @@ from cicala.kit import load_kit
 from cicala.layout import core
 
 ROOT = Path(__file__).resolve().parents[1]
-RECORD = ROOT / core.DESIGN
+RECORD = ROOT / "tests/cases/first_cut.sized.toml"
 
 # the default leads, and LB over LA as the spiral draws them, which mirrors the block
 LEADS = [core.Pads(), core.Pads(core.Lead("TopMetal2", 54.14, 59.14), core.Lead("TopMetal1", 82.14, 87.14),

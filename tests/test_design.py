@@ -2,7 +2,7 @@ import pytest
 
 from cicala.design import DesignError, load_design, snap
 
-RECORD = "designs/tia150.sized.toml"
+RECORD = "tests/cases/first_cut.sized.toml"
 
 
 def test_first_cut_sizes():

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -300,7 +301,8 @@ def test_comparison_refuses_missing_and_garbled_figures(solved, tmp_path):
         fastmodel_report.compare(circuit.names, figures, extracted)
 
     garbled = tmp_path / "figures.csv"
-    garbled.write_text(EXTRACTED.read_text().replace("tt,ac.zt_db,56.012", "tt,ac.zt_db,fifty-six"))
+    garbled.write_text(re.sub(r"^tt,ac\.zt_db,.*$", "tt,ac.zt_db,fifty-six", EXTRACTED.read_text(), count=1,
+                              flags=re.M))
     with pytest.raises(crossings.CrossingsError, match="fifty-six"):
         crossings.read_figures(garbled)
 
@@ -310,10 +312,11 @@ def test_stack_agrees_with_the_tables_own_lookup(solved, tables):
     table = gmid.load(gmid.table_path(tables, "sg13_lv_nmos", "mos_ss", 85.0))
     index = circuit.names.index("ss_hot")
     vds, vgs = np.full(len(circuit.names), 0.653), np.full(len(circuit.names), 0.707)
+    device = circuit.design.transistors["M1"]
     for quantity in ("id_w", "cgd_w", "vdss"):
         own = circuit.m1(quantity, vds, vgs, circuit.names)[index]
-        assert own == pytest.approx(table.lookup_many(quantity, 0.13, 2.0, np.array([0.653]), np.array([0.707]))[0],
-                                    rel=1e-12)
+        assert own == pytest.approx(table.lookup_many(quantity, device.length_um, device.finger_width_um,
+                                                      np.array([0.653]), np.array([0.707]))[0], rel=1e-12)
 
 
 def test_length_off_the_sizing_tables(tmp_path, tables):

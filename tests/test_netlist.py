@@ -5,7 +5,7 @@ import pytest
 from cicala.design import load_design
 from cicala.netlist import core_netlist, inductor_line, op_bench, spiral_reading, top_netlist
 
-RECORD = "designs/tia150.sized.toml"
+RECORD = "tests/cases/first_cut.sized.toml"
 
 
 @pytest.fixture(scope="module")

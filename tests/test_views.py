@@ -60,8 +60,9 @@ def test_record_schematic_and_layout_agree_on_fingers(built, kit):
 
 
 def test_fingers_mismatch_is_seen(tmp_path, built, kit):
-    # a schematic written for 15 fingers of 4 um has the same width and must not pass
-    text = (ROOT / "cells/tia_core.spice").read_text().replace("ng=30", "ng=15", 1)
+    # one finger more on M1 at the same total width must not pass
+    text = re.sub(r"ng=(\d+)", lambda found: f"ng={int(found[1]) + 1}", (ROOT / "cells/tia_core.spice").read_text(),
+                  count=1)
     path = tmp_path / "tia_core.spice"
     path.write_text(text)
     design = load_design(RECORD, kit)

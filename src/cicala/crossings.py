@@ -134,9 +134,20 @@ def configuration(members, config=CONFIG, root=ROOT):
             raise CrossingsError(f"{config}: no [[{key}]] entries")
         for entry in own[key]:
             lines += table_lines(f"[[{key}]]", entry)
-    for member in crossings:
-        lines += table_lines("[[corner]]", corner_entry(member))
-    return "\n".join(lines), crossings
+    # the configuration's own corners, which crossings_of has held to the corner set, and the other crossings
+    own_corners = {entry["name"]: entry for entry in own.get("corner", [])}
+    written = []
+    for member in members:
+        if member.name in own_corners:
+            lines += table_lines("[[corner]]", own_corners.pop(member.name))
+        elif member in crossings:
+            lines += table_lines("[[corner]]", corner_entry(member))
+        else:
+            continue
+        written.append(member)
+    for entry in own_corners.values():
+        lines += table_lines("[[corner]]", entry)
+    return "\n".join(lines), [member for member in written if member.kind == "crossing"]
 
 
 def limits(tables, figures=tuple(figure for figure, _, _ in COLUMNS)):

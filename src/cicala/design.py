@@ -66,8 +66,11 @@ def load_design(path, kit=None):
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: {error}") from None
     kit = kit or load_kit()
-    rppd = read_rppd(kit.root)
+    return design_of(record, path, read_rppd(kit.root))
 
+
+def design_of(record, path, rppd):
+    """The Design of a record already read; path names it in errors."""
     transistors, resistors = {}, {}
     for name, device in _need(record, "devices", path, "the record").items():
         model = _need(device, "model", path, name)

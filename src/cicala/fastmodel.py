@@ -145,17 +145,31 @@ class Circuit:
         return [corner.name for corner in self.corners]
 
 
-def prepare(design, corners, tables, estimate, kit=None):
-    """Everything that does not change with the bias: tables, resistors, spiral and wiring."""
+def prepare(design, corners, tables, estimate, kit=None, cache=None):
+    """Everything that does not change with the bias: tables, resistors, spiral and wiring.
+
+    A sizing passes the same cache dict to every call, so tables, planes, rppd models and
+    spiral models are read once; it must not be shared between corner sets or table folders.
+    """
     if not corners:
         raise FastModelError("the corner set is empty")
     kit = kit or load_kit()
+    cache = {} if cache is None else cache
+
+    def kept(key, make):
+        if key not in cache:
+            cache[key] = make()
+        return cache[key]
+
     stacks = {}
     for name in ("M1", "M3"):
         device = design.transistors[name]
-        stacks[name] = Stack(load_tables(tables, device.model, corners), device.length_um, device.finger_width_um)
+        loaded = kept(("tables", device.model), lambda: load_tables(tables, device.model, corners))
+        stacks[name] = kept(("stack", device.model, device.length_um, device.finger_width_um),
+                            lambda: Stack(loaded, device.length_um, device.finger_width_um))
 
-    models = {res: read_rppd_model(kit.root, res) for res in sorted({corner.res for corner in corners})}
+    models = {res: kept(("rppd", res), lambda: read_rppd_model(kit.root, res))
+              for res in sorted({corner.res for corner in corners})}
     resistors = {}
     for name in ("RL", "RF", "RD"):
         resistor = design.resistors[name]
@@ -166,7 +180,9 @@ def prepare(design, corners, tables, estimate, kit=None):
         resistors[name] = (ohms, farads)
 
     ground, coupling = estimate.farads(design.transistors["M1"].width_um, design.transistors["M3"].width_um)
-    return Circuit(design, list(corners), stacks["M1"], stacks["M3"], resistors, spiral_of(design, kit),
+    geometry = tuple(sorted(design.spiral.items()))
+    spiral = kept(("spiral", geometry), lambda: spiral_of(design, kit))
+    return Circuit(design, list(corners), stacks["M1"], stacks["M3"], resistors, spiral,
                    ground, coupling, estimate.source())
 
 

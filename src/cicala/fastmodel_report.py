@@ -120,8 +120,9 @@ def report(circuit, rows, extracted_path, provenance, command, second=None):
     lines += [f"| {HEADINGS[figure]} | none, printed only |" for figure, _, _ in UNTARGETED]
 
     lines += ["", f"## The record design ({circuit.design.path.name})", "",
-              "The wiring estimate was fitted to this design's own extraction, so here it matches by "
-              "construction and the table tests the transistors, resistors and spiral.", ""]
+              f"The wiring estimate is {circuit.wiring_source}. It was fitted per unit of device width to one "
+              "extraction of tia_core, whose design and commit the file names, and it is scaled to this design's "
+              "widths.", ""]
     lines += _member_table(circuit, rows)
     lines += _worst_and_misses(rows, "The record design's")
 

@@ -1,0 +1,355 @@
+"""Draw, extract and simulate sized records at every member of the corner set, each in a folder of its own."""
+
+import argparse
+import concurrent.futures
+import contextlib
+import dataclasses
+import math
+import multiprocessing
+import os
+import re
+import shutil
+import signal
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from cicala.corners import CornerError, load_corner_set
+from cicala.crossings import (BENCHES, COLUMNS, CrossingsError, configuration, exit_status, limits, load_config,
+                              parse_printed, required)
+
+ROOT = Path(__file__).resolve().parents[2]
+CORNER_SET = "designs/corners.toml"
+CONFIG = "signoff/tia.toml"
+NAME = "candidate"
+MARK = ".candidate"
+
+# time-out of each step in seconds
+TIMEOUTS = {"netlist": 300, "layout": 300, "spiral": 300, "validate": 120, "extract": 900, "pex": 300,
+            "sim": 1800}
+
+GUARD_KINDS = ("relative", "absolute")
+
+
+class CandidateError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Result:
+    record: Path
+    folder: Path
+    figures: dict = dataclasses.field(default_factory=dict)
+    drawn_area_um2: float | None = None
+    seconds: float = 0.0
+    error: str | None = None
+
+
+@dataclasses.dataclass(frozen=True)
+class Miss:
+    member: str
+    figure: str
+    value: float
+    bound: float
+    text: str
+
+
+# steps
+
+def environment():
+    """The Makefile's settings: our own source first and the IHP kit, whatever the shell had."""
+    settings = dict(os.environ)
+    settings["PYTHONPATH"] = os.pathsep.join([str(ROOT / "src")] + [part for part in
+                                             settings.get("PYTHONPATH", "").split(os.pathsep) if part])
+    settings.setdefault("PYTHONPYCACHEPREFIX", str(ROOT / "build" / "pycache"))
+    settings.setdefault("PDK_ROOT", "/opt/pdk")
+    settings["PDK"] = "ihp-sg13g2"
+    return settings
+
+
+def stop(process):
+    """Output of a step that ran past its time-out, once it and every process under it have ended."""
+    # signoff runs each tool in a process group of its own and ends them on SIGTERM, which a
+    # SIGKILL of our group would not reach, so the group has a grace period first.
+    with contextlib.suppress(ProcessLookupError):
+        os.killpg(process.pid, signal.SIGTERM)
+    try:
+        output, _ = process.communicate(timeout=10)
+    except subprocess.TimeoutExpired:
+        with contextlib.suppress(ProcessLookupError):
+            os.killpg(process.pid, signal.SIGKILL)
+        output, _ = process.communicate()
+    return output
+
+
+def run_step(name, command, folder):
+    """Output of one step, logged in FOLDER/logs; raises CandidateError on a crash or a time-out."""
+    log = folder / "logs" / f"{name}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    shown = " ".join(str(part) for part in command)
+    try:
+        process = subprocess.Popen([str(part) for part in command], cwd=folder, env=environment(),
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   start_new_session=True)
+    except OSError as error:
+        log.write_text(f"$ {shown}\n{error}\n")
+        raise CandidateError(f"{name}: {shown}: {error}; see {log}") from None
+    started = time.monotonic()
+    try:
+        output, _ = process.communicate(timeout=TIMEOUTS[name])
+    except subprocess.TimeoutExpired:
+        output = stop(process)
+        log.write_text(f"$ {shown}\n{output}\ntimed out after {TIMEOUTS[name]} s\n")
+        raise CandidateError(f"{name}: {shown} ran past {TIMEOUTS[name]} s; see {log}") from None
+    log.write_text(f"$ {shown}\n{output}\nexit {process.returncode} after {time.monotonic() - started:.1f} s\n")
+    return output, process.returncode, log
+
+
+def checked_step(name, command, folder):
+    output, returncode, log = run_step(name, command, folder)
+    if returncode != 0:
+        lines = output.strip().splitlines()
+        raise CandidateError(f"{name}: {' '.join(str(part) for part in command)} exited with {returncode}: "
+                             f"{lines[-1] if lines else 'no output'}; see {log}")
+    return output
+
+
+def python_step(name, module, arguments, folder):
+    return checked_step(name, [sys.executable, "-m", module, *arguments], folder)
+
+
+# folder
+
+def empty_folder(folder):
+    """Empty a folder that this module made before, so that nothing of an earlier run is read as this one's."""
+    if folder.exists():
+        if folder.resolve() in (ROOT, *ROOT.parents) or (any(folder.iterdir()) and not (folder / MARK).exists()):
+            raise CandidateError(f"{folder} holds files that cicala.candidates did not write")
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / MARK).write_text("")
+
+
+def included(table):
+    names = table.get("include", [])
+    return [names] if isinstance(names, str) else list(names)
+
+
+def scratch_configuration(members, config, stem):
+    """The configuration's text, named after the candidate, and the project files that it reads."""
+    try:
+        text, _ = configuration(members, config, ROOT)
+    except CrossingsError as error:
+        raise CandidateError(f"configuration: {error}") from None
+    text, count = re.subn(r"^name = .*$", f'name = "{NAME}"', text, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise CandidateError(f"configuration: no name line in the scratch configuration of {config}")
+    text = f"# Scratch configuration of the candidate {stem}, written by cicala.candidates.\n" + \
+        text.split("\n", 1)[1]
+    own = tomllib.loads(text)
+    copied = included(own) + [bench["deck"] for bench in own["bench"] if Path(bench["deck"]).name != "op.sp"]
+    return text, copied
+
+
+def prepare(record, folder, members, config):
+    """Lay out the folder as a project of its own, with the views of the record."""
+    empty_folder(folder)
+    text, copied = scratch_configuration(members, config, record.stem)
+    for name in copied:
+        source = ROOT / name
+        if not source.is_file():
+            raise CandidateError(f"configuration: {source}: no such file")
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(source, folder / name)
+    (folder / "signoff" / f"{NAME}.toml").write_text(text)
+
+    python_step("netlist", "cicala.netlist", [record, "cells", "--benches", "benches"], folder)
+    python_step("layout", "cicala.layout.top", [record, "build/gds"], folder)
+    python_step("spiral", "cicala.spiral", ["build/gds/tia.gds", "build/models/inductor2.spice"], folder)
+
+
+def drawn_area_um2(gds):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    if not layout.has_cell("tia"):
+        raise CandidateError(f"{gds}: no cell tia")
+    box = layout.cell("tia").dbbox()
+    return box.width() * box.height()
+
+
+# simulation output
+
+def read_sim(output, returncode, members):
+    """{member: {figure: float}} of the output of one signoff sim over every member."""
+    failure = exit_status(output, returncode)
+    if failure:
+        raise CandidateError(f"sim: {failure}")
+    if "Extracted netlists" not in output:
+        raise CandidateError("sim: did not run on the extracted netlists")
+    figures = {}
+    for member in members:
+        figures[member.name] = {}
+        for bench in BENCHES:
+            try:
+                printed = required(parse_printed(output, bench, member.name), bench, member.name)
+            except CrossingsError as error:
+                raise CandidateError(f"sim: {error}") from None
+            figures[member.name].update({figure: float(value) for figure, value in printed.items()})
+    return figures
+
+
+# one candidate
+
+def check(record, folder, corner_set=CORNER_SET, config=CONFIG):
+    """Result of the record: the figures at every member of the corner set, or the error of the step that failed."""
+    started = time.monotonic()
+    record, folder = Path(record).resolve(), Path(folder).resolve()
+    result = Result(record, folder)
+    try:
+        if not record.is_file():
+            raise CandidateError(f"{record}: no such file")
+        try:
+            members = load_corner_set(ROOT / corner_set)
+        except CornerError as error:
+            raise CandidateError(f"corner set: {error}") from None
+        prepare(record, folder, members, config)
+
+        configuration_path = f"signoff/{NAME}.toml"
+        checked_step("validate", ["signoff", "validate", configuration_path], folder)
+        checked_step("extract", ["signoff", "extract", configuration_path, "tia_core"], folder)
+        python_step("pex", "cicala.pex", ["build/gds/tia.gds", "build/extracted/tia_core.spice",
+                                          "build/pex/tia.spice"], folder)
+        output, returncode, log = run_step("sim", ["signoff", "sim", configuration_path, *BENCHES,
+                                                   "-j", "1", "--samples", "0"], folder)
+        try:
+            figures = read_sim(output, returncode, members)
+        except CandidateError as error:
+            raise CandidateError(f"{error}; see {log}") from None
+        area = drawn_area_um2(folder / "build" / "gds" / "tia.gds")
+    except (CandidateError, OSError) as error:
+        result.error = str(error)
+    except Exception as error:
+        result.error = f"{type(error).__name__}: {error}"
+    else:
+        result.figures, result.drawn_area_um2 = figures, area
+    result.seconds = time.monotonic() - started
+    return result
+
+
+def check_all(records, build, workers=2, corner_set=CORNER_SET, config=CONFIG):
+    """Results of the records in the order given, each in build/STEM, one signoff sim a worker."""
+    records = [Path(record) for record in records]
+    stems = [record.stem for record in records]
+    repeated = sorted({stem for stem in stems if stems.count(stem) > 1})
+    if repeated:
+        raise CandidateError(f"the records {', '.join(repeated)} would share a folder")
+    build = Path(build).resolve()
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        futures = [pool.submit(check, record, build / record.stem, corner_set, config) for record in records]
+        results = []
+        for record, future in zip(records, futures):
+            try:
+                results.append(future.result())
+            except Exception as error:
+                results.append(Result(record.resolve(), build / record.stem,
+                                      error=f"worker: {type(error).__name__}: {error}"))
+    return results
+
+
+# judgement
+
+def tightened(limit, guard):
+    """The limit tightened by the guard, and the words for it."""
+    if guard is None:
+        return limit.value, limit.text
+    kind, amount = guard
+    if kind not in GUARD_KINDS or amount < 0:
+        raise CandidateError(f"{limit.figure}: guard {guard!r} is not (relative or absolute, at least 0)")
+    sign = 1 if limit.bound == "min" else -1
+    bound = limit.value * (1 + sign * amount) if kind == "relative" else limit.value + sign * amount
+    words = f"{amount * 100:g} percent" if kind == "relative" else f"{amount:g} {limit.unit}".strip()
+    side = "at least" if limit.bound == "min" else "at most"
+    return bound, f"{side} {bound:.6g} {limit.unit} ({limit.text}, {kind} guard of {words})"
+
+
+def judge(result, bounds, guards=None, guarded=None, elsewhere=None):
+    """Misses of each figure of each member against its limit, tightened by its guard at the guarded members
+    (every member when guarded is None) and by the elsewhere guard at the others."""
+    guards, elsewhere = guards or {}, elsewhere or {}
+    unknown = sorted((set(guards) | set(elsewhere)) - set(bounds))
+    if unknown:
+        raise CandidateError(f"guards for figures with no limit: {', '.join(unknown)}")
+    if result.error:
+        return [Miss("", "", math.nan, math.nan, f"{result.record.name}: no figures, {result.error}")]
+    if not result.figures:
+        return [Miss("", "", math.nan, math.nan, f"{result.record.name}: no figures and no error")]
+    found = []
+    for member, values in result.figures.items():
+        for figure, limit in bounds.items():
+            guard = guards.get(figure) if guarded is None or member in guarded else elsewhere.get(figure)
+            bound, words = tightened(limit, guard)
+            value = values.get(figure, math.nan)
+            if math.isnan(value):
+                found.append(Miss(member, figure, value, bound, f"{figure} at {member}: no value"))
+            elif not (value >= bound if limit.bound == "min" else value <= bound):
+                found.append(Miss(member, figure, value, bound,
+                                  f"{figure} at {member} is {value:g} {limit.unit}, against {words}"))
+    return found
+
+
+# command line
+
+def guard_argument(text):
+    match = re.fullmatch(r"([\w.]+)=(relative|absolute):([0-9.eE+-]+)", text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"'{text}' is not FIGURE=relative:VALUE or FIGURE=absolute:VALUE")
+    return match[1], (match[2], float(match[3]))
+
+
+def member_line(name, member, values):
+    shown = ", ".join(f"{figure}={values[figure]:.{decimals}f}" for figure, _, decimals in COLUMNS)
+    return f"{name} {member}: {shown}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m cicala.candidates", description=__doc__)
+    parser.add_argument("records", nargs="+", metavar="RECORD")
+    parser.add_argument("--build", default="build/candidates", help="a folder a record, named after it, under this")
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--corners", default=CORNER_SET)
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--guard", type=guard_argument, action="append", default=[],
+                        metavar="FIGURE=KIND:VALUE", help="tighten a limit, e.g. ac.bw_ghz=relative:0.1")
+    options = parser.parse_args(argv)
+
+    started = time.monotonic()
+    try:
+        bounds = limits(load_config(options.config, ROOT))
+        guards = dict(options.guard)
+        results = check_all(options.records, options.build, options.workers, options.corners, options.config)
+    except (CandidateError, CrossingsError) as error:
+        print(f"candidates: {error}", file=sys.stderr)
+        return 1
+
+    failed = 0
+    for result in results:
+        name = result.record.stem
+        for member, values in result.figures.items():
+            print(member_line(name, member, values))
+        for miss in judge(result, bounds, guards):
+            print(f"{name}: miss: {miss.text}")
+        if result.error:
+            failed += 1
+        else:
+            print(f"{name}: {result.drawn_area_um2:.0f} um2 drawn, {result.seconds:.0f} s in {result.folder}")
+    print(f"candidates: {len(results)} records, {failed} failed, in {time.monotonic() - started:.0f} s")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -14,24 +14,35 @@ over a slotted Metal1 ground shield.
 | VDD | supply | 1.2 V; also the LA end of the spiral |
 | VSS | ground | substrate, shield and every source |
 
-The sizes are kept in the design record `designs/tia150.sized.toml`. The schematics in
-`cells/` and every layout are generated from that record, so a change of size is a rebuild,
-never a redraw. The kit has no spiral-inductor model that we rely on, so cicala carries its
+cicala sizes the block itself. The inputs (`designs/tia150.toml`: photodiode and load
+capacitance, bandwidth target, the range of every size, guard bands, seed and trial count) go
+to a least-area optimiser over a fast model of the circuit, and its best candidates are drawn,
+extracted and simulated at every corner and crossing before one is kept in the design record
+`designs/tia150.sized.toml`. The schematics in `cells/` and every layout are generated from
+that record, so a change of size is a rebuild, never a redraw. The kit has no spiral-inductor model that we rely on, so cicala carries its
 own, and it computes the values that the kit's LVS deck reads from the drawn spiral
 (w, s, d, nr_r) for the schematic's `inductor2` instance.
 
 ## Use
 
 ```
-make setup views     # the .venv, the schematics, the GDS and the spiral model of the default design in build/
+make size            # the main command: size the default design, write its record and doc/sizing.md
+make setup views     # the .venv, the schematics, the GDS and the spiral model of the record in build/
 make pex             # Magic's extraction of tia_core and the composed netlist build/pex/tia.spice
-make test            # pytest, the views, pex, then signoff run signoff/tia.toml
+make test            # the test command: pytest, the views, pex, then signoff run signoff/tia.toml
 ```
+
+`make size` builds the tables that it reads, runs the optimiser (`cicala.optimise`, a progress
+line every 250 trials), draws, extracts and simulates its best five candidates under
+`build/size/`, and writes `designs/tia150.sized.toml` and `doc/sizing.md`; `make size
+INPUTS=FILE` sizes another configuration, and `python -m cicala.optimise designs/tia150.toml
+--bandwidth 7` another bandwidth target. After a new record, `make schematics` refreshes the
+committed schematics.
 
 `make schematics` copies rebuilt schematics and the spiral model into `cells/` and `models/`
 after a change of the record. `make model` prints L, R, Q and the self-resonance of the drawn
 spiral against frequency and plots them in `build/model/`, `make check-model` runs the spiral
-model's own tests, and `make benchmark` times the model and the Greenhouse check.
+model's own tests, and `make benchmark` times the model, the Greenhouse check, the tables, the fast model and one whole sizing on two cores.
 `make greenhouse` draws the 72 points of the Greenhouse sweep, reads each back from its GDS,
 sums it by the Greenhouse method and writes `doc/greenhouse.md`. `make spirals` draws six
 corners of the spiral generator's range as standalone cells and runs the kit's DRC and LVS
@@ -69,23 +80,22 @@ netgen and KLayout, and the kit under `PDK_ROOT` (ihp-sg13g2), are taken from th
 
 ## Status
 
-`signoff run signoff/tia.toml` (run by `.ci/run` in a clean clone, 2026-12-25) ends in SIGNOFF
-PASS: DRC and LVS of `tia_core` and `tia`, every row of the specification at tt, ss_hot and
-ff_cold on the extracted netlist, both mismatch rows over 40 samples, the three circuit faults
-and the three spiral-model faults. The worst margin is the bandwidth at ss_hot, 5.70 GHz
-against 5 GHz. The block measures 174.76 um x 146 um (25,515 um2). The spiral is drawn
-without jogs, and the same generator draws six corners of its range, which pass the kit's DRC
-and LVS in CI. The spiral model carries the current sheet for the square, hexagon and octagon
-and the general polygon, the skin and eddy loss in a fitted R-L ladder, and the substrate
-network for a spiral without a shield. The Greenhouse check holds the current sheet against an
-independent sum over the generator's own GDS at 64 of the 72 sweep points. The gm/ID tables
-of both devices are swept at every corner and at VDS from 0.1 to 1.2 V, with each device
-described as Magic's extraction writes it and capacitances from AC solves. The fast model
-agrees with the extracted block within 0.03 dB of transimpedance and peaking and 1 percent of bandwidth,
-noise and supply current at every member of the corner set (`doc/fastmodel.md`). At the ten
-crossings the block holds every row but one: the transimpedance is 53.32 dBOhm with ss
-transistors, bcs passives and 85 C (`doc/crossings.md`). The optimiser, the own layout rules
-and the views are not built yet. Each of those, and each
-listed miss, stands in `signoff/pending`.
-`doc/design.md` describes the block and its figures, `doc/model.md` the spiral model, and
+`signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record that `make size` wrote:
+DRC and LVS of `tia_core` and `tia`, every row of the specification at tt, ss_hot, ff_cold
+and ss_hot_bcs on the extracted netlist, both mismatch rows over 40 samples, the three circuit
+faults and the three spiral-model faults. The block measures 145.415 um x 121 um (17,595 um2,
+against 25,515 um2 for the first cut of the design review). Its tightest rows are the
+transimpedance at ss_hot_bcs, 54.41 dBOhm against 54, and the bandwidth at ss_hot, 5.58 GHz
+against 5 (`doc/design.md`). All ten crossings of the corner set meet every row
+(`doc/crossings.md`). The optimiser sizes against all 13 members with a fast model that agrees
+with the extracted runs of each candidate within 0.01 dB of transimpedance and 1 percent of
+bandwidth, noise and supply current (`doc/sizing.md`), and the least area that it finds still
+depends on the seed. The spiral is drawn without jogs, and the same generator draws six corners
+of its range, which pass the kit's DRC and LVS in CI. The spiral model carries the current
+sheet for the square, hexagon and octagon and the general polygon, the skin and eddy loss in a
+fitted R-L ladder, and the substrate network for a spiral without a shield. The Greenhouse
+check holds the current sheet against an independent sum over the generator's own GDS at 64 of
+the 72 sweep points. The 300 fF configuration, the own layout rules and the views are not built
+yet. Each of those, and each listed miss, stands in `signoff/pending`.
+`doc/design.md` describes the block and its figures, `doc/sizing.md` its sizing, `doc/model.md` the spiral model, and
 `doc/design_review.rst` the review of the plan.

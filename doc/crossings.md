@@ -9,16 +9,16 @@ Each figure is held to the specification's row at the corners (the table of the 
 
 | Crossing | Crosses | Process | Temperature | Supply | Passives | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA) | Supply current (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | slow and cold | ss | -40 C | 1.2 V | wcs | 57.09 | 5.956 | 0.14 | 0.561 | 4.442 | 0.743 |
-| ff_hot_low | fast and hot at low supply | ff | 85 C | 1.14 V | bcs | 54.18 | 7.558 | 0.48 | 0.774 | 6.061 | 0.581 |
-| ss_cold_bcs | passives against transistors, cold | ss | -40 C | 1.2 V | bcs | 54.64 | 7.725 | 0.80 | 0.611 | 5.122 | 0.738 |
-| ss_hot_bcs | passives against transistors, hot | ss | 85 C | 1.2 V | bcs | **53.32** (misses) | 7.595 | 0.46 | 0.807 | 5.532 | 0.687 |
-| ff_cold_wcs | passives against transistors, cold | ff | -40 C | 1.2 V | wcs | 58.30 | 6.018 | 0.17 | 0.535 | 5.313 | 0.669 |
-| ff_hot_wcs | passives against transistors, hot | ff | 85 C | 1.2 V | wcs | 57.22 | 5.791 | 0.08 | 0.694 | 5.735 | 0.610 |
-| sf | skewed | sf | 27 C | 1.2 V | typical | 55.71 | 6.786 | 0.24 | 0.669 | 5.212 | 0.695 |
-| fs | skewed | fs | 27 C | 1.2 V | typical | 56.39 | 6.816 | 0.28 | 0.650 | 5.706 | 0.656 |
-| ff_hot | most supply current | ff | 85 C | 1.2 V | bcs | 54.78 | 7.638 | 0.59 | 0.754 | 6.623 | 0.606 |
-| ff_hot_low_wcs | least headroom of M3 | ff | 85 C | 1.14 V | wcs | 56.63 | 5.671 | 0.06 | 0.711 | 5.255 | 0.585 |
+| ss_cold | slow and cold | ss | -40 C | 1.2 V | wcs | 58.30 | 6.170 | 0.01 | 0.469 | 6.296 | 0.735 |
+| ff_hot_low | fast and hot at low supply | ff | 85 C | 1.14 V | bcs | 55.68 | 7.651 | 0.09 | 0.642 | 8.444 | 0.564 |
+| ss_cold_bcs | passives against transistors, cold | ss | -40 C | 1.2 V | bcs | 56.21 | 7.719 | 0.14 | 0.504 | 6.960 | 0.731 |
+| ss_hot_bcs | passives against transistors, hot | ss | 85 C | 1.2 V | bcs | 54.61 | 7.684 | 0.09 | 0.674 | 7.677 | 0.675 |
+| ff_cold_wcs | passives against transistors, cold | ff | -40 C | 1.2 V | wcs | 59.69 | 6.201 | 0.01 | 0.446 | 7.575 | 0.654 |
+| ff_hot_wcs | passives against transistors, hot | ff | 85 C | 1.2 V | wcs | 58.40 | 6.000 | 0.00 | 0.584 | 8.332 | 0.589 |
+| sf | skewed | sf | 27 C | 1.2 V | typical | 57.02 | 7.011 | 0.04 | 0.558 | 7.335 | 0.684 |
+| fs | skewed | fs | 27 C | 1.2 V | typical | 57.80 | 7.027 | 0.05 | 0.542 | 8.054 | 0.641 |
+| ff_hot | most supply current | ff | 85 C | 1.2 V | bcs | 56.26 | 7.715 | 0.11 | 0.628 | 9.251 | 0.586 |
+| ff_hot_low_wcs | least headroom of M3 | ff | 85 C | 1.14 V | wcs | 57.83 | 5.864 | 0.00 | 0.598 | 7.613 | 0.567 |
 
 ## Specification corners
 
@@ -26,25 +26,23 @@ For reference, the same run at the specification's corners:
 
 | Corner | Process | Temperature | Supply | Passives | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA) | Supply current (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 27 C | 1.2 V | typical | 56.01 | 6.796 | 0.26 | 0.660 | 5.455 | 0.675 |
-| ss_hot | ss | 85 C | 1.2 V | wcs | 55.88 | 5.696 | 0.07 | 0.737 | 4.805 | 0.690 |
-| ff_cold | ff | -40 C | 1.2 V | bcs | 55.95 | 7.746 | 0.93 | 0.580 | 6.143 | 0.663 |
+| tt | tt | 27 C | 1.2 V | typical | 57.39 | 7.019 | 0.04 | 0.550 | 7.686 | 0.661 |
+| ss_hot | ss | 85 C | 1.2 V | wcs | 56.86 | 5.934 | 0.00 | 0.625 | 6.936 | 0.677 |
+| ff_cold | ff | -40 C | 1.2 V | bcs | 57.67 | 7.734 | 0.16 | 0.478 | 8.393 | 0.649 |
 
 ## Worst of all members
 
 | Figure | Limit | Worst | Member |
 |---|---|---|---|
-| Transimpedance (dBOhm) | at least 54 dBOhm | **53.32** (misses) | ss_hot_bcs |
-| Bandwidth (GHz) | at least 5 GHz | 5.671 | ff_hot_low_wcs |
-| Peaking (dB) | at most 1.5 dB | 0.93 | ff_cold |
-| Noise (uA) | at most 1.2 uA | 0.807 | ss_hot_bcs |
-| Supply current (mA) | at most 10 mA | 6.623 | ff_hot |
-| M3 headroom (V) | at least 0.2 V | 0.581 | ff_hot_low |
+| Transimpedance (dBOhm) | at least 54 dBOhm | 54.61 | ss_hot_bcs |
+| Bandwidth (GHz) | at least 5 GHz | 5.864 | ff_hot_low_wcs |
+| Peaking (dB) | at most 1.5 dB | 0.16 | ff_cold |
+| Noise (uA) | at most 1.2 uA | 0.674 | ss_hot_bcs |
+| Supply current (mA) | at most 10 mA | 9.251 | ff_hot |
+| M3 headroom (V) | at least 0.2 V | 0.564 | ff_hot_low |
 
 ## Misses
 
-- ac.zt_db at ss_hot_bcs is 53.319 dBOhm, against at least 54 dBOhm.
+Every crossing meets every limit.
 
-Each crossing that misses is a row of the pending list until it is mended.
-
-Run: commit be9f620+changes, 2026-12-25 14:01 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.
+Run: commit a646522+changes, 2026-12-25 16:15 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.

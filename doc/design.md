@@ -11,50 +11,70 @@ peaking node.
 
 | Cell | Contents | Size |
 |---|---|---|
-| `spiral` | the spiral, its TopMetal1 underpass, the slotted Metal1 shield and the IND marker | 146 um x 146 um |
-| `tia_core` | M1, M3, RL, RF and RD from the SG13_dev PCells, a ptap1 guard ring, the routing and the pads that meet the spiral's leads | 28.76 um x 77.10 um (the VSS run down to the shield's lead sets the height) |
-| `tia` | both cells abutted at x = 0, where the core ends and the marker starts, with the port labels; no wiring of its own | 174.76 um x 146 um, 25,515 um2 |
+| `spiral` | the spiral, its TopMetal1 underpass, the slotted Metal1 shield and the IND marker | 113.5 um x 113.5 um |
+| `tia_core` | M1, M3, RL, RF and RD from the SG13_dev PCells, a ptap1 guard ring, the routing and the pads that meet the spiral's leads | 22.92 um x 46.405 um (the VSS run down to the shield's lead sets the height) |
+| `tia` | both cells abutted at x = 0, where the core ends and the marker starts, with the port labels; no wiring of its own | 136.42 um x 113.5 um, 15,484 um2 |
 
-The sizes in the table are those that `make views` prints and that `signoff run` reports as
-`tia.area_um2`, from the run recorded at the end of this page.
+The sizes in the table are those of the GDS that `make views` writes from the record, and
+`signoff run` reports the same `tia.area_um2` in the run recorded at the end of this page.
 
 ## Sizes
 
-The sizes started as the lead design of the review (the first cut). When the spiral model
-gained the skin and eddy loss, the first cut's bandwidth at ss_hot fell from 5.06 to 4.85 GHz
-(`signoff run signoff/tia.toml --only spec` on 2026-12-25), so RD went from 120 to 100 Ohm and
-the spiral from w = 5 um and d_out = 130 um to w = 4 um and d_out = 120 um. The candidates
-were simulated at ss_hot and ff_cold on the first cut's extracted core, with each spiral's
-model and Cox swapped in and RD's length changed, by a script that is not kept (the optimiser
-will take this over):
+The sizes are written by `make size` (`cicala.optimise`) into `designs/tia150.sized.toml`,
+whose first lines name the command and commit that made it, and `doc/sizing.md` reports that
+run: the inputs, the search, and each of the five candidates with its fast-model figures
+beside its extracted ones at all 13 members. The optimiser minimises the estimated area of
+`tia`, the bounding box of the spiral's marker and the core as the generator places them
+(`cicala.area`), under these constraints at every member of the corner set:
 
-| Spiral (4 turns, s = 2 um) | RD (Ohm) | bandwidth at ss_hot (GHz) | peaking at ff_cold (dB) | SRF (GHz) |
-|---|---|---|---|---|
-| w = 5 um, d_out = 130 um (first cut) | 120 | 4.85 | 0.35 | 18.9 |
-| w = 5 um, d_out = 150 um | 120 | 5.59 | 1.45 | 15.2 |
-| w = 5 um, d_out = 130 um | 100 | 5.89 | 1.12 | 18.9 |
-| w = 5 um, d_out = 120 um | 100 | 5.34 | 0.45 | 21.4 |
-| w = 4 um, d_out = 115 um | 100 | 5.44 | 0.61 | 22.1 |
-| w = 4 um, d_out = 120 um (chosen) | 100 | 5.70 | 0.93 | 20.7 |
+| Row | Limit | At the specification's corners | At the crossings |
+|---|---|---|---|
+| transimpedance | at least 54 dBOhm | 1 dB guard band | 0.3 dB for mismatch |
+| bandwidth | at least 5 GHz | 10 percent guard band | 4 percent for mismatch |
+| peaking | at most 1.5 dB | 0.3 dB guard band | the limit |
+| noise | at most 1.2 uA | 10 percent guard band | the limit |
+| supply current | at most 10 mA | 10 percent guard band | the limit |
+| area | at most 50,000 um2 | the limit | |
+| M3 headroom | VDS at least 0.2 V over VDS,sat | at every member | |
 
-The chosen pair leaves the widest bandwidth margin with under 1 dB of peaking and a
-self-resonance over 20 GHz, and it also shrinks the block. The sizes are kept in `designs/tia150.sized.toml`,
-whose first line says that the file is not generated, until the optimiser writes it. The rppd lengths are
-computed from the kit's sheet resistance at res_typ (260 Ohm per square) and its contact
-resistance, and `tests/test_rppd_sim.py` holds each against an ngspice operating point of the
-kit's model within 1 percent.
+On top of these, the fast model keeps its own largest error against extracted runs (1
+percent of bandwidth, 0.05 dB of transimpedance and peaking, 2 percent of noise, 1 percent
+of supply current). The guard bands stand at the specification's three corners only, because
+with them at every crossing too no design of the range met the constraints
+(`doc/design_review.rst`, Review of the sizing). At the crossings the transimpedance and
+bandwidth keep room for mismatch, set at about three sigma of the first search winner (0.094
+dB at ss_hot_bcs, and 0.084 GHz over 7.1 GHz at tt). The kept design spreads more, 0.203 dB
+at ss_hot_bcs, so the room is 1.5 sigma for it, and its 40 samples there still hold (least
+54.40 dBOhm, see below).
+
+The search is optuna's TPE sampler with a fixed seed for 1,500 trials, followed by 1,500 trials
+that each step from the least feasible area found so far (or from the least violation while
+none is feasible). The best five feasible trials, one per area, are drawn, extracted and
+simulated at all 13 members, and the smallest that meets every row with its guard band is
+kept. In the run of `doc/sizing.md` all five passed, and the kept one is 15,484 um2, against
+the first cut's 25,515 um2. Its estimated area equals its drawn area. The least area depends
+on the seed: seeds 1, 2 and 3 gave 16,051, 19,073 and 13,462 um2 in the fast model, a listed miss
+(`cicala:tests:optimiser:seed_spread`).
 
 | Device | Model | Size | Role |
 |---|---|---|---|
-| M1 | sg13_lv_nmos | 30 fingers of 2 um, L = 0.13 um | core, gate IN, drain X |
-| RL | rppd | w = 4 um, l = 2.81 um (200 Ohm) | core load, VDD to X |
-| RF | rppd | w = 2 um, l = 3.2 um (450 Ohm) | feedback, X to IN |
-| M3 | sg13_lv_nmos | 30 fingers of 2 um, L = 0.13 um | post-stage, gate X, drain OUT |
-| RD | rppd | w = 4 um, l = 1.27 um (100 Ohm) | post-stage load, OUT to PK |
-| L1 | spiral | 4 turns, w = 4 um, s = 2 um, d_out = 120 um, d_in = 76 um | peaking, LA at VDD, LB at PK |
+| M1 | sg13_lv_nmos | 19 fingers of 4 um, L = 0.13 um | core, gate IN, drain X |
+| RL | rppd | w = 2.1 um, l = 0.54 um (100 Ohm) | core load, VDD to X |
+| RF | rppd | w = 0.7 um, l = 1.305 um (580 Ohm) | feedback, X to IN |
+| M3 | sg13_lv_nmos | 23 fingers of 2 um, L = 0.13 um | post-stage, gate X, drain OUT |
+| RD | rppd | w = 2.2 um, l = 0.52 um (93 Ohm) | post-stage load, OUT to PK |
+| L1 | spiral | 6 turns, w = 2 um, s = 2 um, d_out = 89.5 um, d_in = 45.5 um | peaking, LA at VDD, LB at PK |
 
-The spiral is near the review's 2.5 nH lead: the spiral model gives 2.46 nH for the drawn
-geometry (`doc/model.md`).
+The sizes are copied from the record of the sizing run named in `doc/sizing.md`. The rppd
+lengths are computed from the kit's sheet resistance at res_typ (260 Ohm per square) and its
+contact resistance, and `tests/test_rppd_sim.py` holds each against an ngspice operating
+point of the kit's model within 1 percent. Compared with the first cut, the kept design
+draws more current in a core of the same width in wider fingers (RL 100 against 200 Ohm), uses
+a narrow RF (0.7 um), and peaks the post-stage with a small six-turn spiral of the narrowest
+track: the spiral model gives 3.218 nH, 8.9 Ohm at DC and a self-resonance of 22.5 GHz with LB
+grounded (`make model` on the record of `doc/sizing.md`). RL sits at the low end of its range
+and the spiral at the most turns that the generator draws. The first cut is kept as
+`tests/cases/first_cut.sized.toml`, because the hand calculations of the tests use its sizes.
 
 ## Spiral
 
@@ -71,13 +91,13 @@ and s.
 With this drawing the first side's outer edge lies (d_out + w + s)/2 from the centre and the
 right side's outer edge d_out/2, so d_out is the outer diameter across flats averaged over the
 outer turn, and d_in = d_out - 2 n w - 2 (n - 1) s likewise. For the record's spiral the first
-side is at 63 um and the right side at 60 um.
+side is at 46.75 um and the right side at 44.75 um.
 
 The inner end is a horizontal face on the left side of the innermost turn, placed just past
 that side's lower corner so that the whole w x w landing is straight track. A 2 x 2 TopVia2
 array drops from it onto a TopMetal1 underpass, which leaves under the turns to the marker's
 left edge. The outer end is placed at the same angle from the centre as the inner end where
-LA's pin can still sit a space below LB's, so the winding sweeps n turns (4.000 for the
+LA's pin can still sit a space below LB's, so the winding sweeps n turns (6.000 for the
 record's spiral). The generator checks every drawing with the deck's own width measure
 (projection, as the deck reads w) and a space check at s, and refuses a geometry whose ends
 find no room, with the reason.
@@ -94,16 +114,16 @@ Both leads end on the left edge of the marker, where the core abuts:
 
 | End | Layer | y on the left edge | Net |
 |---|---|---|---|
-| LA, outer end | TopMetal2 | 48.69 to 52.69 um | VDD |
-| LB, underpass | TopMetal1 | 57.47 to 61.47 um | PK |
+| LA, outer end | TopMetal2 | 38.34 to 40.34 um | VDD |
+| LB, underpass | TopMetal1 | 47.475 to 49.475 um | PK |
 | shield tap | Metal1 | 5.0 to 10.0 um | VSS |
 
 The marker is a square centred on the spiral, 10 um past the first side's outer edge on
-every side (146 um for the record's spiral), because the model reads the turns along a ray
+every side (113.5 um for the record's spiral), because the model reads the turns along a ray
 from the marker's centre. The right, top and bottom of the marker are therefore 3, 1.5 and
 4.5 um looser than they need to be.
 
-The shield is a square of Metal1 fingers from 5 to 141 um, 1.0 um wide with 0.8 um slots,
+The shield is a square of Metal1 fingers from 5 um to 5 um short of the marker's far edges (108.5 um for the record's spiral), 1.0 um wide with 0.8 um slots,
 running across the spiral's current in each of the four quadrants. The fingers of a quadrant
 are joined by a 2 um spine along its outer edge, and the spines are broken at the top right
 corner, so that the merged shield is one piece with no hole around the centre. Note that the
@@ -147,12 +167,12 @@ The deck reads w and s as the smallest width and space of the TopMetal2 in the c
 the number of TopMetal2 pieces, and d from the edges of the core's extent that touch no pin,
 less 2 (nr_r - 1) s + 2 nr_r w. With both leads on the left side, the left edge
 and the two edges that meet it drop out, and only the right edge (d_out) is left. For the
-record's spiral this gives w = 4 um, s = 2 um, d = 120 - 2 x 4 = 112 um and nr_r = 1.
+record's spiral this gives w = 2 um, s = 2 um, d = 89.5 - 2 x 2 = 85.5 um and nr_r = 1.
 `cicala.layout.spiral.deck_reading` computes the same reading from the drawn cell, and
 `cicala.netlist` writes it onto the schematic's `inductor2` instance:
 
 ```
-XL1 VDD PK VSS inductor2 w=4u s=2u d=112u nr_r=1
+XL1 VDD PK VSS inductor2 w=2u s=2u d=85.5u nr_r=1
 ```
 
 The true turn count, d_out and d_in stay in the design record, for the model. The deck numbers
@@ -161,7 +181,7 @@ terminal.
 
 ## Core
 
-One nmos PCell per transistor carries all of its fingers (ng = 30). Sources drop on Metal1 to
+One nmos PCell per transistor carries all of its fingers (ng = 19 for M1 and 23 for M3). Sources drop on Metal1 to
 the ties, drains rise to Metal2 straps, and each gate is a poly bar with a contact on every
 finger. RL and RD are turned so that one contact faces their transistor and the other faces
 the spiral's side. A ptap1 guard ring of four 1 um PCells surrounds the devices, and a fifth
@@ -175,8 +195,9 @@ above LA, which is the case for the record's spiral, so that PK takes a straight
 `inductor2` subcircuit: Ls, Rs0 and an R-L ladder fitted to the skin and eddy loss, Cs for the
 underpass, and Cox1 and Cox2 to the shield, with the kit deck's reading of the cell as the
 defaults of its formal parameters. `doc/model.md` explains the model and its checks. For the
-record's spiral it gives 2.458 nH, 4.08 Ohm at DC and 9.80 Ohm at 5 GHz, 0.83 fF of Cs,
-53.8 fF of Cox and a self-resonance of 20.52 GHz with LB grounded (`make model`, 2026-12-25).
+record's spiral it gives 3.218 nH by the current sheet, 8.92 Ohm at DC and 20.7 Ohm at 5 GHz
+by the skin and eddy terms, 0.31 fF of Cs, 37.2 fF of Cox and a self-resonance of 22.5 GHz with
+LB grounded (`make model` on the record of `doc/sizing.md`).
 
 Magic does not agree with the model's shunt capacitance. Extracted alone with the kit's
 technology, the first-cut `spiral` cell gives 26.3 fF in all, against the model's 62.3 fF,
@@ -194,7 +215,7 @@ Magic cannot extract the inductor, so `tia` is signed off on `build/pex/tia.spic
 `make pex` composes:
 
 1. `signoff extract signoff/tia.toml tia_core` writes Magic's netlist of the core, with its
-   devices and 51.4 fF of wiring capacitance.
+   devices and 38.5 fF of wiring capacitance (`tia_core.wiring_fF` of the run below).
 2. `cicala.pex` copies that subcircuit, finds the nets that the spiral's LA and LB pins land
    on (a KLayout connectivity run on `tia` with everything inside the marker cut away, so the
    spiral cannot join the two), and places one `inductor2` between them with shunt=0.
@@ -203,9 +224,9 @@ Magic cannot extract the inductor, so `tia` is signed off on `build/pex/tia.spic
 ```
 .subckt tia IN OUT VDD VSS
 Xcore IN OUT PK VDD VSS tia_core
-XL1 VDD PK VSS inductor2 w=4u s=2u d=112u nr_r=1 shunt=0
-Cox1_l1 VDD VSS 2.65066e-14
-Cox2_l1 PK VSS 2.65066e-14
+XL1 VDD PK VSS inductor2 w=2u s=2u d=85.5u nr_r=1 shunt=0
+Cox1_l1 VDD VSS 1.86223e-14
+Cox2_l1 PK VSS 1.86223e-14
 .ends tia
 ```
 
@@ -236,7 +257,7 @@ resistor (1.000 mA) and a 90/10 Ohm divider (20.0 dB). A circuit with no crossin
 
 The op bench is generated from the record (`cicala.netlist`), because its replica of M3 must
 carry M3's finger width and L, and signoff's rebuilt check holds the committed copy to it. The
-replica sits on voltage sources of its own, so `idd_ma` does not change (4.805 mA at ss_hot
+replica sits on voltage sources of its own, so `idd_ma` does not change (4.805 mA at ss_hot for the first cut
 with and without it, `signoff sim signoff/tia.toml op --corner ss_hot` on 2026-12-25). It reads
 M3's gate voltage at IN rather than at X, because signoff renames `xdut.xcore.x` to a flat name
 on an extracted cell and our extracted `tia` keeps `tia_core` as a subcircuit. No DC current
@@ -246,17 +267,22 @@ flows in RF, so the two are equal.
 
 The corner set (`designs/corners.toml`) holds the specification's three corners and the ten
 crossings of their ranges. `make crossings` runs the ac, noise and op benches once at every
-member on the extracted netlist and writes `doc/crossings.md`. In the run named there, every crossing
-holds every row but one: with ss transistors, bcs passives and 85 C the transimpedance is
-53.32 dBOhm, under the 54 dBOhm row (`cicala:crossings:ss_hot_bcs`). The lowest bandwidth of
-all members is 5.67 GHz at ff, 85 C, 1.14 V with wcs passives, and the largest supply current
-6.62 mA at ff, 85 C, 1.2 V with bcs passives.
+member on the extracted netlist and writes `doc/crossings.md`. In the run named there, every
+member meets every row. The least transimpedance is 54.61 dBOhm with ss transistors, bcs
+passives and 85 C (ss_hot_bcs), the least bandwidth 5.86 GHz at ff, 85 C, 1.14 V with wcs
+passives, the largest supply current 9.25 mA at ff, 85 C, 1.2 V with bcs passives, and the
+least headroom of M3 0.564 V at ff, 85 C, 1.14 V. The first cut missed the transimpedance row at ss_hot_bcs (53.32 dBOhm), so
+that crossing is now a corner of `signoff/tia.toml` and every sign-off holds it, 40 mismatch
+samples there included when run by hand: they lie from 54.40 to 55.23 dBOhm (sigma 0.203 dB,
+`signoff sim signoff/tia.toml ac --corner ss_hot_bcs --samples 40` on the record of
+`doc/sizing.md`).
 
 `cicala.fastmodel` predicts the same figures from the gm/ID tables, the kit's rppd model and
 the spiral model, by nodal analysis over frequency, with the wiring capacitance of each net
-scaled by device width from the latest extraction of `tia_core` (`designs/wiring.toml`,
-written by `make wiring`). `doc/fastmodel.md` (`make fastmodel`) holds it against the
-extracted runs of the record design and of a second design that the wiring was not fitted to.
+scaled by device width from one extraction of `tia_core` (`designs/wiring.toml`, fitted to the
+first cut by `make wiring`). `doc/fastmodel.md` (`make fastmodel`) holds it against the
+extracted runs of the record design and of a second design, and `doc/sizing.md` against each
+of the five candidates of the sizing.
 
 ## Faults
 
@@ -267,35 +293,38 @@ are planted in the spiral model's source, and each must fail a named test of
 
 | Fault | Must fail | Caught by, in the run below |
 |---|---|---|
-| RF halved (225 Ohm) | `spec:transimpedance` | 48.49 dBOhm at ss_hot |
-| outermost spiral turn removed (3 turns, d_out 108 um, 1.44 nH) | `spec:bandwidth` | 4.33 GHz at ss_hot |
-| innermost spiral turn removed (3 turns, d_out 120 um, 1.70 nH) | `spec:bandwidth` | 4.63 GHz at ss_hot |
+| RF halved (290 Ohm) | `spec:transimpedance` | 48.04 dBOhm at ss_hot_bcs |
+| outermost spiral turn removed (5 turns, d_out 81.5 um, 2.25 nH) | `spec:bandwidth` | 3.74 GHz at ss_hot |
+| innermost spiral turn removed (5 turns, d_out 89.5 um, 2.67 nH) | `spec:bandwidth` | 4.50 GHz at ss_hot |
 | square and octagon rows of Table 1 swapped | `test_each_shape_against_hand_calculation` | FAILED |
 | fill factor inverted | `test_fill_factor_against_hand_calculation` | FAILED |
 | eddy term dropped | `test_eddy_term_at_5_ghz_on_a_10_mohm_cm_substrate` | FAILED |
 
+The kept design leans on its peaking for bandwidth, so one turn less costs it 24 to 37 percent
+of its bandwidth at ss_hot, more than the first cut lost (4.63 GHz with its innermost turn
+gone, from 5.70 GHz).
+
 ## Status
 
-`signoff run signoff/tia.toml`, run by `.ci/run` in a clean clone on 2026-12-25, ends in
-SIGNOFF PASS. DRC and LVS pass for `tia_core` and `tia`, pex and every bench run on the
-extracted netlist, and the six faults are caught. These are the figures of that run:
+`signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record of `doc/sizing.md`. DRC and
+LVS pass for `tia_core` and `tia`, pex and every bench run on the extracted netlist at tt,
+ss_hot, ff_cold and ss_hot_bcs, and the six faults are caught. These are the figures of that
+run (run by hand on the tree of the sizing commit, 2026-12-25; `.ci/run` repeats it):
 
-| Row | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| transimpedance (dBOhm) | at least 54 | 56.01 | 55.88 | 55.95 |
-| bandwidth (GHz) | at least 5 | 6.80 | 5.70 | 7.75 |
-| peaking (dB) | at most 1.5 | 0.26 | 0.07 | 0.93 |
-| noise (uA rms) | at most 1.2 | 0.660 | 0.737 | 0.580 |
-| supply current (mA) | at most 10 | 5.45 | 4.81 | 6.14 |
-| area (um2) | at most 50,000 | 25,515 | | |
-| bandwidth, stretch (GHz) | at least 7 | 6.80 | 5.70 | 7.75 |
-| PSRR at 1 GHz (dB) | none | 5.42 | 5.35 | 5.46 |
-| group delay ripple (ps) | none | 18.0 | 8.6 | 28.1 |
+| Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|
+| transimpedance (dBOhm) | at least 54 | 57.39 | 56.86 | 57.67 | 54.61 |
+| bandwidth (GHz) | at least 5 | 7.02 | 5.93 | 7.73 | 7.68 |
+| peaking (dB) | at most 1.5 | 0.04 | 0.00 | 0.16 | 0.09 |
+| noise (uA rms) | at most 1.2 | 0.550 | 0.625 | 0.478 | 0.674 |
+| supply current (mA) | at most 10 | 7.69 | 6.94 | 8.39 | 7.68 |
+| area (um2) | at most 50,000 | 15,484 | | | |
+| bandwidth, stretch (GHz) | at least 7 | 7.02 | 5.93 | 7.73 | 7.68 |
+| PSRR at 1 GHz (dB) | none | 5.19 | 5.22 | 5.16 | 5.03 |
+| group delay ripple (ps) | none | 9.1 | 11.8 | 17.6 | 12.9 |
 
-Over 40 mismatch samples at tt, the transimpedance lies from 55.92 to 56.27 dBOhm (sigma
-0.082 dB) and the bandwidth from 6.65 to 6.81 GHz (sigma 0.042 GHz), so both mismatch rows
-hold. The bandwidth at ss_hot has 14 percent of margin and the peaking at ff_cold 0.57 dB. On
-the schematic the same corner gives 6.72 GHz (`signoff sim signoff/tia.toml ac --corner ss_hot
---schematic`, run on the same day), so the core's wiring capacitance costs about 15 percent of
-the bandwidth. The own items that are not built yet, and the listed misses, stand in
-`signoff/pending`.
+Over 40 mismatch samples at tt, the transimpedance lies from 57.15 to 58.00 dBOhm (sigma
+0.205 dB) and the bandwidth from 6.46 to 7.19 GHz (sigma 0.144 GHz), so both mismatch rows
+hold. The tightest row is the transimpedance at ss_hot_bcs, 0.61 dB over its limit, and the
+bandwidth keeps 18.7 percent at ss_hot. The own items that are not built yet, and the listed
+misses, stand in `signoff/pending`.

@@ -15,34 +15,34 @@ The fast model ranks the optimiser's trials, so it has to agree with what sign-o
 
 ## The record design (tia150.sized.toml)
 
-The wiring estimate was fitted to this design's own extraction, so here it matches by construction and the table tests the transistors, resistors and spiral.
+The wiring estimate is designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9). It was fitted per unit of device width to one extraction of tia_core, whose design and commit the file names, and it is scaled to this design's widths.
 
 | Member | Zt (dBOhm) | BW (GHz) | Peaking (dB) | Noise (uA) | IDD (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|
-| tt | 56.01 / 56.01 (+0.002 dB) | 6.789 / 6.796 (-0.1 %) | 0.24 / 0.26 (-0.012 dB) | 0.664 / 0.660 (+0.5 %) | 5.455 / 5.455 (+0.0 %) | 0.675 / 0.675 (-0.000 V) |
-| ss_hot | 55.88 / 55.88 (+0.002 dB) | 5.683 / 5.696 (-0.2 %) | 0.06 / 0.07 (-0.004 dB) | 0.741 / 0.737 (+0.6 %) | 4.806 / 4.805 (+0.0 %) | 0.690 / 0.690 (+0.000 V) |
-| ff_cold | 55.95 / 55.95 (+0.004 dB) | 7.739 / 7.746 (-0.1 %) | 0.91 / 0.93 (-0.018 dB) | 0.583 / 0.580 (+0.5 %) | 6.144 / 6.143 (+0.0 %) | 0.663 / 0.663 (-0.000 V) |
-| ss_cold | 57.09 / 57.09 (+0.005 dB) | 5.946 / 5.956 (-0.2 %) | 0.13 / 0.14 (-0.007 dB) | 0.565 / 0.561 (+0.6 %) | 4.442 / 4.442 (+0.0 %) | 0.743 / 0.743 (-0.000 V) |
-| ff_hot_low | 54.18 / 54.18 (-0.001 dB) | 7.549 / 7.558 (-0.1 %) | 0.46 / 0.48 (-0.019 dB) | 0.777 / 0.774 (+0.5 %) | 6.061 / 6.061 (-0.0 %) | 0.581 / 0.581 (+0.000 V) |
-| ss_cold_bcs | 54.64 / 54.64 (+0.001 dB) | 7.714 / 7.725 (-0.1 %) | 0.78 / 0.80 (-0.022 dB) | 0.614 / 0.611 (+0.5 %) | 5.122 / 5.122 (+0.0 %) | 0.738 / 0.738 (-0.000 V) |
-| ss_hot_bcs | 53.32 / 53.32 (+0.002 dB) | 7.584 / 7.595 (-0.1 %) | 0.44 / 0.46 (-0.022 dB) | 0.810 / 0.807 (+0.4 %) | 5.532 / 5.532 (+0.0 %) | 0.687 / 0.687 (-0.000 V) |
-| ff_cold_wcs | 58.30 / 58.30 (+0.002 dB) | 6.011 / 6.018 (-0.1 %) | 0.16 / 0.17 (-0.008 dB) | 0.538 / 0.535 (+0.6 %) | 5.314 / 5.313 (+0.0 %) | 0.669 / 0.669 (-0.000 V) |
-| ff_hot_wcs | 57.22 / 57.22 (+0.001 dB) | 5.783 / 5.791 (-0.1 %) | 0.08 / 0.08 (-0.004 dB) | 0.698 / 0.694 (+0.6 %) | 5.735 / 5.735 (+0.0 %) | 0.610 / 0.610 (+0.000 V) |
-| sf | 55.71 / 55.71 (-0.000 dB) | 6.777 / 6.786 (-0.1 %) | 0.23 / 0.24 (-0.013 dB) | 0.673 / 0.669 (+0.5 %) | 5.212 / 5.212 (-0.0 %) | 0.695 / 0.695 (+0.000 V) |
-| fs | 56.39 / 56.39 (+0.003 dB) | 6.809 / 6.816 (-0.1 %) | 0.27 / 0.28 (-0.013 dB) | 0.653 / 0.650 (+0.5 %) | 5.707 / 5.706 (+0.0 %) | 0.656 / 0.656 (-0.000 V) |
-| ff_hot | 54.78 / 54.78 (+0.001 dB) | 7.630 / 7.638 (-0.1 %) | 0.57 / 0.59 (-0.019 dB) | 0.758 / 0.754 (+0.5 %) | 6.624 / 6.623 (+0.0 %) | 0.606 / 0.606 (-0.000 V) |
-| ff_hot_low_wcs | 56.63 / 56.63 (+0.000 dB) | 5.661 / 5.671 (-0.2 %) | 0.06 / 0.06 (-0.003 dB) | 0.716 / 0.711 (+0.6 %) | 5.255 / 5.255 (+0.0 %) | 0.585 / 0.585 (+0.000 V) |
+| tt | 57.39 / 57.39 (+0.000 dB) | 6.936 / 7.019 (-1.2 %) | 0.03 / 0.04 (-0.010 dB) | 0.556 / 0.550 (+1.2 %) | 7.687 / 7.686 (+0.0 %) | 0.661 / 0.661 (-0.000 V) |
+| ss_hot | 56.86 / 56.86 (+0.001 dB) | 5.797 / 5.934 (-2.3 %) | 0.00 / 0.00 (-0.001 dB) | 0.633 / 0.625 (+1.3 %) | 6.938 / 6.936 (+0.0 %) | 0.677 / 0.677 (-0.000 V) |
+| ff_cold | 57.67 / 57.67 (+0.002 dB) | 7.666 / 7.734 (-0.9 %) | 0.13 / 0.16 (-0.021 dB) | 0.483 / 0.478 (+1.0 %) | 8.395 / 8.393 (+0.0 %) | 0.649 / 0.649 (-0.000 V) |
+| ss_cold | 58.30 / 58.30 (+0.003 dB) | 6.061 / 6.170 (-1.8 %) | 0.01 / 0.01 (-0.004 dB) | 0.475 / 0.469 (+1.3 %) | 6.297 / 6.296 (+0.0 %) | 0.735 / 0.735 (-0.000 V) |
+| ff_hot_low | 55.68 / 55.68 (-0.003 dB) | 7.577 / 7.651 (-1.0 %) | 0.08 / 0.09 (-0.015 dB) | 0.649 / 0.642 (+1.1 %) | 8.445 / 8.444 (+0.0 %) | 0.564 / 0.564 (-0.000 V) |
+| ss_cold_bcs | 56.21 / 56.21 (+0.002 dB) | 7.648 / 7.719 (-0.9 %) | 0.12 / 0.14 (-0.020 dB) | 0.509 / 0.504 (+1.1 %) | 6.961 / 6.960 (+0.0 %) | 0.731 / 0.731 (-0.000 V) |
+| ss_hot_bcs | 54.61 / 54.61 (-0.001 dB) | 7.610 / 7.684 (-1.0 %) | 0.07 / 0.09 (-0.015 dB) | 0.682 / 0.674 (+1.1 %) | 7.678 / 7.677 (+0.0 %) | 0.675 / 0.675 (-0.000 V) |
+| ff_cold_wcs | 59.69 / 59.69 (+0.000 dB) | 6.098 / 6.201 (-1.7 %) | 0.01 / 0.01 (-0.005 dB) | 0.452 / 0.446 (+1.2 %) | 7.577 / 7.575 (+0.0 %) | 0.653 / 0.654 (-0.000 V) |
+| ff_hot_wcs | 58.40 / 58.40 (-0.002 dB) | 5.875 / 6.000 (-2.1 %) | 0.00 / 0.00 (-0.002 dB) | 0.592 / 0.584 (+1.3 %) | 8.334 / 8.332 (+0.0 %) | 0.589 / 0.589 (-0.000 V) |
+| sf | 57.03 / 57.02 (+0.001 dB) | 6.928 / 7.011 (-1.2 %) | 0.03 / 0.04 (-0.010 dB) | 0.565 / 0.558 (+1.2 %) | 7.336 / 7.335 (+0.0 %) | 0.684 / 0.684 (-0.000 V) |
+| fs | 57.79 / 57.80 (-0.001 dB) | 6.945 / 7.027 (-1.2 %) | 0.04 / 0.05 (-0.010 dB) | 0.548 / 0.542 (+1.2 %) | 8.055 / 8.054 (+0.0 %) | 0.641 / 0.641 (-0.000 V) |
+| ff_hot | 56.26 / 56.26 (-0.001 dB) | 7.643 / 7.715 (-0.9 %) | 0.09 / 0.11 (-0.017 dB) | 0.635 / 0.628 (+1.1 %) | 9.253 / 9.251 (+0.0 %) | 0.586 / 0.586 (-0.000 V) |
+| ff_hot_low_wcs | 57.83 / 57.83 (-0.000 dB) | 5.728 / 5.864 (-2.3 %) | 0.00 / 0.00 (-0.001 dB) | 0.606 / 0.598 (+1.3 %) | 7.615 / 7.613 (+0.0 %) | 0.566 / 0.567 (-0.000 V) |
 
 The record design's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold | +0.005 dB | 0.300 dB |
-| BW (GHz) | ss_hot | -0.2 % | 5.0 % |
-| Peaking (dB) | ss_cold_bcs | -0.022 dB | 0.200 dB |
-| Noise (uA) | ff_cold_wcs | +0.6 % | 10.0 % |
-| IDD (mA) | ff_cold | +0.0 % | 3.0 % |
-| M3 headroom (V) | fs | -0.000 V | none |
+| Zt (dBOhm) | ss_cold | +0.003 dB | 0.300 dB |
+| BW (GHz) | ff_hot_low_wcs | -2.3 % | 5.0 % |
+| Peaking (dB) | ff_cold | -0.021 dB | 0.200 dB |
+| Noise (uA) | ss_hot | +1.3 % | 10.0 % |
+| IDD (mA) | ff_hot_wcs | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot_wcs | -0.000 V | none |
 
 Every member is within every target.
 
@@ -81,4 +81,4 @@ Every member is within every target.
 
 ## Run
 
-The record design's extracted figures are tests/cases/extracted_figures.csv (commit be9f620+changes, date 2026-12-25 14:01 UTC). The fast model read the tables sg13_lv_nmos_mos_ff_-40C.npz, sg13_lv_nmos_mos_ff_85C.npz, sg13_lv_nmos_mos_fs_27C.npz, sg13_lv_nmos_mos_sf_27C.npz, sg13_lv_nmos_mos_ss_-40C.npz, sg13_lv_nmos_mos_ss_85C.npz, sg13_lv_nmos_mos_tt_27C.npz and the wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9).
+The record design's extracted figures are tests/cases/extracted_figures.csv (commit a646522+changes, date 2026-12-25 16:15 UTC). The fast model read the tables sg13_lv_nmos_mos_ff_-40C.npz, sg13_lv_nmos_mos_ff_85C.npz, sg13_lv_nmos_mos_fs_27C.npz, sg13_lv_nmos_mos_sf_27C.npz, sg13_lv_nmos_mos_ss_-40C.npz, sg13_lv_nmos_mos_ss_85C.npz, sg13_lv_nmos_mos_tt_27C.npz and the wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9).
