@@ -211,7 +211,8 @@ Review of the optimiser plan
      - ``make tables`` builds the sizing's seven tables in 166 s on 2 workers, and
        ``scripts/benchmark_gmid.py`` times it (159 s); ``scripts/benchmark_fastmodel.py``
        times one solve of all 13 members (15 ms against 20 ms). ``scripts/benchmark_sizing.py``
-       times one whole sizing of 3,000 trials on 2 cores: BENCHMARK.
+       times one whole sizing of 3,000 trials on 2 cores: 382 s, of which the tables take
+       138 s, the trials 180 s and the five candidates 63 s, against 600 s.
 
 Second review
 -------------

@@ -271,11 +271,11 @@ member on the extracted netlist and writes `doc/crossings.md`. In the run named 
 member meets every row. The least transimpedance is 54.61 dBOhm with ss transistors, bcs
 passives and 85 C (ss_hot_bcs), the least bandwidth 5.86 GHz at ff, 85 C, 1.14 V with wcs
 passives, the largest supply current 9.25 mA at ff, 85 C, 1.2 V with bcs passives, and the
-least headroom of M3 0.564 V at ff, 85 C, 1.14 V. The first cut missed the transimpedance row at ss_hot_bcs (53.32 dBOhm), so
-that crossing is now a corner of `signoff/tia.toml` and every sign-off holds it, 40 mismatch
-samples there included when run by hand: they lie from 54.40 to 55.23 dBOhm (sigma 0.203 dB,
-`signoff sim signoff/tia.toml ac --corner ss_hot_bcs --samples 40` on the record of
-`doc/sizing.md`).
+least headroom of M3 0.564 V at ff, 85 C, 1.14 V. The first cut missed the transimpedance row
+at ss_hot_bcs (53.32 dBOhm), so that crossing is now a corner of `signoff/tia.toml` and every
+sign-off holds it. Sign-off runs the mismatch samples at tt only. At ss_hot_bcs, 40 samples lie
+from 54.40 to 55.23 dBOhm (sigma 0.203 dB, `signoff sim signoff/tia.toml ac --corner
+ss_hot_bcs --samples 40` on the record of `doc/sizing.md`).
 
 `cicala.fastmodel` predicts the same figures from the gm/ID tables, the kit's rppd model and
 the spiral model, by nodal analysis over frequency, with the wiring capacitance of each net
@@ -309,7 +309,7 @@ gone, from 5.70 GHz).
 `signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record of `doc/sizing.md`. DRC and
 LVS pass for `tia_core` and `tia`, pex and every bench run on the extracted netlist at tt,
 ss_hot, ff_cold and ss_hot_bcs, and the six faults are caught. These are the figures of that
-run (run by hand on the tree of the sizing commit, 2026-12-25; `.ci/run` repeats it):
+run (outside CI, on the tree committed as fd0de8f, 2026-12-25; `.ci/run` repeats it):
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|

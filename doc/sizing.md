@@ -38,7 +38,7 @@ At the specification's corners each row is held with a guard band, which leaves 
 
 ## Search
 
-The search was optuna 5.1.0 TPESampler (multivariate, seed 20261225) for 1500 trials, then 1500 trials that each step from the least feasible area so far (one to three variables, continuous ones by 8 percent rms, seed 20261225; TPE where none is feasible yet), one job. It took 192 s for 3000 trials: 616 met every constraint, 2182 missed at least one, 198 asked for a spiral or resistor that the generator refuses, and 4 had a bias point outside the tables. A trial that misses carries its violation as its constraint values, and one that cannot be drawn or modelled fails and carries no area.
+The search was optuna 5.1.0 TPESampler (multivariate, seed 20261225) for 1500 trials, then 1500 trials that each step from the least feasible area so far, or from the least violation while none is feasible (one to three variables, continuous ones by 8 percent rms, seed 20261225), one job. It took 182 s for 3,000 trials: 616 met every constraint, 2182 missed at least one, 198 asked for a spiral or resistor that the generator refuses, and 4 had a bias point outside the tables. A trial that misses carries its violation as its constraint values, and one that cannot be drawn or modelled fails and carries no area.
 
 | Constraint | Trials that missed it |
 |---|---|
@@ -46,12 +46,12 @@ The search was optuna 5.1.0 TPESampler (multivariate, seed 20261225) for 1500 tr
 | Transimpedance | 1073 |
 | Peaking | 504 |
 | Supply current | 421 |
-| tia.area_um2 | 261 |
-| RD.length_um | 116 |
+| Area | 261 |
+| RD body length | 116 |
 | M3 headroom | 98 |
-| RF.length_um | 63 |
+| RF body length | 63 |
 | Noise | 15 |
-| RL.length_um | 7 |
+| RL body length | 7 |
 
 ## Candidates
 
@@ -72,9 +72,11 @@ The search was optuna 5.1.0 TPESampler (multivariate, seed 20261225) for 1500 tr
 | 4 | 2842 | 15,488 | 15,488 | passes |
 | 5 | 2820 | 15,489 | 15,489 | passes |
 
+Candidate 1 is kept and written to `designs/tia150.sized.toml`: 15,484 um2 drawn, 15,484 um2 estimated (-0.00 percent).
+
 ### Candidate 1
 
-Area: 15,484 um2 estimated, 15,484 um2 drawn (-0.00 percent). Extracted and simulated in 22 s.
+Area: 15,484 um2 estimated, 15,484 um2 drawn (-0.00 percent). Extracted and simulated in 21 s.
 
 Each cell gives the fast model, the extracted run and their difference.
 
@@ -113,7 +115,7 @@ Every member meets every row.
 
 ### Candidate 2
 
-Area: 15,485 um2 estimated, 15,485 um2 drawn (+0.00 percent). Extracted and simulated in 22 s.
+Area: 15,485 um2 estimated, 15,485 um2 drawn (+0.00 percent). Extracted and simulated in 20 s.
 
 Each cell gives the fast model, the extracted run and their difference.
 
@@ -152,7 +154,7 @@ Every member meets every row.
 
 ### Candidate 3
 
-Area: 15,487 um2 estimated, 15,487 um2 drawn (+0.00 percent). Extracted and simulated in 25 s.
+Area: 15,487 um2 estimated, 15,487 um2 drawn (+0.00 percent). Extracted and simulated in 21 s.
 
 Each cell gives the fast model, the extracted run and their difference.
 
@@ -191,7 +193,7 @@ Every member meets every row.
 
 ### Candidate 4
 
-Area: 15,488 um2 estimated, 15,488 um2 drawn (-0.00 percent). Extracted and simulated in 25 s.
+Area: 15,488 um2 estimated, 15,488 um2 drawn (-0.00 percent). Extracted and simulated in 22 s.
 
 Each cell gives the fast model, the extracted run and their difference.
 
@@ -230,7 +232,7 @@ Every member meets every row.
 
 ### Candidate 5
 
-Area: 15,489 um2 estimated, 15,489 um2 drawn (+0.00 percent). Extracted and simulated in 23 s.
+Area: 15,489 um2 estimated, 15,489 um2 drawn (+0.00 percent). Extracted and simulated in 21 s.
 
 Each cell gives the fast model, the extracted run and their difference.
 
@@ -269,10 +271,10 @@ Every member meets every row.
 
 ## Run
 
-Commit a646522+changes, 2026-12-25 16:10 UTC, `python -m cicala.optimise designs/tia150.toml --build build/size --workers 2 --doc doc/sizing.md`. Tables build/tables, wiring estimate /work/main/designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9).
+Commit fd0de8f, 2026-12-25 16:25 UTC, `python -m cicala.optimise designs/tia150.toml --build build/size --workers 2 --doc doc/sizing.md`. Tables build/tables, wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9).
 
 | Step | Seconds |
 |---|---|
 | inputs and tables read | 0 |
-| trials | 192 |
-| candidates drawn, extracted and simulated | 71 |
+| trials | 182 |
+| candidates drawn, extracted and simulated | 63 |
