@@ -45,4 +45,4 @@ For reference, the same run at the specification's corners:
 
 Every crossing meets every limit.
 
-Run: commit a646522+changes, 2026-12-25 16:15 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.
+Run: commit 57036b2, 2026-12-25 16:30 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.

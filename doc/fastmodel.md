@@ -81,4 +81,4 @@ Every member is within every target.
 
 ## Run
 
-The record design's extracted figures are tests/cases/extracted_figures.csv (commit a646522+changes, date 2026-12-25 16:15 UTC). The fast model read the tables sg13_lv_nmos_mos_ff_-40C.npz, sg13_lv_nmos_mos_ff_85C.npz, sg13_lv_nmos_mos_fs_27C.npz, sg13_lv_nmos_mos_sf_27C.npz, sg13_lv_nmos_mos_ss_-40C.npz, sg13_lv_nmos_mos_ss_85C.npz, sg13_lv_nmos_mos_tt_27C.npz and the wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9).
+The record design's extracted figures are tests/cases/extracted_figures.csv (commit 57036b2, date 2026-12-25 16:30 UTC). The fast model read the tables sg13_lv_nmos_mos_ff_-40C.npz, sg13_lv_nmos_mos_ff_85C.npz, sg13_lv_nmos_mos_fs_27C.npz, sg13_lv_nmos_mos_sf_27C.npz, sg13_lv_nmos_mos_ss_-40C.npz, sg13_lv_nmos_mos_ss_85C.npz, sg13_lv_nmos_mos_tt_27C.npz and the wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9).
