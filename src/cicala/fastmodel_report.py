@@ -67,7 +67,7 @@ def _gap(gap, kind):
     return f"{gap:+.1f} %" if kind == "percent" else f"{gap:+.3f} {'dB' if kind == 'dB' else 'V'}"
 
 
-def _member_table(circuit, rows):
+def member_table(names, rows):
     by_member = {}
     for row in rows:
         by_member.setdefault(row[0], {})[row[1]] = row
@@ -75,7 +75,7 @@ def _member_table(circuit, rows):
     lines = ["| Member | " + " | ".join(HEADINGS[figure] for figure in figures) + " |",
              "|---|" + "---|" * len(figures)]
     decimals = {"zt_db": 2, "bw_ghz": 3, "peaking_db": 2, "in_rms_ua": 3, "idd_ma": 3, "m3_headroom_v": 3}
-    for name in circuit.names:
+    for name in names:
         cells = []
         for figure in figures:
             _, _, value, reference, gap, kind, _, within = by_member[name][figure]
@@ -85,7 +85,7 @@ def _member_table(circuit, rows):
     return lines
 
 
-def _worst_and_misses(rows, heading):
+def worst_and_misses(rows, heading):
     lines = ["", f"{heading} worst differences:", "", "| Figure | Member | Difference | Target |", "|---|---|---|---|"]
     for figure, (name, gap, kind, target) in worst_differences(rows).items():
         lines.append(f"| {HEADINGS[figure]} | {name} | {_gap(gap, kind)} | "
@@ -123,8 +123,8 @@ def report(circuit, rows, extracted_path, provenance, command, second=None):
               f"The wiring estimate is {circuit.wiring_source}. It was fitted per unit of device width to one "
               "extraction of tia_core, whose design and commit the file names, and it is scaled to this design's "
               "widths.", ""]
-    lines += _member_table(circuit, rows)
-    lines += _worst_and_misses(rows, "The record design's")
+    lines += member_table(circuit.names, rows)
+    lines += worst_and_misses(rows, "The record design's")
 
     if second:
         other, other_rows, other_path, other_provenance = second
@@ -133,8 +133,8 @@ def report(circuit, rows, extracted_path, provenance, command, second=None):
                   f"The extracted figures are {other_path} ({other_provenance}); they were made by "
                   "`make schematics pex` and `python -m cicala.crossings` in a clone whose record was "
                   "replaced by this file.", ""]
-        lines += _member_table(other, other_rows)
-        lines += _worst_and_misses(other_rows, "The second design's")
+        lines += member_table(other.names, other_rows)
+        lines += worst_and_misses(other_rows, "The second design's")
 
     lines += ["", "## Run", "",
               f"The record design's extracted figures are {extracted_path} ({provenance}). "

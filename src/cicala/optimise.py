@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import optuna
 
-from cicala import area, candidates, crossings, fastmodel, wiring
+from cicala import area, candidates, crossings, fastmodel, fastmodel_report, wiring
 from cicala.corners import CornerError, load_corner_set
 from cicala.design import DesignError, design_of
 from cicala.kit import KitError, load_kit, read_rppd
@@ -664,10 +664,6 @@ def search_lines(found, inputs):
 
 
 def candidate_lines(rank, evaluation, result, verdict, names, estimate):
-    from types import SimpleNamespace
-
-    from cicala import fastmodel_report
-
     head = [f"### Candidate {rank}", ""]
     if result.error:
         return head + [f"Not judged: {result.error}"]
@@ -676,8 +672,8 @@ def candidate_lines(rank, evaluation, result, verdict, names, estimate):
                     f"Extracted and simulated in {result.seconds:.0f} s.", ""]
     rows = fastmodel_report.compare(names, evaluation.figures, result.figures)
     lines += ["Each cell gives the fast model, the extracted run and their difference.", ""]
-    lines += fastmodel_report._member_table(SimpleNamespace(names=names), rows)
-    lines += fastmodel_report._worst_and_misses(rows, f"Candidate {rank}'s")
+    lines += fastmodel_report.member_table(names, rows)
+    lines += fastmodel_report.worst_and_misses(rows, f"Candidate {rank}'s")
     lines += ["", "Against the specification, with the guard band at its corners:", ""]
     lines += [f"- {miss.text}" for miss in verdict] if verdict else ["Every member meets every row."]
     return lines
