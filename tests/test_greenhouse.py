@@ -254,6 +254,56 @@ def test_hexagon_read_back_holds_0_60_and_120_degrees(tmp_path, kit):
     assert reading.shape == "hexagon"
 
 
+def test_cut_short_square_against_hand(tmp_path, kit):
+    # Square, n = 2, rho = 0.8: d_in = 200 (1 - 0.8) / 1.8 = 22.22 um, so
+    # w = (200 - 22.22 - 2 * 5) / 4 = 41.944 um, 41.945 on the grid, at a pitch of 46.945 um.
+    # Side k's centre line lies (200 + 46.945) / 2 - w / 2 - k 46.945 / 4 from the centre, on the
+    # left, top, right and bottom in turn: 102.50, 90.76, 79.03, 67.29, 55.56, 43.82, 32.08 um.
+    # The lead lies as low as the outline allows, so the winding starts at (-102.50, -102.50).
+    # The landing does not fit, and the track stops on side 6 within a search step of its
+    # corner with side 7, (32.08, -20.35).
+    turns, width, space = 2, 41.945, 5.0
+    pitch = width + space
+    distances = [(200 + pitch) / 2 - width / 2 - k * pitch / 4 for k in range(8)]
+    normals = [(-1, 0), (0, 1), (1, 0), (0, -1)]
+    path = [(-distances[0], -distances[0])]
+    for k in range(7):
+        first, second = normals[k % 4], normals[(k + 1) % 4]
+        path.append((first[0] * distances[k] + second[0] * distances[k + 1],
+                     first[1] * distances[k] + second[1] * distances[k + 1]))
+
+    # turns from the clockwise angle swept, d_avg from the centre lines' distances weighted by it
+    swept = weighted = 0.0
+    for k, (a, b) in enumerate(zip(path, path[1:])):
+        angle = -math.atan2(a[0] * b[1] - a[1] * b[0], a[0] * b[0] + a[1] * b[1])
+        swept += angle
+        weighted += distances[k] * angle
+    hand_turns = swept / (2 * math.pi)
+    span = hand_turns * width + (hand_turns - 1) * space
+    hand_outer, hand_inner = 2 * weighted / swept + span, 2 * weighted / swept - span
+    assert (hand_turns, hand_outer, hand_inner) == pytest.approx((1.715, 210.28, 59.26), abs=0.01)
+
+    gds = _draw(tmp_path / "square.gds", kit, turns, width, space, 200.0, "square", sweep=True)
+    reading = read_spiral(gds, kit)
+    assert not reading.landed and reading.underpass == ()
+    assert reading.width_um == pytest.approx(width, abs=0.005)
+    assert reading.pitch_um == pytest.approx(pitch, abs=0.005)
+    assert reading.turns == pytest.approx(hand_turns, abs=0.01)
+    outer, inner = reading.diameters_um()
+    assert outer == pytest.approx(hand_outer, rel=0.005)
+    assert inner == pytest.approx(hand_inner, rel=0.01)
+
+
+def test_vias_without_underpass_is_an_error(tmp_path, kit):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = drawing.draw(layout, drawing.SpiralGeometry(4, 5.0, 2.0, 130.0), kit)
+    cell.shapes(layout.layer(*kit.layer("TopMetal1"))).clear()
+    layout.write(str(tmp_path / "open.gds"))
+    with pytest.raises(GreenhouseError, match="no TopMetal1"):
+        read_spiral(tmp_path / "open.gds", kit)
+
+
 @pytest.mark.parametrize("content, message", [
     (None, "no such file"),
     (b"", "not a readable GDS"),
@@ -319,7 +369,8 @@ def test_committed_table_is_this_sweep(sweep_rows):
     assert sweep.report(sweep_rows) == (Path(__file__).parents[1] / "doc" / "greenhouse.md").read_text()
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss cicala:greenhouse:hexagon_n2_rho0.6")
+@pytest.mark.xfail(strict=True, reason="listed misses cicala:greenhouse:octagon_n2_rho0.7, octagon_n2_rho0.8, "
+                                       "hexagon_n2_rho0.6, hexagon_n2_rho0.7, hexagon_n2_rho0.8 and hexagon_n3_rho0.8")
 def test_every_drawn_point_within_six_percent(sweep_rows):
     over = sweep.over_limit(sweep_rows)
     print("\n".join(f"{row.point.name}: {row.difference * 100:+.2f} %" for row in over))

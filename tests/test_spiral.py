@@ -226,8 +226,6 @@ def sweep_points():
                 yield shape, turns, rho, round(width, 3), space, outer
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:spiral:sweep_points: the inner end of eight of the "
-                                       "fullest spirals finds no face that leaves it w wide and s clear")
 def test_every_sweep_point_draws(kit):
     refused = []
     for shape, turns, rho, width, space, outer in sweep_points():
@@ -240,6 +238,48 @@ def test_every_sweep_point_draws(kit):
     print(f"{72 - len(refused)} of 72 sweep points drawn")
     print("\n".join(refused))
     assert not refused
+
+
+# the sweep points with no room for the landing at the inner end
+CUT_SHORT = [("octagon", 2, 0.7), ("octagon", 2, 0.8), ("octagon", 3, 0.8), ("hexagon", 2, 0.7), ("hexagon", 2, 0.8),
+             ("hexagon", 3, 0.8), ("hexagon", 4, 0.8), ("square", 2, 0.8)]
+
+
+def sweep_geometry(shape, turns, rho, sweep=True):
+    width = next(width for other, count, fill, width, *_ in sweep_points()
+                 if (other, count, fill) == (shape, turns, rho))
+    return spiral.SpiralGeometry(turns, width, 5.0, 200.0, shape, sweep=sweep)
+
+
+@pytest.mark.parametrize("shape, turns, rho", CUT_SHORT, ids=str)
+def test_cut_short_point_has_no_landing(kit, shape, turns, rho):
+    geometry = sweep_geometry(shape, turns, rho)
+    assert not geometry.landed
+    assert spiral.leads(geometry).lb is None
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = spiral.draw(layout, geometry, kit)
+    for name in ("TopVia2", "TopMetal1"):
+        assert region(cell, kit, name).is_empty(), name
+    assert sorted(texts(cell, kit, "IND", "text")) == ["LA"]
+    metal = region(cell, kit, "TopMetal2").merged()
+    assert metal.count() == 1 and next(metal.each()).holes() == 0
+
+
+@pytest.mark.parametrize("shape, turns, rho", [("octagon", 2, 0.8), ("square", 2, 0.8)], ids=str)
+def test_cut_short_point_is_refused_out_of_the_sweep(shape, turns, rho):
+    with pytest.raises(ValueError, match="no side of the inner turn holds the end of the track"):
+        sweep_geometry(shape, turns, rho, sweep=False)
+
+
+def test_landed_sweep_point_keeps_its_vias(kit):
+    geometry = sweep_geometry("octagon", 2, 0.6)
+    assert geometry.landed
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = spiral.draw(layout, geometry, kit)
+    assert not region(cell, kit, "TopVia2").is_empty()
+    assert sorted(texts(cell, kit, "IND", "text")) == ["LA", "LB"]
 
 
 @pytest.mark.parametrize("shape, directions", [("octagon", {0, 45, 90, 135}), ("square", {0, 90}),

@@ -235,13 +235,18 @@ WIDTH_FLOOR_UM = 0.02
 
 @dataclasses.dataclass(frozen=True)
 class Reading:
-    """A spiral read back from GDS: its winding from the outer to the inner end, and the rest."""
+    """A spiral read back from GDS: its winding from the outer to the inner end, and the rest.
+    A sweep spiral cut short of its landing has no underpass, and its winding runs to the track's end."""
     cell: str
     shape: str
     centre: tuple
     lead: Segment
     winding: tuple
     underpass: tuple
+
+    @property
+    def landed(self):
+        return bool(self.underpass)
 
     @property
     def width_um(self):
@@ -412,7 +417,9 @@ def _cut(path, point):
 
 def read_spiral(path, kit):
     """Read the spiral of a GDS back into segments: TopMetal2 and TopMetal1 inside the IND
-    marker, joined by the TopVia2 array, with both leads ending on the marker's left edge."""
+    marker, joined by the TopVia2 array, with both leads ending on the marker's left edge.
+    TopMetal2 alone, with neither TopMetal1 nor TopVia2, is a sweep spiral cut short of its
+    landing, read to the end of its track."""
     layout, cell = _open(path)
     dbu = layout.dbu
     marker = _region(cell, kit, "IND")
@@ -422,7 +429,11 @@ def read_spiral(path, kit):
     spiral = _region(cell, kit, "TopMetal2") & marker
     underpass = _region(cell, kit, "TopMetal1") & marker
     vias = _region(cell, kit, "TopVia2") & marker
-    for name, region in (("TopMetal2", spiral), ("TopMetal1", underpass), ("TopVia2", vias)):
+    landed = not (underpass.is_empty() and vias.is_empty())
+    layers = [("TopMetal2", spiral)]
+    if landed:
+        layers += [("TopMetal1", underpass), ("TopVia2", vias)]
+    for name, region in layers:
         if region.is_empty():
             raise GreenhouseError(f"{path}: no {name} inside the IND marker")
     if spiral.count() != 1:
@@ -447,6 +458,10 @@ def read_spiral(path, kit):
                               f"the first at {left_over[0][0]}")
     if len(path_pieces) < 3:
         raise GreenhouseError(f"{path}: the track from LA has {len(path_pieces)} pieces, too few for a spiral")
+    centre = (box.center().x * dbu, box.center().y * dbu)
+    shape = _shape(path, path_pieces)
+    if not landed:
+        return Reading(cell.name, shape, centre, path_pieces[0], tuple(path_pieces[1:]), ())
     via_box = vias.bbox()
     via_centre = (via_box.center().x * dbu, via_box.center().y * dbu)
     winding = _cut(path_pieces[1:], via_centre)
@@ -464,8 +479,7 @@ def read_spiral(path, kit):
     low_path[0] = dataclasses.replace(first, start=(first.start[0] + along[0] * reach,
                                                     first.start[1] + along[1] * reach))
 
-    centre = (box.center().x * dbu, box.center().y * dbu)
-    return Reading(cell.name, _shape(path, path_pieces), centre, path_pieces[0], tuple(winding), tuple(low_path))
+    return Reading(cell.name, shape, centre, path_pieces[0], tuple(winding), tuple(low_path))
 
 
 def _shape(path, pieces):

@@ -75,6 +75,11 @@ class SpiralGeometry:
         self.check(_default_kit())
 
     @property
+    def landed(self):
+        """True when the inner end lands on TopVia2 and the underpass; only a sweep spiral may not."""
+        return _plan(self).landed
+
+    @property
     def inner_um(self):
         """d_in across flats."""
         return self.outer_um - 2 * self.turns * self.width_um - 2 * (self.turns - 1) * self.space_um
@@ -221,6 +226,11 @@ class Plan:
         return self.width + self.space
 
     @property
+    def landed(self):
+        """False where the sweep cut the inner end short: no TopVia2, no underpass and no LB."""
+        return not self.landing.empty()
+
+    @property
     def centre(self):
         return self.reach + self.margin
 
@@ -240,6 +250,8 @@ class Plan:
         return db.Box(-self.centre, self.lead_low, round_grid(self.start_point[0]), self.lead_low + self.width)
 
     def underpass(self):
+        if not self.landed:
+            raise ValueError(f"the inner end of {self.geometry} is cut short of its landing, so it has no underpass")
         return db.Box(-self.centre, self.landing.bottom, self.landing.right, self.landing.top)
 
 
@@ -262,6 +274,10 @@ def _clip(polygon, normal, offset):
     return kept
 
 
+def _dot(normal, point):
+    return normal[0] * point[0] + normal[1] * point[1]
+
+
 def _mitre(sides, index):
     """The line through the outer and inner corners of side index with the next side, with
     its normal along the winding, so side index lies where p . normal <= offset."""
@@ -276,8 +292,9 @@ def _mitre(sides, index):
     return normal, normal[0] * outer[0] + normal[1] * outer[1]
 
 
-def _side(sides, index, start_y, face_y):
-    """One side of the track between its mitres, the start face and the end face, as grid points."""
+def _side(sides, index, start_y, face):
+    """One side of the track between its mitres, the start face and the end face (a Line, the
+    track kept where p . normal <= offset), as grid points."""
     side = sides[index]
     reach = 8.0 * abs(side.outer.offset) + 8.0 * abs(sides[0].outer.offset)
     polygon = [(-reach, -reach), (reach, -reach), (reach, reach), (-reach, reach)]
@@ -289,8 +306,8 @@ def _side(sides, index, start_y, face_y):
     else:
         polygon = _clip(polygon, (0.0, -1.0), -float(start_y))
     polygon = _clip(polygon, *_mitre(sides, index))
-    if face_y is not None:
-        polygon = _clip(polygon, (0.0, 1.0), float(face_y))
+    if face is not None:
+        polygon = _clip(polygon, face.normal, face.offset)
     # Corners shared with a neighbour snap to one grid point, so that no seam opens where
     # a slope off the 45 degree grid rounds the two copies apart.
     normal = sides[1].outer.normal
@@ -312,6 +329,24 @@ def _side(sides, index, start_y, face_y):
     return points if len(points) >= 3 else None
 
 
+def _track(sides, lead_low, last, tail, face):
+    """The TopMetal2 track up to side `last`, its last `tail` sides cut by the face, as one
+    region, or None where it folds over itself."""
+    region, area = db.Region(), 0
+    for index in range(last + 1):
+        points = _side(sides, index, lead_low, face if index > last - tail else None)
+        if points is None:
+            continue
+        polygon = db.SimplePolygon(points, True)
+        region.insert(polygon)
+        area += polygon.area()
+    region.merge()
+    width = abs(sides[0].outer.offset - sides[0].inner.offset)
+    if region.count() != 1 or abs(region.area() - area) > (last + 1) * 4 * width * GRID:
+        return None
+    return region
+
+
 @dataclasses.dataclass(frozen=True)
 class _End:
     """Where the winding stops: a horizontal face at `face_y` across side `last`, or for the
@@ -320,26 +355,17 @@ class _End:
     face_y: int
     tail: int = 1
 
+    @property
+    def face(self):
+        return horizontal(self.face_y)
+
     def winding(self, sides, lead_low):
-        """The TopMetal2 track as one region, or None where it folds over itself."""
-        region, area = db.Region(), 0
-        for index in range(self.last + 1):
-            points = _side(sides, index, lead_low, self.face_y if index > self.last - self.tail else None)
-            if points is None:
-                continue
-            polygon = db.SimplePolygon(points, True)
-            region.insert(polygon)
-            area += polygon.area()
-        region.merge()
-        width = abs(sides[0].outer.offset - sides[0].inner.offset)
-        if region.count() != 1 or abs(region.area() - area) > (self.last + 1) * 4 * width * GRID:
-            return None
-        return region
+        return _track(sides, lead_low, self.last, self.tail, self.face)
 
     def landing(self, sides, lead_low, width):
         """The w x w square under the end, right-aligned on the last piece of track at the face."""
         for index in range(self.last, self.last - self.tail, -1):
-            points = _side(sides, index, lead_low, self.face_y)
+            points = _side(sides, index, lead_low, self.face)
             if points is None:
                 continue
             piece = db.Region(db.SimplePolygon(points, True))
@@ -348,6 +374,20 @@ class _End:
                 right = piece.bbox().right
                 return db.Box(right - width, self.face_y - width, right, self.face_y)
         return db.Box()
+
+
+@dataclasses.dataclass(frozen=True)
+class _Cut:
+    """Sweep only: the winding stops on a face across side `last`, with no landing."""
+    last: int
+    face: Line
+    tail: int = 1
+
+    def winding(self, sides, lead_low):
+        return _track(sides, lead_low, self.last, self.tail, self.face)
+
+    def end_point(self, sides):
+        return crossing(sides[self.last].centre, self.face)
 
 
 class _Trial:
@@ -411,6 +451,47 @@ def _ends(geometry, sides, width):
             yield _End(last, top - round_grid(step * (top - bottom) / (2 * ANGLE_STEPS)), tail=tail)
 
 
+# Slants of the cut face from square to its side, in degrees. The hexagon's put the face on
+# one of its own directions, and the others keep it on the 45 degree grid.
+SLANTS = {"square": (0, 45, -45), "hexagon": (0, 30, -30), "octagon": (0, 45, -45)}
+
+
+def _cuts(geometry, sides):
+    """Sweep only: ends on a face across one side that leaves the track a full w wide, from the
+    first side of turn n + 1 back over a turn, furthest along first."""
+    sides_per_turn = SHAPES[geometry.shape][0]
+    last = sides_per_turn * geometry.turns
+    for index in range(last, last - sides_per_turn, -1):
+        side = sides[index]
+        along = (side.outer.normal[1], -side.outer.normal[0])
+        points = _side(sides, index, 0, None)
+        if points is None:
+            continue
+        reach = [_dot(along, (point.x, point.y)) for point in points]
+        low, high = min(reach), max(reach)
+        ahead, behind = _mitre(sides, index), _mitre(sides, index - 1)
+        for step in range(1, 2 * ANGLE_STEPS):
+            middle = crossing(side.centre, Line(along, high - step * (high - low) / (2 * ANGLE_STEPS)))
+            for slant in SLANTS[geometry.shape]:
+                angle = math.radians(slant)
+                normal = (round(along[0] * math.cos(angle) - along[1] * math.sin(angle), 12),
+                          round(along[0] * math.sin(angle) + along[1] * math.cos(angle), 12))
+                offset = _dot(normal, middle)
+                # faces at 0, 45 and 90 degrees cross the sides on grid points
+                if abs(normal[0]) < 1e-9 or abs(normal[1]) < 1e-9:
+                    offset = round_grid(offset)
+                elif abs(abs(normal[0]) - abs(normal[1])) < 1e-9:
+                    offset = round_grid(offset * ROOT2) / ROOT2
+                face = Line(normal, float(offset))
+
+                # Both ends of the face lie between the side's mitres, or the track tapers to a
+                # wedge there, which the sweep's width check passes because of its angle limit.
+                ends = (crossing(face, side.outer), crossing(face, side.inner))
+                if all(_dot(ahead[0], point) <= ahead[1] + GRID and _dot(behind[0], point) >= behind[1] - GRID
+                       for point in ends):
+                    yield _Cut(index, face)
+
+
 @functools.lru_cache(maxsize=None)
 def _plan(geometry):
     sides_per_turn = SHAPES[geometry.shape][0]
@@ -429,6 +510,24 @@ def _plan(geometry):
     if not geometry.sweep:
         floor = max(floor, min(crossing(sides[k].outer, sides[k + 1].outer)[1]
                                for k in range(1, sides_per_turn)) + GRID)
+
+    def settle(end, landing, end_point, lead_low):
+        """The plan with the outer end at lead_low or the first place below it that keeps its space."""
+        while lead_low >= floor:
+            errors = trial.errors(end, lead_low)
+            if errors is not None and errors.is_empty():
+                start_point = trial.start_point(lead_low)
+                path = [start_point] + [crossing(sides[k].centre, sides[k + 1].centre)
+                                        for k in range(end.last - end.tail + 1)]
+                winding = end.winding(sides, lead_low)
+
+                # half the side of the square that holds every turn; a hexagon's vertices lie past its flats
+                box = winding.bbox()
+                reach = max(outer0, ceil_grid(max(-box.left, box.right, -box.bottom, box.top)))
+                return Plan(geometry, outer0, width, space, end.last, winding, lead_low, landing, start_point,
+                            end_point, tuple(path + [end_point]), to_dbu(MARGIN_UM), reach)
+            lead_low -= ceil_grid(pitch / sides_per_turn)
+        return None
 
     for end in _ends(geometry, sides, width):
         errors = trial.errors(end, far)
@@ -450,21 +549,23 @@ def _plan(geometry):
             same_angle = crossing(sides[0].centre, ray)[1] - width / 2
             lead_low = min(lead_low, max(same_angle, corner - width / 2, -outer0))
         lead_low = min(max(floor_grid(lead_low), ceil_grid(floor)), highest)
-        while lead_low >= floor:
-            errors = trial.errors(end, lead_low)
-            if errors is not None and errors.is_empty():
-                start_point = trial.start_point(lead_low)
-                path = [start_point] + [crossing(sides[k].centre, sides[k + 1].centre)
-                                        for k in range(end.last - end.tail + 1)]
-                winding = end.winding(sides, lead_low)
-
-                # half the side of the square that holds every turn; a hexagon's vertices lie past its flats
-                box = winding.bbox()
-                reach = max(outer0, ceil_grid(max(-box.left, box.right, -box.bottom, box.top)))
-                return Plan(geometry, outer0, width, space, end.last, winding, lead_low, landing, start_point,
-                            end_point, tuple(path + [end_point]), to_dbu(MARGIN_UM), reach)
-            lead_low -= ceil_grid(pitch / sides_per_turn)
+        plan = settle(end, landing, end_point, lead_low)
+        if plan is not None:
+            return plan
         reason = "the outer end finds no place on the first side that keeps its space"
+
+    # The sweep's fullest spirals have no room for the landing. Their Greenhouse comparison
+    # covers the winding only, so the track stops on the furthest face that keeps it w wide
+    # and s clear, with no underpass, and the outer end starts at the first side's own corner
+    # or as near it as the outline allows.
+    if geometry.sweep:
+        for end in _cuts(geometry, sides):
+            errors = trial.errors(end, far)
+            if errors is None or not errors.is_empty():
+                continue
+            plan = settle(end, db.Box(), end.end_point(sides), floor_grid(max(corner - width / 2, -outer0)))
+            if plan is not None:
+                return plan
     raise ValueError(f"d_in = {geometry.inner_um:.3f} um at a pitch of {pitch * DBU_UM:g} um: {reason}")
 
 
@@ -546,10 +647,11 @@ class LeadEnd:
 
 @dataclasses.dataclass(frozen=True)
 class Leads:
-    """Lead ends on the marker's left edge (x = 0); the marker is a square from the origin."""
+    """Lead ends on the marker's left edge (x = 0); the marker is a square from the origin.
+    A sweep spiral cut short of its landing has no LB."""
     marker_um: float
     la: LeadEnd
-    lb: LeadEnd
+    lb: LeadEnd | None
     vss: LeadEnd
 
 
@@ -563,10 +665,14 @@ def leads(geometry):
     def end(name, layer, low, width):
         return LeadEnd(name, layer, round(low * DBU_UM, 3), round((low + width) * DBU_UM, 3))
 
-    lead, underpass = plan.lead(), plan.underpass()
+    lead = plan.lead()
+    lb = None
+    if plan.landed:
+        underpass = plan.underpass()
+        lb = end("LB", "TopMetal1", plan.centre + underpass.bottom, underpass.height())
     return Leads(round(plan.marker * DBU_UM, 3),
                  end("LA", "TopMetal2", plan.centre + lead.bottom, lead.height()),
-                 end("LB", "TopMetal1", plan.centre + underpass.bottom, underpass.height()),
+                 lb,
                  end("VSS", "Metal1", plan.centre - plan.reach - to_dbu(SHIELD_OVERHANG_UM),
                      to_dbu(VSS_WIDTH_UM)))
 
@@ -592,8 +698,9 @@ def draw(layout, geometry, kit, name="spiral"):
     centre = db.Trans(plan.centre, plan.centre)
 
     cell.shapes(top_metal2).insert(spiral_metal(plan).transformed(centre))
-    cell.shapes(top_metal1).insert(db.Region(plan.underpass()).transformed(centre))
-    cell.shapes(top_via2).insert(via_array(plan, kit).transformed(centre))
+    if plan.landed:
+        cell.shapes(top_metal1).insert(db.Region(plan.underpass()).transformed(centre))
+        cell.shapes(top_via2).insert(via_array(plan, kit).transformed(centre))
     cell.shapes(metal1).insert(shield_metal(plan).transformed(centre))
 
     # Marker, fill blocks, pins and names
@@ -604,6 +711,8 @@ def draw(layout, geometry, kit, name="spiral"):
     pin_length = to_dbu(PIN_LENGTH_UM)
     ends = leads(geometry)
     for end in (ends.la, ends.lb):
+        if end is None:
+            continue
         low, high = to_dbu(end.low_um), to_dbu(end.high_um)
         cell.shapes(pin).insert(db.Box(0, low, pin_length, high))
         cell.shapes(label).insert(db.Text(end.name, db.Trans(pin_length // 2, (low + high) // 2)))
