@@ -1,6 +1,9 @@
 # cicala: build, test and sign off the tia front end
 
-DESIGN ?= designs/tia150.sized.toml
+# the configuration: designs/DESIGN.toml holds its sizing inputs and designs/DESIGN.sized.toml its record
+DESIGN ?= tia150
+RECORD ?= designs/$(DESIGN).sized.toml
+INPUTS ?= designs/$(DESIGN).toml
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -10,7 +13,7 @@ export PDK := ihp-sg13g2
 # the source tree wins over the editable install, so a copy of the project runs its own code
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: setup size views pex schematics model check-model benchmark greenhouse gmid tables spirals crossings fastmodel wiring test pytest signoff clean
+.PHONY: setup size tradeoff views pex schematics model check-model benchmark greenhouse gmid tables spirals crossings fastmodel wiring test pytest signoff clean
 
 setup: $(VENV)/.installed
 
@@ -21,8 +24,8 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 	touch $@
 
 views: setup
-	$(PY) -m cicala.netlist $(DESIGN) build/cells --benches build/benches
-	$(PY) -m cicala.layout.top $(DESIGN) build/gds
+	$(PY) -m cicala.netlist $(RECORD) build/cells --benches build/benches
+	$(PY) -m cicala.layout.top $(RECORD) build/gds
 	$(PY) -m cicala.spiral build/gds/tia.gds build/models/inductor2.spice
 
 pex: views
@@ -63,15 +66,26 @@ GMID_WORKERS ?= $(shell nproc)
 gmid: setup
 	$(PY) -m cicala.gmid build/gmid --workers $(GMID_WORKERS) --summary doc/gmid_typical.csv --plot doc/gmid_typical.png
 
-# the main job: the least-area sizing of INPUTS, its best five candidates drawn, extracted and
+# the main job: the least-area sizing of DESIGN, its best five candidates drawn, extracted and
 # simulated at every member of the corner set, the record and its report written
-INPUTS ?= designs/tia150.toml
 SIZE_WORKERS ?= 2
+ifeq ($(DESIGN),tia150)
+SIZING_DOC ?= doc/sizing.md
+else
+SIZING_DOC ?= doc/sizing_$(DESIGN).md
+endif
 size: setup tables
-	$(PY) -m cicala.optimise $(INPUTS) --build build/size --workers $(SIZE_WORKERS) --doc doc/sizing.md
+	$(PY) -m cicala.optimise $(INPUTS) --build build/size --workers $(SIZE_WORKERS) --doc $(SIZING_DOC)
 
-# only the tables that a sizing reads, rebuilt when the sweep or the design's range or corners change
-TABLES_DESIGN ?= $(INPUTS)
+# the least area at each bandwidth target from 5 to 8 GHz for both photodiodes, each sizing as make size
+# does it, into doc/tradeoff.md and its plot
+TRADEOFF_WORKERS ?= 4
+tradeoff: setup tables
+	$(PY) -m cicala.tradeoff doc/tradeoff.md --plot doc/tradeoff.png --build build/tradeoff --workers $(TRADEOFF_WORKERS)
+
+# only the tables that a sizing reads, rebuilt when the sweep or the design's range or corners change;
+# every configuration shares tia150's range, so its tables serve them all
+TABLES_DESIGN ?= designs/tia150.toml
 TABLES_WORKERS ?= 2
 tables: setup build/tables/.stamp
 
@@ -92,12 +106,12 @@ crossings: pex
 
 # the fast model of the record beside the extracted runs that make crossings wrote
 fastmodel: tables
-	$(PY) -m cicala.fastmodel_report $(DESIGN) tests/cases/extracted_figures.csv doc/fastmodel.md \
+	$(PY) -m cicala.fastmodel_report $(RECORD) tests/cases/extracted_figures.csv doc/fastmodel.md \
 		--second tests/cases/second_design.sized.toml tests/cases/second_design_figures.csv
 
 # the fast model's wiring capacitance per unit of device width, refitted to a new extraction
 wiring: pex
-	$(PY) -m cicala.wiring build/extracted/tia_core.spice $(DESIGN) designs/wiring.toml
+	$(PY) -m cicala.wiring build/extracted/tia_core.spice $(RECORD) designs/wiring.toml
 
 # the fast model's tests read the sizing's tables
 pytest: setup tables

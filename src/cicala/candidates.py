@@ -153,16 +153,42 @@ def scratch_configuration(members, config, stem):
     return text, copied
 
 
+BENCH_CAPACITORS = {"photodiode_ff": re.compile(r"^Cpd in 0 \S+$", re.MULTILINE),
+                    "load_ff": re.compile(r"^Cload out 0 \S+$", re.MULTILINE)}
+
+
+def loaded_bench(text, record, deck):
+    """The bench deck with the record's photodiode and load capacitance."""
+    for key, pattern in BENCH_CAPACITORS.items():
+        value = record.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise CandidateError(f"{key} = {value!r} in the record is not a positive number of fF")
+        name = pattern.pattern.split()[0].lstrip("^")
+        text, count = pattern.subn(lambda match: " ".join(match[0].split()[:3] + [f"{value:g}f"]), text)
+        if count != 1:
+            raise CandidateError(f"{deck}: {count} lines set {name}, where the record's {key} goes in one")
+    return text
+
+
 def prepare(record, folder, members, config):
     """Lay out the folder as a project of its own, with the views of the record."""
     empty_folder(folder)
     text, copied = scratch_configuration(members, config, record.stem)
+    try:
+        sizes = tomllib.loads(record.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CandidateError(f"{record}: {error}") from None
+    decks = {bench["deck"] for bench in tomllib.loads(text)["bench"]}
     for name in copied:
         source = ROOT / name
         if not source.is_file():
             raise CandidateError(f"configuration: {source}: no such file")
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(source, folder / name)
+        if name in decks:
+            # the committed benches hold tia150's capacitances; a candidate of another photodiode gets its own
+            (folder / name).write_text(loaded_bench(source.read_text(), sizes, name))
+        else:
+            shutil.copyfile(source, folder / name)
     (folder / "signoff" / f"{NAME}.toml").write_text(text)
 
     python_step("netlist", "cicala.netlist", [record, "cells", "--benches", "benches"], folder)

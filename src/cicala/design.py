@@ -1,6 +1,7 @@
 """The sized design record and the sizes that the layout and the schematic draw from it."""
 
 import dataclasses
+import math
 import tomllib
 from pathlib import Path
 
@@ -94,6 +95,13 @@ def design_of(record, path, rppd):
     for name in ("M1", "M3", "RL", "RF", "RD"):
         if name not in transistors and name not in resistors:
             raise DesignError(f"{path}: the record has no {name}")
-    return Design(_need(record, "name", path, "the record"), path, float(_need(record, "photodiode_ff", path, "the record")),
-                  float(_need(record, "load_ff", path, "the record")), _need(record, "core", path, "the record"),
+    return Design(_need(record, "name", path, "the record"), path, _capacitance(record, "photodiode_ff", path),
+                  _capacitance(record, "load_ff", path), _need(record, "core", path, "the record"),
                   transistors, resistors, dict(_need(record, "spiral", path, "the record")))
+
+
+def _capacitance(record, key, path):
+    value = _need(record, key, path, "the record")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise DesignError(f"{path}: {key} = {value!r} is not a positive number of fF")
+    return float(value)

@@ -1,0 +1,376 @@
+"""Least area against the bandwidth target: the sizing at each target for each photodiode, and the kept
+designs' worst figures over the corner set from their extracted runs."""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import math
+import multiprocessing
+import os
+import sys
+import time
+from pathlib import Path
+
+from cicala import candidates, crossings, optimise
+from cicala.design import DesignError, design_of
+
+CONFIGURATIONS = ("designs/tia150.toml", "designs/tia300.toml")
+TARGETS_GHZ = (5.0, 6.0, 7.0, 8.0)
+# the figures of a row, each the worst over the corner set
+WORST = (("ac.bw_ghz", "min"), ("ac.zt_db", "min"), ("noise.in_rms_ua", "max"), ("op.idd_ma", "max"))
+BANDWIDTH = optimise.ROWS["bandwidth"]
+# a constraint this close to its held value binds at the design of greatest bandwidth
+BINDING = 0.02
+
+
+class TradeoffError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Pick:
+    trial: int
+    record: dict
+    area_um2: float
+    fast: dict  # fast-model figure: values a member
+
+
+@dataclasses.dataclass
+class Searched:
+    """One sizing's search: its least-area picks, or the design of greatest bandwidth when none is feasible."""
+    inputs_path: str
+    target_ghz: float
+    name: str
+    photodiode_ff: float
+    trials: int
+    feasible: int
+    seconds: float
+    picks: list
+    reach: Pick | None = None
+    reach_ghz: float = math.nan  # the target that the reach design meets in the fast model
+    binding: list = dataclasses.field(default_factory=list)  # words, one a constraint that binds there
+    error: str | None = None
+
+
+def stem(name, target_ghz):
+    return f"{name}_{target_ghz:g}ghz"
+
+
+def reach_of(evaluations):
+    """Index of the trial of least bandwidth violation among those that meet every other constraint, or None."""
+    others = [index for index, item in enumerate(evaluations)
+              if item.error is None and all(value <= 0 for key, value in item.constraints.items() if key != BANDWIDTH)]
+    if not others:
+        return None
+    return min(others, key=lambda index: (evaluations[index].constraints[BANDWIDTH], index))
+
+
+def binding_words(evaluation, evaluator):
+    """The constraints within BINDING of their held value at a design: the member where each binds, its value
+    and the value held there."""
+    words = []
+    names = evaluator.names
+    for figure, limit in evaluator.held.items():
+        if figure == BANDWIDTH or evaluation.constraints[figure] < -BINDING:
+            continue
+        values = evaluation.figures[figure.split(".")[1]]
+        parts = [(optimise.violation(held, values[index]), held, index)
+                 for held, index in ((limit, [i for i, spec in enumerate(evaluator.specified) if spec]),
+                                     (evaluator.crossing_held[figure],
+                                      [i for i, spec in enumerate(evaluator.specified) if not spec]))
+                 if index]
+        _, held, index = max(parts, key=lambda part: part[0])
+        member = (min if held.bound == "min" else max)(index, key=lambda i: values[i])
+        words.append(f"{optimise.TITLES[figure].lower()} is {values[member]:.4g} {held.unit} at {names[member]}, "
+                     f"against {held.value:.4g} held there")
+    return words
+
+
+def search_at(inputs_path, target_ghz, tables, wiring_path):
+    """The search of one configuration at one target, in a worker of its own."""
+    started = time.monotonic()
+    inputs = optimise.load_inputs(optimise.project_path(inputs_path), target_ghz)
+    evaluator = optimise.Evaluator(inputs, tables, wiring_path)
+    tag = stem(inputs.name, target_ghz)
+    try:
+        found = optimise.search(inputs, evaluator, progress=lambda line: print(f"{tag}: {line}", flush=True))
+    except optimise.SizingError as error:
+        return Searched(inputs_path, target_ghz, inputs.name, inputs.photodiode_ff, 0, 0,
+                        time.monotonic() - started, [], error=str(error))
+
+    evaluations = found.evaluations
+    picks = [Pick(index, evaluations[index].record, evaluations[index].area_um2, evaluations[index].figures)
+             for index in optimise.best(evaluations, inputs.candidates)]
+    searched = Searched(inputs_path, target_ghz, inputs.name, inputs.photodiode_ff, len(evaluations),
+                        sum(1 for item in evaluations if item.feasible), found.seconds, picks)
+    if not picks:
+        index = reach_of(evaluations)
+        if index is None:
+            searched.error = (f"no trial of {len(evaluations)} meets every constraint other than the bandwidth in "
+                              "the fast model")
+        else:
+            item = evaluations[index]
+            searched.reach = Pick(index, item.record, item.area_um2, item.figures)
+            searched.reach_ghz = target_ghz * (1 - item.constraints[BANDWIDTH])
+            searched.binding = binding_words(item, evaluator)
+    return searched
+
+
+# rows
+
+@dataclasses.dataclass
+class Row:
+    name: str
+    photodiode_ff: float
+    target_ghz: float
+    met: bool
+    words: str  # what the row's design is, or why there is none
+    record: dict | None = None
+    drawn_area_um2: float | None = None
+    inductance_nh: float = math.nan
+    worst: dict = dataclasses.field(default_factory=dict)  # figure: (value, member)
+
+
+def worst_of(figures):
+    """Each row's worst value over the members and the member where it lies; ties go to the first member."""
+    if not figures:
+        raise TradeoffError("no members to take the worst of")
+    found = {}
+    for figure, sense in WORST:
+        values = []
+        for member, table in figures.items():
+            value = table.get(figure, math.nan)
+            if not isinstance(value, (int, float)) or math.isnan(value):
+                raise TradeoffError(f"{figure} at {member}: no value")
+            values.append((value, member))
+        pick = min if sense == "min" else max
+        found[figure] = pick(values, key=lambda item: item[0])
+    return found
+
+
+def inductance_nh(record, rppd, kit):
+    from cicala.fastmodel import spiral_of
+
+    try:
+        design = design_of(record, Path(record["name"]), rppd)
+        return spiral_of(design, kit).model.inductance_h * 1e9
+    except (DesignError, ValueError):
+        return math.nan
+
+
+def row_of(searched, results, evaluator, rppd, kit):
+    """The row of one sizing: its kept design, or the reason that it has none."""
+    row = Row(searched.name, searched.photodiode_ff, searched.target_ghz, False, "")
+    if searched.error:
+        row.words = f"not met: {searched.error}"
+        return row
+    if searched.reach is not None:
+        result = results[0]
+        reach = min(searched.reach.fast["bw_ghz"])
+        row.words = (f"not met in the range: the design of greatest bandwidth among {searched.trials:,} trials "
+                     f"meets {searched.reach_ghz:.2f} GHz in the fast model (worst member {reach:.2f} GHz)")
+        if searched.binding:
+            row.words += ", where " + "; ".join(searched.binding)
+        if result.error:
+            row.words += f"; its extraction failed: {result.error}"
+            return row
+        row.record, row.drawn_area_um2 = searched.reach.record, result.drawn_area_um2
+        row.worst = worst_of(result.figures)
+        row.words += "; the figures are its extracted ones"
+        row.inductance_nh = inductance_nh(row.record, rppd, kit)
+        return row
+
+    verdicts = [optimise.judged(result, evaluator) for result in results]
+    kept = optimise.smallest_passing(results, verdicts)
+    if kept is None:
+        closest = min(range(len(results)),
+                      key=lambda index: (results[index].error is not None, len(verdicts[index]), index))
+        row.words = (f"not met after extraction: none of {len(results)} candidates passes; candidate {closest + 1} "
+                     f"misses {len(verdicts[closest])} times, first: {verdicts[closest][0].text}")
+        if results[closest].error is None:
+            row.record, row.drawn_area_um2 = searched.picks[closest].record, results[closest].drawn_area_um2
+            row.worst = worst_of(results[closest].figures)
+            row.inductance_nh = inductance_nh(row.record, rppd, kit)
+        return row
+    row.met = True
+    row.words = f"met by candidate {kept + 1} of {len(results)} ({searched.feasible} of {searched.trials:,} trials feasible)"
+    row.record, row.drawn_area_um2 = searched.picks[kept].record, results[kept].drawn_area_um2
+    row.worst = worst_of(results[kept].figures)
+    row.inductance_nh = inductance_nh(row.record, rppd, kit)
+    return row
+
+
+# report
+
+def _cell(row, figure, decimals):
+    if figure not in row.worst:
+        return "none"
+    value, member = row.worst[figure]
+    return f"{value:.{decimals}f} ({member})"
+
+
+def table_lines(rows):
+    lines = ["| Photodiode | Target | Result | Area (um2) | n | w (um) | d_out (um) | L (nH) | RD (Ohm) | RF (Ohm) "
+             "| Bandwidth (GHz) | Transimpedance (dBOhm) | Noise (uA) | Supply current (mA) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        if row.record is None:
+            sizes = ["none"] * 7
+        else:
+            spiral, devices = row.record["spiral"], row.record["devices"]
+            area = f"{row.drawn_area_um2:,.0f}" if row.met else f"({row.drawn_area_um2:,.0f})"
+            sizes = [area, f"{spiral['turns']}", f"{spiral['width_um']:g}", f"{spiral['outer_um']:g}",
+                     f"{row.inductance_nh:.2f}", f"{devices['RD']['ohms']:g}", f"{devices['RF']['ohms']:g}"]
+        result = "met" if row.met else "**not met**"
+        lines.append(f"| {row.photodiode_ff:g} fF | {row.target_ghz:g} GHz | {result} | " + " | ".join(sizes) +
+                     f" | {_cell(row, 'ac.bw_ghz', 2)} | {_cell(row, 'ac.zt_db', 2)} | "
+                     f"{_cell(row, 'noise.in_rms_ua', 3)} | {_cell(row, 'op.idd_ma', 2)} |")
+    return lines
+
+
+def plot(rows, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for photodiode in sorted({row.photodiode_ff for row in rows}):
+        own = [row for row in rows if row.photodiode_ff == photodiode]
+        met = [row for row in own if row.met]
+        line, = axes.plot([row.target_ghz for row in met], [row.drawn_area_um2 / 1e3 for row in met], "o-",
+                          label=f"{photodiode:g} fF")
+        missed = [row.target_ghz for row in own if not row.met]
+        if missed:
+            axes.plot(missed, [52] * len(missed), "x", color=line.get_color(), label=f"{photodiode:g} fF, not met")
+    axes.axhline(50, color="grey", linestyle=":", linewidth=1)
+    axes.set_xlabel("bandwidth target (GHz)")
+    axes.set_ylabel("drawn area (1000 um2)")
+    axes.set_ylim(0, 55)
+    axes.set_xticks(sorted({row.target_ghz for row in rows}))
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def report(rows, searches, inputs, command, provenance, seconds, cores, workers, plot_path):
+    lines = [f"<!-- Generated by make tradeoff ({command}); do not edit. -->",
+             "# Area against the bandwidth target", "",
+             "For each photodiode and each bandwidth target, `cicala.tradeoff` runs the sizing of `make size` "
+             "with the target in place of the specification's bandwidth limit where it is higher: the same seed, "
+             "trial count, guard bands and range, the best five candidates drawn, extracted and simulated at every "
+             "member of the corner set, and the smallest that passes kept. Each figure is the worst over the "
+             f"{inputs.corner_count} members of the kept design's extracted runs, with the member where it lies. "
+             "A target that no design meets gets the design of greatest bandwidth instead, with its drawn area in "
+             "parentheses, and the constraints that bind there are named below the table.", "",
+             f"At the specification's corners the bandwidth is held at the target plus a guard band of "
+             f"{inputs.guard_words}, and at the crossings at the target plus {inputs.crossing_words}.", ""]
+    lines += table_lines(rows)
+    lines += ["", f"![Drawn area against the bandwidth target]({plot_path.name})", ""]
+    for row in rows:
+        lines.append(f"- {row.photodiode_ff:g} fF at {row.target_ghz:g} GHz: {row.words}.")
+    lines += ["", "## Run", "",
+              f"Commit {provenance[0]}, {provenance[1]}, `{command}`. "
+              f"The whole run took {seconds:.0f} s of wall time on {cores} cores, with {workers} workers for the "
+              f"searches and for the candidates.", "",
+              "| Photodiode | Target | Trials | Feasible in the fast model | Search (s) |", "|---|---|---|---|---|"]
+    for searched in searches:
+        lines.append(f"| {searched.photodiode_ff:g} fF | {searched.target_ghz:g} GHz | {searched.trials:,} | "
+                     f"{searched.feasible} | {searched.seconds:.0f} |")
+    return "\n".join(lines) + "\n"
+
+
+@dataclasses.dataclass(frozen=True)
+class InputWords:
+    corner_count: int
+    guard_words: str
+    crossing_words: str
+
+
+def input_words(evaluator):
+    inputs = evaluator.inputs
+    guard = inputs.guard.get(BANDWIDTH)
+    crossing = inputs.crossing_guard.get(BANDWIDTH)
+    return InputWords(len(evaluator.corners), optimise._guard_words(guard, "GHz"),
+                      optimise._guard_words(crossing, "GHz"))
+
+
+# command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m cicala.tradeoff", description=__doc__)
+    parser.add_argument("doc", help="report to write")
+    parser.add_argument("--plot", required=True, help="PNG of area against target to write")
+    parser.add_argument("--configurations", nargs="+", default=list(CONFIGURATIONS))
+    parser.add_argument("--targets", nargs="+", type=float, default=list(TARGETS_GHZ))
+    parser.add_argument("--tables", default=optimise.TABLES)
+    parser.add_argument("--wiring", default=optimise.WIRING)
+    parser.add_argument("--build", default="build/tradeoff")
+    parser.add_argument("--workers", type=int, default=4)
+    options = parser.parse_args(argv)
+    command = "python -m cicala.tradeoff " + " ".join(sys.argv[1:] if argv is None else argv)
+    started = time.monotonic()
+
+    try:
+        for target in options.targets:
+            if not math.isfinite(target) or target <= 0:
+                raise TradeoffError(f"the bandwidth target {target} GHz is not positive")
+        evaluators = {}
+        for path in options.configurations:
+            for target in options.targets:
+                inputs = optimise.load_inputs(optimise.project_path(path), target)
+                evaluators[(path, target)] = optimise.Evaluator(inputs, options.tables, options.wiring)
+        corner_sets = {evaluator.inputs.corner_set for evaluator in evaluators.values()}
+        if len(corner_sets) != 1:
+            raise TradeoffError(f"the configurations read {len(corner_sets)} corner sets, where the candidates "
+                                "run at one")
+        provenance = crossings.provenance()
+
+        context = multiprocessing.get_context("spawn")
+        jobs = list(evaluators)
+        with concurrent.futures.ProcessPoolExecutor(max_workers=options.workers, mp_context=context) as pool:
+            searches = list(pool.map(search_at, [path for path, _ in jobs], [target for _, target in jobs],
+                                     [options.tables] * len(jobs), [options.wiring] * len(jobs)))
+
+        build = optimise.project_path(options.build)
+        header = [f"Generated by make tradeoff ({command}); do not edit.", f"commit {provenance[0]}, {provenance[1]}"]
+        records, owners = [], []
+        for searched in searches:
+            if searched.error:
+                continue
+            evaluator = evaluators[(searched.inputs_path, searched.target_ghz)]
+            chosen = searched.picks or [searched.reach]
+            for rank, pick in enumerate(chosen, start=1):
+                path = build / "records" / f"{stem(searched.name, searched.target_ghz)}_{rank}.toml"
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(optimise.record_text(pick.record, header + [f"trial {pick.trial}"]))
+                records.append(path)
+                owners.append(searched)
+        print(f"tradeoff: drawing, extracting and simulating {len(records)} designs", flush=True)
+        results = candidates.check_all(records, build, options.workers, str(corner_sets.pop()))
+
+        rows = []
+        for searched in searches:
+            own = [result for result, owner in zip(results, owners) if owner is searched]
+            evaluator = evaluators[(searched.inputs_path, searched.target_ghz)]
+            row = row_of(searched, own, evaluator, evaluator.rppd, evaluator.kit)
+            rows.append(row)
+            print(f"tradeoff: {row.photodiode_ff:g} fF at {row.target_ghz:g} GHz: {row.words}", flush=True)
+
+        seconds = time.monotonic() - started
+        cores = len(os.sched_getaffinity(0))
+        doc, png = optimise.project_path(options.doc), optimise.project_path(options.plot)
+        plot(rows, png)
+        doc.write_text(report(rows, searches, input_words(next(iter(evaluators.values()))), command, provenance,
+                              seconds, cores, options.workers, png))
+        print(f"tradeoff: wrote {options.doc} and {options.plot} in {seconds:.0f} s")
+    except (TradeoffError, optimise.SizingError, candidates.CandidateError, crossings.CrossingsError,
+            OSError) as error:
+        print(f"tradeoff: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

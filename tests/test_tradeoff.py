@@ -1,0 +1,187 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cicala import candidates, design, optimise, tradeoff
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIGURATIONS = [ROOT / "designs" / "tia150.toml", ROOT / "designs" / "tia300.toml"]
+RECORD = ROOT / "designs" / "tia300.sized.toml"
+
+
+def figures(**members):
+    """{member: {figure: value}} from member=(bw, zt, noise, idd)."""
+    return {member: dict(zip(("ac.bw_ghz", "ac.zt_db", "noise.in_rms_ua", "op.idd_ma"), values))
+            for member, values in members.items()}
+
+
+# worst over the members
+
+def test_the_worst_of_each_row_in_either_order():
+    first = figures(tt=(6.0, 56.0, 0.60, 8.0), ss_hot=(5.5, 55.0, 0.70, 7.0))
+    second = figures(ss_hot=(5.5, 55.0, 0.70, 7.0), tt=(6.0, 56.0, 0.60, 8.0))
+    for table in (first, second):
+        worst = tradeoff.worst_of(table)
+        assert worst["ac.bw_ghz"] == (5.5, "ss_hot")
+        assert worst["ac.zt_db"] == (55.0, "ss_hot")
+        assert worst["noise.in_rms_ua"] == (0.70, "ss_hot")
+        assert worst["op.idd_ma"] == (8.0, "tt")
+
+
+def test_a_member_without_a_figure_or_no_member_is_refused():
+    table = figures(tt=(6.0, 56.0, 0.60, 8.0))
+    del table["tt"]["op.idd_ma"]
+    with pytest.raises(tradeoff.TradeoffError, match="op.idd_ma at tt"):
+        tradeoff.worst_of(table)
+    with pytest.raises(tradeoff.TradeoffError, match="no members"):
+        tradeoff.worst_of({})
+
+
+# the design of greatest bandwidth when no design is feasible
+
+def evaluation(bandwidth, transimpedance):
+    return optimise.Evaluation({}, {}, 1000.0, {}, {"ac.bw_ghz": bandwidth, "ac.zt_db": transimpedance})
+
+
+def test_the_reach_is_the_least_bandwidth_shortfall_that_meets_the_rest_in_either_order():
+    near, far = evaluation(0.05, -0.01), evaluation(0.20, -0.01)
+    nearer_but_short = evaluation(0.01, 0.02)
+    assert tradeoff.reach_of([far, near, nearer_but_short]) == 1
+    assert tradeoff.reach_of([near, far, nearer_but_short]) == 0
+    assert tradeoff.reach_of([nearer_but_short]) is None
+    assert tradeoff.reach_of([optimise.Evaluation({}, {}, error="not drawn: no room")]) is None
+
+
+def test_the_reached_target_is_the_one_that_the_design_just_meets():
+    inputs = optimise.load_inputs(CONFIGURATIONS[0], 7.0)
+    evaluator = optimise.Evaluator(inputs)
+    specified = evaluator.specified
+    # 6.6 GHz at every corner, 7.2 GHz at every crossing: the corners bind
+    values = np.where(specified, 6.6, 7.2)
+    shortfall = optimise.split_violation(evaluator.held["ac.bw_ghz"], evaluator.crossing_held["ac.bw_ghz"], values,
+                                         specified)
+    reached = 7.0 * (1 - shortfall)
+    # the guard of 10 percent and the margin of 1 percent, worked out on paper
+    assert reached == pytest.approx(6.6 / (1.10 * 1.01), rel=1e-9)
+    again = optimise.load_inputs(CONFIGURATIONS[0], reached)
+    held = optimise.held(optimise.bounds_of(again)["ac.bw_ghz"], again.guard["ac.bw_ghz"], again.margin["ac.bw_ghz"])
+    assert held.value == pytest.approx(6.6, rel=1e-9)
+
+
+# rows
+
+def searched(**changes):
+    found = tradeoff.Searched("designs/tia300.toml", 9.0, "tia300", 300.0, 400, 0, 1.0, [])
+    for key, value in changes.items():
+        setattr(found, key, value)
+    return found
+
+
+def reach_result(tmp_path):
+    return candidates.Result(tmp_path / "tia300_9ghz_1.toml", tmp_path,
+                             figures(tt=(6.4, 57.0, 0.6, 8.0), ss_hot=(5.9, 55.2, 0.7, 7.0)), 30000.0)
+
+
+@pytest.fixture(scope="module")
+def evaluator():
+    return optimise.Evaluator(optimise.load_inputs(CONFIGURATIONS[1], 9.0))
+
+
+def test_an_unmeetable_target_gives_the_design_of_greatest_bandwidth(tmp_path, evaluator):
+    record = design.tomllib.loads(RECORD.read_text())
+    reach = tradeoff.Pick(12, record, 29000.0, {"bw_ghz": np.array([6.4, 5.9])})
+    row = tradeoff.row_of(searched(reach=reach, reach_ghz=5.3, binding=["transimpedance 55.06 dBOhm"]),
+                          [reach_result(tmp_path)], evaluator, evaluator.rppd, evaluator.kit)
+    assert not row.met
+    assert row.words.startswith("not met in the range")
+    assert "5.30 GHz" in row.words and "transimpedance" in row.words
+    line = tradeoff.table_lines([row])[2]
+    assert "**not met**" in line and "(30,000)" in line
+    assert "5.90 (ss_hot)" in line
+    assert row.inductance_nh > 1
+
+
+def test_a_target_with_no_design_at_all_says_so_and_shows_no_area(evaluator):
+    row = tradeoff.row_of(searched(error="no trial of 400 meets every constraint other than the bandwidth"), [],
+                          evaluator, evaluator.rppd, evaluator.kit)
+    assert not row.met and row.words.startswith("not met: no trial")
+    cells = [cell.strip() for cell in tradeoff.table_lines([row])[2].split("|")[1:-1]]
+    assert cells[2] == "**not met**"
+    assert cells[3:] == ["none"] * 11
+    assert "0" not in cells[3:]
+
+
+def test_no_candidate_passing_after_extraction_is_not_met(tmp_path, evaluator):
+    record = design.tomllib.loads(RECORD.read_text())
+    picks = [tradeoff.Pick(1, record, 29000.0, {}), tradeoff.Pick(2, record, 29100.0, {})]
+    broken = candidates.Result(tmp_path / "b.toml", tmp_path, error="extract: exited with 1")
+    row = tradeoff.row_of(searched(picks=picks, feasible=2), [broken, reach_result(tmp_path)], evaluator,
+                          evaluator.rppd, evaluator.kit)
+    assert not row.met
+    assert row.words.startswith("not met after extraction: none of 2 candidates passes; candidate 2")
+    assert row.drawn_area_um2 == 30000.0
+
+
+def test_a_target_that_is_not_positive_is_refused(tmp_path):
+    assert tradeoff.main([str(tmp_path / "t.md"), "--plot", str(tmp_path / "t.png"), "--targets", "5", "-1"]) == 1
+    assert not (tmp_path / "t.md").exists()
+
+
+# the photodiode of a configuration
+
+@pytest.mark.parametrize("inputs", CONFIGURATIONS, ids=lambda path: path.stem)
+@pytest.mark.parametrize("value", [None, "-300", "0", '"large"', "nan"])
+def test_a_photodiode_that_is_missing_or_not_a_positive_number_is_refused(tmp_path, inputs, value):
+    text = inputs.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("photodiode_ff = "))
+    path = tmp_path / inputs.name
+    path.write_text(text.replace(line + "\n", "" if value is None else f"photodiode_ff = {value}\n"))
+    with pytest.raises(optimise.SizingError, match="photodiode_ff"):
+        optimise.load_inputs(path)
+
+
+@pytest.mark.parametrize("value", ["-300.0", "0.0", '"large"', "nan", "inf"])
+def test_a_record_with_a_bad_photodiode_is_refused(tmp_path, value):
+    text = RECORD.read_text().replace("photodiode_ff = 300.0", f"photodiode_ff = {value}")
+    path = tmp_path / "record.toml"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match="photodiode_ff"):
+        design.load_design(path)
+
+
+def test_the_benches_take_the_photodiode_of_the_record():
+    deck = (ROOT / "benches" / "ac.sp").read_text()
+    loaded = candidates.loaded_bench(deck, {"photodiode_ff": 300.0, "load_ff": 100.0}, "ac.sp")
+    assert "\nCpd in 0 300f\n" in loaded and "\nCload out 0 100f\n" in loaded
+    assert "150f" not in loaded
+    with pytest.raises(candidates.CandidateError, match="photodiode_ff"):
+        candidates.loaded_bench(deck, {"photodiode_ff": math.nan, "load_ff": 100.0}, "ac.sp")
+    with pytest.raises(candidates.CandidateError, match="photodiode_ff"):
+        candidates.loaded_bench(deck, {"load_ff": 100.0}, "ac.sp")
+    with pytest.raises(candidates.CandidateError, match="0 lines set Cpd"):
+        candidates.loaded_bench(deck.replace("Cpd in 0 150f\n", ""), {"photodiode_ff": 300.0, "load_ff": 100.0},
+                                "ac.sp")
+    with pytest.raises(candidates.CandidateError, match="2 lines set Cpd"):
+        candidates.loaded_bench(deck + "Cpd in 0 150f\n", {"photodiode_ff": 300.0, "load_ff": 100.0}, "ac.sp")
+
+
+def test_a_binding_constraint_names_the_member_and_the_value_held_there():
+    evaluator = optimise.Evaluator(optimise.load_inputs(CONFIGURATIONS[0], 7.0))
+    count = len(evaluator.names)
+    values = {"zt_db": np.full(count, 57.0), "bw_ghz": np.full(count, 6.0), "peaking_db": np.zeros(count),
+              "in_rms_ua": np.full(count, 0.6), "idd_ma": np.full(count, 8.0), "m3_headroom_v": np.full(count, 0.5)}
+    crossing = list(evaluator.specified).index(False)
+    values["zt_db"][crossing] = 54.36
+    found = optimise.Evaluation({}, {}, 1.0, values, {figure: -0.5 for figure in evaluator.held})
+    found.constraints["ac.zt_db"] = -0.001
+    words = tradeoff.binding_words(found, evaluator)
+    # the crossing holds 54 dBOhm plus 0.3 of room and 0.05 of margin
+    assert words == [f"transimpedance is 54.36 dBOhm at {evaluator.names[crossing]}, against 54.35 held there"]
+    values["zt_db"][crossing] = 57.0
+    values["zt_db"][1] = 55.06
+    assert tradeoff.binding_words(found, evaluator) == [
+        f"transimpedance is 55.06 dBOhm at {evaluator.names[1]}, against 55.05 held there"]
+    found.constraints["ac.zt_db"] = -0.03
+    assert tradeoff.binding_words(found, evaluator) == []
