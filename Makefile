@@ -13,7 +13,7 @@ export PDK := ihp-sg13g2
 # the source tree wins over the editable install, so a copy of the project runs its own code
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: setup size tradeoff views pex schematics model check-model benchmark greenhouse gmid tables spirals crossings fastmodel wiring test pytest signoff clean
+.PHONY: setup size tradeoff views pex schematics model check-model benchmark greenhouse gmid tables spirals crossings fastmodel fastmodel-range wiring test pytest signoff clean
 
 setup: $(VENV)/.installed
 
@@ -107,7 +107,15 @@ crossings: pex
 # the fast model of the record beside the extracted runs that make crossings wrote
 fastmodel: tables
 	$(PY) -m cicala.fastmodel_report $(RECORD) tests/cases/extracted_figures.csv doc/fastmodel.md \
-		--second tests/cases/second_design.sized.toml tests/cases/second_design_figures.csv
+		--second tests/cases/second_design.sized.toml tests/cases/second_design_figures.csv \
+		--range tests/cases/range_designs.toml tests/cases/range_figures.csv
+
+# the fast model against extracted runs of 30 designs drawn from the sizing's range, at tt, ss_hot and ff_cold
+RANGE_WORKERS ?= 3
+fastmodel-range: tables
+	$(PY) -m cicala.fastmodel_range draw designs/tia150.toml tests/cases/range_designs.toml --count 30 --seed 20261225
+	$(PY) -m cicala.fastmodel_range run tests/cases/range_designs.toml tests/cases/range_figures.csv \
+		--build build/fastmodel_range --workers $(RANGE_WORKERS)
 
 # the fast model's wiring capacitance per unit of device width, refitted to a new extraction
 wiring: pex

@@ -123,10 +123,11 @@ First review
        GDS, and the optimiser's range would hold spirals that cannot be drawn.
      - A jog-free spiral whose sides keep their direction and step in by (w + s)/N, and the
        range's corners drawn as standalone cells through the kit's DRC and LVS.
-     - ``tests/test_spiral.py::test_every_sweep_point_draws``, a listed miss
-       (``cicala:tests:spiral:sweep_points``): 64 of the 72 points draw, and eight of the
-       fullest (rho = 0.8, and 2 turns at 0.7) are refused because no face across the last
-       sides of their inner turn leaves the end w wide and s clear of the turn across the hole. ``tests/test_spiral.py::test_turns_stay_one_space_apart``
+     - ``tests/test_spiral.py::test_every_sweep_point_draws``: all 72 points draw. Eight of
+       the fullest (rho = 0.8, and 2 turns at 0.7) leave no face across the last sides of
+       their inner turn that holds the via landing, so in the sweep's mode only their track
+       stops on a face that fits, without the landing, and ``doc/greenhouse.md`` marks them;
+       the record's mode still refuses them. ``tests/test_spiral.py::test_turns_stay_one_space_apart``
        and ``test_every_side_keeps_its_direction``; ``tests/test_greenhouse.py`` reads every
        drawn point back; ``signoff run signoff/spirals.toml --only drc,lvs`` in CI on the
        range's corners.

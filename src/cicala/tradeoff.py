@@ -234,18 +234,20 @@ def plot(rows, path):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    for photodiode in sorted({row.photodiode_ff for row in rows}):
+    for order, photodiode in enumerate(sorted({row.photodiode_ff for row in rows})):
         own = [row for row in rows if row.photodiode_ff == photodiode]
         met = [row for row in own if row.met]
         line, = axes.plot([row.target_ghz for row in met], [row.drawn_area_um2 / 1e3 for row in met], "o-",
                           label=f"{photodiode:g} fF")
         missed = [row.target_ghz for row in own if not row.met]
         if missed:
-            axes.plot(missed, [52] * len(missed), "x", color=line.get_color(), label=f"{photodiode:g} fF, not met")
-    axes.axhline(50, color="grey", linestyle=":", linewidth=1)
+            # above the area limit, one level a photodiode so that neither hides the other
+            axes.plot(missed, [52 + 2 * order] * len(missed), "x", color=line.get_color(),
+                      label=f"{photodiode:g} fF, not met")
+    axes.axhline(50, color="grey", linestyle=":", linewidth=1, label="area limit")
     axes.set_xlabel("bandwidth target (GHz)")
     axes.set_ylabel("drawn area (1000 um2)")
-    axes.set_ylim(0, 55)
+    axes.set_ylim(0, 58)
     axes.set_xticks(sorted({row.target_ghz for row in rows}))
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)

@@ -34,10 +34,14 @@ make test            # the test command: pytest, the views, pex, then signoff ru
 
 `make size` builds the tables that it reads, runs the optimiser (`cicala.optimise`, a progress
 line every 250 trials), draws, extracts and simulates its best five candidates under
-`build/size/`, and writes `designs/tia150.sized.toml` and `doc/sizing.md`; `make size
-INPUTS=FILE` sizes another configuration, and `python -m cicala.optimise designs/tia150.toml
---bandwidth 7` another bandwidth target. After a new record, `make schematics` refreshes the
-committed schematics.
+`build/size/`, and writes `designs/tia150.sized.toml` and `doc/sizing.md`. `make size
+DESIGN=tia300` sizes the second configuration, a 300 fF photodiode with the same load and limits,
+into `designs/tia300.sized.toml` and `doc/sizing_tia300.md`; that design is simulated after
+extraction at every corner and crossing but is not signed off as a block. `python -m
+cicala.optimise designs/tia150.toml --bandwidth 7` sizes for another bandwidth target, and `make
+tradeoff` sizes both photodiodes at 5, 6, 7 and 8 GHz and writes the least area at each target
+to `doc/tradeoff.md` (about 20 minutes on four cores). After a new record, `make schematics`
+refreshes the committed schematics.
 
 `make schematics` copies rebuilt schematics and the spiral model into `cells/` and `models/`
 after a change of the record. `make model` prints L, R, Q and the self-resonance of the drawn
@@ -83,19 +87,21 @@ netgen and KLayout, and the kit under `PDK_ROOT` (ihp-sg13g2), are taken from th
 `signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record that `make size` wrote:
 DRC and LVS of `tia_core` and `tia`, every row of the specification at tt, ss_hot, ff_cold
 and ss_hot_bcs on the extracted netlist, both mismatch rows over 40 samples, the three circuit
-faults and the three spiral-model faults. The block measures 145.415 um x 121 um (17,595 um2,
+faults and the three spiral-model faults. The block measures 136.42 um x 113.5 um (15,484 um2,
 against 25,515 um2 for the first cut of the design review). Its tightest rows are the
-transimpedance at ss_hot_bcs, 54.41 dBOhm against 54, and the bandwidth at ss_hot, 5.58 GHz
+transimpedance at ss_hot_bcs, 54.61 dBOhm against 54, and the bandwidth at ss_hot, 5.93 GHz
 against 5 (`doc/design.md`). All ten crossings of the corner set meet every row
-(`doc/crossings.md`). The optimiser sizes against all 13 members with a fast model that agrees
-with the extracted runs of each candidate within 0.01 dB of transimpedance and 1 percent of
-bandwidth, noise and supply current (`doc/sizing.md`), and the least area that it finds still
-depends on the seed. The spiral is drawn without jogs, and the same generator draws six corners
-of its range, which pass the kit's DRC and LVS in CI. The spiral model carries the current
-sheet for the square, hexagon and octagon and the general polygon, the skin and eddy loss in a
-fitted R-L ladder, and the substrate network for a spiral without a shield. The Greenhouse
-check holds the current sheet against an independent sum over the generator's own GDS at 64 of
-the 72 sweep points. The 300 fF configuration, the own layout rules and the views are not built
-yet. Each of those, and each listed miss, stands in `signoff/pending`.
-`doc/design.md` describes the block and its figures, `doc/sizing.md` its sizing, `doc/model.md` the spiral model, and
+(`doc/crossings.md`). The optimiser sizes against all 13 members with a fast model whose
+errors against extracted runs are in `doc/fastmodel.md`, and the least area that it finds
+still depends on the seed. The 300 fF configuration is sized and simulated after extraction
+(`doc/sizing_tia300.md`), and `doc/tradeoff.md` gives the least area from 5 to 8 GHz for both
+photodiodes. The spiral is drawn without jogs, and the same generator draws six corners of its
+range, which pass the kit's DRC and LVS in CI. The spiral model carries the current sheet for
+the square, hexagon and octagon and the general polygon, the skin and eddy loss in a fitted
+R-L ladder, and the substrate network for a spiral without a shield. The Greenhouse check compares
+the current sheet with an independent sum over the generator's own GDS at all 72 sweep points,
+and six of them differ by more than 6 percent (`doc/greenhouse.md`). The own layout rules and the views are not built yet. Each of those, and each listed
+miss, stands in `signoff/pending`.
+`doc/design.md` describes the block and its figures, `doc/sizing.md` its sizing, `doc/tradeoff.md` the area
+against the bandwidth target, `doc/model.md` the spiral model, and
 `doc/design_review.rst` the review of the plan.
