@@ -159,3 +159,11 @@ def test_supply_current_by_hand(solved, tables):
     print(f"range13 tt: X {vx:.4f} V, OUT {vout:.4f} V, IDD {hand:.3f} mA by hand, {figures['idd_ma'][0]:.3f} mA fast")
     assert circuit.names[0] == "tt"
     assert figures["idd_ma"][0] == pytest.approx(hand, rel=0.005)
+
+
+def test_a_list_that_draws_the_same_again_is_left_as_it_is():
+    text = DESIGNS.read_text()
+    moved = text.replace("# commit", "# commit 0000000,", 1)
+    assert fastmodel_range.uncommented(moved) == fastmodel_range.uncommented(text)
+    assert fastmodel_range.uncommented(text.replace("seed = 20261225", "seed = 1")) != \
+        fastmodel_range.uncommented(text)

@@ -280,6 +280,10 @@ def run(listed, build, workers):
     return candidates.check_all(records, folder, workers, str(shown))
 
 
+def uncommented(text):
+    return [line for line in text.splitlines() if not line.startswith("#")]
+
+
 # command line
 
 def main(argv=None):
@@ -307,7 +311,12 @@ def main(argv=None):
             designs, refused = draw(inputs, options.count, options.seed, optimise.project_path(options.tables),
                                     wiring.load(optimise.project_path(options.wiring)), members_of(MEMBERS))
             text = list_text(inputs, designs, refused, options.seed, command, crossings.provenance())
-            optimise.project_path(options.output).write_text(text)
+            output = optimise.project_path(options.output)
+            # a list that draws the same again keeps its file, so the run that follows sees a clean tree
+            if output.is_file() and uncommented(output.read_text()) == uncommented(text):
+                print(f"range: {options.output} already holds these {len(designs)} designs; left as it is")
+                return 0
+            output.write_text(text)
             print(f"range: {len(designs)} designs kept of {len(designs) + len(refused)} draws; wrote {options.output}")
             return 0
 
