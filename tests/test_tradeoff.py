@@ -39,30 +39,67 @@ def test_a_member_without_a_figure_or_no_member_is_refused():
         tradeoff.worst_of({})
 
 
-# the design of greatest bandwidth when no design is feasible
-
-def evaluation(bandwidth, transimpedance):
-    return optimise.Evaluation({}, {}, 1000.0, {}, {"ac.bw_ghz": bandwidth, "ac.zt_db": transimpedance})
-
+# pooled trials, and the design of greatest bandwidth when none is feasible
 
 def test_the_reach_is_the_least_bandwidth_shortfall_that_meets_the_rest_in_either_order():
-    near, far = evaluation(0.05, -0.01), evaluation(0.20, -0.01)
-    nearer_but_short = evaluation(0.01, 0.02)
+    near = {"ac.bw_ghz": 0.05, "ac.zt_db": -0.01}
+    far = {"ac.bw_ghz": 0.20, "ac.zt_db": -0.01}
+    nearer_but_short = {"ac.bw_ghz": 0.01, "ac.zt_db": 0.02}
     assert tradeoff.reach_of([far, near, nearer_but_short]) == 1
     assert tradeoff.reach_of([near, far, nearer_but_short]) == 0
     assert tradeoff.reach_of([nearer_but_short]) is None
-    assert tradeoff.reach_of([optimise.Evaluation({}, {}, error="not drawn: no room")]) is None
+    assert tradeoff.reach_of([]) is None
 
 
-def test_the_reached_target_is_the_one_that_the_design_just_meets():
-    inputs = optimise.load_inputs(CONFIGURATIONS[0], 7.0)
-    evaluator = optimise.Evaluator(inputs)
-    specified = evaluator.specified
-    # 6.6 GHz at every corner, 7.2 GHz at every crossing: the corners bind
-    values = np.where(specified, 6.6, 7.2)
-    shortfall = optimise.split_violation(evaluator.held["ac.bw_ghz"], evaluator.crossing_held["ac.bw_ghz"], values,
-                                         specified)
-    reached = 7.0 * (1 - shortfall)
+@pytest.fixture(scope="module")
+def evaluators():
+    return {target: optimise.Evaluator(optimise.load_inputs(CONFIGURATIONS[0], target)) for target in (6.0, 7.0)}
+
+
+def trial(evaluator, search_ghz, index, area, corner_ghz, crossing_ghz=None):
+    """A trial whose every other constraint holds, with the given bandwidth at the corners and crossings."""
+    count = len(evaluator.names)
+    bandwidth = np.where(evaluator.specified, corner_ghz, crossing_ghz or corner_ghz + 1)
+    figures = {"zt_db": np.full(count, 57.0), "bw_ghz": bandwidth, "peaking_db": np.zeros(count),
+               "in_rms_ua": np.full(count, 0.6), "idd_ma": np.full(count, 8.0), "m3_headroom_v": np.full(count, 0.5)}
+    constraints = {figure: -0.5 for figure in evaluator.held}
+    constraints["tia.area_um2"] = -0.1
+    return tradeoff.Trial(search_ghz, index, {"name": f"t{index}"}, area, figures, constraints)
+
+
+def test_only_the_bandwidth_constraint_moves_with_the_target(evaluators):
+    found = trial(evaluators[7.0], 7.0, 1, 100.0, 7.0)
+    at_six, at_seven = (tradeoff.at_target(found, evaluators[target]) for target in (6.0, 7.0))
+    # 7 GHz at the corners against 6 x 1.10 x 1.01 = 6.666 held, and against 7 x 1.111 = 7.777 held
+    assert at_six["ac.bw_ghz"] == pytest.approx((6.666 - 7.0) / 6.666, rel=1e-9)
+    assert at_seven["ac.bw_ghz"] == pytest.approx((7.777 - 7.0) / 7.777, rel=1e-9)
+    assert {key: value for key, value in at_six.items() if key != "ac.bw_ghz"} == \
+        {key: value for key, value in at_seven.items() if key != "ac.bw_ghz"}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_target_takes_the_least_area_of_every_search_in_either_order(evaluators, order):
+    own = trial(evaluators[6.0], 6.0, 5, 300.0, 6.8)
+    other = trial(evaluators[6.0], 7.0, 9, 200.0, 6.9)
+    pooled = [(own, other)[index] for index in order]
+    choice = tradeoff.choose(pooled, evaluators[6.0], 5)
+    assert [item.area_um2 for item in choice.picks] == [200.0, 300.0]
+    assert choice.picks[0].search_ghz == 7.0 and choice.feasible == 2 and choice.reach is None
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_an_unmeetable_target_takes_the_trial_of_greatest_bandwidth_in_either_order(evaluators, order):
+    slow = trial(evaluators[7.0], 7.0, 1, 100.0, 6.0)
+    fast = trial(evaluators[7.0], 6.0, 2, 400.0, 6.9)
+    choice = tradeoff.choose([(slow, fast)[index] for index in order], evaluators[7.0], 5)
+    assert choice.picks == [] and choice.feasible == 0
+    assert choice.reach is fast
+    # 6.9 GHz at the corners meets a target of 6.9 / (1.10 x 1.01)
+    assert choice.reach_ghz == pytest.approx(6.9 / 1.111, rel=1e-9)
+
+
+def test_the_reached_target_is_the_one_that_the_design_just_meets(evaluators):
+    reached = tradeoff.choose([trial(evaluators[7.0], 7.0, 1, 100.0, 6.6, 7.2)], evaluators[7.0], 5).reach_ghz
     # the guard of 10 percent and the margin of 1 percent, worked out on paper
     assert reached == pytest.approx(6.6 / (1.10 * 1.01), rel=1e-9)
     again = optimise.load_inputs(CONFIGURATIONS[0], reached)
@@ -72,15 +109,12 @@ def test_the_reached_target_is_the_one_that_the_design_just_meets():
 
 # rows
 
-def searched(**changes):
-    found = tradeoff.Searched("designs/tia300.toml", 9.0, "tia300", 300.0, 400, 0, 1.0, [])
-    for key, value in changes.items():
-        setattr(found, key, value)
-    return found
+def empty_row():
+    return tradeoff.Row("tia300", 300.0, 9.0, False, "")
 
 
 def reach_result(tmp_path):
-    return candidates.Result(tmp_path / "tia300_9ghz_1.toml", tmp_path,
+    return candidates.Result(tmp_path / "tia300_9ghz_trial12.toml", tmp_path,
                              figures(tt=(6.4, 57.0, 0.6, 8.0), ss_hot=(5.9, 55.2, 0.7, 7.0)), 30000.0)
 
 
@@ -91,11 +125,12 @@ def evaluator():
 
 def test_an_unmeetable_target_gives_the_design_of_greatest_bandwidth(tmp_path, evaluator):
     record = design.tomllib.loads(RECORD.read_text())
-    reach = tradeoff.Pick(12, record, 29000.0, {"bw_ghz": np.array([6.4, 5.9])})
-    row = tradeoff.row_of(searched(reach=reach, reach_ghz=5.3, binding=["transimpedance 55.06 dBOhm"]),
-                          [reach_result(tmp_path)], evaluator, evaluator.rppd, evaluator.kit)
+    reach = tradeoff.Trial(8.0, 12, record, 29000.0, {"bw_ghz": np.array([6.4, 5.9])}, {})
+    choice = tradeoff.Choice([], 0, 400, reach, 5.3, ["transimpedance is 55.06 dBOhm at ss_hot_bcs"])
+    row = tradeoff.row_of(empty_row(), choice, [reach_result(tmp_path)], evaluator)
     assert not row.met
-    assert row.words.startswith("not met in the range")
+    assert row.words.startswith("not met: no trial meets it")
+    assert "trial 12 of the search at 8 GHz" in row.words
     assert "5.30 GHz" in row.words and "transimpedance" in row.words
     line = tradeoff.table_lines([row])[2]
     assert "**not met**" in line and "(30,000)" in line
@@ -104,9 +139,8 @@ def test_an_unmeetable_target_gives_the_design_of_greatest_bandwidth(tmp_path, e
 
 
 def test_a_target_with_no_design_at_all_says_so_and_shows_no_area(evaluator):
-    row = tradeoff.row_of(searched(error="no trial of 400 meets every constraint other than the bandwidth"), [],
-                          evaluator, evaluator.rppd, evaluator.kit)
-    assert not row.met and row.words.startswith("not met: no trial")
+    row = tradeoff.row_of(empty_row(), tradeoff.Choice([], 0, 400), [], evaluator)
+    assert not row.met and row.words.startswith("not met: none of the 400 modelled trials")
     cells = [cell.strip() for cell in tradeoff.table_lines([row])[2].split("|")[1:-1]]
     assert cells[2] == "**not met**"
     assert cells[3:] == ["none"] * 11
@@ -115,10 +149,9 @@ def test_a_target_with_no_design_at_all_says_so_and_shows_no_area(evaluator):
 
 def test_no_candidate_passing_after_extraction_is_not_met(tmp_path, evaluator):
     record = design.tomllib.loads(RECORD.read_text())
-    picks = [tradeoff.Pick(1, record, 29000.0, {}), tradeoff.Pick(2, record, 29100.0, {})]
+    picks = [tradeoff.Trial(9.0, 1, record, 29000.0, {}, {}), tradeoff.Trial(9.0, 2, record, 29100.0, {}, {})]
     broken = candidates.Result(tmp_path / "b.toml", tmp_path, error="extract: exited with 1")
-    row = tradeoff.row_of(searched(picks=picks, feasible=2), [broken, reach_result(tmp_path)], evaluator,
-                          evaluator.rppd, evaluator.kit)
+    row = tradeoff.row_of(empty_row(), tradeoff.Choice(picks, 2, 400), [broken, reach_result(tmp_path)], evaluator)
     assert not row.met
     assert row.words.startswith("not met after extraction: none of 2 candidates passes; candidate 2")
     assert row.drawn_area_um2 == 30000.0
@@ -174,14 +207,14 @@ def test_a_binding_constraint_names_the_member_and_the_value_held_there():
               "in_rms_ua": np.full(count, 0.6), "idd_ma": np.full(count, 8.0), "m3_headroom_v": np.full(count, 0.5)}
     crossing = list(evaluator.specified).index(False)
     values["zt_db"][crossing] = 54.36
-    found = optimise.Evaluation({}, {}, 1.0, values, {figure: -0.5 for figure in evaluator.held})
-    found.constraints["ac.zt_db"] = -0.001
-    words = tradeoff.binding_words(found, evaluator)
+    constraints = {figure: -0.5 for figure in evaluator.held}
+    constraints["ac.zt_db"] = -0.001
+    words = tradeoff.binding_words(values, constraints, evaluator)
     # the crossing holds 54 dBOhm plus 0.3 of room and 0.05 of margin
     assert words == [f"transimpedance is 54.36 dBOhm at {evaluator.names[crossing]}, against 54.35 held there"]
     values["zt_db"][crossing] = 57.0
     values["zt_db"][1] = 55.06
-    assert tradeoff.binding_words(found, evaluator) == [
+    assert tradeoff.binding_words(values, constraints, evaluator) == [
         f"transimpedance is 55.06 dBOhm at {evaluator.names[1]}, against 55.05 held there"]
-    found.constraints["ac.zt_db"] = -0.03
-    assert tradeoff.binding_words(found, evaluator) == []
+    constraints["ac.zt_db"] = -0.03
+    assert tradeoff.binding_words(values, constraints, evaluator) == []

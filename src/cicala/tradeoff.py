@@ -28,52 +28,94 @@ class TradeoffError(Exception):
 
 
 @dataclasses.dataclass
-class Pick:
-    trial: int
+class Trial:
+    """A modelled trial of one search, as the other targets of its photodiode read it."""
+    search_ghz: float  # the target of the search that ran it
+    index: int
     record: dict
     area_um2: float
-    fast: dict  # fast-model figure: values a member
+    figures: dict  # fast-model figure: values a member
+    constraints: dict  # figure: violation, at the search's own target
 
 
 @dataclasses.dataclass
 class Searched:
-    """One sizing's search: its least-area picks, or the design of greatest bandwidth when none is feasible."""
+    """One search at one target: its modelled trials."""
     inputs_path: str
     target_ghz: float
     name: str
     photodiode_ff: float
-    trials: int
-    feasible: int
+    count: int  # trials run, the ones that could not be drawn or modelled too
+    feasible: int  # at its own target
     seconds: float
-    picks: list
-    reach: Pick | None = None
-    reach_ghz: float = math.nan  # the target that the reach design meets in the fast model
-    binding: list = dataclasses.field(default_factory=list)  # words, one a constraint that binds there
+    trials: list
     error: str | None = None
+
+
+@dataclasses.dataclass
+class Choice:
+    """What one target takes from the pooled trials of its photodiode."""
+    picks: list  # Trial, least area first
+    feasible: int
+    pooled: int
+    reach: Trial | None = None  # the trial of greatest bandwidth, when none is feasible
+    reach_ghz: float = math.nan  # the target that it meets in the fast model
+    binding: list = dataclasses.field(default_factory=list)  # words, one a constraint that binds there
 
 
 def stem(name, target_ghz):
     return f"{name}_{target_ghz:g}ghz"
 
 
-def reach_of(evaluations):
-    """Index of the trial of least bandwidth violation among those that meet every other constraint, or None."""
-    others = [index for index, item in enumerate(evaluations)
-              if item.error is None and all(value <= 0 for key, value in item.constraints.items() if key != BANDWIDTH)]
+def at_target(trial, evaluator):
+    """The trial's constraints at the evaluator's target; of them only the bandwidth's depends on the target."""
+    found = dict(trial.constraints)
+    found[BANDWIDTH] = optimise.split_violation(evaluator.held[BANDWIDTH], evaluator.crossing_held[BANDWIDTH],
+                                                trial.figures["bw_ghz"], evaluator.specified)
+    return found
+
+
+def reach_of(constraints):
+    """Index of the least bandwidth violation among the constraint sets that meet every other one, or None."""
+    others = [index for index, found in enumerate(constraints)
+              if all(value <= 0 for key, value in found.items() if key != BANDWIDTH)]
     if not others:
         return None
-    return min(others, key=lambda index: (evaluations[index].constraints[BANDWIDTH], index))
+    return min(others, key=lambda index: (constraints[index][BANDWIDTH], index))
 
 
-def binding_words(evaluation, evaluator):
+def choose(trials, evaluator, count):
+    """The least-area feasible trials at the evaluator's target, one an area to the square micrometre, or
+    the trial of greatest bandwidth when none is feasible."""
+    constraints = [at_target(trial, evaluator) for trial in trials]
+    feasible = [index for index, found in enumerate(constraints) if all(value <= 0 for value in found.values())]
+    seen, picks = set(), []
+    for index in sorted(feasible, key=lambda index: (trials[index].area_um2, index)):
+        key = round(trials[index].area_um2)
+        if key not in seen:
+            seen.add(key)
+            picks.append(trials[index])
+        if len(picks) == count:
+            break
+    choice = Choice(picks, len(feasible), len(trials))
+    if not picks:
+        index = reach_of(constraints)
+        if index is not None:
+            choice.reach = trials[index]
+            choice.reach_ghz = evaluator.inputs.bandwidth_ghz * (1 - constraints[index][BANDWIDTH])
+            choice.binding = binding_words(trials[index].figures, constraints[index], evaluator)
+    return choice
+
+
+def binding_words(figures, constraints, evaluator):
     """The constraints within BINDING of their held value at a design: the member where each binds, its value
     and the value held there."""
     words = []
     names = evaluator.names
     for figure, limit in evaluator.held.items():
-        if figure == BANDWIDTH or evaluation.constraints[figure] < -BINDING:
+        if figure == BANDWIDTH or constraints[figure] < -BINDING:
             continue
-        values = evaluation.figures[figure.split(".")[1]]
+        values = figures[figure.split(".")[1]]
         parts = [(optimise.violation(held, values[index]), held, index)
                  for held, index in ((limit, [i for i, spec in enumerate(evaluator.specified) if spec]),
                                      (evaluator.crossing_held[figure],
@@ -97,23 +139,11 @@ def search_at(inputs_path, target_ghz, tables, wiring_path):
     except optimise.SizingError as error:
         return Searched(inputs_path, target_ghz, inputs.name, inputs.photodiode_ff, 0, 0,
                         time.monotonic() - started, [], error=str(error))
-
     evaluations = found.evaluations
-    picks = [Pick(index, evaluations[index].record, evaluations[index].area_um2, evaluations[index].figures)
-             for index in optimise.best(evaluations, inputs.candidates)]
-    searched = Searched(inputs_path, target_ghz, inputs.name, inputs.photodiode_ff, len(evaluations),
-                        sum(1 for item in evaluations if item.feasible), found.seconds, picks)
-    if not picks:
-        index = reach_of(evaluations)
-        if index is None:
-            searched.error = (f"no trial of {len(evaluations)} meets every constraint other than the bandwidth in "
-                              "the fast model")
-        else:
-            item = evaluations[index]
-            searched.reach = Pick(index, item.record, item.area_um2, item.figures)
-            searched.reach_ghz = target_ghz * (1 - item.constraints[BANDWIDTH])
-            searched.binding = binding_words(item, evaluator)
-    return searched
+    trials = [Trial(target_ghz, index, item.record, item.area_um2, item.figures, item.constraints)
+              for index, item in enumerate(evaluations) if item.error is None]
+    return Searched(inputs_path, target_ghz, inputs.name, inputs.photodiode_ff, len(evaluations),
+                    sum(1 for item in evaluations if item.feasible), found.seconds, trials)
 
 
 # rows
@@ -158,23 +188,30 @@ def inductance_nh(record, rppd, kit):
         return math.nan
 
 
-def row_of(searched, results, evaluator, rppd, kit):
-    """The row of one sizing: its kept design, or the reason that it has none."""
-    row = Row(searched.name, searched.photodiode_ff, searched.target_ghz, False, "")
-    if searched.error:
-        row.words = f"not met: {searched.error}"
+def _origin(trial):
+    return f"trial {trial.index} of the search at {trial.search_ghz:g} GHz"
+
+
+def row_of(row, choice, results, evaluator):
+    """The row of one target: its kept design, or the reason that it has none. results are the extracted
+    runs of the choice's picks, or of its reach."""
+    rppd, kit = evaluator.rppd, evaluator.kit
+    if choice.reach is None and not choice.picks:
+        row.words = (f"not met: none of the {choice.pooled:,} modelled trials of this photodiode meets every "
+                     "constraint other than the bandwidth in the fast model")
         return row
-    if searched.reach is not None:
+    if choice.reach is not None:
         result = results[0]
-        reach = min(searched.reach.fast["bw_ghz"])
-        row.words = (f"not met in the range: the design of greatest bandwidth among {searched.trials:,} trials "
-                     f"meets {searched.reach_ghz:.2f} GHz in the fast model (worst member {reach:.2f} GHz)")
-        if searched.binding:
-            row.words += ", where " + "; ".join(searched.binding)
+        reach = min(choice.reach.figures["bw_ghz"])
+        row.words = (f"not met: no trial meets it in the fast model; the trial of greatest bandwidth "
+                     f"({_origin(choice.reach)}) meets {choice.reach_ghz:.2f} GHz there, with {reach:.2f} GHz at "
+                     "its worst member")
+        if choice.binding:
+            row.words += ", where " + "; ".join(choice.binding)
         if result.error:
             row.words += f"; its extraction failed: {result.error}"
             return row
-        row.record, row.drawn_area_um2 = searched.reach.record, result.drawn_area_um2
+        row.record, row.drawn_area_um2 = choice.reach.record, result.drawn_area_um2
         row.worst = worst_of(result.figures)
         row.words += "; the figures are its extracted ones"
         row.inductance_nh = inductance_nh(row.record, rppd, kit)
@@ -186,15 +223,16 @@ def row_of(searched, results, evaluator, rppd, kit):
         closest = min(range(len(results)),
                       key=lambda index: (results[index].error is not None, len(verdicts[index]), index))
         row.words = (f"not met after extraction: none of {len(results)} candidates passes; candidate {closest + 1} "
-                     f"misses {len(verdicts[closest])} times, first: {verdicts[closest][0].text}")
+                     f"has {len(verdicts[closest])} misses, the first: {verdicts[closest][0].text}")
         if results[closest].error is None:
-            row.record, row.drawn_area_um2 = searched.picks[closest].record, results[closest].drawn_area_um2
+            row.record, row.drawn_area_um2 = choice.picks[closest].record, results[closest].drawn_area_um2
             row.worst = worst_of(results[closest].figures)
             row.inductance_nh = inductance_nh(row.record, rppd, kit)
         return row
     row.met = True
-    row.words = f"met by candidate {kept + 1} of {len(results)} ({searched.feasible} of {searched.trials:,} trials feasible)"
-    row.record, row.drawn_area_um2 = searched.picks[kept].record, results[kept].drawn_area_um2
+    row.words = (f"met by candidate {kept + 1} of {len(results)}, {_origin(choice.picks[kept])}; "
+                 f"{choice.feasible:,} of the {choice.pooled:,} pooled trials are feasible at this target")
+    row.record, row.drawn_area_um2 = choice.picks[kept].record, results[kept].drawn_area_um2
     row.worst = worst_of(results[kept].figures)
     row.inductance_nh = inductance_nh(row.record, rppd, kit)
     return row
@@ -259,15 +297,23 @@ def plot(rows, path):
 def report(rows, searches, inputs, command, provenance, seconds, cores, workers, plot_path):
     lines = [f"<!-- Generated by make tradeoff ({command}); do not edit. -->",
              "# Area against the bandwidth target", "",
-             "For each photodiode and each bandwidth target, `cicala.tradeoff` runs the sizing of `make size` "
-             "with the target in place of the specification's bandwidth limit where it is higher: the same seed, "
-             "trial count, guard bands and range, the best five candidates drawn, extracted and simulated at every "
-             "member of the corner set, and the smallest that passes kept. Each figure is the worst over the "
-             f"{inputs.corner_count} members of the kept design's extracted runs, with the member where it lies. "
-             "A target that no design meets gets the design of greatest bandwidth instead, with its drawn area in "
-             "parentheses, and the constraints that bind there are named below the table.", "",
+             "For each photodiode and each bandwidth target, `cicala.tradeoff` runs the search of `make size` "
+             "with the target in place of the specification's bandwidth limit where it is higher, with the same "
+             "seed, trial count, guard bands and range. Every target of a photodiode then reads the trials of all "
+             "its searches, since a trial's figures do not depend on the target and only its bandwidth "
+             "constraint does. So a design found while searching at 7 GHz serves 6 GHz too, and the least area "
+             "in the fast model cannot rise as the target falls. The best five feasible trials of each target are "
+             "drawn, extracted and simulated at every member of the corner set, and the smallest that passes is "
+             "kept, as in `make size`. "
+             f"Each figure is the worst over the {inputs.corner_count} members of the kept design's extracted "
+             "runs, with the member where it lies. L is the inductance of cicala's model of the drawn spiral.", "",
+             "A target that no trial meets gets the trial of greatest bandwidth among those that meet every other "
+             "constraint, with its drawn area in parentheses; the list below the table names the constraints that "
+             "bind there. That bandwidth is the best that the searches found, which bounds what the range can do "
+             "from below.", "",
              f"At the specification's corners the bandwidth is held at the target plus a guard band of "
-             f"{inputs.guard_words}, and at the crossings at the target plus {inputs.crossing_words}.", ""]
+             f"{inputs.guard_words}, and at the crossings at the target plus {inputs.crossing_words}, each with "
+             "the fast model's margin on top in the search.", ""]
     lines += table_lines(rows)
     lines += ["", f"![Drawn area against the bandwidth target]({plot_path.name})", ""]
     for row in rows:
@@ -276,10 +322,12 @@ def report(rows, searches, inputs, command, provenance, seconds, cores, workers,
               f"Commit {provenance[0]}, {provenance[1]}, `{command}`. "
               f"The whole run took {seconds:.0f} s of wall time on {cores} cores, with {workers} workers for the "
               f"searches and for the candidates.", "",
-              "| Photodiode | Target | Trials | Feasible in the fast model | Search (s) |", "|---|---|---|---|---|"]
+              "| Photodiode | Search target | Trials | Modelled | Feasible at its target | Search (s) |",
+              "|---|---|---|---|---|---|"]
     for searched in searches:
-        lines.append(f"| {searched.photodiode_ff:g} fF | {searched.target_ghz:g} GHz | {searched.trials:,} | "
-                     f"{searched.feasible} | {searched.seconds:.0f} |")
+        feasible = f"{searched.feasible:,}" if not searched.error else f"none: {searched.error}"
+        lines.append(f"| {searched.photodiode_ff:g} fF | {searched.target_ghz:g} GHz | {searched.count:,} | "
+                     f"{len(searched.trials):,} | {feasible} | {searched.seconds:.0f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -335,28 +383,35 @@ def main(argv=None):
             searches = list(pool.map(search_at, [path for path, _ in jobs], [target for _, target in jobs],
                                      [options.tables] * len(jobs), [options.wiring] * len(jobs)))
 
+        # every target of a photodiode reads the trials of all its searches
+        choices = {}
+        for path, target in jobs:
+            evaluator = evaluators[(path, target)]
+            pooled = [trial for searched in searches if searched.inputs_path == path for trial in searched.trials]
+            choices[(path, target)] = choose(pooled, evaluator, evaluator.inputs.candidates)
+
         build = optimise.project_path(options.build)
         header = [f"Generated by make tradeoff ({command}); do not edit.", f"commit {provenance[0]}, {provenance[1]}"]
-        records, owners = [], []
-        for searched in searches:
-            if searched.error:
-                continue
-            evaluator = evaluators[(searched.inputs_path, searched.target_ghz)]
-            chosen = searched.picks or [searched.reach]
-            for rank, pick in enumerate(chosen, start=1):
-                path = build / "records" / f"{stem(searched.name, searched.target_ghz)}_{rank}.toml"
-                path.parent.mkdir(parents=True, exist_ok=True)
-                path.write_text(optimise.record_text(pick.record, header + [f"trial {pick.trial}"]))
-                records.append(path)
-                owners.append(searched)
-        print(f"tradeoff: drawing, extracting and simulating {len(records)} designs", flush=True)
-        results = candidates.check_all(records, build, options.workers, str(corner_sets.pop()))
+        paths = {}
+        for (path, target), choice in choices.items():
+            name = evaluators[(path, target)].inputs.name
+            for trial in choice.picks or ([choice.reach] if choice.reach else []):
+                key = (path, trial.search_ghz, trial.index)
+                if key not in paths:
+                    paths[key] = build / "records" / f"{stem(name, trial.search_ghz)}_trial{trial.index}.toml"
+                    paths[key].parent.mkdir(parents=True, exist_ok=True)
+                    paths[key].write_text(optimise.record_text(trial.record, header + [_origin(trial)]))
+        print(f"tradeoff: drawing, extracting and simulating {len(paths)} designs", flush=True)
+        results = dict(zip(paths, candidates.check_all(list(paths.values()), build, options.workers,
+                                                       str(corner_sets.pop()))))
 
         rows = []
-        for searched in searches:
-            own = [result for result, owner in zip(results, owners) if owner is searched]
-            evaluator = evaluators[(searched.inputs_path, searched.target_ghz)]
-            row = row_of(searched, own, evaluator, evaluator.rppd, evaluator.kit)
+        for (path, target), choice in choices.items():
+            evaluator = evaluators[(path, target)]
+            chosen = choice.picks or ([choice.reach] if choice.reach else [])
+            own = [results[(path, trial.search_ghz, trial.index)] for trial in chosen]
+            row = row_of(Row(evaluator.inputs.name, evaluator.inputs.photodiode_ff, target, False, ""), choice, own,
+                         evaluator)
             rows.append(row)
             print(f"tradeoff: {row.photodiode_ff:g} fF at {row.target_ghz:g} GHz: {row.words}", flush=True)
 

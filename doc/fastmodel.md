@@ -166,7 +166,7 @@ Every transimpedance miss is at a member where M3 is in triode. There the tables
 
 Over the pairs without a bandwidth miss, 0.1 dB of level moves the bandwidth by at most 2.1 percent. On a flatter response the same error of level costs more.
 
-The list is tests/cases/range_designs.toml, made by `python -m cicala.fastmodel_range draw designs/tia150.toml tests/cases/range_designs.toml --count 30 --seed 20261225`. The extracted figures are tests/cases/range_figures.csv (commit 9414677+changes, date 2026-12-25 17:22 UTC), made by `python -m cicala.fastmodel_range run tests/cases/range_designs.toml tests/cases/range_figures.csv --build build/fastmodel_range --workers 3` (30 designs at tt, ss_hot, ff_cold, 3 workers, 154 s). It runs `cicala.candidates` on each design: the generator, `signoff extract` of tia_core, the spiral model's composition and one `signoff sim` of ac, noise and op with no mismatch samples. That run also covers any corner of signoff/tia.toml outside the list's members, whose figures are not read.
+The list is tests/cases/range_designs.toml, made by `python -m cicala.fastmodel_range draw designs/tia150.toml tests/cases/range_designs.toml --count 30 --seed 20261225`. The extracted figures are tests/cases/range_figures.csv (commit de01a68, date 2026-12-25 17:37 UTC), made by `python -m cicala.fastmodel_range run tests/cases/range_designs.toml tests/cases/range_figures.csv --build build/fastmodel_range --workers 3` (30 designs at tt, ss_hot, ff_cold, 3 workers, 150 s). It runs `cicala.candidates` on each design: the generator, `signoff extract` of tia_core, the spiral model's composition and one `signoff sim` of ac, noise and op with no mismatch samples. That run also covers any corner of signoff/tia.toml outside the list's members, whose figures are not read.
 
 ## Run
 
