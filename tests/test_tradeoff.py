@@ -114,8 +114,10 @@ def empty_row():
 
 
 def reach_result(tmp_path):
-    return candidates.Result(tmp_path / "tia300_9ghz_trial12.toml", tmp_path,
-                             figures(tt=(6.4, 57.0, 0.6, 8.0), ss_hot=(5.9, 55.2, 0.7, 7.0)), 30000.0)
+    found = figures(tt=(6.4, 57.0, 0.6, 8.0), ss_hot=(5.9, 55.2, 0.7, 7.0))
+    for values in found.values():
+        values.update({"ac.peaking_db": 0.5, "op.m3_headroom_v": 0.5})
+    return candidates.Result(tmp_path / "tia300_9ghz_trial12.toml", tmp_path, found, 30000.0)
 
 
 @pytest.fixture(scope="module")
@@ -132,6 +134,8 @@ def test_an_unmeetable_target_gives_the_design_of_greatest_bandwidth(tmp_path, e
     assert row.words.startswith("not met: no trial meets it")
     assert "trial 12 of the search at 8 GHz" in row.words
     assert "5.30 GHz" in row.words and "transimpedance" in row.words
+    assert "its extracted runs have 2 misses, the first: ac.bw_ghz at tt is 6.4 GHz, against at least 9 GHz" \
+        in row.words
     line = tradeoff.table_lines([row])[2]
     assert "**not met**" in line and "(30,000)" in line
     assert "5.90 (ss_hot)" in line
@@ -218,3 +222,18 @@ def test_a_binding_constraint_names_the_member_and_the_value_held_there():
         f"transimpedance is 55.06 dBOhm at {evaluator.names[1]}, against 55.05 held there"]
     constraints["ac.zt_db"] = -0.03
     assert tradeoff.binding_words(values, constraints, evaluator) == []
+
+
+def test_a_design_of_greatest_bandwidth_that_meets_the_bare_target_says_so(tmp_path, evaluator):
+    record = design.tomllib.loads(RECORD.read_text())
+    reach = tradeoff.Trial(8.0, 12, record, 29000.0, {"bw_ghz": np.array([9.4, 9.2])}, {})
+    values = {"ac.zt_db": 55.0, "ac.bw_ghz": 9.1, "ac.peaking_db": 0.5, "noise.in_rms_ua": 0.8, "op.idd_ma": 9.0,
+              "op.m3_headroom_v": 0.5}
+    result = candidates.Result(tmp_path / "r.toml", tmp_path, {"tt": values, "ss_hot": dict(values)}, 30000.0)
+    row = tradeoff.row_of(empty_row(), tradeoff.Choice([], 0, 400, reach, 8.2, []), [result], evaluator)
+    assert not row.met
+    assert "no other constraint lies within 2 percent" in row.words
+    assert "its extracted runs meet every limit at every member" in row.words
+    result.figures["ss_hot"]["ac.bw_ghz"] = 8.99
+    row = tradeoff.row_of(empty_row(), tradeoff.Choice([], 0, 400, reach, 8.2, []), [result], evaluator)
+    assert "1 misses, the first: ac.bw_ghz at ss_hot is 8.99 GHz, against at least 9 GHz" in row.words

@@ -208,12 +208,23 @@ def row_of(row, choice, results, evaluator):
                      "its worst member")
         if choice.binding:
             row.words += ", where " + "; ".join(choice.binding)
+        else:
+            row.words += (f", where no other constraint lies within {BINDING * 100:g} percent of its held value, "
+                          "so the searches, and no constraint, set this figure")
         if result.error:
             row.words += f"; its extraction failed: {result.error}"
             return row
         row.record, row.drawn_area_um2 = choice.reach.record, result.drawn_area_um2
         row.worst = worst_of(result.figures)
-        row.words += "; the figures are its extracted ones"
+        # the target as a bare limit, as a stretch row of the specification holds it
+        misses = candidates.judge(result, evaluator.bounds)
+        if misses:
+            row.words += (f"; with the target as the bandwidth limit and no guard band, its extracted runs have "
+                          f"{len(misses)} misses, the first: {misses[0].text}")
+        else:
+            row.words += ("; with the target as the bandwidth limit and no guard band, its extracted runs meet "
+                          "every limit at every member")
+        row.words += "; the figures in the table are its extracted ones"
         row.inductance_nh = inductance_nh(row.record, rppd, kit)
         return row
 

@@ -282,7 +282,13 @@ the spiral model, by nodal analysis over frequency, with the wiring capacitance 
 scaled by device width from one extraction of `tia_core` (`designs/wiring.toml`, fitted to the
 first cut by `make wiring`). `doc/fastmodel.md` (`make fastmodel`) holds it against the
 extracted runs of the record design and of a second design, and `doc/sizing.md` against each
-of the five candidates of the sizing.
+of the five candidates of the sizing. Over 30 designs drawn from the whole range of the sizing
+(`make fastmodel-range`, 90 pairs of design and corner), the median error is under 0.01 dB of
+transimpedance and 0.1 percent of bandwidth. Four designs miss the test's 0.3 dB or 5 percent
+and are listed misses. In three of them M3 sits in triode, which the sizing's 0.2 V headroom
+limit rules out, and the tables' 0.1 V steps of VDS are too coarse for its gm and gds there.
+The fourth has a response that runs flat just above -3 dB, so a 0.33 dB error of level moves its
+bandwidth by 13 percent.
 
 ## Faults
 
