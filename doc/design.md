@@ -310,6 +310,27 @@ The kept design leans on its peaking for bandwidth, so one turn less costs it 24
 of its bandwidth at ss_hot, more than the first cut lost (4.63 GHz with its innermost turn
 gone, from 5.70 GHz).
 
+## Other photodiodes and bandwidth targets
+
+The same inputs with a 300 fF photodiode (`designs/tia300.toml`) give `tia300`, sized by `make
+size DESIGN=tia300` into `designs/tia300.sized.toml` and `doc/sizing_tia300.md`. The benches of a
+candidate take the record's photodiode and load, so its five candidates ran with 300 fF at all 13
+members after extraction, and all five pass. The kept one is 29,673 um2, nearly twice the
+150 fF block, with a larger spiral (6 turns, w = 2.55 um, s = 3.7 um, d_out = 132 um, 4.56 nH) and
+M1 of 35 fingers of 2 um. Its worst figures over the corners and crossings are 55.35 dBOhm at
+ss_hot_bcs, 5.53 GHz at ff_hot_low_wcs, 1.15 dB of peaking at ff_cold, 0.825 uA of noise at
+ss_hot_bcs and 9.60 mA at ff_hot. `tia300` is not signed off as a block.
+
+`make tradeoff` sizes both photodiodes at 5, 6, 7 and 8 GHz and writes `doc/tradeoff.md`.
+At 150 fF the least area rises from 15,484 um2 at 5 GHz to 25,665 um2 at 6 GHz. No trial meets
+7 GHz with the guard band. The trial of greatest bandwidth meets a target of 6.45 GHz in the fast model,
+where the transimpedance at ss_hot_bcs, the peaking at ff_cold and the supply current at
+ff_cold all sit at their held values. That 44,990 um2 design reaches 7.21 GHz after extraction
+at its worst member, so it meets the 7 GHz stretch row at its limit, with no guard band, and its
+transimpedance is 54.35 dBOhm at ss_hot_bcs. At 300 fF only 5 GHz is met. The best trial found
+meets 5.32 GHz, and no constraint binds there, so that figure comes from the searches and not
+from a limit.
+
 ## Status
 
 `signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record of `doc/sizing.md`. DRC and
