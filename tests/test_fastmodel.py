@@ -15,18 +15,9 @@ from cicala.kit import kit_root
 
 PROJECT = Path(__file__).resolve().parents[1]
 RECORD = PROJECT / "designs/tia150.sized.toml"
-TABLES = PROJECT / "build/tables"
 WIRING = PROJECT / "designs/wiring.toml"
 ROOT = kit_root("ihp-sg13g2", os.environ.get("PDK_ROOT") or "/opt/pdk")
 BOLTZMANN = 1.380649e-23
-
-
-@pytest.fixture(scope="module")
-def tables():
-    # make pytest builds them first; without them the model can't run, which is a failure
-    if not any(TABLES.glob("sg13_lv_nmos_*.npz")):
-        pytest.fail(f"{TABLES} holds no tables: run make tables")
-    return TABLES
 
 
 @pytest.fixture(scope="module")

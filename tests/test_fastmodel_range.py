@@ -11,7 +11,6 @@ from cicala.kit import load_kit, read_rppd_model
 PROJECT = Path(__file__).resolve().parents[1]
 DESIGNS = PROJECT / "tests/cases/range_designs.toml"
 FIGURES = PROJECT / "tests/cases/range_figures.csv"
-TABLES = PROJECT / "build/tables"
 WIRING = PROJECT / "designs/wiring.toml"
 LISTED = fastmodel_range.read_list(DESIGNS)
 
@@ -22,13 +21,6 @@ MISSES = {
     "range21": "BW -13.0 percent at tt and -6.5 percent at ss_hot, on a response that falls 0.4 dB per GHz at -3 dB",
     "range22": "Zt +1.60, +1.25 and +1.60 dB at tt, ss_hot and ff_cold, with M3 in triode",
 }
-
-
-@pytest.fixture(scope="module")
-def tables():
-    if not any(TABLES.glob("sg13_lv_nmos_*.npz")):
-        pytest.fail(f"{TABLES} holds no tables: run make tables")
-    return TABLES
 
 
 @pytest.fixture(scope="module")
