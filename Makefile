@@ -13,7 +13,7 @@ export PDK := ihp-sg13g2
 # the source tree wins over the editable install, so a copy of the project runs its own code
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: setup size tradeoff views pex schematics model check-model benchmark greenhouse gmid tables spirals crossings fastmodel fastmodel-range wiring test pytest signoff clean
+.PHONY: setup size tradeoff views pex schematics model check-model benchmark greenhouse gmid tables spirals rules crossings fastmodel fastmodel-range wiring test pytest signoff clean
 
 setup: $(VENV)/.installed
 
@@ -99,6 +99,12 @@ build/tables/.stamp: src/cicala/gmid.py src/cicala/corners.py $(TABLES_DESIGN) d
 spirals: views
 	$(PY) -m cicala.layout.corners build/spirals build/cells/spirals
 	signoff run signoff/spirals.toml --only drc,lvs,rebuilt
+
+# the own layout rules (ground shield, LU.b, wide-line spacing) on tia and the range's corner
+# spirals, one report a layout in build/rules; a broken limit or a rule that can't run fails
+rules: views
+	$(PY) -m cicala.layout.corners build/spirals build/cells/spirals
+	$(PY) -m cicala.rules --record $(RECORD) --spirals build/spirals --build build/rules
 
 # ac, noise and op once at every member of the corner set, on the extracted netlist
 crossings: pex

@@ -168,6 +168,7 @@ def test_main_writes_first_cut(tmp_path):
     ({"width_um": 1.995}, "TM2.a"),
     ({"space_um": 1.995}, "TM2.b"),
     ({"width_um": 5.005, "space_um": 4.995}, "TM2.bR"),
+    ({"width_um": 5.0, "space_um": 2.0, "outer_um": 160.0}, "TM2.bR"),
     ({"outer_um": 52.0}, "d_in"),
 ])
 def test_just_past_each_limit_raises(values, message):
@@ -175,7 +176,9 @@ def test_just_past_each_limit_raises(values, message):
         spiral.SpiralGeometry(**{**FIRST_CUT, **values})
 
 
-@pytest.mark.parametrize("values", [{"width_um": 2.0, "space_um": 2.0}, {"width_um": 5.0, "space_um": 2.0},
+# At d_out = 160 um the diagonal sides of a 5 um track run 60.5 um beside the next turn and come
+# out 5.003 um wide, so TM2.bR needs 5 um there; 4.995 um is the widest track at 2 um.
+@pytest.mark.parametrize("values", [{"width_um": 2.0, "space_um": 2.0}, {"width_um": 4.995, "space_um": 2.0},
                                     {"width_um": 5.005, "space_um": 5.0}])
 def test_at_each_limit_draws(values, kit):
     layout = db.Layout()
@@ -361,3 +364,16 @@ def test_range_corners_draw(tmp_path):
     for name in names:
         assert (tmp_path / "cells" / f"{name}.spice").read_text() == \
             (DESIGN.parents[1] / "cells" / "spirals" / f"{name}.spice").read_text()
+
+
+def test_a_track_whose_diagonal_comes_out_wide_needs_the_wide_space():
+    # at w = 5 um an octagon's diagonal sides are drawn 5.003 um wide, a wide line under TM2.bR
+    assert spiral.SpiralGeometry(4, 5.0, 5.0, 150.0).diagonal_um == pytest.approx(5.0028, abs=1e-4)
+    # the second turn's sides at d_out = 150 um: (150 - 2 x 7) tan(22.5 deg) = 56.3 um, over the 50 um run
+    with pytest.raises(ValueError, match="run 56.3 um beside the next turn"):
+        spiral.SpiralGeometry(4, 5.0, 2.0, 150.0)
+    # at d_out = 130 um they are (130 - 14) tan(22.5 deg) = 48.0 um, under it
+    assert spiral.SpiralGeometry(4, 5.0, 2.0, 130.0).side_um(116.0) == pytest.approx(48.05, abs=0.01)
+    # 4.995 um stays under 5 um on the diagonal, and a square has no diagonal sides
+    assert spiral.SpiralGeometry(4, 4.995, 2.0, 150.0).diagonal_um < 5.0
+    assert spiral.SpiralGeometry(4, 5.0, 2.0, 150.0, "square").width_um == 5.0

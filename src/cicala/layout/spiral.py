@@ -80,6 +80,15 @@ class SpiralGeometry:
         return _plan(self).landed
 
     @property
+    def diagonal_um(self):
+        """Width of the diagonal sides as drawn: up to a grid step wider than w."""
+        return ceil_grid(to_dbu(self.width_um) * ROOT2) / ROOT2 * DBU_UM
+
+    def side_um(self, across_um):
+        """Side length of the shape at a distance across flats."""
+        return across_um * math.tan(math.pi / SHAPES[self.shape][0])
+
+    @property
     def inner_um(self):
         """d_in across flats."""
         return self.outer_um - 2 * self.turns * self.width_um - 2 * (self.turns - 1) * self.space_um
@@ -104,10 +113,18 @@ class SpiralGeometry:
             raise ValueError(f"width_um = {self.width_um}: under the TopMetal2 minimum width of {min_width} um (TM2.a)")
         if self.space_um < min_space:
             raise ValueError(f"space_um = {self.space_um}: under the TopMetal2 minimum space of {min_space} um (TM2.b)")
-        wide, wide_space = kit.drc_rule("TM2_bR_w"), kit.drc_rule("TM2_bR")
+        # An octagon's diagonal sides come out up to a grid step wider than w, so a 5 um track is
+        # a wide line there. It needs the wide space where it runs beside the next turn for more
+        # than the rule's run, which the second turn's outer side bounds.
+        wide, wide_space, run = kit.drc_rule("TM2_bR_w"), kit.drc_rule("TM2_bR"), kit.drc_rule("TM2_bR_cr")
         if self.width_um > wide and self.space_um < wide_space:
             raise ValueError(f"width_um = {self.width_um} with space_um = {self.space_um}: TopMetal2 wider than "
                              f"{wide} um needs a space of at least {wide_space} um (TM2.bR)")
+        beside = self.side_um(self.outer_um - 2 * (self.width_um + self.space_um))
+        if self.shape == "octagon" and self.diagonal_um > wide and self.space_um < wide_space and beside > run:
+            raise ValueError(f"width_um = {self.width_um} with space_um = {self.space_um}: the diagonal sides are "
+                             f"drawn {self.diagonal_um:.4f} um wide and run {beside:.1f} um beside the next turn, "
+                             f"so they need a space of at least {wide_space} um (TM2.bR)")
 
         if self.inner_um <= 0:
             raise ValueError(f"d_in = {self.inner_um:.3f} um: {self.turns} turns of {self.width_um} um at "
@@ -116,9 +133,8 @@ class SpiralGeometry:
         if self.sweep:
             return
 
-        # The diagonal sides are drawn up to a grid step wider than w.
         widest = kit.drc_rule("Slt_c")
-        diagonal = ceil_grid(to_dbu(self.width_um) * ROOT2) / ROOT2 * DBU_UM
+        diagonal = self.diagonal_um
         if (self.shape == "octagon" and diagonal > widest) or self.width_um > widest:
             raise ValueError(f"width_um = {self.width_um}: the diagonal sides are {diagonal:.4f} um wide, over the "
                              f"{widest} um that TopMetal2 may have without slits (Slt.c)")
@@ -595,6 +611,16 @@ def via_array(plan, kit):
 
 
 def shield_metal(plan):
+    """The Metal1 that the cell draws for the shield: the planned shield."""
+    return shield_plan(plan)
+
+
+def planned_shield(geometry):
+    """The shield as planned for a geometry, centred at the origin, for the rules to count its slots."""
+    return shield_plan(_plan(geometry))
+
+
+def shield_plan(plan):
     """Metal1 shield: fingers in four quadrants on spines broken at the top right corner."""
     reach = plan.reach + to_dbu(SHIELD_OVERHANG_UM)
     spine, finger, slot = to_dbu(SPINE_UM), to_dbu(FINGER_UM), to_dbu(SLOT_UM)

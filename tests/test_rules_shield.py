@@ -1,0 +1,216 @@
+import math
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from cicala.kit import load_kit
+from cicala.layout import spiral as drawing
+from cicala.layout import top
+from cicala.rules import shield
+from cicala.rules.layout import Flat, RuleError
+
+RECORD = Path(__file__).resolve().parents[1] / "designs" / "tia150.sized.toml"
+FIRST_CUT = drawing.SpiralGeometry(4, 5.0, 2.0, 130.0)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("views")
+    top.write(RECORD, folder)
+    return folder / "tia.gds"
+
+
+def findings(path, geometry=None):
+    flat = Flat(path, "tia" if geometry is None else None)
+    return {finding.figure.split(" ")[0]: finding
+            for finding in shield.measure(flat, geometry or drawing.read_design(RECORD))}
+
+
+def edited(source, target, kit, change):
+    """A flat copy of tia with its Metal1 passed through change(metal1, marker) in um boxes."""
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.cell("tia")
+    cell.flatten(True)
+    metal1 = layout.layer(*kit.layer("Metal1"))
+    marker = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("IND")))).merged()
+    region = db.Region(cell.shapes(metal1)).merged()
+    cell.shapes(metal1).clear()
+    cell.shapes(metal1).insert(change(region, marker))
+    layout.write(str(target))
+    return target
+
+
+def box(*corners_um):
+    return db.Region(db.Box(*(round(value * 1000) for value in corners_um)))
+
+
+# the block as built
+
+def test_the_block_holds_every_figure(built):
+    found = findings(built)
+    assert found["coverage"].holds and found["coverage"].value > 90
+    assert found["slots"].holds and found["slots"].value == found["slots"].limit > 0
+    assert found["fingers"].value == 0 and found["fingers"].holds
+    assert found["loops"].value == 0 and found["loops"].holds
+
+
+def test_footprint_and_coverage_against_a_hand_calculation(built):
+    flat = Flat(built, "tia")
+    marker = shield.marker_of(flat)
+    area = shield.footprint(flat, marker).area() * 1e-6
+    # a regular octagon 89.5 um across flats: 2 (sqrt 2 - 1) d^2 = 6,636 um2
+    assert area == pytest.approx(2 * (math.sqrt(2) - 1) * 89.5 ** 2, rel=0.03)
+    # The closed shield leaves open a strip along each of the four half-diagonals, each as long as the
+    # octagon's corner radius, 44.75 / cos 22.5 = 48.44 um. Fingers stop ceil(0.8 / sqrt 2) = 0.57 um short
+    # of the diagonal at their far corner, a mean of 0.57 + 0.5 um across the finger, so each quadrant's
+    # side of the strip is 1.07 x cos 45 = 0.76 um wide and the strip 1.51 um: 4 x 48.44 x 1.51 = 293 um2
+    # of 6,636, or 95.6 percent covered.
+    coverage = findings(built)["coverage"].value
+    assert coverage == pytest.approx(95.6, abs=2.0)
+
+
+# the two shield faults, on a copy of the layout
+
+def test_a_deleted_shield_fails(built, tmp_path, kit):
+    found = findings(edited(built, tmp_path / "bare.gds", kit, lambda metal, marker: metal - marker))
+    assert found["coverage"].value == 0 and not found["coverage"].holds
+    assert not found["slots"].holds
+
+
+def test_closed_slots_fail(built, tmp_path, kit):
+    def close(metal, marker):
+        inside = metal & marker
+        return (metal - marker) + inside.sized(500).sized(-500)
+
+    found = findings(edited(built, tmp_path / "closed.gds", kit, close))
+    assert found["coverage"].holds
+    assert found["slots"].value < found["slots"].limit / 10 and not found["slots"].holds
+    # a plate under the centre carries eddy current as a loop would
+    assert not found["loops"].holds
+
+
+# R10 and S1: a quadrant cut from VSS, and a ring that closes through the core
+
+def spine_cut(metal, marker):
+    """The right spine cut just above the bottom spine, where no finger joins it."""
+    frame = (metal & marker).bbox()
+    right, bottom = frame.right / 1000, frame.bottom / 1000
+    spine = drawing.SPINE_UM
+    return metal - box(right - spine - 0.1, bottom + spine, right + 0.1, bottom + spine + 0.5)
+
+
+def test_a_quadrant_cut_from_vss_fails(built, tmp_path, kit):
+    found = findings(edited(built, tmp_path / "cut.gds", kit, spine_cut))
+    planned = shield.fingers(drawing.planned_shield(drawing.read_design(RECORD)), drawing.DBU_UM)
+    assert found["fingers"].value == planned // 4
+    assert not found["fingers"].holds
+    assert "1 shield pieces off the VSS net" in found["fingers"].note
+
+
+def test_one_finger_cut_from_vss_is_just_past_the_limit(built, tmp_path, kit):
+    def one(metal, marker):
+        # the shield is square about the marker's centre; its left edge is the mirror of its right
+        frame, centre = (metal & marker).bbox(), marker.bbox().center()
+        left, middle = (2 * centre.x - frame.right) / 1000, centre.y / 1000
+        # the left spine's fingers start at its inner edge; cut the one that covers the middle height
+        probe = metal & marker & box(left + 2.5, middle - 2, left + 3, middle + 2)
+        finger = next(piece for piece in probe.each() if piece.bbox().height() == drawing.FINGER_UM * 1000)
+        low, high = finger.bbox().bottom / 1000, finger.bbox().top / 1000
+        return metal - box(left + drawing.SPINE_UM, low - 0.01, left + drawing.SPINE_UM + 0.3, high + 0.01)
+
+    found = findings(edited(built, tmp_path / "finger.gds", kit, one))
+    assert found["fingers"].value == 1 and not found["fingers"].holds
+
+
+RING = [(-26, 50.5, -25, 120), (-26, 119, 120, 120), (119, -6, 120, 120), (-26, -6, 120, -5), (-26, -6, -25, 37)]
+STUBS = [(-26, 50.5, -22.5, 51.2), (-26, 36.2, -22.5, 36.9)]
+
+
+def test_a_ring_closed_through_the_core_fails(built, tmp_path, kit):
+    # The left side is open between y 37 and 50.5; the ring closes only through the core's VSS
+    # strips at y 36.07 to 37.07 and 50.375 to 51.375, which join inside tia_core.
+    def ring(metal, marker):
+        for corners_um in RING + STUBS:
+            metal += box(*corners_um)
+        return metal
+
+    found = findings(edited(built, tmp_path / "ring.gds", kit, ring))
+    assert found["loops"].value == 1 and not found["loops"].holds
+
+
+def test_a_ring_open_at_the_core_holds(built, tmp_path, kit):
+    def ring(metal, marker):
+        for corners_um in RING + STUBS[1:]:
+            metal += box(*corners_um)
+        return metal
+
+    found = findings(edited(built, tmp_path / "open.gds", kit, ring))
+    assert found["loops"].value == 0 and found["loops"].holds
+
+
+# coverage just past and just inside its limit, on a drawn square
+
+def plate(path, kit, covered):
+    """A 100 um TopMetal2 plate in a marker, with a Metal1 shield over the given fraction of it."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("tia")
+    cell.shapes(layout.layer(*kit.layer("IND"))).insert(db.Box(0, 0, 120000, 120000))
+    cell.shapes(layout.layer(*kit.layer("TopMetal2"))).insert(db.Box(10000, 10000, 110000, 110000))
+    cell.shapes(layout.layer(*kit.layer("Metal1"))).insert(db.Box(10000, 10000, 110000, 10000 + round(covered * 1e5)))
+    cell.shapes(layout.layer(*kit.layer("Metal1", "text"))).insert(db.Text("VSS", db.Trans(20000, 15000)))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("covered, holds", [(0.89, False), (0.91, True)])
+def test_coverage_just_past_and_just_inside(tmp_path, kit, covered, holds):
+    found = findings(plate(tmp_path / "plate.gds", kit, covered), FIRST_CUT)
+    assert found["coverage"].value == pytest.approx(100 * covered, abs=0.1)
+    assert found["coverage"].holds is holds
+
+
+# inputs that the rule can't read
+
+def test_no_marker_is_an_error(tmp_path, kit):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("tia")
+    cell.shapes(layout.layer(*kit.layer("TopMetal2"))).insert(db.Box(0, 0, 1000, 1000))
+    layout.write(str(tmp_path / "bare.gds"))
+    with pytest.raises(RuleError, match="IND"):
+        shield.measure(Flat(tmp_path / "bare.gds"), FIRST_CUT)
+
+
+def test_no_vss_label_is_an_error(tmp_path, kit):
+    path = plate(tmp_path / "plate.gds", kit, 0.95)
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.cell("tia").shapes(layout.layer(*kit.layer("Metal1", "text"))).clear()
+    layout.write(str(path))
+    with pytest.raises(RuleError, match="no VSS label"):
+        shield.measure(Flat(path), FIRST_CUT)
+
+
+@pytest.mark.parametrize("content, words", [(None, "no such file"), (b"not a layout", "not a readable GDS")])
+def test_a_missing_or_garbled_file_is_an_error(tmp_path, content, words):
+    path = tmp_path / "tia.gds"
+    if content is not None:
+        path.write_bytes(content)
+    with pytest.raises(RuleError, match=words):
+        Flat(path)
+
+
+def test_an_empty_layout_is_an_error(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("tia")
+    layout.write(str(tmp_path / "empty.gds"))
+    with pytest.raises(RuleError, match="empty"):
+        Flat(tmp_path / "empty.gds")

@@ -136,8 +136,13 @@ core keeps its devices 5 um left of it.
 
 ## The generator's range
 
-The optimiser may draw 2 to 6 turns with w from 2 um to 29.995 um and s from 2 um (5 um over a
-5 um track, TM2.bR). The generator refuses anything wider, because an octagon's diagonal
+The optimiser may draw 2 to 6 turns with w from 2 um to 29.995 um and s from 2 um, or from 5 um
+where a drawn side wider than 5 um runs beside the next turn for more than 50 um (TM2.bR). The
+diagonal sides of an octagon come out up to a grid step wider than w, 5.003 um at w = 5 um, so
+at a 2 um space the generator refuses w = 5 um once the second turn's sides pass 50 um
+(d_out over about 135 um). The own spacing rule found this (`doc/rules.md`): the generator
+once drew such spirals, whose diagonal sides broke TM2.bR. It refuses anything wider than
+29.995 um, because an octagon's diagonal
 sides are rounded up to the grid and at w = 30 um come to 30.003 um, over the 30 um that
 TopMetal2 may have without slits (Slt.c). It also refuses a marker over 400 um, the largest
 GatPoly nofill block (GFil.i), so 6 turns of the widest track do not fit. Six corners of this
