@@ -238,10 +238,11 @@ The cases of the second review were found by reading the plan and the specificat
      - The shield rule runs on the flattened ``tia``: every finger connects to the VSS
        port, and no VSS metal, the core's included, closes a loop around the spiral's
        centre. A failing case for each.
-     - Not built yet: the own shield rule is on ``signoff/pending`` with this rule in its
-       reason. ``tests/test_spiral.py`` holds, for the ``spiral`` cell alone, that every
-       shield finger joins the Metal1 that reaches the core's edge and that no shield metal
-       encloses the centre.
+     - ``cicala.rules.shield`` in ``make rules`` on every CI run (``doc/rules.md``).
+       ``tests/test_rules_shield.py`` cuts a quadrant's spine and a single finger from VSS,
+       and adds an outer ring that closes only through the core's VSS strips, on copies of
+       ``tia``: the rule fails each, and holds on the same ring left open at the core. The
+       faults ``shield_deleted`` and ``shield_slots_closed`` in ``signoff/tia.toml``.
 
 Findings of the first measured run
 ----------------------------------

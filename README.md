@@ -47,6 +47,8 @@ refreshes the committed schematics.
 after a change of the record. `make model` prints L, R, Q and the self-resonance of the drawn
 spiral against frequency and plots them in `build/model/`, `make check-model` runs the spiral
 model's own tests, and `make benchmark` times the model, the Greenhouse check, the tables, the fast model and one whole sizing on two cores.
+`make rules` runs the own layout rules (ground shield, LU.b, wide-line spacing) on `tia` and the
+range's corner spirals and writes a report a layout to `build/rules/`; CI runs it.
 `make greenhouse` draws the 72 points of the Greenhouse sweep, reads each back from its GDS,
 sums it by the Greenhouse method and writes `doc/greenhouse.md`. `make spirals` draws six
 corners of the spiral generator's range as standalone cells and runs the kit's DRC and LVS
@@ -87,7 +89,7 @@ netgen and KLayout, and the kit under `PDK_ROOT` (ihp-sg13g2), are taken from th
 `signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record that `make size` wrote:
 DRC and LVS of `tia_core` and `tia`, every row of the specification at tt, ss_hot, ff_cold
 and ss_hot_bcs on the extracted netlist, both mismatch rows over 40 samples, the three circuit
-faults and the three spiral-model faults. The block measures 136.42 um x 113.5 um (15,484 um2,
+faults, the three spiral-model faults and the two ground-shield faults. The block measures 136.42 um x 113.5 um (15,484 um2,
 against 25,515 um2 for the first cut of the design review). Its tightest rows are the
 transimpedance at ss_hot_bcs, 54.61 dBOhm against 54, and the bandwidth at ss_hot, 5.93 GHz
 against 5 (`doc/design.md`). All ten crossings of the corner set meet every row
@@ -100,7 +102,8 @@ range, which pass the kit's DRC and LVS in CI. The spiral model carries the curr
 the square, hexagon and octagon and the general polygon, the skin and eddy loss in a fitted
 R-L ladder, and the substrate network for a spiral without a shield. The Greenhouse check compares
 the current sheet with an independent sum over the generator's own GDS at all 72 sweep points,
-and six of them differ by more than 6 percent (`doc/greenhouse.md`). The own layout rules and the views are not built yet. Each of those, and each listed
+and six of them differ by more than 6 percent (`doc/greenhouse.md`). `make rules` measures the ground shield, LU.b and the wide-line spacing on `tia` and the six
+corner spirals, and every rule holds (`doc/rules.md`). The views are not built yet. Each of those, and each listed
 miss, stands in `signoff/pending`.
 `doc/design.md` describes the block and its figures, `doc/sizing.md` its sizing, `doc/tradeoff.md` the area
 against the bandwidth target, `doc/model.md` the spiral model, and

@@ -128,9 +128,9 @@ running across the spiral's current in each of the four quadrants. The fingers o
 are joined by a 2 um spine along its outer edge, and the spines are broken at the top right
 corner, so that the merged shield is one piece with no hole around the centre. Note that the
 far quadrants reach VSS only through this Metal1, and that the core's VSS metal could close a
-loop around the spiral outside the cell, so the own shield rule (not written yet) must run on
-the flattened `tia`: every finger must reach the VSS port, and no VSS metal may encircle the
-centre. Fill-block
+loop around the spiral outside the cell, so the own shield rule runs on the flattened `tia`:
+every finger must reach the VSS port, and no VSS metal may encircle the centre
+(`doc/rules.md`). Fill-block
 shapes over the marker keep fill out of the inductor. No device layer enters the marker; the
 core keeps its devices 5 um left of it.
 
@@ -300,7 +300,8 @@ bandwidth by 13 percent.
 Three faults are planted in copies of the design record, and `signoff run` rebuilds the
 schematics, the layout and the extracted netlist from each (`make schematics pex`). Three more
 are planted in the spiral model's source, and each must fail a named test of
-`make check-model` (`doc/model.md`).
+`make check-model` (`doc/model.md`). The last two are planted in the spiral generator, and
+`make views rules` must fail the own shield rule on `tia` (`doc/rules.md`).
 
 | Fault | Must fail | Caught by, in the run below |
 |---|---|---|
@@ -310,6 +311,8 @@ are planted in the spiral model's source, and each must fail a named test of
 | square and octagon rows of Table 1 swapped | `test_each_shape_against_hand_calculation` | FAILED |
 | fill factor inverted | `test_fill_factor_against_hand_calculation` | FAILED |
 | eddy term dropped | `test_eddy_term_at_5_ghz_on_a_10_mohm_cm_substrate` | FAILED |
+| ground shield deleted | `rules: FAIL tia shield: coverage of the spiral's footprint` | coverage 0 percent |
+| shield slots closed | `rules: FAIL tia shield: slots` | 0 slots of 204 planned, and a plate under the centre |
 
 The kept design leans on its peaking for bandwidth, so one turn less costs it 24 to 37 percent
 of its bandwidth at ss_hot, more than the first cut lost (4.63 GHz with its innermost turn
