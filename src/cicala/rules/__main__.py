@@ -24,8 +24,8 @@ class Target:
     transistors: bool
 
 
-def targets(record, spirals):
-    found = [Target("tia", Path("build/gds/tia.gds"), "tia", drawing.read_design(record), True)]
+def targets(record, gds, spirals):
+    found = [Target("tia", Path(gds), "tia", drawing.read_design(record), True)]
     for corner in corners.CORNERS:
         found.append(Target(corner.name, Path(spirals) / f"{corner.name}.gds", corner.name, corner.geometry(),
                             False))
@@ -75,6 +75,7 @@ def check(target):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cicala.rules", description=__doc__)
     parser.add_argument("--record", default="designs/tia150.sized.toml", help="the record that tia is drawn from")
+    parser.add_argument("--gds", default="build/gds/tia.gds", help="the GDS of tia")
     parser.add_argument("--spirals", default="build/spirals", help="folder of the corner spirals' GDS")
     parser.add_argument("--build", default="build/rules", help="folder of the reports")
     parser.add_argument("--only", nargs="+", help="layouts to check, by name")
@@ -82,7 +83,7 @@ def main(argv=None):
 
     started = time.monotonic()
     try:
-        chosen = targets(options.record, options.spirals)
+        chosen = targets(options.record, options.gds, options.spirals)
     except (ValueError, OSError) as error:
         print(f"rules: FAIL: {error}", file=sys.stderr)
         return 1
