@@ -343,8 +343,11 @@ from a limit.
 
 `signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record of `doc/sizing.md`. DRC and
 LVS pass for `tia_core` and `tia`, pex and every bench run on the extracted netlist at tt,
-ss_hot, ff_cold and ss_hot_bcs, and the six faults are caught. These are the figures of that
-run (outside CI, on the tree committed as fd0de8f, 2026-12-25; `.ci/run` repeats it):
+ss_hot, ff_cold and ss_hot_bcs, and the faults are caught. These are the figures of the run
+on the tree committed as fd0de8f (outside CI, 2026-12-25), which caught six faults of six.
+The two shield faults came with the own layout rules. The run on the tree then committed as
+3d7c5f8 caught eight of eight with the same figures, and CI on edf9ff8 did too. `.ci/run`
+repeats it on every landing:
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|
