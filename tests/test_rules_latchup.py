@@ -1,16 +1,12 @@
 import math
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from cicala.kit import load_kit
-from cicala.layout import top
 from cicala.rules.latchup import distances, measure
 from cicala.rules.layout import Flat, RuleError
 
-ROOT = Path(__file__).resolve().parents[1]
-RECORD = ROOT / "designs/tia150.sized.toml"
 KIT = load_kit()
 
 
@@ -127,10 +123,8 @@ def test_no_activ(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def tia(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("views")
-    top.write(RECORD, folder)
-    return Flat(folder / "tia.gds", "tia")
+def tia(tia_gds):
+    return Flat(tia_gds, "tia")
 
 
 def test_tia_by_hand(tia):

@@ -4,17 +4,14 @@ import klayout.db as db
 import pytest
 
 from cicala.kit import load_kit
-from cicala.layout import top
 from cicala.rules.__main__ import main
 
 RECORD = Path(__file__).resolve().parents[1] / "designs" / "tia150.sized.toml"
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("views")
-    top.write(RECORD, folder)
-    return folder / "tia.gds"
+def built(tia_gds):
+    return tia_gds
 
 
 def run(tmp_path, *arguments):

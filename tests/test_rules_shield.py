@@ -6,7 +6,6 @@ import pytest
 
 from cicala.kit import load_kit
 from cicala.layout import spiral as drawing
-from cicala.layout import top
 from cicala.rules import shield
 from cicala.rules.layout import Flat, RuleError
 
@@ -20,10 +19,8 @@ def kit():
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("views")
-    top.write(RECORD, folder)
-    return folder / "tia.gds"
+def built(tia_gds):
+    return tia_gds
 
 
 def findings(path, geometry=None):

@@ -1,16 +1,10 @@
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
 from cicala.kit import load_kit
-from cicala.layout import corners, top
+from cicala.layout import corners
 from cicala.rules import spacing
 from cicala.rules.layout import Flat, RuleError
-
-ROOT = Path(__file__).resolve().parents[1]
-TIA = ROOT / "build/gds/tia.gds"
-RECORD = ROOT / "designs/tia150.sized.toml"
 
 
 @pytest.fixture(scope="module")
@@ -144,13 +138,8 @@ def test_layer_without_a_wide_rule(tmp_path, kit):
 # real layouts
 
 @pytest.fixture(scope="module")
-def tia(tmp_path_factory):
-    """build/gds/tia.gds as make views writes it, or the same block drawn afresh from the record."""
-    if TIA.is_file():
-        return TIA
-    folder = tmp_path_factory.mktemp("views")
-    top.write(RECORD, folder)
-    return folder / "tia.gds"
+def tia(tia_gds):
+    return tia_gds
 
 
 def test_metal1_space_on_tia_against_a_hand_measurement(tia, kit):
