@@ -341,3 +341,150 @@ was checked against the reviewer's runs before the plan was changed again; no li
        signoff/tia.toml ac --corner ss_hot_bcs --samples 40``). Its sigma there is 0.203 dB,
        twice the first winner's, so the 0.3 dB of room is 1.5 sigma for it; the room does
        not follow the design's own spread.
+
+Runs of the sized block and review of the robust sizing plan
+------------------------------------------------------------
+
+R12 to R15 were found by running the signed-off block (main at 652a6e1) outside CI: its
+extracted netlist through ``signoff sim`` with 40 mismatch samples, an independent filament
+sum of the record's spiral, and the optimiser at other seeds. T1 to T5 were then found in the
+changed plan by one fresh reviewer who had only the requirements and the plan. No limit moved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R12
+     - high
+     - The corner set crossed the supply only at ff. At ss, 85 C and 1.14 V with bcs
+       passives the block gives 53.97 dBOhm, and 53.76 dBOhm in the worst of 40 samples,
+       under the 54 dBOhm row. With wcs passives at the same point it reaches 5.77 GHz
+       nominal, but its worst sample drops to 4.86 GHz.
+     - The sizing and the crossing runs use the whole cube of 135 points (the plan, section
+       1.4). The two slow crossings at low supply are named, kept in CI with mismatch rows
+       and held by the optimiser.
+     - ``signoff run`` with the project rows ``transimpedance_low_supply`` and
+       ``transimpedance_low_supply_mismatch`` on the kept corner ``ss_hot_bcs`` at 1.14 V,
+       and ``bandwidth_low_supply`` and ``bandwidth_low_supply_mismatch`` on ``ss_hot`` at
+       1.14 V (40 samples for each mismatch row). ``make crossings`` runs the corner set's
+       ``ss_hot_low`` and ``ss_hot_low_bcs``, and ``make cube`` (``doc/cube.md``) prints the
+       worst point of each row over the 135 points of the cube. The sizing against these
+       cases is not built yet (issue 23).
+   * - R13
+     - high
+     - Mismatch was held at tt only, where its spread is smallest. At ss_hot the worst of 40
+       samples reads 5.08 GHz against 5.93 GHz nominal. The fixed room at the crossings (4
+       percent and 0.3 dB) came from the spread of an earlier design at tt. The response
+       runs flat just above its -3 dB line, so a tenth of a decibel can shift the bandwidth
+       by a gigahertz.
+     - The specification's mismatch rows are run at tt, ss_hot and ff_cold with the same
+       limits. The room for mismatch is taken from the drops measured on extracted designs,
+       and a level guard keeps the response above its -3 dB line up to 5 GHz (the plan,
+       section 5).
+     - The specification's mismatch rows ``transimpedance_mismatch`` and
+       ``bandwidth_mismatch``, held at tt, ss_hot and ff_cold in ``signoff run``. The room
+       for mismatch from measured drops is not built yet (issue 23), and its planned tests
+       cover the room's pick and the level guard.
+   * - R14
+     - high
+     - The block meets the bandwidth row only with the current-sheet inductance. At the
+       read-back geometry of the record's spiral the current sheet gives 3.249 nH, while the
+       project's Greenhouse sum gives 3.017 nH and an independent filament sum 3.020 nH. That
+       filament sum lies within 1 percent of IHP's field solution for a 2-turn octagon. With
+       the Greenhouse inductance the block gives 5.48 GHz at ss_hot, and 4.60 GHz in its
+       worst sample.
+     - A slow spiral with the Greenhouse inductance becomes a corner of its own, kept in CI
+       with its mismatch row, and the optimiser holds it (the plan, sections 1.4 and 2.4).
+     - ``signoff run`` at the kept corner ``ss_hot_slow_spiral`` (ss_hot with ``spiral_l``
+       = 1) and the project row ``bandwidth_slow_spiral_mismatch`` (40 samples).
+       ``tests/test_spiral_corners.py::test_each_setting_moves_the_extracted_spiral`` (one AC
+       point of the extracted netlist's spiral through ``signoff sim`` at each setting) and
+       ``test_slow_spiral_inductance_against_greenhouse``. The optimiser's hold on this
+       corner is not built yet (issue 23).
+   * - R15
+     - high
+     - The least area depends on the seed. Seeds 1, 2 and 3 give 16,051, 19,073 and 13,462
+       um2 in the fast model, and seed 7 keeps a design of 26,808 um2, against 15,484 um2 for
+       the committed seed. Every kept design of the tradeoff ends on the range's bound of 6
+       turns.
+     - The search runs one study for each turn count and then a deterministic descent, and
+       the range of turns goes up to 8 (the plan, section 5).
+     - Not built yet (issue 24). The planned cover is the descent's five-start test in CI and
+       five seeds under ``make benchmark``. Until then the listed miss
+       ``cicala:tests:optimiser:seed_spread`` stands on ``signoff/pending``.
+   * - T1
+     - high
+     - The planned slow spiral took the larger capacitance, but below the SRF more
+       capacitance at PK adds bandwidth. With the Greenhouse inductance and 98 fF (the sum of
+       Magic's coefficients) ss_hot gives 6.16 GHz, above the block's present 5.93 GHz. With
+       the current-sheet inductance the same capacitance raises the peaking at ff_cold from
+       0.16 to 0.50 dB and pulls the SRF down to about 14 GHz. The extracted netlist also
+       carries the shunt capacitors as plain elements beside an instance with shunt=0, so a
+       model parameter could move only L there.
+     - Two spiral corners. The slow one, for bandwidth, pairs the Greenhouse inductance with
+       the model's capacitance. The fast one, for peaking and the SRF, pairs the current-sheet
+       inductance with Magic's extracted capacitance without the fill-block layers. Two model
+       parameters select them, and the subcircuit adds the capacitance difference at LA and
+       LB whatever shunt is set to (the plan, sections 1.4 and 2.4).
+     - The model parameters ``spiral_l`` and ``spiral_c``, with the capacitance difference
+       added at LA and LB whatever shunt is.
+       ``tests/test_spiral_corners.py::test_each_setting_moves_the_extracted_spiral`` and
+       ``test_fast_spiral_capacitance_against_magic``. The kept corners
+       ``ss_hot_slow_spiral`` and ``ff_cold_fast_spiral`` in ``signoff run``.
+   * - T2
+     - high
+     - Three sigmas of room is less than mismatch takes. At ss_hot the worst sample sits 3.8
+       sigma under the nominal (5.93 against 5.08 GHz). The samples raise the 100 MHz
+       transimpedance, so the level at 5 GHz falls from 0.70 to 0.06 dB above the -3 dB line,
+       a larger drop than the planned 0.5 dB. The five candidates were one design (15,484 to
+       15,489 um2) and would all fail together, and the plan gave no next step.
+     - The room is the measured drop from the nominal to the worst sample, with three sigmas
+       as a floor, and the candidates come from at least two turn counts. When all five fail,
+       the room is raised to the drop measured on them and the search runs again, for at
+       most three rounds (the plan, section 5).
+     - Not built yet (issue 23). The planned tests cover the room's pick, with unequal values
+       in both orders, and the rerun, and the sizing report will print the rounds.
+   * - T3
+     - high
+     - At 1.26 V, which is inside the cube, the block draws 10.07 mA at ff, 85 C with bcs
+       passives (9.25 mA at 1.2 V), over the 10 mA row. The peaking at ff, -40 C, 1.26 V, bcs
+       is 0.18 dB, more than at the crossing named for peaking. No member of the constraint
+       set was at 1.26 V, and the cube was read only after a record had been kept.
+     - The supply current and the peaking are crossed at 1.26 V, and the current crossing is
+       kept in CI. Every candidate is checked over the whole cube before its record is
+       written (the plan, section 1.4).
+     - ``signoff run`` with the project row ``supply_current_high_supply`` on the kept
+       corner ``ff_hot`` (ff, 85 C, bcs) at 1.26 V. The corner set's ``ff_hot_high`` and
+       ``ff_cold_high`` crossings are run by ``make crossings``, and the cube by ``make
+       cube``, with ``tests/test_cube.py``. The rejection
+       of a candidate that misses one point of the cube is not built yet (issue 23).
+   * - T4
+     - medium
+     - The budgets did not close. The cube needs tables for 15 process and temperature
+       pairs, and only 7 were built. One trial costs about 95 ms with both spiral corners,
+       so seven studies of 1,500 trials and the five candidates leave about 50 s for the
+       descent in 10 minutes on 4 cores. Five whole sizings in CI would take about 40 minutes
+       on 2 cores.
+     - The tables cover the cube's 15 pairs. The inputs set a trial count per study and a
+       cap on the descent, and Greenhouse values are cached. Five seeds run under ``make
+       benchmark``, and CI runs a deterministic descent from five starts instead (the plan,
+       sections 4, 5 and 9).
+     - ``make tables`` builds the 15 process and temperature pairs of the cube. The trial
+       count per study, the descent's cap and ``make benchmark`` of a whole sizing are not
+       built yet (issue 24).
+   * - T5
+     - low
+     - The planned package order (kit, model, circuit, sizing, layout and the rest) allowed
+       no import of a later package, and the flow cannot keep to it. The search draws and
+       extracts, the area estimate reads the generators, and the core generator reads the
+       design record.
+     - Kit and record come first, then model, layout, circuit, characterise, sizing, rules
+       and views, and the fast model takes the spiral's pi model as an input (the plan,
+       section 10).
+     - Not built yet (issue 25). The planned test is an import check over ``src/cicala``
+       that finds no cycle and no import of a later package.

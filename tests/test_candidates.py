@@ -76,12 +76,12 @@ def test_result_with_an_error_is_never_a_pass():
     assert judge(result, {"op.idd_ma": Limit("op.idd_ma", "max", 10, "mA")})
 
 
-# slow: draws, extracts and simulates the first-cut record at all 13 members, about half a minute, against
+# slow: draws, extracts and simulates the first-cut record at every member, about half a minute, against
 # the crossings of its signed-off block (doc/crossings.md at be9f620)
 def test_first_cut_record_against_its_signed_off_build(tmp_path):
     result = check(ROOT / "tests" / "cases" / "first_cut.sized.toml", tmp_path / "first_cut")
     assert result.error is None
-    assert len(result.figures) == 13
+    assert sorted(result.figures) == sorted(member.name for member in load_corner_set())
     assert result.figures["ss_hot_bcs"]["ac.zt_db"] == pytest.approx(53.32, rel=0.005)
     assert result.figures["tt"]["ac.bw_ghz"] == pytest.approx(6.796, rel=0.005)
     assert result.drawn_area_um2 > 0

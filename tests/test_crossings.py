@@ -33,11 +33,16 @@ def test_each_crossing_once_and_no_specification_corner_twice(members):
     specified = [corner["name"] for corner in tomllib.loads((ROOT / written["include"]).read_text())["corner"]]
     own = [corner["name"] for corner in written["corner"]]
 
+    # the sign-off corners outside the corner set (the spiral's two readings) are written after the members
+    extra = [corner["name"] for corner in tomllib.loads((ROOT / CONFIG).read_text())["corner"]
+             if corner["name"] not in {member.name for member in members}]
+    assert extra == ["ss_hot_slow_spiral", "ff_cold_fast_spiral"]
+
     assert written["name"] != "tia"
-    assert own == [member.name for member in members if member.kind == "crossing"]
-    assert [member.name for member in added] == own
-    assert sorted(own + specified) == sorted(member.name for member in members)
-    assert len(own + specified) == len(set(own + specified)) == 13
+    assert own == [member.name for member in members if member.kind == "crossing"] + extra
+    assert [member.name for member in added] == own[:len(own) - len(extra)]
+    assert sorted(own + specified) == sorted([member.name for member in members] + extra)
+    assert len(own + specified) == len(set(own + specified)) == 19
 
 
 def test_configuration_keeps_the_sign_off_cells_and_benches(members):

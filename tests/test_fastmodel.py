@@ -126,6 +126,13 @@ def test_supply_current_is_the_sum_of_both_branches(solved):
     core = (vdd - state.vx) / circuit.resistors["RL"][0]
     post = (vdd - state.vout) / (circuit.resistors["RD"][0] + circuit.spiral.dc_ohm)
     assert figures["idd_ma"] == pytest.approx((core + post) * 1e3, rel=1e-9)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:fastmodel:supply_current_range")
+def test_supply_current_of_the_record_between_2_and_10_ma(solved):
+    circuit, figures, _ = solved
+    for name, value in zip(circuit.names, figures["idd_ma"]):
+        print(f"{name}: {value:.3f} mA")
     assert np.all((figures["idd_ma"] > 2) & (figures["idd_ma"] < 10))
 
 

@@ -41,3 +41,29 @@ def test_unreadable_gds(tmp_path):
     path.write_bytes(b"not a stream file")
     with pytest.raises(MagicError, match="did not extract"):
         extract(path, "spiral", tmp_path / "magic")
+
+
+def test_a_floating_net_is_read_and_other_comments_fail(tmp_path):
+    # what Magic wrote for the spiral cell without its shield
+    path = tmp_path / "spiral.spice"
+    path.write_text("C0 SPIRAL sub 64.3973f **FLOATING\n")
+    assert total(capacitors(path), "SPIRAL") * 1e15 == pytest.approx(64.3973, rel=1e-9)
+    path.write_text("C0 SPIRAL sub 64.3973f **SHORTED\n")
+    with pytest.raises(MagicError, match=":1:"):
+        capacitors(path)
+
+
+def test_spiral_capacitance_without_fill_blocks(tmp_path):
+    import klayout.db as db
+
+    from cicala.kit import load_kit
+    from cicala.layout import spiral as drawing
+    from cicala.magic import spiral_capacitance
+
+    kit = load_kit()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = drawing.draw(layout, drawing.SpiralGeometry(4, 5.0, 2.0, 130.0), kit)
+    # the first-cut spiral: 89.4 fF without the fill-block layers, 26.3 fF with them
+    assert spiral_capacitance(cell, kit, tmp_path) * 1e15 == pytest.approx(89.4, rel=0.01)
+    assert any(layout.find_layer(*kit.layer(name, "nofill")) is not None for name in drawing.NOFILL)

@@ -34,8 +34,13 @@ def gds(tmp_path_factory, kit):
 
 
 @pytest.fixture(scope="module")
-def model(gds, kit):
-    return load_spiral(gds, kit)
+def model(gds, kit, tmp_path_factory):
+    return load_spiral(gds, kit, readings=tmp_path_factory.mktemp("readings"))
+
+
+def _unshielded(model, kit):
+    return dataclasses.replace(model_of(dataclasses.replace(model.spiral, shielded=False), kit),
+                               greenhouse_h=model.greenhouse_h, magic_f=model.magic_f)
 
 
 def test_read_back_equals_the_drawn_geometry(model):
@@ -110,6 +115,38 @@ def test_subcircuit_declares_the_deck_reading_and_scales_the_shunt(model):
                         ("R2", "n3 LB"), ("L2", "n3 LB"), ("Cs", "LA LB")):
         assert re.search(rf"^{name} {nodes} \S+$", text, re.M), name
 
+    # both spiral corners are off by default, and each moves only its own elements
+    assert ".param spiral_l=0 spiral_c=0" in text.splitlines()
+    assert len(re.findall(r"\*spiral_l\)\}$", text, re.M)) == 3
+    assert all(re.search(r"\*spiral_l\)\}$", line) for line in text.splitlines() if re.match(r"L[s12] ", line))
+    assert [line.split()[:3] for line in text.splitlines() if "spiral_c" in line and line[0] == "C"] == \
+        [["Cfast1", "LA", "SUB"], ["Cfast2", "LB", "SUB"]]
+
+
+def test_subcircuit_needs_both_second_readings(gds, kit, model):
+    with pytest.raises(ModelError, match="no Greenhouse or Magic reading"):
+        subcircuit(load_spiral(gds, kit), "spiral.gds")
+    with pytest.raises(ModelError, match="no Greenhouse or Magic reading"):
+        subcircuit(dataclasses.replace(model, magic_f=None), "spiral.gds")
+
+
+@pytest.mark.parametrize("magic_over_model", [1.4, 0.7])
+def test_fast_spiral_takes_the_larger_capacitance_in_either_order(model, magic_over_model):
+    found = dataclasses.replace(model, magic_f=model.shunt_f * magic_over_model)
+    expected = model.shunt_f * (magic_over_model - 1) if magic_over_model > 1 else 0.0
+    assert found.fast_extra_f == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_slow_spiral_scales_every_inductance_of_the_ladder(model):
+    scale = model.greenhouse_h / model.inductance_h
+    slow = model.ladder_at(1)
+    assert slow.series_h == pytest.approx(model.ladder.series_h * scale, rel=1e-12)
+    assert [henry for _, henry in slow.branches] == pytest.approx([henry * scale for _, henry in model.ladder.branches],
+                                                                  rel=1e-12)
+    assert slow.dc_ohm == model.ladder.dc_ohm and model.ladder_at(0) is model.ladder
+    with pytest.raises(ModelError, match="spiral_l = 2"):
+        model.ladder_at(2)
+
 
 def test_instance_line_runs_against_the_model(tmp_path, model):
     # The schematic's instance line against the emitted model: ngspice refuses actual
@@ -154,7 +191,7 @@ def _port(tmp_path, model, frequency):
 def test_port_impedance_against_a_second_simulation(tmp_path, gds, kit, model, shielded):
     # ngspice on the emitted subcircuit against the model's own port impedance, LB and SUB grounded
     if not shielded:
-        model = model_of(dataclasses.replace(model.spiral, shielded=False), kit)
+        model = _unshielded(model, kit)
     for frequency in (1e9, 5e9):
         figures = _port(tmp_path, model, frequency)
         expected = complex(model.port_impedance(frequency))
@@ -171,7 +208,7 @@ def test_substrate_network_against_hand_calculation():
 
 
 def test_unshielded_spiral_has_a_substrate_network(kit, model):
-    bare = model_of(dataclasses.replace(model.spiral, shielded=False), kit)
+    bare = _unshielded(model, kit)
     text = subcircuit(bare, "spiral.gds")
     assert len(re.findall(r"^(Cox|Csi|Rsi)[12] ", text, re.M)) == 6
     # over 11.63 um of oxide to the substrate, not 9.73 um to the shield

@@ -8,6 +8,9 @@ DEFAULT = Path(__file__).resolve().parents[2] / "designs" / "corners.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
 KINDS = ("spec", "crossing")
+# the spiral's readings: cicala's model, the slow spiral (Greenhouse L) and the fast one (Magic's C)
+SPIRALS = ("model", "slow", "fast")
+SPIRAL_PARAMS = {"model": {}, "slow": {"spiral_l": 1}, "fast": {"spiral_c": 1}}
 
 
 class CornerError(Exception):
@@ -24,6 +27,7 @@ class Corner:
     res: str
     cap: str
     why: str = ""
+    spiral: str = "model"
 
     @property
     def mos_corner(self):
@@ -35,13 +39,18 @@ class Corner:
         """Section of cornerRES.lib."""
         return f"res_{self.res}"
 
+    @property
+    def params(self):
+        """The spiral model's parameters that select this member's reading."""
+        return dict(SPIRAL_PARAMS[self.spiral])
+
 
 def _member(entry, path, index):
     where = f"{path}: member {index + 1}"
     missing = [key for key in ("name", "kind", "process", "temp", "vdd", "res", "cap") if key not in entry]
     if missing:
         raise CornerError(f"{where} has no {', '.join(missing)}")
-    unknown = sorted(set(entry) - {"name", "kind", "process", "temp", "vdd", "res", "cap", "why"})
+    unknown = sorted(set(entry) - {"name", "kind", "process", "temp", "vdd", "res", "cap", "why", "spiral"})
     if unknown:
         raise CornerError(f"{where} has the unknown keys {', '.join(unknown)}")
     if entry["kind"] not in KINDS:
@@ -52,6 +61,9 @@ def _member(entry, path, index):
     for key in ("res", "cap"):
         if entry[key] not in PASSIVES:
             raise CornerError(f"{where}: unknown {key} corner '{entry[key]}' (one of {', '.join(PASSIVES)})")
+    spiral = entry.get("spiral", "model")
+    if spiral not in SPIRALS:
+        raise CornerError(f"{where}: unknown spiral reading '{spiral}' (one of {', '.join(SPIRALS)})")
     try:
         temp, vdd = float(entry["temp"]), float(entry["vdd"])
     except (TypeError, ValueError):
@@ -59,7 +71,7 @@ def _member(entry, path, index):
     if not (-55 <= temp <= 125 and 0.9 <= vdd <= 1.5):
         raise CornerError(f"{where}: {temp:g} C or {vdd:g} V is outside the low-voltage devices' range")
     return Corner(str(entry["name"]), entry["kind"], entry["process"], temp, vdd, entry["res"], entry["cap"],
-                  str(entry.get("why", "")))
+                  str(entry.get("why", "")), spiral)
 
 
 def load_corner_set(path=DEFAULT):

@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 from cicala import gmid, wiring
-from cicala.corners import CornerError, load_corner_set
+from cicala.corners import SPIRALS, CornerError, load_corner_set
 from cicala.design import DesignError, load_design
 from cicala.kit import KitError, load_kit, read_rppd_model
 
@@ -108,23 +108,43 @@ class Spiral:
     def dc_ohm(self):
         return self.model.ladder.dc_ohm
 
-    def admittance(self, frequency_hz):
+    def admittance(self, frequency_hz, reading="model"):
+        """At cicala's model, the slow spiral (Greenhouse L) or the fast one (Magic's C), as the model file's
+        spiral_l and spiral_c select them."""
+        if reading not in SPIRALS:
+            raise FastModelError(f"unknown spiral reading '{reading}'")
         omega = 2 * np.pi * frequency_hz
-        return 1 / self.model.ladder.impedance(frequency_hz) + 1j * omega * (self.model.series_f
-                                                                           + self.model.shunt_f / 2)
+        ladder = self.model.ladder_at(1 if reading == "slow" else 0)
+        shunt = self.model.shunt_f / 2 + (self.model.fast_extra_f / 2 if reading == "fast" else 0.0)
+        return 1 / ladder.impedance(frequency_hz) + 1j * omega * (self.model.series_f + shunt)
+
+    def admittances(self, frequency_hz, readings):
+        """One row a member, shape (members, frequencies)."""
+        rows = {reading: self.admittance(frequency_hz, reading) for reading in set(readings)}
+        return np.stack([rows[reading] for reading in readings])
 
 
-def spiral_of(design, kit):
-    """cicala's model of the spiral that the generator draws from the record."""
+def spiral_of(design, kit, readings=False):
+    """cicala's model of the spiral that the generator draws from the record, with the Greenhouse
+    and Magic readings of the drawn cell when readings is true."""
+    import tempfile
+
     import klayout.db as db
 
     from cicala.layout import spiral as drawing
-    from cicala.spiral import model_of, read_back
+    from cicala.spiral import ModelError, model_of, read_back, with_readings
 
     layout = db.Layout()
     layout.dbu = drawing.DBU_UM
     cell = drawing.draw(layout, drawing.geometry_of(design.spiral, design.path), kit)
-    return Spiral(model_of(read_back(cell, kit), kit))
+    model = model_of(read_back(cell, kit), kit)
+    if readings:
+        try:
+            with tempfile.TemporaryDirectory(prefix="cicala-magic-") as folder:
+                model = with_readings(model, cell, kit, folder)
+        except ModelError as error:
+            raise FastModelError(f"the spiral's second readings: {error}") from None
+    return Spiral(model)
 
 
 @dataclasses.dataclass
@@ -180,8 +200,10 @@ def prepare(design, corners, tables, estimate, kit=None, cache=None):
         resistors[name] = (ohms, farads)
 
     ground, coupling = estimate.farads(design.transistors["M1"].width_um, design.transistors["M3"].width_um)
+    # The Greenhouse sum and Magic's run are made only for a corner set that asks for them.
     geometry = tuple(sorted(design.spiral.items()))
-    spiral = kept(("spiral", geometry), lambda: spiral_of(design, kit))
+    readings = any(corner.spiral != "model" for corner in corners)
+    spiral = kept(("spiral", geometry, readings), lambda: spiral_of(design, kit, readings))
     return Circuit(design, list(corners), stacks["M1"], stacks["M3"], resistors, spiral,
                    ground, coupling, estimate.source())
 
@@ -340,9 +362,9 @@ def network(circuit, state, frequency_hz):
         net.noise_current(drain, None, thermal * values["gamma"] * values["gm"])
 
     # spiral, LA on VDD
-    spiral = circuit.spiral.admittance(net.frequency)
-    net.admittance(PK, None, np.broadcast_to(spiral, net.matrix.shape[:2]))
-    net.noise_current(PK, None, thermal[:, None] * spiral.real[None, :])
+    spiral = circuit.spiral.admittances(net.frequency, [corner.spiral for corner in corners])
+    net.admittance(PK, None, spiral)
+    net.noise_current(PK, None, thermal[:, None] * spiral.real)
 
     # wiring
     for name, farads in circuit.wiring_ground.items():
@@ -403,10 +425,15 @@ def worst(names, values, sense):
     return names[index], float(values[index])
 
 
-def evaluate(design_path, tables, estimate_path, corner_set_path=None, kit=None):
-    """Load, prepare and solve: the figures at every member of the corner set."""
+def evaluate(design_path, tables, estimate_path, corner_set_path=None, kit=None, spiral=None):
+    """Load, prepare and solve: the figures at every member of the corner set, each member at the spiral
+    reading that spiral names, or at its own."""
     design = load_design(design_path)
     corners = load_corner_set(corner_set_path) if corner_set_path else load_corner_set()
+    if spiral is not None:
+        if spiral not in SPIRALS:
+            raise FastModelError(f"unknown spiral reading '{spiral}' (one of {', '.join(SPIRALS)})")
+        corners = [dataclasses.replace(corner, spiral=spiral) for corner in corners]
     circuit = prepare(design, corners, tables, wiring.load(estimate_path), kit)
     figures, state = solve(circuit)
     return circuit, figures, state
@@ -419,9 +446,11 @@ def main(argv=None):
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--wiring", default="designs/wiring.toml")
     parser.add_argument("--corners", default=None, help="corner set (default designs/corners.toml)")
+    parser.add_argument("--spiral", choices=SPIRALS, help="every member at this spiral reading")
     options = parser.parse_args(argv)
     try:
-        circuit, figures, state = evaluate(options.design, options.tables, options.wiring, options.corners)
+        circuit, figures, state = evaluate(options.design, options.tables, options.wiring, options.corners,
+                                           spiral=options.spiral)
     except (FastModelError, gmid.GmidError, wiring.WiringError, CornerError, DesignError, KitError) as error:
         print(f"fastmodel: {error}", file=sys.stderr)
         return 1

@@ -420,8 +420,14 @@ def read_spiral(path, kit):
     marker, joined by the TopVia2 array, with both leads ending on the marker's left edge.
     TopMetal2 alone, with neither TopMetal1 nor TopVia2, is a sweep spiral cut short of its
     landing, read to the end of its track."""
-    layout, cell = _open(path)
-    dbu = layout.dbu
+    _, cell = _open(path)
+    return read_cell(cell, kit, path)
+
+
+def read_cell(cell, kit, path=None):
+    """read_spiral of a cell already in memory; path only names it in errors."""
+    path = path or f"cell {cell.name}"
+    dbu = cell.layout().dbu
     marker = _region(cell, kit, "IND")
     if marker.count() != 1:
         raise GreenhouseError(f"{path}: {marker.count()} IND markers, the read-back takes one")

@@ -9,7 +9,8 @@ from pathlib import Path
 from cicala.kit import kit_root
 
 RCFILE = "libs.tech/magic/ihp-sg13g2.magicrc"
-CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fpnaum]?)F?\s*$", re.I)
+# ext2spice marks a capacitor to a net with no other connection as **FLOATING
+CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fpnaum]?)F?(\s+\*\*FLOATING)?\s*$", re.I)
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -62,7 +63,7 @@ def capacitors(path):
         match = CAPACITOR.match(line.strip())
         if not match:
             raise MagicError(f"{path}:{number}: cannot read '{line.strip()}'")
-        first, second, value, prefix = match.groups()
+        first, second, value, prefix, _ = match.groups()
         found.append((first, second, float(value) * SCALE[prefix.lower()]))
     return found
 
@@ -73,3 +74,42 @@ def total(found, node):
     if not values:
         raise MagicError(f"no capacitor touches node {node}")
     return sum(values)
+
+
+def spiral_capacitance(cell, kit, folder):
+    """Magic's capacitance from the spiral's TopMetal2 net to every other net, in F.
+
+    The spiral cell is copied without its fill-block layers first. Magic reads those layers
+    over the marker as obstruction metal and drops most of the fringe between the turns and
+    the shield (26 fF against 89 fF on the first-cut spiral).
+    """
+    import klayout.db as db
+
+    from cicala.layout.spiral import NOFILL
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = cell.layout().dbu
+    copy = layout.create_cell(cell.name)
+    copy.copy_tree(cell)
+    for name in NOFILL:
+        index = layout.find_layer(*kit.layer(name, "nofill"))
+        if index is not None:
+            layout.clear_layer(index)
+
+    # a label on the outermost right flat names the spiral's net
+    index = layout.find_layer(*kit.layer("TopMetal2"))
+    if index is None:
+        raise MagicError(f"cell {cell.name}: no TopMetal2")
+    metal = db.Region(copy.begin_shapes_rec(index)).merged()
+    centre = copy.bbox().center()
+    flat = metal & db.Region(db.Box(centre.x, centre.y, metal.bbox().right, centre.y + 10))
+    if flat.is_empty():
+        raise MagicError(f"cell {cell.name}: no TopMetal2 right of the centre to label")
+    edge = flat.bbox().right
+    copy.shapes(layout.layer(*kit.layer("TopMetal2", "text"))).insert(
+        db.Text("SPIRAL", db.Trans(edge - 100, centre.y + 5)))
+    gds = folder / f"{cell.name}_unfilled.gds"
+    layout.write(str(gds))
+    return total(capacitors(extract(gds, cell.name, folder)), "SPIRAL")
