@@ -13,7 +13,7 @@ export PDK := ihp-sg13g2
 # the source tree wins over the editable install, so a copy of the project runs its own code
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: setup size tradeoff views pex schematics model check-model benchmark greenhouse gmid tables spirals rules crossings fastmodel fastmodel-range wiring test pytest signoff clean
+.PHONY: setup size tradeoff views pex schematics model check-model benchmark greenhouse gmid tables spirals rules crossings cube fastmodel fastmodel-range wiring test pytest signoff clean
 
 setup: $(VENV)/.installed
 
@@ -83,8 +83,9 @@ TRADEOFF_WORKERS ?= 4
 tradeoff: setup tables
 	$(PY) -m cicala.tradeoff doc/tradeoff.md --plot doc/tradeoff.png --build build/tradeoff --workers $(TRADEOFF_WORKERS)
 
-# only the tables that a sizing reads, rebuilt when the sweep or the design's range or corners change;
-# every configuration shares tia150's range, so its tables serve them all
+# only the tables that a sizing reads (the corner set's and the cube's process and temperature pairs), rebuilt
+# when the sweep, the design's range, the corner set or the cube change; every configuration shares tia150's
+# range, so its tables serve them all
 TABLES_DESIGN ?= designs/tia150.toml
 TABLES_WORKERS ?= 2
 tables: setup build/tables/.stamp
@@ -110,6 +111,10 @@ rules: views
 crossings: pex
 	$(PY) -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md
 
+# the fast model of the record at all 135 points of the cube of the corner ranges, at each spiral reading
+cube: tables
+	$(PY) -m cicala.cube $(RECORD) --doc doc/cube.md
+
 # the fast model of the record beside the extracted runs that make crossings wrote
 fastmodel: tables
 	$(PY) -m cicala.fastmodel_report $(RECORD) tests/cases/extracted_figures.csv doc/fastmodel.md \
@@ -127,8 +132,8 @@ fastmodel-range: tables
 wiring: pex
 	$(PY) -m cicala.wiring build/extracted/tia_core.spice $(RECORD) designs/wiring.toml
 
-# the fast model's tests read the sizing's tables
-pytest: setup tables
+# the fast model's tests read the sizing's tables, and the spiral corners' test the extracted netlist
+pytest: setup tables pex
 	$(PY) -m pytest -q
 
 signoff: pex

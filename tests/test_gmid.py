@@ -225,15 +225,30 @@ def test_committed_summary_is_this_sweep(tables, tmp_path):
     assert committed.stat().st_size < 300_000
 
 
-def test_sizing_reads_the_corner_sets_pairs_and_the_range():
+def test_sizing_reads_the_cubes_pairs_and_the_range():
     selection = gmid.sizing_runs(PROJECT / "designs" / "tia150.toml")
     pairs = {(run.corner, run.temperature_c) for run in selection}
-    assert pairs == {("mos_tt", 27.0), ("mos_ss", 85.0), ("mos_ff", -40.0), ("mos_ss", -40.0), ("mos_ff", 85.0),
-                     ("mos_sf", 27.0), ("mos_fs", 27.0)}
+    # the cube holds every pair of the corner set's members, so the union is the cube's 15
+    assert pairs == {(corner, temperature) for corner in gmid.CORNERS for temperature in (-40.0, 27.0, 85.0)}
     assert {run.device for run in selection} == {"sg13_lv_nmos"}
     assert {run.finger_width_um for run in selection} == {1.0, 2.0, 4.0}
     assert {length for run in selection for length in run.lengths_um} == {0.13, 0.18, 0.25}
-    assert len(selection) == 7 * 3 * 3 * 2 and {len(run.points()) for run in selection} == {726}
+    assert len(selection) == 15 * 3 * 3 * 2 and {len(run.points()) for run in selection} == {726}
+
+
+def test_sizing_pairs_are_the_union_of_members_and_cube(tmp_path):
+    # a cube of one point that no member holds, beside the members' seven pairs
+    text = (PROJECT / "designs" / "corners.toml").read_text()
+    cube = text[text.index("[cube]"):]
+    corner_set = tmp_path / "corners.toml"
+    corner_set.write_text(text.replace(cube, '[cube]\nprocesses = ["tt"]\ntemperatures = [-40]\nsupplies = [1.2]\n'
+                                             'passives = ["typ"]\n'))
+    design = tmp_path / "design.toml"
+    design.write_text((PROJECT / "designs" / "tia150.toml").read_text().replace(
+        'corner_set = "designs/corners.toml"', f'corner_set = "{corner_set}"'))
+    pairs = {(run.corner, run.temperature_c) for run in gmid.sizing_runs(design)}
+    assert pairs == {("mos_tt", 27.0), ("mos_ss", 85.0), ("mos_ff", -40.0), ("mos_ss", -40.0), ("mos_ff", 85.0),
+                     ("mos_sf", 27.0), ("mos_fs", 27.0), ("mos_tt", -40.0)}
 
 
 def test_pcell_inner_diffusion_is_the_tables(tmp_path):

@@ -1,6 +1,7 @@
-"""The corner set of tia: the specification's corners and the crossings of its ranges."""
+"""The corner set of tia: the specification's corners, the crossings of its ranges and the cube of them."""
 
 import dataclasses
+import itertools
 import tomllib
 from pathlib import Path
 
@@ -11,6 +12,10 @@ KINDS = ("spec", "crossing")
 # the spiral's readings: cicala's model, the slow spiral (Greenhouse L) and the fast one (Magic's C)
 SPIRALS = ("model", "slow", "fast")
 SPIRAL_PARAMS = {"model": {}, "slow": {"spiral_l": 1}, "fast": {"spiral_c": 1}}
+CUBE_KEYS = ("processes", "temperatures", "supplies", "passives")
+# the low-voltage devices' range, which the members are held to as well
+TEMPERATURES_C = (-55.0, 125.0)
+SUPPLIES_V = (0.9, 1.5)
 
 
 class CornerError(Exception):
@@ -98,3 +103,85 @@ def member(name, path=DEFAULT):
         if corner.name == name:
             return corner
     raise CornerError(f"{path}: no corner named '{name}'")
+
+
+# The cube of the specification's ranges
+
+class CubeError(CornerError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Cube:
+    path: Path
+    processes: tuple
+    temperatures: tuple
+    supplies: tuple
+    passives: tuple
+
+    @property
+    def points(self):
+        """Every combination, in the order of the lists, with resistors and capacitors at the same corner."""
+        return [Corner(point_name(process, temp, vdd, passive), "cube", process, temp, vdd, passive, passive)
+                for process, temp, vdd, passive in itertools.product(self.processes, self.temperatures,
+                                                                     self.supplies, self.passives)]
+
+
+def point_name(process, temp_c, vdd, passive):
+    return f"{process}_{temp_c:g}C_{vdd:g}V_{passive}"
+
+
+def _corners(table, key, known, what, where):
+    values = table[key]
+    if not isinstance(values, list) or not values or not all(isinstance(value, str) for value in values):
+        raise CubeError(f"{where}: {key} must be a list of corner names")
+    for value in values:
+        if value not in known:
+            raise CubeError(f"{where}: unknown {what} corner '{value}' (one of {', '.join(known)})")
+    return tuple(values)
+
+
+def _numbers(table, key, bounds, unit, where):
+    values = table[key]
+    if (not isinstance(values, list) or not values
+            or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in values)):
+        raise CubeError(f"{where}: {key} must be a list of numbers")
+    low, high = bounds
+    for value in values:
+        if not low <= value <= high:
+            raise CubeError(f"{where}: {key} holds {value:g} {unit}, outside the low-voltage devices' range "
+                            f"({low:g} to {high:g} {unit})")
+    return tuple(float(value) for value in values)
+
+
+def load_cube(path=DEFAULT):
+    path = Path(path)
+    if not path.is_file():
+        raise CubeError(f"{path}: no such file")
+    try:
+        record = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CubeError(f"{path}: {error}") from None
+    if "cube" not in record:
+        raise CubeError(f"{path}: no [cube] table")
+    table = record["cube"]
+    where = f"{path}: [cube]"
+    if not isinstance(table, dict):
+        raise CubeError(f"{where} is not a table")
+    missing = [key for key in CUBE_KEYS if key not in table]
+    if missing:
+        raise CubeError(f"{where} has no {', '.join(missing)}")
+    unknown = sorted(set(table) - set(CUBE_KEYS))
+    if unknown:
+        raise CubeError(f"{where} has the unknown keys {', '.join(unknown)}")
+
+    cube = Cube(path,
+                _corners(table, "processes", PROCESSES, "process", where),
+                _numbers(table, "temperatures", TEMPERATURES_C, "C", where),
+                _numbers(table, "supplies", SUPPLIES_V, "V", where),
+                _corners(table, "passives", PASSIVES, "passive", where))
+    for key in CUBE_KEYS:
+        values = getattr(cube, key)
+        if len(set(values)) != len(values):
+            raise CubeError(f"{where}: {key} lists a value more than once")
+    return cube

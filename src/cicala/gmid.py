@@ -130,7 +130,8 @@ def _numbers(value, name, path):
 
 
 def sizing_runs(design_path):
-    """The runs that a sizing reads: sg13_lv_nmos at the corner set's (process, temperature) pairs and the design's range."""
+    """The runs that a sizing reads: sg13_lv_nmos at the (process, temperature) pairs of the corner set's members
+    and of its cube, over the design's range."""
     path = Path(design_path)
     if not path.is_file():
         raise GmidError(f"{path}: no such design file")
@@ -152,7 +153,7 @@ def sizing_runs(design_path):
     if not corner_set.is_absolute():
         corner_set = PROJECT / corner_set
     try:
-        members = corners.load_corner_set(corner_set)
+        members = corners.load_corner_set(corner_set) + corners.load_cube(corner_set).points
     except corners.CornerError as error:
         raise GmidError(str(error)) from None
 
@@ -616,7 +617,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
                         help="runs at once, one folder and one core each (default: the cores this process may use)")
     parser.add_argument("--for", dest="design", metavar="DESIGN",
-                        help="only what the design's sizing reads: sg13_lv_nmos at its corner set, over its [range]")
+                        help="only what the design's sizing reads: sg13_lv_nmos at its corner set and cube, "
+                             "over its [range]")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--temperatures", nargs="+", type=float, default=list(TEMPERATURES_C))
     parser.add_argument("--kit", default=KIT_NAME)

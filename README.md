@@ -56,14 +56,18 @@ on them (`signoff/spirals.toml`). `doc/model.md` explains the model and the Gree
 `make gmid` sweeps the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of
 cornerMOSlv and three temperatures into `build/gmid/`, with capacitances from AC solves;
 `doc/gmid.md` explains them. `make tables` builds only the tables that a sizing reads (the
-nmos at the corner set's process and temperature pairs, and the finger widths and lengths of
-`designs/tia150.toml`) into `build/tables/`, in about 3 minutes on two cores.
+nmos at the 15 process and temperature pairs of the cube of the corner ranges, and the finger
+widths and lengths of `designs/tia150.toml`) into `build/tables/`, in about 7 minutes on two cores.
 `python -m cicala.fastmodel designs/tia150.sized.toml` prints the fast model's figures of a
-design at all 13 members of the corner set (`designs/corners.toml`: the specification's three
-corners and ten crossings of their ranges). `make crossings` runs the ac, noise and op
+design at all 17 members of the corner set (`designs/corners.toml`: the specification's three
+corners and fourteen crossings of their ranges), and `--spiral slow` or `--spiral fast` puts
+every member at one of the spiral's second readings. `make crossings` runs the ac, noise and op
 benches once at every member on the extracted netlist and writes `doc/crossings.md`;
 `make fastmodel` holds the fast model against those runs in `doc/fastmodel.md`, and
-`make wiring` refits the fast model's wiring capacitance to a new extraction. The benches are in `benches/`; `signoff sim signoff/tia.toml ac
+`make wiring` refits the fast model's wiring capacitance to a new extraction.
+`make cube` runs the fast model of the record at all 135 points of the cube of the corner
+ranges (`[cube]` in `designs/corners.toml`), at each of the spiral's three readings, and writes
+the worst point of each row to `doc/cube.md`. The benches are in `benches/`; `signoff sim signoff/tia.toml ac
 --corner ss_hot` runs one of them on the extracted netlist while designing, and
 `python -m cicala.bench DECK NETLIST FOLDER` runs one on any netlist of `tia` at tt.
 `bash .ci/run` installs what the project uses (Debian packages, and the pinned Python
@@ -86,16 +90,21 @@ netgen and KLayout, and the kit under `PDK_ROOT` (ihp-sg13g2), are taken from th
 
 ## Status
 
-`signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record that `make size` wrote:
-DRC and LVS of `tia_core` and `tia`, every row of the specification at tt, ss_hot, ff_cold
-and ss_hot_bcs on the extracted netlist, both mismatch rows over 40 samples, the three circuit
-faults, the three spiral-model faults and the two ground-shield faults. The block measures 136.42 um x 113.5 um (15,484 um2,
-against 25,515 um2 for the first cut of the design review). Its tightest rows are the
-transimpedance at ss_hot_bcs, 54.61 dBOhm against 54, and the bandwidth at ss_hot, 5.93 GHz
-against 5 (`doc/design.md`). All ten crossings of the corner set meet every row
-(`doc/crossings.md`). The optimiser sizes against all 13 members with a fast model whose
-errors against extracted runs are in `doc/fastmodel.md`, and the least area that it finds
-still depends on the seed. The 300 fF configuration is sized and simulated after extraction
+`signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record that `make size` wrote, with
+five of its own rows on the pending list. DRC and LVS of `tia_core` and `tia` pass, and every
+row of the specification holds on the extracted netlist at tt, ss_hot, ff_cold, ss_hot_bcs and
+ff_hot, at the slow spiral (Greenhouse inductance) at ss_hot and at the fast spiral (Magic's
+capacitance) at ff_cold, with the mismatch rows over 40 samples at tt, ss_hot and ff_cold. The
+eight faults are caught. The block measures 136.42 um x 113.5 um (15,484 um2, against 25,515 um2
+for the first cut of the design review). It misses at the ends of the supply and with the slow
+spiral under mismatch: 53.97 dBOhm at ss, 85 C, 1.14 V with bcs passives, 10.07 mA at ff,
+85 C, 1.26 V, and 4.60 GHz in the worst of 40 samples with the slow spiral at ss_hot
+(`doc/design.md`). Each of those stands in `signoff/pending` until the block is re-sized against
+them. `make crossings` runs the corner set on the extracted netlist (`doc/crossings.md`) and
+`make cube` the fast model over the whole cube (`doc/cube.md`). The optimiser sizes against all
+17 members of the corner set, at the model's spiral only, with a fast model whose errors against
+extracted runs are in `doc/fastmodel.md`, and the least area that it finds still depends on the
+seed. The 300 fF configuration is sized and simulated after extraction
 (`doc/sizing_tia300.md`), and `doc/tradeoff.md` gives the least area from 5 to 8 GHz for both
 photodiodes. The spiral is drawn without jogs, and the same generator draws six corners of its
 range, which pass the kit's DRC and LVS in CI. The spiral model carries the current sheet for

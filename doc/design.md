@@ -214,6 +214,26 @@ Both figures are from runs of `cicala.magic` on the first-cut cell on 2026-12-25
 a copy with the fill-block layers deleted, and the test that holds the model within 20 percent
 of Magic stays in as a listed miss (`cicala:tests:model:magic_capacitance`).
 
+Neither reading of L or C can be taken as the true one, so the model file carries a second
+reading of each, and two global parameters of the model file select them. Both are 0 by
+default.
+
+| Parameter | At 1 | Record's spiral |
+|---|---|---|
+| `spiral_l` | every inductance of the ladder is scaled to the Greenhouse sum over the drawn winding (the slow spiral) | 3.017 nH against 3.218 nH, a factor of 0.938 |
+| `spiral_c` | Cfast1 and Cfast2 add, at LA and LB, the difference up to Magic's extraction of the `spiral` cell without its fill-block layers (the fast spiral) | 67.0 fF against 37.2 fF, 14.9 fF at each end |
+
+The fast spiral takes the larger of the two capacitances, so a spiral whose Magic reading is
+under the model's keeps the model's. Cfast1 and Cfast2 do not scale with shunt, because the
+extracted netlist sets shunt=0 and carries Cox1 and Cox2 as plain capacitors beside the
+instance. `make views` makes both readings each time it writes the model: the Greenhouse sum
+is read from the same GDS, and Magic runs on a copy of the `spiral` cell in
+`build/models/magic/`, which takes about half a second. A `[[corner]]` of `signoff/tia.toml`
+sets either through `params`. `tests/test_spiral_corners.py` runs one AC point of the
+extracted netlist's spiral through `signoff sim` at each setting, and sees L fall by the
+Greenhouse factor and the capacitance at each end rise by the computed 14.9 fF (the figures
+above are those of `make views` on the record of `doc/sizing.md`).
+
 ## Extracted netlist
 
 Magic cannot extract the inductor, so `tia` is signed off on `build/pex/tia.spice`, which
@@ -270,17 +290,36 @@ flows in RF, so the two are equal.
 
 ## Crossings and the fast model
 
-The corner set (`designs/corners.toml`) holds the specification's three corners and the ten
+The corner set (`designs/corners.toml`) holds the specification's three corners and fourteen
 crossings of their ranges. `make crossings` runs the ac, noise and op benches once at every
-member on the extracted netlist and writes `doc/crossings.md`. In the run named there, every
-member meets every row. The least transimpedance is 54.61 dBOhm with ss transistors, bcs
-passives and 85 C (ss_hot_bcs), the least bandwidth 5.86 GHz at ff, 85 C, 1.14 V with wcs
-passives, the largest supply current 9.25 mA at ff, 85 C, 1.2 V with bcs passives, and the
-least headroom of M3 0.564 V at ff, 85 C, 1.14 V. The first cut missed the transimpedance row
-at ss_hot_bcs (53.32 dBOhm), so that crossing is now a corner of `signoff/tia.toml` and every
-sign-off holds it. Sign-off runs the mismatch samples at tt only. At ss_hot_bcs, 40 samples lie
-from 54.40 to 55.23 dBOhm (sigma 0.203 dB, `signoff sim signoff/tia.toml ac --corner
-ss_hot_bcs --samples 40` on the record of `doc/sizing.md`).
+member on the extracted netlist and writes `doc/crossings.md`. In the run named there, the
+crossings at 1.2 V meet every row. The least transimpedance at 1.2 V is 54.61 dBOhm with ss
+transistors, bcs passives and 85 C (ss_hot_bcs), the least bandwidth 5.86 GHz at ff, 85 C,
+1.14 V with wcs passives, and the least headroom of M3 0.564 V at ff, 85 C, 1.14 V. The first
+cut missed the transimpedance row at ss_hot_bcs (53.32 dBOhm), so that crossing is a corner of
+`signoff/tia.toml` and every sign-off holds it.
+
+The four crossings at the ends of the supply were added once the block was signed off, and two
+of them miss:
+
+| Crossing | Process, temperature, supply, passives | Figure |
+|---|---|---|
+| ss_hot_low_bcs | ss, 85 C, 1.14 V, bcs | 53.97 dBOhm, under the 54 dBOhm row |
+| ss_hot_low | ss, 85 C, 1.14 V, wcs | 5.77 GHz, the least bandwidth of the set |
+| ff_hot_high | ff, 85 C, 1.26 V, bcs | 10.07 mA, over the 10 mA row |
+| ff_cold_high | ff, -40 C, 1.26 V, bcs | 0.18 dB of peaking, the most of the set |
+
+Sign-off holds these cases as rows of `signoff/tia.toml` with `at = {vdd = ...}` on the kept
+corners ss_hot_bcs, ss_hot and ff_hot, so the specification's own rows go on gating at 1.2 V
+while the misses stand on the pending list. The mismatch samples run where the tail is
+longest: at the specification's three corners, at 1.14 V on ss_hot and ss_hot_bcs, and with the
+slow spiral at ss_hot.
+
+`make cube` solves the fast model at all 135 points of the cube of the ranges (every process,
+-40, 27 and 85 C, 1.14, 1.2 and 1.26 V, and the passives at wcs, typ and bcs together), at the
+model's spiral and at both second readings, and writes `doc/cube.md`. In the run named there,
+only the points of ss_hot_low_bcs and ff_hot_high miss a row, so the corner set's crossings sit
+where the cube is worst.
 
 `cicala.fastmodel` predicts the same figures from the gm/ID tables, the kit's rppd model and
 the spiral model, by nodal analysis over frequency, with the wiring capacitance of each net

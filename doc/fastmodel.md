@@ -32,23 +32,27 @@ The wiring estimate is designs/wiring.toml, fitted to build/extracted/tia_core.s
 | fs | 57.79 / 57.80 (-0.001 dB) | 6.945 / 7.027 (-1.2 %) | 0.04 / 0.05 (-0.010 dB) | 0.548 / 0.542 (+1.2 %) | 8.055 / 8.054 (+0.0 %) | 0.641 / 0.641 (-0.000 V) |
 | ff_hot | 56.26 / 56.26 (-0.001 dB) | 7.643 / 7.715 (-0.9 %) | 0.09 / 0.11 (-0.017 dB) | 0.635 / 0.628 (+1.1 %) | 9.253 / 9.251 (+0.0 %) | 0.586 / 0.586 (-0.000 V) |
 | ff_hot_low_wcs | 57.83 / 57.83 (-0.000 dB) | 5.728 / 5.864 (-2.3 %) | 0.00 / 0.00 (-0.001 dB) | 0.606 / 0.598 (+1.3 %) | 7.615 / 7.613 (+0.0 %) | 0.566 / 0.567 (-0.000 V) |
+| ss_hot_low | 56.21 / 56.22 (-0.001 dB) | 5.613 / 5.766 (-2.7 %) | 0.00 / 0.00 (+0.000 dB) | 0.652 / 0.643 (+1.3 %) | 6.251 / 6.250 (+0.0 %) | 0.653 / 0.653 (-0.000 V) |
+| ss_hot_low_bcs | 53.98 / 53.97 (+0.002 dB) | 7.537 / 7.612 (-1.0 %) | 0.06 / 0.07 (-0.014 dB) | 0.702 / 0.694 (+1.1 %) | 6.910 / 6.909 (+0.0 %) | 0.651 / 0.651 (-0.000 V) |
+| ff_hot_high | 56.78 / 56.78 (-0.002 dB) | 7.700 / 7.772 (-0.9 %) | 0.11 / 0.12 (-0.018 dB) | 0.622 / 0.616 (+1.1 %) | 10.072 / 10.069 (+0.0 %) | 0.608 / 0.608 (-0.000 V) |
+| ff_cold_high | 58.26 / 58.26 (-0.000 dB) | 7.733 / 7.800 (-0.9 %) | 0.16 / 0.18 (-0.024 dB) | 0.473 / 0.468 (+1.0 %) | 9.203 / 9.201 (+0.0 %) | 0.671 / 0.671 (-0.000 V) |
 
 The record design's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
 | Zt (dBOhm) | ss_cold | +0.003 dB | 0.300 dB |
-| BW (GHz) | ff_hot_low_wcs | -2.3 % | 5.0 % |
-| Peaking (dB) | ff_cold | -0.021 dB | 0.200 dB |
-| Noise (uA) | ss_hot | +1.3 % | 10.0 % |
-| IDD (mA) | ff_hot_wcs | +0.0 % | 3.0 % |
-| M3 headroom (V) | ff_hot_wcs | -0.000 V | none |
+| BW (GHz) | ss_hot_low | -2.7 % | 5.0 % |
+| Peaking (dB) | ff_cold_high | -0.024 dB | 0.200 dB |
+| Noise (uA) | ss_hot_low | +1.3 % | 10.0 % |
+| IDD (mA) | ff_hot_high | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot_high | -0.000 V | none |
 
 Every member is within every target.
 
 ## A second design (second_design.sized.toml)
 
-The same wiring estimate, scaled by device width, on a design that it was not fitted to. The extracted figures are tests/cases/second_design_figures.csv (commit 724c783+changes, date 2026-12-25 14:03 UTC); they were made by `make schematics pex` and `python -m cicala.crossings` in a clone whose record was replaced by this file.
+The same wiring estimate, scaled by device width, on a design that it was not fitted to. The extracted figures are tests/cases/second_design_figures.csv (commit ea213ae+changes, date 2026-12-25 21:20 UTC); they were made by `make schematics pex` and `python -m cicala.crossings` in a clone whose record was replaced by this file.
 
 | Member | Zt (dBOhm) | BW (GHz) | Peaking (dB) | Noise (uA) | IDD (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|
@@ -65,13 +69,17 @@ The same wiring estimate, scaled by device width, on a design that it was not fi
 | fs | 56.98 / 56.98 (+0.003 dB) | 3.960 / 3.977 (-0.4 %) | 0.00 / 0.00 (+0.000 dB) | 0.636 / 0.632 (+0.7 %) | 4.500 / 4.499 (+0.0 %) | 0.732 / 0.732 (-0.000 V) |
 | ff_hot | 55.46 / 55.45 (+0.001 dB) | 4.490 / 4.514 (-0.5 %) | 0.00 / 0.00 (+0.000 dB) | 0.735 / 0.730 (+0.6 %) | 5.238 / 5.238 (+0.0 %) | 0.687 / 0.687 (+0.000 V) |
 | ff_hot_low_wcs | 57.35 / 57.34 (+0.003 dB) | 3.283 / 3.296 (-0.4 %) | 0.00 / 0.00 (+0.000 dB) | 0.703 / 0.697 (+0.7 %) | 4.146 / 4.146 (+0.0 %) | 0.656 / 0.656 (-0.000 V) |
+| ss_hot_low | 56.01 / 56.01 (+0.005 dB) | 3.231 / 3.246 (-0.4 %) | 0.00 / 0.00 (+0.000 dB) | 0.752 / 0.746 (+0.7 %) | 3.450 / 3.449 (+0.0 %) | 0.723 / 0.723 (-0.000 V) |
+| ss_hot_low_bcs | 53.43 / 53.43 (+0.003 dB) | 4.264 / 4.292 (-0.6 %) | 0.00 / 0.00 (+0.000 dB) | 0.813 / 0.809 (+0.6 %) | 3.985 / 3.985 (+0.0 %) | 0.722 / 0.722 (-0.000 V) |
+| ff_hot_high | 56.00 / 56.00 (+0.001 dB) | 4.603 / 4.626 (-0.5 %) | 0.00 / 0.00 (+0.000 dB) | 0.717 / 0.713 (+0.6 %) | 5.675 / 5.675 (+0.0 %) | 0.718 / 0.718 (+0.000 V) |
+| ff_cold_high | 57.01 / 57.00 (+0.003 dB) | 4.952 / 4.974 (-0.4 %) | 0.00 / 0.00 (+0.000 dB) | 0.550 / 0.547 (+0.6 %) | 5.287 / 5.286 (+0.0 %) | 0.775 / 0.775 (-0.000 V) |
 
 The second design's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
 | Zt (dBOhm) | ss_cold_bcs | +0.006 dB | 0.300 dB |
-| BW (GHz) | ss_hot_bcs | -0.6 % | 5.0 % |
+| BW (GHz) | ss_hot_low_bcs | -0.6 % | 5.0 % |
 | Peaking (dB) | tt | +0.000 dB | 0.200 dB |
 | Noise (uA) | ff_cold_wcs | +0.8 % | 10.0 % |
 | IDD (mA) | ss_cold_bcs | +0.0 % | 3.0 % |
@@ -170,4 +178,4 @@ The list is tests/cases/range_designs.toml, made by `python -m cicala.fastmodel_
 
 ## Run
 
-The record design's extracted figures are tests/cases/extracted_figures.csv (commit 57036b2, date 2026-12-25 16:30 UTC). The fast model read the tables sg13_lv_nmos_mos_ff_-40C.npz, sg13_lv_nmos_mos_ff_85C.npz, sg13_lv_nmos_mos_fs_27C.npz, sg13_lv_nmos_mos_sf_27C.npz, sg13_lv_nmos_mos_ss_-40C.npz, sg13_lv_nmos_mos_ss_85C.npz, sg13_lv_nmos_mos_tt_27C.npz and the wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9).
+The record design's extracted figures are tests/cases/extracted_figures.csv (commit 652a6e1+changes, date 2026-12-25 21:10 UTC). The fast model read the tables sg13_lv_nmos_mos_ff_-40C.npz, sg13_lv_nmos_mos_ff_85C.npz, sg13_lv_nmos_mos_fs_27C.npz, sg13_lv_nmos_mos_sf_27C.npz, sg13_lv_nmos_mos_ss_-40C.npz, sg13_lv_nmos_mos_ss_85C.npz, sg13_lv_nmos_mos_tt_27C.npz and the wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9).

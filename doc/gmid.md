@@ -115,16 +115,18 @@ that is cut short or garbled is an error.
 | Target | Command | What | Runs | Time |
 |---|---|---|---|---|
 | `make gmid` | `python -m cicala.gmid build/gmid` | both devices, 5 corners, 3 temperatures, every L and finger width, 30 tables | 900 | 698 s on 3 workers |
-| `make tables` | `python -m cicala.gmid build/tables --for designs/tia150.toml --workers 2` | sg13_lv_nmos at the corner set's 7 (process, temperature) pairs, the design's finger widths and L, 7 tables | 126 | 166 s on 2 workers |
+| `make tables` | `python -m cicala.gmid build/tables --for designs/tia150.toml --workers 2` | sg13_lv_nmos at the cube's 15 (process, temperature) pairs, the design's finger widths and L, 15 tables | 270 | 430 s on 2 workers |
 
-The times are the wall-clock times of one `make gmid GMID_WORKERS=3` and one `make tables`
-under `/usr/bin/time`. The sizing set follows the design file. Its `corner_set` names the
-corner set, whose members give the distinct pairs of cornerMOSlv section (`mos_<process>`)
-and temperature, and its `[range]` gives the finger widths and lengths. The tables then hold
-only those lengths. `make tables` uses two workers unless `TABLES_WORKERS` says otherwise,
-and does nothing while its stamp `build/tables/.stamp` is newer than `cicala/gmid.py`, the
-corner set code, the design, the corner set and the kit's `cornerMOSlv.lib`. `make gmid`
-uses the cores that the process may use, or `GMID_WORKERS`.
+The times are the wall-clock times of one `make gmid GMID_WORKERS=3` and one build of the
+sizing set with two workers under `/usr/bin/time`. The sizing set follows the design file.
+Its `corner_set` names the corner set, and the distinct pairs of cornerMOSlv section
+(`mos_<process>`) and temperature are taken from its members and from the points of its
+`[cube]` table, which hold all 15 pairs. The design's `[range]` gives the finger widths and
+lengths, and the tables hold only those lengths. `make tables` uses two workers unless
+`TABLES_WORKERS` says otherwise, and does nothing while its stamp `build/tables/.stamp` is
+newer than `cicala/gmid.py`, the corner set code (which reads the cube too), the design, the corner set and the
+kit's `cornerMOSlv.lib`. `make gmid` uses the cores that the process may use, or
+`GMID_WORKERS`.
 
 ## Reading a table
 

@@ -87,23 +87,39 @@ well but not used, because the eddy term is four orders of magnitude below the m
 ## The pi subcircuit
 
 ```
-.subckt inductor2 LA LB SUB w=4u s=2u d=112u nr_r=1 shunt=1
-Ls LA n1 2.12588e-09
-Rs0 n1 n2 4.82376
-R1 n2 n3 2.7657
-L1 n2 n3 4.15339e-10
-R2 n3 LB 11.9739
-L2 n3 LB 1.70948e-10
-Cs LA LB 6.22323e-16
-Cox1 LA SUB {shunt*2.65066e-14}
-Cox2 LB SUB {shunt*2.65066e-14}
+.param spiral_l=0 spiral_c=0
+.subckt inductor2 LA LB SUB w=2u s=2u d=85.5u nr_r=1 shunt=1
+Ls LA n1 {2.54966e-09*(1-0.062364*spiral_l)}
+Rs0 n1 n2 10.755
+R1 n2 n3 6.15693
+L1 n2 n3 {7.82556e-10*(1-0.062364*spiral_l)}
+R2 n3 LB 25.5164
+L2 n3 LB {3.39218e-10*(1-0.062364*spiral_l)}
+Cs LA LB 3.11161e-16
+Cfast1 LA SUB {spiral_c*1.4892e-14}
+Cfast2 LB SUB {spiral_c*1.4892e-14}
+Cox1 LA SUB {shunt*1.86223e-14}
+Cox2 LB SUB {shunt*1.86223e-14}
 .ends inductor2
 ```
 
-This is `models/inductor2.spice`, the model of the spiral in the design record. The formal
-parameters w, s, d and nr_r carry the kit deck's reading of the cell and are not used inside.
-shunt scales the shunt branch, so that the extracted netlist can set it to 0 and carry Cox1
-and Cox2 as plain capacitors.
+This is `models/inductor2.spice` without its comment lines, the model of the spiral in the
+design record. The formal parameters w, s, d and nr_r carry the kit deck's reading of the cell
+and are not used inside. shunt scales the shunt branch, so that the extracted netlist can set
+it to 0 and carry Cox1 and Cox2 as plain capacitors.
+
+### Slow and fast spiral
+
+The global parameters `spiral_l` and `spiral_c` select the second reading of L and of C, so
+that a corner can hold the block where the two readings differ. Both are 0 in the model file.
+`spiral_l = 1` scales Ls, L1 and L2 together by the Greenhouse sum over the drawn winding
+(section "Greenhouse check") over the current sheet, 0.938 for the record's spiral. The ladder's
+L is not flat (the table below), but below its branch corners every inductance counts in full,
+so its low-frequency L moves by exactly that factor. `spiral_c = 1` switches on Cfast1 and
+Cfast2, which bring the shunt capacitance up to Magic's extraction of the `spiral` cell without
+its fill-block layers, 67.0 fF against the model's 37.2 fF for the record's spiral. Where Magic
+reads less than the model, they stay at zero. Cfast1 and Cfast2 are not scaled by shunt, since
+the extracted netlist sets shunt to 0.
 
 ### Ladder
 
