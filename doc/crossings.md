@@ -52,4 +52,4 @@ For reference, the same run at the specification's corners:
 
 Each crossing that misses is a row of the pending list until it is mended.
 
-Run: commit 652a6e1+changes, 2026-12-25 21:10 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.
+Run: commit 7aa713f, 2026-12-25 21:38 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.

@@ -27,4 +27,4 @@ Each row is held to the specification's limit at the corners. M3's headroom (VDS
 | Transimpedance (dBOhm) | 1 | 3 | ss_85C_1.14V_bcs 53.97 (every reading) |
 | Supply current (mA) | 1 | 3 | ff_85C_1.26V_bcs 10.072 (every reading) |
 
-Run: commit ea213ae+changes, 2026-12-25 21:21 UTC, `python -m cicala.cube designs/tia150.sized.toml --doc doc/cube.md`, 405 evaluations in one call of the fast model, 5.2 s.
+Run: commit 7aa713f+changes, 2026-12-25 21:40 UTC, `python -m cicala.cube designs/tia150.sized.toml --doc doc/cube.md`, 405 evaluations in one call of the fast model, 5.9 s.

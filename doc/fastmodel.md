@@ -178,4 +178,4 @@ The list is tests/cases/range_designs.toml, made by `python -m cicala.fastmodel_
 
 ## Run
 
-The record design's extracted figures are tests/cases/extracted_figures.csv (commit 652a6e1+changes, date 2026-12-25 21:10 UTC). The fast model read the tables sg13_lv_nmos_mos_ff_-40C.npz, sg13_lv_nmos_mos_ff_85C.npz, sg13_lv_nmos_mos_fs_27C.npz, sg13_lv_nmos_mos_sf_27C.npz, sg13_lv_nmos_mos_ss_-40C.npz, sg13_lv_nmos_mos_ss_85C.npz, sg13_lv_nmos_mos_tt_27C.npz and the wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9).
+The record design's extracted figures are tests/cases/extracted_figures.csv (commit 7aa713f, date 2026-12-25 21:38 UTC). The fast model read the tables sg13_lv_nmos_mos_ff_-40C.npz, sg13_lv_nmos_mos_ff_85C.npz, sg13_lv_nmos_mos_fs_27C.npz, sg13_lv_nmos_mos_sf_27C.npz, sg13_lv_nmos_mos_ss_-40C.npz, sg13_lv_nmos_mos_ss_85C.npz, sg13_lv_nmos_mos_tt_27C.npz and the wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9).
