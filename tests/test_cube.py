@@ -172,3 +172,8 @@ def test_report_names_the_run_and_marks_a_miss(tmp_path, transimpedance, misses)
     else:
         assert "(misses)" not in text and "Every point meets every row at every reading." in text
         assert "MISSES" not in cube.printed(found)
+
+
+def test_a_missing_corner_set_is_an_error(tmp_path):
+    with pytest.raises(CornerError, match="corners.toml: no such file"):
+        cube.load_cube(tmp_path / "corners.toml")

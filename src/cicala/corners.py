@@ -79,14 +79,18 @@ def _member(entry, path, index):
                   str(entry.get("why", "")), spiral)
 
 
+def _read(path, error):
+    if not path.is_file():
+        raise error(f"{path}: no such file")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as found:
+        raise error(f"{path}: {found}") from None
+
+
 def load_corner_set(path=DEFAULT):
     path = Path(path)
-    if not path.is_file():
-        raise CornerError(f"{path}: no such file")
-    try:
-        record = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path}: {error}") from None
+    record = _read(path, CornerError)
     entries = record.get("member")
     if not isinstance(entries, list) or not entries:
         raise CornerError(f"{path}: no [[member]] entries")
@@ -156,12 +160,7 @@ def _numbers(table, key, bounds, unit, where):
 
 def load_cube(path=DEFAULT):
     path = Path(path)
-    if not path.is_file():
-        raise CubeError(f"{path}: no such file")
-    try:
-        record = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CubeError(f"{path}: {error}") from None
+    record = _read(path, CubeError)
     if "cube" not in record:
         raise CubeError(f"{path}: no [cube] table")
     table = record["cube"]
