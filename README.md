@@ -90,8 +90,9 @@ netgen and KLayout, and the kit under `PDK_ROOT` (ihp-sg13g2), are taken from th
 
 ## Status
 
-`signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record that `make size` wrote, with
-five of its own rows on the pending list. DRC and LVS of `tia_core` and `tia` pass, and every
+`signoff run signoff/tia.toml` ends in SIGNOFF OPEN on the record that `make size` wrote: the
+five rows that fail all stand on the pending list, so the block is not signed off. DRC and LVS
+of `tia_core` and `tia` pass, and every
 row of the specification holds on the extracted netlist at tt, ss_hot, ff_cold, ss_hot_bcs and
 ff_hot, at the slow spiral (Greenhouse inductance) at ss_hot and at the fast spiral (Magic's
 capacitance) at ff_cold, with the mismatch rows over 40 samples at tt, ss_hot and ff_cold. The

@@ -380,28 +380,48 @@ from a limit.
 
 ## Status
 
-`signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record of `doc/sizing.md`. DRC and
-LVS pass for `tia_core` and `tia`, pex and every bench run on the extracted netlist at tt,
-ss_hot, ff_cold and ss_hot_bcs, and the faults are caught. These are the figures of the run
-on the tree committed as fd0de8f (outside CI, 2026-12-25), which caught six faults of six.
-The two shield faults came with the own layout rules. The run on the tree then committed as
-3d7c5f8 caught eight of eight with the same figures, and CI on edf9ff8 did too. `.ci/run`
-repeats it on every landing:
+`signoff run signoff/tia.toml` ends in SIGNOFF OPEN on the record of `doc/sizing.md`: every
+check passes but spec, and the five rows of spec that fail all stand in `signoff/pending`, so
+the block is not signed off. DRC and LVS pass for `tia_core` and `tia`, pex and every bench run
+on the extracted netlist, and the eight faults are caught. These are the figures of `.ci/run`
+on a clean clone of 7aa713f with an empty HOME (2026-12-25, 15 minutes on this machine). The
+design is the one that CI on edf9ff8 signed off, and at its four old corners the figures are
+unchanged:
 
-| Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs |
-|---|---|---|---|---|---|
-| transimpedance (dBOhm) | at least 54 | 57.39 | 56.86 | 57.67 | 54.61 |
-| bandwidth (GHz) | at least 5 | 7.02 | 5.93 | 7.73 | 7.68 |
-| peaking (dB) | at most 1.5 | 0.04 | 0.00 | 0.16 | 0.09 |
-| noise (uA rms) | at most 1.2 | 0.550 | 0.625 | 0.478 | 0.674 |
-| supply current (mA) | at most 10 | 7.69 | 6.94 | 8.39 | 7.68 |
-| area (um2) | at most 50,000 | 15,484 | | | |
-| bandwidth, stretch (GHz) | at least 7 | 7.02 | 5.93 | 7.73 | 7.68 |
-| PSRR at 1 GHz (dB) | none | 5.19 | 5.22 | 5.16 | 5.03 |
-| group delay ripple (ps) | none | 9.1 | 11.8 | 17.6 | 12.9 |
+| Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs | ff_hot | ss_hot, slow spiral | ff_cold, fast spiral |
+|---|---|---|---|---|---|---|---|---|
+| transimpedance (dBOhm) | at least 54 | 57.39 | 56.86 | 57.67 | 54.61 | 56.26 | 56.86 | 57.67 |
+| bandwidth (GHz) | at least 5 | 7.02 | 5.93 | 7.73 | 7.68 | 7.72 | 5.48 | 7.74 |
+| peaking (dB) | at most 1.5 | 0.04 | 0.00 | 0.16 | 0.09 | 0.11 | 0.00 | 0.20 |
+| noise (uA rms) | at most 1.2 | 0.550 | 0.625 | 0.478 | 0.674 | 0.628 | 0.625 | 0.478 |
+| supply current (mA) | at most 10 | 7.69 | 6.94 | 8.39 | 7.68 | 9.25 | 6.94 | 8.39 |
+| area (um2) | at most 50,000 | 15,484 | | | | | | |
+| bandwidth, stretch (GHz) | at least 7 | 7.02 | 5.93 | 7.73 | 7.68 | 7.72 | 5.48 | 7.74 |
+| PSRR at 1 GHz (dB) | none | 5.19 | 5.22 | 5.16 | 5.03 | 5.32 | 5.29 | 5.13 |
+| group delay ripple (ps) | none | 9.1 | 11.8 | 17.6 | 12.9 | 14.0 | 13.3 | 20.9 |
 
-Over 40 mismatch samples at tt, the transimpedance lies from 57.15 to 58.00 dBOhm (sigma
-0.205 dB) and the bandwidth from 6.46 to 7.19 GHz (sigma 0.144 GHz), so both mismatch rows
-hold. The tightest row is the transimpedance at ss_hot_bcs, 0.61 dB over its limit, and the
-bandwidth keeps 18.7 percent at ss_hot. The own items that are not built yet, and the listed
-misses, stand in `signoff/pending`.
+Over 40 mismatch samples the specification's rows hold at each of its corners:
+
+| Corner | Transimpedance (dBOhm) | Bandwidth (GHz) |
+|---|---|---|
+| tt | 57.15 to 58.00 (sigma 0.205 dB) | 6.46 to 7.19 (sigma 0.144 GHz) |
+| ss_hot | 56.62 to 57.49 | 5.08 to 6.20 |
+| ff_cold | 57.44 to 58.26 | 7.32 to 7.86 |
+
+The project's own rows hold the ends of the supply and the slow spiral, and five of them miss:
+
+| Row | Case | Figure | Limit |
+|---|---|---|---|
+| `transimpedance_low_supply` | ss_hot_bcs at 1.14 V | **53.97 dBOhm** | at least 54 |
+| `transimpedance_low_supply_mismatch` | ss_hot_bcs at 1.14 V, 40 samples | **53.76 to 54.60 dBOhm**, 8 under | at least 54 |
+| `bandwidth_low_supply` | ss_hot at 1.14 V | 5.77 GHz | at least 5 |
+| `bandwidth_low_supply_mismatch` | ss_hot at 1.14 V, 40 samples | **4.86 to 6.05 GHz**, 1 under | at least 5 |
+| `bandwidth_slow_spiral_mismatch` | ss_hot, slow spiral, 40 samples | **4.60 to 5.79 GHz**, 7 under | at least 5 |
+| `supply_current_high_supply` | ff_hot at 1.26 V | **10.07 mA** | at most 10 |
+
+The block was sized against the current-sheet inductance at 1.2 V. At ss_hot the slow spiral
+takes 0.45 GHz of bandwidth and 1.14 V takes 0.16 GHz, and at ss_hot_bcs 1.14 V takes
+0.64 dB of transimpedance. The optimiser kept 4 percent and 0.3 dB of room for mismatch at the
+crossings, while the worst of 40 samples lies 0.9 GHz and 0.2 dB under the nominal there. The
+next issue re-sizes the block against these rows.
+The own items that are not built yet, and the listed misses, stand in `signoff/pending`.
