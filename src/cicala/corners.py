@@ -11,7 +11,6 @@ PASSIVES = ("typ", "bcs", "wcs")
 KINDS = ("spec", "crossing")
 # the spiral's readings: cicala's model, the slow spiral (Greenhouse L) and the fast one (Magic's C)
 SPIRALS = ("model", "slow", "fast")
-SPIRAL_PARAMS = {"model": {}, "slow": {"spiral_l": 1}, "fast": {"spiral_c": 1}}
 CUBE_KEYS = ("processes", "temperatures", "supplies", "passives")
 # the low-voltage devices' range, which the members are held to as well
 TEMPERATURES_C = (-55.0, 125.0)
@@ -44,11 +43,6 @@ class Corner:
         """Section of cornerRES.lib."""
         return f"res_{self.res}"
 
-    @property
-    def params(self):
-        """The spiral model's parameters that select this member's reading."""
-        return dict(SPIRAL_PARAMS[self.spiral])
-
 
 def _member(entry, path, index):
     where = f"{path}: member {index + 1}"
@@ -73,7 +67,7 @@ def _member(entry, path, index):
         temp, vdd = float(entry["temp"]), float(entry["vdd"])
     except (TypeError, ValueError):
         raise CornerError(f"{where}: temp and vdd must be numbers") from None
-    if not (-55 <= temp <= 125 and 0.9 <= vdd <= 1.5):
+    if not (TEMPERATURES_C[0] <= temp <= TEMPERATURES_C[1] and SUPPLIES_V[0] <= vdd <= SUPPLIES_V[1]):
         raise CornerError(f"{where}: {temp:g} C or {vdd:g} V is outside the low-voltage devices' range")
     return Corner(str(entry["name"]), entry["kind"], entry["process"], temp, vdd, entry["res"], entry["cap"],
                   str(entry.get("why", "")), spiral)
