@@ -69,13 +69,16 @@ gmid: setup
 # the main job: the least-area sizing of DESIGN, its best five candidates drawn, extracted and
 # simulated at every member of the corner set, the record and its report written
 SIZE_WORKERS ?= 2
+# tia150's candidates also measure the rooms for mismatch that every configuration's next sizing reads
 ifeq ($(DESIGN),tia150)
 SIZING_DOC ?= doc/sizing.md
+SIZE_ROOMS ?= --rooms designs/tia150.rooms.toml
 else
 SIZING_DOC ?= doc/sizing_$(DESIGN).md
+SIZE_ROOMS ?=
 endif
 size: setup tables
-	$(PY) -m cicala.optimise $(INPUTS) --build build/size --workers $(SIZE_WORKERS) --doc $(SIZING_DOC)
+	$(PY) -m cicala.optimise $(INPUTS) --build build/size --workers $(SIZE_WORKERS) --doc $(SIZING_DOC) $(SIZE_ROOMS)
 
 # the least area at each bandwidth target from 5 to 8 GHz for both photodiodes, each sizing as make size
 # does it, into doc/tradeoff.md and its plot

@@ -23,6 +23,11 @@ meas ac bw_hz when below=0 fall=1
 let bw_ghz = bw_hz / 1e9
 print bw_ghz
 
+* height over the -3 dB line at 5 GHz, the room that mismatch eats into
+meas ac zt_5g_db find vdb(out) at=5e9
+let level_db = zt_5g_db - zt_db + 3
+print level_db
+
 * group delay ripple, 100 MHz to 5 GHz
 ac dec 100 1e8 5e9
 let delay = group_delay(v(out))

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from cicala.candidates import CandidateError, Result, check, judge, read_sim
+from cicala.candidates import SPIRAL_CASES, CandidateError, Result, check, judge, judge_mismatch, read_sim
+from cicala.rooms import Drop
 from cicala.corners import load_corner_set
 from cicala.crossings import COLUMNS, Limit
 
@@ -76,15 +77,34 @@ def test_result_with_an_error_is_never_a_pass():
     assert judge(result, {"op.idd_ma": Limit("op.idd_ma", "max", 10, "mA")})
 
 
-# slow: draws, extracts and simulates the first-cut record at every member, about half a minute, against
-# the crossings of its signed-off block (doc/crossings.md at be9f620)
+# slow: draws, extracts and simulates the first-cut record at every member and 40 mismatch samples at
+# ss_hot, about a minute, against the crossings of its signed-off block (doc/crossings.md at be9f620)
 def test_first_cut_record_against_its_signed_off_build(tmp_path):
-    result = check(ROOT / "tests" / "cases" / "first_cut.sized.toml", tmp_path / "first_cut")
+    result = check(ROOT / "tests" / "cases" / "first_cut.sized.toml", tmp_path / "first_cut", cases=("ss_hot",))
     assert result.error is None
-    assert sorted(result.figures) == sorted(member.name for member in load_corner_set())
+    assert sorted(result.figures) == sorted([member.name for member in load_corner_set()] + list(SPIRAL_CASES))
     assert result.figures["ss_hot_bcs"]["ac.zt_db"] == pytest.approx(53.32, rel=0.005)
     assert result.figures["tt"]["ac.bw_ghz"] == pytest.approx(6.796, rel=0.005)
     assert result.drawn_area_um2 > 0
+    # the nominal line of the mismatch run is the same run as the corner's own
+    drop = result.mismatch["ss_hot"]["ac.bw_ghz"]
+    assert drop.nominal == pytest.approx(result.figures["ss_hot"]["ac.bw_ghz"], rel=1e-4)
+    assert drop.samples == 40 and drop.worst < drop.nominal and drop.sample is not None
+    assert list(result.mismatch) == ["ss_hot"]
+
+
+def test_a_mismatch_sample_under_the_limit_is_a_miss():
+    bounds = {"ac.bw_ghz": Limit("ac.bw_ghz", "min", 5.0, "GHz"), "ac.zt_db": Limit("ac.zt_db", "min", 54, "dBOhm")}
+    drops = {"ac.bw_ghz": Drop("ss_hot", "ac.bw_ghz", 5.9, 5.01, 0.2, 40, 8),
+             "ac.zt_db": Drop("ss_hot", "ac.zt_db", 56.0, 55.7, 0.2, 40, 3)}
+    result = Result(Path("r.toml"), Path("f"), {"ss_hot": {}}, 1.0, mismatch={"ss_hot": drops})
+    assert judge_mismatch(result, bounds, ("ss_hot",)) == []
+    drops["ac.bw_ghz"] = Drop("ss_hot", "ac.bw_ghz", 5.9, 4.99, 0.2, 40, 8)
+    misses = judge_mismatch(result, bounds, ("ss_hot",))
+    assert [(miss.member, miss.figure) for miss in misses] == [("ss_hot", "ac.bw_ghz")]
+    assert "sample 8 of 40" in misses[0].text
+    assert [miss.text for miss in judge_mismatch(result, bounds, ("ss_hot", "tt"))] == [
+        misses[0].text, "no mismatch report at tt"]
 
 
 def test_the_guard_holds_only_at_the_guarded_members():

@@ -324,3 +324,27 @@ def test_length_off_the_sizing_tables(tmp_path, tables):
     path.write_text(text[:start] + text[start:].replace("length_um = 0.13", "length_um = 0.5", 1))
     with pytest.raises(FastModelError, match="L = 0.5 is not on the table's axis"):
         fastmodel.prepare(load_design(path), [member("tt")], tables, wiring.load(WIRING))
+
+
+# the height over the -3 dB line, which the sizing's level guard holds
+
+def test_height_of_a_one_pole_response_by_hand():
+    frequency = fastmodel.AC_HZ
+    pole = 5e9
+    level = -10 * np.log10(1 + (frequency / pole) ** 2)[None, :]
+    # 3 dB less the pole's 3.0103 dB at 5 GHz, plus the 0.0017 dB that it already takes at 100 MHz
+    by_hand = 3 - 10 * np.log10(2) + 10 * np.log10(1 + (1e8 / pole) ** 2)
+    assert fastmodel.height(frequency, level, 5e9)[0] == pytest.approx(by_hand, abs=2e-4)
+    # a pole at half the frequency: 3 dB less 10 log10(5) at 5 GHz, under the line
+    level = -10 * np.log10(1 + (frequency / 2.5e9) ** 2)[None, :]
+    by_hand = 3 - 10 * np.log10(5) + 10 * np.log10(1 + (1e8 / 2.5e9) ** 2)
+    assert fastmodel.height(frequency, level, 5e9)[0] == pytest.approx(by_hand, abs=2e-4)
+
+
+def test_height_takes_the_least_point_before_the_end():
+    frequency = fastmodel.AC_HZ
+    # a dip of 2.5 dB at 2 GHz that recovers by 5 GHz
+    level = (-2.5 * np.exp(-np.log(frequency / 2e9) ** 2 / 0.05))[None, :]
+    assert fastmodel.height(frequency, level, 5e9)[0] == pytest.approx(0.5, abs=0.01)
+    with pytest.raises(fastmodel.FastModelError):
+        fastmodel.height(frequency, level, 1e11)

@@ -11,6 +11,7 @@ from cicala.greenhouse import (GreenhouseError, Segment, gmd_um, mutual_h, parts
                                total_h)
 from cicala.kit import load_kit
 from cicala.spiral import current_sheet_h
+from cicala.layout import corners
 from cicala.layout import spiral as drawing
 
 WIDTH = 10.0
@@ -292,6 +293,30 @@ def test_cut_short_square_against_hand(tmp_path, kit):
     outer, inner = reading.diameters_um()
     assert outer == pytest.approx(hand_outer, rel=0.005)
     assert inner == pytest.approx(hand_inner, rel=0.01)
+
+
+@pytest.mark.parametrize("name", ["spiral_n8_w2_full", "spiral_n8_w2_small", "spiral_n8_w16_full"])
+def test_eight_turn_corner_within_six_percent(tmp_path, kit, name):
+    corner = next(corner for corner in corners.CORNERS if corner.name == name)
+    geometry = corner.geometry()
+    turns, width, space, outer = corner.turns, corner.width_um, corner.space_um, corner.outer_um
+    reading = read_spiral(_draw(tmp_path / "spiral.gds", kit, turns, width, space, outer), kit)
+    assert reading.turns == pytest.approx(drawing._plan(geometry).turns_drawn, abs=1e-3)
+    assert reading.turns == pytest.approx(turns, abs=0.03)
+    assert reading.width_um == pytest.approx(width)
+    assert reading.pitch_um == pytest.approx(width + space)
+
+    # The reading's diameters come from its d_avg and turns, so an inner end short of n turns
+    # moves them out, by 3.6 um on the widest corner's inner diameter.
+    read_outer, read_inner = reading.diameters_um()
+    assert read_outer == pytest.approx(outer, abs=0.2 * (width + space))
+    assert read_inner == pytest.approx(geometry.inner_um, abs=0.2 * (width + space))
+
+    sheet = current_sheet_h(reading.turns, read_outer, read_inner, reading.shape)
+    difference = total_h(reading.winding) / sheet - 1
+    print(f"{name}: Greenhouse {total_h(reading.winding) * 1e9:.4f} nH, current sheet {sheet * 1e9:.4f} nH, "
+          f"{difference * 100:+.2f} %")
+    assert abs(difference) <= sweep.LIMIT
 
 
 def test_vias_without_underpass_is_an_error(tmp_path, kit):

@@ -50,6 +50,19 @@ def test_read_back_equals_the_drawn_geometry(model):
     assert spiral.reading == {"w": 5.0, "s": 2.0, "d": 120.0, "nr_r": 1}
 
 
+def test_eight_turns_read_back_as_drawn(kit):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = drawing.draw(layout, drawing.SpiralGeometry(8, 2.0, 2.0, 80.0), kit)
+    spiral = read_back(cell, kit)
+    assert (spiral.turns, spiral.width_um, spiral.space_um, spiral.outer_um, spiral.inner_um) == \
+        pytest.approx((8, 2.0, 2.0, 80.0, 20.0))
+    assert spiral.reading == pytest.approx({"w": 2.0, "s": 2.0, "d": 76.0, "nr_r": 1})
+    # d_avg = 50 um, rho = 60 / 100 = 0.6:
+    # 4 pi 1e-7 x 64 x 50e-6 x 1.07 / 2 x (ln(2.29 / 0.6) + 0.19 x 0.6^2) = 3.0286 nH
+    assert model_of(spiral, kit).inductance_h * 1e9 == pytest.approx(3.0286, rel=1e-3)
+
+
 def test_inductance_against_hand_calculation(model):
     # d_avg = 104 um, rho = 52 / 208 = 0.25:
     # 4 pi 1e-7 x 16 x 104e-6 x 1.07 / 2 x (ln(2.29 / 0.25) + 0.19 x 0.25^2) = 2.4911 nH

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cicala import candidates, crossings, optimise
+from cicala import candidates, crossings, optimise, rooms
 
 ROOT = Path(__file__).resolve().parents[1]
 INPUTS = ROOT / "designs" / "tia150.toml"
@@ -19,6 +19,11 @@ FIRST_CUT = {"m1_finger_width_um": 2.0, "m1_fingers": 30, "m1_length_um": 0.13, 
 @pytest.fixture(scope="module")
 def inputs():
     return optimise.load_inputs(INPUTS)
+
+
+@pytest.fixture(scope="module")
+def evaluator(inputs):
+    return optimise.Evaluator(inputs)
 
 
 def edited(tmp_path, old, new):
@@ -132,7 +137,7 @@ def test_smallest_passing_drawn_area_in_either_order():
 # inputs
 
 @pytest.mark.parametrize("old, new, words", [
-    ("spiral_turns = [2, 6]", "spiral_turns = [2, 8]", "2 to 6 turns"),
+    ("spiral_turns = [2, 8]", "spiral_turns = [2, 9]", "2 to 8 turns"),
     ("spiral_width_um = [2.0, 8.0]", "spiral_width_um = [1.5, 8.0]", "TM2.a"),
     ("finger_width_um = [1.0, 2.0, 4.0]", "finger_width_um = [0.25, 2.0]", "under 0.3 um"),
     ("length_um = [0.13, 0.18, 0.25]", "length_um = [0.1, 0.13]", "outside 0.13"),
@@ -194,19 +199,16 @@ def test_the_record_reads_back_as_written(inputs, tmp_path):
 # a short sizing: the tables that make tables builds, the fast model only
 
 @pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:optimiser:short_sizing")
-def test_a_short_sizing_meets_its_own_fast_model(inputs):
-    evaluator = optimise.Evaluator(inputs)
+def test_a_short_sizing_meets_its_own_fast_model(inputs, evaluator):
     found = optimise.search(inputs, evaluator, trials=SHORT_TRIALS, progress=lambda line: None)
     picks = optimise.best(found.evaluations, 1)
     assert picks, "no feasible design in the short sizing"
     kept = found.evaluations[picks[0]]
     again = evaluator(kept.sizes)
-    specified = np.array([corner.kind == "spec" for corner in evaluator.corners])
-    for figure in evaluator.held:
+    for figure, limit in evaluator.bounds.items():
         values = np.asarray(again.figures[figure.split(".")[1]])
-        for limit, chosen in ((evaluator.held[figure], values[specified]),
-                              (evaluator.crossing_held[figure], values[~specified])):
-            assert limit.holds(chosen.min() if limit.bound == "min" else chosen.max()), figure
+        held = evaluator.member_bounds[figure]
+        assert np.all(values >= held if limit.bound == "min" else values <= held), figure
     assert again.area_um2 == kept.area_um2 < 50000
 
 
@@ -249,8 +251,7 @@ def test_the_guard_holds_at_the_corners_and_the_limit_at_the_crossings():
         optimise.split_violation(corner, crossing, [55.1], specified)
 
 
-def test_a_design_over_the_area_limit_is_infeasible(inputs):
-    evaluator = optimise.Evaluator(inputs)
+def test_a_design_over_the_area_limit_is_infeasible(evaluator):
     # a 200 um spiral whose block is over 50,000 um2
     sizes = dict(FIRST_CUT, rf_ohms=630.0, rd_ohms=61.0, spiral_turns=2, spiral_width_um=4.0,
                  spiral_space_um=2.0, spiral_outer_um=200.0)
@@ -276,22 +277,139 @@ def test_a_step_stays_inside_the_ranges_and_on_the_grid(inputs):
         dict(FIRST_CUT), inputs, random.Random(1))
 
 
-def test_a_drawn_area_over_the_limit_is_a_miss(inputs):
-    evaluator = optimise.Evaluator(inputs)
+def extracted(evaluator, area_um2=20000.0):
+    """An extracted candidate that meets every row at every member and in every mismatch sample."""
     figures = {name: {"ac.zt_db": 60.0, "ac.bw_ghz": 8.0, "ac.peaking_db": 0.0, "noise.in_rms_ua": 0.5,
-                      "op.idd_ma": 5.0, optimise.HEADROOM: 0.5} for name in evaluator.names}
-    inside = candidates.Result(Path("r.toml"), Path("f"), figures, 49999.0)
-    past = candidates.Result(Path("r.toml"), Path("f"), figures, 50001.0)
-    assert optimise.judged(inside, evaluator) == []
-    assert [miss.figure for miss in optimise.judged(past, evaluator)] == [optimise.AREA]
+                      "op.idd_ma": 5.0, optimise.HEADROOM: 0.5} for name in evaluator.names[:len(evaluator.corners)]}
+    for name in candidates.SPIRAL_CASES:
+        figures[name] = dict(figures["tt"])
+    mismatch = {case: {figure: rooms.Drop(case, figure, nominal, nominal - 0.3, 0.1, 40, 1)
+                       for figure, nominal in (("ac.zt_db", 60.0), ("ac.bw_ghz", 8.0), ("ac.level_db", 2.0))}
+                for case in evaluator.cases}
+    return candidates.Result(Path("r.toml"), Path("f"), figures, area_um2, mismatch=mismatch)
 
 
-def test_the_crossings_keep_room_for_mismatch(inputs):
-    evaluator = optimise.Evaluator(inputs)
-    figures = {name: {"ac.zt_db": 60.0, "ac.bw_ghz": 8.0, "ac.peaking_db": 0.0, "noise.in_rms_ua": 0.5,
-                      "op.idd_ma": 5.0, optimise.HEADROOM: 0.5} for name in evaluator.names}
-    figures["ss_hot_bcs"]["ac.zt_db"] = 54.2  # over the limit, inside the 0.3 dB room
-    misses = optimise.judged(candidates.Result(Path("r.toml"), Path("f"), figures, 20000.0), evaluator)
+def test_a_drawn_area_over_the_limit_is_a_miss(evaluator):
+    assert optimise.judged(extracted(evaluator, 49999.0), evaluator) == []
+    assert [miss.figure for miss in optimise.judged(extracted(evaluator, 50001.0), evaluator)] == [optimise.AREA]
+
+
+def test_the_crossings_keep_room_for_mismatch(evaluator):
+    result = extracted(evaluator)
+    result.figures["ss_hot_bcs"]["ac.zt_db"] = 54.2  # over the limit, inside the 0.3 dB room
+    misses = optimise.judged(result, evaluator)
     assert [(miss.member, miss.figure) for miss in misses] == [("ss_hot_bcs", "ac.zt_db")]
-    figures["ss_hot_bcs"]["ac.zt_db"] = 54.31
-    assert optimise.judged(candidates.Result(Path("r.toml"), Path("f"), figures, 20000.0), evaluator) == []
+    result.figures["ss_hot_bcs"]["ac.zt_db"] = 54.31
+    assert optimise.judged(result, evaluator) == []
+
+
+# mismatch, the level guard and the cube
+
+def test_a_candidate_that_fails_one_mismatch_sample_is_not_kept(evaluator):
+    small, large = extracted(evaluator, 15000.0), extracted(evaluator, 16000.0)
+    small.mismatch["ss_hot_slow_spiral"]["ac.bw_ghz"] = rooms.Drop("ss_hot_slow_spiral", "ac.bw_ghz", 5.48, 4.999,
+                                                                  0.25, 40, 8)
+    verdicts = [optimise.judged(result, evaluator) for result in (small, large)]
+    assert [(miss.member, miss.figure) for miss in verdicts[0]] == [("ss_hot_slow_spiral", "ac.bw_ghz")]
+    assert "sample 8" in verdicts[0][0].text
+    assert optimise.smallest_passing([small, large], verdicts) == 1
+    # just inside the row
+    small.mismatch["ss_hot_slow_spiral"]["ac.bw_ghz"] = rooms.Drop("ss_hot_slow_spiral", "ac.bw_ghz", 5.48, 5.001,
+                                                                  0.25, 40, 8)
+    assert optimise.judged(small, evaluator) == []
+
+
+def test_a_missing_mismatch_report_is_found(evaluator):
+    results = [extracted(evaluator), extracted(evaluator)]
+    assert optimise.missing_mismatch(results, evaluator.cases) is None
+    del results[1].mismatch["ss_hot_low"]
+    assert optimise.missing_mismatch(results, evaluator.cases) == "candidate 2 has no mismatch report at ss_hot_low"
+    assert [miss.text for miss in optimise.judged(results[1], evaluator)] == ["no mismatch report at ss_hot_low"]
+    broken = candidates.Result(Path("r.toml"), Path("f"), error="mismatch at tt: exited with 2")
+    assert optimise.missing_mismatch([broken], evaluator.cases).startswith("candidate 1: mismatch at tt")
+
+
+def test_a_missing_mismatch_report_fails_the_sizing(inputs, evaluator, monkeypatch, tmp_path):
+    import argparse
+    search = optimise.Search([optimise.Evaluation(dict(FIRST_CUT), optimise.record_of(inputs, FIRST_CUT), 20000.0,
+                                                  {}, {})], 1.0, "a test")
+    lacking = extracted(evaluator)
+    del lacking.mismatch["ss_hot"]
+    monkeypatch.setattr(optimise, "Evaluator", lambda *arguments, **keywords: evaluator)
+    monkeypatch.setattr(optimise, "search", lambda *arguments, **keywords: search)
+    monkeypatch.setattr(optimise, "pick_candidates", lambda *arguments: ([0], []))
+    monkeypatch.setattr(candidates, "check_all", lambda *arguments, **keywords: [lacking])
+    options = argparse.Namespace(tables=optimise.TABLES, wiring=optimise.WIRING, workers=1)
+    with pytest.raises(optimise.SizingError, match="no mismatch report at ss_hot"):
+        optimise.size(inputs, options, tmp_path, ["a test"], progress=lambda line: None)
+
+
+def test_the_level_guard_just_inside_and_just_past_its_line(evaluator):
+    level = evaluator.bounds[optimise.LEVEL]
+    held = evaluator.member_bounds[optimise.LEVEL]
+    index = evaluator.names.index("ss_hot_slow_spiral")
+    # the room measured at ss_hot_slow_spiral and the fast model's margin
+    assert held[index] == pytest.approx(evaluator.rooms.of("ss_hot_slow_spiral", optimise.LEVEL) + 0.05)
+    values = held + 0.5
+    values[index] = held[index] + 0.001
+    assert optimise.member_violation(level, held, values) < 0
+    values[index] = held[index] - 0.001
+    assert optimise.member_violation(level, held, values) == pytest.approx(0.001)
+
+
+def test_a_spiral_reading_takes_its_members_room(evaluator):
+    bandwidth = evaluator.member_bounds["ac.bw_ghz"]
+    names = evaluator.names
+    room = evaluator.rooms.of("ss_hot_low", "ac.bw_ghz")
+    assert bandwidth[names.index("ss_hot_low_slow_spiral")] == bandwidth[names.index("ss_hot_low")]
+    assert bandwidth[names.index("ss_hot_low")] == pytest.approx(max(5.0 + room, 5.0 * 1.04) * 1.01)
+    # a crossing without samples keeps its 4 percent
+    assert bandwidth[names.index("ss_cold_slow_spiral")] == pytest.approx(5.0 * 1.04 * 1.01)
+
+
+@pytest.mark.parametrize("guard, room, expected", [
+    (("relative", 0.10), 0.85, 5.85),  # the room is tighter
+    (("relative", 0.10), 0.3, 5.5),  # the guard is tighter
+    (None, None, 5.0),
+])
+def test_the_tighter_of_guard_and_room_then_the_margin(guard, room, expected):
+    limit = crossings.Limit("ac.bw_ghz", "min", 5.0, "GHz")
+    assert optimise.member_bound(limit, guard, room, None) == pytest.approx(expected)
+    assert optimise.member_bound(limit, guard, room, ("relative", 0.01)) == pytest.approx(expected * 1.01)
+    current = crossings.Limit("op.idd_ma", "max", 10.0, "mA")
+    assert optimise.member_bound(current, None, 0.2, None) == pytest.approx(9.8)
+
+
+def evaluations_of(areas_and_turns):
+    return [optimise.Evaluation({"spiral_turns": turns}, {}, area, {}, {"ac.zt_db": -0.1})
+            for area, turns in areas_and_turns]
+
+
+def test_a_candidate_that_misses_one_cube_point_is_rejected():
+    found = evaluations_of([(100.0, 6), (110.0, 6), (120.0, 5), (130.0, 6)])
+    miss = optimise.CubeMiss("ss_85C_1.14V_bcs", "slow", "ac.zt_db", 53.9, 54.05)
+    picks, rejected = optimise.pick_candidates(found, 2, lambda item: [miss] if item is found[0] else [])
+    assert picks == [1, 2]
+    assert rejected == [(0, [miss])]
+
+
+def test_candidates_come_from_two_turn_counts_where_two_are_feasible():
+    found = evaluations_of([(100.0, 6), (110.0, 6), (120.0, 6), (130.0, 5), (140.0, 6)])
+    picks, _ = optimise.pick_candidates(found, 3, lambda item: [])
+    assert picks == [0, 1, 3]
+    # in the other order of areas the second turn count is among the least already
+    found = evaluations_of([(130.0, 6), (110.0, 6), (120.0, 6), (100.0, 5), (140.0, 6)])
+    picks, _ = optimise.pick_candidates(found, 3, lambda item: [])
+    assert picks == [3, 1, 2]
+    only = evaluations_of([(100.0, 6), (110.0, 6)])
+    assert optimise.pick_candidates(only, 3, lambda item: [])[0] == [0, 1]
+
+
+def test_the_record_misses_the_cube_at_the_high_supply(evaluator):
+    import tomllib
+    record = tomllib.loads((ROOT / "tests" / "cases" / "record_f9c5d8f.sized.toml").read_text())
+    misses = optimise.cube_misses_of(evaluator, record)
+    # 10.07 mA at ff, 85 C, 1.26 V with bcs passives, over 10 mA (the fast model's margin adds 1 percent)
+    current = [miss for miss in misses if miss.figure == "op.idd_ma"]
+    assert current and {miss.point for miss in current} >= {"ff_85C_1.26V_bcs"}
+    assert all(miss.value > miss.bound for miss in current)

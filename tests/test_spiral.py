@@ -347,6 +347,38 @@ def test_at_the_range_edge_draws(values, kit):
     assert region(cell, kit, "IND").bbox().width() <= 400000
 
 
+def test_nine_turns_are_refused():
+    assert spiral.TURNS == (2, 8)
+    spiral.SpiralGeometry(8, 2.0, 2.0, 100.0)
+    with pytest.raises(ValueError, match="the generator draws at most 8 turns"):
+        spiral.SpiralGeometry(9, 2.0, 2.0, 100.0)
+
+
+@pytest.mark.parametrize("values", [(8, 2.0, 2.0, 80.0), (8, 16.0, 5.0, 359.0)], ids=["narrow", "widest"])
+def test_eight_turns_draw_with_the_drawn_deck_reading(values, kit):
+    turns, width, space, outer = values
+    geometry = spiral.SpiralGeometry(*values)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = spiral.draw(layout, geometry, kit)
+    # the widest track's inner end stops where its landing fits, 7.972 turns in
+    assert spiral._plan(geometry).turns_drawn == pytest.approx(turns, abs=0.03)
+    assert region(cell, kit, "IND").bbox().width() <= 400000
+    assert spiral.deck_reading(cell, kit) == pytest.approx({"w": width, "s": space, "d": outer - 2 * width,
+                                                            "nr_r": 1})
+
+
+# At d_in = 6.1 um the end of a 2 um track stopped 1.645 um past the inner turn's last corner,
+# which the projection check passed and the deck's TM2.a did not, at every number of turns.
+@pytest.mark.parametrize("turns", [2, 6, 8])
+def test_an_end_under_the_least_width_is_refused(turns, kit):
+    with pytest.raises(ValueError, match="no side of the inner turn holds the end of the track"):
+        spiral.SpiralGeometry(turns, 2.0, 2.0, 6.1 + 8 * turns - 4)
+    geometry = spiral.SpiralGeometry(turns, 2.0, 2.0, 7.0 + 8 * turns - 4)
+    metal = spiral.spiral_metal(spiral._plan(geometry))
+    assert metal.width_check(spiral.to_dbu(kit.drc_rule("TM2_a")), False, db.Metrics.Euclidian).is_empty()
+
+
 def test_square_reading_keeps_its_right_edge(kit):
     # LA must not touch the extent's bottom edge, or the deck drops every edge: the reading
     # is the right edge, d_out = 100 um, less 2 w.

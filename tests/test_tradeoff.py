@@ -56,33 +56,50 @@ def evaluators():
     return {target: optimise.Evaluator(optimise.load_inputs(CONFIGURATIONS[0], target)) for target in (6.0, 7.0)}
 
 
+def specified(evaluator):
+    return np.array([corner.kind == "spec" for corner in evaluator.base])
+
+
 def trial(evaluator, search_ghz, index, area, corner_ghz, crossing_ghz=None):
     """A trial whose every other constraint holds, with the given bandwidth at the corners and crossings."""
     count = len(evaluator.names)
-    bandwidth = np.where(evaluator.specified, corner_ghz, crossing_ghz or corner_ghz + 1)
+    bandwidth = np.where(specified(evaluator), corner_ghz, crossing_ghz or corner_ghz + 1)
     figures = {"zt_db": np.full(count, 57.0), "bw_ghz": bandwidth, "peaking_db": np.zeros(count),
-               "in_rms_ua": np.full(count, 0.6), "idd_ma": np.full(count, 8.0), "m3_headroom_v": np.full(count, 0.5)}
-    constraints = {figure: -0.5 for figure in evaluator.held}
+               "in_rms_ua": np.full(count, 0.6), "idd_ma": np.full(count, 8.0), "m3_headroom_v": np.full(count, 0.5),
+               "level_db": np.full(count, 2.0)}
+    constraints = {figure: -0.5 for figure in evaluator.bounds}
     constraints["tia.area_um2"] = -0.1
-    return tradeoff.Trial(search_ghz, index, {"name": f"t{index}"}, area, figures, constraints)
+    return tradeoff.Trial(search_ghz, index, {"name": f"t{index}"}, area, figures, constraints, {"spiral_turns": 4})
+
+
+def no_cube_misses(item):
+    return []
+
+
+def spec_room(evaluator):
+    """The greatest measured bandwidth room of a specification's corner or its spiral readings."""
+    return max(evaluator.room_at(index, "ac.bw_ghz") or 0.0 for index, base in enumerate(evaluator.base)
+               if base.kind == "spec")
 
 
 def test_only_the_bandwidth_constraint_moves_with_the_target(evaluators):
     found = trial(evaluators[7.0], 7.0, 1, 100.0, 7.0)
     at_six, at_seven = (tradeoff.at_target(found, evaluators[target]) for target in (6.0, 7.0))
-    # 7 GHz at the corners against 6 x 1.10 x 1.01 = 6.666 held, and against 7 x 1.111 = 7.777 held
-    assert at_six["ac.bw_ghz"] == pytest.approx((6.666 - 7.0) / 6.666, rel=1e-9)
-    assert at_seven["ac.bw_ghz"] == pytest.approx((7.777 - 7.0) / 7.777, rel=1e-9)
+    # 7 GHz at the corners against the target plus the largest room, or the guard of 10 percent, and the
+    # margin of 1 percent, as a fraction of the target
+    room = spec_room(evaluators[6.0])
+    assert at_six["ac.bw_ghz"] == pytest.approx((max(6.0 + room, 6.6) * 1.01 - 7.0) / 6.0, rel=1e-9)
+    assert at_seven["ac.bw_ghz"] == pytest.approx((max(7.0 + room, 7.7) * 1.01 - 7.0) / 7.0, rel=1e-9)
     assert {key: value for key, value in at_six.items() if key != "ac.bw_ghz"} == \
         {key: value for key, value in at_seven.items() if key != "ac.bw_ghz"}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_a_target_takes_the_least_area_of_every_search_in_either_order(evaluators, order):
-    own = trial(evaluators[6.0], 6.0, 5, 300.0, 6.8)
-    other = trial(evaluators[6.0], 7.0, 9, 200.0, 6.9)
+    own = trial(evaluators[6.0], 6.0, 5, 300.0, 7.0)
+    other = trial(evaluators[6.0], 7.0, 9, 200.0, 7.1)
     pooled = [(own, other)[index] for index in order]
-    choice = tradeoff.choose(pooled, evaluators[6.0], 5)
+    choice = tradeoff.choose(pooled, evaluators[6.0], 5, no_cube_misses)
     assert [item.area_um2 for item in choice.picks] == [200.0, 300.0]
     assert choice.picks[0].search_ghz == 7.0 and choice.feasible == 2 and choice.reach is None
 
@@ -91,20 +108,24 @@ def test_a_target_takes_the_least_area_of_every_search_in_either_order(evaluator
 def test_an_unmeetable_target_takes_the_trial_of_greatest_bandwidth_in_either_order(evaluators, order):
     slow = trial(evaluators[7.0], 7.0, 1, 100.0, 6.0)
     fast = trial(evaluators[7.0], 6.0, 2, 400.0, 6.9)
-    choice = tradeoff.choose([(slow, fast)[index] for index in order], evaluators[7.0], 5)
+    choice = tradeoff.choose([(slow, fast)[index] for index in order], evaluators[7.0], 5, no_cube_misses)
     assert choice.picks == [] and choice.feasible == 0
     assert choice.reach is fast
-    # 6.9 GHz at the corners meets a target of 6.9 / (1.10 x 1.01)
-    assert choice.reach_ghz == pytest.approx(6.9 / 1.111, rel=1e-9)
+    # 6.9 GHz at the corners meets the target less the largest room, or over the guard, with the margin
+    room = spec_room(evaluators[7.0])
+    assert choice.reach_ghz == pytest.approx(min(6.9 / 1.01 - room, 6.9 / 1.111), rel=1e-6)
 
 
 def test_the_reached_target_is_the_one_that_the_design_just_meets(evaluators):
-    reached = tradeoff.choose([trial(evaluators[7.0], 7.0, 1, 100.0, 6.6, 7.2)], evaluators[7.0], 5).reach_ghz
-    # the guard of 10 percent and the margin of 1 percent, worked out on paper
-    assert reached == pytest.approx(6.6 / (1.10 * 1.01), rel=1e-9)
-    again = optimise.load_inputs(CONFIGURATIONS[0], reached)
-    held = optimise.held(optimise.bounds_of(again)["ac.bw_ghz"], again.guard["ac.bw_ghz"], again.margin["ac.bw_ghz"])
-    assert held.value == pytest.approx(6.6, rel=1e-9)
+    reached = tradeoff.choose([trial(evaluators[7.0], 7.0, 1, 100.0, 6.6, 7.2)], evaluators[7.0], 5,
+                              no_cube_misses).reach_ghz
+    # the room of the slowest corner, or the guard of 10 percent, and the margin of 1 percent, worked out on paper
+    room = spec_room(evaluators[7.0])
+    assert reached == pytest.approx(min(6.6 / 1.01 - room, 6.6 / 1.111), rel=1e-6)
+    again = optimise.Evaluator(optimise.load_inputs(CONFIGURATIONS[0], reached),
+                               magic_ratio=evaluators[7.0].magic_ratio)
+    held = again.member_bounds["ac.bw_ghz"][specified(again)]
+    assert held.max() == pytest.approx(6.6, rel=1e-6)
 
 
 # rows
@@ -209,9 +230,10 @@ def test_a_binding_constraint_names_the_member_and_the_value_held_there():
     count = len(evaluator.names)
     values = {"zt_db": np.full(count, 57.0), "bw_ghz": np.full(count, 6.0), "peaking_db": np.zeros(count),
               "in_rms_ua": np.full(count, 0.6), "idd_ma": np.full(count, 8.0), "m3_headroom_v": np.full(count, 0.5)}
+    values["level_db"] = np.full(count, 2.0)
     crossing = list(evaluator.specified).index(False)
     values["zt_db"][crossing] = 54.36
-    constraints = {figure: -0.5 for figure in evaluator.held}
+    constraints = {figure: -0.5 for figure in evaluator.bounds}
     constraints["ac.zt_db"] = -0.001
     words = tradeoff.binding_words(values, constraints, evaluator)
     # the crossing holds 54 dBOhm plus 0.3 of room and 0.05 of margin

@@ -16,6 +16,7 @@ import time
 import tomllib
 from pathlib import Path
 
+from cicala import rooms
 from cicala.corners import CornerError, load_corner_set
 from cicala.crossings import (BENCHES, COLUMNS, CrossingsError, configuration, exit_status, limits, load_config,
                               parse_printed, required)
@@ -28,7 +29,12 @@ MARK = ".candidate"
 
 # time-out of each step in seconds
 TIMEOUTS = {"netlist": 300, "layout": 300, "spiral": 300, "validate": 120, "extract": 900, "pex": 300,
-            "sim": 1800}
+            "sim": 1800, "mismatch": 1800}
+# where the mismatch samples run: sign-off's corners of the mismatch rows, the slow spiral and both slow
+# crossings at 1.14 V
+MISMATCH_CASES = ("tt", "ss_hot", "ff_cold", "ss_hot_slow_spiral", "ss_hot_low", "ss_hot_low_bcs")
+# the corners of the sign-off configuration that are not members of the corner set, each run nominally too
+SPIRAL_CASES = ("ss_hot_slow_spiral", "ff_cold_fast_spiral")
 
 GUARD_KINDS = ("relative", "absolute")
 
@@ -45,6 +51,8 @@ class Result:
     drawn_area_um2: float | None = None
     seconds: float = 0.0
     error: str | None = None
+    # {case: {figure: rooms.Drop}} of the mismatch samples
+    mismatch: dict = dataclasses.field(default_factory=dict)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -210,7 +218,7 @@ def drawn_area_um2(gds):
 # simulation output
 
 def read_sim(output, returncode, members):
-    """{member: {figure: float}} of the output of one signoff sim over every member."""
+    """{member: {figure: float}} of the output of one signoff sim over every member, or over every name."""
     failure = exit_status(output, returncode)
     if failure:
         raise CandidateError(f"sim: {failure}")
@@ -218,20 +226,51 @@ def read_sim(output, returncode, members):
         raise CandidateError("sim: did not run on the extracted netlists")
     figures = {}
     for member in members:
-        figures[member.name] = {}
+        name = member if isinstance(member, str) else member.name
+        figures[name] = {}
         for bench in BENCHES:
             try:
-                printed = required(parse_printed(output, bench, member.name), bench, member.name)
+                printed = required(parse_printed(output, bench, name), bench, name)
             except CrossingsError as error:
                 raise CandidateError(f"sim: {error}") from None
-            figures[member.name].update({figure: float(value) for figure, value in printed.items()})
+            figures[name].update({figure: float(value) for figure, value in printed.items()})
     return figures
+
+
+def mismatch_rows(config):
+    """{row name: figure} of the rows that the specification holds over mismatch samples."""
+    try:
+        tables = load_config(config, ROOT)
+    except CrossingsError as error:
+        raise CandidateError(f"configuration: {error}") from None
+    return {row["name"]: row["figure"] for table in tables for row in table.get("spec", [])
+            if "samples" in row and row.get("figure") in rooms.FIGURES}
+
+
+def run_mismatch(folder, configuration_path, cases, rows, samples=rooms.SAMPLES):
+    """{case: {figure: Drop}} of the ac bench's mismatch samples at each case."""
+    found = {}
+    values = folder / "build" / "signoff" / f"{NAME}.sim.ac" / "spec" / "values.csv"
+    for case in cases:
+        output, returncode, log = run_step("mismatch", ["signoff", "sim", configuration_path, "ac", "--corner", case,
+                                                        "--samples", str(samples), "-j", "1"], folder)
+        failure = exit_status(output, returncode)
+        if failure:
+            raise CandidateError(f"mismatch at {case}: {failure}; see {log}")
+        try:
+            worst = rooms.worst_samples(values, case, rows)
+            found[case] = rooms.read_drops(output, "ac", case, samples, worst)
+        except rooms.RoomError as error:
+            raise CandidateError(f"mismatch at {case}: {error}; see {log}") from None
+        (folder / "logs" / f"mismatch_{case}.log").write_text(log.read_text())
+    return found
 
 
 # one candidate
 
-def check(record, folder, corner_set=CORNER_SET, config=CONFIG):
-    """Result of the record: the figures at every member of the corner set, or the error of the step that failed."""
+def check(record, folder, corner_set=CORNER_SET, config=CONFIG, cases=MISMATCH_CASES):
+    """Result of the record: the figures at every member of the corner set and at sign-off's spiral corners,
+    and the mismatch samples at each case, or the error of the step that failed."""
     started = time.monotonic()
     record, folder = Path(record).resolve(), Path(folder).resolve()
     result = Result(record, folder)
@@ -252,9 +291,11 @@ def check(record, folder, corner_set=CORNER_SET, config=CONFIG):
         output, returncode, log = run_step("sim", ["signoff", "sim", configuration_path, *BENCHES,
                                                    "-j", "1", "--samples", "0"], folder)
         try:
-            figures = read_sim(output, returncode, members)
+            figures = read_sim(output, returncode, list(members) + list(SPIRAL_CASES))
         except CandidateError as error:
             raise CandidateError(f"{error}; see {log}") from None
+        if cases:
+            result.mismatch = run_mismatch(folder, configuration_path, cases, mismatch_rows(config))
         area = drawn_area_um2(folder / "build" / "gds" / "tia.gds")
     except (CandidateError, OSError) as error:
         result.error = str(error)
@@ -266,7 +307,7 @@ def check(record, folder, corner_set=CORNER_SET, config=CONFIG):
     return result
 
 
-def check_all(records, build, workers=2, corner_set=CORNER_SET, config=CONFIG):
+def check_all(records, build, workers=2, corner_set=CORNER_SET, config=CONFIG, cases=MISMATCH_CASES):
     """Results of the records in the order given, each in build/STEM, one signoff sim a worker."""
     records = [Path(record) for record in records]
     stems = [record.stem for record in records]
@@ -276,7 +317,7 @@ def check_all(records, build, workers=2, corner_set=CORNER_SET, config=CONFIG):
     build = Path(build).resolve()
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
-        futures = [pool.submit(check, record, build / record.stem, corner_set, config) for record in records]
+        futures = [pool.submit(check, record, build / record.stem, corner_set, config, cases) for record in records]
         results = []
         for record, future in zip(records, futures):
             try:
@@ -328,6 +369,29 @@ def judge(result, bounds, guards=None, guarded=None, elsewhere=None):
     return found
 
 
+def judge_mismatch(result, bounds, cases=MISMATCH_CASES):
+    """Misses of the worst mismatch sample of each case against the plain limit; a case with no samples
+    is a miss of its own."""
+    if result.error:
+        return [Miss("", "", math.nan, math.nan, f"{result.record.name}: no mismatch samples, {result.error}")]
+    found = []
+    for case in cases:
+        drops = result.mismatch.get(case)
+        if not drops:
+            found.append(Miss(case, "", math.nan, math.nan, f"no mismatch report at {case}"))
+            continue
+        for figure, drop in sorted(drops.items()):
+            limit = bounds.get(figure)
+            if limit is None:
+                continue
+            if not limit.holds(drop.worst):
+                sample = f"sample {drop.sample}" if drop.sample is not None else "its worst sample"
+                found.append(Miss(case, figure, drop.worst, limit.value,
+                                  f"{figure} at {case} is {drop.worst:g} {limit.unit} in {sample} of "
+                                  f"{drop.samples} ({drop.nominal:g} nominal), against {limit.text}"))
+    return found
+
+
 # command line
 
 def guard_argument(text):
@@ -351,7 +415,9 @@ def main(argv=None):
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--guard", type=guard_argument, action="append", default=[],
                         metavar="FIGURE=KIND:VALUE", help="tighten a limit, e.g. ac.bw_ghz=relative:0.1")
+    parser.add_argument("--rooms", help="write the greatest mismatch drop of the records here")
     options = parser.parse_args(argv)
+    command = "python -m cicala.candidates " + " ".join(sys.argv[1:] if argv is None else argv)
 
     started = time.monotonic()
     try:
@@ -367,13 +433,29 @@ def main(argv=None):
         name = result.record.stem
         for member, values in result.figures.items():
             print(member_line(name, member, values))
-        for miss in judge(result, bounds, guards):
+        for case, drops in result.mismatch.items():
+            print(f"{name} {case} mismatch: " + ", ".join(
+                f"{figure}={drop.nominal:g} to {drop.worst:g} (drop {drop.drop:.4g}, sigma {drop.sigma:.3g})"
+                for figure, drop in sorted(drops.items())))
+        for miss in judge(result, bounds, guards) + (judge_mismatch(result, bounds) if not result.error else []):
             print(f"{name}: miss: {miss.text}")
         if result.error:
             failed += 1
         else:
             print(f"{name}: {result.drawn_area_um2:.0f} um2 drawn, {result.seconds:.0f} s in {result.folder}")
     print(f"candidates: {len(results)} records, {failed} failed, in {time.monotonic() - started:.0f} s")
+    if options.rooms and not failed:
+        from cicala.crossings import provenance
+
+        commit, date = provenance()
+        measured = rooms.greatest(drop for result in results for drops in result.mismatch.values()
+                                  for drop in drops.values())
+        Path(options.rooms).write_text(rooms.rooms_text(
+            measured, f"{command} on commit {commit}, {date}",
+            [f"Generated by {command}; do not edit.",
+             "The drop from the nominal to the worst of the mismatch samples of extracted designs, and the room",
+             "that the sizing keeps for it, the larger of the drop and three sigmas."]))
+        print(f"candidates: wrote {options.rooms}")
     return 1 if failed else 0
 
 

@@ -25,6 +25,8 @@ IN, X, OUT, PK = range(4)
 # the ac bench's sweep: ac dec 100 1e8 5e10
 AC_HZ = 10 ** (8 + np.arange(0, int(math.floor(100 * math.log10(5e10 / 1e8))) + 1) / 100)
 NOISE_LOW_HZ, NOISE_HIGH_HZ, NOISE_POINTS = 1e6, 5e9, 400
+# the ac bench's level_db: height over the -3 dB line at 5 GHz
+LEVEL_HZ = 5e9
 # 1.2 V over 2^26 leaves 18 nV
 BISECTIONS = 26
 
@@ -124,9 +126,13 @@ class Spiral:
         return np.stack([rows[reading] for reading in readings])
 
 
-def spiral_of(design, kit, readings=False):
+def spiral_of(design, kit, readings=False, magic_ratio=None):
     """cicala's model of the spiral that the generator draws from the record, with the Greenhouse
-    and Magic readings of the drawn cell when readings is true."""
+    and Magic readings of the drawn cell when readings is true.
+
+    A search passes magic_ratio: Magic's reading is then that many times the model's own shunt
+    capacitance, which spares a Magic run of 0.4 s at every trial.
+    """
     import tempfile
 
     import klayout.db as db
@@ -138,7 +144,18 @@ def spiral_of(design, kit, readings=False):
     layout.dbu = drawing.DBU_UM
     cell = drawing.draw(layout, drawing.geometry_of(design.spiral, design.path), kit)
     model = model_of(read_back(cell, kit), kit)
-    if readings:
+    if readings and magic_ratio is not None:
+        from cicala import greenhouse
+
+        if not magic_ratio > 0:
+            raise FastModelError(f"Magic's ratio over the model's capacitance is {magic_ratio}, not positive")
+        try:
+            winding = greenhouse.read_cell(cell, kit).winding
+        except greenhouse.GreenhouseError as error:
+            raise FastModelError(f"the spiral's Greenhouse reading: {error}") from None
+        model = dataclasses.replace(model, greenhouse_h=greenhouse.total_h(winding),
+                                    magic_f=magic_ratio * model.shunt_f)
+    elif readings:
         try:
             with tempfile.TemporaryDirectory(prefix="cicala-magic-") as folder:
                 model = with_readings(model, cell, kit, folder)
@@ -165,7 +182,7 @@ class Circuit:
         return [corner.name for corner in self.corners]
 
 
-def prepare(design, corners, tables, estimate, kit=None, cache=None):
+def prepare(design, corners, tables, estimate, kit=None, cache=None, magic_ratio=None):
     """Everything that does not change with the bias: tables, resistors, spiral and wiring.
 
     A sizing passes the same cache dict to every call, so tables, planes, rppd models and
@@ -203,7 +220,8 @@ def prepare(design, corners, tables, estimate, kit=None, cache=None):
     # The Greenhouse sum and Magic's run are made only for a corner set that asks for them.
     geometry = tuple(sorted(design.spiral.items()))
     readings = any(corner.spiral != "model" for corner in corners)
-    spiral = kept(("spiral", geometry, readings), lambda: spiral_of(design, kit, readings))
+    spiral = kept(("spiral", geometry, readings, magic_ratio),
+                  lambda: spiral_of(design, kit, readings, magic_ratio))
     return Circuit(design, list(corners), stacks["M1"], stacks["M3"], resistors, spiral,
                    ground, coupling, estimate.source())
 
@@ -387,7 +405,17 @@ def _bandwidth(frequency, level_db, names):
     return found
 
 
-def solve(circuit):
+def height(frequency, level_db, up_to_hz):
+    """Least height of each response over its -3 dB line from the first frequency up to up_to_hz."""
+    if not frequency[0] < up_to_hz <= frequency[-1]:
+        raise FastModelError(f"{up_to_hz / 1e9:g} GHz is outside the sweep")
+    above = level_db - level_db[:, :1] + 3
+    inside = frequency < up_to_hz
+    at_end = np.array([np.interp(np.log(up_to_hz), np.log(frequency), row) for row in above])
+    return np.minimum(above[:, inside].min(axis=1), at_end)
+
+
+def solve(circuit, level_hz=LEVEL_HZ):
     """Every figure at every member, with the bias point."""
     names = circuit.names
     state = bias(circuit)
@@ -396,7 +424,8 @@ def solve(circuit):
     zt = np.abs(ac.solve(IN)[..., OUT])
     level = 20 * np.log10(zt)
     figures = {"zt_db": level[:, 0], "peaking_db": np.max(level, axis=1) - level[:, 0],
-               "bw_ghz": _bandwidth(AC_HZ, level, names) / 1e9}
+               "bw_ghz": _bandwidth(AC_HZ, level, names) / 1e9,
+               "level_db": height(AC_HZ, level, level_hz)}
 
     frequency = np.linspace(NOISE_LOW_HZ, NOISE_HIGH_HZ, NOISE_POINTS)
     noise = network(circuit, state, frequency)

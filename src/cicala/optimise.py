@@ -13,9 +13,9 @@ from pathlib import Path
 import numpy as np
 import optuna
 
-from cicala import area, candidates, crossings, fastmodel, fastmodel_report, wiring
-from cicala.corners import CornerError, load_corner_set
-from cicala.design import DesignError, design_of
+from cicala import area, candidates, crossings, fastmodel, fastmodel_report, rooms, wiring
+from cicala.corners import SPIRALS, CornerError, load_corner_set
+from cicala.design import DesignError, design_of, load_design
 from cicala.kit import KitError, load_kit, read_rppd
 from cicala.layout import spiral as drawing
 
@@ -28,6 +28,9 @@ ROWS = {"transimpedance": "ac.zt_db", "bandwidth": "ac.bw_ghz", "peaking": "ac.p
         "noise": "noise.in_rms_ua", "supply_current": "op.idd_ma"}
 AREA = "tia.area_um2"
 HEADROOM = crossings.HEADROOM_FIGURE
+# height of the response over its -3 dB line up to the bandwidth target; the line itself is the limit
+LEVEL = "ac.level_db"
+GUARDED = dict(ROWS, level=LEVEL)
 SAMPLERS = ("tpe",)
 RANGE_KEYS = ("finger_width_um", "length_um", "m1_fingers", "m3_fingers", "rl_ohms", "rl_width_um", "rf_ohms",
               "rf_width_um", "rd_ohms", "rd_width_um", "spiral_turns", "spiral_width_um", "spiral_space_um",
@@ -69,6 +72,7 @@ class Inputs:
     headroom_v: float
     ranges: dict
     steps: dict
+    rooms: Path = None  # the measured room for mismatch
 
 
 def _need(table, key, where, path):
@@ -87,8 +91,8 @@ def _number(value, name, path, integer=False):
 
 def _guards(table, where, path, every=True):
     found = {}
-    for row, figure in ROWS.items():
-        if not every and row not in table:
+    for row, figure in GUARDED.items():
+        if (not every or row == "level") and row not in table:
             continue
         entry = _need(table, row, where, path)
         if not isinstance(entry, dict) or len(entry) != 1 or next(iter(entry)) not in candidates.GUARD_KINDS:
@@ -98,7 +102,7 @@ def _guards(table, where, path, every=True):
         if amount < 0:
             raise SizingError(f"{path}: [{where}] {row} is negative")
         found[figure] = (kind, amount)
-    unknown = sorted(set(table) - set(ROWS))
+    unknown = sorted(set(table) - set(GUARDED))
     if unknown:
         raise SizingError(f"{path}: [{where}] has no row {', '.join(unknown)} in the specification")
     return found
@@ -146,9 +150,10 @@ def check_ranges(ranges, path, kit):
             raise SizingError(f"{path}: [range] {key} starts under the rppd width of {narrowest} um (Rppd.a)")
 
     # the generator's own limits at the range's extremes
-    if checked["spiral_turns"][0] < 2 or checked["spiral_turns"][1] > 6:
+    least_turns, most_turns = drawing.TURNS
+    if checked["spiral_turns"][0] < least_turns or checked["spiral_turns"][1] > most_turns:
         raise SizingError(f"{path}: [range] spiral_turns {list(checked['spiral_turns'])} is outside the "
-                          "generator's 2 to 6 turns")
+                          f"generator's {least_turns} to {most_turns} turns")
     least_width, least_space = kit.drc_rule("TM2_a"), kit.drc_rule("TM2_b")
     widest = kit.drc_rule("Slt_c")
     if checked["spiral_width_um"][0] < least_width or checked["spiral_width_um"][1] >= widest:
@@ -225,7 +230,8 @@ def load_inputs(path, bandwidth_ghz=None):
                   trials, refine, count, _guards(_need(table, "guard", "the inputs", path), "guard", path),
                   _guards(_need(table, "crossing_guard", "the inputs", path), "crossing_guard", path, every=False),
                   _guards(_need(table, "model_margin", "the inputs", path), "model_margin", path), headroom,
-                  checked, {key: float(steps[key]) for key in STEP_KEYS})
+                  checked, {key: float(steps[key]) for key in STEP_KEYS},
+                  Path(_need(table, "rooms", "the inputs", path)))
 
 
 VARIABLES = ("m1_finger_width_um", "m1_fingers", "m1_length_um", "m3_finger_width_um", "m3_fingers", "m3_length_um",
@@ -349,11 +355,50 @@ class Evaluation:
         return self.error is None and all(value <= 0 for value in self.constraints.values())
 
 
+# the spiral readings that the search holds every member at, and a few drawable geometries across the range
+# at which Magic's capacitance is read once, for the fast spiral's estimate
+READINGS = SPIRALS
+RATIO_TURNS = ("least", "most")
+
+
+def reading_name(name, reading):
+    """A member at a spiral reading, named as sign-off names its spiral corners (ss_hot_slow_spiral)."""
+    return name if reading == "model" else f"{name}_{reading}_spiral"
+
+
+def member_violation(limit, bounds, values):
+    """How far the worst member lies past its own bound, as a fraction of the limit; zero or less holds."""
+    values, bounds = np.asarray(values, float), np.asarray(bounds, float)
+    if not values.size or values.shape != bounds.shape:
+        raise SizingError(f"{limit.figure}: {values.size} values for {bounds.size} bounds")
+    if not np.all(np.isfinite(values)):
+        raise SizingError(f"{limit.figure}: a member's value is not a number")
+    scale = abs(limit.value) or 1.0
+    if limit.unit == "dBOhm":
+        # in ohms, so a shortfall of 1 dB weighs as 11 percent and not as 2 percent of 54
+        values, bounds, scale = 10 ** (values / 20), 10 ** (bounds / 20), 10 ** (limit.value / 20)
+    excess = bounds - values if limit.bound == "min" else values - bounds
+    return float(excess.max() / scale)
+
+
+def member_bound(limit, guard, room, margin):
+    """The value held at one member: the tighter of the guard and the room for mismatch, then the fast
+    model's margin."""
+    guarded, _ = candidates.tightened(limit, guard)
+    if room is not None:
+        guarded = max(guarded, limit.value + room) if limit.bound == "min" else min(guarded, limit.value - room)
+    value, _ = candidates.tightened(crossings.Limit(limit.figure, limit.bound, guarded, limit.unit), margin)
+    return value
+
+
 class Evaluator:
     """The fast model and the area estimate of points of the range, with the tables and spirals read once."""
 
-    def __init__(self, inputs, tables=TABLES, wiring_path=WIRING):
+    def __init__(self, inputs, tables=TABLES, wiring_path=WIRING, measured=None, magic_ratio=None, extra=None):
         self.inputs = inputs
+        # more room where an earlier round's fast model read a member too well, {(member, figure): amount}
+        self.extra = dict(extra or {})
+        self.cases = candidates.MISMATCH_CASES
         self.kit = load_kit(inputs.kit)
         self.rppd = read_rppd(self.kit.root)
         try:
@@ -365,12 +410,12 @@ class Evaluator:
             self.wiring = wiring.load(project_path(wiring_path))
         except wiring.WiringError as error:
             raise SizingError(str(error)) from None
+        try:
+            self.rooms = measured if measured is not None else rooms.load_rooms(project_path(inputs.rooms))
+        except rooms.RoomError as error:
+            raise SizingError(str(error)) from None
         self.bounds = bounds_of(inputs)
-        # the guard band at the specification's corners, room for mismatch at the crossings
-        self.held = {figure: held(limit, inputs.guard.get(figure), inputs.margin.get(figure))
-                     for figure, limit in self.bounds.items()}
-        self.crossing_held = {figure: held(limit, inputs.crossing_guard.get(figure), inputs.margin.get(figure))
-                              for figure, limit in self.bounds.items()}
+        self.bounds[LEVEL] = crossings.Limit(LEVEL, "min", 0.0, "dB")
         self.area_limit = area_limit(inputs)
         self.specified = np.array([corner.kind == "spec" for corner in self.corners])
         if not self.specified.any():
@@ -378,9 +423,66 @@ class Evaluator:
         self.shortest_um = self.kit.drc_rule("Rppd_e")
         self.cache = {}
 
+        # every member at every spiral reading, each with its own bound of each figure
+        self.members = [dataclasses.replace(corner, name=reading_name(corner.name, reading), spiral=reading)
+                        for reading in READINGS for corner in self.corners]
+        self.base = [corner for _ in READINGS for corner in self.corners]
+        self.member_bounds = {figure: np.array([self.bound_at(index, figure) for index in range(len(self.members))])
+                              for figure in self.bounds}
+        self.magic_ratio = magic_ratio if magic_ratio is not None else self.greatest_magic_ratio()
+
+    def room_at(self, index, figure):
+        """The measured room of a member, or of the member that it is a spiral reading of, with any extra."""
+        extra = self.extra.get((self.members[index].name, figure))
+        found = None
+        if figure in rooms.FIGURES:
+            found = self.rooms.of(self.members[index].name, figure)
+            found = found if found is not None else self.rooms.of(self.base[index].name, figure)
+        if extra is not None:
+            found = (found or 0.0) + extra
+        return found
+
+    def bound_at(self, index, figure):
+        inputs = self.inputs
+        guards = inputs.guard if self.base[index].kind == "spec" else inputs.crossing_guard
+        return member_bound(self.bounds[figure], guards.get(figure), self.room_at(index, figure),
+                            inputs.margin.get(figure))
+
+    def greatest_magic_ratio(self):
+        """Magic's capacitance over the model's, the greatest over a few drawable spirals of the range."""
+        from cicala.fastmodel import spiral_of
+
+        ranges = self.inputs.ranges
+        ratios = []
+        for turns in ranges["spiral_turns"]:
+            for width in ranges["spiral_width_um"]:
+                space = max(ranges["spiral_space_um"][0], 5.0 if width > 5 else 0.0)
+                for outer in ranges["spiral_outer_um"]:
+                    record = record_of(self.inputs, {
+                        "m1_finger_width_um": 1.0, "m1_fingers": 10, "m1_length_um": 0.13,
+                        "m3_finger_width_um": 1.0, "m3_fingers": 10, "m3_length_um": 0.13,
+                        "rl_ohms": 200.0, "rl_width_um": 1.0, "rf_ohms": 500.0, "rf_width_um": 1.0,
+                        "rd_ohms": 100.0, "rd_width_um": 1.0, "spiral_turns": turns, "spiral_width_um": width,
+                        "spiral_space_um": min(space, ranges["spiral_space_um"][1]), "spiral_outer_um": outer})
+                    try:
+                        model = spiral_of(design_of(record, self.inputs.path, self.rppd), self.kit, True).model
+                    except (DesignError, ValueError, fastmodel.FastModelError):
+                        continue
+                    ratios.append(model.magic_f / model.shunt_f)
+        if not ratios:
+            raise SizingError("no spiral at the range's corners can be drawn to read Magic's capacitance")
+        return max(ratios)
+
     @property
     def names(self):
-        return [corner.name for corner in self.corners]
+        return [member.name for member in self.members]
+
+    def constraints_of(self, figures):
+        """{figure: violation} of the fast model's figures at every member."""
+        found = {}
+        for figure, limit in self.bounds.items():
+            found[figure] = member_violation(limit, self.member_bounds[figure], figures[figure.split(".")[1]])
+        return found
 
     def __call__(self, sizes):
         record = record_of(self.inputs, sizes)
@@ -388,8 +490,9 @@ class Evaluator:
         try:
             design = design_of(record, self.inputs.path, self.rppd)
             found.area_um2 = area.estimate(design).area_um2
-            circuit = fastmodel.prepare(design, self.corners, self.tables, self.wiring, self.kit, self.cache)
-            figures, _ = fastmodel.solve(circuit)
+            circuit = fastmodel.prepare(design, self.members, self.tables, self.wiring, self.kit, self.cache,
+                                        self.magic_ratio)
+            figures, _ = fastmodel.solve(circuit, self.inputs.bandwidth_ghz * 1e9)
         except (DesignError, area.AreaError, ValueError) as error:
             found.error = f"not drawn: {error}"
             return found
@@ -397,9 +500,7 @@ class Evaluator:
             found.error = f"fast model: {error}"
             return found
         found.figures = figures
-        found.constraints = {figure: split_violation(limit, self.crossing_held[figure],
-                                                     figures[figure.split(".")[1]], self.specified)
-                             for figure, limit in self.held.items()}
+        found.constraints = self.constraints_of(figures)
         found.constraints[AREA] = violation(self.area_limit, [found.area_um2])
         for name in ("RL", "RF", "RD"):
             shortest = self.shortest_um
@@ -526,12 +627,91 @@ def best(evaluations, count):
     return found
 
 
+def turns_of(evaluation):
+    return evaluation.sizes.get("spiral_turns")
+
+
+def spread_over_turns(evaluations, indices, count):
+    """The first count of indices, least area first, with the best of a second turn count among them when the
+    indices hold two turn counts."""
+    picks = list(indices[:count])
+    if len({turns_of(evaluations[index]) for index in picks}) >= 2:
+        return picks
+    others = [index for index in indices[count:] if turns_of(evaluations[index]) != turns_of(evaluations[picks[0]])]
+    if others and picks:
+        picks[-1] = others[0]
+    return sorted(picks, key=lambda index: (evaluations[index].area_um2, index))
+
+
+# the designs that the cube checks before enough candidates pass it
+CUBE_CHECKS = 60
+
+
+def pick_candidates(evaluations, count, cube_misses, checks=CUBE_CHECKS):
+    """Candidates that pass the cube, least area first and from two turn counts where the feasible designs
+    have two; returns (picks, [(index, misses)] of the designs that the cube rejected)."""
+    order = best(evaluations, len(evaluations))
+    available = {turns_of(evaluations[index]) for index in order}
+    passing, rejected = [], []
+    for index in order[:checks]:
+        misses = cube_misses(evaluations[index])
+        if misses:
+            rejected.append((index, misses))
+            continue
+        passing.append(index)
+        turns = {turns_of(evaluations[item]) for item in passing}
+        if len(passing) >= count and (len(turns) >= 2 or len(available) < 2):
+            break
+    return spread_over_turns(evaluations, passing, count), rejected
+
+
+@dataclasses.dataclass(frozen=True)
+class CubeMiss:
+    point: str
+    reading: str
+    figure: str
+    value: float
+    bound: float
+
+    @property
+    def text(self):
+        return f"{TITLES.get(self.figure, self.figure).lower()} at {self.point}, {self.reading} spiral, is " \
+               f"{self.value:.4g} against {self.bound:.4g}"
+
+
+def cube_misses_of(evaluator, record):
+    """Every point of the cube, at each spiral reading, where the fast model misses a row by its own margin."""
+    from cicala import cube
+    from cicala.corners import CubeError, load_cube
+
+    try:
+        points = load_cube(project_path(evaluator.inputs.corner_set)).points
+        design = design_of(record, evaluator.inputs.path, evaluator.rppd)
+        members, figures = cube.evaluate(design, points, evaluator.tables, evaluator.wiring, evaluator.kit)
+    except (CubeError, DesignError, fastmodel.FastModelError, ValueError) as error:
+        raise SizingError(f"the cube: {error}") from None
+    found = []
+    for figure, _, _ in crossings.COLUMNS:
+        limit = evaluator.bounds[figure]
+        bound = member_bound(limit, None, None, evaluator.inputs.margin.get(figure))
+        values = np.asarray(figures[figure.split(".")[1]], float)
+        if not np.all(np.isfinite(values)):
+            raise SizingError(f"the cube: {figure} is not a number at some point")
+        for member, value in zip(members, values):
+            if not (value >= bound if limit.bound == "min" else value <= bound):
+                found.append(CubeMiss(member.name, member.spiral, figure, float(value), bound))
+    return found
+
+
 def judged(result, evaluator):
     """Misses of an extracted candidate: the guard band at the corners, the mismatch room at the crossings,
-    and the drawn area."""
+    every mismatch sample at the plain limit, and the drawn area."""
     inputs = evaluator.inputs
     specified = {corner.name for corner in evaluator.corners if corner.kind == "spec"}
-    misses = candidates.judge(result, evaluator.bounds, inputs.guard, specified, inputs.crossing_guard)
+    bounds = {figure: limit for figure, limit in evaluator.bounds.items() if figure != LEVEL}
+    misses = candidates.judge(result, bounds, inputs.guard, specified, inputs.crossing_guard)
+    if evaluator.cases and not result.error:
+        misses += candidates.judge_mismatch(result, bounds, evaluator.cases)
     limit = evaluator.area_limit
     if result.drawn_area_um2 is not None and not limit.holds(result.drawn_area_um2):
         misses.append(candidates.Miss("", AREA, result.drawn_area_um2, limit.value,
@@ -552,6 +732,7 @@ def smallest_passing(results, verdicts):
 
 TITLES = {"ac.zt_db": "Transimpedance", "ac.bw_ghz": "Bandwidth", "ac.peaking_db": "Peaking",
           "noise.in_rms_ua": "Noise", "op.idd_ma": "Supply current", HEADROOM: "M3 headroom", AREA: "Area",
+          LEVEL: "Height over the -3 dB line",
           "RL.length_um": "RL body length", "RF.length_um": "RF body length", "RD.length_um": "RD body length"}
 SIZE_COLUMNS = (("M1", "m1"), ("M3", "m3"))
 
@@ -573,7 +754,10 @@ def inputs_lines(inputs, evaluator):
              f"{inputs.load_ff:g} fF load, the common-source core, an {inputs.shape} spiral, and a bandwidth "
              f"target of {inputs.bandwidth_ghz:g} GHz. Every constraint is held at each of the "
              f"{len(evaluator.corners)} members of `{inputs.corner_set}`: the specification's corners "
-             f"({', '.join(_members(evaluator, True))}) and the crossings ({', '.join(_members(evaluator, False))}).",
+             f"({', '.join(_members(evaluator, True))}) and the crossings ({', '.join(_members(evaluator, False))}), "
+             "and each member at the three readings of the spiral: cicala's model, the slow spiral (the Greenhouse "
+             "inductance) and the fast spiral (Magic's capacitance where it is larger), "
+             f"{len(evaluator.members)} cases in all.",
              "",
              "| Variable | Range | Step |",
              "|---|---|---|",
@@ -593,21 +777,33 @@ def inputs_lines(inputs, evaluator):
                        ("spiral_outer_um", "spiral d_out")):
         lines.append(f"| {words} | {ranges[key][0]:g} to {ranges[key][1]:g} um | {steps[key]:g} um |")
 
-    lines += ["", "At the specification's corners each row is held with a guard band, which leaves room for "
-              "mismatch, since sign-off holds the transimpedance and bandwidth over 40 mismatch samples at tt. "
-              "At the crossings each row is held at the specification's limit, which sign-off applies there once "
-              "a crossing is a corner of its configuration. At every member the fast model also keeps a margin, "
-              "its largest error against extracted runs (doc/fastmodel.md). The extracted candidates are "
-              "judged the same way without that margin.", "",
-              "| Figure | Limit | Guard band | Fast-model margin | Held at the corners | Held at the crossings |",
-              "|---|---|---|---|---|---|"]
-    for figure in list(ROWS.values()) + [HEADROOM]:
+    lines += ["", "At the specification's corners each row is held with a guard band for the layout's parasitics "
+              "and mismatch. At the crossings the bandwidth and transimpedance keep a smaller room for mismatch, and "
+              "the other rows are held at their limits. Where the candidates ran mismatch samples, the measured "
+              "room of the next section is held instead when it is larger. At every member the fast model also "
+              "keeps a margin, its largest error against extracted runs (doc/fastmodel.md). The extracted "
+              "candidates are judged by the guard band and the crossings' room, without that margin, and every "
+              "mismatch sample at the plain limit.", "",
+              "| Figure | Limit | Guard band | Room at the crossings | Fast-model margin |", "|---|---|---|---|---|"]
+    for figure in list(ROWS.values()) + [HEADROOM, LEVEL]:
         limit = evaluator.bounds[figure]
         lines.append(f"| {TITLES[figure]} | {_limit_words(limit)} | {_guard_words(inputs.guard.get(figure), limit.unit)}"
-                     f" | {_guard_words(inputs.margin.get(figure), limit.unit)} | "
-                     f"{_limit_words(evaluator.held[figure])} | {_limit_words(evaluator.crossing_held[figure])} |")
-    lines.append(f"| rppd body length | at least {evaluator.shortest_um:g} um (Rppd.e) | none | none | "
-                 f"at least {evaluator.shortest_um:g} um | at least {evaluator.shortest_um:g} um |")
+                     f" | {_guard_words(inputs.crossing_guard.get(figure), limit.unit)} | "
+                     f"{_guard_words(inputs.margin.get(figure), limit.unit)} |")
+    lines.append(f"| rppd body length | at least {evaluator.shortest_um:g} um (Rppd.e) | none | none | none |")
+    lines += ["", "What the search holds at each member in the fast model. A spiral reading is listed only where it "
+              "differs from its member.", ""]
+    figures = list(ROWS.values()) + [HEADROOM, LEVEL]
+    lines += ["| Member | " + " | ".join(f"{TITLES[figure]} ({evaluator.bounds[figure].unit})" for figure in figures)
+              + " |", "|---|" + "---|" * len(figures)]
+    for index, member in enumerate(evaluator.members):
+        cells = [f"{'at least' if evaluator.bounds[figure].bound == 'min' else 'at most'} "
+                 f"{evaluator.member_bounds[figure][index]:.4g}" for figure in figures]
+        base = evaluator.names.index(evaluator.base[index].name)
+        if index != base and all(evaluator.member_bounds[figure][index] == evaluator.member_bounds[figure][base]
+                                 for figure in figures):
+            continue
+        lines.append(f"| {member.name} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -663,59 +859,159 @@ def search_lines(found, inputs):
     return lines
 
 
-def candidate_lines(rank, evaluation, result, verdict, names, estimate):
-    head = [f"### Candidate {rank}", ""]
+def candidate_lines(rank, evaluation, result, verdict, evaluator, estimate):
+    head = [f"#### Candidate {rank}", ""]
     if result.error:
         return head + [f"Not judged: {result.error}"]
     lines = head + [f"Area: {estimate:,.0f} um2 estimated, {result.drawn_area_um2:,.0f} um2 drawn "
                     f"({100 * (estimate - result.drawn_area_um2) / result.drawn_area_um2:+.2f} percent). "
                     f"Extracted and simulated in {result.seconds:.0f} s.", ""]
-    rows = fastmodel_report.compare(names, evaluation.figures, result.figures)
-    lines += ["Each cell gives the fast model, the extracted run and their difference.", ""]
-    lines += fastmodel_report.member_table(names, rows)
+    names = [name for name in evaluator.names if name in result.figures]
+    chosen = [evaluator.names.index(name) for name in names]
+    figures = {key: np.asarray(values)[chosen] for key, values in evaluation.figures.items()}
+    rows = fastmodel_report.compare(names, figures, result.figures)
     lines += fastmodel_report.worst_and_misses(rows, f"Candidate {rank}'s")
-    lines += ["", "Against the specification, with the guard band at its corners:", ""]
+    lines += ["", "Against the specification, with the guard band at its corners, and every mismatch sample:", ""]
     lines += [f"- {miss.text}" for miss in verdict] if verdict else ["Every member meets every row."]
     return lines
 
 
-def report(inputs, evaluator, found, picks, results, verdicts, kept, command, provenance, timings, record):
-    lines = [f"<!-- Generated by make size ({command}); do not edit. -->",
-             f"# Sizing of {inputs.name}",
-             "",
-             "`cicala.optimise` looks for the least-area tia that meets the specification at every member of the "
-             "corner set. optuna proposes sizes, the fast model (doc/fastmodel.md) gives each trial's figures at "
-             "all members in one solve, and the area is the estimate of the top cell's bounding box from the "
-             "generator's marker and the core's placement (`cicala.area`). The best feasible trials are then "
-             "drawn, extracted by Magic through `signoff extract`, composed with the spiral model, and run with "
-             "`signoff sim` at every member. The smallest one that meets every row, with its guard band at the "
-             "specification's corners, is kept.",
-             "", "## Inputs", ""]
-    lines += inputs_lines(inputs, evaluator)
-    lines += ["", "## Search", ""] + search_lines(found, inputs)
+def rooms_lines(evaluator):
+    measured = evaluator.rooms
+    lines = [f"The rooms for mismatch in force were measured by `{measured.run}`. Each is the drop from the "
+             "nominal to the worst of the samples of an extracted design, or three sigmas where that is larger. "
+             "At a member that has one, the bandwidth and transimpedance are held at the limit plus the room "
+             "where that is tighter than the guard band, and the height over the -3 dB line at "
+             f"{evaluator.inputs.bandwidth_ghz:g} GHz is held at the room. A spiral reading of a member takes the "
+             "member's room unless it has one of its own.", "",
+             "| Case | Figure | Nominal | Worst sample | Drop | Sigma | Room |", "|---|---|---|---|---|---|---|"]
+    for drop in sorted(measured.drops, key=lambda item: (item.case, item.figure)):
+        sample = f"{drop.worst:.4g} (sample {drop.sample})" if drop.sample is not None else f"{drop.worst:.4g}"
+        lines.append(f"| {drop.case} | {TITLES.get(drop.figure, drop.figure)} ({drop.unit}) | {drop.nominal:.4g} | "
+                     f"{sample} | {drop.drop:.3g} | {drop.sigma:.3g} | {drop.room:.3g} |")
+    extra = getattr(evaluator, "extra", {})
+    if extra:
+        lines += ["", "Raised after an earlier round, for the fast model's error at a member without samples:", ""]
+        lines += [f"- {TITLES.get(figure, figure)} at {member}: {amount:.3g} more" for (member, figure), amount
+                  in sorted(extra.items())]
+    return lines
 
-    lines += ["", "## Candidates", ""]
+
+def bound_lines(inputs, sizes):
+    """The variables of the kept design that sit on a bound of their range."""
+    ranges, found = inputs.ranges, []
+    for key in VARIABLES:
+        axis = key.split("_", 1)[1] if key.startswith(("m1_", "m3_")) and key.split("_", 1)[1] in (
+            "finger_width_um", "length_um") else key
+        span = ranges[axis]
+        low, high = (span[0], span[-1])
+        if sizes[key] in (low, high) or math.isclose(sizes[key], low) or math.isclose(sizes[key], high):
+            found.append(f"- {key} = {sizes[key]:g}, on the {'lower' if math.isclose(sizes[key], low) else 'upper'} "
+                         f"bound of its range ({low:g} to {high:g})")
+    return found or ["No variable of the kept design sits on a bound of its range."]
+
+
+def mismatch_table(result):
+    lines = ["| Case | Figure | Nominal | Worst sample | Drop | Sigma |", "|---|---|---|---|---|---|"]
+    for case, drops in result.mismatch.items():
+        for figure, drop in sorted(drops.items()):
+            sample = f" (sample {drop.sample})" if drop.sample is not None else ""
+            lines.append(f"| {case} | {TITLES.get(figure, figure)} ({drop.unit}) | {drop.nominal:.4g} | "
+                         f"{drop.worst:.4g}{sample} | {drop.drop:.3g} | {drop.sigma:.3g} |")
+    return lines
+
+
+def round_lines(number, sizing_round, inputs):
+    found, evaluator = sizing_round.found, sizing_round.evaluator
+    lines = [f"### Round {number}", ""] + search_lines(found, inputs)
+    if sizing_round.rejected:
+        lines += ["", f"The cube rejected {len(sizing_round.rejected)} feasible designs before enough passed it:", ""]
+        lines += [f"- trial {index} ({found.evaluations[index].area_um2:,.0f} um2): {len(misses)} misses, "
+                  f"first {misses[0].text}" for index, misses in sizing_round.rejected[:10]]
+        if len(sizing_round.rejected) > 10:
+            lines.append(f"- and {len(sizing_round.rejected) - 10} more")
+    picks, results, verdicts = sizing_round.picks, sizing_round.results, sizing_round.verdicts
+    if not picks:
+        return lines + ["", "No feasible design passed the cube, so nothing was drawn."]
     headings = [f"Candidate {rank}" for rank in range(1, len(picks) + 1)]
+    lines += ["", "Candidates, each from the trial named, least estimated area first:", ""]
     lines += sizes_table([found.evaluations[index].record for index in picks], headings)
     lines += ["", "| Candidate | Trial | Estimated area (um2) | Drawn area (um2) | Verdict |", "|---|---|---|---|---|"]
     for rank, (index, result, verdict) in enumerate(zip(picks, results, verdicts), start=1):
         drawn = f"{result.drawn_area_um2:,.0f}" if result.drawn_area_um2 else "none"
-        words = "kept" if kept == rank - 1 else ("not run: " + result.error.split(';')[0] if result.error
-                                                 else f"{len(verdict)} misses" if verdict else "passes")
+        words = "kept" if sizing_round.kept == rank - 1 else (
+            "not run: " + result.error.split(';')[0] if result.error else
+            f"{len(verdict)} misses, first: {verdict[0].text}" if verdict else "passes")
         lines.append(f"| {rank} | {index} | {found.evaluations[index].area_um2:,.0f} | {drawn} | {words} |")
-    if kept is None:
-        lines += ["", "No candidate meets every row after extraction, so no record was written."]
+    if sizing_round.raised:
+        lines += ["", "No candidate holds, so the next round raises these rooms:", ""]
+        lines += [f"- {words}" for words in sizing_round.raised]
+    return lines
+
+
+def kept_lines(sizing_round, inputs, previous):
+    found, evaluator = sizing_round.found, sizing_round.evaluator
+    index = sizing_round.picks[sizing_round.kept]
+    evaluation, result = found.evaluations[index], sizing_round.results[sizing_round.kept]
+    drawn = result.drawn_area_um2
+    lines = [f"Candidate {sizing_round.kept + 1} of round {sizing_round.number} is kept: {drawn:,.0f} um2 drawn, "
+             f"{evaluation.area_um2:,.0f} um2 estimated "
+             f"({100 * (evaluation.area_um2 - drawn) / drawn:+.2f} percent)."]
+    if previous:
+        lines[-1] += (f" The record that it replaces was {previous:,.0f} um2, so the area changes by "
+                      f"{100 * (drawn - previous) / previous:+.1f} percent.")
+    lines += ["", "Its fast-model figures against its extracted run, at every member and at sign-off's spiral "
+              "corners (fast model / extracted (difference)):", ""]
+    names = [name for name in evaluator.names if name in result.figures]
+    chosen = [evaluator.names.index(name) for name in names]
+    figures = {key: np.asarray(values)[chosen] for key, values in evaluation.figures.items()}
+    rows = fastmodel_report.compare(names, figures, result.figures)
+    lines += fastmodel_report.member_table(names, rows)
+    lines += fastmodel_report.worst_and_misses(rows, "The kept design's")
+    lines += ["", "Its 40 mismatch samples, extracted:", ""] + mismatch_table(result)
+    lines += ["", "Its worst point of each row over the cube, fast model, every spiral reading:", ""]
+    lines += sizing_round.cube_lines
+    lines += ["", "### Bounds of the range", ""] + bound_lines(inputs, evaluation.sizes)
+    return lines
+
+
+def report(inputs, evaluator, rounds, command, provenance, timings, record, previous=None):
+    lines = [f"<!-- Generated by make size ({command}); do not edit. -->",
+             f"# Sizing of {inputs.name}",
+             "",
+             "`cicala.optimise` looks for the least-area tia that meets the specification at every member of the "
+             "corner set, each at the three readings of the spiral. optuna proposes sizes, the fast model "
+             "(doc/fastmodel.md) gives each trial's figures at all members in one solve, and the area is the "
+             "estimate of the top cell's bounding box from the generator's marker and the core's placement "
+             "(`cicala.area`). The best feasible trials that also pass every point of the cube in the fast model "
+             "are then drawn, extracted by Magic through `signoff extract`, composed with the spiral model, and "
+             "run with `signoff sim` at every member, with 40 mismatch samples at the cases of sign-off's "
+             "mismatch rows. The smallest one that meets every row, with its guard band at the specification's "
+             "corners, and every mismatch sample, is kept. When none does, the rooms of the members that missed "
+             "are raised to what the candidates showed and the search runs again.",
+             "", "## Inputs", ""]
+    lines += inputs_lines(inputs, evaluator)
+    lines += ["", "## Rooms for mismatch", ""] + rooms_lines(rounds[0].evaluator)
+    lines += ["", "## Rounds", ""]
+    for number, sizing_round in enumerate(rounds, start=1):
+        lines += round_lines(number, sizing_round, inputs) + [""]
+    last = rounds[-1]
+    lines += ["## Kept design", ""]
+    if last.kept is None:
+        lines += ["No candidate holds after the last round, so no record was written."]
     else:
-        drawn, estimated = results[kept].drawn_area_um2, found.evaluations[picks[kept]].area_um2
-        lines += ["", f"Candidate {kept + 1} is kept and written to `{record}`: {drawn:,.0f} um2 drawn, "
-                  f"{estimated:,.0f} um2 estimated ({100 * (estimated - drawn) / drawn:+.2f} percent)."]
-    for rank, (index, result, verdict) in enumerate(zip(picks, results, verdicts), start=1):
-        lines += [""] + candidate_lines(rank, found.evaluations[index], result, verdict, evaluator.names,
-                                        found.evaluations[index].area_um2)
+        lines += [f"It is written to `{record}`.", ""] + kept_lines(last, inputs, previous)
+        lines += ["", "### Every candidate of the last round", ""]
+        for rank, (index, result, verdict) in enumerate(zip(last.picks, last.results, last.verdicts), start=1):
+            lines += [""] + candidate_lines(rank, last.found.evaluations[index], result, verdict, last.evaluator,
+                                            last.found.evaluations[index].area_um2)
 
     lines += ["", "## Run", "",
               f"Commit {provenance[0]}, {provenance[1]}, `{command}`. Tables {inputs_tables(evaluator)}, wiring "
-              f"estimate {evaluator.wiring.source().replace(str(ROOT) + '/', '')}.", "",
+              f"estimate {evaluator.wiring.source().replace(str(ROOT) + '/', '')}. The fast spiral of the search "
+              f"takes Magic's capacitance as {evaluator.magic_ratio:.3f} times the model's, the greatest ratio over "
+              "the drawable spirals at the corners of the range; the cube and the candidates read Magic on the "
+              "drawn spiral itself.", "",
               "| Step | Seconds |", "|---|---|"]
     lines += [f"| {step} | {seconds:.0f} |" for step, seconds in timings.items()]
     return "\n".join(lines) + "\n"
@@ -738,6 +1034,154 @@ def write_candidates(inputs, found, picks, folder, header):
     return paths
 
 
+ROUNDS = 3
+
+
+@dataclasses.dataclass
+class Round:
+    number: int
+    evaluator: Evaluator
+    found: Search
+    picks: list
+    rejected: list
+    results: list = dataclasses.field(default_factory=list)
+    verdicts: list = dataclasses.field(default_factory=list)
+    kept: int = None
+    raised: list = dataclasses.field(default_factory=list)
+    cube_lines: list = dataclasses.field(default_factory=list)
+
+
+def measured_drops(results):
+    """The greatest drop of each case and figure over the candidates."""
+    return rooms.greatest(drop for result in results for drops in result.mismatch.values()
+                          for drop in drops.values())
+
+
+def missing_mismatch(results, cases):
+    """Words for the first candidate that ran but left a case without its mismatch report, or None."""
+    for rank, result in enumerate(results, start=1):
+        if result.error and result.error.startswith("mismatch"):
+            return f"candidate {rank}: {result.error}"
+        if not result.error:
+            absent = [case for case in cases if not result.mismatch.get(case)]
+            if absent:
+                return f"candidate {rank} has no mismatch report at {', '.join(absent)}"
+    return None
+
+
+def raised_rooms(sizing_round):
+    """The measured rooms and the extra rooms of the next round, and words for each that was raised: a case
+    where a mismatch sample missed takes the greatest drop of the candidates, and a member whose nominal run
+    missed takes the fast model's greatest overestimate there on top."""
+    evaluator = sizing_round.evaluator
+    drops = {(drop.case, drop.figure): drop for drop in evaluator.rooms.drops}
+    extra, words = dict(evaluator.extra), []
+    measured = {(drop.case, drop.figure): drop for drop in measured_drops(sizing_round.results)}
+    sampled = {miss.member for verdict in sizing_round.verdicts for miss in verdict
+               if miss.member and "sample" in miss.text}
+    for (case, figure), drop in sorted(measured.items()):
+        if case in sampled and ((case, figure) not in drops or drop.room > drops[(case, figure)].room):
+            before = drops[(case, figure)].room if (case, figure) in drops else 0.0
+            drops[(case, figure)] = drop
+            words.append(f"{TITLES.get(figure, figure)} at {case}: room {before:.3g} to {drop.room:.3g} {drop.unit}")
+    nominal = {(miss.member, miss.figure) for verdict in sizing_round.verdicts for miss in verdict
+               if miss.member and miss.figure and "sample" not in miss.text and miss.figure != AREA}
+    for member, figure in sorted(nominal):
+        if member not in evaluator.names:
+            continue
+        index, key = evaluator.names.index(member), figure.split(".")[1]
+        sense = 1 if evaluator.bounds[figure].bound == "min" else -1
+        over = max((sense * (float(sizing_round.found.evaluations[pick].figures[key][index])
+                             - result.figures[member][figure])
+                    for pick, result in zip(sizing_round.picks, sizing_round.results)
+                    if not result.error and member in result.figures), default=0.0)
+        if over > 0:
+            extra[(member, figure)] = extra.get((member, figure), 0.0) + over
+            words.append(f"{TITLES.get(figure, figure)} at {member}: {over:.3g} more, the fast model's greatest "
+                         "overestimate there")
+    return rooms.Rooms(None, evaluator.rooms.run + ", raised by the candidates of round "
+                       f"{sizing_round.number}", tuple(drops.values())), extra, words
+
+
+def none_holds(sizing_round):
+    """Words for the sizing's error: the member, the row and the worst sample of the smallest candidate."""
+    for rank, verdict in enumerate(sizing_round.verdicts, start=1):
+        sampled = [miss for miss in verdict if "sample" in miss.text]
+        first = sampled[0] if sampled else (verdict[0] if verdict else None)
+        if first is not None:
+            return f"candidate {rank}: {first.text}"
+    return "no candidate was drawn"
+
+
+def cube_table(evaluator, record):
+    from cicala import cube
+
+    design = design_of(record, evaluator.inputs.path, evaluator.rppd)
+    points = cube.load_cube(project_path(evaluator.inputs.corner_set)).points
+    members, figures = cube.evaluate(design, points, evaluator.tables, evaluator.wiring, evaluator.kit)
+    found = cube.rows(members, figures, evaluator.bounds)
+    lines = ["| Row | Limit | Worst | Point |", "|---|---|---|---|"]
+    for row in found:
+        member, value = row.picks["all"]
+        lines.append(f"| {row.title} | {row.limit.text} | {value:.{row.decimals}f} | {cube.label(member)} |")
+    return lines
+
+
+def size(inputs, options, build, header, progress=print):
+    """The rounds of a sizing, the last with its kept candidate or none."""
+    evaluator = Evaluator(inputs, options.tables, options.wiring)
+    rounds = []
+    for number in range(1, ROUNDS + 1):
+        progress(f"size: round {number}, {inputs.trials} trials, target {inputs.bandwidth_ghz:g} GHz")
+        found = search(inputs, evaluator, progress=progress)
+        picks, rejected = pick_candidates(found.evaluations, inputs.candidates,
+                                          lambda item: cube_misses_of(evaluator, item.record))
+        sizing_round = Round(number, evaluator, found, picks, rejected)
+        rounds.append(sizing_round)
+        if not picks:
+            progress(f"size: round {number}: no feasible design passes the cube")
+            break
+
+        folder = build / f"round{number}"
+        records = write_candidates(inputs, found, picks, folder / "records", header + [f"round {number}"])
+        progress(f"size: drawing, extracting and simulating {len(records)} candidates")
+        sizing_round.results = candidates.check_all(records, folder, options.workers, str(inputs.corner_set),
+                                                    cases=evaluator.cases)
+        missing = missing_mismatch(sizing_round.results, evaluator.cases)
+        if missing:
+            raise SizingError(f"round {number}: {missing}")
+        sizing_round.verdicts = [judged(result, evaluator) for result in sizing_round.results]
+        sizing_round.kept = smallest_passing(sizing_round.results, sizing_round.verdicts)
+        for rank, (result, verdict) in enumerate(zip(sizing_round.results, sizing_round.verdicts), start=1):
+            state = "passes" if not verdict else f"{len(verdict)} misses, first: {verdict[0].text}"
+            area_text = f"{result.drawn_area_um2:,.0f} um2 drawn" if result.drawn_area_um2 else "not drawn"
+            progress(f"size: round {number}, candidate {rank}: {area_text}, {state}")
+        if sizing_round.kept is not None:
+            record = found.evaluations[picks[sizing_round.kept]].record
+            misses = cube_misses_of(evaluator, record)
+            if misses:
+                raise SizingError(f"the kept candidate misses the cube: {misses[0].text}")
+            sizing_round.cube_lines = cube_table(evaluator, record)
+            break
+        if number < ROUNDS:
+            measured, extra, sizing_round.raised = raised_rooms(sizing_round)
+            if not sizing_round.raised:
+                break
+            evaluator = Evaluator(inputs, options.tables, options.wiring, measured, evaluator.magic_ratio, extra)
+    return rounds
+
+
+def previous_area(inputs, record):
+    """The estimated area of the record that a sizing replaces, or None."""
+    path = project_path(record)
+    if not path.is_file():
+        return None
+    try:
+        return area.estimate(load_design(path)).area_um2
+    except (DesignError, area.AreaError, OSError):
+        return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cicala.optimise", description="Size tia for least area.")
     parser.add_argument("inputs")
@@ -748,6 +1192,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--record", help="sized record to write (default designs/NAME.sized.toml)")
     parser.add_argument("--doc", help="report to write")
+    parser.add_argument("--rooms", help="write the last candidates' mismatch drops here, for the next sizing")
     options = parser.parse_args(argv)
     command = "python -m cicala.optimise " + " ".join(sys.argv[1:] if argv is None else argv)
     timings = {}
@@ -755,48 +1200,45 @@ def main(argv=None):
     try:
         started = time.monotonic()
         inputs = load_inputs(project_path(options.inputs), options.bandwidth)
-        evaluator = Evaluator(inputs, options.tables, options.wiring)
         provenance = crossings.provenance()
-        timings["inputs and tables read"] = time.monotonic() - started
-
-        print(f"size: {inputs.name}, {inputs.trials} trials, target {inputs.bandwidth_ghz:g} GHz", flush=True)
-        found = search(inputs, evaluator, progress=lambda line: print(line, flush=True))
-        timings["trials"] = found.seconds
-        picks = best(found.evaluations, inputs.candidates)
-        if not picks:
+        record = options.record or f"designs/{inputs.name}.sized.toml"
+        previous = previous_area(inputs, record)
+        header = [f"Generated by make size ({command}); do not edit.", f"commit {provenance[0]}, {provenance[1]}"]
+        build = project_path(options.build) / inputs.name
+        rounds = size(inputs, options, build, header, progress=lambda line: print(line, flush=True))
+        timings["whole sizing"] = time.monotonic() - started
+        for sizing_round in rounds:
+            timings[f"round {sizing_round.number}, trials"] = sizing_round.found.seconds
+            timings[f"round {sizing_round.number}, candidates"] = sum(result.seconds for result in sizing_round.results)
+        last = rounds[-1]
+        if options.doc:
+            project_path(options.doc).write_text(report(inputs, rounds[0].evaluator, rounds, command, provenance,
+                                                        timings, record, previous))
+        if options.rooms and last.results:
+            measured = measured_drops(last.results)
+            project_path(options.rooms).write_text(rooms.rooms_text(
+                measured, f"{command}, round {last.number}, on commit {provenance[0]}, {provenance[1]}",
+                [f"Generated by make size ({command}); do not edit.",
+                 "The drop from the nominal to the worst of the mismatch samples of the last extracted candidates,",
+                 "the greatest of the candidates at each case, and the room that the next sizing keeps for it."]))
+        if not last.picks:
             missed = {}
-            for item in found.evaluations:
+            for item in last.found.evaluations:
                 for key, value in (item.constraints or {}).items():
                     missed[key] = missed.get(key, 0) + (value > 0)
             common = max(missed.items(), key=lambda item: item[1]) if missed else ("none", 0)
-            raise SizingError(f"no trial of {len(found.evaluations)} met every constraint in the fast model; "
-                              f"{common[0]} was missed most often ({common[1]} trials); nothing written")
-
-        started = time.monotonic()
-        build = project_path(options.build) / inputs.name
-        header = [f"Generated by make size ({command}); do not edit.", f"commit {provenance[0]}, {provenance[1]}"]
-        records = write_candidates(inputs, found, picks, build / "records", header)
-        print(f"size: drawing, extracting and simulating {len(records)} candidates", flush=True)
-        results = candidates.check_all(records, build, options.workers, str(inputs.corner_set))
-        verdicts = [judged(result, evaluator) for result in results]
-        timings["candidates drawn, extracted and simulated"] = time.monotonic() - started
-        kept = smallest_passing(results, verdicts)
-
-        for rank, (result, verdict) in enumerate(zip(results, verdicts), start=1):
-            state = "passes" if not verdict else f"{len(verdict)} misses, first: {verdict[0].text}"
-            area_text = f"{result.drawn_area_um2:,.0f} um2 drawn" if result.drawn_area_um2 else "not drawn"
-            print(f"size: candidate {rank}: {area_text}, {state}", flush=True)
-        record = options.record or f"designs/{inputs.name}.sized.toml"
-        if options.doc:
-            project_path(options.doc).write_text(report(inputs, evaluator, found, picks, results, verdicts, kept,
-                                                        command, provenance, timings, record))
-        if kept is None:
-            raise SizingError(f"none of the {len(picks)} candidates meets every row with its guard band after "
-                              "extraction; no record written")
-        record = project_path(record)
-        record.write_text(record_text(found.evaluations[picks[kept]].record,
-                                      header + [f"candidate {kept + 1} of {len(picks)}, trial {picks[kept]}"]))
-        print(f"size: kept candidate {kept + 1}, {results[kept].drawn_area_um2:,.0f} um2; wrote {record}")
+            raise SizingError(f"round {last.number}: no trial of {len(last.found.evaluations)} met every "
+                              f"constraint and the cube in the fast model; {common[0]} was missed most often "
+                              f"({common[1]} trials); nothing written")
+        if last.kept is None:
+            raise SizingError(f"after {len(rounds)} rounds none of the candidates holds, {none_holds(last)}; "
+                              "no record written")
+        kept_record = last.found.evaluations[last.picks[last.kept]].record
+        path = project_path(record)
+        path.write_text(record_text(kept_record, header + [
+            f"round {last.number}, candidate {last.kept + 1} of {len(last.picks)}, trial {last.picks[last.kept]}"]))
+        print(f"size: kept round {last.number}, candidate {last.kept + 1}, "
+              f"{last.results[last.kept].drawn_area_um2:,.0f} um2; wrote {path}")
         print("size: seconds: " + "; ".join(f"{step} {seconds:.0f}" for step, seconds in timings.items()))
     except (SizingError, candidates.CandidateError, crossings.CrossingsError, KitError, OSError) as error:
         print(f"size: {error}", file=sys.stderr)

@@ -11,6 +11,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from cicala import candidates, crossings, optimise
 from cicala.design import DesignError, design_of
 
@@ -36,6 +38,7 @@ class Trial:
     area_um2: float
     figures: dict  # fast-model figure: values a member
     constraints: dict  # figure: violation, at the search's own target
+    sizes: dict = None
 
 
 @dataclasses.dataclass
@@ -61,6 +64,7 @@ class Choice:
     reach: Trial | None = None  # the trial of greatest bandwidth, when none is feasible
     reach_ghz: float = math.nan  # the target that it meets in the fast model
     binding: list = dataclasses.field(default_factory=list)  # words, one a constraint that binds there
+    cube_rejected: int = 0  # feasible trials that missed a point of the cube
 
 
 def stem(name, target_ghz):
@@ -68,41 +72,65 @@ def stem(name, target_ghz):
 
 
 def at_target(trial, evaluator):
-    """The trial's constraints at the evaluator's target; of them only the bandwidth's depends on the target."""
+    """The trial's constraints at the evaluator's target. Of them the bandwidth's and the height over the
+    -3 dB line depend on the target. The height was taken up to the search's own target, which reads it no
+    higher than a lower target would, so only a trial of a lower target's search is evaluated again, and
+    only when it meets everything else."""
     found = dict(trial.constraints)
-    found[BANDWIDTH] = optimise.split_violation(evaluator.held[BANDWIDTH], evaluator.crossing_held[BANDWIDTH],
-                                                trial.figures["bw_ghz"], evaluator.specified)
+    found[BANDWIDTH] = optimise.member_violation(evaluator.bounds[BANDWIDTH], evaluator.member_bounds[BANDWIDTH],
+                                                 trial.figures["bw_ghz"])
+    if trial.search_ghz < evaluator.inputs.bandwidth_ghz and all(
+            value <= 0 for key, value in found.items() if key != optimise.LEVEL):
+        again = evaluator(trial.sizes)
+        if again.error:
+            raise TradeoffError(f"{_origin(trial)} no longer evaluates: {again.error}")
+        found = again.constraints
+    return found
+
+
+def reach_ghz(evaluator, bandwidth):
+    """The greatest target whose held bandwidth the fast model's values meet at every member."""
+    limit = evaluator.bounds[BANDWIDTH]
+    found = math.inf
+    for index, value in enumerate(np.asarray(bandwidth, float)):
+        def held(target):
+            guards = evaluator.inputs.guard if evaluator.base[index].kind == "spec" else evaluator.inputs.crossing_guard
+            return optimise.member_bound(crossings.Limit(BANDWIDTH, "min", target, limit.unit), guards.get(BANDWIDTH),
+                                         evaluator.room_at(index, BANDWIDTH), evaluator.inputs.margin.get(BANDWIDTH))
+        low, high = 0.0, value
+        for _ in range(60):
+            middle = (low + high) / 2
+            low, high = (middle, high) if held(middle) <= value else (low, middle)
+        found = min(found, low)
     return found
 
 
 def reach_of(constraints):
     """Index of the least bandwidth violation among the constraint sets that meet every other one, or None."""
     others = [index for index, found in enumerate(constraints)
-              if all(value <= 0 for key, value in found.items() if key != BANDWIDTH)]
+              if all(value <= 0 for key, value in found.items() if key not in (BANDWIDTH, optimise.LEVEL))]
     if not others:
         return None
     return min(others, key=lambda index: (constraints[index][BANDWIDTH], index))
 
 
-def choose(trials, evaluator, count):
+def choose(trials, evaluator, count, cube_misses=None):
     """The least-area feasible trials at the evaluator's target, one an area to the square micrometre, or
     the trial of greatest bandwidth when none is feasible."""
+    cube_misses = cube_misses or (lambda item: optimise.cube_misses_of(evaluator, item.record))
     constraints = [at_target(trial, evaluator) for trial in trials]
     feasible = [index for index, found in enumerate(constraints) if all(value <= 0 for value in found.values())]
-    seen, picks = set(), []
-    for index in sorted(feasible, key=lambda index: (trials[index].area_um2, index)):
-        key = round(trials[index].area_um2)
-        if key not in seen:
-            seen.add(key)
-            picks.append(trials[index])
-        if len(picks) == count:
-            break
-    choice = Choice(picks, len(feasible), len(trials))
+    # as the sizing picks them: through the cube, and from two turn counts where two are feasible
+    wrapped = [optimise.Evaluation(trial.sizes, trial.record, trial.area_um2, trial.figures, found)
+               for trial, found in zip(trials, constraints)]
+    chosen, rejected = optimise.pick_candidates(wrapped, count, cube_misses)
+    picks = [trials[index] for index in chosen]
+    choice = Choice(picks, len(feasible), len(trials), cube_rejected=len(rejected))
     if not picks:
         index = reach_of(constraints)
         if index is not None:
             choice.reach = trials[index]
-            choice.reach_ghz = evaluator.inputs.bandwidth_ghz * (1 - constraints[index][BANDWIDTH])
+            choice.reach_ghz = reach_ghz(evaluator, trials[index].figures["bw_ghz"])
             choice.binding = binding_words(trials[index].figures, constraints[index], evaluator)
     return choice
 
@@ -112,19 +140,15 @@ def binding_words(figures, constraints, evaluator):
     and the value held there."""
     words = []
     names = evaluator.names
-    for figure, limit in evaluator.held.items():
+    for figure, limit in evaluator.bounds.items():
         if figure == BANDWIDTH or constraints[figure] < -BINDING:
             continue
-        values = figures[figure.split(".")[1]]
-        parts = [(optimise.violation(held, values[index]), held, index)
-                 for held, index in ((limit, [i for i, spec in enumerate(evaluator.specified) if spec]),
-                                     (evaluator.crossing_held[figure],
-                                      [i for i, spec in enumerate(evaluator.specified) if not spec]))
-                 if index]
-        _, held, index = max(parts, key=lambda part: part[0])
-        member = (min if held.bound == "min" else max)(index, key=lambda i: values[i])
-        words.append(f"{optimise.TITLES[figure].lower()} is {values[member]:.4g} {held.unit} at {names[member]}, "
-                     f"against {held.value:.4g} held there")
+        values = np.asarray(figures[figure.split(".")[1]], float)
+        held = evaluator.member_bounds[figure]
+        excess = held - values if limit.bound == "min" else values - held
+        member = int(np.argmax(excess))
+        words.append(f"{optimise.TITLES[figure].lower()} is {values[member]:.4g} {limit.unit} at {names[member]}, "
+                     f"against {held[member]:.4g} held there")
     return words
 
 
@@ -140,7 +164,7 @@ def search_at(inputs_path, target_ghz, tables, wiring_path):
         return Searched(inputs_path, target_ghz, inputs.name, inputs.photodiode_ff, 0, 0,
                         time.monotonic() - started, [], error=str(error))
     evaluations = found.evaluations
-    trials = [Trial(target_ghz, index, item.record, item.area_um2, item.figures, item.constraints)
+    trials = [Trial(target_ghz, index, item.record, item.area_um2, item.figures, item.constraints, item.sizes)
               for index, item in enumerate(evaluations) if item.error is None]
     return Searched(inputs_path, target_ghz, inputs.name, inputs.photodiode_ff, len(evaluations),
                     sum(1 for item in evaluations if item.feasible), found.seconds, trials)
@@ -217,7 +241,8 @@ def row_of(row, choice, results, evaluator):
         row.record, row.drawn_area_um2 = choice.reach.record, result.drawn_area_um2
         row.worst = worst_of(result.figures)
         # the target as a bare limit, as a stretch row of the specification holds it
-        misses = candidates.judge(result, evaluator.bounds)
+        misses = candidates.judge(result, {figure: limit for figure, limit in evaluator.bounds.items()
+                                           if figure != optimise.LEVEL})
         if misses:
             row.words += (f"; with the target as the bandwidth limit and no guard band, its extracted runs have "
                           f"{len(misses)} misses, the first: {misses[0].text}")
@@ -413,8 +438,9 @@ def main(argv=None):
                     paths[key].parent.mkdir(parents=True, exist_ok=True)
                     paths[key].write_text(optimise.record_text(trial.record, header + [_origin(trial)]))
         print(f"tradeoff: drawing, extracting and simulating {len(paths)} designs", flush=True)
+        cases = next(iter(evaluators.values())).cases
         results = dict(zip(paths, candidates.check_all(list(paths.values()), build, options.workers,
-                                                       str(corner_sets.pop()))))
+                                                       str(corner_sets.pop()), cases=cases)))
 
         rows = []
         for (path, target), choice in choices.items():

@@ -29,16 +29,23 @@ class Corner:
         return spiral.SpiralGeometry(self.turns, self.width_um, self.space_um, self.outer_um, self.shape)
 
 
-# The range is 2 to 6 turns, w from 2 um to 29.995 um and s from 2 um, or from 5 um over a
-# 5 um track (TM2.bR). 30 um is the widest TopMetal2 without slits (Slt.c), and an octagon's
-# diagonal sides, rounded up to the grid, come to 30.003 um at w = 30 um. The marker carries
-# a GatPoly nofill block, which may be at most 400 um wide (GFil.i), so 6 turns of the widest
-# track do not fit, and the most turns are drawn at w = 20 um.
+# The range is 2 to 8 turns (spiral.TURNS), w from 2 um to 29.995 um and s from 2 um, or from
+# 5 um over a 5 um track (TM2.bR). 30 um is the widest TopMetal2 without slits (Slt.c), and an
+# octagon's diagonal sides, rounded up to the grid, come to 30.003 um at w = 30 um. The marker
+# carries a GatPoly nofill block, which may be at most 400 um wide (GFil.i), so 6 turns of the
+# widest track do not fit. We draw 6 turns at w = 20 um, and 8 turns at w = 16 um, whose marker
+# is exactly 400 um. The widest 8 turn track is 16.015 um, because at 16.02 um the inner turn of
+# a 400 um marker has no room left for the landing. At w = s = 2 um and 8 turns the inner turn
+# holds the landing and a full 2 um of track past its last corner (TM2.a) from d_in = 6.96 um,
+# and the smallest corner sits just above that.
 CORNERS = (
     Corner("spiral_n2_w2_open", 2, 2.0, 2.0, 60.0),
     Corner("spiral_n6_w2_full", 6, 2.0, 2.0, 60.0),
+    Corner("spiral_n8_w2_full", 8, 2.0, 2.0, 80.0),
+    Corner("spiral_n8_w2_small", 8, 2.0, 2.0, 67.0),
     Corner("spiral_n2_w30_open", 2, 29.995, 5.0, 300.0),
     Corner("spiral_n6_w20_full", 6, 20.0, 5.0, 330.0),
+    Corner("spiral_n8_w16_full", 8, 16.0, 5.0, 359.0),
     Corner("spiral_n4_w5_tight", 4, 5.0, 2.0, 100.0),
     Corner("spiral_square_n3_w4", 3, 4.0, 2.0, 100.0, "square"),
 )

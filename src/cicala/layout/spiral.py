@@ -28,6 +28,9 @@ SLOT_UM = 0.8
 VSS_WIDTH_UM = 5.0
 PIN_LENGTH_UM = 1.0
 
+# least and most turns drawn
+TURNS = (2, 8)
+
 NOFILL = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 # layers that the kit's LVS deck cuts out of the inductor core (ind_exc)
@@ -99,8 +102,9 @@ class SpiralGeometry:
         if self.shape not in RECORD_SHAPES and not self.sweep:
             raise ValueError(f"shape '{self.shape}': drawn for the Greenhouse sweep only, because TopMetal2 "
                              "takes only 0, 45 and 90 degree edges")
-        if isinstance(self.turns, bool) or not isinstance(self.turns, numbers.Integral) or self.turns < 2:
-            raise ValueError(f"turns = {self.turns}: the spiral needs a whole number of at least 2 turns")
+        least, most = TURNS
+        if isinstance(self.turns, bool) or not isinstance(self.turns, numbers.Integral) or self.turns < least:
+            raise ValueError(f"turns = {self.turns}: the spiral needs a whole number of at least {least} turns")
         for name, value, step in (("width_um", self.width_um, GRID), ("space_um", self.space_um, GRID),
                                   ("outer_um", self.outer_um, 2 * GRID)):
             if not on_grid(value, step):
@@ -129,6 +133,8 @@ class SpiralGeometry:
         if self.inner_um <= 0:
             raise ValueError(f"d_in = {self.inner_um:.3f} um: {self.turns} turns of {self.width_um} um at "
                              f"{self.space_um} um do not fit in d_out = {self.outer_um} um")
+        if self.turns > most:
+            raise ValueError(f"turns = {self.turns}: the generator draws at most {most} turns")
         plan = _plan(self)
         if self.sweep:
             return
@@ -427,9 +433,14 @@ class _Trial:
         metal = (winding + db.Region(self.lead(lead_low))).merged()
         width, space = self.width, self.space
 
-        # Width as the deck reads it (projection metric), so that its w is the drawn one.
+        # Width as the deck reads it (projection metric), so that its w is the drawn one. The
+        # projection passes an end face that stops just past the inner turn's last corner, where
+        # a 2 um track came out 1.645 um across at d_in = 6.1 um, so TM2.a is also checked the
+        # way the DRC deck does it.
         if not self.geometry.sweep:
-            return metal.width_check(width, False, db.Metrics.Projection, None, 10) + metal.space_check(space)
+            least = to_dbu(_default_kit().drc_rule("TM2_a"))
+            return metal.width_check(width, False, db.Metrics.Projection, None, 10) + metal.space_check(space) + \
+                metal.width_check(least, False, db.Metrics.Euclidian)
 
         # Sweep only: the hexagon's vertices snap by up to half a grid step, and faces that
         # meet a side at 45 or 60 degrees are neither a width nor a space.

@@ -50,7 +50,7 @@ model's own tests, and `make benchmark` times the model, the Greenhouse check, t
 `make rules` runs the own layout rules (ground shield, LU.b, wide-line spacing) on `tia` and the
 range's corner spirals and writes a report a layout to `build/rules/`; CI runs it.
 `make greenhouse` draws the 72 points of the Greenhouse sweep, reads each back from its GDS,
-sums it by the Greenhouse method and writes `doc/greenhouse.md`. `make spirals` draws six
+sums it by the Greenhouse method and writes `doc/greenhouse.md`. `make spirals` draws nine
 corners of the spiral generator's range as standalone cells and runs the kit's DRC and LVS
 on them (`signoff/spirals.toml`). `doc/model.md` explains the model and the Greenhouse check.
 `make gmid` sweeps the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of
@@ -107,12 +107,12 @@ them. `make crossings` runs the corner set on the extracted netlist (`doc/crossi
 extracted runs are in `doc/fastmodel.md`, and the least area that it finds still depends on the
 seed. The 300 fF configuration is sized and simulated after extraction
 (`doc/sizing_tia300.md`), and `doc/tradeoff.md` gives the least area from 5 to 8 GHz for both
-photodiodes. The spiral is drawn without jogs, and the same generator draws six corners of its
+photodiodes. The spiral is drawn without jogs, and the same generator draws nine corners of its
 range, which pass the kit's DRC and LVS in CI. The spiral model carries the current sheet for
 the square, hexagon and octagon and the general polygon, the skin and eddy loss in a fitted
 R-L ladder, and the substrate network for a spiral without a shield. The Greenhouse check compares
 the current sheet with an independent sum over the generator's own GDS at all 72 sweep points,
-and six of them differ by more than 6 percent (`doc/greenhouse.md`). `make rules` measures the ground shield, LU.b and the wide-line spacing on `tia` and the six
+and six of them differ by more than 6 percent (`doc/greenhouse.md`). `make rules` measures the ground shield, LU.b and the wide-line spacing on `tia` and the nine
 corner spirals, and every rule holds (`doc/rules.md`). The views are not built yet. Each of those, and each listed
 miss, stands in `signoff/pending`.
 `doc/design.md` describes the block and its figures, `doc/sizing.md` its sizing, `doc/tradeoff.md` the area

@@ -136,18 +136,29 @@ core keeps its devices 5 um left of it.
 
 ## The generator's range
 
-The optimiser may draw 2 to 6 turns with w from 2 um to 29.995 um and s from 2 um, or from 5 um
-where a drawn side wider than 5 um runs beside the next turn for more than 50 um (TM2.bR). The
-diagonal sides of an octagon come out up to a grid step wider than w, 5.003 um at w = 5 um, so
+The generator draws 2 to 8 turns (`TURNS` in `cicala.layout.spiral`) with w from 2 um to
+29.995 um and s from 2 um, or from 5 um where a drawn side wider than 5 um runs beside the next
+turn for more than 50 um (TM2.bR). The diagonal sides of an octagon come out up to a grid step wider than w, 5.003 um at w = 5 um, so
 at a 2 um space the generator refuses w = 5 um once the second turn's sides pass 50 um
 (d_out over about 135 um). The own spacing rule found this (`doc/rules.md`): the generator
 once drew such spirals, whose diagonal sides broke TM2.bR. It refuses anything wider than
 29.995 um, because an octagon's diagonal
 sides are rounded up to the grid and at w = 30 um come to 30.003 um, over the 30 um that
 TopMetal2 may have without slits (Slt.c). It also refuses a marker over 400 um, the largest
-GatPoly nofill block (GFil.i), so 6 turns of the widest track do not fit. Six corners of this
-range are drawn as standalone cells by `cicala.layout.corners` and run through the kit's DRC
-and LVS in CI (`make spirals`, which runs `signoff run signoff/spirals.toml --only
+GatPoly nofill block (GFil.i), so 6 turns of the widest track do not fit. At 8 turns and
+s = 5 um the widest track is 16.015 um, because a 400 um marker leaves the inner turn of a
+wider one no room for the landing.
+
+The kit's TM2.a found a fault at the small end of the range, on the first 8 turn corner drawn
+near the least d_in. The generator checked the track's width in projection only, so at
+d_in = 6.1 um and w = s = 2 um its end face stopped 1.645 um past the inner turn's last corner,
+and the track was narrower than 2 um there. This happened with 2 um tracks at every number of
+turns for d_in from about 5.9 um to 6.9 um. The generator now checks TM2.a as the deck does and
+refuses those spirals. At 8 turns of 2 um it draws from d_in = 6.96 um, and every spiral that
+drew cleanly before is drawn as it was.
+
+Nine corners of this range are drawn as standalone cells by `cicala.layout.corners` and run
+through the kit's DRC and LVS in CI (`make spirals`, which runs `signoff run signoff/spirals.toml --only
 drc,lvs,rebuilt`). Each cell carries short lead stubs left of the marker with the port labels
 and a ptap1 under the VSS stub, as the core's pads and ring do in `tia`, because the deck
 counts all TopMetal1 and TopMetal2 inside the marker as the inductor.
@@ -156,15 +167,27 @@ counts all TopMetal1 and TopMetal2 inside the marker as the inductor.
 |---|---|---|---|---|---|---|---|---|
 | spiral_n2_w2_open | octagon | 2 | 2 | 2 | 60 | 48 | 0.111 | 2 / 2 / 56 |
 | spiral_n6_w2_full | octagon | 6 | 2 | 2 | 60 | 16 | 0.579 | 2 / 2 / 56 |
+| spiral_n8_w2_full | octagon | 8 | 2 | 2 | 80 | 20 | 0.600 | 2 / 2 / 76 |
+| spiral_n8_w2_small | octagon | 8 | 2 | 2 | 67 | 7 | 0.811 | 2 / 2 / 63 |
 | spiral_n2_w30_open | octagon | 2 | 29.995 | 5 | 300 | 170.02 | 0.277 | 29.995 / 5 / 240.015 |
 | spiral_n6_w20_full | octagon | 6 | 20 | 5 | 330 | 40 | 0.784 | 20 / 5 / 290 |
+| spiral_n8_w16_full | octagon | 8 | 16 | 5 | 359 | 33 | 0.832 | 16 / 5 / 327 |
 | spiral_n4_w5_tight | octagon | 4 | 5 | 2 | 100 | 48 | 0.351 | 5 / 2 / 90 |
 | spiral_square_n3_w4 | square | 3 | 4 | 2 | 100 | 68 | 0.190 | 4 / 2 / 92 |
 
-The deck reads nr_r = 1 for all six. In the run of `make spirals` on 2026-12-25, DRC passed
-for all six cells and LVS matched one device and three ports in each, with the parameters
+The deck reads nr_r = 1 for all nine. In the run of `make spirals` on 2026-12-25, DRC passed
+for all nine cells and LVS matched one device and three ports in each, with the parameters
 above. A square drew LA's pin at the bottom of the core's extent at first, so the deck dropped
 every edge and read d = 0; the generator now keeps LA above the extent's bottom edge.
+
+The Greenhouse sums of the three 8 turn corners lie within 6 percent of the current sheet at
+the turns and diameters read back from their GDS (`tests/test_greenhouse.py`).
+
+| Cell | Turns read | Greenhouse (nH) | Current sheet (nH) | Difference |
+|---|---|---|---|---|
+| spiral_n8_w2_full | 8.000 | 2.908 | 3.064 | -5.11 percent |
+| spiral_n8_w2_small | 7.998 | 1.817 | 1.889 | -3.82 percent |
+| spiral_n8_w16_full | 7.972 | 10.039 | 9.848 | +1.93 percent |
 
 ## What the kit's LVS deck reads
 

@@ -1,6 +1,6 @@
 # Own layout rules
 
-The kit's DRC deck leaves three things that the block depends on unchecked or only partly checked, so cicala measures them itself in KLayout Python (`cicala.rules`). `make rules` runs all three on `tia` and on the six corner spirals of the generator's range (`make views` and `cicala.layout.corners` draw them), writes one report a layout to `build/rules/NAME.txt`, and exits non-zero when a limit is broken or a rule can't run, for example on a missing file, cell or layer. CI runs it after `make test`.
+The kit's DRC deck leaves three things that the block depends on unchecked or only partly checked, so cicala measures them itself in KLayout Python (`cicala.rules`). `make rules` runs all three on `tia` and on the nine corner spirals of the generator's range (`make views` and `cicala.layout.corners` draw them), writes one report a layout to `build/rules/NAME.txt`, and exits non-zero when a limit is broken or a rule can't run, for example on a missing file, cell or layer. CI runs it after `make test`.
 
 Each rule reports its figures with the limit, the margin and a point in um, not only a pass or a fail, so a shrinking margin shows before it breaks.
 
@@ -50,7 +50,7 @@ Figures of `make rules` on the tree committed as d035448 (2026-12-25). Every rul
 | spiral_n4_w5_tight | 95.12 | 228 (228) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | none under 7 um with a run over 50 um |
 | spiral_square_n3_w4 | 94.38 | 232 (232) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
 
-M3.e to M5.e on `tia` find no space under 2.24 um beside their small wide pads, and no layout has a line wider than 10 um on Metal1 to Metal5. On the spirals the Metal1 figure is the shield's 0.8 um slot beside its 1 um fingers. The two widest corners keep TM2.bR with no margin, because the generator draws them at exactly 5 um of space.
+M3.e to M5.e on `tia` find no space under 2.24 um beside their small wide pads, and no layout has a line wider than 10 um on Metal1 to Metal5. On the spirals the Metal1 figure is the shield's 0.8 um slot beside its 1 um fingers. The two widest corners keep TM2.bR with no margin, because the generator draws them at exactly 5 um of space. The table predates the three 8 turn corners. A run of the rules on the uncommitted tree on 2026-12-25 found every rule holding on them too, with spiral_n8_w16_full at TM2.bR's 5 um and no margin as well.
 
 ## Checks against hand measurements on tia
 
