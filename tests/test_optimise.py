@@ -149,7 +149,7 @@ def test_a_range_outside_the_generator_is_refused(tmp_path, old, new, words):
         optimise.load_inputs(edited(tmp_path, old, new))
 
 
-@pytest.mark.parametrize("old", ["seed = 20261225\n", "photodiode_ff = 150\n", "refine = 1500\n",
+@pytest.mark.parametrize("old", ["seed = 20261225\n", "photodiode_ff = 150\n", "refine = 3000\n",
                                  "[guard]\nbandwidth = { relative = 0.10 }\n"])
 def test_a_missing_input_is_refused(tmp_path, old):
     with pytest.raises(optimise.SizingError, match="has no"):
@@ -413,3 +413,29 @@ def test_the_record_misses_the_cube_at_the_high_supply(evaluator):
     current = [miss for miss in misses if miss.figure == "op.idd_ma"]
     assert current and {miss.point for miss in current} >= {"ff_85C_1.26V_bcs"}
     assert all(miss.value > miss.bound for miss in current)
+
+
+def test_a_trial_that_misses_keeps_the_models_capacitance(evaluator):
+    runs = evaluator.magic_runs
+    found = evaluator(FIRST_CUT)
+    assert not found.feasible and evaluator.magic_runs == runs
+    fast, plain = evaluator.names.index("ff_cold_fast_spiral"), evaluator.names.index("ff_cold")
+    assert found.figures["peaking_db"][fast] == pytest.approx(found.figures["peaking_db"][plain], abs=1e-12)
+
+
+def test_a_trial_that_holds_is_solved_again_with_magics_reading(evaluator, monkeypatch):
+    from cicala import fastmodel
+    from cicala.design import design_of
+    # every trial taken as holding, so that the first solve is followed by Magic's
+    monkeypatch.setattr(evaluator, "constraints_of", lambda figures: {"ac.zt_db": -1.0})
+    runs = evaluator.magic_runs
+    found = evaluator(FIRST_CUT)
+    assert evaluator.magic_runs == runs + 1
+    design = design_of(found.record, evaluator.inputs.path, evaluator.rppd)
+    fast = evaluator.names.index("ff_cold_fast_spiral")
+    # a second solve of the fast spiral alone, which reads Magic on the drawn cell
+    again = fastmodel.solve(fastmodel.prepare(design, [evaluator.members[fast]], evaluator.tables, evaluator.wiring,
+                                              evaluator.kit))[0]
+    assert found.figures["peaking_db"][fast] == pytest.approx(again["peaking_db"][0], abs=1e-9)
+    plain = evaluator.names.index("ff_cold")
+    assert found.figures["peaking_db"][fast] > found.figures["peaking_db"][plain]

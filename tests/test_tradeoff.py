@@ -122,8 +122,7 @@ def test_the_reached_target_is_the_one_that_the_design_just_meets(evaluators):
     # the room of the slowest corner, or the guard of 10 percent, and the margin of 1 percent, worked out on paper
     room = spec_room(evaluators[7.0])
     assert reached == pytest.approx(min(6.6 / 1.01 - room, 6.6 / 1.111), rel=1e-6)
-    again = optimise.Evaluator(optimise.load_inputs(CONFIGURATIONS[0], reached),
-                               magic_ratio=evaluators[7.0].magic_ratio)
+    again = optimise.Evaluator(optimise.load_inputs(CONFIGURATIONS[0], reached))
     held = again.member_bounds["ac.bw_ghz"][specified(again)]
     assert held.max() == pytest.approx(6.6, rel=1e-6)
 

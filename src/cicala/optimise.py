@@ -355,10 +355,8 @@ class Evaluation:
         return self.error is None and all(value <= 0 for value in self.constraints.values())
 
 
-# the spiral readings that the search holds every member at, and a few drawable geometries across the range
-# at which Magic's capacitance is read once, for the fast spiral's estimate
+# the spiral readings that the search holds every member at
 READINGS = SPIRALS
-RATIO_TURNS = ("least", "most")
 
 
 def reading_name(name, reading):
@@ -394,7 +392,7 @@ def member_bound(limit, guard, room, margin):
 class Evaluator:
     """The fast model and the area estimate of points of the range, with the tables and spirals read once."""
 
-    def __init__(self, inputs, tables=TABLES, wiring_path=WIRING, measured=None, magic_ratio=None, extra=None):
+    def __init__(self, inputs, tables=TABLES, wiring_path=WIRING, measured=None, extra=None):
         self.inputs = inputs
         # more room where an earlier round's fast model read a member too well, {(member, figure): amount}
         self.extra = dict(extra or {})
@@ -429,7 +427,7 @@ class Evaluator:
         self.base = [corner for _ in READINGS for corner in self.corners]
         self.member_bounds = {figure: np.array([self.bound_at(index, figure) for index in range(len(self.members))])
                               for figure in self.bounds}
-        self.magic_ratio = magic_ratio if magic_ratio is not None else self.greatest_magic_ratio()
+        self.magic_runs = 0
 
     def room_at(self, index, figure):
         """The measured room of a member, or of the member that it is a spiral reading of, with any extra."""
@@ -448,31 +446,6 @@ class Evaluator:
         return member_bound(self.bounds[figure], guards.get(figure), self.room_at(index, figure),
                             inputs.margin.get(figure))
 
-    def greatest_magic_ratio(self):
-        """Magic's capacitance over the model's, the greatest over a few drawable spirals of the range."""
-        from cicala.fastmodel import spiral_of
-
-        ranges = self.inputs.ranges
-        ratios = []
-        for turns in ranges["spiral_turns"]:
-            for width in ranges["spiral_width_um"]:
-                space = max(ranges["spiral_space_um"][0], 5.0 if width > 5 else 0.0)
-                for outer in ranges["spiral_outer_um"]:
-                    record = record_of(self.inputs, {
-                        "m1_finger_width_um": 1.0, "m1_fingers": 10, "m1_length_um": 0.13,
-                        "m3_finger_width_um": 1.0, "m3_fingers": 10, "m3_length_um": 0.13,
-                        "rl_ohms": 200.0, "rl_width_um": 1.0, "rf_ohms": 500.0, "rf_width_um": 1.0,
-                        "rd_ohms": 100.0, "rd_width_um": 1.0, "spiral_turns": turns, "spiral_width_um": width,
-                        "spiral_space_um": min(space, ranges["spiral_space_um"][1]), "spiral_outer_um": outer})
-                    try:
-                        model = spiral_of(design_of(record, self.inputs.path, self.rppd), self.kit, True).model
-                    except (DesignError, ValueError, fastmodel.FastModelError):
-                        continue
-                    ratios.append(model.magic_f / model.shunt_f)
-        if not ratios:
-            raise SizingError("no spiral at the range's corners can be drawn to read Magic's capacitance")
-        return max(ratios)
-
     @property
     def names(self):
         return [member.name for member in self.members]
@@ -490,9 +463,15 @@ class Evaluator:
         try:
             design = design_of(record, self.inputs.path, self.rppd)
             found.area_um2 = area.estimate(design).area_um2
-            circuit = fastmodel.prepare(design, self.members, self.tables, self.wiring, self.kit, self.cache,
-                                        self.magic_ratio)
+            # The fast spiral first takes the model's own capacitance, which is never more than Magic's
+            # reading, so a trial that misses then misses with Magic too; only one that holds pays the
+            # 0.4 s of a Magic run of its drawn spiral.
+            circuit = fastmodel.prepare(design, self.members, self.tables, self.wiring, self.kit, self.cache, 1.0)
             figures, _ = fastmodel.solve(circuit, self.inputs.bandwidth_ghz * 1e9)
+            if all(value <= 0 for value in self.constraints_of(figures).values()):
+                self.magic_runs += 1
+                circuit = fastmodel.prepare(design, self.members, self.tables, self.wiring, self.kit, self.cache)
+                figures, _ = fastmodel.solve(circuit, self.inputs.bandwidth_ghz * 1e9)
         except (DesignError, area.AreaError, ValueError) as error:
             found.error = f"not drawn: {error}"
             return found
@@ -1008,10 +987,9 @@ def report(inputs, evaluator, rounds, command, provenance, timings, record, prev
 
     lines += ["", "## Run", "",
               f"Commit {provenance[0]}, {provenance[1]}, `{command}`. Tables {inputs_tables(evaluator)}, wiring "
-              f"estimate {evaluator.wiring.source().replace(str(ROOT) + '/', '')}. The fast spiral of the search "
-              f"takes Magic's capacitance as {evaluator.magic_ratio:.3f} times the model's, the greatest ratio over "
-              "the drawable spirals at the corners of the range; the cube and the candidates read Magic on the "
-              "drawn spiral itself.", "",
+              f"estimate {evaluator.wiring.source().replace(str(ROOT) + '/', '')}. In the search the fast spiral "
+              "first takes the model's own capacitance, the least that it can read; a trial that then meets every "
+              "constraint is solved again with Magic's reading of its drawn spiral.", "",
               "| Step | Seconds |", "|---|---|"]
     lines += [f"| {step} | {seconds:.0f} |" for step, seconds in timings.items()]
     return "\n".join(lines) + "\n"
@@ -1167,7 +1145,7 @@ def size(inputs, options, build, header, progress=print):
             measured, extra, sizing_round.raised = raised_rooms(sizing_round)
             if not sizing_round.raised:
                 break
-            evaluator = Evaluator(inputs, options.tables, options.wiring, measured, evaluator.magic_ratio, extra)
+            evaluator = Evaluator(inputs, options.tables, options.wiring, measured, extra)
     return rounds
 
 
