@@ -215,14 +215,16 @@ def test_a_short_sizing_meets_its_own_fast_model(inputs, evaluator):
 SHORT_TRIALS = 800
 
 
-# The kept area should not hang on the seed. Three other seeds, one process each.
+# The kept area should not hang on the seed. Three other seeds, one process each, each with half the
+# inputs' trials to keep CI's time.
 SEEDS = (1, 2, 3)
 SEED_SPREAD = 0.15
+SEED_TRIALS, SEED_REFINE = 3000, 1500
 
 
 def least_area(seed):
     import dataclasses
-    inputs = dataclasses.replace(optimise.load_inputs(INPUTS), seed=seed)
+    inputs = dataclasses.replace(optimise.load_inputs(INPUTS), seed=seed, trials=SEED_TRIALS, refine=SEED_REFINE)
     found = optimise.search(inputs, optimise.Evaluator(inputs), progress=lambda line: None)
     picks = optimise.best(found.evaluations, 1)
     return found.evaluations[picks[0]].area_um2 if picks else math.inf
@@ -235,6 +237,7 @@ def test_the_kept_area_does_not_hang_on_the_seed():
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(max_workers=len(SEEDS), mp_context=context) as pool:
         areas = list(pool.map(least_area, SEEDS))
+    assert all(math.isfinite(area) for area in areas), f"least areas {areas} um2 for seeds {SEEDS}: none feasible"
     assert max(areas) <= min(areas) * (1 + SEED_SPREAD), f"least areas {areas} um2 for seeds {SEEDS}"
 
 
