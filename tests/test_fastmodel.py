@@ -128,7 +128,6 @@ def test_supply_current_is_the_sum_of_both_branches(solved):
     assert figures["idd_ma"] == pytest.approx((core + post) * 1e3, rel=1e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:fastmodel:supply_current_range")
 def test_supply_current_of_the_record_between_2_and_10_ma(solved):
     circuit, figures, _ = solved
     for name, value in zip(circuit.names, figures["idd_ma"]):
