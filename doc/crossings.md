@@ -9,20 +9,20 @@ Each figure is held to the specification's row at the corners (the table of the 
 
 | Crossing | Crosses | Process | Temperature | Supply | Passives | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA) | Supply current (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | slow and cold | ss | -40 C | 1.2 V | wcs | 58.30 | 6.170 | 0.01 | 0.469 | 6.296 | 0.735 |
-| ff_hot_low | fast and hot at low supply | ff | 85 C | 1.14 V | bcs | 55.68 | 7.651 | 0.09 | 0.642 | 8.444 | 0.564 |
-| ss_cold_bcs | passives against transistors, cold | ss | -40 C | 1.2 V | bcs | 56.21 | 7.719 | 0.14 | 0.504 | 6.960 | 0.731 |
-| ss_hot_bcs | passives against transistors, hot | ss | 85 C | 1.2 V | bcs | 54.61 | 7.684 | 0.09 | 0.674 | 7.677 | 0.675 |
-| ff_cold_wcs | passives against transistors, cold | ff | -40 C | 1.2 V | wcs | 59.69 | 6.201 | 0.01 | 0.446 | 7.575 | 0.654 |
-| ff_hot_wcs | passives against transistors, hot | ff | 85 C | 1.2 V | wcs | 58.40 | 6.000 | 0.00 | 0.584 | 8.332 | 0.589 |
-| sf | skewed | sf | 27 C | 1.2 V | typical | 57.02 | 7.011 | 0.04 | 0.558 | 7.335 | 0.684 |
-| fs | skewed | fs | 27 C | 1.2 V | typical | 57.80 | 7.027 | 0.05 | 0.542 | 8.054 | 0.641 |
-| ff_hot | most supply current at 1.2 V | ff | 85 C | 1.2 V | bcs | 56.26 | 7.715 | 0.11 | 0.628 | 9.251 | 0.586 |
-| ff_hot_low_wcs | least headroom of M3 | ff | 85 C | 1.14 V | wcs | 57.83 | 5.864 | 0.00 | 0.598 | 7.613 | 0.567 |
-| ss_hot_low | least bandwidth | ss | 85 C | 1.14 V | wcs | 56.22 | 5.766 | 0.00 | 0.643 | 6.250 | 0.653 |
-| ss_hot_low_bcs | least transimpedance | ss | 85 C | 1.14 V | bcs | **53.97** (misses) | 7.612 | 0.07 | 0.694 | 6.909 | 0.651 |
-| ff_hot_high | most supply current | ff | 85 C | 1.26 V | bcs | 56.78 | 7.772 | 0.12 | 0.616 | **10.069** (misses) | 0.608 |
-| ff_cold_high | most peaking | ff | -40 C | 1.26 V | bcs | 58.26 | 7.800 | 0.18 | 0.468 | 9.201 | 0.671 |
+| ss_cold | slow and cold | ss | -40 C | 1.2 V | wcs | 59.11 | 6.084 | 0.17 | 0.491 | 6.241 | 0.665 |
+| ff_hot_low | fast and hot at low supply | ff | 85 C | 1.14 V | bcs | 56.26 | 7.234 | 0.70 | 0.665 | 8.275 | 0.504 |
+| ss_cold_bcs | passives against transistors, cold | ss | -40 C | 1.2 V | bcs | 57.21 | 7.159 | 0.89 | 0.520 | 7.007 | 0.656 |
+| ss_hot_bcs | passives against transistors, hot | ss | 85 C | 1.2 V | bcs | 55.33 | 7.268 | 0.70 | 0.695 | 7.568 | 0.610 |
+| ff_cold_wcs | passives against transistors, cold | ff | -40 C | 1.2 V | wcs | 60.31 | 6.115 | 0.21 | 0.467 | 7.434 | 0.587 |
+| ff_hot_wcs | passives against transistors, hot | ff | 85 C | 1.2 V | wcs | 58.77 | 6.158 | 0.14 | 0.612 | 8.037 | 0.532 |
+| sf | skewed | sf | 27 C | 1.2 V | typical | 57.74 | 6.716 | 0.30 | 0.581 | 7.235 | 0.616 |
+| fs | skewed | fs | 27 C | 1.2 V | typical | 58.42 | 6.727 | 0.35 | 0.564 | 7.912 | 0.574 |
+| ff_hot | most supply current at 1.2 V | ff | 85 C | 1.2 V | bcs | 56.83 | 7.283 | 0.84 | 0.650 | 9.065 | 0.522 |
+| ff_hot_low_wcs | least headroom of M3 | ff | 85 C | 1.14 V | wcs | 58.21 | 6.081 | 0.12 | 0.626 | 7.347 | 0.513 |
+| ss_hot_low | least bandwidth | ss | 85 C | 1.14 V | wcs | 56.77 | 6.029 | 0.09 | 0.670 | 6.076 | 0.597 |
+| ss_hot_low_bcs | least transimpedance | ss | 85 C | 1.14 V | bcs | 54.70 | 7.212 | 0.54 | 0.715 | 6.811 | 0.591 |
+| ff_hot_high | most supply current | ff | 85 C | 1.26 V | bcs | 57.33 | 7.328 | 0.96 | 0.638 | 9.864 | 0.540 |
+| ff_cold_high | most peaking | ff | -40 C | 1.26 V | bcs | 59.08 | 7.222 | 1.16 | 0.485 | 9.187 | 0.592 |
 
 ## Specification corners
 
@@ -30,26 +30,23 @@ For reference, the same run at the specification's corners:
 
 | Corner | Process | Temperature | Supply | Passives | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA) | Supply current (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 27 C | 1.2 V | typical | 57.39 | 7.019 | 0.04 | 0.550 | 7.686 | 0.661 |
-| ss_hot | ss | 85 C | 1.2 V | wcs | 56.86 | 5.934 | 0.00 | 0.625 | 6.936 | 0.677 |
-| ff_cold | ff | -40 C | 1.2 V | bcs | 57.67 | 7.734 | 0.16 | 0.478 | 8.393 | 0.649 |
+| tt | tt | 27 C | 1.2 V | typical | 58.07 | 6.720 | 0.32 | 0.573 | 7.566 | 0.594 |
+| ss_hot | ss | 85 C | 1.2 V | wcs | 57.39 | 6.123 | 0.11 | 0.651 | 6.740 | 0.617 |
+| ff_cold | ff | -40 C | 1.2 V | bcs | 58.51 | 7.171 | 1.02 | 0.494 | 8.380 | 0.576 |
 
 ## Worst of all members
 
 | Figure | Limit | Worst | Member |
 |---|---|---|---|
-| Transimpedance (dBOhm) | at least 54 dBOhm | **53.97** (misses) | ss_hot_low_bcs |
-| Bandwidth (GHz) | at least 5 GHz | 5.766 | ss_hot_low |
-| Peaking (dB) | at most 1.5 dB | 0.18 | ff_cold_high |
-| Noise (uA) | at most 1.2 uA | 0.694 | ss_hot_low_bcs |
-| Supply current (mA) | at most 10 mA | **10.069** (misses) | ff_hot_high |
-| M3 headroom (V) | at least 0.2 V | 0.564 | ff_hot_low |
+| Transimpedance (dBOhm) | at least 54 dBOhm | 54.70 | ss_hot_low_bcs |
+| Bandwidth (GHz) | at least 5 GHz | 6.029 | ss_hot_low |
+| Peaking (dB) | at most 1.5 dB | 1.16 | ff_cold_high |
+| Noise (uA) | at most 1.2 uA | 0.715 | ss_hot_low_bcs |
+| Supply current (mA) | at most 10 mA | 9.864 | ff_hot_high |
+| M3 headroom (V) | at least 0.2 V | 0.504 | ff_hot_low |
 
 ## Misses
 
-- ac.zt_db at ss_hot_low_bcs is 53.973 dBOhm, against at least 54 dBOhm.
-- op.idd_ma at ff_hot_high is 10.069 mA, against at most 10 mA.
+Every crossing meets every limit.
 
-Each crossing that misses is a row of the pending list until it is mended.
-
-Run: commit 7aa713f, 2026-12-25 21:38 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.
+Run: commit bf70cb4, 2026-12-25 23:57 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.

@@ -11,20 +11,15 @@ Each row is held to the specification's limit at the corners. M3's headroom (VDS
 
 | Row | Limit | Model spiral | Slow spiral | Fast spiral | Worst |
 |---|---|---|---|---|---|
-| Transimpedance (dBOhm) | at least 54 dBOhm | **53.98** (misses) at ss_85C_1.14V_bcs | **53.97** (misses) at ss_85C_1.14V_bcs | **53.98** (misses) at ss_85C_1.14V_bcs | **53.97** (misses) at ss_85C_1.14V_bcs (ss_hot_low_bcs), slow spiral |
-| Bandwidth (GHz) | at least 5 GHz | 5.613 at ss_85C_1.14V_wcs | 5.059 at ss_85C_1.14V_wcs | 5.966 at ss_85C_1.14V_wcs | 5.059 at ss_85C_1.14V_wcs (ss_hot_low), slow spiral |
-| Peaking (dB) | at most 1.5 dB | 0.16 at ff_-40C_1.26V_bcs | 0.10 at ff_-40C_1.26V_bcs | 0.23 at ff_-40C_1.26V_bcs | 0.23 at ff_-40C_1.26V_bcs (ff_cold_high), fast spiral |
-| Noise (uA) | at most 1.2 uA | 0.702 at ss_85C_1.14V_bcs | 0.703 at ss_85C_1.14V_bcs | 0.702 at ss_85C_1.14V_bcs | 0.703 at ss_85C_1.14V_bcs (ss_hot_low_bcs), slow spiral |
-| Supply current (mA) | at most 10 mA | **10.072** (misses) at ff_85C_1.26V_bcs | **10.072** (misses) at ff_85C_1.26V_bcs | **10.072** (misses) at ff_85C_1.26V_bcs | **10.072** (misses) at ff_85C_1.26V_bcs (ff_hot_high), every reading |
-| M3 headroom (V) | at least 0.2 V | 0.564 at ff_85C_1.14V_bcs | 0.564 at ff_85C_1.14V_bcs | 0.564 at ff_85C_1.14V_bcs | 0.564 at ff_85C_1.14V_bcs (ff_hot_low), every reading |
+| Transimpedance (dBOhm) | at least 54 dBOhm | 54.70 at ss_85C_1.14V_bcs | 54.70 at ss_85C_1.14V_bcs | 54.70 at ss_85C_1.14V_bcs | 54.70 at ss_85C_1.14V_bcs (ss_hot_low_bcs), slow spiral |
+| Bandwidth (GHz) | at least 5 GHz | 6.114 at ss_-40C_1.14V_wcs | 5.940 at ss_-40C_1.14V_wcs | 6.114 at ss_-40C_1.14V_wcs | 5.940 at ss_-40C_1.14V_wcs, slow spiral |
+| Peaking (dB) | at most 1.5 dB | 1.29 at ff_-40C_1.26V_bcs | 0.89 at ff_-40C_1.26V_bcs | 1.29 at ff_-40C_1.26V_bcs | 1.29 at ff_-40C_1.26V_bcs (ff_cold_high), model spiral, fast spiral |
+| Noise (uA) | at most 1.2 uA | 0.714 at ss_85C_1.14V_bcs | 0.715 at ss_85C_1.14V_bcs | 0.714 at ss_85C_1.14V_bcs | 0.715 at ss_85C_1.14V_bcs (ss_hot_low_bcs), slow spiral |
+| Supply current (mA) | at most 10 mA | 9.865 at ff_85C_1.26V_bcs | 9.865 at ff_85C_1.26V_bcs | 9.865 at ff_85C_1.26V_bcs | 9.865 at ff_85C_1.26V_bcs (ff_hot_high), every reading |
+| M3 headroom (V) | at least 0.2 V | 0.504 at ff_85C_1.14V_bcs | 0.504 at ff_85C_1.14V_bcs | 0.504 at ff_85C_1.14V_bcs | 0.504 at ff_85C_1.14V_bcs (ff_hot_low), every reading |
 
 ## Misses
 
-2 of the 135 points miss a row at one reading or more. Each row lists its points worst first, at most 10, with the readings at which they miss.
+Every point meets every row at every reading.
 
-| Row | Points | Evaluations | Worst points |
-|---|---|---|---|
-| Transimpedance (dBOhm) | 1 | 3 | ss_85C_1.14V_bcs 53.97 (every reading) |
-| Supply current (mA) | 1 | 3 | ff_85C_1.26V_bcs 10.072 (every reading) |
-
-Run: commit 7aa713f+changes, 2026-12-25 21:40 UTC, `python -m cicala.cube designs/tia150.sized.toml --doc doc/cube.md`, 405 evaluations in one call of the fast model, 5.9 s.
+Run: commit bf70cb4+changes, 2026-12-26 00:07 UTC, `python -m cicala.cube designs/tia150.sized.toml --doc doc/cube.md`, 405 evaluations in one call of the fast model, 3.6 s.

@@ -22,59 +22,85 @@ The sizes in the table are those of the GDS that `make views` writes from the re
 
 The sizes are written by `make size` (`cicala.optimise`) into `designs/tia150.sized.toml`,
 whose first lines name the command and commit that made it, and `doc/sizing.md` reports that
-run: the inputs, the search, and each of the five candidates with its fast-model figures
-beside its extracted ones at all 13 members. The optimiser minimises the estimated area of
-`tia`, the bounding box of the spiral's marker and the core as the generator places them
-(`cicala.area`), under these constraints at every member of the corner set:
+run. The optimiser minimises the estimated area of `tia`, the bounding box of the spiral's
+marker and the core as the generator places them (`cicala.area`). It holds every constraint at
+each of the 17 members of the corner set, and each member at three readings of the spiral: the
+model's own, the slow spiral (the Greenhouse inductance) and the fast spiral (Magic's
+capacitance where it is the larger), 51 cases in all.
 
 | Row | Limit | At the specification's corners | At the crossings |
 |---|---|---|---|
-| transimpedance | at least 54 dBOhm | 1 dB guard band | 0.3 dB for mismatch |
-| bandwidth | at least 5 GHz | 10 percent guard band | 4 percent for mismatch |
+| transimpedance | at least 54 dBOhm | 1 dB guard band, or the room for mismatch | 0.3 dB, or the room for mismatch |
+| bandwidth | at least 5 GHz | 10 percent guard band, or the room for mismatch | 4 percent, or the room for mismatch |
+| height over the -3 dB line at 5 GHz | at least 0 dB | the room for mismatch | the room for mismatch |
 | peaking | at most 1.5 dB | 0.3 dB guard band | the limit |
 | noise | at most 1.2 uA | 10 percent guard band | the limit |
 | supply current | at most 10 mA | 10 percent guard band | the limit |
 | area | at most 50,000 um2 | the limit | |
 | M3 headroom | VDS at least 0.2 V over VDS,sat | at every member | |
 
-On top of these, the fast model keeps its own largest error against extracted runs (1
-percent of bandwidth, 0.05 dB of transimpedance and peaking, 2 percent of noise, 1 percent
-of supply current). The guard bands stand at the specification's three corners only, because
-with them at every crossing too no design of the range met the constraints
-(`doc/design_review.rst`, Review of the sizing). At the crossings the transimpedance and
-bandwidth keep room for mismatch, set at about three sigma of the first search winner (0.094
-dB at ss_hot_bcs, and 0.084 GHz over 7.1 GHz at tt). The kept design spreads more, 0.203 dB
-at ss_hot_bcs, so the room is 1.5 sigma for it, and its 40 samples there still hold (least
-54.40 dBOhm, see below).
+The room for mismatch is measured, not assumed. Every candidate of a sizing runs 40 mismatch
+samples of the ac bench at tt, ss_hot, ff_cold, ss_hot_slow_spiral, ss_hot_low and
+ss_hot_low_bcs, and the room of each case and figure is the drop from the nominal to the
+worst sample, or three sigmas where that is larger (`cicala.rooms`). `make size` writes the
+drops of its last candidates to `designs/tia150.rooms.toml`, and the next sizing holds them.
+The height over the -3 dB line matters because the samples raise the 100 MHz transimpedance,
+and with it the -3 dB line, while the response at 5 GHz hardly moves. A response that runs
+flat just above -3 dB then loses a gigahertz of bandwidth for a few tenths of a decibel. On top
+of all this the fast model keeps its own largest error against extracted runs (1 percent of
+bandwidth, 0.05 dB of transimpedance, peaking and height, 2 percent of noise, 1 percent of
+supply current).
 
-The search is optuna's TPE sampler with a fixed seed for 1,500 trials, followed by 1,500 trials
+The search is optuna's TPE sampler with a fixed seed for 3,000 trials, followed by 3,000 trials
 that each step from the least feasible area found so far (or from the least violation while
-none is feasible). The best five feasible trials, one per area, are drawn, extracted and
-simulated at all 13 members, and the smallest that meets every row with its guard band is
-kept. In the run of `doc/sizing.md` all five passed, and the kept one is 15,484 um2, against
-the first cut's 25,515 um2. Its estimated area equals its drawn area. The least area depends
-on the seed: seeds 1, 2 and 3 gave 16,051, 19,073 and 13,462 um2 in the fast model, a listed miss
-(`cicala:tests:optimiser:seed_spread`).
+none is feasible). A feasible trial must also meet every point of the 135-point cube in the
+fast model, at all three spiral readings, before it is drawn. The best five, from two turn
+counts where two are feasible, are drawn, extracted and simulated at all 17 members and at
+sign-off's two spiral corners, with their mismatch samples, and the smallest that meets every
+row with its guard band and every sample at the plain limit is kept. When none does, the rooms
+of the cases that missed are raised to what the five showed and the search runs again, up to
+three rounds.
+
+The first sizing with these constraints held the rooms that the previous record's 40 samples
+gave (0.85 to 0.90 GHz of bandwidth and 0.64 dB of height at ss_hot and ss_hot_low). With the
+range as it stood (at most 60 fingers, RL from 100 Ohm) and 3,000 trials it found no feasible
+design. With the range widened to 120 fingers, RL from 40 Ohm and 10 um wide RL and RD, and
+6,000 trials, it found 74 feasible trials, all late in the refinement, and all five candidates
+held every row and every sample in the first round. The kept design is 49,046 um2, against the
+previous record's 15,484 um2. The area grew because the block must now keep 6 GHz of bandwidth
+at ss, 85 C and 1.14 V with the Greenhouse inductance, and 0.7 dB of height at 5 GHz, where the
+previous record had 5.77 and 5.48 GHz nominal and fell to 4.86 and 4.60 GHz in its worst
+samples. The five candidates are one design point, a three-turn spiral of 173 um, so the area
+says more about where the search ended than about the least area that the constraints allow.
+An exploratory search of the same range and rooms with seed 1, which read the fast spiral with
+Magic's greatest ratio over the range, ended at 34,954 um2 in the fast model (not extracted).
 
 | Device | Model | Size | Role |
 |---|---|---|---|
-| M1 | sg13_lv_nmos | 19 fingers of 4 um, L = 0.13 um | core, gate IN, drain X |
-| RL | rppd | w = 2.1 um, l = 0.54 um (100 Ohm) | core load, VDD to X |
-| RF | rppd | w = 0.7 um, l = 1.305 um (580 Ohm) | feedback, X to IN |
-| M3 | sg13_lv_nmos | 23 fingers of 2 um, L = 0.13 um | post-stage, gate X, drain OUT |
-| RD | rppd | w = 2.2 um, l = 0.52 um (93 Ohm) | post-stage load, OUT to PK |
-| L1 | spiral | 6 turns, w = 2 um, s = 2 um, d_out = 89.5 um, d_in = 45.5 um | peaking, LA at VDD, LB at PK |
+| M1 | sg13_lv_nmos | 64 fingers of 1 um, L = 0.13 um | core, gate IN, drain X |
+| RL | rppd | w = 2.5 um, l = 1.05 um (137 Ohm) | core load, VDD to X |
+| RF | rppd | w = 0.5 um, l = 0.8 um (551 Ohm) | feedback, X to IN |
+| M3 | sg13_lv_nmos | 32 fingers of 2 um, L = 0.13 um | post-stage, gate X, drain OUT |
+| RD | rppd | w = 2.6 um, l = 0.5 um (77 Ohm) | post-stage load, OUT to PK |
+| L1 | spiral | 3 turns, w = 2.45 um, s = 4.95 um, d_out = 173 um | peaking, LA at VDD, LB at PK |
 
 The sizes are copied from the record of the sizing run named in `doc/sizing.md`. The rppd
 lengths are computed from the kit's sheet resistance at res_typ (260 Ohm per square) and its
 contact resistance, and `tests/test_rppd_sim.py` holds each against an ngspice operating
-point of the kit's model within 1 percent. Compared with the first cut, the kept design
-draws more current in a core of the same width in wider fingers (RL 100 against 200 Ohm), uses
-a narrow RF (0.7 um), and peaks the post-stage with a small six-turn spiral of the narrowest
-track: the spiral model gives 3.218 nH, 8.9 Ohm at DC and a self-resonance of 22.5 GHz with LB
-grounded (`make model` on the record of `doc/sizing.md`). RL sits at the low end of its range
-and the spiral at the most turns that the generator draws. The first cut is kept as
-`tests/cases/first_cut.sized.toml`, because the hand calculations of the tests use its sizes.
+point of the kit's model within 1 percent. The spiral model gives 2.857 nH (2.669 nH by the
+Greenhouse sum), 8.4 Ohm at DC, 103 fF of shunt capacitance (Magic reads 91 fF) and a
+self-resonance of 14.2 GHz with LB grounded (`python -m cicala.spiral` on the drawn GDS). RF
+sits at the kit's narrowest rppd, and M1, M3 at the shortest length, which the report lists as
+variables on a bound of their range.
+
+A second sizing that held the rooms measured on these candidates found no feasible design in
+6,000 trials. The narrow RF gives the kept design a transimpedance sigma of 0.29 to 0.31 dB, so
+three sigmas (0.92 dB at ss_hot_low) exceed its measured drop of 0.54 to 0.56 dB, and the fast
+model, which knows nothing of mismatch, cannot trade RF's width against that room. This stands
+on the pending list as `cicala:optimiser:rooms_converge`. The first cut is kept as
+`tests/cases/first_cut.sized.toml`, because the hand calculations of the tests use its sizes,
+and the previous record as `tests/cases/record_f9c5d8f.sized.toml`, because the cube test needs
+a design that misses at 1.26 V.
 
 ## Spiral
 
@@ -315,34 +341,26 @@ flows in RF, so the two are equal.
 
 The corner set (`designs/corners.toml`) holds the specification's three corners and fourteen
 crossings of their ranges. `make crossings` runs the ac, noise and op benches once at every
-member on the extracted netlist and writes `doc/crossings.md`. In the run named there, the
-crossings at 1.2 V meet every row. The least transimpedance at 1.2 V is 54.61 dBOhm with ss
-transistors, bcs passives and 85 C (ss_hot_bcs), the least bandwidth 5.86 GHz at ff, 85 C,
-1.14 V with wcs passives, and the least headroom of M3 0.564 V at ff, 85 C, 1.14 V. The first
-cut missed the transimpedance row at ss_hot_bcs (53.32 dBOhm), so that crossing is a corner of
-`signoff/tia.toml` and every sign-off holds it.
+member on the extracted netlist and writes `doc/crossings.md`. In the run named there, every
+crossing meets every row. The least transimpedance is 54.70 dBOhm with ss transistors, bcs
+passives, 85 C and 1.14 V (ss_hot_low_bcs), the least bandwidth 6.03 GHz at ss, 85 C, 1.14 V
+with wcs passives (ss_hot_low), the most supply current 9.86 mA at ff, 85 C, 1.26 V with bcs
+passives (ff_hot_high), and the most peaking 1.16 dB at ff, -40 C, 1.26 V (ff_cold_high).
 
-The four crossings at the ends of the supply were added once the block was signed off, and two
-of them miss:
-
-| Crossing | Process, temperature, supply, passives | Figure |
-|---|---|---|
-| ss_hot_low_bcs | ss, 85 C, 1.14 V, bcs | 53.97 dBOhm, under the 54 dBOhm row |
-| ss_hot_low | ss, 85 C, 1.14 V, wcs | 5.77 GHz, the least bandwidth of the set |
-| ff_hot_high | ff, 85 C, 1.26 V, bcs | 10.07 mA, over the 10 mA row |
-| ff_cold_high | ff, -40 C, 1.26 V, bcs | 0.18 dB of peaking, the most of the set |
-
-Sign-off holds these cases as rows of `signoff/tia.toml` with `at = {vdd = ...}` on the kept
-corners ss_hot_bcs, ss_hot and ff_hot, so the specification's own rows go on gating at 1.2 V
-while the misses stand on the pending list. The mismatch samples run where the tail is
-longest: at the specification's three corners, at 1.14 V on ss_hot and ss_hot_bcs, and with the
-slow spiral at ss_hot.
+Sign-off holds the ends of the supply as rows of `signoff/tia.toml` with `at = {vdd = ...}` on
+the kept corners ss_hot_bcs, ss_hot and ff_hot, so the specification's own rows go on gating at
+1.2 V. The mismatch samples run where the tail is longest: at the specification's three
+corners, at 1.14 V on ss_hot and ss_hot_bcs, and with the slow spiral at ss_hot. The previous
+record missed three of these cases (53.97 dBOhm at ss_hot_bcs and 1.14 V, 10.07 mA at ff_hot
+and 1.26 V, and 4.60 GHz in the worst slow-spiral sample), which is why the block was re-sized.
 
 `make cube` solves the fast model at all 135 points of the cube of the ranges (every process,
 -40, 27 and 85 C, 1.14, 1.2 and 1.26 V, and the passives at wcs, typ and bcs together), at the
 model's spiral and at both second readings, and writes `doc/cube.md`. In the run named there,
-only the points of ss_hot_low_bcs and ff_hot_high miss a row, so the corner set's crossings sit
-where the cube is worst.
+every point meets every row at every reading. The least bandwidth lies at ss, -40 C, 1.14 V
+with wcs passives and the slow spiral (5.94 GHz), a point that no crossing names; each other
+row is worst at a named crossing. The sizing checks every candidate on the same cube before it
+is drawn.
 
 `cicala.fastmodel` predicts the same figures from the gm/ID tables, the kit's rppd model and
 the spiral model, by nodal analysis over frequency, with the wiring capacitance of each net
@@ -403,48 +421,37 @@ from a limit.
 
 ## Status
 
-`signoff run signoff/tia.toml` ends in SIGNOFF OPEN on the record of `doc/sizing.md`: every
-check passes but spec, and the five rows of spec that fail all stand in `signoff/pending`, so
-the block is not signed off. DRC and LVS pass for `tia_core` and `tia`, pex and every bench run
-on the extracted netlist, and the eight faults are caught. These are the figures of `.ci/run`
-on a clean clone of 7aa713f with an empty HOME (2026-12-25, 15 minutes on this machine). The
-design is the one that CI on edf9ff8 signed off, and at its four old corners the figures are
-unchanged:
+`signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record of `doc/sizing.md` in main at
+bf70cb4 (2026-12-25, run outside CI): DRC and LVS pass for `tia_core` and `tia`, pex and every
+bench run on the extracted netlist, every row of spec holds, and the eight faults are caught.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs | ff_hot | ss_hot, slow spiral | ff_cold, fast spiral |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance (dBOhm) | at least 54 | 57.39 | 56.86 | 57.67 | 54.61 | 56.26 | 56.86 | 57.67 |
-| bandwidth (GHz) | at least 5 | 7.02 | 5.93 | 7.73 | 7.68 | 7.72 | 5.48 | 7.74 |
-| peaking (dB) | at most 1.5 | 0.04 | 0.00 | 0.16 | 0.09 | 0.11 | 0.00 | 0.20 |
-| noise (uA rms) | at most 1.2 | 0.550 | 0.625 | 0.478 | 0.674 | 0.628 | 0.625 | 0.478 |
-| supply current (mA) | at most 10 | 7.69 | 6.94 | 8.39 | 7.68 | 9.25 | 6.94 | 8.39 |
-| area (um2) | at most 50,000 | 15,484 | | | | | | |
-| bandwidth, stretch (GHz) | at least 7 | 7.02 | 5.93 | 7.73 | 7.68 | 7.72 | 5.48 | 7.74 |
-| PSRR at 1 GHz (dB) | none | 5.19 | 5.22 | 5.16 | 5.03 | 5.32 | 5.29 | 5.13 |
-| group delay ripple (ps) | none | 9.1 | 11.8 | 17.6 | 12.9 | 14.0 | 13.3 | 20.9 |
+| transimpedance (dBOhm) | at least 54 | 58.07 | 57.39 | 58.51 | 55.33 | 56.83 | 57.39 | 58.51 |
+| bandwidth (GHz) | at least 5 | 6.72 | 6.12 | 7.17 | 7.27 | 7.28 | 5.93 | 7.17 |
+| peaking (dB) | at most 1.5 | 0.32 | 0.11 | 1.02 | 0.71 | 0.84 | 0.07 | 1.02 |
+| noise (uA rms) | at most 1.2 | 0.573 | 0.651 | 0.494 | 0.695 | 0.651 | 0.652 | 0.494 |
+| supply current (mA) | at most 10 | 7.57 | 6.74 | 8.38 | 7.57 | 9.07 | 6.74 | 8.38 |
+| area (um2) | at most 50,000 | 49,046 | | | | | | |
+| bandwidth, stretch (GHz) | at least 7 | 6.72 | 6.12 | 7.17 | 7.27 | 7.28 | 5.93 | 7.17 |
+| PSRR at 1 GHz (dB) | none | 5.98 | 5.93 | 5.97 | 5.87 | 6.05 | 6.03 | 5.97 |
+| group delay ripple (ps) | none | 27.2 | 16.5 | 36.8 | 32.5 | 33.8 | 10.9 | 36.8 |
 
-Over 40 mismatch samples the specification's rows hold at each of its corners:
+The fast spiral equals the model's own here, because Magic reads less shunt capacitance (91 fF)
+than the model (103 fF). The project's own rows at the ends of the supply hold: 54.70 dBOhm at
+ss_hot_bcs and 1.14 V, 6.03 GHz at ss_hot and 1.14 V, and 9.86 mA at ff_hot and 1.26 V. Over 40
+mismatch samples every row holds at every case:
 
-| Corner | Transimpedance (dBOhm) | Bandwidth (GHz) |
+| Case | Transimpedance (dBOhm) | Bandwidth (GHz) |
 |---|---|---|
-| tt | 57.15 to 58.00 (sigma 0.205 dB) | 6.46 to 7.19 (sigma 0.144 GHz) |
-| ss_hot | 56.62 to 57.49 | 5.08 to 6.20 |
-| ff_cold | 57.44 to 58.26 | 7.32 to 7.86 |
+| tt | 57.55 to 58.84 (sigma 0.289 dB) | 6.37 to 6.94 (sigma 0.128 GHz) |
+| ss_hot | 56.84 to 58.20 | 5.67 to 6.39 |
+| ff_cold | 58.03 to 59.23 | 6.88 to 7.35 |
+| ss_hot, slow spiral | | 5.41 to 6.24 |
+| ss_hot, 1.14 V | | 5.55 to 6.31 |
+| ss_hot_bcs, 1.14 V | 54.17 to 55.48 | |
 
-The project's own rows hold the ends of the supply and the slow spiral, and five of them miss:
-
-| Row | Case | Figure | Limit |
-|---|---|---|---|
-| `transimpedance_low_supply` | ss_hot_bcs at 1.14 V | **53.97 dBOhm** | at least 54 |
-| `transimpedance_low_supply_mismatch` | ss_hot_bcs at 1.14 V, 40 samples | **53.76 to 54.60 dBOhm**, 8 under | at least 54 |
-| `bandwidth_low_supply` | ss_hot at 1.14 V | 5.77 GHz | at least 5 |
-| `bandwidth_low_supply_mismatch` | ss_hot at 1.14 V, 40 samples | **4.86 to 6.05 GHz**, 1 under | at least 5 |
-| `bandwidth_slow_spiral_mismatch` | ss_hot, slow spiral, 40 samples | **4.60 to 5.79 GHz**, 7 under | at least 5 |
-| `supply_current_high_supply` | ff_hot at 1.26 V | **10.07 mA** | at most 10 |
-
-The block was sized against the current-sheet inductance at 1.2 V. At ss_hot the slow spiral
-takes 0.45 GHz of bandwidth and 1.14 V takes 0.16 GHz, and at ss_hot_bcs 1.14 V takes
-0.64 dB of transimpedance. The optimiser kept 4 percent and 0.3 dB of room for mismatch at the
-crossings, while the worst of 40 samples lies 0.9 GHz and 0.2 dB under the nominal there. The
-next issue re-sizes the block against these rows.
-The own items that are not built yet, and the listed misses, stand in `signoff/pending`.
+The least margins are the transimpedance's worst sample at ss_hot_bcs and 1.14 V (0.17 dB),
+the supply current at 1.26 V (0.14 mA) and the area (954 um2). The block misses only the
+stretch bandwidth of 7 GHz, which gates nothing. The own items that are not built yet, and the
+listed misses, stand in `signoff/pending`.
