@@ -442,3 +442,47 @@ def test_a_trial_that_holds_is_solved_again_with_magics_reading(evaluator, monke
     assert found.figures["peaking_db"][fast] == pytest.approx(again["peaking_db"][0], abs=1e-9)
     plain = evaluator.names.index("ff_cold")
     assert found.figures["peaking_db"][fast] > found.figures["peaking_db"][plain]
+
+
+def test_a_missed_constraint_names_its_case_and_held_value(evaluator):
+    found = evaluator(FIRST_CUT)
+    words = optimise.missed_words(found, evaluator)
+    missed = [figure for figure, value in found.constraints.items() if value > 0]
+    assert missed and len(words) == len(missed)
+    for line in words:
+        assert "against" in line or "violation" in line
+
+
+# the spiral's self-resonance
+
+def test_the_resonance_constraint_just_inside_and_just_past(evaluator):
+    limit = evaluator.resonance_limit
+    # four times the 5 GHz target
+    assert limit.value == pytest.approx(20.0) and limit.bound == "min"
+    assert optimise.violation(limit, [20.01]) < 0 < optimise.violation(limit, [19.99])
+
+
+def test_the_resonance_takes_the_fast_spirals_capacitance(evaluator):
+    import dataclasses
+    from cicala.design import design_of
+    from cicala.fastmodel import spiral_of
+    design = design_of(optimise.record_of(evaluator.inputs, FIRST_CUT), evaluator.inputs.path, evaluator.rppd)
+    model = spiral_of(design, evaluator.kit, True).model
+    own = model.resonance_hz / 1e9
+    larger = dataclasses.replace(model, magic_f=model.shunt_f * 4)
+    # four times the shunt capacitance, of which the port sees half, against the series inductance
+    by_hand = 1 / (2 * math.pi * math.sqrt(model.inductance_h * (model.series_f + 2 * model.shunt_f))) / 1e9
+    assert optimise.resonance_ghz(larger) < own
+    assert optimise.resonance_ghz(larger) == pytest.approx(by_hand, rel=0.25)
+    smaller = dataclasses.replace(model, magic_f=model.shunt_f / 2)
+    assert optimise.resonance_ghz(smaller) == pytest.approx(own)
+
+
+def test_the_record_reads_back_as_the_optimisers_variables(inputs):
+    import tomllib
+    record = tomllib.loads((ROOT / "tests" / "cases" / "record_f9c5d8f.sized.toml").read_text())
+    sizes = optimise.sizes_of(record)
+    assert optimise.record_of(inputs, sizes)["devices"] == record["devices"]
+    assert optimise.within(sizes, inputs)
+    assert not optimise.within(dict(sizes, m1_fingers=500), inputs)
+    assert not optimise.within(dict(sizes, m1_length_um=0.15), inputs)

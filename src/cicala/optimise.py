@@ -18,6 +18,7 @@ from cicala.corners import SPIRALS, CornerError, load_corner_set
 from cicala.design import DesignError, design_of, load_design
 from cicala.kit import KitError, load_kit, read_rppd
 from cicala.layout import spiral as drawing
+from cicala.spiral import ModelError
 
 ROOT = Path(__file__).resolve().parents[2]
 WIRING = "designs/wiring.toml"
@@ -28,6 +29,8 @@ ROWS = {"transimpedance": "ac.zt_db", "bandwidth": "ac.bw_ghz", "peaking": "ac.p
         "noise": "noise.in_rms_ua", "supply_current": "op.idd_ma"}
 AREA = "tia.area_um2"
 HEADROOM = crossings.HEADROOM_FIGURE
+# the spiral's self-resonance with LB grounded, at the fast spiral's capacitance
+RESONANCE = "spiral.srf_ghz"
 # height of the response over its -3 dB line up to the bandwidth target; the line itself is the limit
 LEVEL = "ac.level_db"
 GUARDED = dict(ROWS, level=LEVEL)
@@ -73,6 +76,7 @@ class Inputs:
     ranges: dict
     steps: dict
     rooms: Path = None  # the measured room for mismatch
+    resonance_over_bandwidth: float = 4.0  # the spiral's least self-resonance, in bandwidth targets
 
 
 def _need(table, key, where, path):
@@ -222,6 +226,10 @@ def load_inputs(path, bandwidth_ghz=None):
         raise SizingError(f"{path}: the bandwidth target {target} GHz is not positive")
     headroom = _number(_need(_need(table, "headroom", "the inputs", path), "min_v", "[headroom]", path),
                        "[headroom] min_v", path)
+    resonance = _number(_need(_need(table, "spiral", "the inputs", path), "resonance_over_bandwidth", "[spiral]", path),
+                        "[spiral] resonance_over_bandwidth", path)
+    if resonance <= 0:
+        raise SizingError(f"{path}: [spiral] resonance_over_bandwidth is not positive")
 
     return Inputs(path, str(_need(table, "name", "the inputs", path)), kit_name, photodiode, load,
                   Path(_need(table, "corner_set", "the inputs", path)), Path(_need(table, "limits", "the inputs", path)),
@@ -231,7 +239,7 @@ def load_inputs(path, bandwidth_ghz=None):
                   _guards(_need(table, "crossing_guard", "the inputs", path), "crossing_guard", path, every=False),
                   _guards(_need(table, "model_margin", "the inputs", path), "model_margin", path), headroom,
                   checked, {key: float(steps[key]) for key in STEP_KEYS},
-                  Path(_need(table, "rooms", "the inputs", path)))
+                  Path(_need(table, "rooms", "the inputs", path)), resonance)
 
 
 VARIABLES = ("m1_finger_width_um", "m1_fingers", "m1_length_um", "m3_finger_width_um", "m3_fingers", "m3_length_um",
@@ -317,6 +325,35 @@ def record_of(inputs, sizes):
                        "space_um": sizes["spiral_space_um"], "outer_um": sizes["spiral_outer_um"]}}
 
 
+def sizes_of(record):
+    """The optimiser's variables of a design record, the inverse of record_of."""
+    sizes = {}
+    for prefix in ("m1", "m3"):
+        device = record["devices"][prefix.upper()]
+        sizes.update({f"{prefix}_finger_width_um": float(device["finger_width_um"]),
+                      f"{prefix}_fingers": int(device["fingers"]), f"{prefix}_length_um": float(device["length_um"])})
+    for prefix in ("rl", "rf", "rd"):
+        device = record["devices"][prefix.upper()]
+        sizes.update({f"{prefix}_ohms": float(device["ohms"]), f"{prefix}_width_um": float(device["width_um"])})
+    spiral = record["spiral"]
+    sizes.update({"spiral_turns": int(spiral["turns"]), "spiral_width_um": float(spiral["width_um"]),
+                  "spiral_space_um": float(spiral["space_um"]), "spiral_outer_um": float(spiral["outer_um"])})
+    return sizes
+
+
+def within(sizes, inputs):
+    """Whether every variable lies inside its range, on the tables' axes."""
+    ranges = inputs.ranges
+    for key in VARIABLES:
+        axis = key.split("_", 1)[1]
+        if axis in ("finger_width_um", "length_um"):
+            if sizes[key] not in ranges[axis]:
+                return False
+        elif not ranges[key][0] <= sizes[key] <= ranges[key][1]:
+            return False
+    return True
+
+
 COMMENTS = {"M1": "core NMOS, gate at IN, drain at X", "M3": "post-stage NMOS, gate at X, drain at OUT",
             "RL": "load of the core, VDD to X", "RF": "feedback, X to IN", "RD": "post-stage load, OUT to PK"}
 
@@ -349,6 +386,7 @@ class Evaluation:
     figures: dict = None  # fast-model figure: values a member
     constraints: dict = None  # figure: violation
     error: str = None
+    resonance_ghz: float = math.nan
 
     @property
     def feasible(self):
@@ -362,6 +400,12 @@ READINGS = SPIRALS
 def reading_name(name, reading):
     """A member at a spiral reading, named as sign-off names its spiral corners (ss_hot_slow_spiral)."""
     return name if reading == "model" else f"{name}_{reading}_spiral"
+
+
+def resonance_ghz(model):
+    """Self-resonance of the spiral with LB grounded, at the fast spiral's capacitance where it has one."""
+    extra = model.fast_extra_f if model.greenhouse_h is not None and model.magic_f is not None else 0.0
+    return dataclasses.replace(model, shunt_f=model.shunt_f + extra).resonance_hz / 1e9
 
 
 def member_violation(limit, bounds, values):
@@ -415,6 +459,8 @@ class Evaluator:
         self.bounds = bounds_of(inputs)
         self.bounds[LEVEL] = crossings.Limit(LEVEL, "min", 0.0, "dB")
         self.area_limit = area_limit(inputs)
+        self.resonance_limit = crossings.Limit(RESONANCE, "min", inputs.resonance_over_bandwidth *
+                                               self.bounds[ROWS["bandwidth"]].value, "GHz")
         self.specified = np.array([corner.kind == "spec" for corner in self.corners])
         if not self.specified.any():
             raise SizingError(f"{inputs.corner_set}: no member of kind spec")
@@ -481,6 +527,12 @@ class Evaluator:
         found.figures = figures
         found.constraints = self.constraints_of(figures)
         found.constraints[AREA] = violation(self.area_limit, [found.area_um2])
+        try:
+            found.resonance_ghz = resonance_ghz(circuit.spiral.model)
+        except ModelError as error:
+            found.error = f"not drawn: {error}"
+            return found
+        found.constraints[RESONANCE] = violation(self.resonance_limit, [found.resonance_ghz])
         for name in ("RL", "RF", "RD"):
             shortest = self.shortest_um
             found.constraints[f"{name}.length_um"] = (shortest - design.resistors[name].length_um) / shortest
@@ -547,7 +599,8 @@ class Search:
     sampler: str
 
 
-def search(inputs, evaluator, trials=None, progress=print):
+def search(inputs, evaluator, trials=None, progress=print, start=None):
+    """TPE, then steps from the least feasible area; start, when given, is the first trial."""
     trials = inputs.trials if trials is None else trials
     optuna.logging.set_verbosity(optuna.logging.ERROR)
     sampler = optuna.samplers.TPESampler(seed=inputs.seed, multivariate=True)
@@ -578,6 +631,8 @@ def search(inputs, evaluator, trials=None, progress=print):
             progress(f"size: {done}/{trials} trials, {len(feasible)} feasible, {least}, "
                      f"{time.monotonic() - started:.0f} s")
 
+    if start is not None:
+        study.enqueue_trial(start)
     study.optimize(objective, n_trials=tpe_trials, n_jobs=1, callbacks=[report], catch=())
     for _ in range(trials - tpe_trials):
         study.enqueue_trial(step_from(evaluations[incumbent(evaluations)].sizes, inputs, stepper))
@@ -711,7 +766,7 @@ def smallest_passing(results, verdicts):
 
 TITLES = {"ac.zt_db": "Transimpedance", "ac.bw_ghz": "Bandwidth", "ac.peaking_db": "Peaking",
           "noise.in_rms_ua": "Noise", "op.idd_ma": "Supply current", HEADROOM: "M3 headroom", AREA: "Area",
-          LEVEL: "Height over the -3 dB line",
+          LEVEL: "Height over the -3 dB line", RESONANCE: "Spiral self-resonance",
           "RL.length_um": "RL body length", "RF.length_um": "RF body length", "RD.length_um": "RD body length"}
 SIZE_COLUMNS = (("M1", "m1"), ("M3", "m3"))
 
@@ -911,7 +966,13 @@ def round_lines(number, sizing_round, inputs):
             lines.append(f"- and {len(sizing_round.rejected) - 10} more")
     picks, results, verdicts = sizing_round.picks, sizing_round.results, sizing_round.verdicts
     if not picks:
-        return lines + ["", "No feasible design passed the cube, so nothing was drawn."]
+        lines += ["", "No feasible design passed the cube, so nothing was drawn."]
+        modelled = [item for item in found.evaluations if item.error is None]
+        if modelled:
+            closest = found.evaluations[incumbent(found.evaluations)]
+            lines += ["", f"The trial of least summed violation ({closest.area_um2:,.0f} um2) misses:", ""]
+            lines += [f"- {words}" for words in missed_words(closest, evaluator)]
+        return lines
     headings = [f"Candidate {rank}" for rank in range(1, len(picks) + 1)]
     lines += ["", "Candidates, each from the trial named, least estimated area first:", ""]
     lines += sizes_table([found.evaluations[index].record for index in picks], headings)
@@ -926,6 +987,24 @@ def round_lines(number, sizing_round, inputs):
         lines += ["", "No candidate holds, so the next round raises these rooms:", ""]
         lines += [f"- {words}" for words in sizing_round.raised]
     return lines
+
+
+def missed_words(evaluation, evaluator):
+    """Each constraint that a trial misses, with the case where it misses most and the value held there."""
+    words = []
+    for figure, limit in evaluator.bounds.items():
+        if evaluation.constraints.get(figure, 0) <= 0:
+            continue
+        values = np.asarray(evaluation.figures[figure.split(".")[1]], float)
+        held = evaluator.member_bounds[figure]
+        excess = held - values if limit.bound == "min" else values - held
+        index = int(np.argmax(excess))
+        words.append(f"{TITLES[figure].lower()}: {values[index]:.4g} {limit.unit} at {evaluator.names[index]}, "
+                     f"against {held[index]:.4g} held there")
+    for figure, value in evaluation.constraints.items():
+        if figure not in evaluator.bounds and value > 0:
+            words.append(f"{TITLES.get(figure, figure).lower()}: violation {value:.3g}")
+    return words
 
 
 def kept_lines(sizing_round, inputs, previous):
@@ -1105,13 +1184,13 @@ def cube_table(evaluator, record):
     return lines
 
 
-def size(inputs, options, build, header, progress=print):
-    """The rounds of a sizing, the last with its kept candidate or none."""
+def size(inputs, options, build, header, progress=print, start=None):
+    """The rounds of a sizing, the last with its kept candidate or none; each search's first trial is start."""
     evaluator = Evaluator(inputs, options.tables, options.wiring)
     rounds = []
     for number in range(1, ROUNDS + 1):
         progress(f"size: round {number}, {inputs.trials} trials, target {inputs.bandwidth_ghz:g} GHz")
-        found = search(inputs, evaluator, progress=progress)
+        found = search(inputs, evaluator, progress=progress, start=start)
         picks, rejected = pick_candidates(found.evaluations, inputs.candidates,
                                           lambda item: cube_misses_of(evaluator, item.record))
         sizing_round = Round(number, evaluator, found, picks, rejected)
@@ -1149,6 +1228,16 @@ def size(inputs, options, build, header, progress=print):
     return rounds
 
 
+def previous_sizes(inputs, record):
+    """The variables of the record that a sizing replaces, where they lie inside the range, or None."""
+    path = project_path(record)
+    try:
+        sizes = sizes_of(tomllib.loads(path.read_text()))
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError):
+        return None
+    return sizes if within(sizes, inputs) else None
+
+
 def previous_area(inputs, record):
     """The estimated area of the record that a sizing replaces, or None."""
     path = project_path(record)
@@ -1181,9 +1270,10 @@ def main(argv=None):
         provenance = crossings.provenance()
         record = options.record or f"designs/{inputs.name}.sized.toml"
         previous = previous_area(inputs, record)
+        start = previous_sizes(inputs, record)
         header = [f"Generated by make size ({command}); do not edit.", f"commit {provenance[0]}, {provenance[1]}"]
         build = project_path(options.build) / inputs.name
-        rounds = size(inputs, options, build, header, progress=lambda line: print(line, flush=True))
+        rounds = size(inputs, options, build, header, progress=lambda line: print(line, flush=True), start=start)
         timings["whole sizing"] = time.monotonic() - started
         for sizing_round in rounds:
             timings[f"round {sizing_round.number}, trials"] = sizing_round.found.seconds

@@ -34,7 +34,8 @@ make test            # the test command: pytest, the views, pex, then signoff ru
 
 `make size` builds the tables that it reads, runs the optimiser (`cicala.optimise`, a progress
 line every 250 trials), draws, extracts and simulates its best five candidates under
-`build/size/`, and writes `designs/tia150.sized.toml` and `doc/sizing.md`. `make size
+`build/size/` with 40 mismatch samples at six cases, and writes `designs/tia150.sized.toml`,
+`doc/sizing.md` and the measured rooms for mismatch, `designs/tia150.rooms.toml`. `make size
 DESIGN=tia300` sizes the second configuration, a 300 fF photodiode with the same load and limits,
 into `designs/tia300.sized.toml` and `doc/sizing_tia300.md`; that design is simulated after
 extraction at every corner and crossing but is not signed off as a block. `python -m
@@ -90,22 +91,22 @@ netgen and KLayout, and the kit under `PDK_ROOT` (ihp-sg13g2), are taken from th
 
 ## Status
 
-`signoff run signoff/tia.toml` ends in SIGNOFF OPEN on the record that `make size` wrote: the
-five rows that fail all stand on the pending list, so the block is not signed off. DRC and LVS
-of `tia_core` and `tia` pass, and every
+`signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record that `make size` wrote. DRC and LVS of `tia_core` and `tia` pass, and every
 row of the specification holds on the extracted netlist at tt, ss_hot, ff_cold, ss_hot_bcs and
 ff_hot, at the slow spiral (Greenhouse inductance) at ss_hot and at the fast spiral (Magic's
-capacitance) at ff_cold, with the mismatch rows over 40 samples at tt, ss_hot and ff_cold. The
-eight faults are caught. The block measures 136.42 um x 113.5 um (15,484 um2, against 25,515 um2
-for the first cut of the design review). It misses at the ends of the supply and with the slow
-spiral under mismatch: 53.97 dBOhm at ss, 85 C, 1.14 V with bcs passives, 10.07 mA at ff,
-85 C, 1.26 V, and 4.60 GHz in the worst of 40 samples with the slow spiral at ss_hot
-(`doc/design.md`). Each of those stands in `signoff/pending` until the block is re-sized against
-them. `make crossings` runs the corner set on the extracted netlist (`doc/crossings.md`) and
-`make cube` the fast model over the whole cube (`doc/cube.md`). The optimiser sizes against all
-17 members of the corner set, at the model's spiral only, with a fast model whose errors against
-extracted runs are in `doc/fastmodel.md`, and the least area that it finds still depends on the
-seed. The 300 fF configuration is sized and simulated after extraction
+capacitance) at ff_cold, at 1.14 V where the transimpedance and bandwidth are least and at
+1.26 V where the supply current is greatest, with 40 mismatch samples at tt, ss_hot, ff_cold, the
+slow spiral and both 1.14 V cases. The eight faults are caught. The block measures 49,046 um2
+(15,484 um2 before it was re-sized against the spiral's readings, the ends of the supply and the
+measured rooms for mismatch; `doc/design.md`). `make crossings` runs the corner set on the
+extracted netlist (`doc/crossings.md`) and `make cube` the fast model over the whole cube
+(`doc/cube.md`). The optimiser holds all 17 members of the corner set at each of the spiral's
+three readings, the room for mismatch that the last candidates' samples measured, and every
+point of the cube, with a fast model whose errors against extracted runs are in
+`doc/fastmodel.md`. The least area that it finds still depends on the seed: with the rooms
+measured on its own candidates the committed seed finds no feasible design, where seeds 1 and 2
+do, a listed miss.
+The 300 fF configuration is sized and simulated after extraction
 (`doc/sizing_tia300.md`), and `doc/tradeoff.md` gives the least area from 5 to 8 GHz for both
 photodiodes. The spiral is drawn without jogs, and the same generator draws nine corners of its
 range, which pass the kit's DRC and LVS in CI. The spiral model carries the current sheet for

@@ -22,4 +22,4 @@ Each row is held to the specification's limit at the corners. M3's headroom (VDS
 
 Every point meets every row at every reading.
 
-Run: commit bf70cb4+changes, 2026-12-26 00:07 UTC, `python -m cicala.cube designs/tia150.sized.toml --doc doc/cube.md`, 405 evaluations in one call of the fast model, 3.6 s.
+Run: commit a9a6dc7, 2026-12-26 00:08 UTC, `python -m cicala.cube designs/tia150.sized.toml --doc doc/cube.md`, 405 evaluations in one call of the fast model, 4.7 s.

@@ -11,12 +11,13 @@ peaking node.
 
 | Cell | Contents | Size |
 |---|---|---|
-| `spiral` | the spiral, its TopMetal1 underpass, the slotted Metal1 shield and the IND marker | 113.5 um x 113.5 um |
-| `tia_core` | M1, M3, RL, RF and RD from the SG13_dev PCells, a ptap1 guard ring, the routing and the pads that meet the spiral's leads | 22.92 um x 46.405 um (the VSS run down to the shield's lead sets the height) |
-| `tia` | both cells abutted at x = 0, where the core ends and the marker starts, with the port labels; no wiring of its own | 136.42 um x 113.5 um, 15,484 um2 |
+| `spiral` | the spiral, its TopMetal1 underpass, the slotted Metal1 shield and the IND marker | 200.4 um x 200.4 um |
+| `tia_core` | M1, M3, RL, RF and RD from the SG13_dev PCells, a ptap1 guard ring, the routing and the pads that meet the spiral's leads | 44.34 um x 71.115 um (the VSS run down to the shield's lead sets the height) |
+| `tia` | both cells abutted at x = 0, where the core ends and the marker starts, with the port labels; no wiring of its own | 244.74 um x 200.4 um, 49,046 um2 |
 
-The sizes in the table are those of the GDS that `make views` writes from the record, and
-`signoff run` reports the same `tia.area_um2` in the run recorded at the end of this page.
+The sizes in the table are the bounding boxes of the cells in the GDS that `make views` writes
+from the record (read with klayout.db at a9a6dc7), and `signoff run` reports the same
+`tia.area_um2` (49,045.9 um2) in the run recorded at the end of this page.
 
 ## Sizes
 
@@ -93,11 +94,13 @@ self-resonance of 14.2 GHz with LB grounded (`python -m cicala.spiral` on the dr
 sits at the kit's narrowest rppd, and M1, M3 at the shortest length, which the report lists as
 variables on a bound of their range.
 
-A second sizing that held the rooms measured on these candidates found no feasible design in
-6,000 trials. The narrow RF gives the kept design a transimpedance sigma of 0.29 to 0.31 dB, so
-three sigmas (0.92 dB at ss_hot_low) exceed its measured drop of 0.54 to 0.56 dB, and the fast
-model, which knows nothing of mismatch, cannot trade RF's width against that room. This stands
-on the pending list as `cicala:optimiser:rooms_converge`. The first cut is kept as
+A second sizing with the committed seed that held the rooms measured on these candidates found
+no feasible design in 6,000 trials, and neither did `make tradeoff`'s searches. The narrow RF
+gives the kept design a transimpedance sigma of 0.29 to 0.31 dB, so three sigmas (0.92 dB at
+ss_hot_low) exceed its measured drop of 0.54 to 0.56 dB and the rooms grew. The rooms are not
+out of reach, though: with 3,000 trials the seed-spread test's seeds 1 and 2 keep 27,194 and
+31,690 um2 under them, so the search, not the constraints, decides whether a design is found
+(`cicala:tests:optimiser:seed_spread`). The first cut is kept as
 `tests/cases/first_cut.sized.toml`, because the hand calculations of the tests use its sizes,
 and the previous record as `tests/cases/record_f9c5d8f.sized.toml`, because the cube test needs
 a design that misses at 1.26 V.
@@ -117,13 +120,13 @@ and s.
 With this drawing the first side's outer edge lies (d_out + w + s)/2 from the centre and the
 right side's outer edge d_out/2, so d_out is the outer diameter across flats averaged over the
 outer turn, and d_in = d_out - 2 n w - 2 (n - 1) s likewise. For the record's spiral the first
-side is at 46.75 um and the right side at 44.75 um.
+side is at 90.2 um and the right side at 86.5 um.
 
 The inner end is a horizontal face on the left side of the innermost turn, placed just past
 that side's lower corner so that the whole w x w landing is straight track. A 2 x 2 TopVia2
 array drops from it onto a TopMetal1 underpass, which leaves under the turns to the marker's
 left edge. The outer end is placed at the same angle from the centre as the inner end where
-LA's pin can still sit a space below LB's, so the winding sweeps n turns (6.000 for the
+LA's pin can still sit a space below LB's, so the winding sweeps n turns (3.000 for the
 record's spiral). The generator checks every drawing with the deck's own width measure
 (projection, as the deck reads w) and a space check at s, and refuses a geometry whose ends
 find no room, with the reason.
@@ -140,16 +143,17 @@ Both leads end on the left edge of the marker, where the core abuts:
 
 | End | Layer | y on the left edge | Net |
 |---|---|---|---|
-| LA, outer end | TopMetal2 | 38.34 to 40.34 um | VDD |
-| LB, underpass | TopMetal1 | 47.475 to 49.475 um | PK |
+| LA, outer end | TopMetal2 | 62.71 to 65.16 um | VDD |
+| LB, underpass | TopMetal1 | 71.76 to 74.21 um | PK |
 | shield tap | Metal1 | 5.0 to 10.0 um | VSS |
 
 The marker is a square centred on the spiral, 10 um past the first side's outer edge on
-every side (113.5 um for the record's spiral), because the model reads the turns along a ray
-from the marker's centre. The right, top and bottom of the marker are therefore 3, 1.5 and
-4.5 um looser than they need to be.
+every side (200.4 um for the record's spiral), because the model reads the turns along a ray
+from the marker's centre. The top, right and bottom of the marker are therefore (w + s)/4,
+(w + s)/2 and 3 (w + s)/4 looser than they need to be, 1.85, 3.7 and 5.55 um for the record's
+spiral.
 
-The shield is a square of Metal1 fingers from 5 um to 5 um short of the marker's far edges (108.5 um for the record's spiral), 1.0 um wide with 0.8 um slots,
+The shield is a square of Metal1 fingers from 5 um inside the marker's near edges to 5 um short of its far edges (5 to 195.4 um for the record's spiral), 1.0 um wide with 0.8 um slots,
 running across the spiral's current in each of the four quadrants. The fingers of a quadrant
 are joined by a 2 um spine along its outer edge, and the spines are broken at the top right
 corner, so that the merged shield is one piece with no hole around the centre. Note that the
@@ -221,12 +225,12 @@ The deck reads w and s as the smallest width and space of the TopMetal2 in the c
 the number of TopMetal2 pieces, and d from the edges of the core's extent that touch no pin,
 less 2 (nr_r - 1) s + 2 nr_r w. With both leads on the left side, the left edge
 and the two edges that meet it drop out, and only the right edge (d_out) is left. For the
-record's spiral this gives w = 2 um, s = 2 um, d = 89.5 - 2 x 2 = 85.5 um and nr_r = 1.
+record's spiral this gives w = 2.45 um, s = 4.95 um, d = 173 - 2 x 2.45 = 168.1 um and nr_r = 1.
 `cicala.layout.spiral.deck_reading` computes the same reading from the drawn cell, and
 `cicala.netlist` writes it onto the schematic's `inductor2` instance:
 
 ```
-XL1 VDD PK VSS inductor2 w=2u s=2u d=85.5u nr_r=1
+XL1 VDD PK VSS inductor2 w=2.45u s=4.95u d=168.1u nr_r=1
 ```
 
 The true turn count, d_out and d_in stay in the design record, for the model. The deck numbers
@@ -235,7 +239,7 @@ terminal.
 
 ## Core
 
-One nmos PCell per transistor carries all of its fingers (ng = 19 for M1 and 23 for M3). Sources drop on Metal1 to
+One nmos PCell per transistor carries all of its fingers (ng = 64 for M1 and 32 for M3). Sources drop on Metal1 to
 the ties, drains rise to Metal2 straps, and each gate is a poly bar with a contact on every
 finger. RL and RD are turned so that one contact faces their transistor and the other faces
 the spiral's side. A ptap1 guard ring of four 1 um PCells surrounds the devices, and a fifth
@@ -249,9 +253,9 @@ above LA, which is the case for the record's spiral, so that PK takes a straight
 `inductor2` subcircuit: Ls, Rs0 and an R-L ladder fitted to the skin and eddy loss, Cs for the
 underpass, and Cox1 and Cox2 to the shield, with the kit deck's reading of the cell as the
 defaults of its formal parameters. `doc/model.md` explains the model and its checks. For the
-record's spiral it gives 3.218 nH by the current sheet, 8.92 Ohm at DC and 20.7 Ohm at 5 GHz
-by the skin and eddy terms, 0.31 fF of Cs, 37.2 fF of Cox and a self-resonance of 22.5 GHz with
-LB grounded (`make model` on the record of `doc/sizing.md`).
+record's spiral it gives 2.857 nH by the current sheet, 8.40 Ohm at DC and 19.5 Ohm at 5 GHz
+by the skin and eddy terms, 0.23 fF of Cs, 103 fF of Cox and a self-resonance of 14.2 GHz with
+LB grounded (`make model` at a9a6dc7).
 
 Magic does not agree with the model's shunt capacitance. Extracted alone with the kit's
 technology, the first-cut `spiral` cell gives 26.3 fF in all, against the model's 62.3 fF,
@@ -267,21 +271,24 @@ Neither reading of L or C can be taken as the true one, so the model file carrie
 reading of each, and two global parameters of the model file select them. Both are 0 by
 default.
 
-| Parameter | At 1 | Record's spiral |
+| Parameter | At 1 | Record's spiral (`make views` at a9a6dc7) |
 |---|---|---|
-| `spiral_l` | every inductance of the ladder is scaled to the Greenhouse sum over the drawn winding (the slow spiral) | 3.017 nH against 3.218 nH, a factor of 0.938 |
-| `spiral_c` | Cfast1 and Cfast2 add, at LA and LB, the difference up to Magic's extraction of the `spiral` cell without its fill-block layers (the fast spiral) | 67.0 fF against 37.2 fF, 14.9 fF at each end |
+| `spiral_l` | every inductance of the ladder is scaled to the Greenhouse sum over the drawn winding (the slow spiral) | 2.669 nH against 2.857 nH, a factor of 0.934 |
+| `spiral_c` | Cfast1 and Cfast2 add, at LA and LB, the difference up to Magic's extraction of the `spiral` cell without its fill-block layers (the fast spiral) | 91.4 fF against 103 fF, so Cfast1 and Cfast2 stay at 0 |
 
 The fast spiral takes the larger of the two capacitances, so a spiral whose Magic reading is
-under the model's keeps the model's. Cfast1 and Cfast2 do not scale with shunt, because the
-extracted netlist sets shunt=0 and carries Cox1 and Cox2 as plain capacitors beside the
-instance. `make views` makes both readings each time it writes the model: the Greenhouse sum
-is read from the same GDS, and Magic runs on a copy of the `spiral` cell in
-`build/models/magic/`, which takes about half a second. A `[[corner]]` of `signoff/tia.toml`
-sets either through `params`. `tests/test_spiral_corners.py` runs one AC point of the
-extracted netlist's spiral through `signoff sim` at each setting, and sees L fall by the
-Greenhouse factor and the capacitance at each end rise by the computed 14.9 fF (the figures
-above are those of `make views` on the record of `doc/sizing.md`).
+under the model's keeps the model's, as the record's spiral does. Cfast1 and Cfast2 do not
+scale with shunt, because the extracted netlist sets shunt=0 and carries Cox1 and Cox2 as plain
+capacitors beside the instance. `make views` makes both readings each time it writes the
+model: the Greenhouse sum is read from the same GDS, and Magic runs on a copy of the `spiral`
+cell in `build/models/magic/`, which takes about half a second. A `[[corner]]` of
+`signoff/tia.toml` sets either through `params`. `tests/test_spiral_corners.py` runs one AC point of the
+extracted netlist's spiral through `signoff sim` at each setting. It was written for the
+previous record at f9c5d8f, whose L fell by the Greenhouse factor and whose capacitance rose by
+14.9 fF at each end. On the current record all three of its tests fail (pytest of the file at
+a9a6dc7). The slow spiral lowers L at 1 GHz from 2.997 nH to 2.822 nH, but the test still
+expects the previous record's Greenhouse sum of 3.017 nH, and the fast spiral leaves the
+51.5 fF at each end unchanged, where the test requires a rise up to Magic's reading.
 
 ## Extracted netlist
 
@@ -289,7 +296,7 @@ Magic cannot extract the inductor, so `tia` is signed off on `build/pex/tia.spic
 `make pex` composes:
 
 1. `signoff extract signoff/tia.toml tia_core` writes Magic's netlist of the core, with its
-   devices and 38.5 fF of wiring capacitance (`tia_core.wiring_fF` of the run below).
+   devices and 53.1 fF of wiring capacitance (`tia_core.wiring_fF` of the run below).
 2. `cicala.pex` copies that subcircuit, finds the nets that the spiral's LA and LB pins land
    on (a KLayout connectivity run on `tia` with everything inside the marker cut away, so the
    spiral cannot join the two), and places one `inductor2` between them with shunt=0.
@@ -298,9 +305,9 @@ Magic cannot extract the inductor, so `tia` is signed off on `build/pex/tia.spic
 ```
 .subckt tia IN OUT VDD VSS
 Xcore IN OUT PK VDD VSS tia_core
-XL1 VDD PK VSS inductor2 w=2u s=2u d=85.5u nr_r=1 shunt=0
-Cox1_l1 VDD VSS 1.86223e-14
-Cox2_l1 PK VSS 1.86223e-14
+XL1 VDD PK VSS inductor2 w=2.45u s=4.95u d=168.1u nr_r=1 shunt=0
+Cox1_l1 VDD VSS 5.14857e-14
+Cox2_l1 PK VSS 5.14857e-14
 .ends tia
 ```
 
@@ -383,20 +390,21 @@ are planted in the spiral model's source, and each must fail a named test of
 `make check-model` (`doc/model.md`). The last two are planted in the spiral generator, and
 `make views rules` must fail the own shield rule on `tia` (`doc/rules.md`).
 
-| Fault | Must fail | Caught by, in the run below |
-|---|---|---|
-| RF halved (290 Ohm) | `spec:transimpedance` | 48.04 dBOhm at ss_hot_bcs |
-| outermost spiral turn removed (5 turns, d_out 81.5 um, 2.25 nH) | `spec:bandwidth` | 3.74 GHz at ss_hot |
-| innermost spiral turn removed (5 turns, d_out 89.5 um, 2.67 nH) | `spec:bandwidth` | 4.50 GHz at ss_hot |
-| square and octagon rows of Table 1 swapped | `test_each_shape_against_hand_calculation` | FAILED |
-| fill factor inverted | `test_fill_factor_against_hand_calculation` | FAILED |
-| eddy term dropped | `test_eddy_term_at_5_ghz_on_a_10_mohm_cm_substrate` | FAILED |
-| ground shield deleted | `rules: FAIL tia shield: coverage of the spiral's footprint` | coverage 0 percent |
-| shield slots closed | `rules: FAIL tia shield: slots` | 0 slots of 204 planned, and a plate under the centre |
+| Fault | Patch | Must fail | Caught by, in the run below |
+|---|---|---|---|
+| `feedback_resistor_halved` | RF from 551 to 275.5 Ohm, drawn 1 um wide, because at 0.5 um its body would be under the kit's least rppd length | `spec:transimpedance` | 48.45 dBOhm at ss_hot_bcs |
+| `spiral_outer_turn_removed` | 2 turns, d_out from 173 um to 158.2 um at the same d_in (1.41 nH) | `spec:bandwidth` | 3.63 GHz at ss_hot_slow_spiral |
+| `spiral_inner_turn_removed` | 2 turns at the same d_out of 173 um (1.60 nH) | `spec:bandwidth` | 3.81 GHz at ss_hot_slow_spiral |
+| `model_coefficients_swapped` | square and octagon rows of Table 1 swapped | `test_each_shape_against_hand_calculation` | FAILED |
+| `fill_factor_inverted` | (d_out + d_in)/(d_out - d_in) in place of the fill factor | `test_fill_factor_against_hand_calculation` | FAILED |
+| `eddy_term_dropped` | the series resistance without the eddy term | `test_eddy_term_at_5_ghz_on_a_10_mohm_cm_substrate` | FAILED |
+| `shield_deleted` | no shield drawn | `rules: FAIL tia shield: coverage of the spiral's footprint` | coverage 0 percent of the 25,041 um2 footprint |
+| `shield_slots_closed` | every slot closed, so the fingers merge into one plate | `rules: FAIL tia shield: slots` | 0 slots of 392 planned, and one loop of VSS metal around the centre |
 
-The kept design leans on its peaking for bandwidth, so one turn less costs it 24 to 37 percent
-of its bandwidth at ss_hot, more than the first cut lost (4.63 GHz with its innermost turn
-gone, from 5.70 GHz).
+The inductances are the model's, printed by the build of each fault. The kept design leans on
+its peaking for bandwidth, so one turn less costs it 35 to 39 percent of its bandwidth at
+ss_hot (3.96 GHz without the innermost turn and 3.74 GHz without the outermost, from
+6.12 GHz), more than the first cut lost (4.63 GHz with its innermost turn gone, from 5.70 GHz).
 
 ## Other photodiodes and bandwidth targets
 

@@ -88,23 +88,24 @@ well but not used, because the eddy term is four orders of magnitude below the m
 
 ```
 .param spiral_l=0 spiral_c=0
-.subckt inductor2 LA LB SUB w=2u s=2u d=85.5u nr_r=1 shunt=1
-Ls LA n1 {2.54966e-09*(1-0.062364*spiral_l)}
-Rs0 n1 n2 10.755
-R1 n2 n3 6.15693
-L1 n2 n3 {7.82556e-10*(1-0.062364*spiral_l)}
-R2 n3 LB 25.5164
-L2 n3 LB {3.39218e-10*(1-0.062364*spiral_l)}
-Cs LA LB 3.11161e-16
-Cfast1 LA SUB {spiral_c*1.4892e-14}
-Cfast2 LB SUB {spiral_c*1.4892e-14}
-Cox1 LA SUB {shunt*1.86223e-14}
-Cox2 LB SUB {shunt*1.86223e-14}
+.subckt inductor2 LA LB SUB w=2.45u s=4.95u d=168.1u nr_r=1 shunt=1
+Ls LA n1 {2.23187e-09*(1-0.06565*spiral_l)}
+Rs0 n1 n2 10.1444
+R1 n2 n3 5.84477
+L1 n2 n3 {7.24808e-10*(1-0.06565*spiral_l)}
+R2 n3 LB 24.0696
+L2 n3 LB {3.16494e-10*(1-0.06565*spiral_l)}
+Cs LA LB 2.33468e-16
+Cfast1 LA SUB {spiral_c*0}
+Cfast2 LB SUB {spiral_c*0}
+Cox1 LA SUB {shunt*5.14857e-14}
+Cox2 LB SUB {shunt*5.14857e-14}
 .ends inductor2
 ```
 
 This is `models/inductor2.spice` without its comment lines, the model of the spiral in the
-design record. The formal parameters w, s, d and nr_r carry the kit deck's reading of the cell
+design record (3 turns, w = 2.45 um, s = 4.95 um, d_out = 173 um), as `make views` wrote it at
+a9a6dc7. The formal parameters w, s, d and nr_r carry the kit deck's reading of the cell
 and are not used inside. shunt scales the shunt branch, so that the extracted netlist can set
 it to 0 and carry Cox1 and Cox2 as plain capacitors.
 
@@ -113,12 +114,13 @@ it to 0 and carry Cox1 and Cox2 as plain capacitors.
 The global parameters `spiral_l` and `spiral_c` select the second reading of L and of C, so
 that a corner can hold the block where the two readings differ. Both are 0 in the model file.
 `spiral_l = 1` scales Ls, L1 and L2 together by the Greenhouse sum over the drawn winding
-(section "Greenhouse check") over the current sheet, 0.938 for the record's spiral. The ladder's
+(section "Greenhouse check") over the current sheet, 0.934 for the record's spiral. The ladder's
 L is not flat (the table below), but below its branch corners every inductance counts in full,
 so its low-frequency L moves by exactly that factor. `spiral_c = 1` switches on Cfast1 and
 Cfast2, which bring the shunt capacitance up to Magic's extraction of the `spiral` cell without
-its fill-block layers, 67.0 fF against the model's 37.2 fF for the record's spiral. Where Magic
-reads less than the model, they stay at zero. Cfast1 and Cfast2 are not scaled by shunt, since
+its fill-block layers. Where Magic reads less than the model, they stay at zero, and this is the
+case for the record's spiral (91.4 fF against the model's 103 fF, `make views` at a9a6dc7), so
+its fast spiral is the model's own. Cfast1 and Cfast2 are not scaled by shunt, since
 the extracted netlist sets shunt to 0.
 
 ### Ladder
@@ -139,9 +141,10 @@ on 50 Ohm cm:
 | 10.31 | 10.886 | 11.099 | -8.1 % |
 | 20.00 | 14.619 | 14.137 | -9.9 % |
 
-Rs0 follows eq. 4 at 100 MHz, so it lies over the DC resistance, by 0.81 Ohm for the
-record's spiral. Even if all of the 5.4 mA that the block draws at tt went through the
-spiral, this would move the operating point by 4.4 mV.
+Rs0 follows eq. 4 at 100 MHz, so it lies over the DC resistance, by 1.74 Ohm for the
+record's spiral (10.14 Ohm against 8.40 Ohm). Even if all of the 7.57 mA that the block draws
+at tt in the sign-off run went through the spiral, this would move the operating point by
+13 mV.
 
 ### Capacitance
 
@@ -200,26 +203,30 @@ fill factor inverted, the eddy term dropped) must each fail one named test there
 ## The design's spiral
 
 `make model` prints L, R, Q and the self-resonance of the spiral in `build/gds/tia.gds` and
-draws them in `build/model/spiral_model.png`. For the record's spiral (4 turns, w = 4 um,
-s = 2 um, d_out = 120 um, d_in = 76 um) it gave on 2026-12-25: current-sheet L 2.458 nH, DC
-resistance 4.08 Ohm, Cs 0.83 fF, Cox 53.8 fF and a self-resonance of 20.52 GHz with LB
-grounded, which meets the 20 GHz budget of four times the bandwidth.
+draws them in `build/model/spiral_model.png`. For the record's spiral (3 turns, w = 2.45 um,
+s = 4.95 um, d_out = 173 um, d_in = 138.5 um) it gave at a9a6dc7: current-sheet L 2.857 nH,
+DC resistance 8.40 Ohm, Cs 0.23 fF, Cox 103 fF and a self-resonance of 14.23 GHz with LB
+grounded. That is under the 20 GHz budget of four times the bandwidth. No row of sign-off holds
+that budget, and the block meets its bandwidth rows with this spiral in the sign-off run
+(The tia front end, Status). Above the resonance the port reads capacitive, so the table stops
+at 10 GHz.
 
 | f (GHz) | L at the port (nH) | R at the port (Ohm) | Q |
 |---|---|---|---|
-| 0.1 | 2.710 | 4.928 | 0.35 |
-| 1 | 2.522 | 6.347 | 2.50 |
-| 2 | 2.406 | 7.620 | 3.97 |
-| 5 | 2.434 | 10.928 | 7.00 |
-| 10 | 2.927 | 22.792 | 8.07 |
-| 15 | 4.668 | 72.077 | 6.10 |
+| 0.1 | 3.264 | 10.183 | 0.20 |
+| 1 | 3.007 | 12.670 | 1.49 |
+| 2 | 2.802 | 15.617 | 2.25 |
+| 5 | 2.899 | 25.251 | 3.61 |
+| 7 | 3.263 | 38.579 | 3.72 |
+| 10 | 4.570 | 98.514 | 2.91 |
 
 The Greenhouse sum over the same drawn spiral (`cicala.greenhouse.read_spiral` on
-`build/gds/spiral.gds`, 2026-12-25) gives 2.316 nH, which is 6.6 percent under the current
-sheet at the turns and diameters read back from that GDS (2.481 nH for 4.000 turns and
-d_avg = 98.6 um). The Greenhouse sweep (`doc/greenhouse.md`) holds every point at s = 5 um,
-where the two agree within 6 percent except one hexagon. The record's spiral, with s = w/2,
-lies outside the sweep. Its difference is held by a test of its own, a listed miss
+`build/gds/spiral.gds` after `make views` at a9a6dc7) gives 2.669 nH, which is 7.26 percent
+under the current sheet at the turns and diameters read back from that GDS (2.878 nH for 3.000
+turns and d_avg = 156.6 um). The Greenhouse sweep (`doc/greenhouse.md`) holds every point at
+s = 5 um, where the two agree within 6 percent except one hexagon. The record's spiral, at
+rho = 0.11 and d_out = 173 um, lies outside the sweep's rho of 0.3 to 0.8 at 200 um. Its
+difference is held by a test of its own, a listed miss
 (`cicala:tests:greenhouse:record_spiral`).
 
 ## Greenhouse check
@@ -256,10 +263,15 @@ integral from scipy.
 
 ## Speed
 
-`make benchmark` times the model on the record's spiral. On 2026-12-25 one evaluation (the
-current-sheet L and R at 5 GHz, what the optimiser asks of a candidate) took a median of
-0.024 ms over 2,000 calls, and one subcircuit emission (the ladder fit, the capacitances, the
-resonance and the text) a median of 8.4 ms over 50, against targets of 1 ms and 50 ms.
+`make benchmark` times the model on the record's spiral. The figures here are from a4cf4bb
+(2026-12-25), on the spiral of the record of that time (4 turns, w = 4 um, s = 2 um,
+d_out = 120 um), not the current one. One evaluation (the current-sheet L and R at 5 GHz, what
+the optimiser asks of a candidate) took a median of 0.024 ms over 2,000 calls, and one
+subcircuit emission (the ladder fit, the capacitances, the resonance and the text) a median of
+8.4 ms over 50, against targets of 1 ms and 50 ms. They have not been rerun on the current
+record, because `scripts/benchmark_spiral.py` stops at the emission at a9a6dc7. The emission
+now needs the Greenhouse and Magic readings of the drawn spiral, and the script gives it
+neither.
 
 `make benchmark` also times the Greenhouse check. On 2026-12-25 one sweep point (octagon, 5
 turns, rho = 0.3, drawn, written, read back and summed) took a median of 0.015 s over 20 runs,

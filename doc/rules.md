@@ -38,21 +38,26 @@ A probe of the rule on spirals drawn at the edge of the range found a fault in t
 
 ## Figures
 
-Figures of `make rules` on the tree committed as d035448 (2026-12-25). Every rule holds on all seven layouts. Spaces in um, with the margin and whether the place lies inside the marker.
+Figures of `make rules` at a9a6dc7 on 2026-12-26, with `tia` drawn from the current record (the working tree also held uncommitted edits of the optimiser and the documents, which neither draw nor measure layout). Every rule holds on all ten layouts. Spaces in um, with the margin and whether the place lies inside the marker.
 
 | Layout | Coverage (percent) | Slots (planned) | Fingers cut | Loops | LU.b (um) | M1.e | M2.e | TM2.bR |
 |---|---|---|---|---|---|---|---|---|
-| tia | 94.53 | 204 (204) | 0 | 0 | 4.403 at (-14.394, 41.472) | 0.37, +0.15 | 0.78, +0.54 | no line wider than 5 um |
+| tia | 97.15 | 392 (392) | 0 | 0 | 1.75 at (-33.826, 73.335) | 0.37, +0.15 | 0.76, +0.52 | no line wider than 5 um |
 | spiral_n2_w2_open | 91.93 | 132 (132) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
 | spiral_n6_w2_full | 91.93 | 132 (132) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
+| spiral_n8_w2_full | 93.89 | 184 (184) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
+| spiral_n8_w2_small | 92.73 | 148 (148) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
 | spiral_n2_w30_open | 98.39 | 736 (736) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | 5.000, +0.000, inside |
 | spiral_n6_w20_full | 98.52 | 780 (780) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | 5.000, +0.000, inside |
+| spiral_n8_w16_full | 98.63 | 836 (836) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | 5.000, +0.000, inside |
 | spiral_n4_w5_tight | 95.12 | 228 (228) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | none under 7 um with a run over 50 um |
 | spiral_square_n3_w4 | 94.38 | 232 (232) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
 
-M3.e to M5.e on `tia` find no space under 2.24 um beside their small wide pads, and no layout has a line wider than 10 um on Metal1 to Metal5. On the spirals the Metal1 figure is the shield's 0.8 um slot beside its 1 um fingers. The two widest corners keep TM2.bR with no margin, because the generator draws them at exactly 5 um of space. The table predates the three 8 turn corners. A run of the rules on the uncommitted tree on 2026-12-25 found every rule holding on them too, with spiral_n8_w16_full at TM2.bR's 5 um and no margin as well.
+M3.e to M5.e on `tia` find no space under 2.24 um beside their small wide pads, and no layout has a line wider than 10 um on Metal1 to Metal5. On the spirals the Metal1 figure is the shield's 0.8 um slot beside its 1 um fingers. The three widest corners keep TM2.bR with no margin, because the generator draws them at exactly 5 um of space.
 
 ## Checks against hand measurements on tia
+
+The hand measurements below were made on `tia` as drawn from the previous record at f9c5d8f (6 turns, w = s = 2 um, d_out = 89.5 um, a core 22.92 um wide), and the rule's figures beside them are from `make rules` at d035448 on that same record. They have not been measured again on the current record.
 
 | Rule | Hand measurement | Rule |
 |---|---|---|
@@ -60,4 +65,4 @@ M3.e to M5.e on `tia` find no space under 2.24 um beside their small wide pads, 
 | M1.e | The VSS rail (y 45.875 to 46.875, 1 um wide) and a 0.3 um strip from y 47.245 run side by side for 11.48 um: 47.245 - 46.875 = 0.370 um. | 0.370 um |
 | shield coverage | The footprint is a regular octagon 89.5 um across flats, 2 (sqrt 2 - 1) 89.5^2 = 6,636 um2. The fingers stop short of the four half-diagonals, each 48.44 um long, and leave a strip about 1.51 um wide open along each: 293 um2, or 95.6 percent covered. | 6,705 um2, 94.53 percent |
 
-The tests hold these to 5 nm, 10 nm, 3 percent and 2 points respectively (`tests/test_rules_latchup.py`, `tests/test_rules_spacing.py`, `tests/test_rules_shield.py`).
+The tests hold these to 5 nm, 10 nm, 3 percent and 2 points respectively (`tests/test_rules_latchup.py`, `tests/test_rules_spacing.py`, `tests/test_rules_shield.py`). They still carry the previous record's boxes and figures but draw `tia` from the current record, so on the current record all three fail, and so does the test of a ring left open at the core (pytest of the three files at a9a6dc7, 4 of 52 failing). Both ring tests place their ring at the previous layout's coordinates, so the one that still passes, the ring closed through the core, no longer checks what it describes either. On the current record the rules give 1.75 um for LU.b, 0.37 um for M1.e and a footprint of 25,041 um2, 97.15 percent covered, against 24,794 um2 for a regular octagon 173 um across flats.
