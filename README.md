@@ -106,9 +106,9 @@ point of the cube, with a fast model whose errors against extracted runs are in
 `doc/fastmodel.md`. The least area that it finds still depends on the seed: with the rooms
 measured on its own candidates the committed seed finds no feasible design, where seeds 1 and 2
 do, a listed miss.
-The 300 fF configuration is sized and simulated after extraction
-(`doc/sizing_tia300.md`), and `doc/tradeoff.md` gives the least area from 5 to 8 GHz for both
-photodiodes. The spiral is drawn without jogs, and the same generator draws nine corners of its
+Under this sizing's constraints neither `make size DESIGN=tia300` nor `make tradeoff` finds a
+feasible design, and the record's spiral resonates at 14.2 GHz, under the plan's 20 GHz budget,
+which the sizing that kept it did not hold yet; each is a listed miss (`doc/design.md`). The spiral is drawn without jogs, and the same generator draws nine corners of its
 range, which pass the kit's DRC and LVS in CI. The spiral model carries the current sheet for
 the square, hexagon and octagon and the general polygon, the skin and eddy loss in a fitted
 R-L ladder, and the substrate network for a spiral without a shield. The Greenhouse check compares

@@ -39,6 +39,7 @@ capacitance where it is the larger), 51 cases in all.
 | supply current | at most 10 mA | 10 percent guard band | the limit |
 | area | at most 50,000 um2 | the limit | |
 | M3 headroom | VDS at least 0.2 V over VDS,sat | at every member | |
+| spiral self-resonance | four times the bandwidth target, with the fast spiral's capacitance | once a design | |
 
 The room for mismatch is measured, not assumed. Every candidate of a sizing runs 40 mismatch
 samples of the ac bench at tt, ss_hot, ff_cold, ss_hot_slow_spiral, ss_hot_low and
@@ -100,7 +101,19 @@ gives the kept design a transimpedance sigma of 0.29 to 0.31 dB, so three sigmas
 ss_hot_low) exceed its measured drop of 0.54 to 0.56 dB and the rooms grew. The rooms are not
 out of reach, though: with 3,000 trials the seed-spread test's seeds 1 and 2 keep 27,194 and
 31,690 um2 under them, so the search, not the constraints, decides whether a design is found
-(`cicala:tests:optimiser:seed_spread`). The first cut is kept as
+(`cicala:tests:optimiser:seed_spread`).
+
+The kept spiral resonates at 14.2 GHz, under the plan's budget of four times the bandwidth
+(20 GHz), because the sizing that kept it did not yet hold that budget. The sizing now holds
+it, taking the fast spiral's capacitance, and three sizings since have found no feasible
+design (`cicala:tests:model:resonance_budget`, reports in `doc/attempts/`). With Magic's
+capacitance the budget is tight for any spiral of the inductance the block needs: the previous
+record's spiral (3.22 nH) resonates at 22.5 GHz with the model's 37 fF but at 16.6 GHz with
+Magic's 67 fF. The trial of least violation of the 6,000-trial attempt (30,764 um2) came within
+0.4 percent of the budget and 0.04 percent of the supply current at ff_hot_high, so the budget
+looks reachable by a better search rather than out of reach.
+
+The first cut is kept as
 `tests/cases/first_cut.sized.toml`, because the hand calculations of the tests use its sizes,
 and the previous record as `tests/cases/record_f9c5d8f.sized.toml`, because the cube test needs
 a design that misses at 1.26 V.
@@ -409,28 +422,26 @@ ss_hot (3.96 GHz without the innermost turn and 3.74 GHz without the outermost, 
 ## Other photodiodes and bandwidth targets
 
 The same inputs with a 300 fF photodiode (`designs/tia300.toml`) give `tia300`, sized by `make
-size DESIGN=tia300` into `designs/tia300.sized.toml` and `doc/sizing_tia300.md`. The benches of a
-candidate take the record's photodiode and load, so its five candidates ran with 300 fF at all 13
-members after extraction, and all five pass. The kept one is 29,673 um2, nearly twice the
-150 fF block, with a larger spiral (6 turns, w = 2.55 um, s = 3.7 um, d_out = 132 um, 4.56 nH) and
-M1 of 35 fingers of 2 um. Its worst figures over the corners and crossings are 55.35 dBOhm at
-ss_hot_bcs, 5.53 GHz at ff_hot_low_wcs, 1.15 dB of peaking at ff_cold, 0.825 uA of noise at
-ss_hot_bcs and 9.60 mA at ff_hot. `tia300` is not signed off as a block.
+size DESIGN=tia300` into `designs/tia300.sized.toml` and `doc/sizing_tia300.md`. Under the
+constraints of this sizing (the spiral's readings, the measured rooms for mismatch, the cube
+and the spiral's self-resonance) the search found no feasible trial in 6,000 at 8778e3a. Its
+trial of least violation (21,684 um2) misses the transimpedance at ss_hot_low_bcs with the slow
+spiral by 1.9 dB. `designs/tia300.sized.toml` is still the record of the earlier constraints
+(29,673 um2, made at 5b41ef8), which its first lines name, and it is listed as
+`cicala:tia300:resize`. `tia300` is not signed off as a block.
 
-`make tradeoff` sizes both photodiodes at 5, 6, 7 and 8 GHz and writes `doc/tradeoff.md`.
-At 150 fF the least area rises from 15,484 um2 at 5 GHz to 25,665 um2 at 6 GHz. No trial meets
-7 GHz with the guard band. The trial of greatest bandwidth meets a target of 6.45 GHz in the fast model,
-where the transimpedance at ss_hot_bcs, the peaking at ff_cold and the supply current at
-ff_cold all sit at their held values. That 44,990 um2 design reaches 7.21 GHz after extraction
-at its worst member, so it meets the 7 GHz stretch row at its limit, with no guard band, and its
-transimpedance is 54.35 dBOhm at ss_hot_bcs. At 300 fF only 5 GHz is met. The best trial found
-meets 5.32 GHz, and no constraint binds there, so that figure comes from the searches and not
-from a limit.
+`make tradeoff` sizes both photodiodes at 5, 6, 7 and 8 GHz and writes `doc/tradeoff.md`. Under
+the same constraints none of its eight searches (6,000 trials each, at 8778e3a) found a
+feasible trial, so the document gives no least area at any target, only the trial of greatest
+bandwidth among those that meet every other constraint, a slow 32,951 um2 design. Before this
+sizing, the same run gave 15,484 um2 at 5 GHz and 25,665 um2 at 6 GHz for 150 fF. The searches,
+not the constraints, are the limit here: the seed-spread test finds feasible 150 fF designs at
+5 GHz with other seeds. This is listed as `cicala:tradeoff:no_design`.
 
 ## Status
 
 `signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record of `doc/sizing.md` in main at
-bf70cb4 (2026-12-25, run outside CI): DRC and LVS pass for `tia_core` and `tia`, pex and every
+bf70cb4 (2026-12-26, run outside CI): DRC and LVS pass for `tia_core` and `tia`, pex and every
 bench run on the extracted netlist, every row of spec holds, and the eight faults are caught.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs | ff_hot | ss_hot, slow spiral | ff_cold, fast spiral |

@@ -41,9 +41,9 @@ What the search holds at each member in the fast model. A spiral reading is list
 
 | Member | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA) | Supply current (mA) | M3 headroom (V) | Height over the -3 dB line (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | at least 55.05 | at least 5.616 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.6506 |
-| ss_hot | at least 55.05 | at least 5.913 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.6873 |
-| ff_cold | at least 55.05 | at least 5.555 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.6108 |
+| tt | at least 55.05 | at least 5.555 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.779 |
+| ss_hot | at least 55.05 | at least 5.555 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.827 |
+| ff_cold | at least 55.05 | at least 5.555 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.728 |
 | ss_cold | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
 | ff_hot_low | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
 | ss_cold_bcs | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
@@ -54,58 +54,63 @@ What the search holds at each member in the fast model. A spiral reading is list
 | fs | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
 | ff_hot | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
 | ff_hot_low_wcs | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| ss_hot_low | at least 54.69 | at least 5.963 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.6881 |
-| ss_hot_low_bcs | at least 54.66 | at least 5.528 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.6392 |
+| ss_hot_low | at least 54.97 | at least 5.57 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.827 |
+| ss_hot_low_bcs | at least 54.93 | at least 5.401 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.752 |
 | ff_hot_high | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
 | ff_cold_high | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| ss_hot_slow_spiral | at least 55.05 | at least 5.932 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.6658 |
+| ss_hot_slow_spiral | at least 55.05 | at least 5.614 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.815 |
 
 ## Rooms for mismatch
 
-The rooms for mismatch in force were measured by `python -m cicala.candidates designs/tia150.sized.toml --build build/rooms --workers 1 --rooms designs/tia150.rooms.toml on commit f9c5d8f+changes, 2026-12-25 22:48 UTC`. Each is the drop from the nominal to the worst of the samples of an extracted design, or three sigmas where that is larger. At a member that has one, the bandwidth and transimpedance are held at the limit plus the room where that is tighter than the guard band, and the height over the -3 dB line at 5 GHz is held at the room. A spiral reading of a member takes the member's room unless it has one of its own.
+The rooms for mismatch in force were measured by `python -m cicala.optimise designs/tia150.toml --build build/size --workers 4 --doc doc/sizing.md --rooms designs/tia150.rooms.toml, round 1, on commit 1189c32, 2026-12-25 23:23 UTC`. Each is the drop from the nominal to the worst of the samples of an extracted design, or three sigmas where that is larger. At a member that has one, the bandwidth and transimpedance are held at the limit plus the room where that is tighter than the guard band, and the height over the -3 dB line at 5 GHz is held at the room. A spiral reading of a member takes the member's room unless it has one of its own.
 
 | Case | Figure | Nominal | Worst sample | Drop | Sigma | Room |
 |---|---|---|---|---|---|---|
-| ff_cold | Bandwidth (GHz) | 7.734 | 7.323 (sample 8) | 0.411 | 0.108 | 0.411 |
-| ff_cold | Height over the -3 dB line (dB) | 2.914 | 2.353 | 0.561 | 0.157 | 0.561 |
-| ff_cold | Transimpedance (dB) | 57.67 | 57.44 (sample 27) | 0.235 | 0.197 | 0.591 |
-| ss_hot | Bandwidth (GHz) | 5.934 | 5.08 (sample 8) | 0.854 | 0.227 | 0.854 |
-| ss_hot | Height over the -3 dB line (dB) | 0.6954 | 0.05817 | 0.637 | 0.178 | 0.637 |
-| ss_hot | Transimpedance (dB) | 56.86 | 56.62 (sample 27) | 0.236 | 0.211 | 0.633 |
-| ss_hot_low | Bandwidth (GHz) | 5.766 | 4.862 (sample 8) | 0.904 | 0.244 | 0.904 |
-| ss_hot_low | Height over the -3 dB line (dB) | 0.5403 | -0.0978 | 0.638 | 0.179 | 0.638 |
-| ss_hot_low | Transimpedance (dB) | 56.22 | 55.98 (sample 27) | 0.239 | 0.213 | 0.639 |
-| ss_hot_low_bcs | Bandwidth (GHz) | 7.612 | 7.139 (sample 8) | 0.473 | 0.122 | 0.473 |
-| ss_hot_low_bcs | Height over the -3 dB line (dB) | 2.418 | 1.829 | 0.589 | 0.164 | 0.589 |
-| ss_hot_low_bcs | Transimpedance (dB) | 53.97 | 53.76 (sample 27) | 0.216 | 0.205 | 0.615 |
-| ss_hot_slow_spiral | Bandwidth (GHz) | 5.477 | 4.603 (sample 8) | 0.874 | 0.251 | 0.874 |
-| ss_hot_slow_spiral | Height over the -3 dB line (dB) | 0.3228 | -0.293 | 0.616 | 0.174 | 0.616 |
-| ss_hot_slow_spiral | Transimpedance (dB) | 56.86 | 56.62 (sample 27) | 0.237 | 0.211 | 0.633 |
-| tt | Bandwidth (GHz) | 7.019 | 6.459 (sample 8) | 0.56 | 0.144 | 0.56 |
-| tt | Height over the -3 dB line (dB) | 1.86 | 1.259 | 0.601 | 0.168 | 0.601 |
-| tt | Transimpedance (dB) | 57.39 | 57.15 (sample 27) | 0.24 | 0.205 | 0.615 |
+| ff_cold | Bandwidth (GHz) | 7.171 | 6.848 (sample 15) | 0.323 | 0.0921 | 0.323 |
+| ff_cold | Height over the -3 dB line (dB) | 3.736 | 3.121 | 0.615 | 0.226 | 0.678 |
+| ff_cold | Transimpedance (dB) | 58.51 | 58.03 (sample 5) | 0.478 | 0.274 | 0.822 |
+| ss_hot | Bandwidth (GHz) | 6.123 | 5.634 (sample 15) | 0.489 | 0.139 | 0.489 |
+| ss_hot | Height over the -3 dB line (dB) | 1.584 | 0.8762 | 0.707 | 0.259 | 0.777 |
+| ss_hot | Transimpedance (dB) | 57.39 | 56.84 (sample 5) | 0.559 | 0.304 | 0.912 |
+| ss_hot_low | Bandwidth (GHz) | 6.029 | 5.514 (sample 15) | 0.515 | 0.146 | 0.515 |
+| ss_hot_low | Height over the -3 dB line (dB) | 1.397 | 0.6905 | 0.707 | 0.259 | 0.777 |
+| ss_hot_low | Transimpedance (dB) | 56.77 | 56.21 (sample 5) | 0.557 | 0.306 | 0.918 |
+| ss_hot_low_bcs | Bandwidth (GHz) | 7.212 | 6.896 (sample 32) | 0.316 | 0.116 | 0.348 |
+| ss_hot_low_bcs | Height over the -3 dB line (dB) | 3.366 | 2.727 | 0.639 | 0.234 | 0.702 |
+| ss_hot_low_bcs | Transimpedance (dB) | 54.7 | 54.16 (sample 5) | 0.535 | 0.292 | 0.876 |
+| ss_hot_slow_spiral | Bandwidth (GHz) | 5.932 | 5.408 (sample 32) | 0.524 | 0.186 | 0.558 |
+| ss_hot_slow_spiral | Height over the -3 dB line (dB) | 1.184 | 0.4846 | 0.699 | 0.255 | 0.765 |
+| ss_hot_slow_spiral | Transimpedance (dB) | 57.39 | 56.83 (sample 5) | 0.559 | 0.304 | 0.912 |
+| tt | Bandwidth (GHz) | 6.719 | 6.335 (sample 15) | 0.384 | 0.109 | 0.384 |
+| tt | Height over the -3 dB line (dB) | 2.717 | 2.054 | 0.663 | 0.243 | 0.729 |
+| tt | Transimpedance (dB) | 58.07 | 57.55 (sample 5) | 0.52 | 0.289 | 0.867 |
 
 ## Rounds
 
 ### Round 1
 
-The search was optuna 5.1.0 TPESampler (multivariate, seed 20261225) for 3000 trials, then 3000 trials that each step from the least feasible area so far, or from the least violation while none is feasible (one to three variables, continuous ones by 8 percent rms, seed 20261225), one job. It took 725 s for 6,000 trials: 0 met every constraint, 5976 missed at least one, 14 asked for a spiral or resistor that the generator refuses, and 10 had a bias point outside the tables. A trial that misses carries its violation as its constraint values, and one that cannot be drawn or modelled fails and carries no area.
+The search was optuna 5.1.0 TPESampler (multivariate, seed 20261225) for 3000 trials, then 3000 trials that each step from the least feasible area so far, or from the least violation while none is feasible (one to three variables, continuous ones by 8 percent rms, seed 20261225), one job. It took 897 s for 6,000 trials: 0 met every constraint, 5594 missed at least one, 284 asked for a spiral or resistor that the generator refuses, and 122 had a bias point outside the tables. A trial that misses carries its violation as its constraint values, and one that cannot be drawn or modelled fails and carries no area.
 
 | Constraint | Trials that missed it |
 |---|---|
-| Transimpedance | 5901 |
-| Noise | 3648 |
-| Bandwidth | 3428 |
-| Peaking | 2966 |
-| Height over the -3 dB line | 2642 |
-| Supply current | 1827 |
-| RD body length | 1540 |
-| Area | 1231 |
-| RF body length | 42 |
-| RL body length | 26 |
-| M3 headroom | 19 |
+| Transimpedance | 5226 |
+| Supply current | 2989 |
+| Height over the -3 dB line | 2946 |
+| Spiral self-resonance | 2877 |
+| Bandwidth | 2637 |
+| Peaking | 2159 |
+| RD body length | 1341 |
+| RL body length | 143 |
+| Noise | 30 |
+| M3 headroom | 22 |
+| Area | 4 |
 
 No feasible design passed the cube, so nothing was drawn.
+
+The trial of least summed violation (21,684 um2) misses:
+
+- transimpedance: 53.02 dBOhm at ss_hot_low_bcs_slow_spiral, against 54.93 held there
+- supply current: 9.9 mA at ff_hot_high, against 9.9 held there
 
 ## Kept design
 
@@ -113,10 +118,10 @@ No candidate holds after the last round, so no record was written.
 
 ## Run
 
-Commit 1189c32, 2026-12-25 23:23 UTC, `python -m cicala.optimise designs/tia300.toml --build build/size --workers 4 --doc doc/sizing_tia300.md`. Tables build/tables, wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9). In the search the fast spiral first takes the model's own capacitance, the least that it can read; a trial that then meets every constraint is solved again with Magic's reading of its drawn spiral.
+Commit 8778e3a, 2026-12-26 00:32 UTC, `python -m cicala.optimise designs/tia300.toml --build build/size --workers 4 --doc doc/sizing_tia300.md`. Tables build/tables, wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9). In the search the fast spiral first takes the model's own capacitance, the least that it can read; a trial that then meets every constraint is solved again with Magic's reading of its drawn spiral.
 
 | Step | Seconds |
 |---|---|
-| whole sizing | 725 |
-| round 1, trials | 725 |
+| whole sizing | 898 |
+| round 1, trials | 897 |
 | round 1, candidates | 0 |
