@@ -436,7 +436,7 @@ feasible trial, so the document gives no least area at any target, only the tria
 bandwidth among those that meet every other constraint, a slow 32,951 um2 design. Before this
 sizing, the same run gave 15,484 um2 at 5 GHz and 25,665 um2 at 6 GHz for 150 fF. The searches,
 not the constraints, are the limit here: the seed-spread test finds feasible 150 fF designs at
-5 GHz with other seeds. This is listed as `cicala:tradeoff:no_design`.
+5 GHz with other seeds. This is listed as `cicala:optimiser:tradeoff_no_design`.
 
 ## Status
 
