@@ -128,17 +128,23 @@ def tia(tia_gds):
 
 
 def test_tia_by_hand(tia):
-    # Boxes printed with klayout from Activ and pSD of tia. The lower N+ area spans x -21.29 to -11.3 and
-    # y 41.275 to 45.275. It sits in the hole of the guard ring (x -21.89 to -6.1, y from 37.07), below a tie
-    # strip whose lower edge is at y 45.875 and which runs from the ring's left side to x -9.06, so it lies
-    # straight above every point of the area. Vertically the farthest point is midway between 37.07 and
-    # 45.875, at 8.805 / 2 = 4.4025 um, which lies inside the area. Sideways the right end at x -11.3 is
-    # 11.3 - 6.1 = 5.2 um from the ring, which is more, so the area's figure is 4.4025 um.
-    lower = [item for item in distances(tia) if item.box[1] < 46]
-    assert [item.box for item in lower] == [pytest.approx((-21.29, 41.275, -11.3, 45.275))]
-    assert lower[0].distance == pytest.approx(4.4025, abs=0.005)
-    assert lower[0].where[1] == pytest.approx((37.07 + 45.875) / 2, abs=0.005)
+    # Boxes printed with klayout from Activ and pSD of tia. The guard ring's hole spans x -43.31 to -6.1 and
+    # y 65.285 to 75.085, and a tie strip (y 70.585 to 71.585) runs across it from the ring's left side to
+    # x -9.57. Each N+ area lies between the strip and one side of the ring, and both end left of -9.57, so
+    # the strip lies straight over or under every point of each.
+    # Upper area, x -42.71 to -26.09 and y 72.485 to 74.485: the farthest point is midway between the strip's
+    # top at 71.585 and the ring at 75.085, at 3.5 / 2 = 1.75 um, which lies inside the area and away from
+    # both ends of it, so its figure is 1.75 um.
+    # Lower area, x -42.71 to -9.77 and y 68.985 to 69.985: its bottom edge is 70.585 - 68.985 = 1.6 um below
+    # the strip and 3.7 um above the ring, and its right end is 3.67 um from the ring, so 1.6 um.
+    upper, lower = distances(tia)
+    assert upper.box == pytest.approx((-42.71, 72.485, -26.09, 74.485))
+    assert upper.distance == pytest.approx(1.75, abs=0.005)
+    assert upper.where[1] == pytest.approx((71.585 + 75.085) / 2, abs=0.005)
+    assert lower.box == pytest.approx((-42.71, 68.985, -9.77, 69.985))
+    assert lower.distance == pytest.approx(1.6, abs=0.005)
+    assert lower.where[1] == pytest.approx(68.985, abs=0.005)
 
     finding = measure(tia)
-    assert finding.value == pytest.approx(4.4025, abs=0.005)
+    assert finding.value == pytest.approx(1.75, abs=0.005)
     assert finding.holds

@@ -62,15 +62,19 @@ def test_footprint_and_coverage_against_a_hand_calculation(built):
     flat = Flat(built, "tia")
     marker = shield.marker_of(flat)
     area = shield.footprint(flat, marker).area() * 1e-6
-    # a regular octagon 89.5 um across flats: 2 (sqrt 2 - 1) d^2 = 6,636 um2
-    assert area == pytest.approx(2 * (math.sqrt(2) - 1) * 89.5 ** 2, rel=0.03)
+    # A regular octagon 173 um across flats: 2 (sqrt 2 - 1) d^2 = 24,794 um2. The drawn outer edge steps in
+    # by an eighth of the pitch at every side, so its flats average 173.9 um across and the footprint comes
+    # out 1 percent larger.
+    assert area == pytest.approx(2 * (math.sqrt(2) - 1) * 173.0 ** 2, rel=0.03)
     # The closed shield leaves open a strip along each of the four half-diagonals, each as long as the
-    # octagon's corner radius, 44.75 / cos 22.5 = 48.44 um. Fingers stop ceil(0.8 / sqrt 2) = 0.57 um short
-    # of the diagonal at their far corner, a mean of 0.57 + 0.5 um across the finger, so each quadrant's
-    # side of the strip is 1.07 x cos 45 = 0.76 um wide and the strip 1.51 um: 4 x 48.44 x 1.51 = 293 um2
-    # of 6,636, or 95.6 percent covered.
+    # octagon's apothem, 173 / 2 = 86.5 um, because the diagonal meets a 45 degree side square on. Fingers sit
+    # on a 1.8 um pitch and stop ceil(0.8 / sqrt 2) = 0.57 um short of the diagonal at their far corner, and
+    # each closed slot stops where the finger outside it does, so the edge is a staircase of 1.8 um steps
+    # that lies a mean of 0.57 + 1.8 / 2 = 1.47 um from the diagonal along the fingers. That is
+    # 1.47 x cos 45 = 1.04 um square to it on each quadrant's side, so the strip is 2.08 um wide and
+    # 4 x 86.5 x 2.08 = 719 um2 is left open of 24,794, or 97.1 percent covered.
     coverage = findings(built)["coverage"].value
-    assert coverage == pytest.approx(95.6, abs=2.0)
+    assert coverage == pytest.approx(97.1, abs=2.0)
 
 
 # the two shield faults, on a copy of the layout
@@ -126,29 +130,32 @@ def test_one_finger_cut_from_vss_is_just_past_the_limit(built, tmp_path, kit):
     assert found["fingers"].value == 1 and not found["fingers"].holds
 
 
-RING = [(-26, 50.5, -25, 120), (-26, 119, 120, 120), (119, -6, 120, 120), (-26, -6, 120, -5), (-26, -6, -25, 37)]
-STUBS = [(-26, 50.5, -22.5, 51.2), (-26, 36.2, -22.5, 36.9)]
+# Around the marker (0 to 200.4 um square) and the core (x from -44.34), clear of both. The stubs land on
+# the bottom and top strips of the core's guard ring, y 64.285 to 65.285 and 75.085 to 76.085, from its
+# left side at x -44.31 to -43.31.
+RING = [(-48, 75.2, -47, 207), (-48, 206, 207, 207), (206, -6, 207, 207), (-48, -6, 207, -5), (-48, -6, -47, 65.2)]
+STUBS = [(-48, 75.2, -43.9, 75.9), (-48, 64.4, -43.9, 65.1)]
+
+
+def ringed(stubs):
+    def change(metal, marker):
+        ring = db.Region()
+        for corners_um in RING + stubs:
+            ring += box(*corners_um)
+        assert (ring & marker).is_empty(), "the ring crosses the shield's marker: draw it again around the block"
+        return metal + ring
+    return change
 
 
 def test_a_ring_closed_through_the_core_fails(built, tmp_path, kit):
-    # The left side is open between y 37 and 50.5; the ring closes only through the core's VSS
-    # strips at y 36.07 to 37.07 and 50.375 to 51.375, which join inside tia_core.
-    def ring(metal, marker):
-        for corners_um in RING + STUBS:
-            metal += box(*corners_um)
-        return metal
-
-    found = findings(edited(built, tmp_path / "ring.gds", kit, ring))
+    # The left side is open between y 65.2 and 75.2; the ring closes only through the guard ring's VSS
+    # strips, which join through its left side inside tia_core.
+    found = findings(edited(built, tmp_path / "ring.gds", kit, ringed(STUBS)))
     assert found["loops"].value == 1 and not found["loops"].holds
 
 
 def test_a_ring_open_at_the_core_holds(built, tmp_path, kit):
-    def ring(metal, marker):
-        for corners_um in RING + STUBS[1:]:
-            metal += box(*corners_um)
-        return metal
-
-    found = findings(edited(built, tmp_path / "open.gds", kit, ring))
+    found = findings(edited(built, tmp_path / "open.gds", kit, ringed(STUBS[1:])))
     assert found["loops"].value == 0 and found["loops"].holds
 
 
