@@ -440,9 +440,11 @@ not the constraints, are the limit here: the seed-spread test finds feasible 150
 
 ## Status
 
-`signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record of `doc/sizing.md` in main at
-bf70cb4 (2026-12-26, run outside CI): DRC and LVS pass for `tia_core` and `tia`, pex and every
-bench run on the extracted netlist, every row of spec holds, and the eight faults are caught.
+`signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record of `doc/sizing.md`: DRC and
+LVS pass for `tia_core` and `tia`, pex and every bench run on the extracted netlist, every row
+of spec holds, and the eight faults are caught. These are the figures of `.ci/run` on a clean
+clone of 3a30a42 with an empty HOME (2026-12-26, 18 minutes on this machine), the same as those
+of a run in main at bf70cb4.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs | ff_hot | ss_hot, slow spiral | ff_cold, fast spiral |
 |---|---|---|---|---|---|---|---|---|
