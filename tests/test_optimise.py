@@ -486,3 +486,46 @@ def test_the_record_reads_back_as_the_optimisers_variables(inputs):
     assert optimise.within(sizes, inputs)
     assert not optimise.within(dict(sizes, m1_fingers=500), inputs)
     assert not optimise.within(dict(sizes, m1_length_um=0.15), inputs)
+
+
+# the rerun of a sizing whose candidates all miss
+
+def round_of(evaluator, results):
+    count = len(evaluator.names)
+    figures = {key: np.full(count, value) for key, value in (("zt_db", 60.0), ("bw_ghz", 8.0), ("peaking_db", 0.0),
+                                                              ("in_rms_ua", 0.5), ("idd_ma", 5.0),
+                                                              ("m3_headroom_v", 0.5), ("level_db", 2.0))}
+    figures["bw_ghz"][evaluator.names.index("ss_cold")] = 5.6
+    found = optimise.Search([optimise.Evaluation(dict(FIRST_CUT), {}, 20000.0 + index, figures, {})
+                             for index in range(len(results))], 1.0, "a test")
+    verdicts = [optimise.judged(result, evaluator) for result in results]
+    return optimise.Round(1, evaluator, found, list(range(len(results))), [], results, verdicts)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_rerun_raises_the_room_of_a_case_that_missed_a_sample(evaluator, order):
+    wide, narrow = extracted(evaluator), extracted(evaluator)
+    wide.mismatch["ss_hot"]["ac.bw_ghz"] = rooms.Drop("ss_hot", "ac.bw_ghz", 6.0, 4.9, 0.1, 40, 8)
+    narrow.mismatch["ss_hot"]["ac.bw_ghz"] = rooms.Drop("ss_hot", "ac.bw_ghz", 6.0, 5.6, 0.1, 40, 3)
+    sizing_round = round_of(evaluator, [(wide, narrow)[index] for index in order])
+    measured, extra, words = optimise.raised_rooms(sizing_round)
+    # the greatest drop of the candidates, 6.0 - 4.9 GHz, whichever candidate shows it
+    assert measured.of("ss_hot", "ac.bw_ghz") == pytest.approx(1.1)
+    assert measured.of("tt", "ac.bw_ghz") == evaluator.rooms.of("tt", "ac.bw_ghz")
+    assert extra == {}
+    assert [line.split(":")[0] for line in words] == ["Bandwidth at ss_hot"]
+    assert "sample 8" in optimise.none_holds(sizing_round) and "ss_hot" in optimise.none_holds(sizing_round)
+
+
+def test_the_rerun_adds_the_fast_models_overestimate_where_a_nominal_run_missed(evaluator):
+    short = extracted(evaluator)
+    # 5.1 GHz extracted at ss_cold against the 5.2 GHz held there, where the fast model read 5.6 GHz
+    short.figures["ss_cold"]["ac.bw_ghz"] = 5.1
+    sizing_round = round_of(evaluator, [short])
+    measured, extra, words = optimise.raised_rooms(sizing_round)
+    assert extra == {("ss_cold", "ac.bw_ghz"): pytest.approx(0.5)}
+    assert measured.drops == evaluator.rooms.drops
+    again = optimise.Evaluator(evaluator.inputs, measured=measured, extra=extra)
+    index = again.names.index("ss_cold")
+    assert again.member_bounds["ac.bw_ghz"][index] == pytest.approx((5.0 + 0.5) * 1.01)
+    assert optimise.none_holds(sizing_round).startswith("candidate 1: ac.bw_ghz at ss_cold is 5.1 GHz")
