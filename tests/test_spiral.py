@@ -409,3 +409,52 @@ def test_a_track_whose_diagonal_comes_out_wide_needs_the_wide_space():
     # 4.995 um stays under 5 um on the diagonal, and a square has no diagonal sides
     assert spiral.SpiralGeometry(4, 4.995, 2.0, 150.0).diagonal_um < 5.0
     assert spiral.SpiralGeometry(4, 5.0, 2.0, 150.0, "square").width_um == 5.0
+
+
+# what the marker adds around the record's spiral: 3 turns, w = 2.45 um, s = 4.95 um, d_out = 173 um
+
+def test_overheads_of_the_record_against_a_hand_calculation():
+    geometry = spiral.read_design(DESIGN)
+    rows = {row.item: row for row in spiral.overheads(geometry)}
+    plan = spiral._plan(geometry)
+
+    # The first side's outer flat lies (d_out + w + s) / 2 = 90.2 um from the centre, and the marker's
+    # left edge a margin past it, so the lead spans exactly the margin.
+    margin = plan.marker / 2000 - 90.2
+    assert rows["LA lead, marker's left edge to the first side"].um == pytest.approx(margin, abs=1e-9)
+    assert rows["TopMetal2 to the left edge"].um == pytest.approx(margin, abs=1e-9)
+
+    # Each side steps in by (w + s) / 8 = 0.925 um, so the top, right and bottom flats sit two, four and six
+    # steps further in than the left one and the square marker leaves that much more on those sides.
+    for side, steps in (("top", 2), ("right", 4), ("bottom", 6)):
+        assert rows[f"TopMetal2 to the {side} edge"].um == pytest.approx(margin + steps * 0.925, abs=1e-9)
+        assert "ray from the marker's centre" in rows[f"TopMetal2 to the {side} edge"].reason
+
+    # the shield reaches 5 um past the winding, and the rest of the margin lies between it and the edge
+    assert rows["shield past the winding"].um == 5.0
+    assert rows["shield to the marker edge"].um == pytest.approx(margin - 5.0, abs=1e-9)
+    assert rows["VSS tap, marker's left edge to the shield"].um == rows["shield to the marker edge"].um
+    assert "M1.f" in rows["shield to the marker edge"].reason
+    assert "TM2.bR" in rows["TopMetal2 to the left edge"].reason
+    assert "pins on the marker's edge" in rows["LA lead, marker's left edge to the first side"].reason
+
+
+def test_overhead_lines_are_a_table_of_every_row():
+    geometry = spiral.read_design(DESIGN)
+    lines = spiral.overhead_lines(geometry)
+    assert lines[:2] == ["| Item | um | Rule or reason |", "|---|---|---|"]
+    assert len(lines) == 2 + len(spiral.overheads(geometry))
+    assert all(line.startswith("| ") and line.endswith(" |") and line.count(" | ") == 2 for line in lines[2:])
+
+
+def test_overheads_refuse_a_garbled_geometry():
+    with pytest.raises(ValueError, match="not a SpiralGeometry"):
+        spiral.overheads({"turns": 3, "width_um": 2.45, "space_um": 4.95, "outer_um": 173.0})
+    garbled = spiral.SpiralGeometry(**FIRST_CUT)
+    object.__setattr__(garbled, "space_um", 1.0)
+    with pytest.raises(ValueError, match="TM2.b"):
+        spiral.overheads(garbled)
+    object.__setattr__(garbled, "space_um", 2.0)
+    object.__setattr__(garbled, "turns", 3.5)
+    with pytest.raises(ValueError, match="whole number"):
+        spiral.overheads(garbled)

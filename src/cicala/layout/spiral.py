@@ -714,6 +714,76 @@ def leads(geometry):
                      to_dbu(VSS_WIDTH_UM)))
 
 
+@dataclasses.dataclass(frozen=True)
+class Overhead:
+    item: str
+    um: float
+    reason: str
+
+
+def needed_margin_um(kit):
+    """The least margin that a rule needs: TM2.bR from a wide TopMetal2 line outside the marker, or the
+    shield's overhang with the widest Metal1 space (M1.f) to a line outside it."""
+    return max(kit.drc_rule("TM2_bR"), SHIELD_OVERHANG_UM + kit.drc_rule("M1_f"))
+
+
+def overheads(geometry):
+    """Every micrometre that the marker adds around the drawn spiral, with its rule or reason."""
+    if not isinstance(geometry, SpiralGeometry):
+        raise ValueError(f"{geometry!r} is not a SpiralGeometry")
+    kit = _default_kit()
+    geometry.check(kit)
+    plan = _plan(geometry)
+
+    def um(dbu):
+        return round(dbu * DBU_UM, 3)
+
+    winding = plan.winding.bbox()
+    shield = shield_plan(plan)
+    shield_reach = shield.bbox().top
+    margin = um(plan.centre - plan.outer0)
+    needed = needed_margin_um(kit)
+    wide, wide_width, wide_run = kit.drc_rule("TM2_bR"), kit.drc_rule("TM2_bR_w"), kit.drc_rule("TM2_bR_cr")
+    metal1, metal1_width, metal1_run = kit.drc_rule("M1_f"), kit.drc_rule("M1_f_w"), kit.drc_rule("M1_f_cr")
+    height = kit.isolation_um("Metal1", "TopMetal2")
+
+    slack = round(margin - needed, 3)
+    rest = round(um(plan.centre - shield_reach) - metal1, 3)
+    rows = [
+        Overhead("LA lead, marker's left edge to the first side", um(plan.centre - plan.outer0),
+                 "spans the margin, because the kit's LVS takes the inductor's pins on the marker's edge"),
+        Overhead("shield past the winding", um(shield_reach - plan.reach),
+                 f"the outer rim's fringe, {height:.2f} um over Metal1, ends on the shield, which the model "
+                 "takes as a plane past the free edges (the coverage rule counts the footprint only)"),
+        Overhead("shield to the marker edge", um(plan.centre - shield_reach),
+                 f"M1.f: Metal1 outside the marker wider than {metal1_width:g} um needs {metal1:g} um from the "
+                 f"shield over a run of more than {metal1_run:g} um"
+                 + (f", and the margin leaves {rest:g} um more" if rest > 0 else "")),
+        Overhead("VSS tap, marker's left edge to the shield", um(plan.centre - shield_reach),
+                 "the shield's lead across that space to tia_core's VSS pad on the marker's edge"),
+        Overhead("TopMetal2 to the left edge", um(plan.centre + winding.left),
+                 f"the margin, the larger of TM2.bR (TopMetal2 outside the marker wider than {wide_width:g} um "
+                 f"needs {wide:g} um over a run of more than {wide_run:g} um, which the deck checks from outside "
+                 f"IND only) and the shield's overhang with M1.f ({SHIELD_OVERHANG_UM + metal1:g} um)"
+                 + (f", with {slack:g} um that neither needs" if slack > 0 else "")),
+    ]
+    for side, space in (("top", plan.centre - winding.top), ("right", plan.centre - winding.right),
+                        ("bottom", plan.centre + winding.bottom)):
+        loose = round(um(space) - margin, 3)
+        rows.append(Overhead(f"TopMetal2 to the {side} edge", um(space),
+                             f"the margin and {loose:g} um more, because the marker is a square centred on the "
+                             "spiral, whose model reads the turns along a ray from the marker's centre"
+                             if loose > 0 else "the margin"))
+    return tuple(rows)
+
+
+def overhead_lines(geometry):
+    """overheads() as the lines of a markdown table."""
+    lines = ["| Item | um | Rule or reason |", "|---|---|---|"]
+    lines += [f"| {row.item} | {row.um:g} | {row.reason} |" for row in overheads(geometry)]
+    return lines
+
+
 def draw(layout, geometry, kit, name="spiral"):
     """Draw the spiral as a new cell `name` in the layout and return it."""
     if abs(layout.dbu - DBU_UM) > 1e-12:
@@ -854,13 +924,22 @@ def read_design(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cicala.layout.spiral",
-                                     description="Write the spiral cell of a sized design as GDS.")
-    parser.add_argument("output", help="GDS file to write")
+                                     description="Write the spiral cell of a sized design as GDS, or list what its marker adds.")
+    parser.add_argument("output", nargs="?", help="GDS file to write")
     parser.add_argument("--design", default="designs/tia150.sized.toml", help="sized design record")
+    parser.add_argument("--overheads", action="store_true",
+                        help="print what the marker adds around the spiral, with the rule or reason for each, "
+                             "as a markdown table")
     args = parser.parse_args(argv)
+    if args.output is None and not args.overheads:
+        parser.error("give a GDS file to write, --overheads, or both")
 
     try:
         geometry = read_design(args.design)
+        if args.overheads:
+            print("\n".join(overhead_lines(geometry)))
+        if args.output is None:
+            return 0
         kit = load_kit()
         layout = db.Layout()
         layout.dbu = DBU_UM
