@@ -62,10 +62,11 @@ def test_spiral_is_one_top_metal2_piece(cell, kit):
 
 
 def test_marker_contains_everything(cell, kit):
-    # The first side's outer edge lies (d_out + w + s) / 2 = 68.5 um from the centre, and
-    # the marker is a square 10 um past it.
+    # The first side's outer edge lies (d_out + w + s) / 2 = 68.5 um from the centre, and the marker is
+    # a square 5.6 um past it: the shield's 5 um overhang and the 0.6 um of M1.f, which is more than TM2.bR.
+    assert spiral.margin_um(kit) == max(kit.drc_rule("TM2_bR"), 5.0 + kit.drc_rule("M1_f")) == pytest.approx(5.6)
     marker = region(cell, kit, "IND")
-    assert marker.bbox() == db.Box(0, 0, 157000, 157000)
+    assert marker.bbox() == db.Box(0, 0, 148200, 148200)
     for index in cell.layout().layer_indexes():
         assert (db.Region(cell.begin_shapes_rec(index)) - marker).count() == 0
         for text in db.Texts(cell.begin_shapes_rec(index)).each():
@@ -328,7 +329,7 @@ def test_hexagon_is_for_the_sweep_only(tmp_path):
 
 @pytest.mark.parametrize("values, message", [
     ({"turns": 2, "width_um": 30.0, "space_um": 5.0, "outer_um": 300.0}, "Slt.c"),
-    ({"turns": 2, "width_um": 2.0, "space_um": 2.0, "outer_um": 376.01}, "GFil.i"),
+    ({"turns": 2, "width_um": 2.0, "space_um": 2.0, "outer_um": 384.81}, "GFil.i"),
 ])
 def test_just_past_the_range_raises(values, message):
     with pytest.raises(ValueError, match=message):
@@ -336,10 +337,10 @@ def test_just_past_the_range_raises(values, message):
 
 
 @pytest.mark.parametrize("values", [{"turns": 2, "width_um": 29.995, "space_um": 5.0, "outer_um": 300.0},
-                                    {"turns": 2, "width_um": 2.0, "space_um": 2.0, "outer_um": 376.0}])
+                                    {"turns": 2, "width_um": 2.0, "space_um": 2.0, "outer_um": 384.8}])
 def test_at_the_range_edge_draws(values, kit):
-    # A 29.995 um track has diagonal sides of 29.9955 um; a 376 um spiral of 2 um tracks has
-    # its first side's outer edge at 190 um, so a marker of exactly 400 um.
+    # A 29.995 um track has diagonal sides of 29.9955 um; a 384.8 um spiral of 2 um tracks has
+    # its first side's outer edge at 194.4 um, so a marker of exactly 2 x (194.4 + 5.6) = 400 um.
     geometry = spiral.SpiralGeometry(**values)
     layout = db.Layout()
     layout.dbu = 0.001

@@ -17,8 +17,6 @@ DBU_UM = 0.001
 GRID = 5
 ROOT2 = math.sqrt(2.0)
 
-# marker edge to the spiral's outer flats, so also the lead length
-MARGIN_UM = 10.0
 SHIELD_OVERHANG_UM = 5.0
 SPINE_UM = 2.0
 # Slots wider than the Metal1 minimum keep the shield's own footprint under the
@@ -63,6 +61,12 @@ def on_grid(um, step=GRID):
 @functools.lru_cache(maxsize=None)
 def _default_kit():
     return load_kit()
+
+
+def margin_um(kit):
+    """Marker edge to the first side's outer flat, so also the lead's length: the larger of TM2.bR from a wide
+    TopMetal2 line outside the marker and the shield's overhang with the widest Metal1 space (M1.f) to one."""
+    return max(kit.drc_rule("TM2_bR"), SHIELD_OVERHANG_UM + kit.drc_rule("M1_f"))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -418,12 +422,13 @@ class _Trial:
     def __init__(self, geometry, sides, outer0):
         self.geometry, self.sides, self.outer0 = geometry, sides, outer0
         self.width, self.space = to_dbu(geometry.width_um), to_dbu(geometry.space_um)
+        self.margin = to_dbu(margin_um(_default_kit()))
 
     def start_point(self, lead_low):
         return crossing(self.sides[0].centre, horizontal(lead_low + self.width / 2))
 
     def lead(self, lead_low):
-        return db.Box(-(self.outer0 + to_dbu(MARGIN_UM)), lead_low, round_grid(self.start_point(lead_low)[0]),
+        return db.Box(-(self.outer0 + self.margin), lead_low, round_grid(self.start_point(lead_low)[0]),
                       lead_low + self.width)
 
     def errors(self, end, lead_low):
@@ -552,7 +557,7 @@ def _plan(geometry):
                 box = winding.bbox()
                 reach = max(outer0, ceil_grid(max(-box.left, box.right, -box.bottom, box.top)))
                 return Plan(geometry, outer0, width, space, end.last, winding, lead_low, landing, start_point,
-                            end_point, tuple(path + [end_point]), to_dbu(MARGIN_UM), reach)
+                            end_point, tuple(path + [end_point]), trial.margin, reach)
             lead_low -= ceil_grid(pitch / sides_per_turn)
         return None
 
@@ -721,12 +726,6 @@ class Overhead:
     reason: str
 
 
-def needed_margin_um(kit):
-    """The least margin that a rule needs: TM2.bR from a wide TopMetal2 line outside the marker, or the
-    shield's overhang with the widest Metal1 space (M1.f) to a line outside it."""
-    return max(kit.drc_rule("TM2_bR"), SHIELD_OVERHANG_UM + kit.drc_rule("M1_f"))
-
-
 def overheads(geometry):
     """Every micrometre that the marker adds around the drawn spiral, with its rule or reason."""
     if not isinstance(geometry, SpiralGeometry):
@@ -742,12 +741,10 @@ def overheads(geometry):
     shield = shield_plan(plan)
     shield_reach = shield.bbox().top
     margin = um(plan.centre - plan.outer0)
-    needed = needed_margin_um(kit)
     wide, wide_width, wide_run = kit.drc_rule("TM2_bR"), kit.drc_rule("TM2_bR_w"), kit.drc_rule("TM2_bR_cr")
     metal1, metal1_width, metal1_run = kit.drc_rule("M1_f"), kit.drc_rule("M1_f_w"), kit.drc_rule("M1_f_cr")
     height = kit.isolation_um("Metal1", "TopMetal2")
 
-    slack = round(margin - needed, 3)
     rest = round(um(plan.centre - shield_reach) - metal1, 3)
     rows = [
         Overhead("LA lead, marker's left edge to the first side", um(plan.centre - plan.outer0),
@@ -764,8 +761,7 @@ def overheads(geometry):
         Overhead("TopMetal2 to the left edge", um(plan.centre + winding.left),
                  f"the margin, the larger of TM2.bR (TopMetal2 outside the marker wider than {wide_width:g} um "
                  f"needs {wide:g} um over a run of more than {wide_run:g} um, which the deck checks from outside "
-                 f"IND only) and the shield's overhang with M1.f ({SHIELD_OVERHANG_UM + metal1:g} um)"
-                 + (f", with {slack:g} um that neither needs" if slack > 0 else "")),
+                 f"IND only) and the shield's overhang with M1.f ({SHIELD_OVERHANG_UM + metal1:g} um)"),
     ]
     for side, space in (("top", plan.centre - winding.top), ("right", plan.centre - winding.right),
                         ("bottom", plan.centre + winding.bottom)):
