@@ -34,7 +34,7 @@ class Corner:
 # octagon's diagonal sides, rounded up to the grid, come to 30.003 um at w = 30 um. The marker
 # carries a GatPoly nofill block, which may be at most 400 um wide (GFil.i), so 6 turns of the
 # widest track do not fit. We draw 6 turns at w = 20 um, and 8 turns at w = 16 um, whose marker
-# is exactly 400 um. The widest 8 turn track is 16.015 um, because at 16.02 um the inner turn of
+# is exactly 400 um. The widest 8 turn track is 16.485 um, because at 16.49 um the inner turn of
 # a 400 um marker has no room left for the landing. At w = s = 2 um and 8 turns the inner turn
 # holds the landing and a full 2 um of track past its last corner (TM2.a) from d_in = 6.96 um,
 # and the smallest corner sits just above that.
@@ -45,7 +45,7 @@ CORNERS = (
     Corner("spiral_n8_w2_small", 8, 2.0, 2.0, 67.0),
     Corner("spiral_n2_w30_open", 2, 29.995, 5.0, 300.0),
     Corner("spiral_n6_w20_full", 6, 20.0, 5.0, 330.0),
-    Corner("spiral_n8_w16_full", 8, 16.0, 5.0, 359.0),
+    Corner("spiral_n8_w16_full", 8, 16.0, 5.0, 367.8),
     Corner("spiral_n4_w5_tight", 4, 5.0, 2.0, 100.0),
     Corner("spiral_square_n3_w4", 3, 4.0, 2.0, 100.0, "square"),
 )
