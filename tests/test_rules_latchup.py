@@ -129,21 +129,21 @@ def tia(tia_gds):
 
 def test_tia_by_hand(tia):
     # Boxes printed with klayout from Activ and pSD of tia. The guard ring's hole spans x -43.31 to -6.1 and
-    # y 65.285 to 75.085, and a tie strip (y 70.585 to 71.585) runs across it from the ring's left side to
+    # y 60.885 to 70.685, and a tie strip (y 66.185 to 67.185) runs across it from the ring's left side to
     # x -9.57. Each N+ area lies between the strip and one side of the ring, and both end left of -9.57, so
     # the strip lies straight over or under every point of each.
-    # Upper area, x -42.71 to -26.09 and y 72.485 to 74.485: the farthest point is midway between the strip's
-    # top at 71.585 and the ring at 75.085, at 3.5 / 2 = 1.75 um, which lies inside the area and away from
+    # Upper area, x -42.71 to -26.09 and y 68.085 to 70.085: the farthest point is midway between the strip's
+    # top at 67.185 and the ring at 70.685, at 3.5 / 2 = 1.75 um, which lies inside the area and away from
     # both ends of it, so its figure is 1.75 um.
-    # Lower area, x -42.71 to -9.77 and y 68.985 to 69.985: its bottom edge is 70.585 - 68.985 = 1.6 um below
+    # Lower area, x -42.71 to -9.77 and y 64.585 to 65.585: its bottom edge is 66.185 - 64.585 = 1.6 um below
     # the strip and 3.7 um above the ring, and its right end is 3.67 um from the ring, so 1.6 um.
     upper, lower = distances(tia)
-    assert upper.box == pytest.approx((-42.71, 72.485, -26.09, 74.485))
+    assert upper.box == pytest.approx((-42.71, 68.085, -26.09, 70.085))
     assert upper.distance == pytest.approx(1.75, abs=0.005)
-    assert upper.where[1] == pytest.approx((71.585 + 75.085) / 2, abs=0.005)
-    assert lower.box == pytest.approx((-42.71, 68.985, -9.77, 69.985))
+    assert upper.where[1] == pytest.approx((67.185 + 70.685) / 2, abs=0.005)
+    assert lower.box == pytest.approx((-42.71, 64.585, -9.77, 65.585))
     assert lower.distance == pytest.approx(1.6, abs=0.005)
-    assert lower.where[1] == pytest.approx(68.985, abs=0.005)
+    assert lower.where[1] == pytest.approx(64.585, abs=0.005)
 
     finding = measure(tia)
     assert finding.value == pytest.approx(1.75, abs=0.005)

@@ -130,11 +130,11 @@ def test_one_finger_cut_from_vss_is_just_past_the_limit(built, tmp_path, kit):
     assert found["fingers"].value == 1 and not found["fingers"].holds
 
 
-# Around the marker (0 to 200.4 um square) and the core (x from -44.34), clear of both. The stubs land on
-# the bottom and top strips of the core's guard ring, y 64.285 to 65.285 and 75.085 to 76.085, from its
+# Around the marker (0 to 191.6 um square) and the core (x from -44.34), clear of both. The stubs land on
+# the bottom and top strips of the core's guard ring, y 59.885 to 60.885 and 70.685 to 71.685, from its
 # left side at x -44.31 to -43.31.
-RING = [(-48, 75.2, -47, 207), (-48, 206, 207, 207), (206, -6, 207, 207), (-48, -6, 207, -5), (-48, -6, -47, 65.2)]
-STUBS = [(-48, 75.2, -43.9, 75.9), (-48, 64.4, -43.9, 65.1)]
+RING = [(-48, 70.8, -47, 207), (-48, 206, 207, 207), (206, -6, 207, 207), (-48, -6, 207, -5), (-48, -6, -47, 60.8)]
+STUBS = [(-48, 70.8, -43.9, 71.5), (-48, 60.0, -43.9, 60.7)]
 
 
 def ringed(stubs):
@@ -148,7 +148,7 @@ def ringed(stubs):
 
 
 def test_a_ring_closed_through_the_core_fails(built, tmp_path, kit):
-    # The left side is open between y 65.2 and 75.2; the ring closes only through the guard ring's VSS
+    # The left side is open between y 60.8 and 70.8; the ring closes only through the guard ring's VSS
     # strips, which join through its left side inside tia_core.
     found = findings(edited(built, tmp_path / "ring.gds", kit, ringed(STUBS)))
     assert found["loops"].value == 1 and not found["loops"].holds

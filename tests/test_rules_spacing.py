@@ -146,18 +146,18 @@ def test_metal1_space_on_tia_against_a_hand_measurement(tia, kit):
     flat = Flat(tia, "tia", kit=kit)
     metal1 = flat.region("Metal1")
 
-    # Shapes printed with klayout from tia_core, in um: the VSS rail's box (-43.310, 70.585; -9.570, 71.585),
-    # 1.0 um high so wide, and above it the 0.3 um strip (-42.435, 71.955; -26.365, 72.255), which runs
-    # beside the rail for 42.435 - 26.365 = 16.07 um. The space between them is 71.955 - 71.585 = 0.370 um.
-    rail = db.Box(um(-43.310), um(70.585), um(-9.570), um(71.585))
-    strip = db.Box(um(-42.435), um(71.955), um(-26.365), um(72.255))
+    # Shapes printed with klayout from tia_core, in um: the VSS rail's box (-43.310, 66.185; -9.570, 67.185),
+    # 1.0 um high so wide, and above it the 0.3 um strip (-42.435, 67.555; -26.365, 67.855), which runs
+    # beside the rail for 42.435 - 26.365 = 16.07 um. The space between them is 67.555 - 67.185 = 0.370 um.
+    rail = db.Box(um(-43.310), um(66.185), um(-9.570), um(67.185))
+    strip = db.Box(um(-42.435), um(67.555), um(-26.365), um(67.855))
     assert (db.Region(rail) - metal1).is_empty(), "the rail has moved: measure it again"
     assert (db.Region(strip) ^ metal1.interacting(db.Region(strip))).is_empty(), "the strip has moved: measure it again"
-    hand = 71.955 - 71.585
+    hand = 67.555 - 67.185
 
     result = finding(tia, kit, "M1.e", layers=("Metal1",), required=("Metal1",))
     assert result.value == pytest.approx(hand, abs=0.01)
-    assert result.where == pytest.approx(((-42.435 - 26.365) / 2, (71.585 + 71.955) / 2), abs=0.001)
+    assert result.where == pytest.approx(((-42.435 - 26.365) / 2, (67.185 + 67.555) / 2), abs=0.001)
     assert result.holds
 
 
