@@ -96,9 +96,10 @@ row of the specification holds on the extracted netlist at tt, ss_hot, ff_cold, 
 ff_hot, at the slow spiral (Greenhouse inductance) at ss_hot and at the fast spiral (Magic's
 capacitance) at ff_cold, at 1.14 V where the transimpedance and bandwidth are least and at
 1.26 V where the supply current is greatest, with 40 mismatch samples at tt, ss_hot, ff_cold, the
-slow spiral and both 1.14 V cases. The eight faults are caught. The block measures 49,046 um2
-(15,484 um2 before it was re-sized against the spiral's readings, the ends of the supply and the
-measured rooms for mismatch; `doc/design.md`). `make crossings` runs the corner set on the
+slow spiral and both 1.14 V cases. The eight faults are caught. The block measured 49,046 um2
+in that sign-off (15,484 um2 before it was re-sized against the spiral's readings, the ends of
+the supply and the measured rooms for mismatch; `doc/design.md`), and it measures 45,206 um2
+since the spiral's marker was trimmed to what the rules need. `make crossings` runs the corner set on the
 extracted netlist (`doc/crossings.md`) and `make cube` the fast model over the whole cube
 (`doc/cube.md`). The optimiser holds all 17 members of the corner set at each of the spiral's
 three readings, the room for mismatch that the last candidates' samples measured, and every

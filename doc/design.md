@@ -11,13 +11,14 @@ peaking node.
 
 | Cell | Contents | Size |
 |---|---|---|
-| `spiral` | the spiral, its TopMetal1 underpass, the slotted Metal1 shield and the IND marker | 200.4 um x 200.4 um |
+| `spiral` | the spiral, its TopMetal1 underpass, the slotted Metal1 shield and the IND marker | 191.6 um x 191.6 um |
 | `tia_core` | M1, M3, RL, RF and RD from the SG13_dev PCells, a ptap1 guard ring, the routing and the pads that meet the spiral's leads | 44.34 um x 71.115 um (the VSS run down to the shield's lead sets the height) |
-| `tia` | both cells abutted at x = 0, where the core ends and the marker starts, with the port labels; no wiring of its own | 244.74 um x 200.4 um, 49,046 um2 |
+| `tia` | both cells abutted at x = 0, where the core ends and the marker starts, with the port labels; no wiring of its own | 235.94 um x 191.6 um, 45,206 um2 |
 
 The sizes in the table are the bounding boxes of the cells in the GDS that `make views` writes
-from the record (read with klayout.db at a9a6dc7), and `signoff run` reports the same
-`tia.area_um2` (49,045.9 um2) in the run recorded at the end of this page.
+from the record (read with klayout.db at 00b8343), and `signoff run signoff/tia.toml --only
+drc,lvs,rebuilt` reports the same `tia.area_um2` (45,206 um2) at that commit. The sign-off run
+recorded at the end of this page measured 49,046 um2, before the spiral's marker was trimmed.
 
 ## Sizes
 
@@ -90,10 +91,10 @@ The sizes are copied from the record of the sizing run named in `doc/sizing.md`.
 lengths are computed from the kit's sheet resistance at res_typ (260 Ohm per square) and its
 contact resistance, and `tests/test_rppd_sim.py` holds each against an ngspice operating
 point of the kit's model within 1 percent. The spiral model gives 2.857 nH (2.669 nH by the
-Greenhouse sum), 8.4 Ohm at DC, 103 fF of shunt capacitance (Magic reads 91 fF) and a
-self-resonance of 14.2 GHz with LB grounded (`python -m cicala.spiral` on the drawn GDS). RF
-sits at the kit's narrowest rppd, and M1, M3 at the shortest length, which the report lists as
-variables on a bound of their range.
+Greenhouse sum), 8.35 Ohm at DC, 102.6 fF of shunt capacitance (Magic reads 90.7 fF) and a
+self-resonance of 14.3 GHz with LB grounded (`python -m cicala.spiral` on the drawn GDS at
+00b8343). RF sits at the kit's narrowest rppd, and M1, M3 at the shortest length, which the
+report lists as variables on a bound of their range.
 
 A second sizing with the committed seed that held the rooms measured on these candidates found
 no feasible design in 6,000 trials, and neither did `make tradeoff`'s searches. The narrow RF
@@ -103,7 +104,7 @@ out of reach, though: with 3,000 trials the seed-spread test's seeds 1 and 2 kee
 31,690 um2 under them, so the search, not the constraints, decides whether a design is found
 (`cicala:tests:optimiser:seed_spread`).
 
-The kept spiral resonates at 14.2 GHz, under the plan's budget of four times the bandwidth
+The kept spiral resonates at 14.3 GHz, under the plan's budget of four times the bandwidth
 (20 GHz), because the sizing that kept it did not yet hold that budget. The sizing now holds
 it, taking the fast spiral's capacitance, and three sizings since have found no feasible
 design (`cicala:tests:model:resonance_budget`, reports in `doc/attempts/`). With Magic's
@@ -156,17 +157,48 @@ Both leads end on the left edge of the marker, where the core abuts:
 
 | End | Layer | y on the left edge | Net |
 |---|---|---|---|
-| LA, outer end | TopMetal2 | 62.71 to 65.16 um | VDD |
-| LB, underpass | TopMetal1 | 71.76 to 74.21 um | PK |
-| shield tap | Metal1 | 5.0 to 10.0 um | VSS |
+| LA, outer end | TopMetal2 | 58.31 to 60.76 um | VDD |
+| LB, underpass | TopMetal1 | 67.36 to 69.81 um | PK |
+| shield tap | Metal1 | 0.6 to 5.6 um | VSS |
 
-The marker is a square centred on the spiral, 10 um past the first side's outer edge on
-every side (200.4 um for the record's spiral), because the model reads the turns along a ray
-from the marker's centre. The top, right and bottom of the marker are therefore (w + s)/4,
-(w + s)/2 and 3 (w + s)/4 looser than they need to be, 1.85, 3.7 and 5.55 um for the record's
-spiral.
+The marker is a square centred on the spiral, 5.6 um past the first side's outer edge on
+every side (191.6 um for the record's spiral). The 5.6 um comes from the shield. It reaches
+5 um past the winding, and a Metal1 line wider than 10 um outside the marker needs 0.6 um from
+it (M1.f). That is more than the 5 um that a TopMetal2 line wider than 5 um needs from the
+turns (TM2.bR), which the kit's deck checks only from TopMetal2 outside the marker, so the
+spiral keeps that space on its own side of the edge. The LA lead spans the same 5.6 um, because
+the kit's LVS takes the inductor's pins on the marker's edge. The margin was 10 um before
+47ceac5, 4.4 um more than any rule needs, and the trim took the record's block from
+244.74 um x 200.4 um (49,046 um2) to 235.94 um x 191.6 um (45,206 um2).
 
-The shield is a square of Metal1 fingers from 5 um inside the marker's near edges to 5 um short of its far edges (5 to 195.4 um for the record's spiral), 1.0 um wide with 0.8 um slots,
+The marker stays a square centred on the spiral because the model reads the turns along a ray
+from the marker's centre. The top, right and bottom of the marker therefore lie (w + s)/4,
+(w + s)/2 and 3 (w + s)/4 further from the winding than the margin needs, 1.85, 3.7 and
+5.55 um for the record's spiral. `python -m cicala.layout.spiral --overheads` lists what the
+marker adds around a design's spiral, with the rule or reason for each. For the record's spiral
+at 00b8343:
+
+| Item | um | Rule or reason |
+|---|---|---|
+| LA lead, marker's left edge to the first side | 5.6 | the kit's LVS takes the pins on the marker's edge |
+| shield past the winding | 5 | the outer rim's fringe ends on the shield |
+| shield to the marker edge | 0.6 | M1.f |
+| VSS tap, marker's left edge to the shield | 0.6 | joins tia_core's VSS pad across that space |
+| TopMetal2 to the left edge | 5.6 | the margin, over TM2.bR's 5 um |
+| TopMetal2 to the top edge | 7.45 | the margin and (w + s)/4 |
+| TopMetal2 to the right edge | 9.3 | the margin and (w + s)/2 |
+| TopMetal2 to the bottom edge | 11.15 | the margin and 3 (w + s)/4 |
+
+The shield's overhang is kept. The coverage rule counts the footprint only and would hold
+without it, but the outer rim's fringe, 9.73 um above the shield, lands on Metal1 only where the
+shield reaches past the rim, and the model takes the shield as a plane under every free edge
+(The spiral model, Capacitance). We checked the margin with the kit's DRC deck, recommended
+rules included, on the record's spiral with 6 um of TopMetal2 and 12 um of Metal1 laid against
+the left, top and right edges of the marker from outside. The deck finds nothing. Moved 0.1 um
+into the marker, the Metal1 breaks M1.f on all three edges.
+
+The shield is a square of Metal1 fingers from 0.6 um inside the marker's edges (0.6 to 191.0 um
+for the record's spiral), 1.0 um wide with 0.8 um slots,
 running across the spiral's current in each of the four quadrants. The fingers of a quadrant
 are joined by a 2 um spine along its outer edge, and the spines are broken at the top right
 corner, so that the merged shield is one piece with no hole around the centre. Note that the
@@ -189,7 +221,7 @@ once drew such spirals, whose diagonal sides broke TM2.bR. It refuses anything w
 sides are rounded up to the grid and at w = 30 um come to 30.003 um, over the 30 um that
 TopMetal2 may have without slits (Slt.c). It also refuses a marker over 400 um, the largest
 GatPoly nofill block (GFil.i), so 6 turns of the widest track do not fit. At 8 turns and
-s = 5 um the widest track is 16.015 um, because a 400 um marker leaves the inner turn of a
+s = 5 um the widest track is 16.485 um, because a 400 um marker leaves the inner turn of a
 wider one no room for the landing.
 
 The kit's TM2.a found a fault at the small end of the range, on the first 8 turn corner drawn
@@ -214,14 +246,17 @@ counts all TopMetal1 and TopMetal2 inside the marker as the inductor.
 | spiral_n8_w2_small | octagon | 8 | 2 | 2 | 67 | 7 | 0.811 | 2 / 2 / 63 |
 | spiral_n2_w30_open | octagon | 2 | 29.995 | 5 | 300 | 170.02 | 0.277 | 29.995 / 5 / 240.015 |
 | spiral_n6_w20_full | octagon | 6 | 20 | 5 | 330 | 40 | 0.784 | 20 / 5 / 290 |
-| spiral_n8_w16_full | octagon | 8 | 16 | 5 | 359 | 33 | 0.832 | 16 / 5 / 327 |
+| spiral_n8_w16_full | octagon | 8 | 16 | 5 | 367.8 | 41.8 | 0.796 | 16 / 5 / 335.8 |
 | spiral_n4_w5_tight | octagon | 4 | 5 | 2 | 100 | 48 | 0.351 | 5 / 2 / 90 |
 | spiral_square_n3_w4 | square | 3 | 4 | 2 | 100 | 68 | 0.190 | 4 / 2 / 92 |
 
 The deck reads nr_r = 1 for all nine. In the run of `make spirals` on 2026-12-25, DRC passed
 for all nine cells and LVS matched one device and three ports in each, with the parameters
-above. A square drew LA's pin at the bottom of the core's extent at first, so the deck dropped
-every edge and read d = 0; the generator now keeps LA above the extent's bottom edge.
+above, and so they did in `signoff run signoff/spirals.toml --only drc,lvs,rebuilt` at 00b8343,
+after the marker was trimmed. The corner spiral_n8_w16_full was drawn at d_out = 359 um until
+then, and its d_out now puts the trimmed marker at exactly 400 um again. A square drew LA's pin
+at the bottom of the core's extent at first, so the deck dropped every edge and read d = 0; the
+generator now keeps LA above the extent's bottom edge.
 
 The Greenhouse sums of the three 8 turn corners lie within 6 percent of the current sheet at
 the turns and diameters read back from their GDS (`tests/test_greenhouse.py`).
@@ -230,7 +265,7 @@ the turns and diameters read back from their GDS (`tests/test_greenhouse.py`).
 |---|---|---|---|---|
 | spiral_n8_w2_full | 8.000 | 2.908 | 3.064 | -5.11 percent |
 | spiral_n8_w2_small | 7.998 | 1.817 | 1.889 | -3.82 percent |
-| spiral_n8_w16_full | 7.972 | 10.039 | 9.848 | +1.93 percent |
+| spiral_n8_w16_full | 8.000 | 10.735 | 10.563 | +1.63 percent |
 
 ## What the kit's LVS deck reads
 
@@ -266,9 +301,11 @@ above LA, which is the case for the record's spiral, so that PK takes a straight
 `inductor2` subcircuit: Ls, Rs0 and an R-L ladder fitted to the skin and eddy loss, Cs for the
 underpass, and Cox1 and Cox2 to the shield, with the kit deck's reading of the cell as the
 defaults of its formal parameters. `doc/model.md` explains the model and its checks. For the
-record's spiral it gives 2.857 nH by the current sheet, 8.40 Ohm at DC and 19.5 Ohm at 5 GHz
-by the skin and eddy terms, 0.23 fF of Cs, 103 fF of Cox and a self-resonance of 14.2 GHz with
-LB grounded (`make model` at a9a6dc7).
+record's spiral it gives 2.857 nH by the current sheet, 8.35 Ohm at DC and 19.4 Ohm at 5 GHz
+by the skin and eddy terms, 0.23 fF of Cs, 102.6 fF of Cox and a self-resonance of 14.3 GHz
+with LB grounded (`python -m cicala.spiral` at 00b8343). The lead and the underpass inside the
+trimmed marker are 4.4 um shorter than before, which took 0.05 Ohm and 0.4 fF off the figures
+of `make model` at a9a6dc7.
 
 Magic does not agree with the model's shunt capacitance. Extracted alone with the kit's
 technology, the first-cut `spiral` cell gives 26.3 fF in all, against the model's 62.3 fF,
@@ -284,10 +321,10 @@ Neither reading of L or C can be taken as the true one, so the model file carrie
 reading of each, and two global parameters of the model file select them. Both are 0 by
 default.
 
-| Parameter | At 1 | Record's spiral (`make views` at a9a6dc7) |
+| Parameter | At 1 | Record's spiral (`make views` at 00b8343) |
 |---|---|---|
 | `spiral_l` | every inductance of the ladder is scaled to the Greenhouse sum over the drawn winding (the slow spiral) | 2.669 nH against 2.857 nH, a factor of 0.934 |
-| `spiral_c` | Cfast1 and Cfast2 add, at LA and LB, the difference up to Magic's extraction of the `spiral` cell without its fill-block layers (the fast spiral) | 91.4 fF against 103 fF, so Cfast1 and Cfast2 stay at 0 |
+| `spiral_c` | Cfast1 and Cfast2 add, at LA and LB, the difference up to Magic's extraction of the `spiral` cell without its fill-block layers (the fast spiral) | 90.7 fF against 102.6 fF, so Cfast1 and Cfast2 stay at 0 |
 
 The fast spiral takes the larger of the two capacitances, so a spiral whose Magic reading is
 under the model's keeps the model's, as the record's spiral does. Cfast1 and Cfast2 do not
@@ -319,8 +356,8 @@ Magic cannot extract the inductor, so `tia` is signed off on `build/pex/tia.spic
 .subckt tia IN OUT VDD VSS
 Xcore IN OUT PK VDD VSS tia_core
 XL1 VDD PK VSS inductor2 w=2.45u s=4.95u d=168.1u nr_r=1 shunt=0
-Cox1_l1 VDD VSS 5.14857e-14
-Cox2_l1 PK VSS 5.14857e-14
+Cox1_l1 VDD VSS 5.12933e-14
+Cox2_l1 PK VSS 5.12933e-14
 .ends tia
 ```
 
@@ -445,6 +482,11 @@ LVS pass for `tia_core` and `tia`, pex and every bench run on the extracted netl
 of spec holds, and the eight faults are caught. These are the figures of `.ci/run` on a clean
 clone of 3a30a42 with an empty HOME (2026-12-26, 18 minutes on this machine), the same as those
 of a run in main at bf70cb4.
+
+The spiral's marker was trimmed after that run (Spiral). At 00b8343, `signoff run
+signoff/tia.toml --only drc,lvs,rebuilt` passes and gives 45,206 um2 for `tia.area_um2`. The
+benches have not been run again on the trimmed drawing, whose spiral model is 0.05 Ohm and
+0.4 fF lower.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs | ff_hot | ss_hot, slow spiral | ff_cold, fast spiral |
 |---|---|---|---|---|---|---|---|---|

@@ -38,18 +38,18 @@ A probe of the rule on spirals drawn at the edge of the range found a fault in t
 
 ## Figures
 
-Figures of `make rules` at a9a6dc7 on 2026-12-26, with `tia` drawn from the current record (the working tree also held uncommitted edits of the optimiser and the documents, which neither draw nor measure layout). Every rule holds on all ten layouts. Spaces in um, with the margin and whether the place lies inside the marker.
+Figures of the commands that `make rules` runs, at 00b8343 on 2026-12-26, with `tia` drawn from the current record and the spiral's marker trimmed to 5.6 um past its first side. Every rule holds on all ten layouts. Spaces in um, with the margin and whether the place lies inside the marker.
 
 | Layout | Coverage (percent) | Slots (planned) | Fingers cut | Loops | LU.b (um) | M1.e | M2.e | TM2.bR |
 |---|---|---|---|---|---|---|---|---|
-| tia | 97.15 | 392 (392) | 0 | 0 | 1.75 at (-33.826, 73.335) | 0.37, +0.15 | 0.76, +0.52 | no line wider than 5 um |
+| tia | 97.15 | 392 (392) | 0 | 0 | 1.75 at (-33.826, 68.935) | 0.37, +0.15 | 0.76, +0.52 | no line wider than 5 um |
 | spiral_n2_w2_open | 91.93 | 132 (132) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
 | spiral_n6_w2_full | 91.93 | 132 (132) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
 | spiral_n8_w2_full | 93.89 | 184 (184) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
 | spiral_n8_w2_small | 92.73 | 148 (148) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
 | spiral_n2_w30_open | 98.39 | 736 (736) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | 5.000, +0.000, inside |
 | spiral_n6_w20_full | 98.52 | 780 (780) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | 5.000, +0.000, inside |
-| spiral_n8_w16_full | 98.63 | 836 (836) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | 5.000, +0.000, inside |
+| spiral_n8_w16_full | 98.66 | 860 (860) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | 5.000, +0.000, inside |
 | spiral_n4_w5_tight | 95.12 | 228 (228) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | none under 7 um with a run over 50 um |
 | spiral_square_n3_w4 | 94.38 | 232 (232) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
 
@@ -57,12 +57,12 @@ M3.e to M5.e on `tia` find no space under 2.24 um beside their small wide pads, 
 
 ## Checks against hand measurements on tia
 
-The hand measurements below were made on `tia` as drawn from the previous record at f9c5d8f (6 turns, w = s = 2 um, d_out = 89.5 um, a core 22.92 um wide), and the rule's figures beside them are from `make rules` at d035448 on that same record. They have not been measured again on the current record.
+The hand measurements below were made on `tia` as drawn from the current record with the trimmed marker, and the rule's figures beside them are those of the table above.
 
 | Rule | Hand measurement | Rule |
 |---|---|---|
-| LU.b | The lower N+ area (x -21.29 to -11.3, y 41.275 to 45.275) sits between the guard ring's inner edge at y 37.07 and a tie strip from y 45.875 that runs over its whole length, so its farthest point lies midway: (45.875 - 37.07) / 2 = 4.4025 um. | 4.403 um |
-| M1.e | The VSS rail (y 45.875 to 46.875, 1 um wide) and a 0.3 um strip from y 47.245 run side by side for 11.48 um: 47.245 - 46.875 = 0.370 um. | 0.370 um |
-| shield coverage | The footprint is a regular octagon 89.5 um across flats, 2 (sqrt 2 - 1) 89.5^2 = 6,636 um2. The fingers stop short of the four half-diagonals, each 48.44 um long, and leave a strip about 1.51 um wide open along each: 293 um2, or 95.6 percent covered. | 6,705 um2, 94.53 percent |
+| LU.b | The upper N+ area (x -42.71 to -26.09, y 68.085 to 70.085) sits between a tie strip whose top is at y 67.185 and the guard ring's inner edge at y 70.685, and the strip runs under all of it, so its farthest point lies midway: 3.5 / 2 = 1.75 um. | 1.75 um |
+| M1.e | The VSS rail (y 66.185 to 67.185, 1 um wide) and a 0.3 um strip from y 67.555 run side by side for 16.07 um: 67.555 - 67.185 = 0.370 um. | 0.37 um |
+| shield coverage | The footprint is a regular octagon 173 um across flats, 2 (sqrt 2 - 1) 173^2 = 24,794 um2. The fingers stop short of the four half-diagonals and leave a strip about 2.08 um wide open along each: 4 x 86.5 x 2.08 = 719 um2, or 97.1 percent covered. | 25,041 um2, 97.15 percent |
 
-The tests hold these to 5 nm, 10 nm, 3 percent and 2 points respectively (`tests/test_rules_latchup.py`, `tests/test_rules_spacing.py`, `tests/test_rules_shield.py`). They still carry the previous record's boxes and figures but draw `tia` from the current record, so on the current record all three fail, and so does the test of a ring left open at the core (pytest of the three files at a9a6dc7, 4 of 52 failing). Both ring tests place their ring at the previous layout's coordinates, so the one that still passes, the ring closed through the core, no longer checks what it describes either. On the current record the rules give 1.75 um for LU.b, 0.37 um for M1.e and a footprint of 25,041 um2, 97.15 percent covered, against 24,794 um2 for a regular octagon 173 um across flats.
+The tests hold these to 5 nm, 10 nm, 3 percent and 2 points respectively (`tests/test_rules_latchup.py`, `tests/test_rules_spacing.py`, `tests/test_rules_shield.py`). The trim of the marker moved the core 4.4 um down in `tia`'s frame, whose origin is the marker's lower left corner, so the boxes in these tests and the ring of the shield rule's tests were measured again. The distances did not change.
