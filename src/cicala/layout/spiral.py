@@ -17,6 +17,7 @@ DBU_UM = 0.001
 GRID = 5
 ROOT2 = math.sqrt(2.0)
 
+# The outer rim's fringe lands on the shield only where the shield reaches past the winding.
 SHIELD_OVERHANG_UM = 5.0
 SPINE_UM = 2.0
 # Slots wider than the Metal1 minimum keep the shield's own footprint under the
