@@ -1,7 +1,9 @@
 """Time of one spiral model evaluation and of one subcircuit emission; a benchmark, not a test."""
 
+import dataclasses
 import statistics
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -9,7 +11,7 @@ import klayout.db as db
 
 from cicala.kit import load_kit
 from cicala.layout import spiral as drawing
-from cicala.spiral import current_sheet_h, loss_of, model_of, read_back, subcircuit
+from cicala.spiral import current_sheet_h, loss_of, model_of, read_back, subcircuit, with_readings
 
 EVALUATIONS = 2000
 EMISSIONS = 50
@@ -35,6 +37,11 @@ def main():
     spiral = read_back(layout.cell("spiral"), kit)
     loss = loss_of(spiral, kit)
 
+    # The subcircuit needs the Greenhouse and Magic readings of the drawn cell, which the views take once
+    # per spiral, so they are read here once and not timed.
+    with tempfile.TemporaryDirectory(prefix="cicala-magic-") as folder:
+        read = with_readings(model_of(spiral, kit), layout.cell("spiral"), kit, folder)
+
     # what the optimiser asks of one candidate: L, and R at the bandwidth target
     def evaluation():
         current_sheet_h(spiral.turns, spiral.outer_um, spiral.inner_um, spiral.shape)
@@ -42,7 +49,7 @@ def main():
 
     # the ladder fit, the capacitances, the resonance and the text
     def emission():
-        model = model_of(spiral, kit)
+        model = dataclasses.replace(model_of(spiral, kit), greenhouse_h=read.greenhouse_h, magic_f=read.magic_f)
         subcircuit(model, "spiral.gds")
         return model.resonance_hz
 

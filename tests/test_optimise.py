@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cicala import candidates, crossings, optimise, rooms
+from cicala import candidates, crossings, descent, optimise, rooms
 
 ROOT = Path(__file__).resolve().parents[1]
 INPUTS = ROOT / "designs" / "tia150.toml"
@@ -142,14 +142,15 @@ def test_smallest_passing_drawn_area_in_either_order():
     ("finger_width_um = [1.0, 2.0, 4.0]", "finger_width_um = [0.25, 2.0]", "under 0.3 um"),
     ("length_um = [0.13, 0.18, 0.25]", "length_um = [0.1, 0.13]", "outside 0.13"),
     ("rf_width_um = [0.5, 4.0]", "rf_width_um = [0.3, 4.0]", "Rppd.a"),
-    ("spiral_outer_um = [80.0, 200.0]", "spiral_outer_um = [80.0, 500.0]", "GFil.i"),
+    ("spiral_outer_um = [60.0, 200.0]", "spiral_outer_um = [60.0, 500.0]", "GFil.i"),
 ])
 def test_a_range_outside_the_generator_is_refused(tmp_path, old, new, words):
     with pytest.raises(optimise.SizingError, match=words):
         optimise.load_inputs(edited(tmp_path, old, new))
 
 
-@pytest.mark.parametrize("old", ["seed = 20261225\n", "photodiode_ff = 150\n", "refine = 3000\n",
+@pytest.mark.parametrize("old", ["seed = 20261225\n", "photodiode_ff = 150\n", "study_refine = 300\n",
+                                 "descent_cap = 600\n", "descent_step_um = 16.0\n",
                                  "[guard]\nbandwidth = { relative = 0.10 }\n"])
 def test_a_missing_input_is_refused(tmp_path, old):
     with pytest.raises(optimise.SizingError, match="has no"):
@@ -200,45 +201,81 @@ def test_the_record_reads_back_as_written(inputs, tmp_path):
 
 @pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:optimiser:short_sizing")
 def test_a_short_sizing_meets_its_own_fast_model(inputs, evaluator):
-    found = optimise.search(inputs, evaluator, trials=SHORT_TRIALS, progress=lambda line: None)
-    picks = optimise.best(found.evaluations, 1)
-    assert picks, "no feasible design in the short sizing"
-    kept = found.evaluations[picks[0]]
-    again = evaluator(kept.sizes)
+    found = optimise.search(inputs, evaluator, FIRST_CUT["spiral_turns"], trials=SHORT_TRIALS,
+                            progress=lambda line: None)
+    start = optimise.study_start(found)
+    assert start is not None, "no trial of the short study could be modelled"
+    ran = descent.descend(found.evaluations[start.index].sizes, evaluator, optimise.axes_of(inputs),
+                          inputs.descent_cap, inputs.descent_step_um)
+    assert ran.kept is not None, f"no feasible design in the short sizing: {ran.stop}"
+    again = evaluator(ran.kept.sizes)
     for figure, limit in evaluator.bounds.items():
         values = np.asarray(again.figures[figure.split(".")[1]])
         held = evaluator.member_bounds[figure]
         assert np.all(values >= held if limit.bound == "min" else values <= held), figure
-    assert again.area_um2 == kept.area_um2 < 50000
+    assert again.area_um2 == ran.kept.area_um2 < 50000
 
 
 SHORT_TRIALS = 800
 
 
-# The kept area should not hang on the seed. Three other seeds, one process each, each with half the
-# inputs' trials to keep CI's time.
-SEEDS = (1, 2, 3)
-SEED_SPREAD = 0.15
-SEED_TRIALS, SEED_REFINE = 3000, 1500
-
-
-def least_area(seed):
-    import dataclasses
-    inputs = dataclasses.replace(optimise.load_inputs(INPUTS), seed=seed, trials=SEED_TRIALS, refine=SEED_REFINE)
-    found = optimise.search(inputs, optimise.Evaluator(inputs), progress=lambda line: None)
-    picks = optimise.best(found.evaluations, 1)
-    return found.evaluations[picks[0]].area_um2 if picks else math.inf
+# Seed spread: the kept areas of make benchmark's five seeds, read from doc/sizing.md, within 3 percent.
+SEED_SPREAD = 0.03
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:optimiser:seed_spread")
 def test_the_kept_area_does_not_hang_on_the_seed():
+    areas = benchmark_areas((ROOT / "doc" / "sizing.md").read_text())
+    assert len(areas) == 5, f"doc/sizing.md gives {len(areas)} seeds' kept areas, make benchmark runs five"
+    assert all(area is not None for area in areas.values()), f"a seed kept no design: {areas}"
+    assert max(areas.values()) <= min(areas.values()) * (1 + SEED_SPREAD), f"kept areas {areas} um2"
+
+
+def benchmark_areas(text):
+    """{seed: kept area or None} from the seed-spread section of the sizing report."""
+    lines = text.split("\n")
+    if "## Seed spread" not in lines:
+        raise AssertionError("doc/sizing.md has no seed-spread section; make benchmark writes it")
+    areas = {}
+    for line in lines[lines.index("## Seed spread"):]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 4 and cells[0].isdigit():
+            areas[int(cells[0])] = None if cells[1].startswith("none") else float(cells[1].replace(",", ""))
+    return areas
+
+
+def test_the_benchmark_areas_are_read_as_written():
+    section = "## Seed spread\n\n| Seed | Kept area (um2) | Sizing (s) | Sizing and tables (s) |\n|---|---|---|---|\n" \
+              "| 1 | 30,100 | 500 | 600 |\n| 2 | none (no feasible trial) | 400 | 500 |\n"
+    assert benchmark_areas("# Sizing\n\n" + section) == {1: 30100.0, 2: None}
+    with pytest.raises(AssertionError):
+        benchmark_areas("# Sizing\n")
+
+
+# The descent alone from five fixed starts of different turn counts and widths ends within 3 percent of their
+# least area; one worker each, two at a time.
+STARTS = ROOT / "tests" / "cases" / "descent_starts.toml"
+
+
+def descended(sizes):
+    inputs = optimise.load_inputs(INPUTS)
+    ran = descent.descend(sizes, optimise.Evaluator(inputs), optimise.axes_of(inputs), inputs.descent_cap,
+                          inputs.descent_step_um)
+    return ran.area_um2 if ran.kept is not None else math.inf, ran.stop
+
+
+def test_five_starts_descend_to_one_least_area():
     import concurrent.futures
     import multiprocessing
+    import tomllib
+    starts = tomllib.loads(STARTS.read_text())["start"]
+    assert len(starts) == 5 and len({start["spiral_turns"] for start in starts}) >= 3
     context = multiprocessing.get_context("spawn")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=len(SEEDS), mp_context=context) as pool:
-        areas = list(pool.map(least_area, SEEDS))
-    assert all(math.isfinite(area) for area in areas), f"least areas {areas} um2 for seeds {SEEDS}: none feasible"
-    assert max(areas) <= min(areas) * (1 + SEED_SPREAD), f"least areas {areas} um2 for seeds {SEEDS}"
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
+        found = list(pool.map(descended, starts))
+    areas = [area for area, _ in found]
+    assert all(math.isfinite(area) for area in areas), f"a descent found no design: {found}"
+    assert max(areas) <= min(areas) * (1 + SEED_SPREAD), f"areas {areas} um2 from the five starts"
 
 
 def test_the_guard_holds_at_the_corners_and_the_limit_at_the_crossings():
@@ -335,11 +372,12 @@ def test_a_missing_mismatch_report_is_found(evaluator):
 def test_a_missing_mismatch_report_fails_the_sizing(inputs, evaluator, monkeypatch, tmp_path):
     import argparse
     search = optimise.Search([optimise.Evaluation(dict(FIRST_CUT), optimise.record_of(inputs, FIRST_CUT), 20000.0,
-                                                  {}, {})], 1.0, "a test")
+                                                  {}, {})], 1.0, "a test", FIRST_CUT["spiral_turns"])
+    found = optimise.Exploration([search], [], [], {"studies": 1.0, "descents": 0.0}, 1)
     lacking = extracted(evaluator)
     del lacking.mismatch["ss_hot"]
     monkeypatch.setattr(optimise, "Evaluator", lambda *arguments, **keywords: evaluator)
-    monkeypatch.setattr(optimise, "search", lambda *arguments, **keywords: search)
+    monkeypatch.setattr(optimise, "explore", lambda *arguments, **keywords: found)
     monkeypatch.setattr(optimise, "pick_candidates", lambda *arguments: ([0], []))
     monkeypatch.setattr(candidates, "check_all", lambda *arguments, **keywords: [lacking])
     options = argparse.Namespace(tables=optimise.TABLES, wiring=optimise.WIRING, workers=1)
@@ -418,12 +456,18 @@ def test_the_record_misses_the_cube_at_the_high_supply(evaluator):
     assert all(miss.value > miss.bound for miss in current)
 
 
-def test_a_trial_that_misses_keeps_the_models_capacitance(evaluator):
+def test_a_trial_that_misses_takes_the_estimate_of_magics_capacitance(evaluator):
+    from cicala import fastmodel
+    from cicala.design import design_of
     runs = evaluator.magic_runs
     found = evaluator(FIRST_CUT)
     assert not found.feasible and evaluator.magic_runs == runs
-    fast, plain = evaluator.names.index("ff_cold_fast_spiral"), evaluator.names.index("ff_cold")
-    assert found.figures["peaking_db"][fast] == pytest.approx(found.figures["peaking_db"][plain], abs=1e-12)
+    design = design_of(found.record, evaluator.inputs.path, evaluator.rppd)
+    fast = evaluator.names.index("ff_cold_fast_spiral")
+    estimated = fastmodel.prepare(design, [evaluator.members[fast]], evaluator.tables, evaluator.wiring, evaluator.kit,
+                                  magic_estimate=evaluator.estimate)
+    assert found.figures["peaking_db"][fast] == pytest.approx(fastmodel.solve(estimated)[0]["peaking_db"][0],
+                                                              abs=1e-9)
 
 
 def test_a_trial_that_holds_is_solved_again_with_magics_reading(evaluator, monkeypatch):
@@ -457,9 +501,9 @@ def test_a_missed_constraint_names_its_case_and_held_value(evaluator):
 
 def test_the_resonance_constraint_just_inside_and_just_past(evaluator):
     limit = evaluator.resonance_limit
-    # four times the 5 GHz target
-    assert limit.value == pytest.approx(20.0) and limit.bound == "min"
-    assert optimise.violation(limit, [20.01]) < 0 < optimise.violation(limit, [19.99])
+    # 3.5 times the 5 GHz target
+    assert limit.value == pytest.approx(17.5) and limit.bound == "min"
+    assert optimise.violation(limit, [17.51]) < 0 < optimise.violation(limit, [17.49])
 
 
 def test_the_resonance_takes_the_fast_spirals_capacitance(evaluator):
@@ -529,3 +573,48 @@ def test_the_rerun_adds_the_fast_models_overestimate_where_a_nominal_run_missed(
     index = again.names.index("ss_cold")
     assert again.member_bounds["ac.bw_ghz"][index] == pytest.approx((5.0 + 0.5) * 1.01)
     assert optimise.none_holds(sizing_round).startswith("candidate 1: ac.bw_ghz at ss_cold is 5.1 GHz")
+
+
+# the two stages' outcomes
+
+def outcome(label, area):
+    return optimise.Outcome(label, area, 100, 1.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_the_least_of_the_studies_is_picked_in_either_order(order):
+    outcomes = [outcome("3 turns", 31000.0), outcome("4 turns", 29500.0), outcome("5 turns", None)]
+    picked = optimise.least_of([outcomes[index] for index in order])
+    assert picked.label == "4 turns" and picked.area_um2 == 29500.0
+
+
+def test_no_feasible_study_gives_no_least_and_a_garbled_area_fails():
+    assert optimise.least_of([outcome("2 turns", None), outcome("8 turns", None)]) is None
+    with pytest.raises(optimise.SizingError):
+        optimise.least_of([outcome("2 turns", math.nan), outcome("3 turns", 30000.0)])
+
+
+def toy_search(turns, areas):
+    """A study whose trials have these areas, None for a trial that misses a constraint."""
+    evaluations = []
+    for area in areas:
+        constraints = {"ac.bw_ghz": -0.1 if area is not None else 0.2}
+        evaluations.append(optimise.Evaluation({"spiral_turns": turns, "spiral_outer_um": 150.0}, {}, area or 40000.0,
+                                               {}, constraints))
+    return optimise.Search(evaluations, 1.0, "toy sampler", turns)
+
+
+def test_a_study_with_no_feasible_trial_is_reported_as_such(inputs):
+    studies = [toy_search(3, [None, None]), toy_search(4, [None, 31000.0, 30500.0])]
+    assert optimise.study_outcome(studies[0]).area_um2 is None
+    assert optimise.study_outcome(studies[1]).area_um2 == 30500.0
+    starts = [optimise.study_start(study) for study in studies]
+    assert not starts[0].feasible and starts[1].feasible and starts[1].index == 2
+    runs = [descent.Descent({}, [], [], None, "no feasible design near the start, with d_out free", 2.0),
+            descent.Descent({}, [], [], studies[1].evaluations[2], "the step fell under the grid", 3.0)]
+    found = optimise.Exploration(studies, starts, runs, {"studies": 1.0, "descents": 2.0}, 2)
+    lines = optimise.search_lines(found, inputs)
+    row = next(line for line in lines if line.startswith("| 3 |"))
+    assert "no feasible design" in row and "40,000" not in row
+    assert next(line for line in lines if line.startswith("| 4 |")).split("|")[4].strip() == "30,500"
+    assert any("The least feasible area is 30,500 um2" in line for line in lines)

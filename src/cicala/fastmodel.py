@@ -126,12 +126,13 @@ class Spiral:
         return np.stack([rows[reading] for reading in readings])
 
 
-def spiral_of(design, kit, readings=False, magic_ratio=None):
+def spiral_of(design, kit, readings=False, magic_ratio=None, magic_estimate=None):
     """cicala's model of the spiral that the generator draws from the record, with the Greenhouse
     and Magic readings of the drawn cell when readings is true.
 
-    A search passes magic_ratio: Magic's reading is then that many times the model's own shunt
-    capacitance, which spares a Magic run of 0.4 s at every trial.
+    A search passes magic_ratio or magic_estimate (a shunt_estimate.Fit): Magic's reading is then
+    that many times the model's own shunt capacitance, or the estimate from the drawn TopMetal2,
+    which spares a Magic run of 0.4 s at every trial.
     """
     import tempfile
 
@@ -143,18 +144,25 @@ def spiral_of(design, kit, readings=False, magic_ratio=None):
     layout = db.Layout()
     layout.dbu = drawing.DBU_UM
     cell = drawing.draw(layout, drawing.geometry_of(design.spiral, design.path), kit)
-    model = model_of(read_back(cell, kit), kit)
-    if readings and magic_ratio is not None:
-        from cicala import greenhouse
+    drawn = read_back(cell, kit)
+    model = model_of(drawn, kit)
+    if readings and (magic_ratio is not None or magic_estimate is not None):
+        from cicala import greenhouse, shunt_estimate
 
-        if not magic_ratio > 0:
+        if magic_estimate is not None:
+            try:
+                magic_f = shunt_estimate.estimate_f(cell, kit, drawn.space_um, magic_estimate)
+            except shunt_estimate.EstimateError as error:
+                raise FastModelError(f"the estimate of Magic's capacitance: {error}") from None
+        elif not magic_ratio > 0:
             raise FastModelError(f"Magic's ratio over the model's capacitance is {magic_ratio}, not positive")
+        else:
+            magic_f = magic_ratio * model.shunt_f
         try:
             winding = greenhouse.read_cell(cell, kit).winding
         except greenhouse.GreenhouseError as error:
             raise FastModelError(f"the spiral's Greenhouse reading: {error}") from None
-        model = dataclasses.replace(model, greenhouse_h=greenhouse.total_h(winding),
-                                    magic_f=magic_ratio * model.shunt_f)
+        model = dataclasses.replace(model, greenhouse_h=greenhouse.total_h(winding), magic_f=magic_f)
     elif readings:
         try:
             with tempfile.TemporaryDirectory(prefix="cicala-magic-") as folder:
@@ -182,7 +190,7 @@ class Circuit:
         return [corner.name for corner in self.corners]
 
 
-def prepare(design, corners, tables, estimate, kit=None, cache=None, magic_ratio=None):
+def prepare(design, corners, tables, estimate, kit=None, cache=None, magic_ratio=None, magic_estimate=None):
     """Everything that does not change with the bias: tables, resistors, spiral and wiring.
 
     A sizing passes the same cache dict to every call, so tables, planes, rppd models and
@@ -220,8 +228,8 @@ def prepare(design, corners, tables, estimate, kit=None, cache=None, magic_ratio
     # The Greenhouse sum and Magic's run are made only for a corner set that asks for them.
     geometry = tuple(sorted(design.spiral.items()))
     readings = any(corner.spiral != "model" for corner in corners)
-    spiral = kept(("spiral", geometry, readings, magic_ratio),
-                  lambda: spiral_of(design, kit, readings, magic_ratio))
+    spiral = kept(("spiral", geometry, readings, magic_ratio, magic_estimate),
+                  lambda: spiral_of(design, kit, readings, magic_ratio, magic_estimate))
     return Circuit(design, list(corners), stacks["M1"], stacks["M3"], resistors, spiral,
                    ground, coupling, estimate.source())
 

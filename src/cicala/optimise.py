@@ -2,8 +2,11 @@
 feasible designs drawn, extracted and simulated, and the smallest that holds its guard bands kept."""
 
 import argparse
+import concurrent.futures
 import dataclasses
+import functools
 import math
+import multiprocessing
 import random
 import sys
 import time
@@ -13,7 +16,7 @@ from pathlib import Path
 import numpy as np
 import optuna
 
-from cicala import area, candidates, crossings, fastmodel, fastmodel_report, rooms, wiring
+from cicala import area, candidates, crossings, descent, fastmodel, fastmodel_report, rooms, shunt_estimate, wiring
 from cicala.corners import SPIRALS, CornerError, load_corner_set
 from cicala.design import DesignError, design_of, load_design
 from cicala.kit import KitError, load_kit, read_rppd
@@ -22,6 +25,8 @@ from cicala.spiral import ModelError
 
 ROOT = Path(__file__).resolve().parents[2]
 WIRING = "designs/wiring.toml"
+# the estimate of Magic's spiral capacitance that the search's first pass takes
+SHUNT_ESTIMATE = "designs/shunt_estimate.toml"
 TABLES = "build/tables"
 
 # the specification's rows that the sizing holds, by name
@@ -66,8 +71,10 @@ class Inputs:
     shape: str
     sampler: str
     seed: int
-    trials: int
-    refine: int  # the last trials, which step from the least feasible area
+    study_trials: int  # trials of the study of each turn count
+    study_refine: int  # its last trials, which step from the least feasible area
+    descent_cap: int  # evaluations of one descent
+    descent_step_um: float  # the descent's first step of d_out
     candidates: int
     guard: dict  # figure: (kind, amount), at the specification's corners
     crossing_guard: dict  # at the crossings, for mismatch
@@ -199,13 +206,17 @@ def load_inputs(path, bandwidth_ghz=None):
     sampler = _need(search, "sampler", "[optimiser]", path)
     if sampler not in SAMPLERS:
         raise SizingError(f"{path}: [optimiser] sampler '{sampler}' is not one of {', '.join(SAMPLERS)}")
-    trials = _number(_need(search, "trials", "[optimiser]", path), "[optimiser] trials", path, integer=True)
+    trials = _number(_need(search, "study_trials", "[optimiser]", path), "[optimiser] study_trials", path,
+                     integer=True)
     count = _number(_need(search, "candidates", "[optimiser]", path), "[optimiser] candidates", path, integer=True)
-    refine = _number(_need(search, "refine", "[optimiser]", path), "[optimiser] refine", path, integer=True)
-    if trials < 1 or count < 1:
-        raise SizingError(f"{path}: [optimiser] needs at least one trial and one candidate")
+    refine = _number(_need(search, "study_refine", "[optimiser]", path), "[optimiser] study_refine", path,
+                     integer=True)
+    cap = _number(_need(search, "descent_cap", "[optimiser]", path), "[optimiser] descent_cap", path, integer=True)
+    first_step = _number(_need(search, "descent_step_um", "[optimiser]", path), "[optimiser] descent_step_um", path)
+    if trials < 1 or count < 1 or cap < 1:
+        raise SizingError(f"{path}: [optimiser] needs at least one trial, one candidate and one descent evaluation")
     if not 0 <= refine < trials:
-        raise SizingError(f"{path}: [optimiser] refine = {refine} is not from 0 to under the {trials} trials")
+        raise SizingError(f"{path}: [optimiser] study_refine = {refine} is not from 0 to under the {trials} trials")
 
     ranges = _need(table, "range", "the inputs", path)
     for key in RANGE_KEYS:
@@ -235,7 +246,7 @@ def load_inputs(path, bandwidth_ghz=None):
                   Path(_need(table, "corner_set", "the inputs", path)), Path(_need(table, "limits", "the inputs", path)),
                   target, core, shape, sampler,
                   _number(_need(search, "seed", "[optimiser]", path), "[optimiser] seed", path, integer=True),
-                  trials, refine, count, _guards(_need(table, "guard", "the inputs", path), "guard", path),
+                  trials, refine, cap, first_step, count, _guards(_need(table, "guard", "the inputs", path), "guard", path),
                   _guards(_need(table, "crossing_guard", "the inputs", path), "crossing_guard", path, every=False),
                   _guards(_need(table, "model_margin", "the inputs", path), "model_margin", path), headroom,
                   checked, {key: float(steps[key]) for key in STEP_KEYS},
@@ -436,8 +447,10 @@ def member_bound(limit, guard, room, margin):
 class Evaluator:
     """The fast model and the area estimate of points of the range, with the tables and spirals read once."""
 
-    def __init__(self, inputs, tables=TABLES, wiring_path=WIRING, measured=None, extra=None):
+    def __init__(self, inputs, tables=TABLES, wiring_path=WIRING, measured=None, extra=None, magic=False):
         self.inputs = inputs
+        # every trial with Magic's reading of its drawn spiral, not only those that hold with the model's
+        self.magic = magic
         # more room where an earlier round's fast model read a member too well, {(member, figure): amount}
         self.extra = dict(extra or {})
         self.cases = candidates.MISMATCH_CASES
@@ -466,6 +479,10 @@ class Evaluator:
             raise SizingError(f"{inputs.corner_set}: no member of kind spec")
         self.shortest_um = self.kit.drc_rule("Rppd_e")
         self.cache = {}
+        try:
+            self.estimate = shunt_estimate.load(project_path(SHUNT_ESTIMATE))
+        except shunt_estimate.EstimateError as error:
+            raise SizingError(str(error)) from None
 
         # every member at every spiral reading, each with its own bound of each figure
         self.members = [dataclasses.replace(corner, name=reading_name(corner.name, reading), spiral=reading)
@@ -509,12 +526,12 @@ class Evaluator:
         try:
             design = design_of(record, self.inputs.path, self.rppd)
             found.area_um2 = area.estimate(design).area_um2
-            # The fast spiral first takes the model's own capacitance, which is never more than Magic's
-            # reading, so a trial that misses then misses with Magic too; only one that holds pays the
-            # 0.4 s of a Magic run of its drawn spiral.
-            circuit = fastmodel.prepare(design, self.members, self.tables, self.wiring, self.kit, self.cache, 1.0)
+            # The fast spiral first takes the estimate of Magic's capacitance from the drawn TopMetal2;
+            # only a trial that holds with it pays the 0.4 s of a Magic run of its drawn spiral.
+            circuit = fastmodel.prepare(design, self.members, self.tables, self.wiring, self.kit, self.cache,
+                                        magic_estimate=self.estimate)
             figures, _ = fastmodel.solve(circuit, self.inputs.bandwidth_ghz * 1e9)
-            if all(value <= 0 for value in self.constraints_of(figures).values()):
+            if self.magic or all(value <= 0 for value in self.constraints_of(figures).values()):
                 self.magic_runs += 1
                 circuit = fastmodel.prepare(design, self.members, self.tables, self.wiring, self.kit, self.cache)
                 figures, _ = fastmodel.solve(circuit, self.inputs.bandwidth_ghz * 1e9)
@@ -541,7 +558,7 @@ class Evaluator:
 
 # search
 
-def suggest(trial, inputs):
+def suggest(trial, inputs, turns):
     ranges, steps = inputs.ranges, inputs.steps
     sizes = {}
     for prefix in ("m1", "m3"):
@@ -553,17 +570,19 @@ def suggest(trial, inputs):
         sizes[f"{prefix}_ohms"] = trial.suggest_float(f"{prefix}_ohms", *ranges[f"{prefix}_ohms"], step=steps["ohms"])
         sizes[f"{prefix}_width_um"] = trial.suggest_float(f"{prefix}_width_um", *ranges[f"{prefix}_width_um"],
                                                           step=steps["resistor_width_um"])
-    sizes["spiral_turns"] = trial.suggest_int("spiral_turns", *ranges["spiral_turns"])
+    sizes["spiral_turns"] = turns
     for key in ("spiral_width_um", "spiral_space_um", "spiral_outer_um"):
         sizes[key] = trial.suggest_float(key, *ranges[key], step=steps[key])
     return {key: round(value, 6) if isinstance(value, float) else value for key, value in sizes.items()}
 
 
-def step_from(sizes, inputs, random):
-    """A neighbour of sizes: one to three variables moved by a small step, inside their ranges."""
+def step_from(sizes, inputs, random, fixed=("spiral_turns",)):
+    """A neighbour of sizes: one to three variables moved by a small step, inside their ranges; the fixed ones
+    stay."""
     ranges, steps = inputs.ranges, inputs.steps
     moved = dict(sizes)
-    for key in random.sample(VARIABLES, random.choice((1, 2, 3))):
+    free = [key for key in VARIABLES if key not in fixed]
+    for key in random.sample(free, random.choice((1, 2, 3))):
         axis = key.split("_", 1)[1]
         if axis in ("finger_width_um", "length_um"):
             moved[key] = random.choice(ranges[axis])
@@ -597,11 +616,13 @@ class Search:
     evaluations: list
     seconds: float
     sampler: str
+    turns: int = None
 
 
-def search(inputs, evaluator, trials=None, progress=print, start=None):
-    """TPE, then steps from the least feasible area; start, when given, is the first trial."""
-    trials = inputs.trials if trials is None else trials
+def search(inputs, evaluator, turns, trials=None, progress=print, start=None):
+    """The study of one turn count: TPE, then steps from the least feasible area; start, when given and of the
+    same turn count, is the first trial."""
+    trials = inputs.study_trials if trials is None else trials
     optuna.logging.set_verbosity(optuna.logging.ERROR)
     sampler = optuna.samplers.TPESampler(seed=inputs.seed, multivariate=True)
     study = optuna.create_study(direction="minimize", sampler=sampler)
@@ -609,7 +630,7 @@ def search(inputs, evaluator, trials=None, progress=print, start=None):
     started = time.monotonic()
 
     def objective(trial):
-        found = evaluator(suggest(trial, inputs))
+        found = evaluator(suggest(trial, inputs, turns))
         evaluations.append(found)
         if found.error:
             # no area for a point that cannot be drawn or modelled: the trial fails and TPE leaves it out
@@ -621,27 +642,147 @@ def search(inputs, evaluator, trials=None, progress=print, start=None):
 
     # the last trials step from the least feasible area found so far
     stepper = random.Random(inputs.seed)
-    tpe_trials = trials - min(round(trials * inputs.refine / inputs.trials), trials - 1)
+    tpe_trials = trials - min(round(trials * inputs.study_refine / inputs.study_trials), trials - 1)
 
     def report(study, trial):
         done = len(evaluations)
         if done % PROGRESS_EVERY == 0 or done == trials:
             feasible = [found.area_um2 for found in evaluations if found.feasible]
             least = f"least area {min(feasible):,.0f} um2" if feasible else "none feasible yet"
-            progress(f"size: {done}/{trials} trials, {len(feasible)} feasible, {least}, "
+            progress(f"size: {turns} turns: {done}/{trials} trials, {len(feasible)} feasible, {least}, "
                      f"{time.monotonic() - started:.0f} s")
 
-    if start is not None:
-        study.enqueue_trial(start)
+    if start is not None and start.get("spiral_turns") == turns:
+        study.enqueue_trial({key: value for key, value in start.items() if key != "spiral_turns"})
     study.optimize(objective, n_trials=tpe_trials, n_jobs=1, callbacks=[report], catch=())
     for _ in range(trials - tpe_trials):
-        study.enqueue_trial(step_from(evaluations[incumbent(evaluations)].sizes, inputs, stepper))
+        study.enqueue_trial({key: value for key, value in
+                             step_from(evaluations[incumbent(evaluations)].sizes, inputs, stepper).items()
+                             if key != "spiral_turns"})
         study.optimize(objective, n_trials=1, n_jobs=1, callbacks=[report], catch=())
     name = (f"optuna {optuna.__version__} TPESampler (multivariate, seed {inputs.seed}) for {tpe_trials} trials, "
             f"then {trials - tpe_trials} trials that each step from the least feasible area so far, or from the "
             f"least violation while none is feasible (one to three variables, continuous ones by "
             f"{REFINE_SIGMA * 100:g} percent rms, seed {inputs.seed}), one job")
-    return Search(evaluations, time.monotonic() - started, name)
+    return Search(evaluations, time.monotonic() - started, name, turns)
+
+
+def axes_of(inputs):
+    """The descent's variables: the tables' axes as choices, the rest on their integer or grid steps."""
+    ranges, steps = inputs.ranges, inputs.steps
+    axes = []
+    for key in VARIABLES:
+        axis = key.split("_", 1)[1]
+        if axis in ("finger_width_um", "length_um"):
+            axes.append(descent.Axis(key, choices=tuple(ranges[axis])))
+        elif key in ("m1_fingers", "m3_fingers", "spiral_turns"):
+            axes.append(descent.Axis(key, *ranges[key]))
+        else:
+            step = steps["ohms"] if key.endswith("_ohms") else (
+                steps["resistor_width_um"] if key.startswith("r") else steps[key])
+            axes.append(descent.Axis(key, *ranges[key], step=step))
+    return axes
+
+
+def study_of(inputs, turns, tables, wiring_path, measured, extra, start):
+    """One turn count's study in a worker of its own."""
+    evaluator = Evaluator(inputs, tables, wiring_path, measured, extra)
+    return search(inputs, evaluator, turns, progress=lambda line: print(line, flush=True), start=start)
+
+
+def descent_of(inputs, choices, tables, wiring_path, measured, extra):
+    """One descent in a worker of its own, from the best of the choices with Magic's reading. Its trials all
+    take Magic's reading, because a margin that switches to another capacitance where it crosses zero stalls
+    the descent just short of a feasible design."""
+    evaluator = Evaluator(inputs, tables, wiring_path, measured, extra, magic=True)
+    started = time.monotonic()
+    judged = [evaluator(sizes) for sizes in choices]
+    best = max(range(len(judged)), key=lambda index: (descent.margin_of(judged[index]), -index))
+    found = descent.descend(choices[best], evaluator, axes_of(inputs), inputs.descent_cap - len(choices) + 1,
+                            inputs.descent_step_um)
+    found.evaluations = [item for index, item in enumerate(judged) if index != best] + found.evaluations
+    found.chosen = best
+    found.seconds = time.monotonic() - started
+    return found
+
+
+@dataclasses.dataclass
+class Start:
+    turns: int
+    index: int  # of the study's trial that the descent started from
+    feasible: bool
+    choices: tuple = ()  # the study's trials that the descent chose among
+
+
+@dataclasses.dataclass
+class Exploration:
+    """Both stages of one search: the studies, the descents from their best trials, and every evaluation."""
+    studies: list
+    starts: list
+    descents: list
+    seconds: dict  # stage: wall seconds
+    workers: int
+
+    @functools.cached_property
+    def evaluations(self):
+        return [item for found in self.studies for item in found.evaluations] + \
+            [item for found in self.descents for item in found.evaluations]
+
+    @property
+    def sampler(self):
+        return self.studies[0].sampler if self.studies else "none"
+
+
+# trials of least violation that a study with no feasible trial offers its descent
+START_CHOICES = 8
+
+
+def study_start(found, count=START_CHOICES):
+    """The descent's choices in one study: its least feasible area, or its trials of least summed violation
+    where none is feasible, because the study judged those with the model's capacitance and the descent
+    judges them again with Magic's."""
+    modelled = [index for index, item in enumerate(found.evaluations) if item.error is None]
+    if not modelled:
+        return None
+    index = incumbent(found.evaluations)
+    if found.evaluations[index].feasible:
+        return Start(found.turns, index, True, (index,))
+    order = sorted(modelled, key=lambda item: (sum(max(value, 0) for value in found.evaluations[item].constraints.values()),
+                                               item))
+    return Start(found.turns, index, False, tuple(order[:count]))
+
+
+def explore(inputs, tables, wiring_path, workers, measured=None, extra=None, start=None, progress=print):
+    """The studies of every turn count, then a descent from each study's best trial, one a worker."""
+    context = multiprocessing.get_context("spawn")
+    low, high = inputs.ranges["spiral_turns"]
+    turns = list(range(low, high + 1))
+    seconds = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        started = time.monotonic()
+        count = len(turns)
+        studies = list(pool.map(study_of, [inputs] * count, turns, [tables] * count, [wiring_path] * count,
+                                [measured] * count, [extra] * count, [start] * count))
+        seconds["studies"] = time.monotonic() - started
+        starts = [found for found in (study_start(study) for study in studies) if found is not None]
+        for study in studies:
+            feasible = [item.area_um2 for item in study.evaluations if item.feasible]
+            progress(f"size: study of {study.turns} turns: " + (f"least feasible area {min(feasible):,.0f} um2"
+                                                                  if feasible else "no feasible trial"))
+        started = time.monotonic()
+        choices = [[studies[turns.index(item.turns)].evaluations[index].sizes for index in item.choices]
+                   for item in starts]
+        count = len(choices)
+        descents = list(pool.map(descent_of, [inputs] * count, choices, [tables] * count, [wiring_path] * count,
+                                 [measured] * count, [extra] * count))
+        seconds["descents"] = time.monotonic() - started
+        for item, found in zip(starts, descents):
+            item.index = item.choices[found.chosen]
+    for item, found in zip(starts, descents):
+        area_words = f"{found.area_um2:,.0f} um2" if found.kept is not None else "no feasible design"
+        progress(f"size: descent from the study of {item.turns} turns: {area_words}, "
+                 f"{len(found.evaluations)} evaluations; {found.stop}")
+    return Exploration(studies, starts, descents, seconds, workers)
 
 
 def best(evaluations, count):
@@ -870,6 +1011,39 @@ def _spiral_words(table):
     return f"{table['turns']}, {table['width_um']:g} um, {table['space_um']:g} um, {table['outer_um']:g} um"
 
 
+@dataclasses.dataclass(frozen=True)
+class Outcome:
+    """What one study or one descent found: its least feasible area, or None where it found no feasible design."""
+    label: str
+    area_um2: float | None
+    evaluations: int
+    seconds: float
+
+
+def study_outcome(found):
+    feasible = [item.area_um2 for item in found.evaluations if item.feasible]
+    return Outcome(f"{found.turns} turns", min(feasible) if feasible else None, len(found.evaluations),
+                   found.seconds)
+
+
+def descent_outcome(start, found):
+    return Outcome(f"from the study of {start.turns} turns", found.area_um2 if found.kept is not None else None,
+                   len(found.evaluations), found.seconds)
+
+
+def least_of(outcomes):
+    """The outcome of least area, the earlier of equal ones; None where none found a feasible design."""
+    found = [(item.area_um2, index) for index, item in enumerate(outcomes) if item.area_um2 is not None]
+    for area_um2, _ in found:
+        if not math.isfinite(area_um2) or area_um2 <= 0:
+            raise SizingError(f"an outcome's area of {area_um2} um2 is not a positive number")
+    return outcomes[min(found)[1]] if found else None
+
+
+def _area_words(outcome):
+    return f"{outcome.area_um2:,.0f}" if outcome.area_um2 is not None else "no feasible design"
+
+
 def search_lines(found, inputs):
     evaluations = found.evaluations
     feasible = sum(1 for item in evaluations if item.feasible)
@@ -881,13 +1055,47 @@ def search_lines(found, inputs):
             for key, value in item.constraints.items():
                 if value > 0:
                     missed[key] = missed.get(key, 0) + 1
-    lines = [f"The search was {found.sampler}. It took {found.seconds:.0f} s for {len(evaluations):,} trials: "
-             f"{feasible} met every constraint, {len(evaluations) - feasible - refused - unmodelled} missed at "
-             f"least one, {refused} asked for a spiral or resistor that the generator refuses, and {unmodelled} "
-             "had a bias point outside the tables. A trial that misses carries its violation as its constraint "
-             "values, and one that cannot be drawn or modelled fails and carries no area."]
+    studies = [study_outcome(study) for study in found.studies]
+    lines = [f"The search ran in two stages on {found.workers} workers. The first is one study for each turn "
+             f"count, {inputs.study_trials:,} trials each: {found.sampler}. It took {found.seconds['studies']:.0f} "
+             "s of wall time.", "",
+             "| Turns | Trials | Feasible | Least feasible area (um2) | Seconds |", "|---|---|---|---|---|"]
+    for study, outcome in zip(found.studies, studies):
+        count = sum(1 for item in study.evaluations if item.feasible)
+        lines.append(f"| {study.turns} | {outcome.evaluations:,} | {count} | {_area_words(outcome)} | "
+                     f"{outcome.seconds:.0f} |")
+    lines += ["", f"The second stage descends from the least feasible area of each study, or from its least "
+              "violation where it has none. The spiral's d_out is stepped down on its grid, first by "
+              f"{inputs.descent_step_um:g} um and by half as much after each level where no feasible design is "
+              "found. At each level the other variables are re-solved for the largest worst-case margin, by "
+              "linear programming over the constraints' slopes inside a trust region of "
+              f"{descent.RADIUS[0]:g} to {descent.RADIUS[2]:g} of each range, and by single steps to the best "
+              "neighbour where those stall, until every constraint keeps "
+              f"{descent.ENOUGH * 100:g} percent or nothing gains. An infeasible start is first re-solved with d_out "
+              "free. At the least d_out the area is trimmed by steps that keep every constraint (relative steps of "
+              f"{', '.join(f'{scale:g}' for scale in descent.SCALES)}). Every descent trial takes Magic's reading of "
+              f"its drawn spiral. A descent makes at most {inputs.descent_cap:,} evaluations. The descents took "
+              f"{found.seconds['descents']:.0f} s of wall time.", "",
+              "| Start | Start trial | Start area (um2) | Levels | Least d_out (um) | Area (um2) | Evaluations | "
+              "Seconds | End |", "|---|---|---|---|---|---|---|---|---|"]
+    for start, run in zip(found.starts, found.descents):
+        study = next(item for item in found.studies if item.turns == start.turns)
+        first = study.evaluations[start.index]
+        outcome = descent_outcome(start, run)
+        outer = f"{run.kept.sizes[descent.OUTER]:g}" if run.kept is not None else "none"
+        lines.append(f"| {start.turns} turns, {'feasible' if start.feasible else 'least violation'} | "
+                     f"{start.index} | {first.area_um2:,.0f} | {len(run.levels)} | {outer} | "
+                     f"{_area_words(outcome)} | {outcome.evaluations:,} | {outcome.seconds:.0f} | {run.stop} |")
+    least = least_of([descent_outcome(start, run) for start, run in zip(found.starts, found.descents)] + studies)
+    lines += ["", f"Of {len(evaluations):,} evaluations in both stages, {feasible} met every constraint, "
+              f"{len(evaluations) - feasible - refused - unmodelled} missed at least one, {refused} asked for a "
+              f"spiral or resistor that the generator refuses, and {unmodelled} had a bias point outside the "
+              "tables. A trial that misses carries its violation as its constraint values, and one that cannot be "
+              "drawn or modelled fails and carries no area. "
+              + (f"The least feasible area is {least.area_um2:,.0f} um2, {least.label}." if least else
+                 "No evaluation met every constraint.")]
     if missed:
-        lines += ["", "| Constraint | Trials that missed it |", "|---|---|"]
+        lines += ["", "| Constraint | Evaluations that missed it |", "|---|---|"]
         lines += [f"| {TITLES.get(key, key)} | {count} |" for key, count in
                   sorted(missed.items(), key=lambda item: -item[1])]
     return lines
@@ -1030,6 +1238,10 @@ def kept_lines(sizing_round, inputs, previous):
     lines += ["", "Its worst point of each row over the cube, fast model, every spiral reading:", ""]
     lines += sizing_round.cube_lines
     lines += ["", "### Bounds of the range", ""] + bound_lines(inputs, evaluation.sizes)
+    lines += ["", "### The spiral's marker", "",
+              "The marker sets most of the block's area, so every micrometre that it adds around the kept "
+              "spiral is listed with its rule or reason (`python -m cicala.layout.spiral --overheads`).", ""]
+    lines += drawing.overhead_lines(drawing.geometry_of(evaluation.record["spiral"], inputs.path))
     return lines
 
 
@@ -1038,10 +1250,12 @@ def report(inputs, evaluator, rounds, command, provenance, timings, record, prev
              f"# Sizing of {inputs.name}",
              "",
              "`cicala.optimise` looks for the least-area tia that meets the specification at every member of the "
-             "corner set, each at the three readings of the spiral. optuna proposes sizes, the fast model "
-             "(doc/fastmodel.md) gives each trial's figures at all members in one solve, and the area is the "
-             "estimate of the top cell's bounding box from the generator's marker and the core's placement "
-             "(`cicala.area`). The best feasible trials that also pass every point of the cube in the fast model "
+             "corner set, each at the three readings of the spiral. The fast model (doc/fastmodel.md) gives a "
+             "design's figures at all members in one solve, and the area is the estimate of the top cell's "
+             "bounding box from the generator's marker and the core's placement (`cicala.area`). The search runs "
+             "in two stages: an optuna study for each turn count, then a deterministic descent of the spiral's "
+             "d_out from the best trial of each study. The best feasible designs that also pass every point of "
+             "the cube in the fast model "
              "are then drawn, extracted by Magic through `signoff extract`, composed with the spiral model, and "
              "run with `signoff sim` at every member, with 40 mismatch samples at the cases of sign-off's "
              "mismatch rows. The smallest one that meets every row, with its guard band at the specification's "
@@ -1066,9 +1280,12 @@ def report(inputs, evaluator, rounds, command, provenance, timings, record, prev
 
     lines += ["", "## Run", "",
               f"Commit {provenance[0]}, {provenance[1]}, `{command}`. Tables {inputs_tables(evaluator)}, wiring "
-              f"estimate {evaluator.wiring.source().replace(str(ROOT) + '/', '')}. In the search the fast spiral "
-              "first takes the model's own capacitance, the least that it can read; a trial that then meets every "
-              "constraint is solved again with Magic's reading of its drawn spiral.", "",
+              f"estimate {evaluator.wiring.source().replace(str(ROOT) + '/', '')}. In the studies the fast spiral "
+              "first takes the estimate of Magic's capacitance from the drawn TopMetal2 "
+              f"({SHUNT_ESTIMATE}, {100 * evaluator.estimate.rms:.1f} percent rms and "
+              f"{100 * evaluator.estimate.worst:.1f} percent at worst on spirals held out of its fit), and a trial "
+              "that then meets every constraint is solved again with Magic's reading of its drawn spiral. The "
+              "descents take Magic's reading at every trial.", "",
               "| Step | Seconds |", "|---|---|"]
     lines += [f"| {step} | {seconds:.0f} |" for step, seconds in timings.items()]
     return "\n".join(lines) + "\n"
@@ -1189,8 +1406,10 @@ def size(inputs, options, build, header, progress=print, start=None):
     evaluator = Evaluator(inputs, options.tables, options.wiring)
     rounds = []
     for number in range(1, ROUNDS + 1):
-        progress(f"size: round {number}, {inputs.trials} trials, target {inputs.bandwidth_ghz:g} GHz")
-        found = search(inputs, evaluator, progress=progress, start=start)
+        progress(f"size: round {number}, {inputs.study_trials} trials a turn count, target "
+                 f"{inputs.bandwidth_ghz:g} GHz")
+        found = explore(inputs, options.tables, options.wiring, options.workers, evaluator.rooms, evaluator.extra,
+                        start, progress)
         picks, rejected = pick_candidates(found.evaluations, inputs.candidates,
                                           lambda item: cube_misses_of(evaluator, item.record))
         sizing_round = Round(number, evaluator, found, picks, rejected)
@@ -1276,7 +1495,8 @@ def main(argv=None):
         rounds = size(inputs, options, build, header, progress=lambda line: print(line, flush=True), start=start)
         timings["whole sizing"] = time.monotonic() - started
         for sizing_round in rounds:
-            timings[f"round {sizing_round.number}, trials"] = sizing_round.found.seconds
+            timings[f"round {sizing_round.number}, studies"] = sizing_round.found.seconds["studies"]
+            timings[f"round {sizing_round.number}, descents"] = sizing_round.found.seconds["descents"]
             timings[f"round {sizing_round.number}, candidates"] = sum(result.seconds for result in sizing_round.results)
         last = rounds[-1]
         if options.doc:

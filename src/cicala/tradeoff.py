@@ -2,10 +2,8 @@
 designs' worst figures over the corner set from their extracted runs."""
 
 import argparse
-import concurrent.futures
 import dataclasses
 import math
-import multiprocessing
 import os
 import sys
 import time
@@ -152,14 +150,14 @@ def binding_words(figures, constraints, evaluator):
     return words
 
 
-def search_at(inputs_path, target_ghz, tables, wiring_path):
-    """The search of one configuration at one target, in a worker of its own."""
+def search_at(inputs_path, target_ghz, tables, wiring_path, workers):
+    """Both stages of the search of one configuration at one target, on the workers."""
     started = time.monotonic()
     inputs = optimise.load_inputs(optimise.project_path(inputs_path), target_ghz)
-    evaluator = optimise.Evaluator(inputs, tables, wiring_path)
     tag = stem(inputs.name, target_ghz)
     try:
-        found = optimise.search(inputs, evaluator, progress=lambda line: print(f"{tag}: {line}", flush=True))
+        found = optimise.explore(inputs, tables, wiring_path, workers,
+                                 progress=lambda line: print(f"{tag}: {line}", flush=True))
     except optimise.SizingError as error:
         return Searched(inputs_path, target_ghz, inputs.name, inputs.photodiode_ff, 0, 0,
                         time.monotonic() - started, [], error=str(error))
@@ -167,7 +165,7 @@ def search_at(inputs_path, target_ghz, tables, wiring_path):
     trials = [Trial(target_ghz, index, item.record, item.area_um2, item.figures, item.constraints, item.sizes)
               for index, item in enumerate(evaluations) if item.error is None]
     return Searched(inputs_path, target_ghz, inputs.name, inputs.photodiode_ff, len(evaluations),
-                    sum(1 for item in evaluations if item.feasible), found.seconds, trials)
+                    sum(1 for item in evaluations if item.feasible), time.monotonic() - started, trials)
 
 
 # rows
@@ -413,11 +411,10 @@ def main(argv=None):
                                 "run at one")
         provenance = crossings.provenance()
 
-        context = multiprocessing.get_context("spawn")
+        # one search at a time, each with its studies and descents on every worker
         jobs = list(evaluators)
-        with concurrent.futures.ProcessPoolExecutor(max_workers=options.workers, mp_context=context) as pool:
-            searches = list(pool.map(search_at, [path for path, _ in jobs], [target for _, target in jobs],
-                                     [options.tables] * len(jobs), [options.wiring] * len(jobs)))
+        searches = [search_at(path, target, options.tables, options.wiring, options.workers)
+                    for path, target in jobs]
 
         # every target of a photodiode reads the trials of all its searches
         choices = {}
