@@ -68,7 +68,7 @@ gmid: setup
 
 # the main job: the least-area sizing of DESIGN, its best five candidates drawn, extracted and
 # simulated at every member of the corner set, the record and its report written
-SIZE_WORKERS ?= 2
+SIZE_WORKERS ?= 4
 # tia150's candidates also measure the rooms for mismatch that every configuration's next sizing reads
 ifeq ($(DESIGN),tia150)
 SIZING_DOC ?= doc/sizing.md

@@ -57,8 +57,24 @@ def test_an_infeasible_start_is_resolved_with_the_outer_diameter_free():
         return found
 
     found = descent.descend({"spiral_outer_um": 118.0, "fingers": 20}, resonant, AXES, cap=400, first_step_um=16.0)
-    assert not found.levels[0].feasible
+    assert not found.evaluations[0].feasible and found.evaluations[0].sizes["spiral_outer_um"] == 118.0
     assert found.kept.sizes["spiral_outer_um"] == 90.0
+
+
+def test_a_level_holds_only_where_the_deciding_reading_holds():
+    # the cheap reading needs 2 um less than the toy, so it would stop at 88 um
+    def cheap(sizes):
+        found = toy(sizes)
+        found.constraints["reach"] -= 0.02
+        return found
+
+    calibrated = []
+    found = descent.descend({"spiral_outer_um": 120.0, "fingers": 15}, cheap, AXES, cap=400, first_step_um=16.0,
+                            calibrate=calibrated.append, verify=toy)
+    assert found.kept.sizes["spiral_outer_um"] == 90.0
+    assert found.kept.constraints["reach"] == pytest.approx(0.0)
+    # once at every level and once before the trim
+    assert len(calibrated) == len(found.levels) + 1
 
 
 def test_no_feasible_design_is_reported_without_an_area():

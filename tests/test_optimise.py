@@ -149,8 +149,8 @@ def test_a_range_outside_the_generator_is_refused(tmp_path, old, new, words):
         optimise.load_inputs(edited(tmp_path, old, new))
 
 
-@pytest.mark.parametrize("old", ["seed = 20261225\n", "photodiode_ff = 150\n", "study_refine = 300\n",
-                                 "descent_cap = 600\n", "descent_step_um = 16.0\n",
+@pytest.mark.parametrize("old", ["seed = 20261225\n", "photodiode_ff = 150\n", "study_refine = 200\n",
+                                 "descent_cap = 1000\n", "descent_step_um = 16.0\n",
                                  "[guard]\nbandwidth = { relative = 0.10 }\n"])
 def test_a_missing_input_is_refused(tmp_path, old):
     with pytest.raises(optimise.SizingError, match="has no"):
@@ -205,8 +205,8 @@ def test_a_short_sizing_meets_its_own_fast_model(inputs, evaluator):
                             progress=lambda line: None)
     start = optimise.study_start(found)
     assert start is not None, "no trial of the short study could be modelled"
-    ran = descent.descend(found.evaluations[start.index].sizes, evaluator, optimise.axes_of(inputs),
-                          inputs.descent_cap, inputs.descent_step_um)
+    ran = optimise.descent_of(inputs, [found.evaluations[index].sizes for index in start.choices], optimise.TABLES,
+                              optimise.WIRING, None, None)
     assert ran.kept is not None, f"no feasible design in the short sizing: {ran.stop}"
     again = evaluator(ran.kept.sizes)
     for figure, limit in evaluator.bounds.items():
@@ -259,8 +259,7 @@ STARTS = ROOT / "tests" / "cases" / "descent_starts.toml"
 
 def descended(sizes):
     inputs = optimise.load_inputs(INPUTS)
-    ran = descent.descend(sizes, optimise.Evaluator(inputs), optimise.axes_of(inputs), inputs.descent_cap,
-                          inputs.descent_step_um)
+    ran = optimise.descent_of(inputs, [sizes], optimise.TABLES, optimise.WIRING, None, None)
     return ran.area_um2 if ran.kept is not None else math.inf, ran.stop
 
 

@@ -211,8 +211,10 @@ def resolve(start, axes, runner, enough=ENOUGH):
     if best is None or best.error is not None:
         return best
     ranged = [axis for axis in axes if axis.choices is None and axis.name != TURNS]
-    # the turns first, since they move the inductance most
-    discrete = sorted((axis for axis in axes if axis not in ranged), key=lambda axis: axis.name != TURNS)
+    # The turns first, since they move the inductance most. The lengths stay out, because a longer gate only
+    # slows the block and each neighbour costs a dozen evaluations or more; the single steps still try them.
+    discrete = sorted((axis for axis in axes if axis not in ranged and not axis.name.endswith("length_um")),
+                      key=lambda axis: axis.name != TURNS)
     while margin_of(best) < enough and not runner.spent:
         best = linear_steps(best, ranged, runner, enough)
         if margin_of(best) >= enough or runner.spent:
@@ -265,9 +267,13 @@ class Descent:
         return self.kept.area_um2 if self.kept is not None else math.nan
 
 
-def descend(start, evaluate, axes, cap, first_step_um):
+def descend(start, evaluate, axes, cap, first_step_um, calibrate=None, verify=None):
     """Step d_out down from start, halving the step at each level where no feasible design is found, until the
-    step is under the grid, then trim the area there. axes holds every variable, d_out among them."""
+    step is under the grid, then trim the area there. axes holds every variable, d_out among them.
+
+    evaluate may be a cheaper reading than the one that decides: calibrate(sizes) then fits it at the start of
+    each level, and verify(sizes) judges a level's result, and the trimmed design, with the deciding reading.
+    Each verification counts against the cap."""
     outer = next((axis for axis in axes if axis.name == OUTER), None)
     if outer is None:
         raise DescentError(f"the axes hold no {OUTER}")
@@ -277,28 +283,34 @@ def descend(start, evaluate, axes, cap, first_step_um):
     runner = Runner(evaluate, cap)
     levels = []
 
-    def level(sizes):
-        found = resolve(sizes, others, runner)
+    def checked(found):
+        if found is None or verify is None or not found.feasible:
+            return found
+        judged = verify(dict(found.sizes))
+        runner.evaluations.append(judged)
+        return judged
+
+    def level(sizes, free=False):
+        if calibrate is not None:
+            calibrate(dict(sizes))
+            # the designs seen so far were read with the old calibration
+            runner.seen = {}
+        found = checked(resolve(sizes, axes if free else others, runner))
         if found is not None:
             levels.append(Level(found.sizes[OUTER], margin_of(found), found.feasible))
         return found
 
-    current = level(dict(start))
-    if current is None:
-        return Descent(dict(start), runner.evaluations, levels, None, "the cap was spent before the start")
-
     # An infeasible start is re-solved with d_out free, because a smaller spiral can hold where a larger one
     # misses (the self-resonance).
+    first = runner(dict(start))
+    current = level(dict(start), free=not first.feasible) if first is not None else None
+    if current is None:
+        return Descent(dict(start), runner.evaluations, levels, None, "the cap was spent before the start")
     if not current.feasible:
-        current = resolve(current.sizes, axes, runner)
-        if current is not None:
-            levels.append(Level(current.sizes[OUTER], margin_of(current), current.feasible))
-        if current is None or not current.feasible:
-            return Descent(dict(start), runner.evaluations, levels, None,
-                           "no feasible design near the start, with d_out free")
+        return Descent(dict(start), runner.evaluations, levels, None,
+                       "no feasible design near the start, with d_out free")
 
     step = first_step_um
-    # descend
     stop = f"the step fell under the grid of {outer.step:g} um"
     while step >= outer.step:
         lower = outer.snap(current.sizes[OUTER] - step)
@@ -313,5 +325,12 @@ def descend(start, evaluate, axes, cap, first_step_um):
             current = found
         else:
             step = math.floor(step / 2 / outer.step) * outer.step
+
+    if calibrate is not None:
+        calibrate(dict(current.sizes))
+        runner.seen = {}
     kept = trim(current, others, runner)
+    if kept is not current:
+        judged = checked(kept)
+        kept = judged if judged is not None and judged.feasible else current
     return Descent(dict(start), runner.evaluations, levels, kept, stop)

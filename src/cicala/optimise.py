@@ -449,8 +449,11 @@ class Evaluator:
 
     def __init__(self, inputs, tables=TABLES, wiring_path=WIRING, measured=None, extra=None, magic=False):
         self.inputs = inputs
-        # every trial with Magic's reading of its drawn spiral, not only those that hold with the model's
+        # every trial with Magic's reading of its drawn spiral, not only those that hold with the estimate
         self.magic = magic
+        # Magic's reading over the estimate at a spiral that a descent calibrated, or None; while it is
+        # set every trial takes the estimate times this and no Magic run
+        self.scale = None
         # more room where an earlier round's fast model read a member too well, {(member, figure): amount}
         self.extra = dict(extra or {})
         self.cases = candidates.MISMATCH_CASES
@@ -530,8 +533,13 @@ class Evaluator:
             # only a trial that holds with it pays the 0.4 s of a Magic run of its drawn spiral.
             circuit = fastmodel.prepare(design, self.members, self.tables, self.wiring, self.kit, self.cache,
                                         magic_estimate=self.estimate)
+            if self.scale is not None and not self.magic:
+                model = circuit.spiral.model
+                circuit = dataclasses.replace(circuit, spiral=fastmodel.Spiral(
+                    dataclasses.replace(model, magic_f=self.scale * model.magic_f)))
             figures, _ = fastmodel.solve(circuit, self.inputs.bandwidth_ghz * 1e9)
-            if self.magic or all(value <= 0 for value in self.constraints_of(figures).values()):
+            if self.magic or (self.scale is None and
+                              all(value <= 0 for value in self.constraints_of(figures).values())):
                 self.magic_runs += 1
                 circuit = fastmodel.prepare(design, self.members, self.tables, self.wiring, self.kit, self.cache)
                 figures, _ = fastmodel.solve(circuit, self.inputs.bandwidth_ghz * 1e9)
@@ -554,6 +562,31 @@ class Evaluator:
             shortest = self.shortest_um
             found.constraints[f"{name}.length_um"] = (shortest - design.resistors[name].length_um) / shortest
         return found
+
+    def calibrate(self, sizes):
+        """Scale the estimate to Magic's reading of this design's spiral, for the trials that follow; returns
+        the scale, or None where the spiral cannot be drawn and read."""
+        try:
+            design = design_of(record_of(self.inputs, sizes), self.inputs.path, self.rppd)
+            estimated = fastmodel.prepare(design, self.members, self.tables, self.wiring, self.kit, self.cache,
+                                          magic_estimate=self.estimate).spiral.model.magic_f
+            read = fastmodel.prepare(design, self.members, self.tables, self.wiring, self.kit,
+                                     self.cache).spiral.model.magic_f
+        except (DesignError, ValueError, fastmodel.FastModelError):
+            self.scale = None
+            return None
+        self.magic_runs += 1
+        self.scale = read / estimated
+        return self.scale
+
+    def verified(self, sizes):
+        """The design judged with Magic's reading of its own spiral."""
+        scale, magic = self.scale, self.magic
+        self.magic = True
+        try:
+            return self(sizes)
+        finally:
+            self.scale, self.magic = scale, magic
 
 
 # search
@@ -691,15 +724,15 @@ def study_of(inputs, turns, tables, wiring_path, measured, extra, start):
 
 
 def descent_of(inputs, choices, tables, wiring_path, measured, extra):
-    """One descent in a worker of its own, from the best of the choices with Magic's reading. Its trials all
-    take Magic's reading, because a margin that switches to another capacitance where it crosses zero stalls
-    the descent just short of a feasible design."""
-    evaluator = Evaluator(inputs, tables, wiring_path, measured, extra, magic=True)
+    """One descent in a worker of its own, from the best of the choices with Magic's reading. Within a level
+    its trials take the estimate scaled to Magic's reading at the level's start, so that the margin does not
+    switch to another capacitance where it crosses zero, and a level's result is judged with Magic's own."""
+    evaluator = Evaluator(inputs, tables, wiring_path, measured, extra)
     started = time.monotonic()
-    judged = [evaluator(sizes) for sizes in choices]
+    judged = [evaluator.verified(sizes) for sizes in choices]
     best = max(range(len(judged)), key=lambda index: (descent.margin_of(judged[index]), -index))
     found = descent.descend(choices[best], evaluator, axes_of(inputs), inputs.descent_cap - len(choices) + 1,
-                            inputs.descent_step_um)
+                            inputs.descent_step_um, calibrate=evaluator.calibrate, verify=evaluator.verified)
     found.evaluations = [item for index, item in enumerate(judged) if index != best] + found.evaluations
     found.chosen = best
     found.seconds = time.monotonic() - started
