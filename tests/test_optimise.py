@@ -617,3 +617,10 @@ def test_a_study_with_no_feasible_trial_is_reported_as_such(inputs):
     assert "no feasible design" in row and "40,000" not in row
     assert next(line for line in lines if line.startswith("| 4 |")).split("|")[4].strip() == "30,500"
     assert any("The least feasible area is 30,500 um2" in line for line in lines)
+
+
+def test_the_seed_spread_section_is_carried_and_nothing_else():
+    text = "# Sizing\n\n## Inputs\n\nold\n\n## Seed spread\n\n| Seed | Kept area (um2) |\n| 1 | 30,100 |\n\n## Run\n\nx\n"
+    assert optimise.section_of(text, optimise.SEED_SPREAD) == ["## Seed spread", "", "| Seed | Kept area (um2) |",
+                                                               "| 1 | 30,100 |", ""]
+    assert optimise.section_of("# Sizing\n\n## Inputs\n", optimise.SEED_SPREAD) == []

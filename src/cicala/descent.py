@@ -15,8 +15,8 @@ TURNS = "spiral_turns"
 SCALES = (0.12, 0.04, 0.01)
 # the trust region of the linear steps, least, first and greatest, as a fraction of each range
 RADIUS = (0.004, 0.1, 0.3)
-# the step that measures a slope, as a fraction of the range
-PROBE = 0.02
+# the steps that measure a slope, as a fraction of the range, the finer one where the coarse one stalls
+PROBES = (0.02, 0.004)
 # slope measurements that a discrete neighbour gets before it is judged
 DISCRETE_ROUNDS = 3
 # a re-solve stops once every constraint keeps this much, as a fraction of its limit
@@ -96,10 +96,11 @@ def _constraints(evaluation, keys):
     return np.array([evaluation.constraints[key] for key in keys], float)
 
 
-def slopes(best, axes, runner):
-    """Each constraint's slope along each axis over the axis' whole range, by a forward step of a fiftieth of
-    the range, or a backward one where the generator refuses the forward one, and the best of the probes;
-    None once the cap is spent."""
+def slopes(best, axes, runner, probe=None):
+    """Each constraint's slope along each axis over the axis' whole range, by a forward step of the probe's
+    fraction of the range, or a backward one where the generator refuses the forward one, and the best of the
+    probes; None once the cap is spent."""
+    probe = PROBES[0] if probe is None else probe
     keys = sorted(best.constraints)
     here = _constraints(best, keys)
     found = np.zeros((len(keys), len(axes)))
@@ -108,7 +109,7 @@ def slopes(best, axes, runner):
         value = best.sizes[axis.name]
         span = axis.high - axis.low
         for sense in (1, -1):
-            moved = axis.snap(value + sense * max(span * PROBE, axis.step or 1))
+            moved = axis.snap(value + sense * max(span * probe, axis.step or 1))
             if moved == value:
                 continue
             trial = runner(dict(best.sizes, **{axis.name: moved}))
@@ -142,11 +143,17 @@ def linear_step(best, axes, keys, gradient, radius):
 
 def linear_steps(best, axes, runner, enough, rounds=None):
     """Sequential linear programming with a trust region over the axes with a range, from best, for at most
-    rounds measurements of the slopes where rounds is given."""
-    radius = RADIUS[1]
-    while radius >= RADIUS[0] and margin_of(best) < enough and not runner.spent and rounds != 0:
+    rounds measurements of the slopes where rounds is given. Where the region shrinks to nothing, the slopes
+    are measured again by a finer probe, since near a balance of several constraints the coarse one misleads."""
+    radius, probes = RADIUS[1], list(PROBES)
+    while margin_of(best) < enough and not runner.spent and rounds != 0:
+        if radius < RADIUS[0]:
+            probes.pop(0)
+            if not probes:
+                break
+            radius = RADIUS[1] / 4
         rounds = None if rounds is None else rounds - 1
-        found = slopes(best, axes, runner)
+        found = slopes(best, axes, runner, probes[0])
         if found is None:
             break
         keys, gradient, probe = found

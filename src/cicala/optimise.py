@@ -1480,6 +1480,21 @@ def size(inputs, options, build, header, progress=print, start=None):
     return rounds
 
 
+# make benchmark's section of the sizing report, which a sizing carries over as it stands
+SEED_SPREAD = "## Seed spread"
+
+
+def section_of(text, heading):
+    """The lines of a report's section from its heading to the next heading of its level, or []."""
+    lines = text.split("\n")
+    if heading not in lines:
+        return []
+    start = lines.index(heading)
+    level = heading.split(" ")[0] + " "
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].startswith(level)), len(lines))
+    return lines[start:end]
+
+
 def previous_sizes(inputs, record):
     """The variables of the record that a sizing replaces, where they lie inside the range, or None."""
     path = project_path(record)
@@ -1533,8 +1548,10 @@ def main(argv=None):
             timings[f"round {sizing_round.number}, candidates"] = sum(result.seconds for result in sizing_round.results)
         last = rounds[-1]
         if options.doc:
-            project_path(options.doc).write_text(report(inputs, rounds[0].evaluator, rounds, command, provenance,
-                                                        timings, record, previous))
+            path = project_path(options.doc)
+            carried = section_of(path.read_text() if path.is_file() else "", SEED_SPREAD)
+            path.write_text(report(inputs, rounds[0].evaluator, rounds, command, provenance, timings, record,
+                                   previous) + ("\n" + "\n".join(carried) + "\n" if carried else ""))
         if options.rooms and last.results:
             measured = measured_drops(last.results)
             project_path(options.rooms).write_text(rooms.rooms_text(

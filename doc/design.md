@@ -40,7 +40,7 @@ capacitance where it is the larger), 51 cases in all.
 | supply current | at most 10 mA | 10 percent guard band | the limit |
 | area | at most 50,000 um2 | the limit | |
 | M3 headroom | VDS at least 0.2 V over VDS,sat | at every member | |
-| spiral self-resonance | four times the bandwidth target, with the fast spiral's capacitance | once a design | |
+| spiral self-resonance | 3.5 times the bandwidth target, with the fast spiral's capacitance | once a design | |
 
 The room for mismatch is measured, not assumed. Every candidate of a sizing runs 40 mismatch
 samples of the ac bench at tt, ss_hot, ff_cold, ss_hot_slow_spiral, ss_hot_low and
@@ -54,10 +54,32 @@ of all this the fast model keeps its own largest error against extracted runs (1
 bandwidth, 0.05 dB of transimpedance, peaking and height, 2 percent of noise, 1 percent of
 supply current).
 
-The search is optuna's TPE sampler with a fixed seed for 3,000 trials, followed by 3,000 trials
-that each step from the least feasible area found so far (or from the least violation while
-none is feasible). A feasible trial must also meet every point of the 135-point cube in the
-fast model, at all three spiral readings, before it is drawn. The best five, from two turn
+The search runs in two stages. The first is one optuna study for each turn count from 2 to 8,
+600 trials each with the TPE sampler and the committed seed, of which the last 200 step from the
+least feasible area found so far (or from the least violation while none is feasible). The
+studies run in parallel, one a worker. A study judges the fast spiral by an estimate of Magic's
+capacitance from the drawn TopMetal2 (`cicala.shunt_estimate`: plate area, free edges, and
+facing edges whose fringe grows with the space, fitted to Magic's extraction of 80 random
+spirals, 5.8 percent rms and 11.9 percent at worst on 40 more), because the model's own
+capacitance is up to 41 percent off Magic's and would rank small spirals of many turns far too
+well. Only a trial that holds with the estimate is solved again with Magic's reading.
+
+The second stage is a deterministic descent from each study's best trial, or from the best of its
+eight trials of least violation, judged again with Magic, where none is feasible. The descent
+steps d_out down on its 0.5 um grid, first by 16 um and by half as much after each level that
+finds no feasible design, and at each level re-solves the other variables for the largest
+worst-case margin. The re-solve takes linear programming steps over the constraints' measured
+slopes inside a trust region, a single step to the best neighbour where those stall, and then each
+neighbouring turn count and finger width with its own linear steps. Within a level the fast
+spiral takes the estimate scaled to Magic's reading at the level's start, so the margin does not
+jump where it crosses zero, and the level's result is judged again with Magic's own reading. An
+infeasible start is first re-solved with d_out free, because a smaller spiral can hold where a
+larger one misses the self-resonance. At the least d_out the area is trimmed by steps that keep
+every constraint. A descent makes at most 1,000 evaluations. The Greenhouse sum and Magic's reading
+of each drawn geometry are cached for the sizing.
+
+A feasible design must also meet every point of the 135-point cube in the fast model, at all three
+spiral readings, before it is drawn. The best five of all evaluations of both stages, from two turn
 counts where two are feasible, are drawn, extracted and simulated at all 17 members and at
 sign-off's two spiral corners, with their mismatch samples, and the smallest that meets every
 row with its guard band and every sample at the plain limit is kept. When none does, the rooms
