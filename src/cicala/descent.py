@@ -19,6 +19,9 @@ RADIUS = (0.004, 0.1, 0.3)
 PROBES = (0.02, 0.004)
 # slope measurements that a discrete neighbour gets before it is judged
 DISCRETE_ROUNDS = 3
+# the share of a descent's evaluations that one level may make: the start, re-solved with d_out free where
+# it misses, and each level after it
+LEVEL_SHARES = (0.4, 0.2)
 # a re-solve stops once every constraint keeps this much, as a fraction of its limit
 ENOUGH = 0.01
 # the least gain in margin that counts as a move
@@ -74,12 +77,18 @@ class Runner:
         if cap < 1:
             raise DescentError(f"a cap of {cap} evaluations")
         self.evaluate, self.cap = evaluate, cap
+        # the cap of the step under way, never over the whole cap
+        self.limit = cap
         self.seen = {}
         self.evaluations = []
 
+    def allow(self, share):
+        """Let the next step make at most this share of the whole cap."""
+        self.limit = min(self.cap, len(self.evaluations) + max(1, round(share * self.cap)))
+
     @property
     def spent(self):
-        return len(self.evaluations) >= self.cap
+        return len(self.evaluations) >= min(self.cap, self.limit)
 
     def __call__(self, sizes):
         key = tuple(sorted(sizes.items()))
@@ -196,17 +205,25 @@ def discrete_step(best, axes, ranged, runner, enough):
     gains; True where it moved. A discrete move alone seldom gains, because the ranged variables were balanced
     for the old value."""
     found = best
+    outer = next((axis for axis in ranged if axis.name == OUTER), None)
     for axis in axes:
         for value in axis.moves(best.sizes[axis.name], 0.0):
-            trial = runner(dict(best.sizes, **{axis.name: value}))
-            if trial is None:
-                return found, found is not best
-            if trial.error is None:
-                trial = linear_steps(trial, ranged, runner, enough, rounds=DISCRETE_ROUNDS)
-            if margin_of(trial) > margin_of(found) + GAIN:
-                found = trial
-            if runner.spent or margin_of(found) >= enough:
-                return found, found is not best
+            moves = [{axis.name: value}]
+            if axis.name == TURNS and outer is not None:
+                # With d_out free, another turn count is also tried at the d_out that keeps about the same
+                # inductance, which goes roughly as the turns to the power of 1.5 times d_out.
+                moves.insert(0, {axis.name: value, OUTER: outer.snap(best.sizes[OUTER] *
+                                                                    (best.sizes[TURNS] / value) ** 1.5)})
+            for move in moves:
+                trial = runner(dict(best.sizes, **move))
+                if trial is None:
+                    return found, found is not best
+                if trial.error is None:
+                    trial = linear_steps(trial, ranged, runner, enough, rounds=DISCRETE_ROUNDS)
+                if margin_of(trial) > margin_of(found) + GAIN:
+                    found = trial
+                if runner.spent or margin_of(found) >= enough:
+                    return found, found is not best
     return found, found is not best
 
 
@@ -302,7 +319,9 @@ def descend(start, evaluate, axes, cap, first_step_um, calibrate=None, verify=No
             calibrate(dict(sizes))
             # the designs seen so far were read with the old calibration
             runner.seen = {}
+        runner.allow(LEVEL_SHARES[0] if free else LEVEL_SHARES[1])
         found = checked(resolve(sizes, axes if free else others, runner))
+        runner.limit = runner.cap
         if found is not None:
             levels.append(Level(found.sizes[OUTER], margin_of(found), found.feasible))
         return found
@@ -323,6 +342,9 @@ def descend(start, evaluate, axes, cap, first_step_um, calibrate=None, verify=No
         lower = outer.snap(current.sizes[OUTER] - step)
         if lower >= current.sizes[OUTER]:
             stop = f"d_out reached the range's least {outer.low:g} um"
+            break
+        if len(runner.evaluations) >= runner.cap:
+            stop = "the cap was spent"
             break
         found = level(dict(current.sizes, **{OUTER: lower}))
         if found is None:

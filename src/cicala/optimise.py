@@ -1103,12 +1103,15 @@ def search_lines(found, inputs):
               "found. At each level the other variables are re-solved for the largest worst-case margin, by "
               "linear programming over the constraints' slopes inside a trust region of "
               f"{descent.RADIUS[0]:g} to {descent.RADIUS[2]:g} of each range, and by single steps to the best "
-              "neighbour where those stall, until every constraint keeps "
-              f"{descent.ENOUGH * 100:g} percent or nothing gains. An infeasible start is first re-solved with d_out "
-              "free. At the least d_out the area is trimmed by steps that keep every constraint (relative steps of "
-              f"{', '.join(f'{scale:g}' for scale in descent.SCALES)}). Every descent trial takes Magic's reading of "
-              f"its drawn spiral. A descent makes at most {inputs.descent_cap:,} evaluations. The descents took "
-              f"{found.seconds['descents']:.0f} s of wall time.", "",
+              "neighbour where those stall, and then each neighbouring turn count and finger width with its own "
+              f"linear steps, until every constraint keeps {descent.ENOUGH * 100:g} percent or nothing gains. An "
+              "infeasible start is first re-solved with d_out free. Within a level the fast spiral takes the "
+              "estimate of Magic's capacitance scaled to Magic's reading at the level's start, and the level's "
+              "result is judged again with Magic's own reading. At the least d_out the area is trimmed by steps "
+              f"that keep every constraint (relative steps of {', '.join(f'{scale:g}' for scale in descent.SCALES)})"
+              f". A descent makes at most {inputs.descent_cap:,} evaluations, of which the start may take "
+              f"{descent.LEVEL_SHARES[0] * 100:g} percent and each later level {descent.LEVEL_SHARES[1] * 100:g} "
+              f"percent. The descents took {found.seconds['descents']:.0f} s of wall time.", "",
               "| Start | Start trial | Start area (um2) | Levels | Least d_out (um) | Area (um2) | Evaluations | "
               "Seconds | End |", "|---|---|---|---|---|---|---|---|---|"]
     for start, run in zip(found.starts, found.descents):

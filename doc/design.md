@@ -70,12 +70,14 @@ steps d_out down on its 0.5 um grid, first by 16 um and by half as much after ea
 finds no feasible design, and at each level re-solves the other variables for the largest
 worst-case margin. The re-solve takes linear programming steps over the constraints' measured
 slopes inside a trust region, a single step to the best neighbour where those stall, and then each
-neighbouring turn count and finger width with its own linear steps. Within a level the fast
+neighbouring turn count and finger width with its own linear steps (with d_out free, another turn
+count is also tried at the d_out that keeps about the same inductance). Within a level the fast
 spiral takes the estimate scaled to Magic's reading at the level's start, so the margin does not
 jump where it crosses zero, and the level's result is judged again with Magic's own reading. An
 infeasible start is first re-solved with d_out free, because a smaller spiral can hold where a
 larger one misses the self-resonance. At the least d_out the area is trimmed by steps that keep
-every constraint. A descent makes at most 1,000 evaluations. The Greenhouse sum and Magic's reading
+every constraint. A descent makes at most 1,000 evaluations, of which the start may take 40
+percent and each later level 20 percent. The Greenhouse sum and Magic's reading
 of each drawn geometry are cached for the sizing.
 
 A feasible design must also meet every point of the 135-point cube in the fast model, at all three
