@@ -114,7 +114,13 @@ def main():
         tables_s = time.perf_counter() - start
         print(f"tables, {len(selection)} runs on {CORES} workers: {tables_s:.0f} s", flush=True)
 
+        # Every seed holds the rooms for mismatch as they stand now, though a make size alongside may write new ones.
+        rooms = folder / "rooms.toml"
+        rooms.write_text((PROJECT / "designs" / "tia150.rooms.toml").read_text())
         text = INPUTS.read_text()
+        if text.count('\nrooms = "designs/tia150.rooms.toml"\n') != 1:
+            raise BenchmarkError(f"{INPUTS} does not name designs/tia150.rooms.toml exactly once")
+        text = text.replace('\nrooms = "designs/tia150.rooms.toml"\n', f'\nrooms = "{rooms}"\n')
         for seed in SEEDS:
             inputs = folder / f"tia150_seed{seed}.toml"
             if text.count("\nseed = ") != 1:
