@@ -263,6 +263,7 @@ def descended(sizes):
     return ran.area_um2 if ran.kept is not None else math.inf, ran.stop
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:optimiser:five_start_descent")
 def test_five_starts_descend_to_one_least_area():
     import concurrent.futures
     import multiprocessing

@@ -1320,8 +1320,9 @@ def report(inputs, evaluator, rounds, command, provenance, timings, record, prev
               "first takes the estimate of Magic's capacitance from the drawn TopMetal2 "
               f"({SHUNT_ESTIMATE}, {100 * evaluator.estimate.rms:.1f} percent rms and "
               f"{100 * evaluator.estimate.worst:.1f} percent at worst on spirals held out of its fit), and a trial "
-              "that then meets every constraint is solved again with Magic's reading of its drawn spiral. The "
-              "descents take Magic's reading at every trial.", "",
+              "that then meets every constraint is solved again with Magic's reading of its drawn spiral. A "
+              "descent starts from Magic's reading; within a level its trials take the estimate scaled to Magic's "
+              "reading at the level's start, and the level's result is judged with Magic's own.", "",
               "| Step | Seconds |", "|---|---|"]
     lines += [f"| {step} | {seconds:.0f} |" for step, seconds in timings.items()]
     return "\n".join(lines) + "\n"

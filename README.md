@@ -15,8 +15,9 @@ over a slotted Metal1 ground shield.
 | VSS | ground | substrate, shield and every source |
 
 cicala sizes the block itself. The inputs (`designs/tia150.toml`: photodiode and load
-capacitance, bandwidth target, the range of every size, guard bands, seed and trial count) go
-to a least-area optimiser over a fast model of the circuit, and its best candidates are drawn,
+capacitance, bandwidth target, the range of every size, guard bands, seed, the trials of each
+turn count's study and the evaluations of each descent) go to a least-area optimiser over a fast
+model of the circuit, and its best candidates are drawn,
 extracted and simulated at every corner and crossing before one is kept in the design record
 `designs/tia150.sized.toml`. The schematics in `cells/` and every layout are generated from
 that record, so a change of size is a rebuild, never a redraw. The kit has no spiral-inductor model that we rely on, so cicala carries its
@@ -32,8 +33,10 @@ make pex             # Magic's extraction of tia_core and the composed netlist b
 make test            # the test command: pytest, the views, pex, then signoff run signoff/tia.toml
 ```
 
-`make size` builds the tables that it reads, runs the optimiser (`cicala.optimise`, a progress
-line every 250 trials), draws, extracts and simulates its best five candidates under
+`make size` builds the tables that it reads, runs the optimiser (`cicala.optimise`: one optuna
+study for each turn count and then a deterministic descent of the spiral's d_out from each study's
+best trial, on four workers, with a progress line every 250 trials), draws, extracts and simulates
+its best five candidates under
 `build/size/` with 40 mismatch samples at six cases, and writes `designs/tia150.sized.toml`,
 `doc/sizing.md` and the measured rooms for mismatch, `designs/tia150.rooms.toml`. `make size
 DESIGN=tia300` sizes the second configuration, a 300 fF photodiode with the same load and limits,
@@ -47,9 +50,13 @@ refreshes the committed schematics.
 `make schematics` copies rebuilt schematics and the spiral model into `cells/` and `models/`
 after a change of the record. `make model` prints L, R, Q and the self-resonance of the drawn
 spiral against frequency and plots them in `build/model/`, `make check-model` runs the spiral
-model's own tests, and `make benchmark` times the model, the Greenhouse check, the tables, the fast model and one whole sizing on two cores.
+model's own tests, and `make benchmark` times the model, the Greenhouse check, the tables and the
+fast model, and runs the whole sizing with five fixed seeds on four cores, writing their kept areas
+and times into the seed-spread section of `doc/sizing.md` (about an hour).
+`python -m cicala.shunt_estimate designs/shunt_estimate.toml` fits again the estimate of Magic's
+spiral capacitance that the optimiser's studies take.
 `make rules` runs the own layout rules (ground shield, LU.b, wide-line spacing) on `tia` and the
-range's corner spirals and writes a report a layout to `build/rules/`; CI runs it.
+range's corner spirals and writes one report a layout to `build/rules/`; CI runs it.
 `make greenhouse` draws the 72 points of the Greenhouse sweep, reads each back from its GDS,
 sums it by the Greenhouse method and writes `doc/greenhouse.md`. `make spirals` draws nine
 corners of the spiral generator's range as standalone cells and runs the kit's DRC and LVS
