@@ -157,3 +157,41 @@ def test_the_kit_library_loads_beside_a_build_that_holds_its_scratch_names(tmp_p
     assert done.returncode == 0, done.stdout + done.stderr
     assert (tmp_path / "bondpad_code_pre.py").is_dir()
     assert not [p.name for p in tmp_path.iterdir() if p.name.startswith("cicala-pycell-")]
+
+
+# ring ties
+def test_tie_end_by_hand():
+    # 11.9 um holds 35 contacts in 35 x 0.34 - 0.18 + 2 x 0.07 = 11.86 um, so half the spare 0.04 um
+    # goes to each end and the first contact sits 0.07 + 0.02 um in
+    assert core.tie_end(11900) == 90
+    # a 1 um tie holds 3 contacts in 0.98 um
+    assert core.tie_end(1000) == 80
+    # the PCell's grid floors half of an odd spare of 55 nm to 25 nm
+    assert core.tie_end(11915) == 95
+
+
+@pytest.mark.parametrize("length", [1000, 11900, 11915, 11920, 38330])
+def test_tie_end_against_the_pcell(kit, length):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    core.load_library(kit)
+    tie = layout.create_cell("ptap1", core.LIBRARY, {"w": "1u", "l": core.size_text(length / 1000)})
+    activ = db.Region(tie.begin_shapes_rec(layout.layer(*kit.layer("Activ")))).bbox()
+    contacts = db.Region(tie.begin_shapes_rec(layout.layer(*kit.layer("Cont")))).bbox()
+    assert activ.height() == length
+    assert min(contacts.bottom - activ.bottom, activ.top - contacts.top) == core.tie_end(length)
+
+
+def test_abutting_ties_clear_cnt_b():
+    # just short of Cnt.b (95 + 80 nm), then at it (100 + 80 nm)
+    assert core.abutting(11915, 1000, longer=True) == 11920
+    assert core.abutting(11920, 1000, longer=True) == 11920
+    # shortened, the tie loses its 35th contact at 11,855 nm and its ends open to 235 nm
+    assert core.abutting(11915, 1000, longer=False) == 11855
+    # a ring whose sides would be 11,915 nm long between 1 um ties grows by 5 nm
+    assert core.ring_height(12915, 1000) == 13920
+
+
+def test_a_tie_too_short_for_a_contact_is_refused():
+    with pytest.raises(core.LayoutError):
+        core.tie_end(250)

@@ -128,23 +128,25 @@ def tia(tia_gds):
 
 
 def test_tia_by_hand(tia):
-    # Boxes printed with klayout from Activ and pSD of tia. The guard ring's hole spans x -43.31 to -6.1 and
-    # y 60.885 to 70.685, and a tie strip (y 66.185 to 67.185) runs across it from the ring's left side to
-    # x -9.57. Each N+ area lies between the strip and one side of the ring, and both end left of -9.57, so
-    # the strip lies straight over or under every point of each.
-    # Upper area, x -42.71 to -26.09 and y 68.085 to 70.085: the farthest point is midway between the strip's
-    # top at 67.185 and the ring at 70.685, at 3.5 / 2 = 1.75 um, which lies inside the area and away from
-    # both ends of it, so its figure is 1.75 um.
-    # Lower area, x -42.71 to -9.77 and y 64.585 to 65.585: its bottom edge is 66.185 - 64.585 = 1.6 um below
-    # the strip and 3.7 um above the ring, and its right end is 3.67 um from the ring, so 1.6 um.
-    upper, lower = distances(tia)
-    assert upper.box == pytest.approx((-42.71, 68.085, -26.09, 70.085))
-    assert upper.distance == pytest.approx(1.75, abs=0.005)
-    assert upper.where[1] == pytest.approx((67.185 + 70.685) / 2, abs=0.005)
-    assert lower.box == pytest.approx((-42.71, 64.585, -9.77, 65.585))
+    # Boxes printed with klayout from Activ and pSD of tia (no NWell, PWell block, nSD block or DigiSub is
+    # drawn). The tie is the guard ring, Activ under pSD: its hole spans x -49.0 to -6.1 and y 37.71 to
+    # 49.63, and a tie strip (y 46.13 to 47.13) runs across it from the ring's left side to x -10.67. The two
+    # N+ areas are the transistors' Activ strips, x -48.4 to -10.87, one on each side of the tie strip. Both
+    # end left of -10.67, so the strip lies straight over or under every point of each.
+    # Lower area, y 44.53 to 45.53: its bottom edge is 46.13 - 44.53 = 1.6 um below the strip and
+    # 44.53 - 37.71 = 6.82 um above the ring. Its left end is 0.6 um from the ring's left side and its right end
+    # is -6.1 + 10.87 = 4.77 um from the right side, so its figure is 1.6 um, on the bottom edge.
+    # Upper area, y 48.03 to 49.03: the farthest point is midway between the strip's top at 47.13 and the
+    # ring at 49.63, at 2.5 / 2 = 1.25 um, which lies inside the area and away from both ends of it, so its
+    # figure is 1.25 um. The finding is the larger, the lower area's 1.6 um.
+    lower, upper = distances(tia)
+    assert lower.box == pytest.approx((-48.4, 44.53, -10.87, 45.53))
     assert lower.distance == pytest.approx(1.6, abs=0.005)
-    assert lower.where[1] == pytest.approx(64.585, abs=0.005)
+    assert lower.where[1] == pytest.approx(44.53, abs=0.005)
+    assert upper.box == pytest.approx((-48.4, 48.03, -10.87, 49.03))
+    assert upper.distance == pytest.approx(1.25, abs=0.005)
+    assert upper.where[1] == pytest.approx((47.13 + 49.63) / 2, abs=0.005)
 
     finding = measure(tia)
-    assert finding.value == pytest.approx(1.75, abs=0.005)
+    assert finding.value == pytest.approx(1.6, abs=0.005)
     assert finding.holds

@@ -146,18 +146,20 @@ def test_metal1_space_on_tia_against_a_hand_measurement(tia, kit):
     flat = Flat(tia, "tia", kit=kit)
     metal1 = flat.region("Metal1")
 
-    # Shapes printed with klayout from tia_core, in um: the VSS rail's box (-43.310, 66.185; -9.570, 67.185),
-    # 1.0 um high so wide, and above it the 0.3 um strip (-42.435, 67.555; -26.365, 67.855), which runs
-    # beside the rail for 42.435 - 26.365 = 16.07 um. The space between them is 67.555 - 67.185 = 0.370 um.
-    rail = db.Box(um(-43.310), um(66.185), um(-9.570), um(67.185))
-    strip = db.Box(um(-42.435), um(67.555), um(-26.365), um(67.855))
+    # Merged Metal1 of tia printed with klayout, in um: the VSS rail (-49.000, 46.130; -10.670, 47.130) across
+    # the guard ring, 1.0 um high so wide, and above it the 0.3 um strip (-48.125, 47.500; -11.145, 47.800),
+    # which runs beside the rail for 48.125 - 11.145 = 36.98 um. The space between them is
+    # 47.500 - 47.130 = 0.370 um. The next space beside wide Metal1 over a run above 1 um is the 0.67 um notch
+    # between the ring's left side (x -49.0) and the first 0.16 um strap that drops from the rail (x -48.33).
+    rail = db.Box(um(-49.000), um(46.130), um(-10.670), um(47.130))
+    strip = db.Box(um(-48.125), um(47.500), um(-11.145), um(47.800))
     assert (db.Region(rail) - metal1).is_empty(), "the rail has moved: measure it again"
     assert (db.Region(strip) ^ metal1.interacting(db.Region(strip))).is_empty(), "the strip has moved: measure it again"
-    hand = 67.555 - 67.185
+    hand = 47.500 - 47.130
 
     result = finding(tia, kit, "M1.e", layers=("Metal1",), required=("Metal1",))
     assert result.value == pytest.approx(hand, abs=0.01)
-    assert result.where == pytest.approx(((-42.435 - 26.365) / 2, (67.185 + 67.555) / 2), abs=0.001)
+    assert result.where == pytest.approx(((-48.125 - 11.145) / 2, (47.130 + 47.500) / 2), abs=0.001)
     assert result.holds
 
 

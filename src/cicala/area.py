@@ -85,7 +85,7 @@ def ring(design, lead_height):
     inner_top = max(feedback_y + feedback_height, load_y + load_height) + nm(core.RESISTOR_GAP_UM)
     length = max(load_outline[3] - load_outline[1], drain_outline[3] - drain_outline[1])
     inner_right = column + length + nm(core.RESISTOR_GAP_UM)
-    return core.snap(inner_right + tap, up=True), core.snap(inner_top + tap, up=True), facing
+    return core.snap(inner_right + tap, up=True), core.ring_height(inner_top, tap), facing
 
 
 def core_extent(design, pads):

@@ -279,6 +279,39 @@ def draw_tap(canvas, box):
     canvas.box("Metal1", box, "VSS")
 
 
+# The ptap1 PCell centres its contacts by the rules of its own table (Cnt.a, Cnt.b, Cnt.c, a 5 nm grid),
+# so where two ties abut, the contacts of both ends can come closer than Cnt.b.
+TIE_CONTACT = 160
+TIE_CONTACT_SPACE = 180
+TIE_CONTACT_IN_ACTIV = 70
+
+
+def tie_end(length):
+    """Space in nm from the nearer end of a ptap1 tie of this length to its first contact."""
+    pitch = TIE_CONTACT + TIE_CONTACT_SPACE
+    count = (length - 2 * TIE_CONTACT_IN_ACTIV + TIE_CONTACT_SPACE + 1) // pitch
+    if count < 1:
+        raise LayoutError(f"a ptap1 tie {length} nm long holds no contact")
+    spare = length - (count * pitch - TIE_CONTACT_SPACE + 2 * TIE_CONTACT_IN_ACTIV)
+    return TIE_CONTACT_IN_ACTIV + (spare // 2) // GRID * GRID
+
+
+def abutting(length, width, longer):
+    """The nearest tie length to length, stepping up or down, whose end contacts keep Cnt.b from those of a
+    tie width wide that it abuts end on."""
+    step = GRID if longer else -GRID
+    for _ in range((TIE_CONTACT + TIE_CONTACT_SPACE) // GRID + 1):
+        if tie_end(length) + tie_end(width) >= TIE_CONTACT_SPACE:
+            return length
+        length += step
+    raise LayoutError(f"no ptap1 tie near {length} nm keeps its contacts clear of a {width} nm tie")
+
+
+def ring_height(inner_top, tap):
+    """Height of the guard ring over an inner top, so that its sides' contacts clear the bottom and top ties."""
+    return abutting(snap(inner_top + tap, up=True) - 2 * tap, tap, longer=True) + 2 * tap
+
+
 def draw_ring(canvas, outer, width):
     """Four ties that meet at the corners; the sides stop where the bottom and top begin."""
     inner = outer.enlarged(-width, -width)
@@ -410,7 +443,7 @@ def draw_core(layout, design, kit, pads=Pads()):
                  clear - (load.heads[1].bottom - load.outline.bottom))
     inner_top = max(feedback_y + feedback.outline.height(), load_y + load.outline.height()) + nm(RESISTOR_GAP_UM)
     inner_right = column + max(load.outline.width(), drain.outline.width()) + nm(RESISTOR_GAP_UM)
-    width, height = snap(inner_right + tap, up=True), snap(inner_top + tap, up=True)
+    width, height = snap(inner_right + tap, up=True), ring_height(inner_top, tap)
     lower = lower.moved(left, lower_y)
     upper = upper.moved(left, upper_y)
     feedback = moved_rppd(feedback, left - feedback.outline.left, feedback_y - feedback.outline.bottom)
@@ -433,7 +466,13 @@ def draw_core(layout, design, kit, pads=Pads()):
     # guard ring and the tap between the transistors
     ring = db.Box(0, 0, width, height)
     draw_ring(canvas, ring, tap)
-    middle = db.Box(tap, middle_tap, max(lower.activ.right, upper.activ.right) + nm(0.2), middle_tap + tap)
+    # The tap between the transistors abuts the ring's left side, so it is shortened until its first contact
+    # clears the side's. It must still reach the last source strip.
+    middle_length = abutting(max(lower.activ.right, upper.activ.right) + nm(0.2) - tap, tap, longer=False)
+    middle = db.Box(tap, middle_tap, tap + middle_length, middle_tap + tap)
+    last_source = max(device.strips[0::2][-1].left for device in (lower, upper))
+    if middle.right <= last_source:
+        raise LayoutError(f"the tap between the transistors ends at {middle.right} nm, short of the last source at {last_source} nm")
     draw_tap(canvas, middle)
 
     # sources

@@ -38,11 +38,11 @@ A probe of the rule on spirals drawn at the edge of the range found a fault in t
 
 ## Figures
 
-Figures of the commands that `make rules` runs, at 00b8343 on 2026-12-26, with `tia` drawn from the current record and the spiral's marker trimmed to 5.6 um past its first side. Every rule holds on all ten layouts. Spaces in um, with the margin and whether the place lies inside the marker.
+Figures of the commands that `make rules` runs, on 2026-12-26 on the record of commit 9fb7997 with `tia` redrawn from it by the generator of the commit that follows (its guard ring 20 nm taller), the spiral's marker trimmed to 5.6 um past its first side. Every rule holds on all ten layouts. Spaces in um, with the margin and whether the place lies inside the marker.
 
 | Layout | Coverage (percent) | Slots (planned) | Fingers cut | Loops | LU.b (um) | M1.e | M2.e | TM2.bR |
 |---|---|---|---|---|---|---|---|---|
-| tia | 97.15 | 392 (392) | 0 | 0 | 1.75 at (-33.826, 68.935) | 0.37, +0.15 | 0.76, +0.52 | no line wider than 5 um |
+| tia | 94.51 | 200 (200) | 0 | 0 | 1.6 at (-29.136, 44.530) | 0.37, +0.15 | 0.775, +0.535 | no line wider than 5 um |
 | spiral_n2_w2_open | 91.93 | 132 (132) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
 | spiral_n6_w2_full | 91.93 | 132 (132) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
 | spiral_n8_w2_full | 93.89 | 184 (184) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
@@ -57,12 +57,12 @@ M3.e to M5.e on `tia` find no space under 2.24 um beside their small wide pads, 
 
 ## Checks against hand measurements on tia
 
-The hand measurements below were made on `tia` as drawn from the current record with the trimmed marker, and the rule's figures beside them are those of the table above.
+The hand figures below were worked from boxes printed with klayout on `tia` as drawn from the same record. The rule's figures beside them are those of the table above, except the upper N+ area's, which comes from the rule's list of every area (`cicala.rules.latchup.distances`).
 
 | Rule | Hand measurement | Rule |
 |---|---|---|
-| LU.b | The upper N+ area (x -42.71 to -26.09, y 68.085 to 70.085) sits between a tie strip whose top is at y 67.185 and the guard ring's inner edge at y 70.685, and the strip runs under all of it, so its farthest point lies midway: 3.5 / 2 = 1.75 um. | 1.75 um |
-| M1.e | The VSS rail (y 66.185 to 67.185, 1 um wide) and a 0.3 um strip from y 67.555 run side by side for 16.07 um: 67.555 - 67.185 = 0.370 um. | 0.37 um |
-| shield coverage | The footprint is a regular octagon 173 um across flats, 2 (sqrt 2 - 1) 173^2 = 24,794 um2. The fingers stop short of the four half-diagonals and leave a strip about 2.08 um wide open along each: 4 x 86.5 x 2.08 = 719 um2, or 97.1 percent covered. | 25,041 um2, 97.15 percent |
+| LU.b | The lower N+ area (x -48.4 to -10.87, y 44.53 to 45.53) lies under a tie strip whose bottom is at y 46.13, and the strip runs over all of it. The guard ring's inner edge is 6.82 um below, so the farthest points lie on the area's bottom edge, 46.13 - 44.53 = 1.6 um from the strip. The upper area (y 48.03 to 49.03) sits between the strip's top at 47.13 and the ring at 49.63, so its farthest point lies midway, 2.5 / 2 = 1.25 um. | 1.6 um, upper area 1.25 um |
+| M1.e | The VSS rail (y 46.13 to 47.13, 1 um wide) and a 0.3 um strip from y 47.5 run side by side for 36.98 um, 47.5 - 47.13 = 0.370 um apart. | 0.37 um |
+| shield coverage | A regular octagon 89 um across flats has 2 (sqrt 2 - 1) 89^2 = 6,562 um2. The winding's sides step in by an eighth of the 4.9 um pitch at every side, so its flats average 89.61 um across and the footprint is about 6,653 um2. The fingers stop short of the four half-diagonals and leave a strip about 2.08 um wide open along each. The four strips are 178 um long in all, so 178 x 2.08 = 370 um2 is open, or 94.4 percent covered. | 6,644 um2, 94.51 percent |
 
-The tests hold these to 5 nm, 10 nm, 3 percent and 2 points respectively (`tests/test_rules_latchup.py`, `tests/test_rules_spacing.py`, `tests/test_rules_shield.py`). The trim of the marker moved the core 4.4 um down in `tia`'s frame, whose origin is the marker's lower left corner, so the boxes in these tests and the ring of the shield rule's tests were measured again. The distances did not change.
+The tests hold these to 5 nm, 10 nm, 3 percent and 2 points respectively (`tests/test_rules_latchup.py`, `tests/test_rules_spacing.py`, `tests/test_rules_shield.py`). The redraw for the re-sized record (a 6-turn spiral of d_out 89 um and two 73-finger transistors) moved and reshaped the core, so the boxes in these tests and the ring of the shield rule's tests were measured again. The M1.e space stayed at 0.37 um. For LU.b the lower N+ area now sets the figure at 1.6 um, because the upper one sits in a 2.5 um gap where it had a 3.5 um one. Coverage fell from 97.15 to 94.51 percent, because the open strips along the diagonals are a larger share of the smaller footprint.
