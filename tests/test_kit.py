@@ -64,10 +64,20 @@ def test_missing_layer_names_it(kit):
 def test_rppd_length(kit):
     rppd = read_rppd(kit.root)
     assert rppd.sheet_ohm == 260.0
-    # 200 Ohm at 4 um: 8.75 Ohm at each end, 182.5 Ohm of body, 2.81 squares
-    assert rppd.length_um(200, 4.0) == pytest.approx(182.5 * 4.006 / 260, rel=1e-9)
+    assert (rppd.width_offset_um, rppd.model_width_offset_um) == (0.006, 0.006)
+    # 200 Ohm at 4 um: 8.75 Ohm at each end, 182.5 Ohm of body, 2.80 squares of the 4.012 um that the
+    # model sees
+    assert rppd.length_um(200, 4.0) == pytest.approx(182.5 * 4.012 / 260, rel=1e-9)
     with pytest.raises(ValueError):
         rppd.length_um(10, 4.0)
+
+
+@pytest.mark.parametrize("ohms, width", [(894, 0.5), (146, 4.3), (40, 5.1)])
+def test_rppd_length_against_the_model_description(kit, ohms, width):
+    # The drawn length is read back through the r3_cmc description at 27 C; at 0.5 um the second
+    # width offset alone is worth 1.2 percent.
+    length = read_rppd(kit.root).length_um(ohms, width)
+    assert read_rppd_model(kit.root, "typ").ohms(length, width, 27) == pytest.approx(ohms, rel=1e-6)
 
 
 def _rppd_run(tmp_path, corner, temp):
@@ -178,6 +188,17 @@ def test_missing_rppd_section(kit, tmp_path):
     shutil.copy(kit.root / "libs.tech/ngspice/models/resistors_mod.lib", models)
     (models / "cornerRES.lib").write_text("* no sections\n")
     with pytest.raises(KitError, match="res_typ"):
+        read_rppd(root)
+
+
+def test_rppd_card_without_xw(kit, tmp_path):
+    root = tmp_path / "kit"
+    models = root / "libs.tech/ngspice/models"
+    models.mkdir(parents=True)
+    shutil.copy(kit.root / "libs.tech/ngspice/models/cornerRES.lib", models)
+    text = (kit.root / "libs.tech/ngspice/models/resistors_mod.lib").read_text()
+    (models / "resistors_mod.lib").write_text(text.replace("+xw=0.006", "+xwidth=0.006"))
+    with pytest.raises(KitError, match="no xw"):
         read_rppd(root)
 
 

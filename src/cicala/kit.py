@@ -314,13 +314,15 @@ class Rppd:
     sheet_ohm: float
     width_offset_um: float
     end_ohm_um: float
+    # the r3_cmc card's xw, which widens the body again beyond the subcircuit's weff
+    model_width_offset_um: float
 
     def length_um(self, ohms, width_um):
         """Body length that gives the resistance at the typical corner, with both contact ends."""
         body = ohms - 2 * self.end_ohm_um / width_um
         if body <= 0:
             raise ValueError(f"{ohms} Ohm is below the contact resistance of a {width_um} um rppd")
-        return body * (width_um + self.width_offset_um) / self.sheet_ohm
+        return body * (width_um + self.width_offset_um + self.model_width_offset_um) / self.sheet_ohm
 
 
 CORNER_RES = "libs.tech/ngspice/models/cornerRES.lib"
@@ -353,7 +355,9 @@ def read_rppd(root):
         raise KitError(f"{models}: no subckt rppd")
     offset = _param(models, body.group(1), r"weff\s*=\s*w\s*\+\s*([-+0-9.eE]+)", "weff")
     end = _param(models, body.group(1), r"rzspec\s*=\s*([-+0-9.eE]+)", "rzspec")
-    return Rppd(sheet, offset * 1e6, end * 1e6)
+    # xw is in um on the card (tests/test_kit.py)
+    card = _param(models, body.group(1), r"^\+?\s*xw\s*=\s*([-+0-9.eE]+)", "xw")
+    return Rppd(sheet, offset * 1e6, end * 1e6, card)
 
 
 @dataclasses.dataclass(frozen=True)
