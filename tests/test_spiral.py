@@ -419,16 +419,16 @@ def test_overheads_of_the_record_against_a_hand_calculation():
     rows = {row.item: row for row in spiral.overheads(geometry)}
     plan = spiral._plan(geometry)
 
-    # The first side's outer flat lies (d_out + w + s) / 2 = 90.2 um from the centre, and the marker's
+    # The first side's outer flat lies (d_out + w + s) / 2 = 46.95 um from the centre, and the marker's
     # left edge a margin past it, so the lead spans exactly the margin.
-    margin = plan.marker / 2000 - 90.2
+    margin = plan.marker / 2000 - 46.95
     assert rows["LA lead, marker's left edge to the first side"].um == pytest.approx(margin, abs=1e-9)
     assert rows["TopMetal2 to the left edge"].um == pytest.approx(margin, abs=1e-9)
 
-    # Each side steps in by (w + s) / 8 = 0.925 um, so the top, right and bottom flats sit two, four and six
+    # Each side steps in by (w + s) / 8 = 0.6125 um, so the top, right and bottom flats sit two, four and six
     # steps further in than the left one and the square marker leaves that much more on those sides.
     for side, steps in (("top", 2), ("right", 4), ("bottom", 6)):
-        assert rows[f"TopMetal2 to the {side} edge"].um == pytest.approx(margin + steps * 0.925, abs=1e-9)
+        assert rows[f"TopMetal2 to the {side} edge"].um == pytest.approx(margin + steps * 0.6125, abs=1e-9)
         assert "ray from the marker's centre" in rows[f"TopMetal2 to the {side} edge"].reason
 
     # the shield reaches 5 um past the winding, and the rest of the margin lies between it and the edge

@@ -103,20 +103,22 @@ row of the specification holds on the extracted netlist at tt, ss_hot, ff_cold, 
 ff_hot, at the slow spiral (Greenhouse inductance) at ss_hot and at the fast spiral (Magic's
 capacitance) at ff_cold, at 1.14 V where the transimpedance and bandwidth are least and at
 1.26 V where the supply current is greatest, with 40 mismatch samples at tt, ss_hot, ff_cold, the
-slow spiral and both 1.14 V cases. The eight faults are caught. The block measured 49,046 um2
-in that sign-off (15,484 um2 before it was re-sized against the spiral's readings, the ends of
-the supply and the measured rooms for mismatch; `doc/design.md`), and it measures 45,206 um2
-since the spiral's marker was trimmed to what the rules need. `make crossings` runs the corner set on the
+slow spiral and both 1.14 V cases. The eight faults are caught. The block measures 16,304 um2
+(`doc/design.md`), against 45,206 um2 for the record that the single search had kept before the
+sizing ran in two stages. `make crossings` runs the corner set on the
 extracted netlist (`doc/crossings.md`) and `make cube` the fast model over the whole cube
 (`doc/cube.md`). The optimiser holds all 17 members of the corner set at each of the spiral's
 three readings, the room for mismatch that the last candidates' samples measured, and every
 point of the cube, with a fast model whose errors against extracted runs are in
-`doc/fastmodel.md`. The least area that it finds still depends on the seed: with the rooms
-measured on its own candidates the committed seed finds no feasible design, where seeds 1 and 2
-do, a listed miss.
+`doc/fastmodel.md`. It runs one study for each turn count and then a deterministic descent of
+d_out from each study's best trial (`doc/sizing.md`). `make benchmark` runs
+the whole sizing with five fixed seeds, and at 9fb7997 they kept 31,324, 16,878, 15,878 and
+12,234 um2 while one kept no design (`doc/sizing.md`, Seed spread), so the least area still
+depends on the seed, a listed miss.
 Under this sizing's constraints neither `make size DESIGN=tia300` nor `make tradeoff` finds a
-feasible design, and the record's spiral resonates at 14.2 GHz, under the plan's 20 GHz budget,
-which the sizing that kept it did not hold yet; each is a listed miss (`doc/design.md`). The spiral is drawn without jogs, and the same generator draws nine corners of its
+feasible design, and the record's spiral resonates at 18.25 GHz, over the 3.5 times the
+bandwidth that the sizing holds but under the plan's 20 GHz budget; each is a listed miss
+(`doc/design.md`). The spiral is drawn without jogs, and the same generator draws nine corners of its
 range, which pass the kit's DRC and LVS in CI. The spiral model carries the current sheet for
 the square, hexagon and octagon and the general polygon, the skin and eddy loss in a fitted
 R-L ladder, and the substrate network for a spiral without a shield. The Greenhouse check compares

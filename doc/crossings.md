@@ -9,20 +9,20 @@ Each figure is held to the specification's row at the corners (the table of the 
 
 | Crossing | Crosses | Process | Temperature | Supply | Passives | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA) | Supply current (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | slow and cold | ss | -40 C | 1.2 V | wcs | 59.11 | 6.084 | 0.17 | 0.491 | 6.241 | 0.665 |
-| ff_hot_low | fast and hot at low supply | ff | 85 C | 1.14 V | bcs | 56.26 | 7.234 | 0.70 | 0.665 | 8.275 | 0.504 |
-| ss_cold_bcs | passives against transistors, cold | ss | -40 C | 1.2 V | bcs | 57.21 | 7.159 | 0.89 | 0.520 | 7.007 | 0.656 |
-| ss_hot_bcs | passives against transistors, hot | ss | 85 C | 1.2 V | bcs | 55.33 | 7.268 | 0.70 | 0.695 | 7.568 | 0.610 |
-| ff_cold_wcs | passives against transistors, cold | ff | -40 C | 1.2 V | wcs | 60.31 | 6.115 | 0.21 | 0.467 | 7.434 | 0.587 |
-| ff_hot_wcs | passives against transistors, hot | ff | 85 C | 1.2 V | wcs | 58.77 | 6.158 | 0.14 | 0.612 | 8.037 | 0.532 |
-| sf | skewed | sf | 27 C | 1.2 V | typical | 57.74 | 6.716 | 0.30 | 0.581 | 7.235 | 0.616 |
-| fs | skewed | fs | 27 C | 1.2 V | typical | 58.42 | 6.727 | 0.35 | 0.564 | 7.912 | 0.574 |
-| ff_hot | most supply current at 1.2 V | ff | 85 C | 1.2 V | bcs | 56.83 | 7.283 | 0.84 | 0.650 | 9.065 | 0.522 |
-| ff_hot_low_wcs | least headroom of M3 | ff | 85 C | 1.14 V | wcs | 58.21 | 6.081 | 0.12 | 0.626 | 7.347 | 0.513 |
-| ss_hot_low | least bandwidth | ss | 85 C | 1.14 V | wcs | 56.77 | 6.029 | 0.09 | 0.670 | 6.076 | 0.597 |
-| ss_hot_low_bcs | least transimpedance | ss | 85 C | 1.14 V | bcs | 54.70 | 7.212 | 0.54 | 0.715 | 6.811 | 0.591 |
-| ff_hot_high | most supply current | ff | 85 C | 1.26 V | bcs | 57.33 | 7.328 | 0.96 | 0.638 | 9.864 | 0.540 |
-| ff_cold_high | most peaking | ff | -40 C | 1.26 V | bcs | 59.08 | 7.222 | 1.16 | 0.485 | 9.187 | 0.592 |
+| ss_cold | slow and cold | ss | -40 C | 1.2 V | wcs | 59.11 | 6.152 | 0.02 | 0.408 | 5.843 | 0.832 |
+| ff_hot_low | fast and hot at low supply | ff | 85 C | 1.14 V | bcs | 56.79 | 7.310 | 0.29 | 0.541 | 8.036 | 0.676 |
+| ss_cold_bcs | passives against transistors, cold | ss | -40 C | 1.2 V | bcs | 57.23 | 7.385 | 0.64 | 0.426 | 6.681 | 0.818 |
+| ss_hot_bcs | passives against transistors, hot | ss | 85 C | 1.2 V | bcs | 55.77 | 7.422 | 0.36 | 0.563 | 7.239 | 0.776 |
+| ff_cold_wcs | passives against transistors, cold | ff | -40 C | 1.2 V | wcs | 60.48 | 6.099 | 0.03 | 0.389 | 7.098 | 0.772 |
+| ff_hot_wcs | passives against transistors, hot | ff | 85 C | 1.2 V | wcs | 59.31 | 6.032 | 0.01 | 0.507 | 7.689 | 0.725 |
+| sf | skewed | sf | 27 C | 1.2 V | typical | 57.98 | 6.827 | 0.10 | 0.478 | 6.870 | 0.788 |
+| fs | skewed | fs | 27 C | 1.2 V | typical | 58.74 | 6.792 | 0.11 | 0.464 | 7.581 | 0.757 |
+| ff_hot | most supply current at 1.2 V | ff | 85 C | 1.2 V | bcs | 57.39 | 7.348 | 0.47 | 0.529 | 8.806 | 0.709 |
+| ff_hot_low_wcs | least headroom of M3 | ff | 85 C | 1.14 V | wcs | 58.72 | 5.933 | 0.00 | 0.520 | 7.026 | 0.691 |
+| ss_hot_low | least bandwidth | ss | 85 C | 1.14 V | wcs | 57.13 | 5.954 | 0.00 | 0.555 | 5.711 | 0.753 |
+| ss_hot_low_bcs | least transimpedance | ss | 85 C | 1.14 V | bcs | 55.11 | 7.380 | 0.16 | 0.580 | 6.509 | 0.741 |
+| ff_hot_high | most supply current | ff | 85 C | 1.26 V | bcs | 57.93 | 7.382 | 0.63 | 0.519 | 9.587 | 0.743 |
+| ff_cold_high | most peaking | ff | -40 C | 1.26 V | bcs | 59.28 | 7.348 | 0.93 | 0.397 | 8.928 | 0.788 |
 
 ## Specification corners
 
@@ -30,23 +30,23 @@ For reference, the same run at the specification's corners:
 
 | Corner | Process | Temperature | Supply | Passives | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA) | Supply current (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 27 C | 1.2 V | typical | 58.07 | 6.720 | 0.32 | 0.573 | 7.566 | 0.594 |
-| ss_hot | ss | 85 C | 1.2 V | wcs | 57.39 | 6.123 | 0.11 | 0.651 | 6.740 | 0.617 |
-| ff_cold | ff | -40 C | 1.2 V | bcs | 58.51 | 7.171 | 1.02 | 0.494 | 8.380 | 0.576 |
+| tt | tt | 27 C | 1.2 V | typical | 58.33 | 6.806 | 0.10 | 0.471 | 7.218 | 0.772 |
+| ss_hot | ss | 85 C | 1.2 V | wcs | 57.80 | 6.077 | 0.00 | 0.538 | 6.341 | 0.789 |
+| ff_cold | ff | -40 C | 1.2 V | bcs | 58.68 | 7.310 | 0.74 | 0.405 | 8.139 | 0.756 |
 
 ## Worst of all members
 
 | Figure | Limit | Worst | Member |
 |---|---|---|---|
-| Transimpedance (dBOhm) | at least 54 dBOhm | 54.70 | ss_hot_low_bcs |
-| Bandwidth (GHz) | at least 5 GHz | 6.029 | ss_hot_low |
-| Peaking (dB) | at most 1.5 dB | 1.16 | ff_cold_high |
-| Noise (uA) | at most 1.2 uA | 0.715 | ss_hot_low_bcs |
-| Supply current (mA) | at most 10 mA | 9.864 | ff_hot_high |
-| M3 headroom (V) | at least 0.2 V | 0.504 | ff_hot_low |
+| Transimpedance (dBOhm) | at least 54 dBOhm | 55.11 | ss_hot_low_bcs |
+| Bandwidth (GHz) | at least 5 GHz | 5.933 | ff_hot_low_wcs |
+| Peaking (dB) | at most 1.5 dB | 0.93 | ff_cold_high |
+| Noise (uA) | at most 1.2 uA | 0.580 | ss_hot_low_bcs |
+| Supply current (mA) | at most 10 mA | 9.587 | ff_hot_high |
+| M3 headroom (V) | at least 0.2 V | 0.676 | ff_hot_low |
 
 ## Misses
 
 Every crossing meets every limit.
 
-Run: commit bf70cb4, 2026-12-25 23:57 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.
+Run: commit 8fca4b2+changes, 2026-12-26 05:39 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.

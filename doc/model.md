@@ -88,24 +88,24 @@ well but not used, because the eddy term is four orders of magnitude below the m
 
 ```
 .param spiral_l=0 spiral_c=0
-.subckt inductor2 LA LB SUB w=2.45u s=4.95u d=168.1u nr_r=1 shunt=1
-Ls LA n1 {2.23187e-09*(1-0.06565*spiral_l)}
-Rs0 n1 n2 10.1444
-R1 n2 n3 5.84477
-L1 n2 n3 {7.24808e-10*(1-0.06565*spiral_l)}
-R2 n3 LB 24.0696
-L2 n3 LB {3.16494e-10*(1-0.06565*spiral_l)}
-Cs LA LB 2.33468e-16
+.subckt inductor2 LA LB SUB w=2u s=2.9u d=85u nr_r=1 shunt=1
+Ls LA n1 {1.99314e-09*(1-0.0522235*spiral_l)}
+Rs0 n1 n2 10.1167
+R1 n2 n3 5.84927
+L1 n2 n3 {6.97322e-10*(1-0.0522235*spiral_l)}
+R2 n3 LB 23.827
+L2 n3 LB {3.07761e-10*(1-0.0522235*spiral_l)}
+Cs LA LB 3.11161e-16
 Cfast1 LA SUB {spiral_c*0}
 Cfast2 LB SUB {spiral_c*0}
-Cox1 LA SUB {shunt*5.14857e-14}
-Cox2 LB SUB {shunt*5.14857e-14}
+Cox1 LA SUB {shunt*3.53713e-14}
+Cox2 LB SUB {shunt*3.53713e-14}
 .ends inductor2
 ```
 
 This is `models/inductor2.spice` without its comment lines, the model of the spiral in the
-design record (3 turns, w = 2.45 um, s = 4.95 um, d_out = 173 um), as `make views` wrote it at
-a9a6dc7. The formal parameters w, s, d and nr_r carry the kit deck's reading of the cell
+design record (6 turns, w = 2 um, s = 2.9 um, d_out = 89 um), as `make views` wrote it at
+8fca4b2. The formal parameters w, s, d and nr_r carry the kit deck's reading of the cell
 and are not used inside. shunt scales the shunt branch, so that the extracted netlist can set
 it to 0 and carry Cox1 and Cox2 as plain capacitors.
 
@@ -203,31 +203,32 @@ fill factor inverted, the eddy term dropped) must each fail one named test there
 ## The design's spiral
 
 `make model` prints L, R, Q and the self-resonance of the spiral in `build/gds/tia.gds` and
-draws them in `build/model/spiral_model.png`. For the record's spiral (3 turns, w = 2.45 um,
-s = 4.95 um, d_out = 173 um, d_in = 138.5 um) it gave at a9a6dc7: current-sheet L 2.857 nH,
-DC resistance 8.40 Ohm, Cs 0.23 fF, Cox 103 fF and a self-resonance of 14.23 GHz with LB
-grounded. That is under the 20 GHz budget of four times the bandwidth. No row of sign-off holds
-that budget, and the block meets its bandwidth rows with this spiral in the sign-off run
+draws them in `build/model/spiral_model.png`. For the record's spiral (6 turns, w = 2 um,
+s = 2.9 um, d_out = 89 um, d_in = 36 um) it gave at 8fca4b2: current-sheet L 2.603 nH,
+DC resistance 8.37 Ohm, Cs 0.31 fF, Cox 70.7 fF and a self-resonance of 18.25 GHz with LB
+grounded. That is under the 20 GHz budget of four times the bandwidth, and over the 17.5 GHz
+(3.5 times) that the sizing holds with the fast spiral's capacitance. No row of sign-off holds
+either budget, and the block meets its bandwidth rows with this spiral in the sign-off run
 (The tia front end, Status). Above the resonance the port reads capacitive, so the table stops
 at 10 GHz.
 
 | f (GHz) | L at the port (nH) | R at the port (Ohm) | Q |
 |---|---|---|---|
-| 0.1 | 3.264 | 10.183 | 0.20 |
-| 1 | 3.007 | 12.670 | 1.49 |
-| 2 | 2.802 | 15.617 | 2.25 |
-| 5 | 2.899 | 25.251 | 3.61 |
-| 7 | 3.263 | 38.579 | 3.72 |
-| 10 | 4.570 | 98.514 | 2.91 |
+| 0.1 | 2.991 | 10.152 | 0.19 |
+| 1 | 2.751 | 12.471 | 1.39 |
+| 2 | 2.536 | 15.201 | 2.10 |
+| 5 | 2.491 | 22.427 | 3.49 |
+| 7 | 2.637 | 30.190 | 3.84 |
+| 10 | 3.100 | 52.627 | 3.70 |
 
 The Greenhouse sum over the same drawn spiral (`cicala.greenhouse.read_spiral` on
-`build/gds/spiral.gds` after `make views` at a9a6dc7) gives 2.669 nH, which is 7.26 percent
-under the current sheet at the turns and diameters read back from that GDS (2.878 nH for 3.000
-turns and d_avg = 156.6 um). The Greenhouse sweep (`doc/greenhouse.md`) holds every point at
-s = 5 um, where the two agree within 6 percent except one hexagon. The record's spiral, at
-rho = 0.11 and d_out = 173 um, lies outside the sweep's rho of 0.3 to 0.8 at 200 um. Its
-difference is held by a test of its own, a listed miss
-(`cicala:tests:greenhouse:record_spiral`).
+`build/gds/spiral.gds` after `make views` at 8fca4b2) gives 2.467 nH, which is 6.41 percent
+under the current sheet at the turns and diameters read back from that GDS (2.636 nH for 6.000
+turns, d_out = 89.51 um and d_in = 36.51 um, so rho = 0.42). The Greenhouse sweep (`doc/greenhouse.md`)
+holds every point at s = 5 um, where the two agree within 6 percent except one hexagon. The
+record's spiral has a rho inside the sweep's 0.3 to 0.8, but its d_out of 89 um and its 2.9 um
+space lie outside the sweep's 200 um and 5 um. Its difference is held by a test of its own, a
+listed miss (`cicala:tests:greenhouse:record_spiral`).
 
 ## Greenhouse check
 

@@ -38,7 +38,7 @@ A probe of the rule on spirals drawn at the edge of the range found a fault in t
 
 ## Figures
 
-Figures of the commands that `make rules` runs, on 2026-12-26 on the record of commit 9fb7997 with `tia` redrawn from it by the generator of the commit that follows (its guard ring 20 nm taller), the spiral's marker trimmed to 5.6 um past its first side. Every rule holds on all ten layouts. Spaces in um, with the margin and whether the place lies inside the marker.
+Figures of the commands that `make rules` runs, on 2026-12-26 on the record of commit 9fb7997 with `tia` redrawn from it by the generator of 8fca4b2 (its guard ring 20 nm taller), the spiral's marker trimmed to 5.6 um past its first side. Every rule holds on all ten layouts. Spaces in um, with the margin and whether the place lies inside the marker.
 
 | Layout | Coverage (percent) | Slots (planned) | Fingers cut | Loops | LU.b (um) | M1.e | M2.e | TM2.bR |
 |---|---|---|---|---|---|---|---|---|
