@@ -109,6 +109,6 @@ def test_missing_rl_raises(design):
 
 def test_main_prints_the_estimate(capsys):
     # The first cut's outer flat lies (120 + 4 + 2) / 2 = 63 um from the centre, so its marker is
-    # 2 x (63 + 5.6) = 137.2 um square, with the core's 28.76 um beside it.
+    # 2 x (63 + 5.6) = 137.2 um square, with the core's 28.765 um beside it.
     assert area.main([str(FIRST_CUT)]) == 0
-    assert "165.96 um x 137.2 um" in capsys.readouterr().out
+    assert "165.965 um x 137.2 um" in capsys.readouterr().out

@@ -195,3 +195,14 @@ def test_abutting_ties_clear_cnt_b():
 def test_a_tie_too_short_for_a_contact_is_refused():
     with pytest.raises(core.LayoutError):
         core.tie_end(250)
+
+
+def test_a_middle_tap_short_of_the_sources_is_refused(kit, design, monkeypatch):
+    shortest = core.abutting
+
+    def short(length, width, longer):
+        return 2000 if not longer else shortest(length, width, longer)
+
+    monkeypatch.setattr(core, "abutting", short)
+    with pytest.raises(core.LayoutError, match="short of the last source"):
+        core.draw_core(db.Layout(), design, kit)

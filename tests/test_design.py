@@ -9,7 +9,8 @@ def test_first_cut_sizes():
     design = load_design(RECORD)
     assert design.transistors["M1"].width_um == 60.0
     assert design.transistors["M3"].fingers == 30
-    assert design.resistors["RL"].length_um == snap(182.5 * 4.006 / 260)
+    # 182.5 Ohm of body over the 4.012 um that the model sees, weff and xw together
+    assert design.resistors["RL"].length_um == snap(182.5 * 4.012 / 260)
     assert design.spiral["turns"] == 4
 
 

@@ -403,7 +403,6 @@ def test_every_drawn_point_within_six_percent(sweep_rows):
 
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:greenhouse:record_spiral")
 def test_record_spiral_within_six_percent(tmp_path, kit):
     geometry = drawing.read_design(Path(__file__).parents[1] / "designs" / "tia150.sized.toml")
     layout = db.Layout()

@@ -50,7 +50,7 @@ def test_core_devices_from_record(design):
     assert lines["XRL"].split()[1:3] == ["VDD", "X"]
     assert lines["XRD"].split()[1:3] == ["PK", "OUT"]
     assert values(lines["XM1"]) == {"w": "60u", "l": "0.13u", "ng": "30"}
-    assert values(lines["XRL"]) == {"w": "4u", "l": "2.81u", "b": "0"}
+    assert values(lines["XRL"]) == {"w": "4u", "l": "2.815u", "b": "0"}
 
 
 def test_first_line_names_generator(design):

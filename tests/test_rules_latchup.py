@@ -129,23 +129,26 @@ def tia(tia_gds):
 
 def test_tia_by_hand(tia):
     # Boxes printed with klayout from Activ and pSD of tia (no NWell, PWell block, nSD block or DigiSub is
-    # drawn). The tie is the guard ring, Activ under pSD: its hole spans x -49.0 to -6.1 and y 37.71 to
-    # 49.63, and a tie strip (y 46.13 to 47.13) runs across it from the ring's left side to x -10.67. The two
-    # N+ areas are the transistors' Activ strips, x -48.4 to -10.87, one on each side of the tie strip. Both
-    # end left of -10.67, so the strip lies straight over or under every point of each.
-    # Lower area, y 44.53 to 45.53: its bottom edge is 46.13 - 44.53 = 1.6 um below the strip and
-    # 44.53 - 37.71 = 6.82 um above the ring. Its left end is 0.6 um from the ring's left side and its right end
-    # is -6.1 + 10.87 = 4.77 um from the right side, so its figure is 1.6 um, on the bottom edge.
-    # Upper area, y 48.03 to 49.03: the farthest point is midway between the strip's top at 47.13 and the
-    # ring at 49.63, at 2.5 / 2 = 1.25 um, which lies inside the area and away from both ends of it, so its
-    # figure is 1.25 um. The finding is the larger, the lower area's 1.6 um.
+    # drawn). The tie is the guard ring, Activ under pSD: its hole spans x -50.225 to -6.1 and y 40.75 to
+    # 53.45, and a tie strip (y 49.95 to 50.95) runs across it from the ring's left side to x -10.365. The two
+    # N+ areas are the transistors' Activ strips, one on each side of the tie strip, M1's 67 fingers below and
+    # M3's 76 above. Both start at x -49.625 and end left of -10.365, so the strip lies straight over or under
+    # every point of each.
+    # Lower area, x -49.625 to -15.155 and y 48.35 to 49.35: its bottom edge is 49.95 - 48.35 = 1.6 um below
+    # the strip and 48.35 - 40.75 = 7.6 um above the ring. Its left end is 0.6 um from the ring's left side and
+    # its right end is -6.1 + 15.155 = 9.055 um from the right side, so its figure is 1.6 um, on the bottom
+    # edge.
+    # Upper area, x -49.625 to -10.565 and y 51.85 to 52.85: the farthest point is midway between the strip's
+    # top at 50.95 and the ring at 53.45, at 2.5 / 2 = 1.25 um, which lies inside the area and away from both
+    # ends of it (the right end is 4.465 um from the ring), so its figure is 1.25 um. The finding is the
+    # larger, the lower area's 1.6 um.
     lower, upper = distances(tia)
-    assert lower.box == pytest.approx((-48.4, 44.53, -10.87, 45.53))
+    assert lower.box == pytest.approx((-49.625, 48.35, -15.155, 49.35))
     assert lower.distance == pytest.approx(1.6, abs=0.005)
-    assert lower.where[1] == pytest.approx(44.53, abs=0.005)
-    assert upper.box == pytest.approx((-48.4, 48.03, -10.87, 49.03))
+    assert lower.where[1] == pytest.approx(48.35, abs=0.005)
+    assert upper.box == pytest.approx((-49.625, 51.85, -10.565, 52.85))
     assert upper.distance == pytest.approx(1.25, abs=0.005)
-    assert upper.where[1] == pytest.approx((47.13 + 49.63) / 2, abs=0.005)
+    assert upper.where[1] == pytest.approx((50.95 + 53.45) / 2, abs=0.005)
 
     finding = measure(tia)
     assert finding.value == pytest.approx(1.6, abs=0.005)

@@ -419,16 +419,18 @@ def test_overheads_of_the_record_against_a_hand_calculation():
     rows = {row.item: row for row in spiral.overheads(geometry)}
     plan = spiral._plan(geometry)
 
-    # The first side's outer flat lies (d_out + w + s) / 2 = 46.95 um from the centre, and the marker's
+    # The first side's outer flat lies (d_out + w + s) / 2 = 46.175 um from the centre, and the marker's
     # left edge a margin past it, so the lead spans exactly the margin.
-    margin = plan.marker / 2000 - 46.95
+    margin = plan.marker / 2000 - 46.175
     assert rows["LA lead, marker's left edge to the first side"].um == pytest.approx(margin, abs=1e-9)
     assert rows["TopMetal2 to the left edge"].um == pytest.approx(margin, abs=1e-9)
 
-    # Each side steps in by (w + s) / 8 = 0.6125 um, so the top, right and bottom flats sit two, four and six
-    # steps further in than the left one and the square marker leaves that much more on those sides.
-    for side, steps in (("top", 2), ("right", 4), ("bottom", 6)):
-        assert rows[f"TopMetal2 to the {side} edge"].um == pytest.approx(margin + steps * 0.6125, abs=1e-9)
+    # Each side steps in by (w + s) / 8 = 0.66875 um, and an axis side sits on the 5 nm grid, rounded half to
+    # even: the top, right and bottom flats lie at 46.175 - 1.3375 = 44.8375 to 44.84, 46.175 - 2.675 = 43.5
+    # and 46.175 - 4.0125 = 42.1625 to 42.16 um, so the square marker leaves 1.335, 2.675 and 4.015 um more on
+    # those sides.
+    for side, extra in (("top", 1.335), ("right", 2.675), ("bottom", 4.015)):
+        assert rows[f"TopMetal2 to the {side} edge"].um == pytest.approx(margin + extra, abs=1e-9)
         assert "ray from the marker's centre" in rows[f"TopMetal2 to the {side} edge"].reason
 
     # the shield reaches 5 um past the winding, and the rest of the margin lies between it and the edge

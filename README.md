@@ -44,7 +44,7 @@ into `designs/tia300.sized.toml` and `doc/sizing_tia300.md`; that design is simu
 extraction at every corner and crossing but is not signed off as a block. `python -m
 cicala.optimise designs/tia150.toml --bandwidth 7` sizes for another bandwidth target, and `make
 tradeoff` sizes both photodiodes at 5, 6, 7 and 8 GHz and writes the least area at each target
-to `doc/tradeoff.md` (about 20 minutes on four cores). After a new record, `make schematics`
+to `doc/tradeoff.md` (about 28 minutes on four cores). After a new record, `make schematics`
 refreshes the committed schematics.
 
 `make schematics` copies rebuilt schematics and the spiral model into `cells/` and `models/`
@@ -103,7 +103,7 @@ row of the specification holds on the extracted netlist at tt, ss_hot, ff_cold, 
 ff_hot, at the slow spiral (Greenhouse inductance) at ss_hot and at the fast spiral (Magic's
 capacitance) at ff_cold, at 1.14 V where the transimpedance and bandwidth are least and at
 1.26 V where the supply current is greatest, with 40 mismatch samples at tt, ss_hot, ff_cold, the
-slow spiral and both 1.14 V cases. The eight faults are caught. The block measures 16,304 um2
+slow spiral and both 1.14 V cases. The eight faults are caught. The block measures 16,030 um2
 (`doc/design.md`), against 45,206 um2 for the record that the single search had kept before the
 sizing ran in two stages. `make crossings` runs the corner set on the
 extracted netlist (`doc/crossings.md`) and `make cube` the fast model over the whole cube
@@ -115,8 +115,8 @@ d_out from each study's best trial (`doc/sizing.md`). `make benchmark` runs
 the whole sizing with five fixed seeds, and at 9fb7997 they kept 31,324, 16,878, 15,878 and
 12,234 um2 while one kept no design (`doc/sizing.md`, Seed spread), so the least area still
 depends on the seed, a listed miss.
-Under this sizing's constraints neither `make size DESIGN=tia300` nor `make tradeoff` finds a
-feasible design, and the record's spiral resonates at 18.25 GHz, over the 3.5 times the
+Under this sizing's constraints `make size DESIGN=tia300` finds no feasible design, `make
+tradeoff` meets only 5 GHz for 150 fF, and the record's spiral resonates at 17.82 GHz, over the 3.5 times the
 bandwidth that the sizing holds but under the plan's 20 GHz budget; each is a listed miss
 (`doc/design.md`). The spiral is drawn without jogs, and the same generator draws nine corners of its
 range, which pass the kit's DRC and LVS in CI. The spiral model carries the current sheet for

@@ -9,20 +9,20 @@ Each figure is held to the specification's row at the corners (the table of the 
 
 | Crossing | Crosses | Process | Temperature | Supply | Passives | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA) | Supply current (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | slow and cold | ss | -40 C | 1.2 V | wcs | 59.11 | 6.152 | 0.02 | 0.408 | 5.843 | 0.832 |
-| ff_hot_low | fast and hot at low supply | ff | 85 C | 1.14 V | bcs | 56.79 | 7.310 | 0.29 | 0.541 | 8.036 | 0.676 |
-| ss_cold_bcs | passives against transistors, cold | ss | -40 C | 1.2 V | bcs | 57.23 | 7.385 | 0.64 | 0.426 | 6.681 | 0.818 |
-| ss_hot_bcs | passives against transistors, hot | ss | 85 C | 1.2 V | bcs | 55.77 | 7.422 | 0.36 | 0.563 | 7.239 | 0.776 |
-| ff_cold_wcs | passives against transistors, cold | ff | -40 C | 1.2 V | wcs | 60.48 | 6.099 | 0.03 | 0.389 | 7.098 | 0.772 |
-| ff_hot_wcs | passives against transistors, hot | ff | 85 C | 1.2 V | wcs | 59.31 | 6.032 | 0.01 | 0.507 | 7.689 | 0.725 |
-| sf | skewed | sf | 27 C | 1.2 V | typical | 57.98 | 6.827 | 0.10 | 0.478 | 6.870 | 0.788 |
-| fs | skewed | fs | 27 C | 1.2 V | typical | 58.74 | 6.792 | 0.11 | 0.464 | 7.581 | 0.757 |
-| ff_hot | most supply current at 1.2 V | ff | 85 C | 1.2 V | bcs | 57.39 | 7.348 | 0.47 | 0.529 | 8.806 | 0.709 |
-| ff_hot_low_wcs | least headroom of M3 | ff | 85 C | 1.14 V | wcs | 58.72 | 5.933 | 0.00 | 0.520 | 7.026 | 0.691 |
-| ss_hot_low | least bandwidth | ss | 85 C | 1.14 V | wcs | 57.13 | 5.954 | 0.00 | 0.555 | 5.711 | 0.753 |
-| ss_hot_low_bcs | least transimpedance | ss | 85 C | 1.14 V | bcs | 55.11 | 7.380 | 0.16 | 0.580 | 6.509 | 0.741 |
-| ff_hot_high | most supply current | ff | 85 C | 1.26 V | bcs | 57.93 | 7.382 | 0.63 | 0.519 | 9.587 | 0.743 |
-| ff_cold_high | most peaking | ff | -40 C | 1.26 V | bcs | 59.28 | 7.348 | 0.93 | 0.397 | 8.928 | 0.788 |
+| ss_cold | slow and cold | ss | -40 C | 1.2 V | wcs | 58.93 | 6.234 | 0.01 | 0.389 | 5.707 | 0.862 |
+| ff_hot_low | fast and hot at low supply | ff | 85 C | 1.14 V | bcs | 56.69 | 7.416 | 0.26 | 0.514 | 7.862 | 0.712 |
+| ss_cold_bcs | passives against transistors, cold | ss | -40 C | 1.2 V | bcs | 57.03 | 7.515 | 0.65 | 0.404 | 6.507 | 0.849 |
+| ss_hot_bcs | passives against transistors, hot | ss | 85 C | 1.2 V | bcs | 55.65 | 7.543 | 0.31 | 0.535 | 7.072 | 0.808 |
+| ff_cold_wcs | passives against transistors, cold | ff | -40 C | 1.2 V | wcs | 60.33 | 6.181 | 0.02 | 0.370 | 6.945 | 0.810 |
+| ff_hot_wcs | passives against transistors, hot | ff | 85 C | 1.2 V | wcs | 59.22 | 6.089 | 0.00 | 0.483 | 7.547 | 0.764 |
+| sf | skewed | sf | 27 C | 1.2 V | typical | 57.83 | 6.933 | 0.09 | 0.454 | 6.716 | 0.822 |
+| fs | skewed | fs | 27 C | 1.2 V | typical | 58.61 | 6.893 | 0.10 | 0.441 | 7.417 | 0.793 |
+| ff_hot | most supply current at 1.2 V | ff | 85 C | 1.2 V | bcs | 57.29 | 7.452 | 0.46 | 0.502 | 8.618 | 0.749 |
+| ff_hot_low_wcs | least headroom of M3 | ff | 85 C | 1.14 V | wcs | 58.62 | 5.976 | 0.00 | 0.496 | 6.894 | 0.726 |
+| ss_hot_low | least bandwidth | ss | 85 C | 1.14 V | wcs | 57.01 | 5.978 | 0.00 | 0.531 | 5.593 | 0.782 |
+| ss_hot_low_bcs | least transimpedance | ss | 85 C | 1.14 V | bcs | 54.98 | 7.504 | 0.15 | 0.551 | 6.357 | 0.770 |
+| ff_hot_high | most supply current | ff | 85 C | 1.26 V | bcs | 57.84 | 7.484 | 0.64 | 0.491 | 9.384 | 0.786 |
+| ff_cold_high | most peaking | ff | -40 C | 1.26 V | bcs | 59.12 | 7.460 | 1.01 | 0.376 | 8.711 | 0.830 |
 
 ## Specification corners
 
@@ -30,23 +30,23 @@ For reference, the same run at the specification's corners:
 
 | Corner | Process | Temperature | Supply | Passives | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA) | Supply current (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 27 C | 1.2 V | typical | 58.33 | 6.806 | 0.10 | 0.471 | 7.218 | 0.772 |
-| ss_hot | ss | 85 C | 1.2 V | wcs | 57.80 | 6.077 | 0.00 | 0.538 | 6.341 | 0.789 |
-| ff_cold | ff | -40 C | 1.2 V | bcs | 58.68 | 7.310 | 0.74 | 0.405 | 8.139 | 0.756 |
+| tt | tt | 27 C | 1.2 V | typical | 58.19 | 6.910 | 0.09 | 0.448 | 7.059 | 0.806 |
+| ss_hot | ss | 85 C | 1.2 V | wcs | 57.67 | 6.127 | 0.00 | 0.514 | 6.212 | 0.821 |
+| ff_cold | ff | -40 C | 1.2 V | bcs | 58.51 | 7.425 | 0.79 | 0.384 | 7.939 | 0.794 |
 
 ## Worst of all members
 
 | Figure | Limit | Worst | Member |
 |---|---|---|---|
-| Transimpedance (dBOhm) | at least 54 dBOhm | 55.11 | ss_hot_low_bcs |
-| Bandwidth (GHz) | at least 5 GHz | 5.933 | ff_hot_low_wcs |
-| Peaking (dB) | at most 1.5 dB | 0.93 | ff_cold_high |
-| Noise (uA) | at most 1.2 uA | 0.580 | ss_hot_low_bcs |
-| Supply current (mA) | at most 10 mA | 9.587 | ff_hot_high |
-| M3 headroom (V) | at least 0.2 V | 0.676 | ff_hot_low |
+| Transimpedance (dBOhm) | at least 54 dBOhm | 54.98 | ss_hot_low_bcs |
+| Bandwidth (GHz) | at least 5 GHz | 5.976 | ff_hot_low_wcs |
+| Peaking (dB) | at most 1.5 dB | 1.01 | ff_cold_high |
+| Noise (uA) | at most 1.2 uA | 0.551 | ss_hot_low_bcs |
+| Supply current (mA) | at most 10 mA | 9.384 | ff_hot_high |
+| M3 headroom (V) | at least 0.2 V | 0.712 | ff_hot_low |
 
 ## Misses
 
 Every crossing meets every limit.
 
-Run: commit 8fca4b2+changes, 2026-12-26 05:39 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.
+Run: commit 0fb75a8+changes, 2026-12-26 06:43 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.

@@ -11,13 +11,13 @@ peaking node.
 
 | Cell | Contents | Size |
 |---|---|---|
-| `spiral` | the spiral, its TopMetal1 underpass, the slotted Metal1 shield and the IND marker | 105.1 um x 105.1 um |
-| `tia_core` | M1, M3, RL, RF and RD from the SG13_dev PCells, a ptap1 guard ring, the routing and the pads that meet the spiral's leads | 50.03 um x 50.06 um (the VSS run down to the shield's lead sets the height) |
-| `tia` | both cells abutted at x = 0, where the core ends and the marker starts, with the port labels; no wiring of its own | 155.13 um x 105.1 um, 16,304 um2 |
+| `spiral` | the spiral, its TopMetal1 underpass, the slotted Metal1 shield and the IND marker | 103.55 um x 103.55 um |
+| `tia_core` | M1, M3, RL, RF and RD from the SG13_dev PCells, a ptap1 guard ring, the routing and the pads that meet the spiral's leads | 51.255 um x 53.88 um (the VSS run down to the shield's lead sets the height) |
+| `tia` | both cells abutted at x = 0, where the core ends and the marker starts, with the port labels; no wiring of its own | 154.805 um x 103.55 um, 16,030 um2 |
 
 The sizes in the table are the bounding boxes of the cells in the GDS that `make views` writes
-from the record (read with klayout.db at 8fca4b2), and the sign-off run at the end of this page
-reports the same `tia.area_um2` (16,304 um2).
+from the record (read with klayout.db at a5a2867), and the sign-off run at the end of this page
+reports the same `tia.area_um2` (16,030 um2).
 
 ## Sizes
 
@@ -87,44 +87,47 @@ row with its guard band and every sample at the plain limit is kept. When none d
 of the cases that missed are raised to what the five showed and the search runs again, up to
 three rounds.
 
-The record comes from `make size` on f0cdda3 with the changes that 9fb7997 committed
-(`doc/sizing.md`). Of the seven studies only the 6-turn one found feasible trials, 64 of its 600,
-the least at 16,270 um2. The descents from the other six turn counts started at their trials of
-least violation and found no feasible design near the start. The 6-turn descent stepped d_out
-down to 81 um (14,154 um2) before it spent its cap of 1,000 evaluations. The three smallest
-candidates (14,154, 16,270 and 16,299 um2) each missed the bandwidth at ss_hot_slow_spiral in
-one mismatch sample, at 4.90 to 4.93 GHz, and the fourth (16,304 um2) held every row and every
-sample and was kept. The whole sizing took 916 s on 4 workers, over the plan's 10 minutes
+The record comes from `make size` on 0fb75a8 with the changes that followed it (`doc/sizing.md`).
+Of the seven studies only the 6-turn one found feasible trials, 41 of its 600, the least at
+16,230 um2, because its first trial was the previous record. The descents from the other six
+turn counts started at their trials of least violation and found no feasible design near the
+start. The 6-turn descent stepped d_out down to 87 um and moved to 7 turns on the way, at
+16,070 um2, before it spent its cap of 1,000 evaluations. All five candidates held every row and
+every mismatch sample, and the least of them, 16,030 um2 with a 7-turn spiral, was kept. The
+whole sizing took 629 s on 4 workers, over the plan's 10 minutes
 (`cicala:optimiser:sizing_budget`).
 
-The previous record, a 3-turn spiral of 173 um at 45,206 um2 as last drawn, came from the single
-search that the two stages replaced, whose kept area moved with the seed by up to 1.7 times. The
-new record is 64 percent smaller, and its spiral has twice the turns at about half the diameter.
+The record before it (16,304 um2, a 6-turn spiral of 89 um) had been sized while the generator
+drew every rppd 0.006 um too narrow for the kit's model, which put its 894 Ohm RF at 884 Ohm.
+Drawn at its value after a5a2867, that design missed the slow spiral's mismatch row of sign-off
+(4.91 GHz in two of its 40 samples), so it was sized again. The record of the single search that
+the two stages replaced was a 3-turn spiral of 173 um at 45,206 um2, and the kept area of that
+search moved with the seed by up to 1.7 times.
 
-The fast model reads the kept design's bandwidth 2.7 to 6.5 percent above the extracted runs and
-its peaking up to 0.28 dB above them (`doc/sizing.md`, Kept design), more than the 1 percent and
+The fast model reads the kept design's bandwidth up to 6.6 percent above the extracted runs and
+its peaking up to 0.32 dB above them (`doc/sizing.md`, Kept design), more than the 1 percent and
 0.05 dB of margin that the search keeps. The candidates are judged on their extracted runs and
 mismatch samples, so these errors cost area but cannot let a design through.
 
 | Device | Model | Size | Role |
 |---|---|---|---|
-| M1 | sg13_lv_nmos | 73 fingers of 1 um, L = 0.13 um | core, gate IN, drain X |
-| RL | rppd | w = 4.3 um, l = 2.15 um (146 Ohm) | core load, VDD to X |
-| RF | rppd | w = 0.5 um, l = 1.465 um (894 Ohm) | feedback, X to IN |
-| M3 | sg13_lv_nmos | 73 fingers of 1 um, L = 0.13 um | post-stage, gate X, drain OUT |
-| RD | rppd | w = 5.1 um, l = 0.515 um (40 Ohm) | post-stage load, OUT to PK |
-| L1 | spiral | 6 turns, w = 2 um, s = 2.9 um, d_out = 89 um | peaking, LA at VDD, LB at PK |
+| M1 | sg13_lv_nmos | 67 fingers of 1 um, L = 0.13 um | core, gate IN, drain X |
+| RL | rppd | w = 3.4 um, l = 1.845 um (161 Ohm) | core load, VDD to X |
+| RF | rppd | w = 0.5 um, l = 1.78 um (1045 Ohm) | feedback, X to IN |
+| M3 | sg13_lv_nmos | 76 fingers of 1 um, L = 0.13 um | post-stage, gate X, drain OUT |
+| RD | rppd | w = 6.8 um, l = 0.515 um (30 Ohm) | post-stage load, OUT to PK |
+| L1 | spiral | 7 turns, w = 2.15 um, s = 3.2 um, d_out = 87 um | peaking, LA at VDD, LB at PK |
 
 The sizes are copied from the record of the sizing run named in `doc/sizing.md`. The rppd
 lengths are computed from the kit's sheet resistance at res_typ (260 Ohm per square) and its
 contact resistance, and `tests/test_rppd_sim.py` holds each against an ngspice operating
-point of the kit's model within 1 percent. The spiral model gives 2.603 nH (2.467 nH by the
-Greenhouse sum), 8.37 Ohm at DC, 70.7 fF of shunt capacitance (Magic reads 63.5 fF) and a
-self-resonance of 18.25 GHz with LB grounded (`python -m cicala.spiral` on the drawn GDS at
-8fca4b2). RF sits at the kit's narrowest rppd, and M1, M3 at the shortest length and the
+point of the kit's model within 1 percent. The spiral model gives 2.329 nH (2.263 nH by the
+Greenhouse sum), 7.84 Ohm at DC, 82.9 fF of shunt capacitance (Magic reads 63.8 fF) and a
+self-resonance of 17.82 GHz with LB grounded (`python -m cicala.spiral` on the drawn GDS at
+a5a2867). RF sits at the kit's narrowest rppd, and M1, M3 at the shortest length and the
 narrowest finger of the tables.
 
-The kept spiral resonates at 18.25 GHz, over the 3.5 times the bandwidth target (17.5 GHz) that
+The kept spiral resonates at 17.82 GHz, over the 3.5 times the bandwidth target (17.5 GHz) that
 the sizing holds and under the plan's budget of four times (20 GHz). With Magic's capacitance
 the budget of four times is tight for any spiral of the inductance the block needs, and
 exploratory runs of the two-stage search that held it, made before edfa72e and not kept, found
@@ -152,13 +155,13 @@ and s.
 With this drawing the first side's outer edge lies (d_out + w + s)/2 from the centre and the
 right side's outer edge d_out/2, so d_out is the outer diameter across flats averaged over the
 outer turn, and d_in = d_out - 2 n w - 2 (n - 1) s likewise. For the record's spiral the first
-side is at 46.95 um and the right side at 44.5 um.
+side is at 46.175 um and the right side at 43.5 um.
 
 The inner end is a horizontal face on the left side of the innermost turn, placed just past
 that side's lower corner so that the whole w x w landing is straight track. A 2 x 2 TopVia2
 array drops from it onto a TopMetal1 underpass, which leaves under the turns to the marker's
 left edge. The outer end is placed at the same angle from the centre as the inner end where
-LA's pin can still sit a space below LB's, so the winding sweeps n turns (6.000 for the
+LA's pin can still sit a space below LB's, so the winding sweeps n turns (7.000 for the
 record's spiral). The generator checks every drawing with the deck's own width measure
 (projection, as the deck reads w) and a space check at s, and refuses a geometry whose ends
 find no room, with the reason.
@@ -175,12 +178,12 @@ Both leads end on the left edge of the marker, where the core abuts:
 
 | End | Layer | y on the left edge | Net |
 |---|---|---|---|
-| LA, outer end | TopMetal2 | 34.14 to 36.14 um | VDD |
-| LB, underpass | TopMetal1 | 45.28 to 47.28 um | PK |
+| LA, outer end | TopMetal2 | 35.81 to 37.96 um | VDD |
+| LB, underpass | TopMetal1 | 48.175 to 50.325 um | PK |
 | shield tap | Metal1 | 0.6 to 5.6 um | VSS |
 
 The marker is a square centred on the spiral, 5.6 um past the first side's outer edge on
-every side (105.1 um for the record's spiral). The 5.6 um comes from the shield. It reaches
+every side (103.55 um for the record's spiral). The 5.6 um comes from the shield. It reaches
 5 um past the winding, and a Metal1 line wider than 10 um outside the marker needs 0.6 um from
 it (M1.f). That is more than the 5 um that a TopMetal2 line wider than 5 um needs from the
 turns (TM2.bR), which the kit's deck checks only from TopMetal2 outside the marker, so the
@@ -191,10 +194,10 @@ the kit's LVS takes the inductor's pins on the marker's edge. The margin was 10 
 
 The marker stays a square centred on the spiral because the model reads the turns along a ray
 from the marker's centre. The top, right and bottom of the marker therefore lie (w + s)/4,
-(w + s)/2 and 3 (w + s)/4 further from the winding than the margin needs, 1.225, 2.45 and
-3.675 um for the record's spiral. `python -m cicala.layout.spiral --overheads` lists what the
+(w + s)/2 and 3 (w + s)/4 further from the winding than the margin needs, each side rounded to
+the 5 nm grid, 1.335, 2.675 and 4.015 um for the record's spiral. `python -m cicala.layout.spiral --overheads` lists what the
 marker adds around a design's spiral, with the rule or reason for each. For the record's spiral
-at 8fca4b2:
+at a5a2867:
 
 | Item | um | Rule or reason |
 |---|---|---|
@@ -203,9 +206,9 @@ at 8fca4b2:
 | shield to the marker edge | 0.6 | M1.f |
 | VSS tap, marker's left edge to the shield | 0.6 | joins tia_core's VSS pad across that space |
 | TopMetal2 to the left edge | 5.6 | the margin, over TM2.bR's 5 um |
-| TopMetal2 to the top edge | 6.825 | the margin and (w + s)/4 |
-| TopMetal2 to the right edge | 8.05 | the margin and (w + s)/2 |
-| TopMetal2 to the bottom edge | 9.275 | the margin and 3 (w + s)/4 |
+| TopMetal2 to the top edge | 6.935 | the margin and (w + s)/4 |
+| TopMetal2 to the right edge | 8.275 | the margin and (w + s)/2 |
+| TopMetal2 to the bottom edge | 9.615 | the margin and 3 (w + s)/4 |
 
 The shield's overhang is kept. The coverage rule counts the footprint only and would hold
 without it, but the outer rim's fringe, 9.73 um above the shield, lands on Metal1 only where the
@@ -215,7 +218,7 @@ rules included, on the previous record's spiral (3 turns, d_out = 173 um) with 6
 the left, top and right edges of the marker from outside. The deck finds nothing. Moved 0.1 um
 into the marker, the Metal1 breaks M1.f on all three edges.
 
-The shield is a square of Metal1 fingers from 0.6 um inside the marker's edges (0.6 to 104.5 um
+The shield is a square of Metal1 fingers from 0.6 um inside the marker's edges (0.6 to 102.95 um
 for the record's spiral), 1.0 um wide with 0.8 um slots,
 running across the spiral's current in each of the four quadrants. The fingers of a quadrant
 are joined by a 2 um spine along its outer edge, and the spines are broken at the top right
@@ -291,12 +294,12 @@ The deck reads w and s as the smallest width and space of the TopMetal2 in the c
 the number of TopMetal2 pieces, and d from the edges of the core's extent that touch no pin,
 less 2 (nr_r - 1) s + 2 nr_r w. With both leads on the left side, the left edge
 and the two edges that meet it drop out, and only the right edge (d_out) is left. For the
-record's spiral this gives w = 2 um, s = 2.9 um, d = 89 - 2 x 2 = 85 um and nr_r = 1.
+record's spiral this gives w = 2.15 um, s = 3.2 um, d = 87 - 2 x 2.15 = 82.7 um and nr_r = 1.
 `cicala.layout.spiral.deck_reading` computes the same reading from the drawn cell, and
 `cicala.netlist` writes it onto the schematic's `inductor2` instance:
 
 ```
-XL1 VDD PK VSS inductor2 w=2u s=2.9u d=85u nr_r=1
+XL1 VDD PK VSS inductor2 w=2.15u s=3.2u d=82.7u nr_r=1
 ```
 
 The true turn count, d_out and d_in stay in the design record, for the model. The deck numbers
@@ -305,7 +308,7 @@ terminal.
 
 ## Core
 
-One nmos PCell per transistor carries all of its fingers (ng = 73 for M1 and for M3). Sources drop on Metal1 to
+One nmos PCell per transistor carries all of its fingers (ng = 67 for M1 and 76 for M3). Sources drop on Metal1 to
 the ties, drains rise to Metal2 straps, and each gate is a poly bar with a contact on every
 finger. RL and RD are turned so that one contact faces their transistor and the other faces
 the spiral's side. A ptap1 guard ring of four 1 um PCells surrounds the devices, and a fifth
@@ -313,8 +316,8 @@ ties the substrate between the two transistors. The PCell centres its contacts a
 where the end of one tie abuts another, the two rows of contacts can come closer than Cnt.b
 (0.18 um). The generator therefore makes the ring's sides up to 0.34 um longer and the middle
 tie up to 0.34 um shorter, until the end contacts keep 0.1 um from the tie's end, which with the
-0.08 um of a 1 um tie makes Cnt.b. Before 8fca4b2 the record's ring broke Cnt.b at its four inner
-corners by 10 nm, and it is now 20 nm taller. Via stacks from TopMetal2 and TopMetal1 down to
+0.08 um of a 1 um tie makes Cnt.b. Before 8fca4b2 the ring of the 16,304 um2 record broke Cnt.b at
+its four inner corners by 10 nm. Via stacks from TopMetal2 and TopMetal1 down to
 Metal2 meet the spiral's leads exactly at the edge. The core is mirrored in y when LB lies
 above LA, which is the case for the record's spiral, so that PK takes a straight run.
 
@@ -324,9 +327,9 @@ above LA, which is the case for the record's spiral, so that PK takes a straight
 `inductor2` subcircuit: Ls, Rs0 and an R-L ladder fitted to the skin and eddy loss, Cs for the
 underpass, and Cox1 and Cox2 to the shield, with the kit deck's reading of the cell as the
 defaults of its formal parameters. `doc/model.md` explains the model and its checks. For the
-record's spiral it gives 2.603 nH by the current sheet, 8.37 Ohm at DC and 19.3 Ohm at 5 GHz
-by the skin and eddy terms, 0.31 fF of Cs, 70.7 fF of Cox and a self-resonance of 18.25 GHz
-with LB grounded (`python -m cicala.spiral` and `make model` at 8fca4b2).
+record's spiral it gives 2.329 nH by the current sheet, 7.84 Ohm at DC and 17.9 Ohm at 5 GHz
+by the skin and eddy terms, 0.42 fF of Cs, 82.9 fF of Cox and a self-resonance of 17.82 GHz
+with LB grounded (`python -m cicala.spiral` and `make model` at a5a2867).
 
 Magic does not agree with the model's shunt capacitance. Extracted alone with the kit's
 technology, the first-cut `spiral` cell gives 26.3 fF in all, against the model's 62.3 fF,
@@ -342,10 +345,10 @@ Neither reading of L or C can be taken as the true one, so the model file carrie
 reading of each, and two global parameters of the model file select them. Both are 0 by
 default.
 
-| Parameter | At 1 | Record's spiral (`make views` at 8fca4b2) |
+| Parameter | At 1 | Record's spiral (`make views` at a5a2867) |
 |---|---|---|
-| `spiral_l` | every inductance of the ladder is scaled to the Greenhouse sum over the drawn winding (the slow spiral) | 2.467 nH against 2.603 nH, a factor of 0.948 |
-| `spiral_c` | Cfast1 and Cfast2 add, at LA and LB, the difference up to Magic's extraction of the `spiral` cell without its fill-block layers (the fast spiral) | 63.5 fF against 70.7 fF, so Cfast1 and Cfast2 stay at 0 |
+| `spiral_l` | every inductance of the ladder is scaled to the Greenhouse sum over the drawn winding (the slow spiral) | 2.263 nH against 2.329 nH, a factor of 0.972 |
+| `spiral_c` | Cfast1 and Cfast2 add, at LA and LB, the difference up to Magic's extraction of the `spiral` cell without its fill-block layers (the fast spiral) | 63.8 fF against 82.9 fF, so Cfast1 and Cfast2 stay at 0 |
 
 The fast spiral takes the larger of the two capacitances, so a spiral whose Magic reading is
 under the model's keeps the model's, as the record's spiral does. Cfast1 and Cfast2 do not
@@ -354,10 +357,11 @@ capacitors beside the instance. `make views` makes both readings each time it wr
 model: the Greenhouse sum is read from the same GDS, and Magic runs on a copy of the `spiral`
 cell in `build/models/magic/`, which takes about half a second. A `[[corner]]` of
 `signoff/tia.toml` sets either through `params`. `tests/test_spiral_corners.py` runs one AC point of the
-extracted netlist's spiral through `signoff sim` at each setting, and all three pass on the
-current record (the full pytest run of 8fca4b2). The slow spiral scales L by the Greenhouse
-factor of 0.948, and the fast spiral leaves the 35.4 fF at each end unchanged, because Magic
-reads less than the model.
+extracted netlist's spiral through `signoff sim` at each setting. On the current record the
+slow spiral lowers L at 1 GHz by 2.5 percent (Greenhouse factor 0.972), under the 3 percent that
+the first test asks of the two readings before it holds each to 0.2 percent, so that test is a
+listed miss (`cicala:tests:spiral_corners:slow_spiral_contrast`), and the other two pass. The fast
+spiral leaves the 41.4 fF at each end unchanged, because Magic reads less than the model.
 
 ## Extracted netlist
 
@@ -365,7 +369,7 @@ Magic cannot extract the inductor, so `tia` is signed off on `build/pex/tia.spic
 `make pex` composes:
 
 1. `signoff extract signoff/tia.toml tia_core` writes Magic's netlist of the core, with its
-   devices and 69.6 fF of wiring capacitance (`tia_core.wiring_fF` of the run below).
+   devices and 69.9 fF of wiring capacitance (`tia_core.wiring_fF` of the run below).
 2. `cicala.pex` copies that subcircuit, finds the nets that the spiral's LA and LB pins land
    on (a KLayout connectivity run on `tia` with everything inside the marker cut away, so the
    spiral cannot join the two), and places one `inductor2` between them with shunt=0.
@@ -374,9 +378,9 @@ Magic cannot extract the inductor, so `tia` is signed off on `build/pex/tia.spic
 ```
 .subckt tia IN OUT VDD VSS
 Xcore IN OUT PK VDD VSS tia_core
-XL1 VDD PK VSS inductor2 w=2u s=2.9u d=85u nr_r=1 shunt=0
-Cox1_l1 VDD VSS 3.53713e-14
-Cox2_l1 PK VSS 3.53713e-14
+XL1 VDD PK VSS inductor2 w=2.15u s=3.2u d=82.7u nr_r=1 shunt=0
+Cox1_l1 VDD VSS 4.14229e-14
+Cox2_l1 PK VSS 4.14229e-14
 .ends tia
 ```
 
@@ -418,11 +422,11 @@ flows in RF, so the two are equal.
 The corner set (`designs/corners.toml`) holds the specification's three corners and fourteen
 crossings of their ranges. `make crossings` runs the ac, noise and op benches once at every
 member on the extracted netlist and writes `doc/crossings.md`. In the run named there, every
-crossing meets every row. The least transimpedance is 55.11 dBOhm with ss transistors, bcs
-passives, 85 C and 1.14 V (ss_hot_low_bcs), the least bandwidth 5.93 GHz at ff, 85 C, 1.14 V
-with wcs passives (ff_hot_low_wcs), with 5.95 GHz at ss in the same conditions (ss_hot_low)
-close behind, the most supply current 9.59 mA at ff, 85 C, 1.26 V with bcs passives
-(ff_hot_high), and the most peaking 0.93 dB at ff, -40 C, 1.26 V (ff_cold_high).
+crossing meets every row. The least transimpedance is 54.98 dBOhm with ss transistors, bcs
+passives, 85 C and 1.14 V (ss_hot_low_bcs), the least bandwidth 5.98 GHz at ff, 85 C, 1.14 V
+with wcs passives (ff_hot_low_wcs), with the same at ss in the same conditions (ss_hot_low),
+the most supply current 9.38 mA at ff, 85 C, 1.26 V with bcs passives (ff_hot_high), and the
+most peaking 1.01 dB at ff, -40 C, 1.26 V (ff_cold_high).
 
 Sign-off holds the ends of the supply as rows of `signoff/tia.toml` with `at = {vdd = ...}` on
 the kept corners ss_hot_bcs, ss_hot and ff_hot, so the specification's own rows go on gating at
@@ -435,8 +439,8 @@ and 1.26 V, and 4.60 GHz in the worst slow-spiral sample), which is why the bloc
 -40, 27 and 85 C, 1.14, 1.2 and 1.26 V, and the passives at wcs, typ and bcs together), at the
 model's spiral and at both second readings, and writes `doc/cube.md`. In the run named there,
 every point meets every row at every reading, and every row is worst at a named crossing. The
-least bandwidth lies at ff_hot_low_wcs with the slow spiral (6.01 GHz in the fast model, which
-reads this design's bandwidth up to 6.5 percent above its extracted runs). The sizing checks every candidate on the same cube before it
+least bandwidth lies at ff_hot_low_wcs with the slow spiral (6.20 GHz in the fast model, which
+reads this design's bandwidth up to 6.6 percent above its extracted runs). The sizing checks every candidate on the same cube before it
 is drawn.
 
 `cicala.fastmodel` predicts the same figures from the gm/ID tables, the kit's rppd model and
@@ -462,75 +466,74 @@ are planted in the spiral model's source, and each must fail a named test of
 
 | Fault | Patch | Must fail | Caught by, in the run below |
 |---|---|---|---|
-| `feedback_resistor_halved` | RF from 894 to 447 Ohm, 0.5 um wide and 0.6 um long | `spec:transimpedance` | 49.32 dBOhm at ss_hot_bcs |
-| `spiral_outer_turn_removed` | 5 turns, d_out from 89 um to 79.2 um at the same d_in (1.78 nH) | `spec:bandwidth` | 2.83 GHz at ss_hot_slow_spiral |
-| `spiral_inner_turn_removed` | 5 turns at the same d_out of 89 um (2.25 nH) | `spec:bandwidth` | 3.93 GHz at ss_hot_slow_spiral |
+| `feedback_resistor_halved` | RF from 1045 to 522.5 Ohm, 0.5 um wide and 0.75 um long | `spec:transimpedance` | 49.25 dBOhm at ss_hot_bcs |
+| `spiral_outer_turn_removed` | 6 turns, d_out from 87 um to 76.3 um at the same d_in (1.60 nH) | `spec:bandwidth` | 2.59 GHz at ss_hot_slow_spiral |
+| `spiral_inner_turn_removed` | 6 turns at the same d_out of 87 um (2.21 nH) | `spec:bandwidth_slow_spiral_mismatch` | 4.20 GHz in sample 36 at ss_hot_slow_spiral, 17 of 40 samples under 5 GHz |
 | `model_coefficients_swapped` | square and octagon rows of Table 1 swapped | `test_each_shape_against_hand_calculation` | FAILED |
 | `fill_factor_inverted` | (d_out + d_in)/(d_out - d_in) in place of the fill factor | `test_fill_factor_against_hand_calculation` | FAILED |
 | `eddy_term_dropped` | the series resistance without the eddy term | `test_eddy_term_at_5_ghz_on_a_10_mohm_cm_substrate` | FAILED |
-| `shield_deleted` | no shield drawn | `rules: FAIL tia shield: coverage of the spiral's footprint` | coverage 0 percent of the 6,644 um2 footprint |
-| `shield_slots_closed` | every slot closed, so the fingers merge into one plate | `rules: FAIL tia shield: slots` | 0 slots of 200 planned, and one loop of VSS metal around the centre |
+| `shield_deleted` | no shield drawn | `rules: FAIL tia shield: coverage of the spiral's footprint` | coverage 0 percent of the 6,361 um2 footprint |
+| `shield_slots_closed` | every slot closed, so the fingers merge into one plate | `rules: FAIL tia shield: slots` | 0 slots of 196 planned, and one loop of VSS metal around the centre |
 
 The inductances are the model's, printed by the build of each fault. The kept design leans on
-its peaking for bandwidth, so one turn less costs it 32 to 51 percent of its bandwidth with the
-slow spiral at ss_hot (3.93 GHz without the innermost turn and 2.83 GHz without the outermost,
-from 5.79 GHz). The innermost of six turns carries only 14 percent of the inductance, and it
-still takes the block 1.07 GHz under the limit.
+its peaking for bandwidth, so without its outermost turn the bandwidth with the slow spiral at
+ss_hot falls from 5.96 GHz to 2.59 GHz. The innermost of seven turns carries only 5 percent of the
+inductance, and without it the nominal bandwidth there is still 5.33 GHz, over the limit. The
+slow spiral's mismatch samples catch it, so that fault names the mismatch row of sign-off since
+this record, where it named the bandwidth row before.
 
 ## Other photodiodes and bandwidth targets
 
 The same inputs with a 300 fF photodiode (`designs/tia300.toml`) give `tia300`, sized by `make
 size DESIGN=tia300` into `designs/tia300.sized.toml` and `doc/sizing_tia300.md`. Under the
 constraints of this sizing (the spiral's readings, the measured rooms for mismatch, the cube
-and the spiral's self-resonance) the search found no feasible trial in 6,000 at 8778e3a. Its
-trial of least violation (21,684 um2) misses the transimpedance at ss_hot_low_bcs with the slow
-spiral by 1.9 dB. `designs/tia300.sized.toml` is still the record of the earlier constraints
-(29,673 um2, made at 5b41ef8), which its first lines name, and it is listed as
+and the spiral's self-resonance) the two-stage search found no feasible design at a5a2867. None
+of its seven studies had a feasible trial, and every descent ended with no feasible design near
+its start. The transimpedance was missed by 6,377 of its 7,035 evaluations and the
+self-resonance by 5,333. `designs/tia300.sized.toml` is still the record of the earlier
+constraints (29,673 um2, made at 5b41ef8), which its first lines name, and it is listed as
 `cicala:tia300:resize`. `tia300` is not signed off as a block.
 
-`make tradeoff` sizes both photodiodes at 5, 6, 7 and 8 GHz and writes `doc/tradeoff.md`. Under
-the same constraints none of its eight searches (6,000 trials each, at 8778e3a) found a
-feasible trial, so the document gives no least area at any target, only the trial of greatest
-bandwidth among those that meet every other constraint, a slow 32,951 um2 design. Before this
-sizing, the same run gave 15,484 um2 at 5 GHz and 25,665 um2 at 6 GHz for 150 fF. The searches,
-not the constraints, are the limit here: the seed-spread test finds feasible 150 fF designs at
-5 GHz with other seeds. This is listed as `cicala:optimiser:tradeoff_no_design`.
+`make tradeoff` sizes both photodiodes at 5, 6, 7 and 8 GHz and writes `doc/tradeoff.md`. With
+the two-stage search at a5a2867 it meets 5 GHz for 150 fF at 23,881 um2, more than `make size`
+keeps, whose study of the record's turn count starts from the record. It finds no feasible trial at 6, 7 or 8 GHz for
+150 fF, where the greatest bandwidth found is 5.71 GHz at ss_hot_low, and none at any target for
+300 fF. This is listed as `cicala:optimiser:tradeoff_no_design`.
 
 ## Status
 
 `signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record of `doc/sizing.md`, drawn by
-8fca4b2 (run in main on 2026-12-26): DRC and LVS pass for `tia_core` and `tia`, pex and every
+a5a2867 (run in main on 2026-12-26): DRC and LVS pass for `tia_core` and `tia`, pex and every
 bench run on the extracted netlist, every row of spec holds, and the eight faults are caught.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs | ff_hot | ss_hot, slow spiral | ff_cold, fast spiral |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance (dBOhm) | at least 54 | 58.33 | 57.80 | 58.68 | 55.77 | 57.39 | 57.80 | 58.68 |
-| bandwidth (GHz) | at least 5 | 6.81 | 6.08 | 7.31 | 7.42 | 7.35 | 5.79 | 7.31 |
-| peaking (dB) | at most 1.5 | 0.10 | 0.00 | 0.74 | 0.36 | 0.47 | 0.00 | 0.74 |
-| noise (uA rms) | at most 1.2 | 0.471 | 0.538 | 0.405 | 0.563 | 0.529 | 0.539 | 0.405 |
-| supply current (mA) | at most 10 | 7.22 | 6.34 | 8.14 | 7.24 | 8.81 | 6.34 | 8.14 |
-| area (um2) | at most 50,000 | 16,304 | | | | | | |
-| bandwidth, stretch (GHz) | at least 7 | 6.81 | 6.08 | 7.31 | 7.42 | 7.35 | 5.79 | 7.31 |
-| PSRR at 1 GHz (dB) | none | 3.13 | 3.15 | 3.11 | 3.01 | 3.15 | 3.20 | 3.11 |
-| group delay ripple (ps) | none | 21.6 | 17.3 | 35.8 | 28.6 | 31.2 | 17.1 | 35.8 |
+| transimpedance (dBOhm) | at least 54 | 58.19 | 57.67 | 58.51 | 55.65 | 57.29 | 57.67 | 58.51 |
+| bandwidth (GHz) | at least 5 | 6.91 | 6.13 | 7.43 | 7.54 | 7.45 | 5.96 | 7.43 |
+| peaking (dB) | at most 1.5 | 0.09 | 0.00 | 0.79 | 0.31 | 0.46 | 0.00 | 0.79 |
+| noise (uA rms) | at most 1.2 | 0.448 | 0.514 | 0.384 | 0.535 | 0.502 | 0.514 | 0.384 |
+| supply current (mA) | at most 10 | 7.06 | 6.21 | 7.94 | 7.07 | 8.62 | 6.21 | 7.94 |
+| area (um2) | at most 50,000 | 16,030 | | | | | | |
+| bandwidth, stretch (GHz) | at least 7 | 6.91 | 6.13 | 7.43 | 7.54 | 7.45 | 5.96 | 7.43 |
+| PSRR at 1 GHz (dB) | none | 2.58 | 2.62 | 2.54 | 2.46 | 2.58 | 2.65 | 2.54 |
+| group delay ripple (ps) | none | 21.6 | 19.0 | 36.2 | 26.7 | 30.5 | 20.2 | 36.2 |
 
-The fast spiral equals the model's own here, because Magic reads less shunt capacitance (63.5 fF)
-than the model (70.7 fF). The project's own rows at the ends of the supply hold: 55.11 dBOhm at
-ss_hot_bcs and 1.14 V, 5.95 GHz at ss_hot and 1.14 V, and 9.59 mA at ff_hot and 1.26 V. Over 40
+The fast spiral equals the model's own here, because Magic reads less shunt capacitance (63.8 fF)
+than the model (82.9 fF). The project's own rows at the ends of the supply hold: 54.98 dBOhm at
+ss_hot_bcs and 1.14 V, 5.98 GHz at ss_hot and 1.14 V, and 9.38 mA at ff_hot and 1.26 V. Over 40
 mismatch samples every row holds at every case:
 
 | Case | Transimpedance (dBOhm) | Bandwidth (GHz) |
 |---|---|---|
-| tt | 58.09 to 58.89 (sigma 0.178 dB) | 6.54 to 6.92 (sigma 0.084 GHz) |
-| ss_hot | 57.54 to 58.38 | 5.63 to 6.25 |
-| ff_cold | 58.45 to 59.22 | 7.10 to 7.40 |
-| ss_hot, slow spiral | | 5.15 to 6.02 |
-| ss_hot, 1.14 V | | 5.44 to 6.14 |
-| ss_hot_bcs, 1.14 V | 54.86 to 55.68 | |
+| tt | 57.85 to 58.60 (sigma 0.179 dB) | 6.71 to 7.05 (sigma 0.085 GHz) |
+| ss_hot | 57.33 to 58.10 | 5.77 to 6.35 |
+| ff_cold | 58.18 to 58.91 | 7.26 to 7.54 |
+| ss_hot, slow spiral | | 5.50 to 6.22 |
+| ss_hot, 1.14 V | | 5.54 to 6.23 |
+| ss_hot_bcs, 1.14 V | 54.64 to 55.39 | |
 
-The least margins are the worst slow-spiral sample's bandwidth at ss_hot (0.15 GHz), the
-transimpedance's worst sample at ss_hot_bcs and 1.14 V (0.86 dB) and the supply current at
-1.26 V (0.41 mA). The PSRR at 1 GHz is about 3 dB, where the previous record had about 6 dB,
-and the specification sets no limit on it. The block misses
-only the stretch bandwidth of 7 GHz, which gates nothing. The own items that are not built yet,
-and the listed misses, stand in `signoff/pending`.
+The least margins are the worst slow-spiral sample's bandwidth at ss_hot (0.50 GHz), the
+transimpedance's worst sample at ss_hot_bcs and 1.14 V (0.64 dB) and the supply current at
+1.26 V (0.62 mA). The PSRR at 1 GHz is about 2.6 dB, and the specification sets no limit on it.
+The block misses only the stretch bandwidth of 7 GHz, which gates nothing. The own items that
+are not built yet, and the listed misses, stand in `signoff/pending`.

@@ -88,24 +88,24 @@ well but not used, because the eddy term is four orders of magnitude below the m
 
 ```
 .param spiral_l=0 spiral_c=0
-.subckt inductor2 LA LB SUB w=2u s=2.9u d=85u nr_r=1 shunt=1
-Ls LA n1 {1.99314e-09*(1-0.0522235*spiral_l)}
-Rs0 n1 n2 10.1167
-R1 n2 n3 5.84927
-L1 n2 n3 {6.97322e-10*(1-0.0522235*spiral_l)}
-R2 n3 LB 23.827
-L2 n3 LB {3.07761e-10*(1-0.0522235*spiral_l)}
-Cs LA LB 3.11161e-16
+.subckt inductor2 LA LB SUB w=2.15u s=3.2u d=82.7u nr_r=1 shunt=1
+Ls LA n1 {1.77252e-09*(1-0.0284386*spiral_l)}
+Rs0 n1 n2 9.45976
+R1 n2 n3 5.41634
+L1 n2 n3 {6.32414e-10*(1-0.0284386*spiral_l)}
+R2 n3 LB 21.9301
+L2 n3 LB {2.80443e-10*(1-0.0284386*spiral_l)}
+Cs LA LB 4.19517e-16
 Cfast1 LA SUB {spiral_c*0}
 Cfast2 LB SUB {spiral_c*0}
-Cox1 LA SUB {shunt*3.53713e-14}
-Cox2 LB SUB {shunt*3.53713e-14}
+Cox1 LA SUB {shunt*4.14229e-14}
+Cox2 LB SUB {shunt*4.14229e-14}
 .ends inductor2
 ```
 
 This is `models/inductor2.spice` without its comment lines, the model of the spiral in the
-design record (6 turns, w = 2 um, s = 2.9 um, d_out = 89 um), as `make views` wrote it at
-8fca4b2. The formal parameters w, s, d and nr_r carry the kit deck's reading of the cell
+design record (7 turns, w = 2.15 um, s = 3.2 um, d_out = 87 um), as `make views` wrote it at
+a5a2867. The formal parameters w, s, d and nr_r carry the kit deck's reading of the cell
 and are not used inside. shunt scales the shunt branch, so that the extracted netlist can set
 it to 0 and carry Cox1 and Cox2 as plain capacitors.
 
@@ -203,9 +203,9 @@ fill factor inverted, the eddy term dropped) must each fail one named test there
 ## The design's spiral
 
 `make model` prints L, R, Q and the self-resonance of the spiral in `build/gds/tia.gds` and
-draws them in `build/model/spiral_model.png`. For the record's spiral (6 turns, w = 2 um,
-s = 2.9 um, d_out = 89 um, d_in = 36 um) it gave at 8fca4b2: current-sheet L 2.603 nH,
-DC resistance 8.37 Ohm, Cs 0.31 fF, Cox 70.7 fF and a self-resonance of 18.25 GHz with LB
+draws them in `build/model/spiral_model.png`. For the record's spiral (7 turns, w = 2.15 um,
+s = 3.2 um, d_out = 87 um, d_in = 18.5 um) it gave at a5a2867: current-sheet L 2.329 nH,
+DC resistance 7.84 Ohm, Cs 0.42 fF, Cox 82.9 fF and a self-resonance of 17.82 GHz with LB
 grounded. That is under the 20 GHz budget of four times the bandwidth, and over the 17.5 GHz
 (3.5 times) that the sizing holds with the fast spiral's capacitance. No row of sign-off holds
 either budget, and the block meets its bandwidth rows with this spiral in the sign-off run
@@ -214,21 +214,21 @@ at 10 GHz.
 
 | f (GHz) | L at the port (nH) | R at the port (Ohm) | Q |
 |---|---|---|---|
-| 0.1 | 2.991 | 10.152 | 0.19 |
-| 1 | 2.751 | 12.471 | 1.39 |
-| 2 | 2.536 | 15.201 | 2.10 |
-| 5 | 2.491 | 22.427 | 3.49 |
-| 7 | 2.637 | 30.190 | 3.84 |
-| 10 | 3.100 | 52.627 | 3.70 |
+| 0.1 | 2.678 | 9.491 | 0.18 |
+| 1 | 2.467 | 11.590 | 1.34 |
+| 2 | 2.272 | 14.126 | 2.02 |
+| 5 | 2.232 | 20.947 | 3.35 |
+| 7 | 2.370 | 28.392 | 3.67 |
+| 10 | 2.813 | 50.575 | 3.50 |
 
 The Greenhouse sum over the same drawn spiral (`cicala.greenhouse.read_spiral` on
-`build/gds/spiral.gds` after `make views` at 8fca4b2) gives 2.467 nH, which is 6.41 percent
-under the current sheet at the turns and diameters read back from that GDS (2.636 nH for 6.000
-turns, d_out = 89.51 um and d_in = 36.51 um, so rho = 0.42). The Greenhouse sweep (`doc/greenhouse.md`)
-holds every point at s = 5 um, where the two agree within 6 percent except one hexagon. The
-record's spiral has a rho inside the sweep's 0.3 to 0.8, but its d_out of 89 um and its 2.9 um
-space lie outside the sweep's 200 um and 5 um. Its difference is held by a test of its own, a
-listed miss (`cicala:tests:greenhouse:record_spiral`).
+`build/gds/spiral.gds` after `make views` at a5a2867) gives 2.263 nH, which is 4.20 percent
+under the current sheet at the turns and diameters read back from that GDS (2.362 nH for 7.000
+turns, d_out = 87.46 um and d_in = 18.96 um, so rho = 0.64). The Greenhouse sweep
+(`doc/greenhouse.md`) holds every point at s = 5 um, where the two agree within 6 percent except
+one hexagon. The record's spiral lies outside the sweep's 200 um and 5 um, and its own test holds
+it within 6 percent (`tests/test_greenhouse.py`). The two records before it missed that test, by
+-6.41 percent (6 turns, d_out = 89 um) and -7.26 percent (3 turns, d_out = 173 um).
 
 ## Greenhouse check
 

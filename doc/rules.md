@@ -38,11 +38,11 @@ A probe of the rule on spirals drawn at the edge of the range found a fault in t
 
 ## Figures
 
-Figures of the commands that `make rules` runs, on 2026-12-26 on the record of commit 9fb7997 with `tia` redrawn from it by the generator of 8fca4b2 (its guard ring 20 nm taller), the spiral's marker trimmed to 5.6 um past its first side. Every rule holds on all ten layouts. Spaces in um, with the margin and whether the place lies inside the marker.
+Figures of the commands that `make rules` runs, on 2026-12-26 on the record that `make size` wrote at 0fb75a8 with the changes that followed, with `tia` drawn from it by the generator of a5a2867 and the spiral's marker trimmed to 5.6 um past its first side. Every rule holds on all ten layouts. Spaces in um, with the margin and whether the place lies inside the marker.
 
 | Layout | Coverage (percent) | Slots (planned) | Fingers cut | Loops | LU.b (um) | M1.e | M2.e | TM2.bR |
 |---|---|---|---|---|---|---|---|---|
-| tia | 94.51 | 200 (200) | 0 | 0 | 1.6 at (-29.136, 44.530) | 0.37, +0.15 | 0.775, +0.535 | no line wider than 5 um |
+| tia | 94.39 | 196 (196) | 0 | 0 | 1.6 at (-31.891, 48.350) | 0.37, +0.15 | 0.775, +0.535 | no line wider than 5 um |
 | spiral_n2_w2_open | 91.93 | 132 (132) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
 | spiral_n6_w2_full | 91.93 | 132 (132) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
 | spiral_n8_w2_full | 93.89 | 184 (184) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
@@ -61,8 +61,8 @@ The hand figures below were worked from boxes printed with klayout on `tia` as d
 
 | Rule | Hand measurement | Rule |
 |---|---|---|
-| LU.b | The lower N+ area (x -48.4 to -10.87, y 44.53 to 45.53) lies under a tie strip whose bottom is at y 46.13, and the strip runs over all of it. The guard ring's inner edge is 6.82 um below, so the farthest points lie on the area's bottom edge, 46.13 - 44.53 = 1.6 um from the strip. The upper area (y 48.03 to 49.03) sits between the strip's top at 47.13 and the ring at 49.63, so its farthest point lies midway, 2.5 / 2 = 1.25 um. | 1.6 um, upper area 1.25 um |
-| M1.e | The VSS rail (y 46.13 to 47.13, 1 um wide) and a 0.3 um strip from y 47.5 run side by side for 36.98 um, 47.5 - 47.13 = 0.370 um apart. | 0.37 um |
-| shield coverage | A regular octagon 89 um across flats has 2 (sqrt 2 - 1) 89^2 = 6,562 um2. The winding's sides step in by an eighth of the 4.9 um pitch at every side, so its flats average 89.61 um across and the footprint is about 6,653 um2. The fingers stop short of the four half-diagonals and leave a strip about 2.08 um wide open along each. The four strips are 178 um long in all, so 178 x 2.08 = 370 um2 is open, or 94.4 percent covered. | 6,644 um2, 94.51 percent |
+| LU.b | The lower N+ area, M1's (x -49.625 to -15.155, y 48.35 to 49.35), lies under a tie strip whose bottom is at y 49.95, and the strip runs over all of it. The guard ring's inner edge is 7.6 um below, so the farthest points lie on the area's bottom edge, 49.95 - 48.35 = 1.6 um from the strip. The upper area, M3's (x -49.625 to -10.565, y 51.85 to 52.85), sits between the strip's top at 50.95 and the ring at 53.45, so its farthest point lies midway, 2.5 / 2 = 1.25 um. | 1.6 um, upper area 1.25 um |
+| M1.e | The VSS rail (y 49.95 to 50.95, 1 um wide) and a 0.3 um strip from y 51.32 run side by side for 38.51 um, 51.32 - 50.95 = 0.370 um apart. | 0.37 um |
+| shield coverage | A regular octagon 87 um across flats has 2 (sqrt 2 - 1) 87^2 = 6,270 um2. The winding's sides step in by an eighth of the 5.35 um pitch at every side, so its flats average 87.67 um across and the footprint is about 6,367 um2. The fingers stop short of the four half-diagonals and leave a strip about 2.08 um wide open along each. The four strips are 174 um long in all, so 174 x 2.08 = 362 um2 is open, or 94.3 percent covered. | 6,361 um2, 94.39 percent |
 
-The tests hold these to 5 nm, 10 nm, 3 percent and 2 points respectively (`tests/test_rules_latchup.py`, `tests/test_rules_spacing.py`, `tests/test_rules_shield.py`). The redraw for the re-sized record (a 6-turn spiral of d_out 89 um and two 73-finger transistors) moved and reshaped the core, so the boxes in these tests and the ring of the shield rule's tests were measured again. The M1.e space stayed at 0.37 um. For LU.b the lower N+ area now sets the figure at 1.6 um, because the upper one sits in a 2.5 um gap where it had a 3.5 um one. Coverage fell from 97.15 to 94.51 percent, because the open strips along the diagonals are a larger share of the smaller footprint.
+The tests hold these to 5 nm, 10 nm, 3 percent and 2 points respectively (`tests/test_rules_latchup.py`, `tests/test_rules_spacing.py`, `tests/test_rules_shield.py`). The redraw for the new record (a 7-turn spiral of d_out 87 um, M1 of 67 fingers and M3 of 76) moved the core, so the boxes in these tests and the ring of the shield rule's tests were measured again. The marker shrank from 105.1 to 103.55 um square. The core is placed against the spiral's leads, which now lie higher, so its guard ring moved up by 3.04 um at the bottom and 3.82 um at the top. The ring also grew 1.225 um to the left to hold M3's longer strip. The gaps that set LU.b and M1.e kept their sizes, so LU.b stays at 1.6 um on M1's area and M1.e at 0.37 um. Coverage fell from 94.51 to 94.39 percent, because the open strips along the diagonals are a slightly larger share of the smaller footprint.

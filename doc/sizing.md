@@ -41,9 +41,9 @@ What the search holds at each member in the fast model. A spiral reading is list
 
 | Member | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA) | Supply current (mA) | M3 headroom (V) | Height over the -3 dB line (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | at least 55.05 | at least 5.555 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.6703 |
-| ss_hot | at least 55.05 | at least 5.573 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.6937 |
-| ff_cold | at least 55.05 | at least 5.555 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.6423 |
+| tt | at least 55.05 | at least 5.555 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.767 |
+| ss_hot | at least 55.05 | at least 5.673 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.791 |
+| ff_cold | at least 55.05 | at least 5.555 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.737 |
 | ss_cold | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
 | ff_hot_low | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
 | ss_cold_bcs | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
@@ -54,188 +54,190 @@ What the search holds at each member in the fast model. A spiral reading is list
 | fs | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
 | ff_hot | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
 | ff_hot_low_wcs | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| ss_hot_low | at least 54.72 | at least 5.655 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.6918 |
-| ss_hot_low_bcs | at least 54.7 | at least 5.323 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.6461 |
+| ss_hot_low | at least 54.84 | at least 5.784 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.788 |
+| ss_hot_low_bcs | at least 54.81 | at least 5.368 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.743 |
 | ff_hot_high | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
 | ff_cold_high | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| ss_hot_slow_spiral | at least 55.05 | at least 5.787 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.6846 |
+| ss_hot_slow_spiral | at least 55.05 | at least 5.971 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.785 |
 
 ## Rooms for mismatch
 
-The rooms for mismatch in force were measured by `python -m cicala.optimise designs/tia150.toml --build build/size --workers 4 --doc doc/sizing.md --rooms designs/tia150.rooms.toml, round 1, on commit 5f1c7d9, 2026-12-26 04:17 UTC`. Each is the drop from the nominal to the worst of the samples of an extracted design, or three sigmas where that is larger. At a member that has one, the bandwidth and transimpedance are held at the limit plus the room where that is tighter than the guard band, and the height over the -3 dB line at 5 GHz is held at the room. A spiral reading of a member takes the member's room unless it has one of its own.
+The rooms for mismatch in force were measured by `python -m cicala.optimise designs/tia150.toml --build build/size --workers 4 --doc doc/sizing.md --rooms designs/tia150.rooms.toml, round 1, on commit f0cdda3+changes, 2026-12-26 04:34 UTC`. Each is the drop from the nominal to the worst of the samples of an extracted design, or three sigmas where that is larger. At a member that has one, the bandwidth and transimpedance are held at the limit plus the room where that is tighter than the guard band, and the height over the -3 dB line at 5 GHz is held at the room. A spiral reading of a member takes the member's room unless it has one of its own.
 
 | Case | Figure | Nominal | Worst sample | Drop | Sigma | Room |
 |---|---|---|---|---|---|---|
-| ff_cold | Bandwidth (GHz) | 7.307 | 7.056 (sample 40) | 0.251 | 0.079 | 0.251 |
-| ff_cold | Height over the -3 dB line (dB) | 3.789 | 3.197 | 0.592 | 0.19 | 0.592 |
-| ff_cold | Transimpedance (dB) | 58.71 | 58.2 (sample 7) | 0.508 | 0.211 | 0.633 |
-| ss_hot | Bandwidth (GHz) | 6.117 | 5.599 (sample 40) | 0.518 | 0.147 | 0.518 |
-| ss_hot | Height over the -3 dB line (dB) | 1.155 | 0.511 | 0.644 | 0.204 | 0.644 |
-| ss_hot | Transimpedance (dB) | 57.8 | 57.27 (sample 7) | 0.523 | 0.224 | 0.672 |
-| ss_hot_low | Bandwidth (GHz) | 6.004 | 5.405 (sample 40) | 0.599 | 0.166 | 0.599 |
-| ss_hot_low | Height over the -3 dB line (dB) | 0.9405 | 0.2988 | 0.642 | 0.204 | 0.642 |
-| ss_hot_low | Transimpedance (dB) | 57.13 | 56.6 (sample 7) | 0.531 | 0.225 | 0.675 |
-| ss_hot_low_bcs | Bandwidth (GHz) | 7.377 | 7.107 (sample 40) | 0.27 | 0.0831 | 0.27 |
-| ss_hot_low_bcs | Height over the -3 dB line (dB) | 3.257 | 2.661 | 0.596 | 0.191 | 0.596 |
-| ss_hot_low_bcs | Transimpedance (dB) | 55.12 | 54.61 (sample 7) | 0.515 | 0.218 | 0.654 |
-| ss_hot_slow_spiral | Bandwidth (GHz) | 5.86 | 5.13 (sample 40) | 0.73 | 0.201 | 0.73 |
-| ss_hot_slow_spiral | Height over the -3 dB line (dB) | 0.7195 | 0.08494 | 0.635 | 0.203 | 0.635 |
-| ss_hot_slow_spiral | Transimpedance (dB) | 57.8 | 57.27 (sample 7) | 0.523 | 0.224 | 0.672 |
-| tt | Bandwidth (GHz) | 6.815 | 6.499 (sample 40) | 0.316 | 0.0956 | 0.316 |
-| tt | Height over the -3 dB line (dB) | 2.517 | 1.897 | 0.62 | 0.198 | 0.62 |
-| tt | Transimpedance (dB) | 58.34 | 57.82 (sample 7) | 0.518 | 0.218 | 0.654 |
+| ff_cold | Bandwidth (GHz) | 7.314 | 7.038 (sample 10) | 0.275 | 0.0971 | 0.291 |
+| ff_cold | Height over the -3 dB line (dB) | 3.676 | 3.059 | 0.617 | 0.229 | 0.687 |
+| ff_cold | Transimpedance (dB) | 58.73 | 58.36 (sample 9) | 0.371 | 0.246 | 0.738 |
+| ss_hot | Bandwidth (GHz) | 6.156 | 5.539 (sample 3) | 0.617 | 0.152 | 0.617 |
+| ss_hot | Height over the -3 dB line (dB) | 1.049 | 0.386 | 0.663 | 0.247 | 0.741 |
+| ss_hot | Transimpedance (dB) | 57.85 | 57.45 (sample 9) | 0.396 | 0.261 | 0.783 |
+| ss_hot_low | Bandwidth (GHz) | 6.027 | 5.3 (sample 3) | 0.727 | 0.175 | 0.727 |
+| ss_hot_low | Height over the -3 dB line (dB) | 0.8365 | 0.1741 | 0.662 | 0.246 | 0.738 |
+| ss_hot_low | Transimpedance (dB) | 57.18 | 56.78 (sample 9) | 0.397 | 0.262 | 0.786 |
+| ss_hot_low_bcs | Bandwidth (GHz) | 7.529 | 7.214 (sample 3) | 0.315 | 0.0832 | 0.315 |
+| ss_hot_low_bcs | Height over the -3 dB line (dB) | 3.133 | 2.517 | 0.616 | 0.231 | 0.693 |
+| ss_hot_low_bcs | Transimpedance (dB) | 55.15 | 54.76 (sample 9) | 0.388 | 0.254 | 0.762 |
+| ss_hot_slow_spiral | Bandwidth (GHz) | 5.812 | 4.9 (sample 3) | 0.912 | 0.218 | 0.912 |
+| ss_hot_slow_spiral | Height over the -3 dB line (dB) | 0.6168 | -0.03866 | 0.655 | 0.245 | 0.735 |
+| ss_hot_slow_spiral | Transimpedance (dB) | 57.84 | 57.45 (sample 9) | 0.396 | 0.261 | 0.783 |
+| tt | Bandwidth (GHz) | 6.921 | 6.556 (sample 3) | 0.365 | 0.0958 | 0.365 |
+| tt | Height over the -3 dB line (dB) | 2.407 | 1.764 | 0.643 | 0.239 | 0.717 |
+| tt | Transimpedance (dB) | 58.39 | 58 (sample 9) | 0.386 | 0.254 | 0.762 |
 
 ## Rounds
 
 ### Round 1
 
-The search ran in two stages on 4 workers. The first is one study for each turn count, 600 trials each: optuna 5.1.0 TPESampler (multivariate, seed 20261225) for 400 trials, then 200 trials that each step from the least feasible area so far, or from the least violation while none is feasible (one to three variables, continuous ones by 8 percent rms, seed 20261225), one job. It took 190 s of wall time.
+The search ran in two stages on 4 workers. The first is one study for each turn count, 600 trials each: optuna 5.1.0 TPESampler (multivariate, seed 20261225) for 400 trials, then 200 trials that each step from the least feasible area so far, or from the least violation while none is feasible (one to three variables, continuous ones by 8 percent rms, seed 20261225), one job. It took 131 s of wall time.
 
 | Turns | Trials | Feasible | Least feasible area (um2) | Seconds |
 |---|---|---|---|---|
-| 2 | 600 | 0 | no feasible design | 81 |
-| 3 | 600 | 0 | no feasible design | 81 |
-| 4 | 600 | 0 | no feasible design | 90 |
-| 5 | 600 | 0 | no feasible design | 82 |
-| 6 | 600 | 64 | 16,270 | 107 |
-| 7 | 600 | 0 | no feasible design | 103 |
-| 8 | 600 | 0 | no feasible design | 88 |
+| 2 | 600 | 0 | no feasible design | 57 |
+| 3 | 600 | 0 | no feasible design | 55 |
+| 4 | 600 | 0 | no feasible design | 59 |
+| 5 | 600 | 0 | no feasible design | 61 |
+| 6 | 600 | 41 | 16,230 | 73 |
+| 7 | 600 | 0 | no feasible design | 67 |
+| 8 | 600 | 0 | no feasible design | 71 |
 
-The second stage descends from the least feasible area of each study, or from its least violation where it has none. The spiral's d_out is stepped down on its grid, first by 16 um and by half as much after each level where no feasible design is found. At each level the other variables are re-solved for the largest worst-case margin, by linear programming over the constraints' slopes inside a trust region of 0.004 to 0.3 of each range, and by single steps to the best neighbour where those stall, and then each neighbouring turn count and finger width with its own linear steps, until every constraint keeps 1 percent or nothing gains. An infeasible start is first re-solved with d_out free. Within a level the fast spiral takes the estimate of Magic's capacitance scaled to Magic's reading at the level's start, and the level's result is judged again with Magic's own reading. At the least d_out the area is trimmed by steps that keep every constraint (relative steps of 0.12, 0.04, 0.01). A descent makes at most 1,000 evaluations, of which the start may take 40 percent and each later level 20 percent. The descents took 138 s of wall time.
+The second stage descends from the least feasible area of each study, or from its least violation where it has none. The spiral's d_out is stepped down on its grid, first by 16 um and by half as much after each level where no feasible design is found. At each level the other variables are re-solved for the largest worst-case margin, by linear programming over the constraints' slopes inside a trust region of 0.004 to 0.3 of each range, and by single steps to the best neighbour where those stall, and then each neighbouring turn count and finger width with its own linear steps, until every constraint keeps 1 percent or nothing gains. An infeasible start is first re-solved with d_out free. Within a level the fast spiral takes the estimate of Magic's capacitance scaled to Magic's reading at the level's start, and the level's result is judged again with Magic's own reading. At the least d_out the area is trimmed by steps that keep every constraint (relative steps of 0.12, 0.04, 0.01). A descent makes at most 1,000 evaluations, of which the start may take 40 percent and each later level 20 percent. The descents took 81 s of wall time.
 
 | Start | Start trial | Start area (um2) | Levels | Least d_out (um) | Area (um2) | Evaluations | Seconds | End |
 |---|---|---|---|---|---|---|---|---|
-| 2 turns, least violation | 557 | 49,264 | 1 | none | no feasible design | 405 | 43 | no feasible design near the start, with d_out free |
-| 3 turns, least violation | 596 | 43,916 | 1 | none | no feasible design | 405 | 39 | no feasible design near the start, with d_out free |
-| 4 turns, least violation | 599 | 36,194 | 1 | none | no feasible design | 405 | 46 | no feasible design near the start, with d_out free |
-| 5 turns, least violation | 563 | 29,795 | 1 | none | no feasible design | 405 | 45 | no feasible design near the start, with d_out free |
-| 6 turns, feasible | 590 | 16,270 | 7 | 81 | 14,154 | 1,000 | 99 | the cap was spent |
-| 7 turns, least violation | 563 | 36,137 | 1 | none | no feasible design | 405 | 43 | no feasible design near the start, with d_out free |
-| 8 turns, least violation | 555 | 42,303 | 1 | none | no feasible design | 405 | 49 | no feasible design near the start, with d_out free |
+| 2 turns, least violation | 555 | 49,503 | 1 | none | no feasible design | 405 | 23 | no feasible design near the start, with d_out free |
+| 3 turns, least violation | 570 | 42,300 | 1 | none | no feasible design | 405 | 28 | no feasible design near the start, with d_out free |
+| 4 turns, least violation | 557 | 38,010 | 1 | none | no feasible design | 405 | 27 | no feasible design near the start, with d_out free |
+| 5 turns, least violation | 590 | 31,457 | 1 | none | no feasible design | 405 | 24 | no feasible design near the start, with d_out free |
+| 6 turns, feasible | 590 | 16,230 | 6 | 87 | 16,070 | 1,000 | 59 | the cap was spent |
+| 7 turns, least violation | 563 | 39,568 | 1 | none | no feasible design | 405 | 27 | no feasible design near the start, with d_out free |
+| 8 turns, least violation | 575 | 32,440 | 1 | none | no feasible design | 405 | 29 | no feasible design near the start, with d_out free |
 
-Of 7,630 evaluations in both stages, 69 met every constraint, 7152 missed at least one, 395 asked for a spiral or resistor that the generator refuses, and 14 had a bias point outside the tables. A trial that misses carries its violation as its constraint values, and one that cannot be drawn or modelled fails and carries no area. The least feasible area is 14,154 um2, from the study of 6 turns.
+Of 7,630 evaluations in both stages, 47 met every constraint, 7107 missed at least one, 462 asked for a spiral or resistor that the generator refuses, and 14 had a bias point outside the tables. A trial that misses carries its violation as its constraint values, and one that cannot be drawn or modelled fails and carries no area. The least feasible area is 16,070 um2, from the study of 6 turns.
 
 | Constraint | Evaluations that missed it |
 |---|---|
-| Transimpedance | 6006 |
-| Height over the -3 dB line | 4533 |
-| Bandwidth | 4256 |
-| Supply current | 3905 |
-| Spiral self-resonance | 3402 |
-| Peaking | 2933 |
-| RD body length | 2273 |
-| Area | 666 |
-| Noise | 229 |
-| M3 headroom | 194 |
-| RL body length | 10 |
-| RF body length | 1 |
+| Transimpedance | 6010 |
+| Height over the -3 dB line | 4574 |
+| Bandwidth | 4301 |
+| Supply current | 3781 |
+| Spiral self-resonance | 3672 |
+| Peaking | 3274 |
+| RD body length | 1787 |
+| Area | 684 |
+| Noise | 326 |
+| M3 headroom | 219 |
+| RL body length | 9 |
 
 Candidates, each from the trial named, least estimated area first:
 
 | Device | Candidate 1 | Candidate 2 | Candidate 3 | Candidate 4 | Candidate 5 |
 |---|---|---|---|---|---|
-| M1 (fingers x width, L) | 67 x 1 um, 0.13 um | 73 x 1 um, 0.13 um | 73 x 1 um, 0.13 um | 73 x 1 um, 0.13 um | 73 x 1 um, 0.13 um |
-| M3 (fingers x width, L) | 74 x 1 um, 0.13 um | 73 x 1 um, 0.13 um | 73 x 1 um, 0.13 um | 73 x 1 um, 0.13 um | 73 x 1 um, 0.13 um |
-| RL | 149 Ohm, 3.8 um wide | 143 Ohm, 3.8 um wide | 143 Ohm, 4.3 um wide | 146 Ohm, 4.3 um wide | 148 Ohm, 4.3 um wide |
-| RF | 894 Ohm, 0.5 um wide | 894 Ohm, 0.5 um wide | 894 Ohm, 0.5 um wide | 894 Ohm, 0.5 um wide | 894 Ohm, 0.5 um wide |
-| RD | 39 Ohm, 5.2 um wide | 40 Ohm, 5.1 um wide | 40 Ohm, 5.1 um wide | 40 Ohm, 5.1 um wide | 40 Ohm, 5.1 um wide |
-| spiral (n, w, s, d_out) | 6, 2.1 um, 2.15 um, 81 um | 6, 2 um, 2.9 um, 89 um | 6, 2 um, 2.9 um, 89 um | 6, 2 um, 2.9 um, 89 um | 6, 2 um, 2.9 um, 89 um |
+| M1 (fingers x width, L) | 67 x 1 um, 0.13 um | 68 x 1 um, 0.13 um | 73 x 1 um, 0.13 um | 73 x 1 um, 0.13 um | 73 x 1 um, 0.13 um |
+| M3 (fingers x width, L) | 76 x 1 um, 0.13 um | 77 x 1 um, 0.13 um | 73 x 1 um, 0.13 um | 73 x 1 um, 0.13 um | 73 x 1 um, 0.13 um |
+| RL | 161 Ohm, 3.4 um wide | 157 Ohm, 3.5 um wide | 143 Ohm, 3.1 um wide | 143 Ohm, 3.5 um wide | 146 Ohm, 3.5 um wide |
+| RF | 1045 Ohm, 0.5 um wide | 1038 Ohm, 0.5 um wide | 894 Ohm, 0.5 um wide | 894 Ohm, 0.5 um wide | 894 Ohm, 0.5 um wide |
+| RD | 30 Ohm, 6.8 um wide | 30 Ohm, 6.8 um wide | 39 Ohm, 5.2 um wide | 39 Ohm, 5.2 um wide | 39 Ohm, 5.2 um wide |
+| spiral (n, w, s, d_out) | 7, 2.15 um, 3.2 um, 87 um | 7, 2.1 um, 3.2 um, 87 um | 6, 2 um, 2.9 um, 89 um | 6, 2 um, 2.9 um, 89 um | 6, 2 um, 2.9 um, 89 um |
 
 | Candidate | Trial | Estimated area (um2) | Drawn area (um2) | Verdict |
 |---|---|---|---|---|
-| 1 | 6078 | 14,154 | 14,154 | 1 misses, first: ac.bw_ghz at ss_hot_slow_spiral is 4.8999 GHz in sample 3 of 40 (5.8118 nominal), against at least 5 GHz |
-| 2 | 2990 | 16,270 | 16,270 | 1 misses, first: ac.bw_ghz at ss_hot_slow_spiral is 4.9293 GHz in sample 7 of 40 (5.7984 nominal), against at least 5 GHz |
-| 3 | 2975 | 16,299 | 16,299 | 1 misses, first: ac.bw_ghz at ss_hot_slow_spiral is 4.9327 GHz in sample 10 of 40 (5.796 nominal), against at least 5 GHz |
-| 4 | 2880 | 16,304 | 16,304 | kept |
-| 5 | 2935 | 16,307 | 16,307 | passes |
+| 1 | 6609 | 16,030 | 16,030 | kept |
+| 2 | 6620 | 16,070 | 16,070 | passes |
+| 3 | 2990 | 16,230 | 16,230 | passes |
+| 4 | 2975 | 16,253 | 16,253 | passes |
+| 5 | 2880 | 16,257 | 16,257 | passes |
 
 ## Kept design
 
 It is written to `designs/tia150.sized.toml`.
 
-Candidate 4 of round 1 is kept: 16,304 um2 drawn, 16,304 um2 estimated (+0.00 percent). The record that it replaces was 16,535 um2, so the area changes by -1.4 percent.
+Candidate 1 of round 1 is kept: 16,030 um2 drawn, 16,030 um2 estimated (+0.00 percent). The record that it replaces was 16,304 um2, so the area changes by -1.7 percent.
 
 Its fast-model figures against its extracted run, at every member and at sign-off's spiral corners (fast model / extracted (difference)):
 
 | Member | Zt (dBOhm) | BW (GHz) | Peaking (dB) | Noise (uA) | IDD (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|
-| tt | 58.33 / 58.33 (+0.001 dB) | 7.034 / 6.806 (+3.3 %) | 0.12 / 0.10 (+0.016 dB) | 0.471 / 0.471 (+0.0 %) | 7.219 / 7.218 (+0.0 %) | 0.772 / 0.772 (+0.000 V) |
-| ss_hot | 57.80 / 57.80 (-0.000 dB) | 6.381 / 6.077 (+5.0 %) | 0.01 / 0.00 (+0.004 dB) | 0.538 / 0.538 (-0.1 %) | 6.342 / 6.341 (+0.0 %) | 0.789 / 0.789 (-0.000 V) |
-| ff_cold | 58.68 / 58.68 (+0.003 dB) | 7.507 / 7.310 (+2.7 %) | **0.99 / 0.74 (+0.248 dB)** | 0.406 / 0.405 (+0.2 %) | 8.140 / 8.139 (+0.0 %) | 0.756 / 0.756 (-0.000 V) |
-| ss_cold | 59.11 / 59.11 (+0.003 dB) | 6.429 / 6.152 (+4.5 %) | 0.03 / 0.02 (+0.008 dB) | 0.408 / 0.408 (+0.0 %) | 5.843 / 5.843 (+0.0 %) | 0.832 / 0.832 (-0.000 V) |
-| ff_hot_low | 56.79 / 56.79 (+0.002 dB) | 7.512 / 7.310 (+2.8 %) | **0.54 / 0.29 (+0.256 dB)** | 0.541 / 0.541 (-0.0 %) | 8.036 / 8.036 (+0.0 %) | 0.676 / 0.676 (-0.000 V) |
-| ss_cold_bcs | 57.23 / 57.23 (+0.004 dB) | 7.584 / 7.385 (+2.7 %) | **0.92 / 0.64 (+0.274 dB)** | 0.426 / 0.426 (+0.0 %) | 6.681 / 6.681 (+0.0 %) | 0.818 / 0.818 (-0.000 V) |
-| ss_hot_bcs | 55.78 / 55.77 (+0.000 dB) | 7.624 / 7.422 (+2.7 %) | **0.64 / 0.36 (+0.281 dB)** | 0.562 / 0.563 (-0.1 %) | 7.239 / 7.239 (+0.0 %) | 0.776 / 0.776 (-0.000 V) |
-| ff_cold_wcs | 60.48 / 60.48 (+0.002 dB) | 6.360 / 6.099 (+4.3 %) | 0.04 / 0.03 (+0.009 dB) | 0.389 / 0.389 (+0.2 %) | 7.099 / 7.098 (+0.0 %) | 0.772 / 0.772 (-0.000 V) |
-| ff_hot_wcs | 59.32 / 59.31 (+0.002 dB) | 6.317 / 6.032 (+4.7 %) | 0.01 / 0.01 (+0.005 dB) | 0.507 / 0.507 (+0.0 %) | 7.690 / 7.689 (+0.0 %) | 0.725 / 0.725 (-0.000 V) |
-| sf | 57.98 / 57.98 (+0.003 dB) | 7.055 / 6.827 (+3.3 %) | 0.12 / 0.10 (+0.016 dB) | 0.478 / 0.478 (-0.0 %) | 6.871 / 6.870 (+0.0 %) | 0.788 / 0.788 (-0.000 V) |
-| fs | 58.74 / 58.74 (+0.003 dB) | 7.017 / 6.792 (+3.3 %) | 0.13 / 0.11 (+0.016 dB) | 0.465 / 0.464 (+0.1 %) | 7.582 / 7.581 (+0.0 %) | 0.757 / 0.757 (-0.000 V) |
-| ff_hot | 57.39 / 57.39 (+0.001 dB) | 7.548 / 7.348 (+2.7 %) | **0.72 / 0.47 (+0.252 dB)** | 0.529 / 0.529 (+0.0 %) | 8.807 / 8.806 (+0.0 %) | 0.709 / 0.709 (-0.000 V) |
-| ff_hot_low_wcs | 58.72 / 58.72 (+0.002 dB) | **6.235 / 5.933 (+5.1 %)** | 0.01 / 0.00 (+0.003 dB) | 0.519 / 0.520 (-0.0 %) | 7.026 / 7.026 (+0.0 %) | 0.691 / 0.691 (-0.000 V) |
-| ss_hot_low | 57.13 / 57.13 (+0.003 dB) | **6.284 / 5.954 (+5.5 %)** | 0.00 / 0.00 (+0.001 dB) | 0.554 / 0.555 (-0.2 %) | 5.711 / 5.711 (+0.0 %) | 0.753 / 0.753 (+0.000 V) |
-| ss_hot_low_bcs | 55.11 / 55.11 (+0.004 dB) | 7.584 / 7.380 (+2.8 %) | **0.44 / 0.16 (+0.276 dB)** | 0.579 / 0.580 (-0.2 %) | 6.509 / 6.509 (+0.0 %) | 0.741 / 0.741 (-0.000 V) |
-| ff_hot_high | 57.93 / 57.93 (-0.000 dB) | 7.581 / 7.382 (+2.7 %) | **0.88 / 0.63 (+0.249 dB)** | 0.519 / 0.519 (+0.1 %) | 9.588 / 9.587 (+0.0 %) | 0.742 / 0.743 (-0.000 V) |
-| ff_cold_high | 59.28 / 59.28 (+0.001 dB) | 7.544 / 7.348 (+2.7 %) | **1.18 / 0.93 (+0.245 dB)** | 0.398 / 0.397 (+0.2 %) | 8.928 / 8.928 (+0.0 %) | 0.788 / 0.788 (+0.000 V) |
-| ss_hot_slow_spiral | 57.80 / 57.80 (-0.000 dB) | **6.167 / 5.792 (+6.5 %)** | 0.00 / 0.00 (+0.000 dB) | 0.538 / 0.539 (-0.1 %) | 6.342 / 6.341 (+0.0 %) | 0.789 / 0.789 (-0.000 V) |
-| ff_cold_fast_spiral | 58.68 / 58.68 (+0.003 dB) | 7.507 / 7.310 (+2.7 %) | **0.99 / 0.74 (+0.248 dB)** | 0.406 / 0.405 (+0.2 %) | 8.140 / 8.139 (+0.0 %) | 0.756 / 0.756 (-0.000 V) |
+| tt | 58.19 / 58.19 (+0.000 dB) | 7.160 / 6.910 (+3.6 %) | 0.11 / 0.09 (+0.015 dB) | 0.449 / 0.448 (+0.1 %) | 7.059 / 7.059 (-0.0 %) | 0.807 / 0.806 (+0.000 V) |
+| ss_hot | 57.68 / 57.67 (+0.001 dB) | **6.480 / 6.127 (+5.8 %)** | 0.00 / 0.00 (+0.001 dB) | 0.513 / 0.514 (-0.1 %) | 6.212 / 6.212 (+0.0 %) | 0.821 / 0.821 (-0.000 V) |
+| ff_cold | 58.52 / 58.51 (+0.003 dB) | 7.640 / 7.425 (+2.9 %) | **1.07 / 0.79 (+0.281 dB)** | 0.385 / 0.384 (+0.2 %) | 7.940 / 7.939 (+0.0 %) | 0.794 / 0.794 (-0.000 V) |
+| ss_cold | 58.93 / 58.93 (+0.005 dB) | **6.548 / 6.234 (+5.0 %)** | 0.02 / 0.01 (+0.006 dB) | 0.389 / 0.389 (+0.1 %) | 5.708 / 5.707 (+0.0 %) | 0.862 / 0.862 (-0.000 V) |
+| ff_hot_low | 56.69 / 56.69 (+0.001 dB) | 7.638 / 7.416 (+3.0 %) | **0.55 / 0.26 (+0.290 dB)** | 0.514 / 0.514 (+0.0 %) | 7.863 / 7.862 (+0.0 %) | 0.712 / 0.712 (-0.000 V) |
+| ss_cold_bcs | 57.04 / 57.03 (+0.003 dB) | 7.732 / 7.515 (+2.9 %) | **0.96 / 0.65 (+0.310 dB)** | 0.405 / 0.404 (+0.1 %) | 6.507 / 6.507 (+0.0 %) | 0.849 / 0.849 (-0.000 V) |
+| ss_hot_bcs | 55.65 / 55.65 (+0.002 dB) | 7.765 / 7.543 (+2.9 %) | **0.63 / 0.31 (+0.317 dB)** | 0.534 / 0.535 (-0.1 %) | 7.072 / 7.072 (+0.0 %) | 0.808 / 0.808 (-0.000 V) |
+| ff_cold_wcs | 60.33 / 60.33 (+0.003 dB) | 6.474 / 6.181 (+4.7 %) | 0.03 / 0.02 (+0.008 dB) | 0.371 / 0.370 (+0.2 %) | 6.946 / 6.945 (+0.0 %) | 0.810 / 0.810 (-0.000 V) |
+| ff_hot_wcs | 59.22 / 59.22 (+0.003 dB) | **6.411 / 6.089 (+5.3 %)** | 0.00 / 0.00 (+0.003 dB) | 0.483 / 0.483 (+0.1 %) | 7.548 / 7.547 (+0.0 %) | 0.764 / 0.764 (-0.000 V) |
+| sf | 57.83 / 57.83 (+0.003 dB) | 7.185 / 6.933 (+3.6 %) | 0.10 / 0.09 (+0.015 dB) | 0.455 / 0.454 (+0.0 %) | 6.716 / 6.716 (+0.0 %) | 0.822 / 0.822 (-0.000 V) |
+| fs | 58.61 / 58.61 (+0.003 dB) | 7.140 / 6.893 (+3.6 %) | 0.12 / 0.10 (+0.016 dB) | 0.442 / 0.441 (+0.1 %) | 7.418 / 7.417 (+0.0 %) | 0.793 / 0.793 (-0.000 V) |
+| ff_hot | 57.30 / 57.29 (+0.002 dB) | 7.671 / 7.452 (+2.9 %) | **0.75 / 0.46 (+0.284 dB)** | 0.502 / 0.502 (+0.1 %) | 8.620 / 8.618 (+0.0 %) | 0.749 / 0.749 (-0.000 V) |
+| ff_hot_low_wcs | 58.63 / 58.62 (+0.003 dB) | **6.324 / 5.976 (+5.8 %)** | 0.00 / 0.00 (+0.000 dB) | 0.495 / 0.496 (-0.0 %) | 6.895 / 6.894 (+0.0 %) | 0.726 / 0.726 (-0.000 V) |
+| ss_hot_low | 57.01 / 57.01 (+0.004 dB) | **6.371 / 5.978 (+6.6 %)** | 0.00 / 0.00 (+0.000 dB) | 0.530 / 0.531 (-0.2 %) | 5.593 / 5.593 (+0.0 %) | 0.782 / 0.782 (+0.000 V) |
+| ss_hot_low_bcs | 54.98 / 54.98 (+0.004 dB) | 7.727 / 7.504 (+3.0 %) | **0.40 / 0.15 (+0.252 dB)** | 0.550 / 0.551 (-0.1 %) | 6.358 / 6.357 (+0.0 %) | 0.770 / 0.770 (-0.000 V) |
+| ff_hot_high | 57.84 / 57.84 (+0.002 dB) | 7.701 / 7.484 (+2.9 %) | **0.92 / 0.64 (+0.280 dB)** | 0.492 / 0.491 (+0.1 %) | 9.386 / 9.384 (+0.0 %) | 0.785 / 0.786 (-0.000 V) |
+| ff_cold_high | 59.12 / 59.12 (+0.003 dB) | 7.674 / 7.460 (+2.9 %) | **1.29 / 1.01 (+0.276 dB)** | 0.377 / 0.376 (+0.3 %) | 8.712 / 8.711 (+0.0 %) | 0.830 / 0.830 (+0.000 V) |
+| ss_hot_slow_spiral | 57.67 / 57.67 (+0.001 dB) | **6.359 / 5.957 (+6.7 %)** | 0.00 / 0.00 (+0.000 dB) | 0.514 / 0.514 (-0.1 %) | 6.212 / 6.212 (+0.0 %) | 0.821 / 0.821 (-0.000 V) |
+| ff_cold_fast_spiral | 58.52 / 58.51 (+0.003 dB) | 7.640 / 7.425 (+2.9 %) | **1.07 / 0.79 (+0.281 dB)** | 0.385 / 0.384 (+0.2 %) | 7.940 / 7.939 (+0.0 %) | 0.794 / 0.794 (-0.000 V) |
 
 The kept design's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold_bcs | +0.004 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | +6.5 % | 5.0 % |
-| Peaking (dB) | ss_hot_bcs | +0.281 dB | 0.200 dB |
-| Noise (uA) | ss_hot_low | -0.2 % | 10.0 % |
-| IDD (mA) | fs | +0.0 % | 3.0 % |
-| M3 headroom (V) | ff_hot_high | -0.000 V | none |
+| Zt (dBOhm) | ss_cold | +0.005 dB | 0.300 dB |
+| BW (GHz) | ss_hot_slow_spiral | +6.7 % | 5.0 % |
+| Peaking (dB) | ss_hot_bcs | +0.317 dB | 0.200 dB |
+| Noise (uA) | ff_cold_high | +0.3 % | 10.0 % |
+| IDD (mA) | ff_hot | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot | -0.000 V | none |
 
-- miss: ff_cold, Peaking (dB) 0.9918 against 0.744 extracted (+0.248 dB, target 0.2 dB)
-- miss: ff_hot_low, Peaking (dB) 0.5435 against 0.2876 extracted (+0.256 dB, target 0.2 dB)
-- miss: ss_cold_bcs, Peaking (dB) 0.918 against 0.644 extracted (+0.274 dB, target 0.2 dB)
-- miss: ss_hot_bcs, Peaking (dB) 0.6433 against 0.3628 extracted (+0.281 dB, target 0.2 dB)
-- miss: ff_hot, Peaking (dB) 0.7191 against 0.467 extracted (+0.252 dB, target 0.2 dB)
-- miss: ff_hot_low_wcs, BW (GHz) 6.235 against 5.933 extracted (+5.1 %, target 5 percent)
-- miss: ss_hot_low, BW (GHz) 6.284 against 5.954 extracted (+5.5 %, target 5 percent)
-- miss: ss_hot_low_bcs, Peaking (dB) 0.4397 against 0.1641 extracted (+0.276 dB, target 0.2 dB)
-- miss: ff_hot_high, Peaking (dB) 0.8771 against 0.6284 extracted (+0.249 dB, target 0.2 dB)
-- miss: ff_cold_high, Peaking (dB) 1.178 against 0.9335 extracted (+0.245 dB, target 0.2 dB)
-- miss: ss_hot_slow_spiral, BW (GHz) 6.167 against 5.792 extracted (+6.5 %, target 5 percent)
-- miss: ff_cold_fast_spiral, Peaking (dB) 0.9918 against 0.744 extracted (+0.248 dB, target 0.2 dB)
+- miss: ss_hot, BW (GHz) 6.48 against 6.127 extracted (+5.8 %, target 5 percent)
+- miss: ff_cold, Peaking (dB) 1.075 against 0.7937 extracted (+0.281 dB, target 0.2 dB)
+- miss: ss_cold, BW (GHz) 6.548 against 6.234 extracted (+5.0 %, target 5 percent)
+- miss: ff_hot_low, Peaking (dB) 0.5513 against 0.2615 extracted (+0.290 dB, target 0.2 dB)
+- miss: ss_cold_bcs, Peaking (dB) 0.9562 against 0.6463 extracted (+0.310 dB, target 0.2 dB)
+- miss: ss_hot_bcs, Peaking (dB) 0.6274 against 0.31 extracted (+0.317 dB, target 0.2 dB)
+- miss: ff_hot_wcs, BW (GHz) 6.411 against 6.089 extracted (+5.3 %, target 5 percent)
+- miss: ff_hot, Peaking (dB) 0.747 against 0.4628 extracted (+0.284 dB, target 0.2 dB)
+- miss: ff_hot_low_wcs, BW (GHz) 6.324 against 5.976 extracted (+5.8 %, target 5 percent)
+- miss: ss_hot_low, BW (GHz) 6.371 against 5.978 extracted (+6.6 %, target 5 percent)
+- miss: ss_hot_low_bcs, Peaking (dB) 0.4027 against 0.1511 extracted (+0.252 dB, target 0.2 dB)
+- miss: ff_hot_high, Peaking (dB) 0.9247 against 0.645 extracted (+0.280 dB, target 0.2 dB)
+- miss: ff_cold_high, Peaking (dB) 1.285 against 1.009 extracted (+0.276 dB, target 0.2 dB)
+- miss: ss_hot_slow_spiral, BW (GHz) 6.359 against 5.957 extracted (+6.7 %, target 5 percent)
+- miss: ff_cold_fast_spiral, Peaking (dB) 1.075 against 0.7937 extracted (+0.281 dB, target 0.2 dB)
 
 Its 40 mismatch samples, extracted:
 
 | Case | Figure | Nominal | Worst sample | Drop | Sigma |
 |---|---|---|---|---|---|
-| tt | Bandwidth (GHz) | 6.806 | 6.541 (sample 35) | 0.265 | 0.0836 |
-| tt | Height over the -3 dB line (dB) | 2.418 | 1.895 | 0.523 | 0.172 |
-| tt | Transimpedance (dB) | 58.33 | 58.09 (sample 16) | 0.242 | 0.178 |
-| ss_hot | Bandwidth (GHz) | 6.077 | 5.635 (sample 35) | 0.443 | 0.135 |
-| ss_hot | Height over the -3 dB line (dB) | 1.057 | 0.5176 | 0.54 | 0.178 |
-| ss_hot | Transimpedance (dB) | 57.8 | 57.54 (sample 16) | 0.257 | 0.184 |
-| ff_cold | Bandwidth (GHz) | 7.31 | 7.096 (sample 35) | 0.214 | 0.0677 |
-| ff_cold | Height over the -3 dB line (dB) | 3.692 | 3.19 | 0.502 | 0.164 |
-| ff_cold | Transimpedance (dB) | 58.68 | 58.45 (sample 16) | 0.229 | 0.172 |
-| ss_hot_slow_spiral | Bandwidth (GHz) | 5.792 | 5.146 (sample 35) | 0.646 | 0.192 |
-| ss_hot_slow_spiral | Height over the -3 dB line (dB) | 0.6253 | 0.08961 | 0.536 | 0.177 |
-| ss_hot_slow_spiral | Transimpedance (dB) | 57.8 | 57.54 (sample 16) | 0.258 | 0.184 |
-| ss_hot_low | Bandwidth (GHz) | 5.954 | 5.436 (sample 35) | 0.518 | 0.156 |
-| ss_hot_low | Height over the -3 dB line (dB) | 0.8429 | 0.3045 | 0.538 | 0.178 |
-| ss_hot_low | Transimpedance (dB) | 57.13 | 56.88 (sample 16) | 0.253 | 0.184 |
-| ss_hot_low_bcs | Bandwidth (GHz) | 7.38 | 7.151 (sample 35) | 0.229 | 0.0727 |
-| ss_hot_low_bcs | Height over the -3 dB line (dB) | 3.15 | 2.646 | 0.505 | 0.167 |
-| ss_hot_low_bcs | Transimpedance (dB) | 55.11 | 54.86 (sample 16) | 0.251 | 0.18 |
+| tt | Bandwidth (GHz) | 6.91 | 6.705 (sample 32) | 0.205 | 0.0854 |
+| tt | Height over the -3 dB line (dB) | 2.395 | 1.997 | 0.398 | 0.176 |
+| tt | Transimpedance (dB) | 58.19 | 57.85 (sample 9) | 0.342 | 0.179 |
+| ss_hot | Bandwidth (GHz) | 6.127 | 5.766 (sample 32) | 0.361 | 0.148 |
+| ss_hot | Height over the -3 dB line (dB) | 0.9371 | 0.5319 | 0.405 | 0.181 |
+| ss_hot | Transimpedance (dB) | 57.67 | 57.33 (sample 9) | 0.348 | 0.183 |
+| ff_cold | Bandwidth (GHz) | 7.425 | 7.26 (sample 32) | 0.165 | 0.069 |
+| ff_cold | Height over the -3 dB line (dB) | 3.772 | 3.384 | 0.388 | 0.17 |
+| ff_cold | Transimpedance (dB) | 58.51 | 58.18 (sample 9) | 0.334 | 0.175 |
+| ss_hot_slow_spiral | Bandwidth (GHz) | 5.957 | 5.5 (sample 15) | 0.457 | 0.185 |
+| ss_hot_slow_spiral | Height over the -3 dB line (dB) | 0.6859 | 0.2823 | 0.404 | 0.18 |
+| ss_hot_slow_spiral | Transimpedance (dB) | 57.67 | 57.33 (sample 9) | 0.347 | 0.183 |
+| ss_hot_low | Bandwidth (GHz) | 5.978 | 5.535 (sample 15) | 0.444 | 0.179 |
+| ss_hot_low | Height over the -3 dB line (dB) | 0.7011 | 0.2976 | 0.403 | 0.18 |
+| ss_hot_low | Transimpedance (dB) | 57.01 | 56.66 (sample 9) | 0.35 | 0.184 |
+| ss_hot_low_bcs | Bandwidth (GHz) | 7.504 | 7.329 (sample 32) | 0.175 | 0.0737 |
+| ss_hot_low_bcs | Height over the -3 dB line (dB) | 3.077 | 2.694 | 0.383 | 0.17 |
+| ss_hot_low_bcs | Transimpedance (dB) | 54.98 | 54.64 (sample 9) | 0.342 | 0.179 |
 
 Its worst point of each row over the cube, fast model, every spiral reading:
 
 | Row | Limit | Worst | Point |
 |---|---|---|---|
-| Transimpedance (dBOhm) | at least 54 dBOhm | 55.11 | ss_85C_1.14V_bcs, slow spiral |
-| Bandwidth (GHz) | at least 5 GHz | 6.007 | ff_85C_1.14V_wcs, slow spiral |
-| Peaking (dB) | at most 1.5 dB | 1.18 | ff_-40C_1.26V_bcs, model spiral |
-| Noise (uA) | at most 1.2 uA | 0.580 | ss_85C_1.14V_bcs, slow spiral |
-| Supply current (mA) | at most 10 mA | 9.588 | ff_85C_1.26V_bcs, model spiral |
-| M3 headroom (V) | at least 0.2 V | 0.676 | ff_85C_1.14V_bcs, model spiral |
+| Transimpedance (dBOhm) | at least 54 dBOhm | 54.98 | ss_85C_1.14V_bcs, slow spiral |
+| Bandwidth (GHz) | at least 5 GHz | 6.197 | ff_85C_1.14V_wcs, slow spiral |
+| Peaking (dB) | at most 1.5 dB | 1.29 | ff_-40C_1.26V_bcs, model spiral |
+| Noise (uA) | at most 1.2 uA | 0.551 | ss_85C_1.14V_bcs, slow spiral |
+| Supply current (mA) | at most 10 mA | 9.386 | ff_85C_1.26V_bcs, model spiral |
+| M3 headroom (V) | at least 0.2 V | 0.712 | ff_85C_1.14V_bcs, model spiral |
 
 ### Bounds of the range
 
@@ -244,7 +246,6 @@ Its worst point of each row over the cube, fast model, every spiral reading:
 - m3_finger_width_um = 1, on the lower bound of its range (1 to 4)
 - m3_length_um = 0.13, on the lower bound of its range (0.13 to 0.25)
 - rf_width_um = 0.5, on the lower bound of its range (0.5 to 4)
-- spiral_width_um = 2, on the lower bound of its range (2 to 8)
 
 ### The spiral's marker
 
@@ -257,16 +258,16 @@ The marker sets most of the block's area, so every micrometre that it adds aroun
 | shield to the marker edge | 0.6 | M1.f: Metal1 outside the marker wider than 10 um needs 0.6 um from the shield over a run of more than 10 um |
 | VSS tap, marker's left edge to the shield | 0.6 | the shield's lead across that space to tia_core's VSS pad on the marker's edge |
 | TopMetal2 to the left edge | 5.6 | the margin, the larger of TM2.bR (TopMetal2 outside the marker wider than 5 um needs 5 um over a run of more than 50 um, which the deck checks from outside IND only) and the shield's overhang with M1.f (5.6 um) |
-| TopMetal2 to the top edge | 6.825 | the margin and 1.225 um more, because the marker is a square centred on the spiral, whose model reads the turns along a ray from the marker's centre |
-| TopMetal2 to the right edge | 8.05 | the margin and 2.45 um more, because the marker is a square centred on the spiral, whose model reads the turns along a ray from the marker's centre |
-| TopMetal2 to the bottom edge | 9.275 | the margin and 3.675 um more, because the marker is a square centred on the spiral, whose model reads the turns along a ray from the marker's centre |
+| TopMetal2 to the top edge | 6.935 | the margin and 1.335 um more, because the marker is a square centred on the spiral, whose model reads the turns along a ray from the marker's centre |
+| TopMetal2 to the right edge | 8.275 | the margin and 2.675 um more, because the marker is a square centred on the spiral, whose model reads the turns along a ray from the marker's centre |
+| TopMetal2 to the bottom edge | 9.615 | the margin and 4.015 um more, because the marker is a square centred on the spiral, whose model reads the turns along a ray from the marker's centre |
 
 ### Every candidate of the last round
 
 
 #### Candidate 1
 
-Area: 14,154 um2 estimated, 14,154 um2 drawn (+0.00 percent). Extracted and simulated in 272 s.
+Area: 16,030 um2 estimated, 16,030 um2 drawn (+0.00 percent). Extracted and simulated in 180 s.
 
 
 Candidate 1's worst differences:
@@ -274,66 +275,70 @@ Candidate 1's worst differences:
 | Figure | Member | Difference | Target |
 |---|---|---|---|
 | Zt (dBOhm) | ss_cold | +0.005 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | +6.9 % | 5.0 % |
-| Peaking (dB) | ss_hot_low_bcs | +0.292 dB | 0.200 dB |
-| Noise (uA) | ff_cold_high | +0.2 % | 10.0 % |
-| IDD (mA) | ff_cold_wcs | +0.0 % | 3.0 % |
-| M3 headroom (V) | ff_hot_high | -0.000 V | none |
+| BW (GHz) | ss_hot_slow_spiral | +6.7 % | 5.0 % |
+| Peaking (dB) | ss_hot_bcs | +0.317 dB | 0.200 dB |
+| Noise (uA) | ff_cold_high | +0.3 % | 10.0 % |
+| IDD (mA) | ff_hot | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot | -0.000 V | none |
 
-- miss: ss_hot, BW (GHz) 6.48 against 6.156 extracted (+5.3 %, target 5 percent)
-- miss: ff_cold, Peaking (dB) 1.111 against 0.8583 extracted (+0.253 dB, target 0.2 dB)
-- miss: ff_hot_low, Peaking (dB) 0.635 against 0.3746 extracted (+0.260 dB, target 0.2 dB)
-- miss: ss_cold_bcs, Peaking (dB) 0.9901 against 0.711 extracted (+0.279 dB, target 0.2 dB)
-- miss: ss_hot_bcs, Peaking (dB) 0.6988 against 0.4104 extracted (+0.288 dB, target 0.2 dB)
-- miss: ff_hot, Peaking (dB) 0.8195 against 0.5629 extracted (+0.257 dB, target 0.2 dB)
-- miss: ff_hot_low_wcs, BW (GHz) 6.338 against 6.022 extracted (+5.3 %, target 5 percent)
-- miss: ss_hot_low, BW (GHz) 6.378 against 6.027 extracted (+5.8 %, target 5 percent)
-- miss: ss_hot_low_bcs, Peaking (dB) 0.4845 against 0.1926 extracted (+0.292 dB, target 0.2 dB)
-- miss: ff_hot_high, Peaking (dB) 0.9856 against 0.7324 extracted (+0.253 dB, target 0.2 dB)
-- miss: ff_cold_high, Peaking (dB) 1.309 against 1.058 extracted (+0.250 dB, target 0.2 dB)
-- miss: ss_hot_slow_spiral, BW (GHz) 6.216 against 5.812 extracted (+6.9 %, target 5 percent)
-- miss: ff_cold_fast_spiral, Peaking (dB) 1.111 against 0.8583 extracted (+0.253 dB, target 0.2 dB)
+- miss: ss_hot, BW (GHz) 6.48 against 6.127 extracted (+5.8 %, target 5 percent)
+- miss: ff_cold, Peaking (dB) 1.075 against 0.7937 extracted (+0.281 dB, target 0.2 dB)
+- miss: ss_cold, BW (GHz) 6.548 against 6.234 extracted (+5.0 %, target 5 percent)
+- miss: ff_hot_low, Peaking (dB) 0.5513 against 0.2615 extracted (+0.290 dB, target 0.2 dB)
+- miss: ss_cold_bcs, Peaking (dB) 0.9562 against 0.6463 extracted (+0.310 dB, target 0.2 dB)
+- miss: ss_hot_bcs, Peaking (dB) 0.6274 against 0.31 extracted (+0.317 dB, target 0.2 dB)
+- miss: ff_hot_wcs, BW (GHz) 6.411 against 6.089 extracted (+5.3 %, target 5 percent)
+- miss: ff_hot, Peaking (dB) 0.747 against 0.4628 extracted (+0.284 dB, target 0.2 dB)
+- miss: ff_hot_low_wcs, BW (GHz) 6.324 against 5.976 extracted (+5.8 %, target 5 percent)
+- miss: ss_hot_low, BW (GHz) 6.371 against 5.978 extracted (+6.6 %, target 5 percent)
+- miss: ss_hot_low_bcs, Peaking (dB) 0.4027 against 0.1511 extracted (+0.252 dB, target 0.2 dB)
+- miss: ff_hot_high, Peaking (dB) 0.9247 against 0.645 extracted (+0.280 dB, target 0.2 dB)
+- miss: ff_cold_high, Peaking (dB) 1.285 against 1.009 extracted (+0.276 dB, target 0.2 dB)
+- miss: ss_hot_slow_spiral, BW (GHz) 6.359 against 5.957 extracted (+6.7 %, target 5 percent)
+- miss: ff_cold_fast_spiral, Peaking (dB) 1.075 against 0.7937 extracted (+0.281 dB, target 0.2 dB)
 
 Against the specification, with the guard band at its corners, and every mismatch sample:
 
-- ac.bw_ghz at ss_hot_slow_spiral is 4.8999 GHz in sample 3 of 40 (5.8118 nominal), against at least 5 GHz
+Every member meets every row.
 
 #### Candidate 2
 
-Area: 16,270 um2 estimated, 16,270 um2 drawn (-0.00 percent). Extracted and simulated in 278 s.
+Area: 16,070 um2 estimated, 16,070 um2 drawn (-0.00 percent). Extracted and simulated in 182 s.
 
 
 Candidate 2's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold_bcs | +0.004 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | +6.5 % | 5.0 % |
-| Peaking (dB) | ss_hot_bcs | +0.282 dB | 0.200 dB |
-| Noise (uA) | ff_cold_high | +0.2 % | 10.0 % |
-| IDD (mA) | ff_cold_wcs | +0.0 % | 3.0 % |
-| M3 headroom (V) | ff_hot_high | -0.000 V | none |
+| Zt (dBOhm) | ss_hot_low_bcs | +0.004 dB | 0.300 dB |
+| BW (GHz) | ss_hot_slow_spiral | +6.4 % | 5.0 % |
+| Peaking (dB) | ss_hot_bcs | +0.314 dB | 0.200 dB |
+| Noise (uA) | ff_cold_high | +0.3 % | 10.0 % |
+| IDD (mA) | ff_hot | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot | -0.000 V | none |
 
-- miss: ff_cold, Peaking (dB) 0.9745 against 0.7262 extracted (+0.248 dB, target 0.2 dB)
-- miss: ff_hot_low, Peaking (dB) 0.5233 against 0.2673 extracted (+0.256 dB, target 0.2 dB)
-- miss: ss_cold_bcs, Peaking (dB) 0.9031 against 0.6278 extracted (+0.275 dB, target 0.2 dB)
-- miss: ss_hot_bcs, Peaking (dB) 0.6251 against 0.3434 extracted (+0.282 dB, target 0.2 dB)
-- miss: ff_hot, Peaking (dB) 0.6967 against 0.4451 extracted (+0.252 dB, target 0.2 dB)
-- miss: ff_hot_low_wcs, BW (GHz) 6.24 against 5.939 extracted (+5.1 %, target 5 percent)
-- miss: ss_hot_low, BW (GHz) 6.291 against 5.963 extracted (+5.5 %, target 5 percent)
-- miss: ss_hot_low_bcs, Peaking (dB) 0.4228 against 0.1544 extracted (+0.268 dB, target 0.2 dB)
-- miss: ff_hot_high, Peaking (dB) 0.8538 against 0.6051 extracted (+0.249 dB, target 0.2 dB)
-- miss: ff_cold_high, Peaking (dB) 1.159 against 0.9144 extracted (+0.244 dB, target 0.2 dB)
-- miss: ss_hot_slow_spiral, BW (GHz) 6.173 against 5.798 extracted (+6.5 %, target 5 percent)
-- miss: ff_cold_fast_spiral, Peaking (dB) 0.9745 against 0.7262 extracted (+0.248 dB, target 0.2 dB)
+- miss: ss_hot, BW (GHz) 6.453 against 6.113 extracted (+5.6 %, target 5 percent)
+- miss: ff_cold, Peaking (dB) 1.125 against 0.8445 extracted (+0.280 dB, target 0.2 dB)
+- miss: ff_hot_low, Peaking (dB) 0.6014 against 0.3138 extracted (+0.288 dB, target 0.2 dB)
+- miss: ss_cold_bcs, Peaking (dB) 1.014 against 0.7062 extracted (+0.308 dB, target 0.2 dB)
+- miss: ss_hot_bcs, Peaking (dB) 0.6821 against 0.3678 extracted (+0.314 dB, target 0.2 dB)
+- miss: ff_hot_wcs, BW (GHz) 6.379 against 6.066 extracted (+5.2 %, target 5 percent)
+- miss: ff_hot, Peaking (dB) 0.7947 against 0.5111 extracted (+0.284 dB, target 0.2 dB)
+- miss: ff_hot_low_wcs, BW (GHz) 6.298 against 5.962 extracted (+5.6 %, target 5 percent)
+- miss: ss_hot_low, BW (GHz) 6.353 against 5.979 extracted (+6.3 %, target 5 percent)
+- miss: ss_hot_low_bcs, Peaking (dB) 0.463 against 0.1618 extracted (+0.301 dB, target 0.2 dB)
+- miss: ff_hot_high, Peaking (dB) 0.9692 against 0.6896 extracted (+0.280 dB, target 0.2 dB)
+- miss: ff_cold_high, Peaking (dB) 1.332 against 1.055 extracted (+0.277 dB, target 0.2 dB)
+- miss: ss_hot_slow_spiral, BW (GHz) 6.341 against 5.957 extracted (+6.4 %, target 5 percent)
+- miss: ff_cold_fast_spiral, Peaking (dB) 1.125 against 0.8445 extracted (+0.280 dB, target 0.2 dB)
 
 Against the specification, with the guard band at its corners, and every mismatch sample:
 
-- ac.bw_ghz at ss_hot_slow_spiral is 4.9293 GHz in sample 7 of 40 (5.7984 nominal), against at least 5 GHz
+Every member meets every row.
 
 #### Candidate 3
 
-Area: 16,299 um2 estimated, 16,299 um2 drawn (-0.00 percent). Extracted and simulated in 280 s.
+Area: 16,230 um2 estimated, 16,230 um2 drawn (-0.00 percent). Extracted and simulated in 181 s.
 
 
 Candidate 3's worst differences:
@@ -341,32 +346,31 @@ Candidate 3's worst differences:
 | Figure | Member | Difference | Target |
 |---|---|---|---|
 | Zt (dBOhm) | ss_cold_bcs | +0.005 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | +6.5 % | 5.0 % |
-| Peaking (dB) | ss_hot_bcs | +0.282 dB | 0.200 dB |
+| BW (GHz) | ss_hot_slow_spiral | +6.1 % | 5.0 % |
+| Peaking (dB) | ss_hot_low_bcs | +0.291 dB | 0.200 dB |
 | Noise (uA) | ff_cold_high | +0.2 % | 10.0 % |
 | IDD (mA) | ff_cold_wcs | +0.0 % | 3.0 % |
 | M3 headroom (V) | ff_hot_high | -0.000 V | none |
 
-- miss: ff_cold, Peaking (dB) 0.9706 against 0.7226 extracted (+0.248 dB, target 0.2 dB)
-- miss: ff_hot_low, Peaking (dB) 0.5218 against 0.266 extracted (+0.256 dB, target 0.2 dB)
-- miss: ss_cold_bcs, Peaking (dB) 0.8993 against 0.6244 extracted (+0.275 dB, target 0.2 dB)
-- miss: ss_hot_bcs, Peaking (dB) 0.6235 against 0.3419 extracted (+0.282 dB, target 0.2 dB)
-- miss: ff_hot, Peaking (dB) 0.6951 against 0.4439 extracted (+0.251 dB, target 0.2 dB)
-- miss: ff_hot_low_wcs, BW (GHz) 6.239 against 5.937 extracted (+5.1 %, target 5 percent)
-- miss: ss_hot_low, BW (GHz) 6.289 against 5.961 extracted (+5.5 %, target 5 percent)
-- miss: ss_hot_low_bcs, Peaking (dB) 0.4212 against 0.1544 extracted (+0.267 dB, target 0.2 dB)
-- miss: ff_hot_high, Peaking (dB) 0.8523 against 0.6038 extracted (+0.248 dB, target 0.2 dB)
-- miss: ff_cold_high, Peaking (dB) 1.155 against 0.9107 extracted (+0.244 dB, target 0.2 dB)
-- miss: ss_hot_slow_spiral, BW (GHz) 6.171 against 5.796 extracted (+6.5 %, target 5 percent)
-- miss: ff_cold_fast_spiral, Peaking (dB) 0.9706 against 0.7226 extracted (+0.248 dB, target 0.2 dB)
+- miss: ff_cold, Peaking (dB) 1.075 against 0.82 extracted (+0.255 dB, target 0.2 dB)
+- miss: ff_hot_low, Peaking (dB) 0.6189 against 0.3559 extracted (+0.263 dB, target 0.2 dB)
+- miss: ss_cold_bcs, Peaking (dB) 1.006 against 0.7259 extracted (+0.280 dB, target 0.2 dB)
+- miss: ss_hot_bcs, Peaking (dB) 0.7246 against 0.4379 extracted (+0.287 dB, target 0.2 dB)
+- miss: ff_hot, Peaking (dB) 0.7922 against 0.5338 extracted (+0.258 dB, target 0.2 dB)
+- miss: ss_hot_low, BW (GHz) 6.375 against 6.057 extracted (+5.2 %, target 5 percent)
+- miss: ss_hot_low_bcs, Peaking (dB) 0.5214 against 0.2299 extracted (+0.291 dB, target 0.2 dB)
+- miss: ff_hot_high, Peaking (dB) 0.949 against 0.694 extracted (+0.255 dB, target 0.2 dB)
+- miss: ff_cold_high, Peaking (dB) 1.261 against 1.009 extracted (+0.251 dB, target 0.2 dB)
+- miss: ss_hot_slow_spiral, BW (GHz) 6.268 against 5.906 extracted (+6.1 %, target 5 percent)
+- miss: ff_cold_fast_spiral, Peaking (dB) 1.075 against 0.82 extracted (+0.255 dB, target 0.2 dB)
 
 Against the specification, with the guard band at its corners, and every mismatch sample:
 
-- ac.bw_ghz at ss_hot_slow_spiral is 4.9327 GHz in sample 10 of 40 (5.796 nominal), against at least 5 GHz
+Every member meets every row.
 
 #### Candidate 4
 
-Area: 16,304 um2 estimated, 16,304 um2 drawn (+0.00 percent). Extracted and simulated in 279 s.
+Area: 16,253 um2 estimated, 16,253 um2 drawn (-0.00 percent). Extracted and simulated in 181 s.
 
 
 Candidate 4's worst differences:
@@ -374,24 +378,23 @@ Candidate 4's worst differences:
 | Figure | Member | Difference | Target |
 |---|---|---|---|
 | Zt (dBOhm) | ss_cold_bcs | +0.004 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | +6.5 % | 5.0 % |
-| Peaking (dB) | ss_hot_bcs | +0.281 dB | 0.200 dB |
-| Noise (uA) | ss_hot_low | -0.2 % | 10.0 % |
-| IDD (mA) | fs | +0.0 % | 3.0 % |
+| BW (GHz) | ss_hot_slow_spiral | +6.1 % | 5.0 % |
+| Peaking (dB) | ss_hot_low_bcs | +0.291 dB | 0.200 dB |
+| Noise (uA) | ff_cold_high | +0.2 % | 10.0 % |
+| IDD (mA) | ff_cold_wcs | +0.0 % | 3.0 % |
 | M3 headroom (V) | ff_hot_high | -0.000 V | none |
 
-- miss: ff_cold, Peaking (dB) 0.9918 against 0.744 extracted (+0.248 dB, target 0.2 dB)
-- miss: ff_hot_low, Peaking (dB) 0.5435 against 0.2876 extracted (+0.256 dB, target 0.2 dB)
-- miss: ss_cold_bcs, Peaking (dB) 0.918 against 0.644 extracted (+0.274 dB, target 0.2 dB)
-- miss: ss_hot_bcs, Peaking (dB) 0.6433 against 0.3628 extracted (+0.281 dB, target 0.2 dB)
-- miss: ff_hot, Peaking (dB) 0.7191 against 0.467 extracted (+0.252 dB, target 0.2 dB)
-- miss: ff_hot_low_wcs, BW (GHz) 6.235 against 5.933 extracted (+5.1 %, target 5 percent)
-- miss: ss_hot_low, BW (GHz) 6.284 against 5.954 extracted (+5.5 %, target 5 percent)
-- miss: ss_hot_low_bcs, Peaking (dB) 0.4397 against 0.1641 extracted (+0.276 dB, target 0.2 dB)
-- miss: ff_hot_high, Peaking (dB) 0.8771 against 0.6284 extracted (+0.249 dB, target 0.2 dB)
-- miss: ff_cold_high, Peaking (dB) 1.178 against 0.9335 extracted (+0.245 dB, target 0.2 dB)
-- miss: ss_hot_slow_spiral, BW (GHz) 6.167 against 5.792 extracted (+6.5 %, target 5 percent)
-- miss: ff_cold_fast_spiral, Peaking (dB) 0.9918 against 0.744 extracted (+0.248 dB, target 0.2 dB)
+- miss: ff_cold, Peaking (dB) 1.071 against 0.8162 extracted (+0.255 dB, target 0.2 dB)
+- miss: ff_hot_low, Peaking (dB) 0.6175 against 0.3547 extracted (+0.263 dB, target 0.2 dB)
+- miss: ss_cold_bcs, Peaking (dB) 1.002 against 0.7222 extracted (+0.280 dB, target 0.2 dB)
+- miss: ss_hot_bcs, Peaking (dB) 0.7232 against 0.4366 extracted (+0.287 dB, target 0.2 dB)
+- miss: ff_hot, Peaking (dB) 0.7908 against 0.5326 extracted (+0.258 dB, target 0.2 dB)
+- miss: ss_hot_low, BW (GHz) 6.373 against 6.055 extracted (+5.2 %, target 5 percent)
+- miss: ss_hot_low_bcs, Peaking (dB) 0.52 against 0.2287 extracted (+0.291 dB, target 0.2 dB)
+- miss: ff_hot_high, Peaking (dB) 0.9476 against 0.6927 extracted (+0.255 dB, target 0.2 dB)
+- miss: ff_cold_high, Peaking (dB) 1.256 against 1.005 extracted (+0.251 dB, target 0.2 dB)
+- miss: ss_hot_slow_spiral, BW (GHz) 6.266 against 5.904 extracted (+6.1 %, target 5 percent)
+- miss: ff_cold_fast_spiral, Peaking (dB) 1.071 against 0.8162 extracted (+0.255 dB, target 0.2 dB)
 
 Against the specification, with the guard band at its corners, and every mismatch sample:
 
@@ -399,33 +402,31 @@ Every member meets every row.
 
 #### Candidate 5
 
-Area: 16,307 um2 estimated, 16,307 um2 drawn (-0.00 percent). Extracted and simulated in 289 s.
+Area: 16,257 um2 estimated, 16,257 um2 drawn (-0.00 percent). Extracted and simulated in 218 s.
 
 
 Candidate 5's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold | +0.004 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | +6.5 % | 5.0 % |
-| Peaking (dB) | ss_hot_bcs | +0.280 dB | 0.200 dB |
+| Zt (dBOhm) | ss_cold_bcs | +0.004 dB | 0.300 dB |
+| BW (GHz) | ss_hot_slow_spiral | +6.1 % | 5.0 % |
+| Peaking (dB) | ss_hot_low_bcs | +0.292 dB | 0.200 dB |
 | Noise (uA) | ss_hot_low | -0.2 % | 10.0 % |
-| IDD (mA) | ff_cold_wcs | +0.0 % | 3.0 % |
-| M3 headroom (V) | ff_hot | -0.000 V | none |
+| IDD (mA) | ff_hot_wcs | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot_high | -0.000 V | none |
 
-- miss: ss_hot, BW (GHz) 6.378 against 6.074 extracted (+5.0 %, target 5 percent)
-- miss: ff_cold, Peaking (dB) 1.004 against 0.7563 extracted (+0.248 dB, target 0.2 dB)
-- miss: ff_hot_low, Peaking (dB) 0.5558 against 0.2998 extracted (+0.256 dB, target 0.2 dB)
-- miss: ss_cold_bcs, Peaking (dB) 0.9284 against 0.6556 extracted (+0.273 dB, target 0.2 dB)
-- miss: ss_hot_bcs, Peaking (dB) 0.6552 against 0.375 extracted (+0.280 dB, target 0.2 dB)
-- miss: ff_hot, Peaking (dB) 0.7327 against 0.4801 extracted (+0.253 dB, target 0.2 dB)
-- miss: ff_hot_low_wcs, BW (GHz) 6.232 against 5.93 extracted (+5.1 %, target 5 percent)
-- miss: ss_hot_low, BW (GHz) 6.28 against 5.95 extracted (+5.5 %, target 5 percent)
-- miss: ss_hot_low_bcs, Peaking (dB) 0.45 against 0.17 extracted (+0.280 dB, target 0.2 dB)
-- miss: ff_hot_high, Peaking (dB) 0.8917 against 0.6425 extracted (+0.249 dB, target 0.2 dB)
-- miss: ff_cold_high, Peaking (dB) 1.192 against 0.9465 extracted (+0.245 dB, target 0.2 dB)
-- miss: ss_hot_slow_spiral, BW (GHz) 6.164 against 5.79 extracted (+6.5 %, target 5 percent)
-- miss: ff_cold_fast_spiral, Peaking (dB) 1.004 against 0.7563 extracted (+0.248 dB, target 0.2 dB)
+- miss: ff_cold, Peaking (dB) 1.091 against 0.8357 extracted (+0.255 dB, target 0.2 dB)
+- miss: ff_hot_low, Peaking (dB) 0.6379 against 0.3746 extracted (+0.263 dB, target 0.2 dB)
+- miss: ss_cold_bcs, Peaking (dB) 1.021 against 0.7404 extracted (+0.280 dB, target 0.2 dB)
+- miss: ss_hot_bcs, Peaking (dB) 0.7428 against 0.4563 extracted (+0.287 dB, target 0.2 dB)
+- miss: ff_hot, Peaking (dB) 0.8131 against 0.5546 extracted (+0.259 dB, target 0.2 dB)
+- miss: ss_hot_low, BW (GHz) 6.368 against 6.049 extracted (+5.3 %, target 5 percent)
+- miss: ss_hot_low_bcs, Peaking (dB) 0.5383 against 0.2465 extracted (+0.292 dB, target 0.2 dB)
+- miss: ff_hot_high, Peaking (dB) 0.9708 against 0.7169 extracted (+0.254 dB, target 0.2 dB)
+- miss: ff_cold_high, Peaking (dB) 1.278 against 1.026 extracted (+0.252 dB, target 0.2 dB)
+- miss: ss_hot_slow_spiral, BW (GHz) 6.261 against 5.9 extracted (+6.1 %, target 5 percent)
+- miss: ff_cold_fast_spiral, Peaking (dB) 1.091 against 0.8357 extracted (+0.255 dB, target 0.2 dB)
 
 Against the specification, with the guard band at its corners, and every mismatch sample:
 
@@ -433,14 +434,14 @@ Every member meets every row.
 
 ## Run
 
-Commit f0cdda3+changes, 2026-12-26 04:34 UTC, `python -m cicala.optimise designs/tia150.toml --build build/size --workers 4 --doc doc/sizing.md --rooms designs/tia150.rooms.toml`. Tables build/tables, wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9). In the studies the fast spiral first takes the estimate of Magic's capacitance from the drawn TopMetal2 (designs/shunt_estimate.toml, 5.8 percent rms and 11.9 percent at worst on spirals held out of its fit), and a trial that then meets every constraint is solved again with Magic's reading of its drawn spiral. A descent starts from Magic's reading; within a level its trials take the estimate scaled to Magic's reading at the level's start, and the level's result is judged with Magic's own.
+Commit 0fb75a8+changes, 2026-12-26 06:27 UTC, `python -m cicala.optimise designs/tia150.toml --build build/size --workers 4 --doc doc/sizing.md --rooms designs/tia150.rooms.toml`. Tables build/tables, wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9). In the studies the fast spiral first takes the estimate of Magic's capacitance from the drawn TopMetal2 (designs/shunt_estimate.toml, 5.8 percent rms and 11.9 percent at worst on spirals held out of its fit), and a trial that then meets every constraint is solved again with Magic's reading of its drawn spiral. A descent starts from Magic's reading; within a level its trials take the estimate scaled to Magic's reading at the level's start, and the level's result is judged with Magic's own.
 
 | Step | Seconds |
 |---|---|
-| whole sizing | 916 |
-| round 1, studies | 190 |
-| round 1, descents | 138 |
-| round 1, candidates | 1398 |
+| whole sizing | 629 |
+| round 1, studies | 131 |
+| round 1, descents | 81 |
+| round 1, candidates | 942 |
 
 ## Seed spread
 
@@ -456,3 +457,4 @@ Commit f0cdda3+changes, 2026-12-26 04:34 UTC, `python -m cicala.optimise designs
 
 Not every seed kept a design, so the spread is not known.
 The budget of one whole sizing is 600 s on 4 cores; seeds 20261225, 1, 4 went over it.
+
