@@ -112,9 +112,9 @@ three readings, the room for mismatch that the last candidates' samples measured
 point of the cube, with a fast model whose errors against extracted runs are in
 `doc/fastmodel.md`. It runs one study for each turn count and then a deterministic descent of
 d_out from each study's best trial (`doc/sizing.md`). `make benchmark` runs
-the whole sizing with five fixed seeds, and at 9fb7997 they kept 31,324, 16,878, 15,878 and
-12,234 um2 while one kept no design (`doc/sizing.md`, Seed spread), so the least area still
-depends on the seed, a listed miss.
+the whole sizing with five fixed seeds, and at 5917bc4 they kept 17,856, 13,967 and 19,770 um2
+while two kept no design (`doc/sizing.md`, Seed spread), so the least area still depends on the
+seed, a listed miss.
 Under this sizing's constraints `make size DESIGN=tia300` finds no feasible design, `make
 tradeoff` meets only 5 GHz for 150 fF, and the record's spiral resonates at 17.82 GHz, over the 3.5 times the
 bandwidth that the sizing holds but under the plan's 20 GHz budget; each is a listed miss

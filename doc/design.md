@@ -97,6 +97,13 @@ every mismatch sample, and the least of them, 16,030 um2 with a 7-turn spiral, w
 whole sizing took 629 s on 4 workers, over the plan's 10 minutes
 (`cicala:optimiser:sizing_budget`).
 
+The record depends on the seed and on the record before it. `make benchmark` runs the whole
+sizing from no record with five fixed seeds, and at 5917bc4 they kept 17,856, 13,967 and
+19,770 um2 while the committed seed and one more kept no design (`doc/sizing.md`, Seed spread).
+From no record, none of their studies finds a feasible trial, and a design is kept only where a
+descent from a trial of least violation passes through feasible designs. This is listed as
+`cicala:tests:optimiser:seed_spread`.
+
 The record before it (16,304 um2, a 6-turn spiral of 89 um) had been sized while the generator
 drew every rppd 0.006 um too narrow for the kit's model, which put its 894 Ohm RF at 884 Ohm.
 Drawn at its value after a5a2867, that design missed the slow spiral's mismatch row of sign-off

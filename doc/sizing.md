@@ -445,16 +445,15 @@ Commit 0fb75a8+changes, 2026-12-26 06:27 UTC, `python -m cicala.optimise designs
 
 ## Seed spread
 
-`make benchmark` ran the whole sizing of `designs/tia150.toml` once for each of 5 fixed seeds on 4 cores (cores 0, 1, 2, 3), at commit 9fb7997+changes, 2026-12-26 05:34 UTC. The tables were built once, in 157 s, and each sizing read them. A seed that kept no design shows the sizing's last words.
+`make benchmark` ran the whole sizing of `designs/tia150.toml` once for each of 5 fixed seeds on 4 cores (cores 0, 1, 2, 3), at commit 5917bc4, 2026-12-26 07:05 UTC. The tables were built once, in 150 s, and each sizing read them. A seed that kept no design shows the sizing's last words.
 
 | Seed | Kept area (um2) | Sizing (s) | Sizing and tables (s) |
 |---|---|---|---|
-| 20261225 | 31,324 | 444 | 601 |
-| 1 | 16,878 | 535 | 693 |
-| 2 | none (size: round 1: no trial of 7035 met every constraint and the cube in the fast model; ac.zt_db was missed most often (5856 trials); nothing written) | 185 | 342 |
-| 3 | 15,878 | 439 | 596 |
-| 4 | 12,234 | 548 | 705 |
+| 20261225 | none (size: round 1: no trial of 7035 met every constraint and the cube in the fast model; ac.zt_db was missed most often (6148 trials); nothing written) | 166 | 316 |
+| 1 | 17,856 | 526 | 676 |
+| 2 | 13,967 | 579 | 729 |
+| 3 | none (size: round 1: no trial of 6995 met every constraint and the cube in the fast model; ac.zt_db was missed most often (6127 trials); nothing written) | 219 | 370 |
+| 4 | 19,770 | 642 | 793 |
 
 Not every seed kept a design, so the spread is not known.
-The budget of one whole sizing is 600 s on 4 cores; seeds 20261225, 1, 4 went over it.
-
+The budget of one whole sizing is 600 s on 4 cores; seeds 1, 2, 4 went over it.
