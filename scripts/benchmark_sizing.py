@@ -9,7 +9,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from cicala import crossings, gmid
+from cicala import crossings, gmid, optimise
 
 PROJECT = Path(__file__).resolve().parents[1]
 INPUTS = PROJECT / "designs" / "tia150.toml"
@@ -19,7 +19,7 @@ SEEDS = (20261225, 1, 2, 3, 4)
 TARGET_S = 600
 # the kept areas agree when the greatest is within this of the least
 SPREAD = 0.03
-SECTION = "## Seed spread"
+SECTION = optimise.SEED_SPREAD
 KEPT = re.compile(r"^size: kept round (\d+), candidate (\d+), ([\d,.]+) um2; wrote ")
 SECONDS = "size: seconds: "
 
@@ -86,9 +86,10 @@ def section(rows, tables_s, provenance, cores):
 def replaced(text, lines):
     """The document with its seed-spread section replaced by lines, or lines added at its end."""
     body = text.split("\n")
-    if SECTION in body:
+    old = optimise.section_of(text, SECTION)
+    if old:
         start = body.index(SECTION)
-        end = next((index for index in range(start + 1, len(body)) if body[index].startswith("## ")), len(body))
+        end = start + len(old)
         body = body[:start] + lines + ([""] + body[end:] if end < len(body) else [])
     else:
         body = body[:-1] + [""] + lines if body and body[-1] == "" else body + [""] + lines

@@ -340,24 +340,9 @@ def _param(path, text, pattern, key):
 
 
 def read_rppd(root):
-    """rppd sheet resistance at res_typ, its width offset and its end resistance."""
-    corners, models = Path(root) / CORNER_RES, Path(root) / RESISTORS
-    for path in (corners, models):
-        if not path.is_file():
-            raise KitError(f"{path}: no such file")
-    text = corners.read_text()
-    section = re.search(r"^\.lib\s+res_typ\b(.*?)^\.endl", text, re.S | re.M | re.I)
-    if not section:
-        raise KitError(f"{corners}: no section res_typ")
-    sheet = _param(corners, section.group(1), r"rsh_rppd\s*=\s*([-+0-9.eE]+)", "rsh_rppd")
-    body = re.search(r"^\.subckt\s+rppd\b(.*?)^\.ends", models.read_text(), re.S | re.M | re.I)
-    if not body:
-        raise KitError(f"{models}: no subckt rppd")
-    offset = _param(models, body.group(1), r"weff\s*=\s*w\s*\+\s*([-+0-9.eE]+)", "weff")
-    end = _param(models, body.group(1), r"rzspec\s*=\s*([-+0-9.eE]+)", "rzspec")
-    # xw is in um on the card (tests/test_kit.py)
-    card = _param(models, body.group(1), r"^\+?\s*xw\s*=\s*([-+0-9.eE]+)", "xw")
-    return Rppd(sheet, offset * 1e6, end * 1e6, card)
+    """rppd sheet resistance at res_typ, its two width offsets and its end resistance, for drawing lengths."""
+    model = read_rppd_model(root, "typ")
+    return Rppd(model.sheet_ohm, model.width_offset_um, model.end_ohm_um, model.model_width_offset_um)
 
 
 @dataclasses.dataclass(frozen=True)
