@@ -102,6 +102,21 @@ def test_capacitances_against_hand_calculation(model):
     assert model.shunt_f * 1e15 == pytest.approx(61.6, rel=0.05)
 
 
+# Spirals whose 45 degree sides, snapped to the 5 nm grid, leave some gaps a few nanometres wider than the
+# space; the model used to count every edge of those (82.9 fF for the first, against 37.2 fF at 3.15 um).
+@pytest.mark.parametrize("turns, width, space, outer", [(7, 2.15, 3.2, 87.0), (7, 2.15, 3.15, 87.0),
+                                                        (8, 3.9, 2.85, 132.0), (4, 5.25, 8.8, 123.5)])
+def test_gaps_between_turns_stay_closed_on_the_grid(kit, turns, width, space, outer):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    model = model_of(read_back(drawing.draw(layout, drawing.SpiralGeometry(turns, width, space, outer), kit), kit), kit)
+    # the octagonal ring at 3.731 aF/um2 and its outer and inner rims at 39.14 aF/um; the lead adds about 1 fF
+    inner = outer - 2 * (turns * width + (turns - 1) * space)
+    ring = 2 * (math.sqrt(2) - 1) * (outer ** 2 - inner ** 2) * 3.731e-3
+    rims = 8 * math.tan(math.pi / 8) * (outer + inner) * 39.14e-3
+    assert model.shunt_f * 1e15 == pytest.approx(ring + rims, rel=0.06)
+
+
 def test_missing_file_and_cell(tmp_path, gds, kit):
     with pytest.raises(ModelError, match="no such file"):
         load_spiral(tmp_path / "none.gds", kit)

@@ -150,7 +150,7 @@ def test_a_range_outside_the_generator_is_refused(tmp_path, old, new, words):
 
 
 @pytest.mark.parametrize("old", ["seed = 20261225\n", "photodiode_ff = 150\n", "study_refine = 200\n",
-                                 "descent_cap = 1000\n", "descent_step_um = 16.0\n",
+                                 "descent_cap = 9000\n", "descent_step_um = 4.0\n",
                                  "[guard]\nbandwidth = { relative = 0.10 }\n"])
 def test_a_missing_input_is_refused(tmp_path, old):
     with pytest.raises(optimise.SizingError, match="has no"):
@@ -253,7 +253,7 @@ def test_the_benchmark_areas_are_read_as_written():
 
 
 # The descent alone from five fixed starts of different turn counts and widths ends within 3 percent of their
-# least area; one worker each, two at a time.
+# least area; one worker each, as many at a time as there are cores, up to five.
 STARTS = ROOT / "tests" / "cases" / "descent_starts.toml"
 
 
@@ -263,15 +263,16 @@ def descended(sizes):
     return ran.area_um2 if ran.kept is not None else math.inf, ran.stop
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:optimiser:five_start_descent")
 def test_five_starts_descend_to_one_least_area():
     import concurrent.futures
     import multiprocessing
+    import os
     import tomllib
     starts = tomllib.loads(STARTS.read_text())["start"]
     assert len(starts) == 5 and len({start["spiral_turns"] for start in starts}) >= 3
     context = multiprocessing.get_context("spawn")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
+    workers = min(len(starts), os.cpu_count() or 1)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
         found = list(pool.map(descended, starts))
     areas = [area for area, _ in found]
     assert all(math.isfinite(area) for area in areas), f"a descent found no design: {found}"

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 import optuna
 
-from cicala import area, candidates, crossings, descent, fastmodel, fastmodel_report, rooms, shunt_estimate, wiring
+from cicala import area, candidates, crossings, descent, fastmodel, fastmodel_report, hand, rooms, shunt_estimate, wiring
 from cicala.corners import SPIRALS, CornerError, load_corner_set
 from cicala.design import DesignError, design_of, load_design
 from cicala.kit import KitError, load_kit, read_rppd
@@ -396,6 +396,7 @@ class Evaluation:
     area_um2: float = math.nan
     figures: dict = None  # fast-model figure: values a member
     constraints: dict = None  # figure: violation
+    rows: np.ndarray = None  # each figure's violation at each member, then the constraints that are no member's
     error: str = None
     resonance_ghz: float = math.nan
 
@@ -419,8 +420,8 @@ def resonance_ghz(model):
     return dataclasses.replace(model, shunt_f=model.shunt_f + extra).resonance_hz / 1e9
 
 
-def member_violation(limit, bounds, values):
-    """How far the worst member lies past its own bound, as a fraction of the limit; zero or less holds."""
+def member_excess(limit, bounds, values):
+    """How far each member lies past its own bound, as a fraction of the limit; zero or less holds."""
     values, bounds = np.asarray(values, float), np.asarray(bounds, float)
     if not values.size or values.shape != bounds.shape:
         raise SizingError(f"{limit.figure}: {values.size} values for {bounds.size} bounds")
@@ -431,7 +432,12 @@ def member_violation(limit, bounds, values):
         # in ohms, so a shortfall of 1 dB weighs as 11 percent and not as 2 percent of 54
         values, bounds, scale = 10 ** (values / 20), 10 ** (bounds / 20), 10 ** (limit.value / 20)
     excess = bounds - values if limit.bound == "min" else values - bounds
-    return float(excess.max() / scale)
+    return excess / scale
+
+
+def member_violation(limit, bounds, values):
+    """How far the worst member lies past its own bound, as a fraction of the limit; zero or less holds."""
+    return float(member_excess(limit, bounds, values).max())
 
 
 def member_bound(limit, guard, room, margin):
@@ -518,10 +524,12 @@ class Evaluator:
 
     def constraints_of(self, figures):
         """{figure: violation} of the fast model's figures at every member."""
-        found = {}
-        for figure, limit in self.bounds.items():
-            found[figure] = member_violation(limit, self.member_bounds[figure], figures[figure.split(".")[1]])
-        return found
+        return {figure: float(rows.max()) for figure, rows in self.rows_of(figures).items()}
+
+    def rows_of(self, figures):
+        """{figure: violation at each member} of the fast model's figures."""
+        return {figure: member_excess(limit, self.member_bounds[figure], figures[figure.split(".")[1]])
+                for figure, limit in self.bounds.items()}
 
     def __call__(self, sizes):
         record = record_of(self.inputs, sizes)
@@ -550,7 +558,8 @@ class Evaluator:
             found.error = f"fast model: {error}"
             return found
         found.figures = figures
-        found.constraints = self.constraints_of(figures)
+        members = self.rows_of(figures)
+        found.constraints = {figure: float(rows.max()) for figure, rows in members.items()}
         found.constraints[AREA] = violation(self.area_limit, [found.area_um2])
         try:
             found.resonance_ghz = resonance_ghz(circuit.spiral.model)
@@ -561,6 +570,8 @@ class Evaluator:
         for name in ("RL", "RF", "RD"):
             shortest = self.shortest_um
             found.constraints[f"{name}.length_um"] = (shortest - design.resistors[name].length_um) / shortest
+        found.rows = np.concatenate([rows for rows in members.values()] +
+                                    [[value for key, value in found.constraints.items() if key not in members]])
         return found
 
     def calibrate(self, sizes):
@@ -650,11 +661,20 @@ class Search:
     seconds: float
     sampler: str
     turns: int = None
+    hand: object = None  # the hand design that is its first trial, or None
+    hand_error: str = None  # why there is none
 
 
 def search(inputs, evaluator, turns, trials=None, progress=print, start=None):
     """The study of one turn count: TPE, then steps from the least feasible area; start, when given and of the
-    same turn count, is the first trial."""
+    same turn count, is the first trial, and without it the turn count's hand design is."""
+    hand_design, hand_error = None, None
+    if start is None:
+        try:
+            hand_design = hand.design(evaluator, turns)
+            start = hand_design.sizes
+        except hand.HandError as error:
+            hand_error = str(error)
     trials = inputs.study_trials if trials is None else trials
     optuna.logging.set_verbosity(optuna.logging.ERROR)
     sampler = optuna.samplers.TPESampler(seed=inputs.seed, multivariate=True)
@@ -697,7 +717,7 @@ def search(inputs, evaluator, turns, trials=None, progress=print, start=None):
             f"then {trials - tpe_trials} trials that each step from the least feasible area so far, or from the "
             f"least violation while none is feasible (one to three variables, continuous ones by "
             f"{REFINE_SIGMA * 100:g} percent rms, seed {inputs.seed}), one job")
-    return Search(evaluations, time.monotonic() - started, name, turns)
+    return Search(evaluations, time.monotonic() - started, name, turns, hand_design, hand_error)
 
 
 def axes_of(inputs):
@@ -732,7 +752,8 @@ def descent_of(inputs, choices, tables, wiring_path, measured, extra):
     judged = [evaluator.verified(sizes) for sizes in choices]
     best = max(range(len(judged)), key=lambda index: (descent.margin_of(judged[index]), -index))
     found = descent.descend(choices[best], evaluator, axes_of(inputs), inputs.descent_cap - len(choices) + 1,
-                            inputs.descent_step_um, calibrate=evaluator.calibrate, verify=evaluator.verified)
+                            inputs.descent_step_um, calibrate=evaluator.calibrate, verify=evaluator.verified,
+                            pairs=FINGERS)
     found.evaluations = [item for index, item in enumerate(judged) if index != best] + found.evaluations
     found.chosen = best
     found.seconds = time.monotonic() - started
@@ -766,20 +787,24 @@ class Exploration:
         return self.studies[0].sampler if self.studies else "none"
 
 
+# each transistor's finger width and finger count, which the descent moves together at the same total width
+FINGERS = (("m1_finger_width_um", "m1_fingers"), ("m3_finger_width_um", "m3_fingers"))
 # trials of least violation that a study with no feasible trial offers its descent
 START_CHOICES = 8
 
 
 def study_start(found, count=START_CHOICES):
-    """The descent's choices in one study: its least feasible area, or its trials of least summed violation
-    where none is feasible, because the study judged those with the model's capacitance and the descent
-    judges them again with Magic's."""
+    """The descent's choices in one study: its least feasible area, or its hand design where none is feasible,
+    or without one its trials of least summed violation, because the study judged those with the model's
+    capacitance and the descent judges them again with Magic's."""
     modelled = [index for index, item in enumerate(found.evaluations) if item.error is None]
     if not modelled:
         return None
     index = incumbent(found.evaluations)
     if found.evaluations[index].feasible:
         return Start(found.turns, index, True, (index,))
+    if found.hand is not None and found.evaluations[0].error is None:
+        return Start(found.turns, 0, False, (0,))
     order = sorted(modelled, key=lambda item: (sum(max(value, 0) for value in found.evaluations[item].constraints.values()),
                                                item))
     return Start(found.turns, index, False, tuple(order[:count]))
@@ -1097,19 +1122,25 @@ def search_lines(found, inputs):
         count = sum(1 for item in study.evaluations if item.feasible)
         lines.append(f"| {study.turns} | {outcome.evaluations:,} | {count} | {_area_words(outcome)} | "
                      f"{outcome.seconds:.0f} |")
-    lines += ["", f"The second stage descends from the least feasible area of each study, or from its least "
-              "violation where it has none. The spiral's d_out is stepped down on its grid, first by "
-              f"{inputs.descent_step_um:g} um and by half as much after each level where no feasible design is "
-              "found. At each level the other variables are re-solved for the largest worst-case margin, by "
-              "linear programming over the constraints' slopes inside a trust region of "
+    lines += [""] + hand_lines(found.studies)
+    lines += ["", f"The second stage descends from the least feasible area of each study, or from its hand "
+              "design where it has none (from its least violation where it has neither). The spiral's d_out is stepped down on its grid by "
+              f"{inputs.descent_step_um:g} um until a level finds no feasible design, and is then bisected between "
+              "the least level that held and the greatest that missed under it, down to one step of the grid. At "
+              "each level the other variables are re-solved for the largest worst-case margin, by linear "
+              "programming over the slopes of every member's constraints inside a trust region of "
               f"{descent.RADIUS[0]:g} to {descent.RADIUS[2]:g} of each range, and by single steps to the best "
               "neighbour where those stall, and then each neighbouring turn count and finger width with its own "
-              f"linear steps, until every constraint keeps {descent.ENOUGH * 100:g} percent or nothing gains. An "
-              "infeasible start is first re-solved with d_out free. Within a level the fast spiral takes the "
-              "estimate of Magic's capacitance scaled to Magic's reading at the level's start, and the level's "
-              "result is judged again with Magic's own reading. At the least d_out the area is trimmed by steps "
-              f"that keep every constraint (relative steps of {', '.join(f'{scale:g}' for scale in descent.SCALES)})"
-              f". A descent makes at most {inputs.descent_cap:,} evaluations, of which the start may take "
+              f"linear steps, until every constraint keeps {descent.ENOUGH * 100:g} percent or nothing gains. A "
+              "level that misses is tried once more with one more turn, its track and space narrowed so that "
+              "the inner diameter stays, and a winding that no longer fits a level's d_out is narrowed the same "
+              "way. An infeasible start is first re-solved with d_out free. Within a level the fast spiral takes "
+              "the estimate of Magic's capacitance scaled to Magic's reading at the level's start, and the "
+              "level's result is judged again with Magic's own reading; a result that Magic's reading refuses is "
+              f"solved again from a scale taken at itself, at most {descent.RECALIBRATIONS} times. At the least "
+              "d_out the area is trimmed by steps that keep every constraint (relative steps of "
+              f"{', '.join(f'{scale:g}' for scale in descent.SCALES)}). A descent makes at most "
+              f"{inputs.descent_cap:,} evaluations, of which the start may take "
               f"{descent.LEVEL_SHARES[0] * 100:g} percent and each later level {descent.LEVEL_SHARES[1] * 100:g} "
               f"percent. The descents took {found.seconds['descents']:.0f} s of wall time.", "",
               "| Start | Start trial | Start area (um2) | Levels | Least d_out (um) | Area (um2) | Evaluations | "
@@ -1134,6 +1165,29 @@ def search_lines(found, inputs):
         lines += ["", "| Constraint | Evaluations that missed it |", "|---|---|"]
         lines += [f"| {TITLES.get(key, key)} | {count} |" for key, count in
                   sorted(missed.items(), key=lambda item: -item[1])]
+    return lines
+
+
+def hand_lines(studies):
+    """Each study's first trial, the hand design of its turn count, with its worst margin in the fast model."""
+    designed = [study for study in studies if study.hand is not None]
+    lines = ["Each study's first trial is the hand design of its turn count (`cicala.hand`), so that no study "
+             "starts from the record that the sizing replaces. It is made at the typical member from the tables: "
+             + ("; ".join(designed[0].hand.steps[:-1]) + ". " if designed else "")
+             + "Its spiral has the range's least track and space, and the least d_out that gives the held "
+               "bandwidth there within the held peaking.", "",
+             "| Turns | Spiral | Area (um2) | Worst margin | Worst constraint |", "|---|---|---|---|---|"]
+    for study in studies:
+        if study.hand is None:
+            lines.append(f"| {study.turns} | none: {study.hand_error} | | | |")
+            continue
+        first = study.evaluations[0]
+        if first.error is not None:
+            lines.append(f"| {study.turns} | {study.hand.steps[-1]} | | | {first.error} |")
+            continue
+        worst = max(first.constraints, key=first.constraints.get)
+        lines.append(f"| {study.turns} | {study.hand.steps[-1]} | {first.area_um2:,.0f} | "
+                     f"{descent.margin_of(first):.3f} | {TITLES.get(worst, worst)} |")
     return lines
 
 
@@ -1499,16 +1553,6 @@ def section_of(text, heading):
     return lines[start:end]
 
 
-def previous_sizes(inputs, record):
-    """The variables of the record that a sizing replaces, where they lie inside the range, or None."""
-    path = project_path(record)
-    try:
-        sizes = sizes_of(tomllib.loads(path.read_text()))
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError):
-        return None
-    return sizes if within(sizes, inputs) else None
-
-
 def previous_area(inputs, record):
     """The estimated area of the record that a sizing replaces, or None."""
     path = project_path(record)
@@ -1541,10 +1585,10 @@ def main(argv=None):
         provenance = crossings.provenance()
         record = options.record or f"designs/{inputs.name}.sized.toml"
         previous = previous_area(inputs, record)
-        start = previous_sizes(inputs, record)
         header = [f"Generated by make size ({command}); do not edit.", f"commit {provenance[0]}, {provenance[1]}"]
         build = project_path(options.build) / inputs.name
-        rounds = size(inputs, options, build, header, progress=lambda line: print(line, flush=True), start=start)
+        # No study starts from the record that this sizing replaces, so that a fresh clone gives the same answer.
+        rounds = size(inputs, options, build, header, progress=lambda line: print(line, flush=True))
         timings["whole sizing"] = time.monotonic() - started
         for sizing_round in rounds:
             timings[f"round {sizing_round.number}, studies"] = sizing_round.found.seconds["studies"]

@@ -11,10 +11,12 @@ import numpy as np
 from scipy.optimize import brentq, least_squares
 
 from cicala.kit import KitError, load_kit
-from cicala.layout.spiral import deck_reading, layer_region
+from cicala.layout.spiral import DBU_UM, GRID, deck_reading, layer_region
 
 MU0 = 4e-7 * math.pi
 EPSILON0 = 8.8541878128e-12
+# the drawing grid
+SNAP_UM = GRID * DBU_UM
 
 # Current-sheet coefficients c1 to c4 (Supplemental Notes on Planar Spiral Inductances, Table 1)
 COEFFICIENTS = {
@@ -292,8 +294,10 @@ def read_back(cell, kit):
     width = widths.pop()
     space = spaces.pop() if spaces else 0
 
-    # Gaps of one space between turns are closed, so only free edges keep their fringe.
-    half_gap = space // 2 + 1
+    # Gaps of one space between turns are closed, so only free edges keep their fringe. The diagonal sides
+    # lie on the 5 nm grid, which widens some of their gaps by a few nanometres, so gaps up to one grid step
+    # over the space are closed too; without that a spiral flips to counting every edge.
+    half_gap = space // 2 + round(SNAP_UM / dbu)
     footprint = metal.sized(half_gap).sized(-half_gap)
 
     # A Metal1 shield covers most of the footprint; slots leave about half of it open.

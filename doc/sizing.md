@@ -41,9 +41,9 @@ What the search holds at each member in the fast model. A spiral reading is list
 
 | Member | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA) | Supply current (mA) | M3 headroom (V) | Height over the -3 dB line (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | at least 55.05 | at least 5.555 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.767 |
-| ss_hot | at least 55.05 | at least 5.673 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.791 |
-| ff_cold | at least 55.05 | at least 5.555 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.737 |
+| tt | at least 55.05 | at least 5.555 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.725 |
+| ss_hot | at least 55.05 | at least 5.712 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.755 |
+| ff_cold | at least 55.05 | at least 5.555 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.686 |
 | ss_cold | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
 | ff_hot_low | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
 | ss_cold_bcs | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
@@ -54,198 +54,200 @@ What the search holds at each member in the fast model. A spiral reading is list
 | fs | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
 | ff_hot | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
 | ff_hot_low_wcs | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| ss_hot_low | at least 54.84 | at least 5.784 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.788 |
-| ss_hot_low_bcs | at least 54.81 | at least 5.368 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.743 |
+| ss_hot_low | at least 54.84 | at least 5.785 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.755 |
+| ss_hot_low_bcs | at least 54.82 | at least 5.473 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.695 |
 | ff_hot_high | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
 | ff_cold_high | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| ss_hot_slow_spiral | at least 55.05 | at least 5.971 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.785 |
+| ss_hot_slow_spiral | at least 55.05 | at least 5.781 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.755 |
 
 ## Rooms for mismatch
 
-The rooms for mismatch in force were measured by `python -m cicala.optimise designs/tia150.toml --build build/size --workers 4 --doc doc/sizing.md --rooms designs/tia150.rooms.toml, round 1, on commit f0cdda3+changes, 2026-12-26 04:34 UTC`. Each is the drop from the nominal to the worst of the samples of an extracted design, or three sigmas where that is larger. At a member that has one, the bandwidth and transimpedance are held at the limit plus the room where that is tighter than the guard band, and the height over the -3 dB line at 5 GHz is held at the room. A spiral reading of a member takes the member's room unless it has one of its own.
+The rooms for mismatch in force were measured by `python -m cicala.optimise designs/tia150.toml --build build/size --workers 4 --doc doc/sizing.md --rooms designs/tia150.rooms.toml, round 1, on commit 7d27ecf+changes, 2026-12-26 10:49 UTC`. Each is the drop from the nominal to the worst of the samples of an extracted design, or three sigmas where that is larger. At a member that has one, the bandwidth and transimpedance are held at the limit plus the room where that is tighter than the guard band, and the height over the -3 dB line at 5 GHz is held at the room. A spiral reading of a member takes the member's room unless it has one of its own.
 
 | Case | Figure | Nominal | Worst sample | Drop | Sigma | Room |
 |---|---|---|---|---|---|---|
-| ff_cold | Bandwidth (GHz) | 7.314 | 7.038 (sample 10) | 0.275 | 0.0971 | 0.291 |
-| ff_cold | Height over the -3 dB line (dB) | 3.676 | 3.059 | 0.617 | 0.229 | 0.687 |
-| ff_cold | Transimpedance (dB) | 58.73 | 58.36 (sample 9) | 0.371 | 0.246 | 0.738 |
-| ss_hot | Bandwidth (GHz) | 6.156 | 5.539 (sample 3) | 0.617 | 0.152 | 0.617 |
-| ss_hot | Height over the -3 dB line (dB) | 1.049 | 0.386 | 0.663 | 0.247 | 0.741 |
-| ss_hot | Transimpedance (dB) | 57.85 | 57.45 (sample 9) | 0.396 | 0.261 | 0.783 |
-| ss_hot_low | Bandwidth (GHz) | 6.027 | 5.3 (sample 3) | 0.727 | 0.175 | 0.727 |
-| ss_hot_low | Height over the -3 dB line (dB) | 0.8365 | 0.1741 | 0.662 | 0.246 | 0.738 |
-| ss_hot_low | Transimpedance (dB) | 57.18 | 56.78 (sample 9) | 0.397 | 0.262 | 0.786 |
-| ss_hot_low_bcs | Bandwidth (GHz) | 7.529 | 7.214 (sample 3) | 0.315 | 0.0832 | 0.315 |
-| ss_hot_low_bcs | Height over the -3 dB line (dB) | 3.133 | 2.517 | 0.616 | 0.231 | 0.693 |
-| ss_hot_low_bcs | Transimpedance (dB) | 55.15 | 54.76 (sample 9) | 0.388 | 0.254 | 0.762 |
-| ss_hot_slow_spiral | Bandwidth (GHz) | 5.812 | 4.9 (sample 3) | 0.912 | 0.218 | 0.912 |
-| ss_hot_slow_spiral | Height over the -3 dB line (dB) | 0.6168 | -0.03866 | 0.655 | 0.245 | 0.735 |
-| ss_hot_slow_spiral | Transimpedance (dB) | 57.84 | 57.45 (sample 9) | 0.396 | 0.261 | 0.783 |
-| tt | Bandwidth (GHz) | 6.921 | 6.556 (sample 3) | 0.365 | 0.0958 | 0.365 |
-| tt | Height over the -3 dB line (dB) | 2.407 | 1.764 | 0.643 | 0.239 | 0.717 |
-| tt | Transimpedance (dB) | 58.39 | 58 (sample 9) | 0.386 | 0.254 | 0.762 |
+| ff_cold | Bandwidth (GHz) | 8.01 | 7.627 (sample 33) | 0.383 | 0.102 | 0.383 |
+| ff_cold | Height over the -3 dB line (dB) | 4.004 | 3.377 | 0.627 | 0.212 | 0.636 |
+| ff_cold | Transimpedance (dB) | 58.25 | 57.8 (sample 20) | 0.451 | 0.25 | 0.75 |
+| ss_hot | Bandwidth (GHz) | 6.445 | 5.789 (sample 9) | 0.656 | 0.204 | 0.656 |
+| ss_hot | Height over the -3 dB line (dB) | 1.363 | 0.6764 | 0.687 | 0.235 | 0.705 |
+| ss_hot | Transimpedance (dB) | 57.44 | 56.95 (sample 20) | 0.489 | 0.263 | 0.789 |
+| ss_hot_low | Bandwidth (GHz) | 6.282 | 5.554 (sample 9) | 0.728 | 0.223 | 0.728 |
+| ss_hot_low | Height over the -3 dB line (dB) | 1.13 | 0.4415 | 0.689 | 0.235 | 0.705 |
+| ss_hot_low | Transimpedance (dB) | 56.81 | 56.32 (sample 20) | 0.49 | 0.265 | 0.795 |
+| ss_hot_low_bcs | Bandwidth (GHz) | 8.073 | 7.654 (sample 33) | 0.419 | 0.115 | 0.419 |
+| ss_hot_low_bcs | Height over the -3 dB line (dB) | 3.207 | 2.586 | 0.621 | 0.215 | 0.645 |
+| ss_hot_low_bcs | Transimpedance (dB) | 54.7 | 54.23 (sample 20) | 0.475 | 0.257 | 0.771 |
+| ss_hot_slow_spiral | Bandwidth (GHz) | 6.26 | 5.536 (sample 9) | 0.724 | 0.224 | 0.724 |
+| ss_hot_slow_spiral | Height over the -3 dB line (dB) | 1.123 | 0.4385 | 0.685 | 0.235 | 0.705 |
+| ss_hot_slow_spiral | Transimpedance (dB) | 57.44 | 56.95 (sample 20) | 0.489 | 0.263 | 0.789 |
+| tt | Bandwidth (GHz) | 7.365 | 6.907 (sample 33) | 0.458 | 0.125 | 0.458 |
+| tt | Height over the -3 dB line (dB) | 2.732 | 2.072 | 0.66 | 0.225 | 0.675 |
+| tt | Transimpedance (dB) | 57.97 | 57.49 (sample 20) | 0.476 | 0.257 | 0.771 |
 
 ## Rounds
 
 ### Round 1
 
-The search ran in two stages on 4 workers. The first is one study for each turn count, 600 trials each: optuna 5.1.0 TPESampler (multivariate, seed 20261225) for 400 trials, then 200 trials that each step from the least feasible area so far, or from the least violation while none is feasible (one to three variables, continuous ones by 8 percent rms, seed 20261225), one job. It took 131 s of wall time.
+The search ran in two stages on 4 workers. The first is one study for each turn count, 600 trials each: optuna 5.1.0 TPESampler (multivariate, seed 20261225) for 400 trials, then 200 trials that each step from the least feasible area so far, or from the least violation while none is feasible (one to three variables, continuous ones by 8 percent rms, seed 20261225), one job. It took 84 s of wall time.
 
 | Turns | Trials | Feasible | Least feasible area (um2) | Seconds |
 |---|---|---|---|---|
-| 2 | 600 | 0 | no feasible design | 57 |
-| 3 | 600 | 0 | no feasible design | 55 |
-| 4 | 600 | 0 | no feasible design | 59 |
-| 5 | 600 | 0 | no feasible design | 61 |
-| 6 | 600 | 41 | 16,230 | 73 |
-| 7 | 600 | 0 | no feasible design | 67 |
-| 8 | 600 | 0 | no feasible design | 71 |
+| 2 | 600 | 0 | no feasible design | 32 |
+| 3 | 600 | 0 | no feasible design | 34 |
+| 4 | 600 | 0 | no feasible design | 37 |
+| 5 | 600 | 0 | no feasible design | 35 |
+| 6 | 600 | 0 | no feasible design | 43 |
+| 7 | 600 | 0 | no feasible design | 48 |
+| 8 | 600 | 0 | no feasible design | 44 |
 
-The second stage descends from the least feasible area of each study, or from its least violation where it has none. The spiral's d_out is stepped down on its grid, first by 16 um and by half as much after each level where no feasible design is found. At each level the other variables are re-solved for the largest worst-case margin, by linear programming over the constraints' slopes inside a trust region of 0.004 to 0.3 of each range, and by single steps to the best neighbour where those stall, and then each neighbouring turn count and finger width with its own linear steps, until every constraint keeps 1 percent or nothing gains. An infeasible start is first re-solved with d_out free. Within a level the fast spiral takes the estimate of Magic's capacitance scaled to Magic's reading at the level's start, and the level's result is judged again with Magic's own reading. At the least d_out the area is trimmed by steps that keep every constraint (relative steps of 0.12, 0.04, 0.01). A descent makes at most 1,000 evaluations, of which the start may take 40 percent and each later level 20 percent. The descents took 81 s of wall time.
+Each study's first trial is the hand design of its turn count (`cicala.hand`), so that no study starts from the record that the sizing replaces. It is made at the typical member from the tables: M1 at VGS 0.71 V and 3.43 mA for a core gain of 3.28 with 325 fF at IN (4 passes); RL 143 Ohm and RF 475 Ohm for 333 Ohm in the core, M3 58 um at 3.43 mA and RD 72 Ohm for a gain of 1.70. Its spiral has the range's least track and space, and the least d_out that gives the held bandwidth there within the held peaking.
+
+| Turns | Spiral | Area (um2) | Worst margin | Worst constraint |
+|---|---|---|---|---|
+| 2 | 2 turns of 2 um at 2 um, d_out 132 um for 5.57 GHz at tt | 25,848 | -1.725 | Height over the -3 dB line |
+| 3 | 3 turns of 2 um at 2 um, d_out 86 um for 5.60 GHz at tt | 13,115 | -1.677 | Height over the -3 dB line |
+| 4 | 4 turns of 2 um at 2 um, d_out 70 um for 5.67 GHz at tt | 9,678 | -1.593 | Height over the -3 dB line |
+| 5 | 5 turns of 2 um at 2 um, d_out 64 um for 5.79 GHz at tt | 8,522 | -1.468 | Height over the -3 dB line |
+| 6 | 6 turns of 2 um at 2 um, d_out 60 um for 5.59 GHz at tt | 7,790 | -1.565 | Height over the -3 dB line |
+| 7 | 7 turns of 2 um at 2 um, d_out 60 um for 5.65 GHz at tt | 7,790 | -1.459 | Height over the -3 dB line |
+| 8 | 8 turns of 2 um at 2 um, d_out 68 um for 7.20 GHz at tt | 9,285 | -0.331 | Transimpedance |
+
+The second stage descends from the least feasible area of each study, or from its hand design where it has none (from its least violation where it has neither). The spiral's d_out is stepped down on its grid by 4 um until a level finds no feasible design, and is then bisected between the least level that held and the greatest that missed under it, down to one step of the grid. At each level the other variables are re-solved for the largest worst-case margin, by linear programming over the slopes of every member's constraints inside a trust region of 0.004 to 0.3 of each range, and by single steps to the best neighbour where those stall, and then each neighbouring turn count and finger width with its own linear steps, until every constraint keeps 1 percent or nothing gains. A level that misses is tried once more with one more turn, its track and space narrowed so that the inner diameter stays, and a winding that no longer fits a level's d_out is narrowed the same way. An infeasible start is first re-solved with d_out free. Within a level the fast spiral takes the estimate of Magic's capacitance scaled to Magic's reading at the level's start, and the level's result is judged again with Magic's own reading; a result that Magic's reading refuses is solved again from a scale taken at itself, at most 2 times. At the least d_out the area is trimmed by steps that keep every constraint (relative steps of 0.12, 0.04, 0.01). A descent makes at most 9,000 evaluations, of which the start may take 40 percent and each later level 20 percent. The descents took 326 s of wall time.
 
 | Start | Start trial | Start area (um2) | Levels | Least d_out (um) | Area (um2) | Evaluations | Seconds | End |
 |---|---|---|---|---|---|---|---|---|
-| 2 turns, least violation | 555 | 49,503 | 1 | none | no feasible design | 405 | 23 | no feasible design near the start, with d_out free |
-| 3 turns, least violation | 570 | 42,300 | 1 | none | no feasible design | 405 | 28 | no feasible design near the start, with d_out free |
-| 4 turns, least violation | 557 | 38,010 | 1 | none | no feasible design | 405 | 27 | no feasible design near the start, with d_out free |
-| 5 turns, least violation | 590 | 31,457 | 1 | none | no feasible design | 405 | 24 | no feasible design near the start, with d_out free |
-| 6 turns, feasible | 590 | 16,230 | 6 | 87 | 16,070 | 1,000 | 59 | the cap was spent |
-| 7 turns, least violation | 563 | 39,568 | 1 | none | no feasible design | 405 | 27 | no feasible design near the start, with d_out free |
-| 8 turns, least violation | 575 | 32,440 | 1 | none | no feasible design | 405 | 29 | no feasible design near the start, with d_out free |
+| 2 turns, least violation | 0 | 25,848 | 20 | 70.5 | 9,318 | 4,436 | 163 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 3 turns, least violation | 0 | 13,115 | 25 | 71 | 9,426 | 6,379 | 225 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 4 turns, least violation | 0 | 9,678 | 26 | 70.5 | 9,133 | 6,630 | 220 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 5 turns, least violation | 0 | 8,522 | 20 | 71 | 9,163 | 6,517 | 220 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 6 turns, least violation | 0 | 7,790 | 21 | 70.5 | 9,342 | 5,410 | 163 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 7 turns, least violation | 0 | 7,790 | 11 | 71 | 9,273 | 2,879 | 91 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 8 turns, least violation | 0 | 9,285 | 8 | 71.5 | 9,340 | 1,801 | 55 | the least feasible d_out is bracketed to its grid of 0.5 um |
 
-Of 7,630 evaluations in both stages, 47 met every constraint, 7107 missed at least one, 462 asked for a spiral or resistor that the generator refuses, and 14 had a bias point outside the tables. A trial that misses carries its violation as its constraint values, and one that cannot be drawn or modelled fails and carries no area. The least feasible area is 16,070 um2, from the study of 6 turns.
+Of 38,252 evaluations in both stages, 636 met every constraint, 36897 missed at least one, 710 asked for a spiral or resistor that the generator refuses, and 9 had a bias point outside the tables. A trial that misses carries its violation as its constraint values, and one that cannot be drawn or modelled fails and carries no area. The least feasible area is 9,133 um2, from the study of 4 turns.
 
 | Constraint | Evaluations that missed it |
 |---|---|
-| Transimpedance | 6010 |
-| Height over the -3 dB line | 4574 |
-| Bandwidth | 4301 |
-| Supply current | 3781 |
-| Spiral self-resonance | 3672 |
-| Peaking | 3274 |
-| RD body length | 1787 |
-| Area | 684 |
-| Noise | 326 |
-| M3 headroom | 219 |
-| RL body length | 9 |
+| Height over the -3 dB line | 27572 |
+| Transimpedance | 24732 |
+| Bandwidth | 18572 |
+| Supply current | 17963 |
+| Peaking | 14037 |
+| RD body length | 11074 |
+| Spiral self-resonance | 1965 |
+| Area | 362 |
+| M3 headroom | 238 |
+| Noise | 124 |
+| RF body length | 89 |
+| RL body length | 51 |
 
 Candidates, each from the trial named, least estimated area first:
 
 | Device | Candidate 1 | Candidate 2 | Candidate 3 | Candidate 4 | Candidate 5 |
 |---|---|---|---|---|---|
-| M1 (fingers x width, L) | 67 x 1 um, 0.13 um | 68 x 1 um, 0.13 um | 73 x 1 um, 0.13 um | 73 x 1 um, 0.13 um | 73 x 1 um, 0.13 um |
-| M3 (fingers x width, L) | 76 x 1 um, 0.13 um | 77 x 1 um, 0.13 um | 73 x 1 um, 0.13 um | 73 x 1 um, 0.13 um | 73 x 1 um, 0.13 um |
-| RL | 161 Ohm, 3.4 um wide | 157 Ohm, 3.5 um wide | 143 Ohm, 3.1 um wide | 143 Ohm, 3.5 um wide | 146 Ohm, 3.5 um wide |
-| RF | 1045 Ohm, 0.5 um wide | 1038 Ohm, 0.5 um wide | 894 Ohm, 0.5 um wide | 894 Ohm, 0.5 um wide | 894 Ohm, 0.5 um wide |
-| RD | 30 Ohm, 6.8 um wide | 30 Ohm, 6.8 um wide | 39 Ohm, 5.2 um wide | 39 Ohm, 5.2 um wide | 39 Ohm, 5.2 um wide |
-| spiral (n, w, s, d_out) | 7, 2.15 um, 3.2 um, 87 um | 7, 2.1 um, 3.2 um, 87 um | 6, 2 um, 2.9 um, 89 um | 6, 2 um, 2.9 um, 89 um | 6, 2 um, 2.9 um, 89 um |
+| M1 (fingers x width, L) | 14 x 4 um, 0.13 um | 14 x 4 um, 0.13 um | 14 x 4 um, 0.13 um | 14 x 4 um, 0.13 um | 14 x 4 um, 0.13 um |
+| M3 (fingers x width, L) | 18 x 4 um, 0.13 um | 18 x 4 um, 0.13 um | 18 x 4 um, 0.13 um | 18 x 4 um, 0.13 um | 18 x 4 um, 0.13 um |
+| RL | 162 Ohm, 2.1 um wide | 162 Ohm, 2.2 um wide | 162 Ohm, 2.3 um wide | 162 Ohm, 2.4 um wide | 162 Ohm, 2.5 um wide |
+| RF | 789 Ohm, 0.5 um wide | 789 Ohm, 0.5 um wide | 789 Ohm, 0.5 um wide | 789 Ohm, 0.5 um wide | 789 Ohm, 0.5 um wide |
+| RD | 41 Ohm, 4.9 um wide | 41 Ohm, 4.9 um wide | 41 Ohm, 4.9 um wide | 41 Ohm, 4.9 um wide | 41 Ohm, 4.9 um wide |
+| spiral (n, w, s, d_out) | 8, 2 um, 2 um, 70.5 um | 8, 2 um, 2 um, 70.5 um | 8, 2 um, 2 um, 70.5 um | 8, 2 um, 2 um, 70.5 um | 8, 2 um, 2 um, 70.5 um |
 
 | Candidate | Trial | Estimated area (um2) | Drawn area (um2) | Verdict |
 |---|---|---|---|---|
-| 1 | 6609 | 16,030 | 16,030 | kept |
-| 2 | 6620 | 16,070 | 16,070 | passes |
-| 3 | 2990 | 16,230 | 16,230 | passes |
-| 4 | 2975 | 16,253 | 16,253 | passes |
-| 5 | 2880 | 16,257 | 16,257 | passes |
+| 1 | 21622 | 9,133 | 9,133 | kept |
+| 2 | 21601 | 9,139 | 9,139 | passes |
+| 3 | 21580 | 9,144 | 9,144 | passes |
+| 4 | 21559 | 9,149 | 9,149 | passes |
+| 5 | 21538 | 9,155 | 9,155 | passes |
 
 ## Kept design
 
 It is written to `designs/tia150.sized.toml`.
 
-Candidate 1 of round 1 is kept: 16,030 um2 drawn, 16,030 um2 estimated (+0.00 percent). The record that it replaces was 16,304 um2, so the area changes by -1.7 percent.
+Candidate 1 of round 1 is kept: 9,133 um2 drawn, 9,133 um2 estimated (+0.00 percent). The record that it replaces was 8,944 um2, so the area changes by +2.1 percent.
 
 Its fast-model figures against its extracted run, at every member and at sign-off's spiral corners (fast model / extracted (difference)):
 
 | Member | Zt (dBOhm) | BW (GHz) | Peaking (dB) | Noise (uA) | IDD (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|
-| tt | 58.19 / 58.19 (+0.000 dB) | 7.160 / 6.910 (+3.6 %) | 0.11 / 0.09 (+0.015 dB) | 0.449 / 0.448 (+0.1 %) | 7.059 / 7.059 (-0.0 %) | 0.807 / 0.806 (+0.000 V) |
-| ss_hot | 57.68 / 57.67 (+0.001 dB) | **6.480 / 6.127 (+5.8 %)** | 0.00 / 0.00 (+0.001 dB) | 0.513 / 0.514 (-0.1 %) | 6.212 / 6.212 (+0.0 %) | 0.821 / 0.821 (-0.000 V) |
-| ff_cold | 58.52 / 58.51 (+0.003 dB) | 7.640 / 7.425 (+2.9 %) | **1.07 / 0.79 (+0.281 dB)** | 0.385 / 0.384 (+0.2 %) | 7.940 / 7.939 (+0.0 %) | 0.794 / 0.794 (-0.000 V) |
-| ss_cold | 58.93 / 58.93 (+0.005 dB) | **6.548 / 6.234 (+5.0 %)** | 0.02 / 0.01 (+0.006 dB) | 0.389 / 0.389 (+0.1 %) | 5.708 / 5.707 (+0.0 %) | 0.862 / 0.862 (-0.000 V) |
-| ff_hot_low | 56.69 / 56.69 (+0.001 dB) | 7.638 / 7.416 (+3.0 %) | **0.55 / 0.26 (+0.290 dB)** | 0.514 / 0.514 (+0.0 %) | 7.863 / 7.862 (+0.0 %) | 0.712 / 0.712 (-0.000 V) |
-| ss_cold_bcs | 57.04 / 57.03 (+0.003 dB) | 7.732 / 7.515 (+2.9 %) | **0.96 / 0.65 (+0.310 dB)** | 0.405 / 0.404 (+0.1 %) | 6.507 / 6.507 (+0.0 %) | 0.849 / 0.849 (-0.000 V) |
-| ss_hot_bcs | 55.65 / 55.65 (+0.002 dB) | 7.765 / 7.543 (+2.9 %) | **0.63 / 0.31 (+0.317 dB)** | 0.534 / 0.535 (-0.1 %) | 7.072 / 7.072 (+0.0 %) | 0.808 / 0.808 (-0.000 V) |
-| ff_cold_wcs | 60.33 / 60.33 (+0.003 dB) | 6.474 / 6.181 (+4.7 %) | 0.03 / 0.02 (+0.008 dB) | 0.371 / 0.370 (+0.2 %) | 6.946 / 6.945 (+0.0 %) | 0.810 / 0.810 (-0.000 V) |
-| ff_hot_wcs | 59.22 / 59.22 (+0.003 dB) | **6.411 / 6.089 (+5.3 %)** | 0.00 / 0.00 (+0.003 dB) | 0.483 / 0.483 (+0.1 %) | 7.548 / 7.547 (+0.0 %) | 0.764 / 0.764 (-0.000 V) |
-| sf | 57.83 / 57.83 (+0.003 dB) | 7.185 / 6.933 (+3.6 %) | 0.10 / 0.09 (+0.015 dB) | 0.455 / 0.454 (+0.0 %) | 6.716 / 6.716 (+0.0 %) | 0.822 / 0.822 (-0.000 V) |
-| fs | 58.61 / 58.61 (+0.003 dB) | 7.140 / 6.893 (+3.6 %) | 0.12 / 0.10 (+0.016 dB) | 0.442 / 0.441 (+0.1 %) | 7.418 / 7.417 (+0.0 %) | 0.793 / 0.793 (-0.000 V) |
-| ff_hot | 57.30 / 57.29 (+0.002 dB) | 7.671 / 7.452 (+2.9 %) | **0.75 / 0.46 (+0.284 dB)** | 0.502 / 0.502 (+0.1 %) | 8.620 / 8.618 (+0.0 %) | 0.749 / 0.749 (-0.000 V) |
-| ff_hot_low_wcs | 58.63 / 58.62 (+0.003 dB) | **6.324 / 5.976 (+5.8 %)** | 0.00 / 0.00 (+0.000 dB) | 0.495 / 0.496 (-0.0 %) | 6.895 / 6.894 (+0.0 %) | 0.726 / 0.726 (-0.000 V) |
-| ss_hot_low | 57.01 / 57.01 (+0.004 dB) | **6.371 / 5.978 (+6.6 %)** | 0.00 / 0.00 (+0.000 dB) | 0.530 / 0.531 (-0.2 %) | 5.593 / 5.593 (+0.0 %) | 0.782 / 0.782 (+0.000 V) |
-| ss_hot_low_bcs | 54.98 / 54.98 (+0.004 dB) | 7.727 / 7.504 (+3.0 %) | **0.40 / 0.15 (+0.252 dB)** | 0.550 / 0.551 (-0.1 %) | 6.358 / 6.357 (+0.0 %) | 0.770 / 0.770 (-0.000 V) |
-| ff_hot_high | 57.84 / 57.84 (+0.002 dB) | 7.701 / 7.484 (+2.9 %) | **0.92 / 0.64 (+0.280 dB)** | 0.492 / 0.491 (+0.1 %) | 9.386 / 9.384 (+0.0 %) | 0.785 / 0.786 (-0.000 V) |
-| ff_cold_high | 59.12 / 59.12 (+0.003 dB) | 7.674 / 7.460 (+2.9 %) | **1.29 / 1.01 (+0.276 dB)** | 0.377 / 0.376 (+0.3 %) | 8.712 / 8.711 (+0.0 %) | 0.830 / 0.830 (+0.000 V) |
-| ss_hot_slow_spiral | 57.67 / 57.67 (+0.001 dB) | **6.359 / 5.957 (+6.7 %)** | 0.00 / 0.00 (+0.000 dB) | 0.514 / 0.514 (-0.1 %) | 6.212 / 6.212 (+0.0 %) | 0.821 / 0.821 (-0.000 V) |
-| ff_cold_fast_spiral | 58.52 / 58.51 (+0.003 dB) | 7.640 / 7.425 (+2.9 %) | **1.07 / 0.79 (+0.281 dB)** | 0.385 / 0.384 (+0.2 %) | 7.940 / 7.939 (+0.0 %) | 0.794 / 0.794 (-0.000 V) |
+| tt | 58.19 / 58.19 (+0.002 dB) | 7.223 / 7.374 (-2.0 %) | 0.31 / 0.33 (-0.024 dB) | 0.484 / 0.477 (+1.4 %) | 7.521 / 7.520 (+0.0 %) | 0.737 / 0.737 (-0.000 V) |
+| ss_hot | 57.59 / 57.59 (+0.002 dB) | 6.280 / 6.463 (-2.8 %) | 0.09 / 0.10 (-0.012 dB) | 0.550 / 0.542 (+1.5 %) | 6.708 / 6.707 (+0.0 %) | 0.753 / 0.753 (-0.000 V) |
+| ff_cold | 58.55 / 58.55 (+0.000 dB) | 7.873 / 8.012 (-1.7 %) | 1.00 / 1.11 (-0.102 dB) | 0.418 / 0.413 (+1.3 %) | 8.322 / 8.321 (+0.0 %) | 0.725 / 0.725 (-0.000 V) |
+| ss_cold | 59.09 / 59.09 (+0.004 dB) | 6.416 / 6.581 (-2.5 %) | 0.17 / 0.19 (-0.016 dB) | 0.416 / 0.410 (+1.5 %) | 6.161 / 6.160 (+0.0 %) | 0.799 / 0.799 (-0.000 V) |
+| ff_hot_low | 56.53 / 56.53 (-0.001 dB) | 7.867 / 8.014 (-1.8 %) | 0.45 / 0.54 (-0.094 dB) | 0.559 / 0.551 (+1.3 %) | 8.281 / 8.280 (+0.0 %) | 0.643 / 0.644 (-0.000 V) |
+| ss_cold_bcs | 57.15 / 57.15 (+0.002 dB) | 7.928 / 8.076 (-1.8 %) | 0.78 / 0.88 (-0.108 dB) | 0.438 / 0.432 (+1.3 %) | 6.937 / 6.936 (+0.0 %) | 0.788 / 0.788 (-0.000 V) |
+| ss_hot_bcs | 55.50 / 55.50 (-0.000 dB) | 7.974 / 8.127 (-1.9 %) | 0.41 / 0.48 (-0.063 dB) | 0.581 / 0.574 (+1.3 %) | 7.549 / 7.548 (+0.0 %) | 0.743 / 0.743 (-0.000 V) |
+| ff_cold_wcs | 60.41 / 60.41 (+0.002 dB) | 6.431 / 6.582 (-2.3 %) | 0.21 / 0.23 (-0.018 dB) | 0.397 / 0.392 (+1.4 %) | 7.373 / 7.372 (+0.0 %) | 0.737 / 0.737 (-0.000 V) |
+| ff_hot_wcs | 59.09 / 59.09 (+0.000 dB) | 6.336 / 6.500 (-2.5 %) | 0.12 / 0.14 (-0.014 dB) | 0.519 / 0.512 (+1.5 %) | 8.027 / 8.025 (+0.0 %) | 0.687 / 0.687 (-0.000 V) |
+| sf | 57.84 / 57.84 (+0.002 dB) | 7.230 / 7.383 (-2.1 %) | 0.29 / 0.32 (-0.023 dB) | 0.490 / 0.483 (+1.4 %) | 7.185 / 7.183 (+0.0 %) | 0.755 / 0.755 (-0.000 V) |
+| fs | 58.58 / 58.58 (-0.000 dB) | 7.220 / 7.369 (-2.0 %) | 0.33 / 0.36 (-0.026 dB) | 0.477 / 0.471 (+1.4 %) | 7.871 / 7.870 (+0.0 %) | 0.722 / 0.722 (-0.000 V) |
+| ff_hot | 57.10 / 57.10 (+0.000 dB) | 7.926 / 8.071 (-1.8 %) | 0.63 / 0.73 (-0.102 dB) | 0.547 / 0.540 (+1.3 %) | 9.061 / 9.059 (+0.0 %) | 0.674 / 0.674 (-0.000 V) |
+| ff_hot_low_wcs | 58.52 / 58.52 (+0.000 dB) | 6.206 / 6.377 (-2.7 %) | 0.10 / 0.11 (-0.012 dB) | 0.531 / 0.523 (+1.5 %) | 7.345 / 7.344 (+0.0 %) | 0.655 / 0.655 (-0.000 V) |
+| ss_hot_low | 56.96 / 56.96 (-0.000 dB) | 6.113 / 6.308 (-3.1 %) | 0.06 / 0.07 (-0.010 dB) | 0.565 / 0.557 (+1.5 %) | 6.058 / 6.058 (+0.0 %) | 0.720 / 0.720 (+0.000 V) |
+| ss_hot_low_bcs | 54.87 / 54.87 (+0.002 dB) | 7.908 / 8.064 (-1.9 %) | 0.34 / 0.37 (-0.027 dB) | 0.596 / 0.589 (+1.3 %) | 6.809 / 6.808 (+0.0 %) | 0.711 / 0.711 (-0.000 V) |
+| ff_hot_high | 57.63 / 57.62 (+0.001 dB) | 7.978 / 8.121 (-1.8 %) | 0.80 / 0.90 (-0.104 dB) | 0.537 / 0.531 (+1.3 %) | 9.851 / 9.848 (+0.0 %) | 0.705 / 0.705 (-0.000 V) |
+| ff_cold_high | 59.14 / 59.14 (+0.000 dB) | 7.931 / 8.069 (-1.7 %) | 1.21 / 1.31 (-0.103 dB) | 0.410 / 0.405 (+1.2 %) | 9.113 / 9.112 (+0.0 %) | 0.755 / 0.755 (-0.000 V) |
+| ss_hot_slow_spiral | 57.59 / 57.59 (+0.002 dB) | 6.090 / 6.285 (-3.1 %) | 0.06 / 0.07 (-0.010 dB) | 0.550 / 0.542 (+1.5 %) | 6.708 / 6.707 (+0.0 %) | 0.753 / 0.753 (-0.000 V) |
+| ff_cold_fast_spiral | 58.55 / 58.55 (+0.000 dB) | 7.878 / 8.014 (-1.7 %) | 1.15 / 1.26 (-0.111 dB) | 0.418 / 0.413 (+1.3 %) | 8.322 / 8.321 (+0.0 %) | 0.725 / 0.725 (-0.000 V) |
 
 The kept design's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold | +0.005 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | +6.7 % | 5.0 % |
-| Peaking (dB) | ss_hot_bcs | +0.317 dB | 0.200 dB |
-| Noise (uA) | ff_cold_high | +0.3 % | 10.0 % |
-| IDD (mA) | ff_hot | +0.0 % | 3.0 % |
-| M3 headroom (V) | ff_hot | -0.000 V | none |
+| Zt (dBOhm) | ss_cold | +0.004 dB | 0.300 dB |
+| BW (GHz) | ss_hot_slow_spiral | -3.1 % | 5.0 % |
+| Peaking (dB) | ff_cold_fast_spiral | -0.111 dB | 0.200 dB |
+| Noise (uA) | ss_hot_low | +1.5 % | 10.0 % |
+| IDD (mA) | ff_hot_high | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot_high | -0.000 V | none |
 
-- miss: ss_hot, BW (GHz) 6.48 against 6.127 extracted (+5.8 %, target 5 percent)
-- miss: ff_cold, Peaking (dB) 1.075 against 0.7937 extracted (+0.281 dB, target 0.2 dB)
-- miss: ss_cold, BW (GHz) 6.548 against 6.234 extracted (+5.0 %, target 5 percent)
-- miss: ff_hot_low, Peaking (dB) 0.5513 against 0.2615 extracted (+0.290 dB, target 0.2 dB)
-- miss: ss_cold_bcs, Peaking (dB) 0.9562 against 0.6463 extracted (+0.310 dB, target 0.2 dB)
-- miss: ss_hot_bcs, Peaking (dB) 0.6274 against 0.31 extracted (+0.317 dB, target 0.2 dB)
-- miss: ff_hot_wcs, BW (GHz) 6.411 against 6.089 extracted (+5.3 %, target 5 percent)
-- miss: ff_hot, Peaking (dB) 0.747 against 0.4628 extracted (+0.284 dB, target 0.2 dB)
-- miss: ff_hot_low_wcs, BW (GHz) 6.324 against 5.976 extracted (+5.8 %, target 5 percent)
-- miss: ss_hot_low, BW (GHz) 6.371 against 5.978 extracted (+6.6 %, target 5 percent)
-- miss: ss_hot_low_bcs, Peaking (dB) 0.4027 against 0.1511 extracted (+0.252 dB, target 0.2 dB)
-- miss: ff_hot_high, Peaking (dB) 0.9247 against 0.645 extracted (+0.280 dB, target 0.2 dB)
-- miss: ff_cold_high, Peaking (dB) 1.285 against 1.009 extracted (+0.276 dB, target 0.2 dB)
-- miss: ss_hot_slow_spiral, BW (GHz) 6.359 against 5.957 extracted (+6.7 %, target 5 percent)
-- miss: ff_cold_fast_spiral, Peaking (dB) 1.075 against 0.7937 extracted (+0.281 dB, target 0.2 dB)
+Every member is within every target.
 
 Its 40 mismatch samples, extracted:
 
 | Case | Figure | Nominal | Worst sample | Drop | Sigma |
 |---|---|---|---|---|---|
-| tt | Bandwidth (GHz) | 6.91 | 6.705 (sample 32) | 0.205 | 0.0854 |
-| tt | Height over the -3 dB line (dB) | 2.395 | 1.997 | 0.398 | 0.176 |
-| tt | Transimpedance (dB) | 58.19 | 57.85 (sample 9) | 0.342 | 0.179 |
-| ss_hot | Bandwidth (GHz) | 6.127 | 5.766 (sample 32) | 0.361 | 0.148 |
-| ss_hot | Height over the -3 dB line (dB) | 0.9371 | 0.5319 | 0.405 | 0.181 |
-| ss_hot | Transimpedance (dB) | 57.67 | 57.33 (sample 9) | 0.348 | 0.183 |
-| ff_cold | Bandwidth (GHz) | 7.425 | 7.26 (sample 32) | 0.165 | 0.069 |
-| ff_cold | Height over the -3 dB line (dB) | 3.772 | 3.384 | 0.388 | 0.17 |
-| ff_cold | Transimpedance (dB) | 58.51 | 58.18 (sample 9) | 0.334 | 0.175 |
-| ss_hot_slow_spiral | Bandwidth (GHz) | 5.957 | 5.5 (sample 15) | 0.457 | 0.185 |
-| ss_hot_slow_spiral | Height over the -3 dB line (dB) | 0.6859 | 0.2823 | 0.404 | 0.18 |
-| ss_hot_slow_spiral | Transimpedance (dB) | 57.67 | 57.33 (sample 9) | 0.347 | 0.183 |
-| ss_hot_low | Bandwidth (GHz) | 5.978 | 5.535 (sample 15) | 0.444 | 0.179 |
-| ss_hot_low | Height over the -3 dB line (dB) | 0.7011 | 0.2976 | 0.403 | 0.18 |
-| ss_hot_low | Transimpedance (dB) | 57.01 | 56.66 (sample 9) | 0.35 | 0.184 |
-| ss_hot_low_bcs | Bandwidth (GHz) | 7.504 | 7.329 (sample 32) | 0.175 | 0.0737 |
-| ss_hot_low_bcs | Height over the -3 dB line (dB) | 3.077 | 2.694 | 0.383 | 0.17 |
-| ss_hot_low_bcs | Transimpedance (dB) | 54.98 | 54.64 (sample 9) | 0.342 | 0.179 |
+| tt | Bandwidth (GHz) | 7.374 | 7.01 (sample 7) | 0.363 | 0.129 |
+| tt | Height over the -3 dB line (dB) | 2.772 | 2.243 | 0.529 | 0.192 |
+| tt | Transimpedance (dB) | 58.19 | 57.86 (sample 8) | 0.33 | 0.233 |
+| ss_hot | Bandwidth (GHz) | 6.463 | 5.952 (sample 25) | 0.511 | 0.18 |
+| ss_hot | Height over the -3 dB line (dB) | 1.411 | 0.8577 | 0.553 | 0.201 |
+| ss_hot | Transimpedance (dB) | 57.59 | 57.25 (sample 8) | 0.339 | 0.241 |
+| ff_cold | Bandwidth (GHz) | 8.012 | 7.708 (sample 7) | 0.305 | 0.107 |
+| ff_cold | Height over the -3 dB line (dB) | 4.024 | 3.524 | 0.499 | 0.182 |
+| ff_cold | Transimpedance (dB) | 58.55 | 58.24 (sample 8) | 0.311 | 0.225 |
+| ss_hot_slow_spiral | Bandwidth (GHz) | 6.285 | 5.726 (sample 7) | 0.559 | 0.197 |
+| ss_hot_slow_spiral | Height over the -3 dB line (dB) | 1.171 | 0.6196 | 0.551 | 0.2 |
+| ss_hot_slow_spiral | Transimpedance (dB) | 57.59 | 57.25 (sample 8) | 0.339 | 0.241 |
+| ss_hot_low | Bandwidth (GHz) | 6.308 | 5.749 (sample 7) | 0.559 | 0.196 |
+| ss_hot_low | Height over the -3 dB line (dB) | 1.18 | 0.6259 | 0.554 | 0.2 |
+| ss_hot_low | Transimpedance (dB) | 56.96 | 56.62 (sample 8) | 0.34 | 0.243 |
+| ss_hot_low_bcs | Bandwidth (GHz) | 8.064 | 7.729 (sample 7) | 0.335 | 0.12 |
+| ss_hot_low_bcs | Height over the -3 dB line (dB) | 3.21 | 2.714 | 0.495 | 0.182 |
+| ss_hot_low_bcs | Transimpedance (dB) | 54.87 | 54.54 (sample 8) | 0.328 | 0.234 |
 
 Its worst point of each row over the cube, fast model, every spiral reading:
 
 | Row | Limit | Worst | Point |
 |---|---|---|---|
-| Transimpedance (dBOhm) | at least 54 dBOhm | 54.98 | ss_85C_1.14V_bcs, slow spiral |
-| Bandwidth (GHz) | at least 5 GHz | 6.197 | ff_85C_1.14V_wcs, slow spiral |
-| Peaking (dB) | at most 1.5 dB | 1.29 | ff_-40C_1.26V_bcs, model spiral |
-| Noise (uA) | at most 1.2 uA | 0.551 | ss_85C_1.14V_bcs, slow spiral |
-| Supply current (mA) | at most 10 mA | 9.386 | ff_85C_1.26V_bcs, model spiral |
-| M3 headroom (V) | at least 0.2 V | 0.712 | ff_85C_1.14V_bcs, model spiral |
+| Transimpedance (dBOhm) | at least 54 dBOhm | 54.87 | ss_85C_1.14V_bcs, slow spiral |
+| Bandwidth (GHz) | at least 5 GHz | 5.895 | ss_85C_1.14V_wcs, slow spiral |
+| Peaking (dB) | at most 1.5 dB | 1.36 | ff_-40C_1.26V_bcs, fast spiral |
+| Noise (uA) | at most 1.2 uA | 0.597 | ss_85C_1.14V_bcs, slow spiral |
+| Supply current (mA) | at most 10 mA | 9.851 | ff_85C_1.26V_bcs, model spiral |
+| M3 headroom (V) | at least 0.2 V | 0.643 | ff_85C_1.14V_bcs, model spiral |
 
 ### Bounds of the range
 
-- m1_finger_width_um = 1, on the lower bound of its range (1 to 4)
+- m1_finger_width_um = 4, on the upper bound of its range (1 to 4)
 - m1_length_um = 0.13, on the lower bound of its range (0.13 to 0.25)
-- m3_finger_width_um = 1, on the lower bound of its range (1 to 4)
+- m3_finger_width_um = 4, on the upper bound of its range (1 to 4)
 - m3_length_um = 0.13, on the lower bound of its range (0.13 to 0.25)
 - rf_width_um = 0.5, on the lower bound of its range (0.5 to 4)
+- spiral_turns = 8, on the upper bound of its range (2 to 8)
+- spiral_width_um = 2, on the lower bound of its range (2 to 8)
+- spiral_space_um = 2, on the lower bound of its range (2 to 10)
 
 ### The spiral's marker
 
@@ -258,44 +260,30 @@ The marker sets most of the block's area, so every micrometre that it adds aroun
 | shield to the marker edge | 0.6 | M1.f: Metal1 outside the marker wider than 10 um needs 0.6 um from the shield over a run of more than 10 um |
 | VSS tap, marker's left edge to the shield | 0.6 | the shield's lead across that space to tia_core's VSS pad on the marker's edge |
 | TopMetal2 to the left edge | 5.6 | the margin, the larger of TM2.bR (TopMetal2 outside the marker wider than 5 um needs 5 um over a run of more than 50 um, which the deck checks from outside IND only) and the shield's overhang with M1.f (5.6 um) |
-| TopMetal2 to the top edge | 6.935 | the margin and 1.335 um more, because the marker is a square centred on the spiral, whose model reads the turns along a ray from the marker's centre |
-| TopMetal2 to the right edge | 8.275 | the margin and 2.675 um more, because the marker is a square centred on the spiral, whose model reads the turns along a ray from the marker's centre |
-| TopMetal2 to the bottom edge | 9.615 | the margin and 4.015 um more, because the marker is a square centred on the spiral, whose model reads the turns along a ray from the marker's centre |
+| TopMetal2 to the top edge | 6.6 | the margin and 1 um more, because the marker is a square centred on the spiral, whose model reads the turns along a ray from the marker's centre |
+| TopMetal2 to the right edge | 7.6 | the margin and 2 um more, because the marker is a square centred on the spiral, whose model reads the turns along a ray from the marker's centre |
+| TopMetal2 to the bottom edge | 8.6 | the margin and 3 um more, because the marker is a square centred on the spiral, whose model reads the turns along a ray from the marker's centre |
 
 ### Every candidate of the last round
 
 
 #### Candidate 1
 
-Area: 16,030 um2 estimated, 16,030 um2 drawn (+0.00 percent). Extracted and simulated in 180 s.
+Area: 9,133 um2 estimated, 9,133 um2 drawn (+0.00 percent). Extracted and simulated in 82 s.
 
 
 Candidate 1's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold | +0.005 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | +6.7 % | 5.0 % |
-| Peaking (dB) | ss_hot_bcs | +0.317 dB | 0.200 dB |
-| Noise (uA) | ff_cold_high | +0.3 % | 10.0 % |
-| IDD (mA) | ff_hot | +0.0 % | 3.0 % |
-| M3 headroom (V) | ff_hot | -0.000 V | none |
+| Zt (dBOhm) | ss_cold | +0.004 dB | 0.300 dB |
+| BW (GHz) | ss_hot_slow_spiral | -3.1 % | 5.0 % |
+| Peaking (dB) | ff_cold_fast_spiral | -0.111 dB | 0.200 dB |
+| Noise (uA) | ss_hot_low | +1.5 % | 10.0 % |
+| IDD (mA) | ff_hot_high | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot_high | -0.000 V | none |
 
-- miss: ss_hot, BW (GHz) 6.48 against 6.127 extracted (+5.8 %, target 5 percent)
-- miss: ff_cold, Peaking (dB) 1.075 against 0.7937 extracted (+0.281 dB, target 0.2 dB)
-- miss: ss_cold, BW (GHz) 6.548 against 6.234 extracted (+5.0 %, target 5 percent)
-- miss: ff_hot_low, Peaking (dB) 0.5513 against 0.2615 extracted (+0.290 dB, target 0.2 dB)
-- miss: ss_cold_bcs, Peaking (dB) 0.9562 against 0.6463 extracted (+0.310 dB, target 0.2 dB)
-- miss: ss_hot_bcs, Peaking (dB) 0.6274 against 0.31 extracted (+0.317 dB, target 0.2 dB)
-- miss: ff_hot_wcs, BW (GHz) 6.411 against 6.089 extracted (+5.3 %, target 5 percent)
-- miss: ff_hot, Peaking (dB) 0.747 against 0.4628 extracted (+0.284 dB, target 0.2 dB)
-- miss: ff_hot_low_wcs, BW (GHz) 6.324 against 5.976 extracted (+5.8 %, target 5 percent)
-- miss: ss_hot_low, BW (GHz) 6.371 against 5.978 extracted (+6.6 %, target 5 percent)
-- miss: ss_hot_low_bcs, Peaking (dB) 0.4027 against 0.1511 extracted (+0.252 dB, target 0.2 dB)
-- miss: ff_hot_high, Peaking (dB) 0.9247 against 0.645 extracted (+0.280 dB, target 0.2 dB)
-- miss: ff_cold_high, Peaking (dB) 1.285 against 1.009 extracted (+0.276 dB, target 0.2 dB)
-- miss: ss_hot_slow_spiral, BW (GHz) 6.359 against 5.957 extracted (+6.7 %, target 5 percent)
-- miss: ff_cold_fast_spiral, Peaking (dB) 1.075 against 0.7937 extracted (+0.281 dB, target 0.2 dB)
+Every member is within every target.
 
 Against the specification, with the guard band at its corners, and every mismatch sample:
 
@@ -303,34 +291,21 @@ Every member meets every row.
 
 #### Candidate 2
 
-Area: 16,070 um2 estimated, 16,070 um2 drawn (-0.00 percent). Extracted and simulated in 182 s.
+Area: 9,139 um2 estimated, 9,139 um2 drawn (+0.00 percent). Extracted and simulated in 82 s.
 
 
 Candidate 2's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_hot_low_bcs | +0.004 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | +6.4 % | 5.0 % |
-| Peaking (dB) | ss_hot_bcs | +0.314 dB | 0.200 dB |
-| Noise (uA) | ff_cold_high | +0.3 % | 10.0 % |
-| IDD (mA) | ff_hot | +0.0 % | 3.0 % |
-| M3 headroom (V) | ff_hot | -0.000 V | none |
+| Zt (dBOhm) | ss_cold | +0.004 dB | 0.300 dB |
+| BW (GHz) | ss_hot_slow_spiral | -3.1 % | 5.0 % |
+| Peaking (dB) | ff_cold_fast_spiral | -0.111 dB | 0.200 dB |
+| Noise (uA) | ss_hot_low | +1.5 % | 10.0 % |
+| IDD (mA) | ff_hot_high | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot_high | -0.000 V | none |
 
-- miss: ss_hot, BW (GHz) 6.453 against 6.113 extracted (+5.6 %, target 5 percent)
-- miss: ff_cold, Peaking (dB) 1.125 against 0.8445 extracted (+0.280 dB, target 0.2 dB)
-- miss: ff_hot_low, Peaking (dB) 0.6014 against 0.3138 extracted (+0.288 dB, target 0.2 dB)
-- miss: ss_cold_bcs, Peaking (dB) 1.014 against 0.7062 extracted (+0.308 dB, target 0.2 dB)
-- miss: ss_hot_bcs, Peaking (dB) 0.6821 against 0.3678 extracted (+0.314 dB, target 0.2 dB)
-- miss: ff_hot_wcs, BW (GHz) 6.379 against 6.066 extracted (+5.2 %, target 5 percent)
-- miss: ff_hot, Peaking (dB) 0.7947 against 0.5111 extracted (+0.284 dB, target 0.2 dB)
-- miss: ff_hot_low_wcs, BW (GHz) 6.298 against 5.962 extracted (+5.6 %, target 5 percent)
-- miss: ss_hot_low, BW (GHz) 6.353 against 5.979 extracted (+6.3 %, target 5 percent)
-- miss: ss_hot_low_bcs, Peaking (dB) 0.463 against 0.1618 extracted (+0.301 dB, target 0.2 dB)
-- miss: ff_hot_high, Peaking (dB) 0.9692 against 0.6896 extracted (+0.280 dB, target 0.2 dB)
-- miss: ff_cold_high, Peaking (dB) 1.332 against 1.055 extracted (+0.277 dB, target 0.2 dB)
-- miss: ss_hot_slow_spiral, BW (GHz) 6.341 against 5.957 extracted (+6.4 %, target 5 percent)
-- miss: ff_cold_fast_spiral, Peaking (dB) 1.125 against 0.8445 extracted (+0.280 dB, target 0.2 dB)
+Every member is within every target.
 
 Against the specification, with the guard band at its corners, and every mismatch sample:
 
@@ -338,31 +313,21 @@ Every member meets every row.
 
 #### Candidate 3
 
-Area: 16,230 um2 estimated, 16,230 um2 drawn (-0.00 percent). Extracted and simulated in 181 s.
+Area: 9,144 um2 estimated, 9,144 um2 drawn (+0.00 percent). Extracted and simulated in 81 s.
 
 
 Candidate 3's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold_bcs | +0.005 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | +6.1 % | 5.0 % |
-| Peaking (dB) | ss_hot_low_bcs | +0.291 dB | 0.200 dB |
-| Noise (uA) | ff_cold_high | +0.2 % | 10.0 % |
-| IDD (mA) | ff_cold_wcs | +0.0 % | 3.0 % |
+| Zt (dBOhm) | ss_cold | +0.003 dB | 0.300 dB |
+| BW (GHz) | ss_hot_slow_spiral | -3.1 % | 5.0 % |
+| Peaking (dB) | ff_cold_fast_spiral | -0.111 dB | 0.200 dB |
+| Noise (uA) | ss_hot_low | +1.5 % | 10.0 % |
+| IDD (mA) | ff_hot_high | +0.0 % | 3.0 % |
 | M3 headroom (V) | ff_hot_high | -0.000 V | none |
 
-- miss: ff_cold, Peaking (dB) 1.075 against 0.82 extracted (+0.255 dB, target 0.2 dB)
-- miss: ff_hot_low, Peaking (dB) 0.6189 against 0.3559 extracted (+0.263 dB, target 0.2 dB)
-- miss: ss_cold_bcs, Peaking (dB) 1.006 against 0.7259 extracted (+0.280 dB, target 0.2 dB)
-- miss: ss_hot_bcs, Peaking (dB) 0.7246 against 0.4379 extracted (+0.287 dB, target 0.2 dB)
-- miss: ff_hot, Peaking (dB) 0.7922 against 0.5338 extracted (+0.258 dB, target 0.2 dB)
-- miss: ss_hot_low, BW (GHz) 6.375 against 6.057 extracted (+5.2 %, target 5 percent)
-- miss: ss_hot_low_bcs, Peaking (dB) 0.5214 against 0.2299 extracted (+0.291 dB, target 0.2 dB)
-- miss: ff_hot_high, Peaking (dB) 0.949 against 0.694 extracted (+0.255 dB, target 0.2 dB)
-- miss: ff_cold_high, Peaking (dB) 1.261 against 1.009 extracted (+0.251 dB, target 0.2 dB)
-- miss: ss_hot_slow_spiral, BW (GHz) 6.268 against 5.906 extracted (+6.1 %, target 5 percent)
-- miss: ff_cold_fast_spiral, Peaking (dB) 1.075 against 0.82 extracted (+0.255 dB, target 0.2 dB)
+Every member is within every target.
 
 Against the specification, with the guard band at its corners, and every mismatch sample:
 
@@ -370,31 +335,21 @@ Every member meets every row.
 
 #### Candidate 4
 
-Area: 16,253 um2 estimated, 16,253 um2 drawn (-0.00 percent). Extracted and simulated in 181 s.
+Area: 9,149 um2 estimated, 9,149 um2 drawn (+0.00 percent). Extracted and simulated in 81 s.
 
 
 Candidate 4's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold_bcs | +0.004 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | +6.1 % | 5.0 % |
-| Peaking (dB) | ss_hot_low_bcs | +0.291 dB | 0.200 dB |
-| Noise (uA) | ff_cold_high | +0.2 % | 10.0 % |
-| IDD (mA) | ff_cold_wcs | +0.0 % | 3.0 % |
+| Zt (dBOhm) | ss_cold | +0.004 dB | 0.300 dB |
+| BW (GHz) | ss_hot_slow_spiral | -3.1 % | 5.0 % |
+| Peaking (dB) | ff_cold_fast_spiral | -0.111 dB | 0.200 dB |
+| Noise (uA) | ss_hot_low | +1.5 % | 10.0 % |
+| IDD (mA) | ff_hot_high | +0.0 % | 3.0 % |
 | M3 headroom (V) | ff_hot_high | -0.000 V | none |
 
-- miss: ff_cold, Peaking (dB) 1.071 against 0.8162 extracted (+0.255 dB, target 0.2 dB)
-- miss: ff_hot_low, Peaking (dB) 0.6175 against 0.3547 extracted (+0.263 dB, target 0.2 dB)
-- miss: ss_cold_bcs, Peaking (dB) 1.002 against 0.7222 extracted (+0.280 dB, target 0.2 dB)
-- miss: ss_hot_bcs, Peaking (dB) 0.7232 against 0.4366 extracted (+0.287 dB, target 0.2 dB)
-- miss: ff_hot, Peaking (dB) 0.7908 against 0.5326 extracted (+0.258 dB, target 0.2 dB)
-- miss: ss_hot_low, BW (GHz) 6.373 against 6.055 extracted (+5.2 %, target 5 percent)
-- miss: ss_hot_low_bcs, Peaking (dB) 0.52 against 0.2287 extracted (+0.291 dB, target 0.2 dB)
-- miss: ff_hot_high, Peaking (dB) 0.9476 against 0.6927 extracted (+0.255 dB, target 0.2 dB)
-- miss: ff_cold_high, Peaking (dB) 1.256 against 1.005 extracted (+0.251 dB, target 0.2 dB)
-- miss: ss_hot_slow_spiral, BW (GHz) 6.266 against 5.904 extracted (+6.1 %, target 5 percent)
-- miss: ff_cold_fast_spiral, Peaking (dB) 1.071 against 0.8162 extracted (+0.255 dB, target 0.2 dB)
+Every member is within every target.
 
 Against the specification, with the guard band at its corners, and every mismatch sample:
 
@@ -402,31 +357,21 @@ Every member meets every row.
 
 #### Candidate 5
 
-Area: 16,257 um2 estimated, 16,257 um2 drawn (-0.00 percent). Extracted and simulated in 218 s.
+Area: 9,155 um2 estimated, 9,155 um2 drawn (+0.00 percent). Extracted and simulated in 76 s.
 
 
 Candidate 5's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold_bcs | +0.004 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | +6.1 % | 5.0 % |
-| Peaking (dB) | ss_hot_low_bcs | +0.292 dB | 0.200 dB |
-| Noise (uA) | ss_hot_low | -0.2 % | 10.0 % |
-| IDD (mA) | ff_hot_wcs | +0.0 % | 3.0 % |
+| Zt (dBOhm) | ss_cold | +0.004 dB | 0.300 dB |
+| BW (GHz) | ss_hot_slow_spiral | -3.1 % | 5.0 % |
+| Peaking (dB) | ff_cold_fast_spiral | -0.111 dB | 0.200 dB |
+| Noise (uA) | ss_hot_low | +1.5 % | 10.0 % |
+| IDD (mA) | ff_hot_high | +0.0 % | 3.0 % |
 | M3 headroom (V) | ff_hot_high | -0.000 V | none |
 
-- miss: ff_cold, Peaking (dB) 1.091 against 0.8357 extracted (+0.255 dB, target 0.2 dB)
-- miss: ff_hot_low, Peaking (dB) 0.6379 against 0.3746 extracted (+0.263 dB, target 0.2 dB)
-- miss: ss_cold_bcs, Peaking (dB) 1.021 against 0.7404 extracted (+0.280 dB, target 0.2 dB)
-- miss: ss_hot_bcs, Peaking (dB) 0.7428 against 0.4563 extracted (+0.287 dB, target 0.2 dB)
-- miss: ff_hot, Peaking (dB) 0.8131 against 0.5546 extracted (+0.259 dB, target 0.2 dB)
-- miss: ss_hot_low, BW (GHz) 6.368 against 6.049 extracted (+5.3 %, target 5 percent)
-- miss: ss_hot_low_bcs, Peaking (dB) 0.5383 against 0.2465 extracted (+0.292 dB, target 0.2 dB)
-- miss: ff_hot_high, Peaking (dB) 0.9708 against 0.7169 extracted (+0.254 dB, target 0.2 dB)
-- miss: ff_cold_high, Peaking (dB) 1.278 against 1.026 extracted (+0.252 dB, target 0.2 dB)
-- miss: ss_hot_slow_spiral, BW (GHz) 6.261 against 5.9 extracted (+6.1 %, target 5 percent)
-- miss: ff_cold_fast_spiral, Peaking (dB) 1.091 against 0.8357 extracted (+0.255 dB, target 0.2 dB)
+Every member is within every target.
 
 Against the specification, with the guard band at its corners, and every mismatch sample:
 
@@ -434,14 +379,14 @@ Every member meets every row.
 
 ## Run
 
-Commit 0fb75a8+changes, 2026-12-26 06:27 UTC, `python -m cicala.optimise designs/tia150.toml --build build/size --workers 4 --doc doc/sizing.md --rooms designs/tia150.rooms.toml`. Tables build/tables, wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9). In the studies the fast spiral first takes the estimate of Magic's capacitance from the drawn TopMetal2 (designs/shunt_estimate.toml, 5.8 percent rms and 11.9 percent at worst on spirals held out of its fit), and a trial that then meets every constraint is solved again with Magic's reading of its drawn spiral. A descent starts from Magic's reading; within a level its trials take the estimate scaled to Magic's reading at the level's start, and the level's result is judged with Magic's own.
+Commit 7d27ecf+changes, 2026-12-26 11:26 UTC, `python -m cicala.optimise designs/tia150.toml --build build/size --workers 4 --doc doc/sizing.md --rooms designs/tia150.rooms.toml`. Tables build/tables, wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9). In the studies the fast spiral first takes the estimate of Magic's capacitance from the drawn TopMetal2 (designs/shunt_estimate.toml, 5.8 percent rms and 11.9 percent at worst on spirals held out of its fit), and a trial that then meets every constraint is solved again with Magic's reading of its drawn spiral. A descent starts from Magic's reading; within a level its trials take the estimate scaled to Magic's reading at the level's start, and the level's result is judged with Magic's own.
 
 | Step | Seconds |
 |---|---|
-| whole sizing | 629 |
-| round 1, studies | 131 |
-| round 1, descents | 81 |
-| round 1, candidates | 942 |
+| whole sizing | 638 |
+| round 1, studies | 84 |
+| round 1, descents | 326 |
+| round 1, candidates | 402 |
 
 ## Seed spread
 
@@ -457,3 +402,5 @@ Commit 0fb75a8+changes, 2026-12-26 06:27 UTC, `python -m cicala.optimise designs
 
 Not every seed kept a design, so the spread is not known.
 The budget of one whole sizing is 600 s on 4 cores; seeds 1, 2, 4 went over it.
+
+
