@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FIGURES = Path(__file__).resolve().parent / "cases" / "extracted_figures.csv"
 
 # what signoff sim printed for op at ss_hot in the run that wrote extracted_figures.csv
-PRINTED_OP_SS_HOT = "op ss_hot: idd_ma=6.2116, m3_headroom_v=0.82077"
+PRINTED_OP_SS_HOT = "op ss_hot: idd_ma=6.707, m3_headroom_v=0.75305"
 
 
 @pytest.fixture(scope="module")
@@ -91,7 +91,7 @@ def test_worst_is_least_under_a_min_and_greatest_under_a_max():
 # printed lines and files
 
 def test_printed_line_is_read():
-    assert parse_printed(PRINTED_OP_SS_HOT, "op", "ss_hot") == {"op.idd_ma": "6.2116", "op.m3_headroom_v": "0.82077"}
+    assert parse_printed(PRINTED_OP_SS_HOT, "op", "ss_hot") == {"op.idd_ma": "6.707", "op.m3_headroom_v": "0.75305"}
 
 
 def test_missing_figure_is_an_error():

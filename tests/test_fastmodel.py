@@ -230,22 +230,6 @@ def test_table_of_another_corner_under_the_name(tmp_path, tables):
 
 EXTRACTED = PROJECT / "tests/cases/extracted_figures.csv"
 SECOND = (PROJECT / "tests/cases/second_design.sized.toml", PROJECT / "tests/cases/second_design_figures.csv")
-# members outside a target, listed on signoff/pending as cicala:tests:fastmodel:DESIGN_MEMBER
-MISSES = {
-    ("record", "ss_hot"): "listed miss cicala:tests:fastmodel:record_ss_hot",
-    ("record", "ff_cold"): "listed miss cicala:tests:fastmodel:record_ff_cold",
-    ("record", "ss_cold"): "listed miss cicala:tests:fastmodel:record_ss_cold",
-    ("record", "ff_hot_low"): "listed miss cicala:tests:fastmodel:record_ff_hot_low",
-    ("record", "ss_cold_bcs"): "listed miss cicala:tests:fastmodel:record_ss_cold_bcs",
-    ("record", "ss_hot_bcs"): "listed miss cicala:tests:fastmodel:record_ss_hot_bcs",
-    ("record", "ff_hot_wcs"): "listed miss cicala:tests:fastmodel:record_ff_hot_wcs",
-    ("record", "ff_hot"): "listed miss cicala:tests:fastmodel:record_ff_hot",
-    ("record", "ff_hot_low_wcs"): "listed miss cicala:tests:fastmodel:record_ff_hot_low_wcs",
-    ("record", "ss_hot_low"): "listed miss cicala:tests:fastmodel:record_ss_hot_low",
-    ("record", "ss_hot_low_bcs"): "listed miss cicala:tests:fastmodel:record_ss_hot_low_bcs",
-    ("record", "ff_hot_high"): "listed miss cicala:tests:fastmodel:record_ff_hot_high",
-    ("record", "ff_cold_high"): "listed miss cicala:tests:fastmodel:record_ff_cold_high",
-}
 
 
 @pytest.fixture(scope="module")
@@ -262,8 +246,6 @@ def compared(tables):
 @pytest.mark.parametrize("design", ["record", "second"])
 @pytest.mark.parametrize("name", [corner.name for corner in load_corner_set()])
 def test_against_the_extracted_block(compared, design, name):
-    if (design, name) in MISSES:
-        pytest.xfail(MISSES[design, name])
     rows = [row for row in compared[design] if row[0] == name]
     assert len(rows) == 6
     for _, figure, value, reference, gap, kind, target, within in rows:

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cicala import fastmodel_range, fastmodel_report, gmid
+from cicala import candidates, fastmodel_range, fastmodel_report, gmid
+from cicala.corners import load_corner_set
 from cicala.fastmodel_range import RangeError
 from cicala.kit import load_kit, read_rppd_model
 
@@ -16,9 +17,9 @@ LISTED = fastmodel_range.read_list(DESIGNS)
 
 # designs outside a target, listed on signoff/pending as cicala:tests:fastmodel:DESIGN
 MISSES = {
-    "range02": "Zt +1.20 dB at tt and +1.83 dB at ff_cold, with M3 in triode",
+    "range02": "Zt +1.21 dB at tt and +1.83 dB at ff_cold, with M3 in triode",
     "range03": "Zt +1.13, +0.39 and +1.50 dB at tt, ss_hot and ff_cold, with M3 in triode",
-    "range21": "BW -13.0 percent at tt and -6.5 percent at ss_hot, on a response that falls 0.4 dB per GHz at -3 dB",
+    "range21": "BW -13.5 percent at tt and -6.3 percent at ss_hot, on a response that falls 0.4 dB per GHz at -3 dB",
     "range22": "Zt +1.60, +1.25 and +1.60 dB at tt, ss_hot and ff_cold, with M3 in triode",
 }
 
@@ -159,3 +160,17 @@ def test_a_list_that_draws_the_same_again_is_left_as_it_is():
     assert fastmodel_range.uncommented(moved) == fastmodel_range.uncommented(text)
     assert fastmodel_range.uncommented(text.replace("seed = 20261225", "seed = 1")) != \
         fastmodel_range.uncommented(text)
+
+
+def test_the_run_asks_for_no_mismatch_samples(tmp_path, monkeypatch):
+    # the sizing's mismatch cases include members that the range's corner set does not hold
+    asked = {}
+
+    def check_all(records, folder, workers, corner_set, cases=candidates.MISMATCH_CASES):
+        asked.update(records=records, cases=cases)
+        return []
+
+    monkeypatch.setattr(candidates, "check_all", check_all)
+    assert fastmodel_range.run(LISTED, tmp_path, 1) == []
+    assert asked["cases"] == () and len(asked["records"]) == len(LISTED.designs)
+    assert [member.name for member in load_corner_set(tmp_path / "corners.toml")] == list(LISTED.members)

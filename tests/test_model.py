@@ -285,7 +285,6 @@ def test_shunt_capacitance_against_magic(tmp_path, gds, kit, model):
         f"model {model.shunt_f * 1e15:.1f} fF, Magic {extracted * 1e15:.1f} fF"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:model:resonance_budget")
 def test_design_spiral_meets_the_resonance_budget(tmp_path, kit):
     # at least 20 GHz of self-resonance, four times the bandwidth
     layout = db.Layout()

@@ -199,7 +199,6 @@ def test_the_record_reads_back_as_written(inputs, tmp_path):
 
 # a short sizing: the tables that make tables builds, the fast model only
 
-@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:optimiser:short_sizing")
 def test_a_short_sizing_meets_its_own_fast_model(inputs, evaluator):
     found = optimise.search(inputs, evaluator, FIRST_CUT["spiral_turns"], trials=SHORT_TRIALS,
                             progress=lambda line: None)

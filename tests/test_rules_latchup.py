@@ -129,27 +129,28 @@ def tia(tia_gds):
 
 def test_tia_by_hand(tia):
     # Boxes printed with klayout from Activ and pSD of tia (no NWell, PWell block, nSD block or DigiSub is
-    # drawn). The tie is the guard ring, Activ under pSD: its hole spans x -50.225 to -6.1 and y 40.75 to
-    # 53.45, and a tie strip (y 49.95 to 50.95) runs across it from the ring's left side to x -10.365. The two
-    # N+ areas are the transistors' Activ strips, one on each side of the tie strip, M1's 67 fingers below and
-    # M3's 76 above. Both start at x -49.625 and end left of -10.365, so the strip lies straight over or under
-    # every point of each.
-    # Lower area, x -49.625 to -15.155 and y 48.35 to 49.35: its bottom edge is 49.95 - 48.35 = 1.6 um below
-    # the strip and 48.35 - 40.75 = 7.6 um above the ring. Its left end is 0.6 um from the ring's left side and
-    # its right end is -6.1 + 15.155 = 9.055 um from the right side, so its figure is 1.6 um, on the bottom
-    # edge.
-    # Upper area, x -49.625 to -10.565 and y 51.85 to 52.85: the farthest point is midway between the strip's
-    # top at 50.95 and the ring at 53.45, at 2.5 / 2 = 1.25 um, which lies inside the area and away from both
-    # ends of it (the right end is 4.465 um from the ring), so its figure is 1.25 um. The finding is the
-    # larger, the lower area's 1.6 um.
+    # drawn). The tie is the guard ring, Activ under pSD: its hole spans x -19.845 to -6.1 and y 29.76 to
+    # 45.08, and a tie strip (y 38.58 to 39.58) runs across it from the ring's left side to x -9.565. The two
+    # N+ areas are the transistors' Activ strips, 4 um high, one on each side of the tie strip, M1's 14 fingers
+    # below and M3's 18 above. Both start at x -19.245 and end left of -9.565, so the strip lies straight over
+    # or under every point of each.
+    # Lower area, x -19.245 to -11.805 and y 33.98 to 37.98: the farthest point is midway between the ring's
+    # bottom strip at 29.76 and the tie strip at 38.58, (38.58 - 29.76) / 2 = 4.41 um from both, at y 34.17
+    # inside the area. The left end is only 0.6 um from the ring's left side, but the right end is
+    # -6.1 + 11.805 = 5.705 um from the right side, and at that height every point from x -15.435 (4.41 um
+    # from the left side) to the right end lies 4.41 um from the nearest tie, so its figure is 4.41 um.
+    # Upper area, x -19.245 to -9.765 and y 40.48 to 44.48: the farthest point is midway between the strip's
+    # top at 39.58 and the ring at 45.08, at 5.5 / 2 = 2.75 um, which lies inside the area and away from both
+    # ends of it (the right end is 3.665 um from the ring), so its figure is 2.75 um. The finding is the
+    # larger, the lower area's 4.41 um.
     lower, upper = distances(tia)
-    assert lower.box == pytest.approx((-49.625, 48.35, -15.155, 49.35))
-    assert lower.distance == pytest.approx(1.6, abs=0.005)
-    assert lower.where[1] == pytest.approx(48.35, abs=0.005)
-    assert upper.box == pytest.approx((-49.625, 51.85, -10.565, 52.85))
-    assert upper.distance == pytest.approx(1.25, abs=0.005)
-    assert upper.where[1] == pytest.approx((50.95 + 53.45) / 2, abs=0.005)
+    assert lower.box == pytest.approx((-19.245, 33.98, -11.805, 37.98))
+    assert lower.distance == pytest.approx(4.41, abs=0.005)
+    assert lower.where[1] == pytest.approx((29.76 + 38.58) / 2, abs=0.005)
+    assert upper.box == pytest.approx((-19.245, 40.48, -9.765, 44.48))
+    assert upper.distance == pytest.approx(2.75, abs=0.005)
+    assert upper.where[1] == pytest.approx((39.58 + 45.08) / 2, abs=0.005)
 
     finding = measure(tia)
-    assert finding.value == pytest.approx(1.6, abs=0.005)
+    assert finding.value == pytest.approx(4.41, abs=0.005)
     assert finding.holds

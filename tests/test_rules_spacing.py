@@ -146,21 +146,21 @@ def test_metal1_space_on_tia_against_a_hand_measurement(tia, kit):
     flat = Flat(tia, "tia", kit=kit)
     metal1 = flat.region("Metal1")
 
-    # Merged Metal1 of tia printed with klayout, in um: the VSS rail (-50.225, 49.950; -10.365, 50.950) across
-    # the guard ring, 1.0 um high so wide, and above it the 0.3 um strip (-49.350, 51.320; -10.840, 51.620),
-    # which runs beside the rail for 49.350 - 10.840 = 38.51 um. The space between them is
-    # 51.320 - 50.950 = 0.370 um. The next spaces beside wide Metal1 over a run above 1 um are two 0.67 um
-    # notches, each between the ring's left side (x -50.225) and a 0.16 um strap from x -49.555 that runs
-    # 1.6 um down from the rail or from the ring's top strip.
-    rail = db.Box(um(-50.225), um(49.950), um(-10.365), um(50.950))
-    strip = db.Box(um(-49.350), um(51.320), um(-10.840), um(51.620))
+    # Merged Metal1 of tia printed with klayout, in um: the VSS rail (-19.845, 38.580; -9.565, 39.580) across
+    # the guard ring, 1.0 um high so wide, and above it the 0.3 um strip (-18.970, 39.950; -10.040, 40.250),
+    # which runs beside the rail for its whole length, 18.970 - 10.040 = 8.93 um. The space between them is
+    # 39.950 - 39.580 = 0.370 um. The next spaces beside wide Metal1 over a run above 1 um are two 0.67 um
+    # notches, each between the ring's left side (x -19.845) and a 0.16 um strap from x -19.175 that runs
+    # 4.6 um down from the rail or from the ring's top strip.
+    rail = db.Box(um(-19.845), um(38.580), um(-9.565), um(39.580))
+    strip = db.Box(um(-18.970), um(39.950), um(-10.040), um(40.250))
     assert (db.Region(rail) - metal1).is_empty(), "the rail has moved: measure it again"
     assert (db.Region(strip) ^ metal1.interacting(db.Region(strip))).is_empty(), "the strip has moved: measure it again"
-    hand = 51.320 - 50.950
+    hand = 39.950 - 39.580
 
     result = finding(tia, kit, "M1.e", layers=("Metal1",), required=("Metal1",))
     assert result.value == pytest.approx(hand, abs=0.01)
-    assert result.where == pytest.approx(((-49.350 - 10.840) / 2, (50.950 + 51.320) / 2), abs=0.001)
+    assert result.where == pytest.approx(((-18.970 - 10.040) / 2, (39.580 + 39.950) / 2), abs=0.001)
     assert result.holds
 
 

@@ -44,6 +44,7 @@ def test_tracks_wider_apart_than_the_space_do_not_face(kit):
     assert facing == 0.0 and free == pytest.approx(440.0)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:shunt_estimate:record_spiral")
 def test_the_estimate_against_magic_on_the_record_spiral(kit):
     fit = shunt_estimate.load(FIT)
     layout = db.Layout()

@@ -134,7 +134,6 @@ def ladder_nh(values, series_f):
     return ladder.imag / omega * 1e9
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:spiral_corners:slow_spiral_contrast")
 def test_each_setting_moves_the_extracted_spiral(runs, model):
     omega = 2 * math.pi * FREQUENCY_HZ
     expected = {setting: model.ladder_at(setting).impedance(FREQUENCY_HZ).imag / omega * 1e9 for setting in (0, 1)}

@@ -1,7 +1,9 @@
-"""Deterministic descent of the spiral's outer diameter. From a start design, d_out is stepped down on its grid
-while the other variables are re-solved for the largest worst-case margin, by linear programming steps over the
-linearised constraints and single steps to a neighbour where those stall. The descent ends at the least d_out
-where a feasible design is found, and a last pass trims the area there."""
+"""Deterministic descent of the spiral's outer diameter. From a start design, d_out is stepped down on its grid,
+and bisected once a level misses, while the other variables are re-solved for the largest worst-case margin by
+linear programming steps over every member's linearised constraints, with single and discrete steps where those
+stall on a design that misses and one more turn where a level misses. The finger widths are chosen where the
+start holds and again at the least feasible d_out, where linear programming steps and single steps then lower
+the area."""
 
 import dataclasses
 import itertools

@@ -277,7 +277,9 @@ def run(listed, build, workers):
                                              [f"Written by cicala.fastmodel_range from {listed.path}."]))
         records.append(path)
     shown = corner_set.relative_to(ROOT) if corner_set.is_relative_to(ROOT) else corner_set
-    return candidates.check_all(records, folder, workers, str(shown))
+    # The comparison reads the nominal runs only; the sizing's mismatch cases name members that this corner
+    # set does not hold, and sign-off refuses a corner that it does not know.
+    return candidates.check_all(records, folder, workers, str(shown), cases=())
 
 
 def uncommented(text):

@@ -34,7 +34,8 @@ make test            # the test command: pytest, the views, pex, then signoff ru
 ```
 
 `make size` builds the tables that it reads, runs the optimiser (`cicala.optimise`: one optuna
-study for each turn count and then a deterministic descent of the spiral's d_out from each study's
+study for each turn count, whose first trial is a hand design of that turn count from the gm/ID
+tables (`cicala.hand`), and then a deterministic descent of the spiral's d_out from each study's
 best trial, on four workers, with a progress line every 250 trials), draws, extracts and simulates
 its best five candidates under
 `build/size/` with 40 mismatch samples at six cases, and writes `designs/tia150.sized.toml`,

@@ -9,20 +9,20 @@ Each figure is held to the specification's row at the corners (the table of the 
 
 | Crossing | Crosses | Process | Temperature | Supply | Passives | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA) | Supply current (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | slow and cold | ss | -40 C | 1.2 V | wcs | 58.93 | 6.234 | 0.01 | 0.389 | 5.707 | 0.862 |
-| ff_hot_low | fast and hot at low supply | ff | 85 C | 1.14 V | bcs | 56.69 | 7.416 | 0.26 | 0.514 | 7.862 | 0.712 |
-| ss_cold_bcs | passives against transistors, cold | ss | -40 C | 1.2 V | bcs | 57.03 | 7.515 | 0.65 | 0.404 | 6.507 | 0.849 |
-| ss_hot_bcs | passives against transistors, hot | ss | 85 C | 1.2 V | bcs | 55.65 | 7.543 | 0.31 | 0.535 | 7.072 | 0.808 |
-| ff_cold_wcs | passives against transistors, cold | ff | -40 C | 1.2 V | wcs | 60.33 | 6.181 | 0.02 | 0.370 | 6.945 | 0.810 |
-| ff_hot_wcs | passives against transistors, hot | ff | 85 C | 1.2 V | wcs | 59.22 | 6.089 | 0.00 | 0.483 | 7.547 | 0.764 |
-| sf | skewed | sf | 27 C | 1.2 V | typical | 57.83 | 6.933 | 0.09 | 0.454 | 6.716 | 0.822 |
-| fs | skewed | fs | 27 C | 1.2 V | typical | 58.61 | 6.893 | 0.10 | 0.441 | 7.417 | 0.793 |
-| ff_hot | most supply current at 1.2 V | ff | 85 C | 1.2 V | bcs | 57.29 | 7.452 | 0.46 | 0.502 | 8.618 | 0.749 |
-| ff_hot_low_wcs | least headroom of M3 | ff | 85 C | 1.14 V | wcs | 58.62 | 5.976 | 0.00 | 0.496 | 6.894 | 0.726 |
-| ss_hot_low | least bandwidth | ss | 85 C | 1.14 V | wcs | 57.01 | 5.978 | 0.00 | 0.531 | 5.593 | 0.782 |
-| ss_hot_low_bcs | least transimpedance | ss | 85 C | 1.14 V | bcs | 54.98 | 7.504 | 0.15 | 0.551 | 6.357 | 0.770 |
-| ff_hot_high | most supply current | ff | 85 C | 1.26 V | bcs | 57.84 | 7.484 | 0.64 | 0.491 | 9.384 | 0.786 |
-| ff_cold_high | most peaking | ff | -40 C | 1.26 V | bcs | 59.12 | 7.460 | 1.01 | 0.376 | 8.711 | 0.830 |
+| ss_cold | slow and cold | ss | -40 C | 1.2 V | wcs | 59.09 | 6.581 | 0.19 | 0.410 | 6.160 | 0.799 |
+| ff_hot_low | fast and hot at low supply | ff | 85 C | 1.14 V | bcs | 56.53 | 8.014 | 0.54 | 0.551 | 8.280 | 0.644 |
+| ss_cold_bcs | passives against transistors, cold | ss | -40 C | 1.2 V | bcs | 57.15 | 8.076 | 0.88 | 0.432 | 6.936 | 0.788 |
+| ss_hot_bcs | passives against transistors, hot | ss | 85 C | 1.2 V | bcs | 55.50 | 8.127 | 0.48 | 0.574 | 7.548 | 0.743 |
+| ff_cold_wcs | passives against transistors, cold | ff | -40 C | 1.2 V | wcs | 60.41 | 6.582 | 0.23 | 0.392 | 7.372 | 0.737 |
+| ff_hot_wcs | passives against transistors, hot | ff | 85 C | 1.2 V | wcs | 59.09 | 6.500 | 0.14 | 0.512 | 8.025 | 0.687 |
+| sf | skewed | sf | 27 C | 1.2 V | typical | 57.84 | 7.383 | 0.32 | 0.483 | 7.183 | 0.755 |
+| fs | skewed | fs | 27 C | 1.2 V | typical | 58.58 | 7.369 | 0.36 | 0.471 | 7.870 | 0.722 |
+| ff_hot | most supply current at 1.2 V | ff | 85 C | 1.2 V | bcs | 57.10 | 8.071 | 0.73 | 0.540 | 9.059 | 0.674 |
+| ff_hot_low_wcs | least headroom of M3 | ff | 85 C | 1.14 V | wcs | 58.52 | 6.377 | 0.11 | 0.523 | 7.344 | 0.655 |
+| ss_hot_low | least bandwidth | ss | 85 C | 1.14 V | wcs | 56.96 | 6.308 | 0.07 | 0.557 | 6.058 | 0.720 |
+| ss_hot_low_bcs | least transimpedance | ss | 85 C | 1.14 V | bcs | 54.87 | 8.064 | 0.37 | 0.589 | 6.808 | 0.711 |
+| ff_hot_high | most supply current | ff | 85 C | 1.26 V | bcs | 57.62 | 8.121 | 0.90 | 0.531 | 9.848 | 0.705 |
+| ff_cold_high | most peaking | ff | -40 C | 1.26 V | bcs | 59.14 | 8.069 | 1.31 | 0.405 | 9.112 | 0.755 |
 
 ## Specification corners
 
@@ -30,23 +30,23 @@ For reference, the same run at the specification's corners:
 
 | Corner | Process | Temperature | Supply | Passives | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA) | Supply current (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 27 C | 1.2 V | typical | 58.19 | 6.910 | 0.09 | 0.448 | 7.059 | 0.806 |
-| ss_hot | ss | 85 C | 1.2 V | wcs | 57.67 | 6.127 | 0.00 | 0.514 | 6.212 | 0.821 |
-| ff_cold | ff | -40 C | 1.2 V | bcs | 58.51 | 7.425 | 0.79 | 0.384 | 7.939 | 0.794 |
+| tt | tt | 27 C | 1.2 V | typical | 58.19 | 7.374 | 0.33 | 0.477 | 7.520 | 0.737 |
+| ss_hot | ss | 85 C | 1.2 V | wcs | 57.59 | 6.463 | 0.10 | 0.542 | 6.707 | 0.753 |
+| ff_cold | ff | -40 C | 1.2 V | bcs | 58.55 | 8.012 | 1.11 | 0.413 | 8.321 | 0.725 |
 
 ## Worst of all members
 
 | Figure | Limit | Worst | Member |
 |---|---|---|---|
-| Transimpedance (dBOhm) | at least 54 dBOhm | 54.98 | ss_hot_low_bcs |
-| Bandwidth (GHz) | at least 5 GHz | 5.976 | ff_hot_low_wcs |
-| Peaking (dB) | at most 1.5 dB | 1.01 | ff_cold_high |
-| Noise (uA) | at most 1.2 uA | 0.551 | ss_hot_low_bcs |
-| Supply current (mA) | at most 10 mA | 9.384 | ff_hot_high |
-| M3 headroom (V) | at least 0.2 V | 0.712 | ff_hot_low |
+| Transimpedance (dBOhm) | at least 54 dBOhm | 54.87 | ss_hot_low_bcs |
+| Bandwidth (GHz) | at least 5 GHz | 6.308 | ss_hot_low |
+| Peaking (dB) | at most 1.5 dB | 1.31 | ff_cold_high |
+| Noise (uA) | at most 1.2 uA | 0.589 | ss_hot_low_bcs |
+| Supply current (mA) | at most 10 mA | 9.848 | ff_hot_high |
+| M3 headroom (V) | at least 0.2 V | 0.644 | ff_hot_low |
 
 ## Misses
 
 Every crossing meets every limit.
 
-Run: commit 0fb75a8+changes, 2026-12-26 06:43 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.
+Run: commit 188ee78+changes, 2026-12-26 11:55 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.

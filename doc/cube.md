@@ -11,15 +11,15 @@ Each row is held to the specification's limit at the corners. M3's headroom (VDS
 
 | Row | Limit | Model spiral | Slow spiral | Fast spiral | Worst |
 |---|---|---|---|---|---|
-| Transimpedance (dBOhm) | at least 54 dBOhm | 54.98 at ss_85C_1.14V_bcs | 54.98 at ss_85C_1.14V_bcs | 54.98 at ss_85C_1.14V_bcs | 54.98 at ss_85C_1.14V_bcs (ss_hot_low_bcs), slow spiral |
-| Bandwidth (GHz) | at least 5 GHz | 6.324 at ff_85C_1.14V_wcs | 6.197 at ff_85C_1.14V_wcs | 6.324 at ff_85C_1.14V_wcs | 6.197 at ff_85C_1.14V_wcs (ff_hot_low_wcs), slow spiral |
-| Peaking (dB) | at most 1.5 dB | 1.29 at ff_-40C_1.26V_bcs | 1.02 at ff_-40C_1.26V_bcs | 1.29 at ff_-40C_1.26V_bcs | 1.29 at ff_-40C_1.26V_bcs (ff_cold_high), model spiral, fast spiral |
-| Noise (uA) | at most 1.2 uA | 0.550 at ss_85C_1.14V_bcs | 0.551 at ss_85C_1.14V_bcs | 0.550 at ss_85C_1.14V_bcs | 0.551 at ss_85C_1.14V_bcs (ss_hot_low_bcs), slow spiral |
-| Supply current (mA) | at most 10 mA | 9.386 at ff_85C_1.26V_bcs | 9.386 at ff_85C_1.26V_bcs | 9.386 at ff_85C_1.26V_bcs | 9.386 at ff_85C_1.26V_bcs (ff_hot_high), every reading |
-| M3 headroom (V) | at least 0.2 V | 0.712 at ff_85C_1.14V_bcs | 0.712 at ff_85C_1.14V_bcs | 0.712 at ff_85C_1.14V_bcs | 0.712 at ff_85C_1.14V_bcs (ff_hot_low), every reading |
+| Transimpedance (dBOhm) | at least 54 dBOhm | 54.87 at ss_85C_1.14V_bcs | 54.87 at ss_85C_1.14V_bcs | 54.87 at ss_85C_1.14V_bcs | 54.87 at ss_85C_1.14V_bcs (ss_hot_low_bcs), slow spiral |
+| Bandwidth (GHz) | at least 5 GHz | 6.113 at ss_85C_1.14V_wcs | 5.895 at ss_85C_1.14V_wcs | 6.285 at ss_85C_1.14V_wcs | 5.895 at ss_85C_1.14V_wcs (ss_hot_low), slow spiral |
+| Peaking (dB) | at most 1.5 dB | 1.21 at ff_-40C_1.26V_bcs | 0.97 at ff_-40C_1.26V_bcs | 1.36 at ff_-40C_1.26V_bcs | 1.36 at ff_-40C_1.26V_bcs (ff_cold_high), fast spiral |
+| Noise (uA) | at most 1.2 uA | 0.596 at ss_85C_1.14V_bcs | 0.597 at ss_85C_1.14V_bcs | 0.596 at ss_85C_1.14V_bcs | 0.597 at ss_85C_1.14V_bcs (ss_hot_low_bcs), slow spiral |
+| Supply current (mA) | at most 10 mA | 9.851 at ff_85C_1.26V_bcs | 9.851 at ff_85C_1.26V_bcs | 9.851 at ff_85C_1.26V_bcs | 9.851 at ff_85C_1.26V_bcs (ff_hot_high), every reading |
+| M3 headroom (V) | at least 0.2 V | 0.643 at ff_85C_1.14V_bcs | 0.643 at ff_85C_1.14V_bcs | 0.643 at ff_85C_1.14V_bcs | 0.643 at ff_85C_1.14V_bcs (ff_hot_low), every reading |
 
 ## Misses
 
 Every point meets every row at every reading.
 
-Run: commit 0fb75a8+changes, 2026-12-26 06:43 UTC, `python -m cicala.cube designs/tia150.sized.toml --doc doc/cube.md`, 405 evaluations in one call of the fast model, 3.8 s.
+Run: commit 188ee78+changes, 2026-12-26 11:56 UTC, `python -m cicala.cube designs/tia150.sized.toml --doc doc/cube.md`, 405 evaluations in one call of the fast model, 2.1 s.

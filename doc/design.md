@@ -11,13 +11,13 @@ peaking node.
 
 | Cell | Contents | Size |
 |---|---|---|
-| `spiral` | the spiral, its TopMetal1 underpass, the slotted Metal1 shield and the IND marker | 103.55 um x 103.55 um |
-| `tia_core` | M1, M3, RL, RF and RD from the SG13_dev PCells, a ptap1 guard ring, the routing and the pads that meet the spiral's leads | 51.255 um x 53.88 um (the VSS run down to the shield's lead sets the height) |
-| `tia` | both cells abutted at x = 0, where the core ends and the marker starts, with the port labels; no wiring of its own | 154.805 um x 103.55 um, 16,030 um2 |
+| `spiral` | the spiral, its TopMetal1 underpass, the slotted Metal1 shield and the IND marker | 85.7 um x 85.7 um |
+| `tia_core` | M1, M3, RL, RF and RD from the SG13_dev PCells, a ptap1 guard ring, the routing and the pads that meet the spiral's leads | 20.875 um x 45.51 um (the VSS run down to the shield's lead sets the height) |
+| `tia` | both cells abutted at x = 0, where the core ends and the marker starts, with the port labels; no wiring of its own | 106.575 um x 85.7 um, 9,133 um2 |
 
 The sizes in the table are the bounding boxes of the cells in the GDS that `make views` writes
-from the record (read with klayout.db at a5a2867), and the sign-off run at the end of this page
-reports the same `tia.area_um2` (16,030 um2).
+from the record (read with klayout.db on the record of 188ee78), and `make views` prints the same
+area for `tia` (9,133 um2).
 
 ## Sizes
 
@@ -63,21 +63,32 @@ spirals, 5.8 percent rms and 11.9 percent at worst on 40 more), because the mode
 capacitance is up to 41 percent off Magic's and would rank small spirals of many turns far too
 well. Only a trial that holds with the estimate is solved again with Magic's reading.
 
-The second stage is a deterministic descent from each study's best trial, or from the best of its
-eight trials of least violation, judged again with Magic, where none is feasible. The descent
-steps d_out down on its 0.5 um grid, first by 16 um and by half as much after each level that
-finds no feasible design, and at each level re-solves the other variables for the largest
-worst-case margin. The re-solve takes linear programming steps over the constraints' measured
-slopes inside a trust region, a single step to the best neighbour where those stall, and then each
-neighbouring turn count and finger width with its own linear steps (with d_out free, another turn
-count is also tried at the d_out that keeps about the same inductance). Within a level the fast
-spiral takes the estimate scaled to Magic's reading at the level's start, so the margin does not
-jump where it crosses zero, and the level's result is judged again with Magic's own reading. An
-infeasible start is first re-solved with d_out free, because a smaller spiral can hold where a
-larger one misses the self-resonance. At the least d_out the area is trimmed by steps that keep
-every constraint. A descent makes at most 1,000 evaluations, of which the start may take 40
-percent and each later level 20 percent. The Greenhouse sum and Magic's reading
-of each drawn geometry are cached for the sizing.
+Each study's first trial is a hand design of its turn count (`cicala.hand`), so no study starts
+from the record that the sizing replaces. The hand design sizes the core from the typical
+member's gm/ID table: half of the held supply current (over 1.3, the spread of the rppd core's
+current over the members) in each stage, M1 at the densest current whose gm/ID times VDD - VGS
+gives the core the gain that the held transimpedance and bandwidth ask of a feedback stage
+(Zt BW = A / (2 pi C)), RL and RF from that operating point, and M3 with RD at a post-stage gain of
+1.7. Its spiral has the range's least track and space and the least d_out whose typical bandwidth
+reaches the held one. No hand design holds every constraint, but each is a start from which the
+descent finds feasible designs.
+
+The second stage is a deterministic descent from each study's least feasible area, or from its
+hand design where it has none. The descent steps d_out down on its 0.5 um grid, first by 4 um
+and by a step that doubles while the levels hold (up to 16 um), and once a level finds no
+feasible design it bisects between the least level that held and the greatest that missed. At
+each level it re-solves the other variables for the largest worst-case margin by linear
+programming over the measured slopes of every member's constraints inside a trust region, with
+single and discrete steps where those stall on a design that misses. A level that misses is tried
+once more with one more turn, its track narrowed to keep the inner diameter, and once from each
+turn count with one more turn at about the same inductance and d_out free. Within a level the
+fast spiral takes the estimate scaled to Magic's reading at the level's start, and the level's
+result is judged again with Magic's own reading, or solved again from a scale taken at itself
+where that reading refuses it. Once the start holds, and again at the least d_out, every
+combination of the two finger widths is tried at the same total widths, because the area is a
+bounding box that one narrower row may not shrink. At the least d_out linear programming steps
+and single steps then lower the area. A descent makes at most 9,000 evaluations. The Greenhouse
+sum and Magic's reading of each drawn geometry are cached for the sizing.
 
 A feasible design must also meet every point of the 135-point cube in the fast model, at all three
 spiral readings, before it is drawn. The best five of all evaluations of both stages, from two turn
@@ -87,60 +98,51 @@ row with its guard band and every sample at the plain limit is kept. When none d
 of the cases that missed are raised to what the five showed and the search runs again, up to
 three rounds.
 
-The record comes from `make size` on 0fb75a8 with the changes that followed it (`doc/sizing.md`).
-Of the seven studies only the 6-turn one found feasible trials, 41 of its 600, the least at
-16,230 um2, because its first trial was the previous record. The descents from the other six
-turn counts started at their trials of least violation and found no feasible design near the
-start. The 6-turn descent stepped d_out down to 87 um and moved to 7 turns on the way, at
-16,070 um2, before it spent its cap of 1,000 evaluations. All five candidates held every row and
-every mismatch sample, and the least of them, 16,030 um2 with a 7-turn spiral, was kept. The
-whole sizing took 629 s on 4 workers, over the plan's 10 minutes
-(`cicala:optimiser:sizing_budget`).
+The record comes from `make size` on 188ee78 (`doc/sizing.md`). None of the seven studies found a
+feasible trial, so every descent started from its hand design. All seven found a feasible
+design, between 9,133 and 9,426 um2, each at 8 turns of 2 um and d_out from 70.5 to 71.5 um or at
+7 turns of the same track. All five candidates held every row and every mismatch sample after
+extraction, and the least of them, 9,133 um2, was kept. The whole sizing took 638 s on 4 workers
+besides the tables, over the plan's 10 minutes (`cicala:optimiser:sizing_budget`).
 
-The record depends on the seed and on the record before it. `make benchmark` runs the whole
-sizing from no record with five fixed seeds, and at 5917bc4 they kept 17,856, 13,967 and
-19,770 um2 while the committed seed and one more kept no design (`doc/sizing.md`, Seed spread).
-From no record, none of their studies finds a feasible trial, and a design is kept only where a
-descent from a trial of least violation passes through feasible designs. This is listed as
-`cicala:tests:optimiser:seed_spread`.
+The record replaces one of 16,030 um2 (a 7-turn spiral of 87 um, 3.2 um space), which the search
+had kept only because its 6-turn study started from the record before it. That block was also
+signed off on a spiral capacitance that the model had read wrongly. The model closes the gaps
+between turns before it sums the fringe, and some diagonal gaps of that spiral came out a few
+nanometres wider than the space on the 5 nm grid, so the model read it with the fringe of every
+edge, 82.9 fF, against 37.2 fF at a space 50 nm either side and Magic's 63.8 fF. The model now
+closes gaps up to one grid step over the space (The spiral model, Capacitance, in `doc/model.md`).
+With the corrected capacitance the fast model puts the old record's height over the -3 dB line at
+ss_hot_low with the slow spiral at 0.42 dB, under the 0.70 dB that the sizing holds there with the
+rooms of this record's candidates, so the old record no longer meets the sizing's constraints.
 
-The record before it (16,304 um2, a 6-turn spiral of 89 um) had been sized while the generator
-drew every rppd 0.006 um too narrow for the kit's model, which put its 894 Ohm RF at 884 Ohm.
-Drawn at its value after a5a2867, that design missed the slow spiral's mismatch row of sign-off
-(4.91 GHz in two of its 40 samples), so it was sized again. The record of the single search that
-the two stages replaced was a 3-turn spiral of 173 um at 45,206 um2, and the kept area of that
-search moved with the seed by up to 1.7 times.
-
-The fast model reads the kept design's bandwidth up to 6.6 percent above the extracted runs and
-its peaking up to 0.32 dB above them (`doc/sizing.md`, Kept design), more than the 1 percent and
-0.05 dB of margin that the search keeps. The candidates are judged on their extracted runs and
-mismatch samples, so these errors cost area but cannot let a design through.
+The fast model reads the kept design's bandwidth 1.7 to 3.2 percent under the extracted runs and
+its peaking up to 0.12 dB under them (`doc/sizing.md`, Kept design), within the targets of
+5 percent and 0.2 dB. The margins that the search keeps are still the fixed ones of the inputs.
 
 | Device | Model | Size | Role |
 |---|---|---|---|
-| M1 | sg13_lv_nmos | 67 fingers of 1 um, L = 0.13 um | core, gate IN, drain X |
-| RL | rppd | w = 3.4 um, l = 1.845 um (161 Ohm) | core load, VDD to X |
-| RF | rppd | w = 0.5 um, l = 1.78 um (1045 Ohm) | feedback, X to IN |
-| M3 | sg13_lv_nmos | 76 fingers of 1 um, L = 0.13 um | post-stage, gate X, drain OUT |
-| RD | rppd | w = 6.8 um, l = 0.515 um (30 Ohm) | post-stage load, OUT to PK |
-| L1 | spiral | 7 turns, w = 2.15 um, s = 3.2 um, d_out = 87 um | peaking, LA at VDD, LB at PK |
+| M1 | sg13_lv_nmos | 14 fingers of 4 um, L = 0.13 um | core, gate IN, drain X |
+| RL | rppd | w = 2.1 um, l = 1.045 um (162 Ohm) | core load, VDD to X |
+| RF | rppd | w = 0.5 um, l = 1.28 um (789 Ohm) | feedback, X to IN |
+| M3 | sg13_lv_nmos | 18 fingers of 4 um, L = 0.13 um | post-stage, gate X, drain OUT |
+| RD | rppd | w = 4.9 um, l = 0.505 um (41 Ohm) | post-stage load, OUT to PK |
+| L1 | spiral | 8 turns, w = 2 um, s = 2 um, d_out = 70.5 um | peaking, LA at VDD, LB at PK |
 
 The sizes are copied from the record of the sizing run named in `doc/sizing.md`. The rppd
 lengths are computed from the kit's sheet resistance at res_typ (260 Ohm per square) and its
 contact resistance, and `tests/test_rppd_sim.py` holds each against an ngspice operating
-point of the kit's model within 1 percent. The spiral model gives 2.329 nH (2.263 nH by the
-Greenhouse sum), 7.84 Ohm at DC, 82.9 fF of shunt capacitance (Magic reads 63.8 fF) and a
-self-resonance of 17.82 GHz with LB grounded (`python -m cicala.spiral` on the drawn GDS at
-a5a2867). RF sits at the kit's narrowest rppd, and M1, M3 at the shortest length and the
-narrowest finger of the tables.
+point of the kit's model within 1 percent. The spiral model gives 2.148 nH (2.075 nH by the
+Greenhouse sum), 7.45 Ohm at DC, 26.5 fF of shunt capacitance (Magic reads 53.2 fF) and a
+self-resonance of 33.3 GHz with LB grounded, or 23.4 GHz with Magic's capacitance
+(`python -m cicala.spiral` and `make model` for the record of 188ee78). RF sits at the kit's
+narrowest rppd, M1 and M3 at the shortest length and the widest finger of the tables, and the
+spiral at the most turns and the least track and space of the range (`doc/sizing.md`, Bounds of
+the range).
 
-The kept spiral resonates at 17.82 GHz, over the 3.5 times the bandwidth target (17.5 GHz) that
-the sizing holds and under the plan's budget of four times (20 GHz). With Magic's capacitance
-the budget of four times is tight for any spiral of the inductance the block needs, and
-exploratory runs of the two-stage search that held it, made before edfa72e and not kept, found
-no feasible design (least normalised margins of -0.03 to -0.1). The budget of four times therefore
-stays an unmet row (`cicala:tests:model:resonance_budget`), with the earlier attempts in
-`doc/attempts/`.
+The kept spiral resonates over the plan's budget of four times the bandwidth target (20 GHz) even
+with Magic's capacitance, and the sizing holds 3.5 times (17.5 GHz) with it, the value that its
+inputs kept while no design of the earlier searches held four times.
 
 The first cut is kept as
 `tests/cases/first_cut.sized.toml`, because the hand calculations of the tests use its sizes,
@@ -162,13 +164,14 @@ and s.
 With this drawing the first side's outer edge lies (d_out + w + s)/2 from the centre and the
 right side's outer edge d_out/2, so d_out is the outer diameter across flats averaged over the
 outer turn, and d_in = d_out - 2 n w - 2 (n - 1) s likewise. For the record's spiral the first
-side is at 46.175 um and the right side at 43.5 um.
+side is at 37.25 um and the right side at 35.25 um.
 
 The inner end is a horizontal face on the left side of the innermost turn, placed just past
-that side's lower corner so that the whole w x w landing is straight track. A 2 x 2 TopVia2
-array drops from it onto a TopMetal1 underpass, which leaves under the turns to the marker's
+that side's lower corner so that the whole w x w landing is straight track. TopVia2 of
+0.9 um, as many as the landing holds with 0.5 um of enclosure (one on the record's 2 um
+track), drop from it onto a TopMetal1 underpass, which leaves under the turns to the marker's
 left edge. The outer end is placed at the same angle from the centre as the inner end where
-LA's pin can still sit a space below LB's, so the winding sweeps n turns (7.000 for the
+LA's pin can still sit a space below LB's, so the winding sweeps n turns (8.000 for the
 record's spiral). The generator checks every drawing with the deck's own width measure
 (projection, as the deck reads w) and a space check at s, and refuses a geometry whose ends
 find no room, with the reason.
@@ -185,12 +188,12 @@ Both leads end on the left edge of the marker, where the core abuts:
 
 | End | Layer | y on the left edge | Net |
 |---|---|---|---|
-| LA, outer end | TopMetal2 | 35.81 to 37.96 um | VDD |
-| LB, underpass | TopMetal1 | 48.175 to 50.325 um | PK |
+| LA, outer end | TopMetal2 | 33.15 to 35.15 um | VDD |
+| LB, underpass | TopMetal1 | 40.83 to 42.83 um | PK |
 | shield tap | Metal1 | 0.6 to 5.6 um | VSS |
 
 The marker is a square centred on the spiral, 5.6 um past the first side's outer edge on
-every side (103.55 um for the record's spiral). The 5.6 um comes from the shield. It reaches
+every side (85.7 um for the record's spiral). The 5.6 um comes from the shield. It reaches
 5 um past the winding, and a Metal1 line wider than 10 um outside the marker needs 0.6 um from
 it (M1.f). That is more than the 5 um that a TopMetal2 line wider than 5 um needs from the
 turns (TM2.bR), which the kit's deck checks only from TopMetal2 outside the marker, so the
@@ -202,9 +205,9 @@ the kit's LVS takes the inductor's pins on the marker's edge. The margin was 10 
 The marker stays a square centred on the spiral because the model reads the turns along a ray
 from the marker's centre. The top, right and bottom of the marker therefore lie (w + s)/4,
 (w + s)/2 and 3 (w + s)/4 further from the winding than the margin needs, each side rounded to
-the 5 nm grid, 1.335, 2.675 and 4.015 um for the record's spiral. `python -m cicala.layout.spiral --overheads` lists what the
-marker adds around a design's spiral, with the rule or reason for each. For the record's spiral
-at a5a2867:
+the 5 nm grid. For the record's spiral (w + s = 4 um) nothing rounds, and they are 1, 2 and
+3 um. `python -m cicala.layout.spiral --overheads` lists what the marker adds around a
+design's spiral, with the rule or reason for each. For the spiral in the record of 188ee78:
 
 | Item | um | Rule or reason |
 |---|---|---|
@@ -213,9 +216,9 @@ at a5a2867:
 | shield to the marker edge | 0.6 | M1.f |
 | VSS tap, marker's left edge to the shield | 0.6 | joins tia_core's VSS pad across that space |
 | TopMetal2 to the left edge | 5.6 | the margin, over TM2.bR's 5 um |
-| TopMetal2 to the top edge | 6.935 | the margin and (w + s)/4 |
-| TopMetal2 to the right edge | 8.275 | the margin and (w + s)/2 |
-| TopMetal2 to the bottom edge | 9.615 | the margin and 3 (w + s)/4 |
+| TopMetal2 to the top edge | 6.6 | the margin and (w + s)/4 |
+| TopMetal2 to the right edge | 7.6 | the margin and (w + s)/2 |
+| TopMetal2 to the bottom edge | 8.6 | the margin and 3 (w + s)/4 |
 
 The shield's overhang is kept. The coverage rule counts the footprint only and would hold
 without it, but the outer rim's fringe, 9.73 um above the shield, lands on Metal1 only where the
@@ -225,7 +228,7 @@ rules included, on the previous record's spiral (3 turns, d_out = 173 um) with 6
 the left, top and right edges of the marker from outside. The deck finds nothing. Moved 0.1 um
 into the marker, the Metal1 breaks M1.f on all three edges.
 
-The shield is a square of Metal1 fingers from 0.6 um inside the marker's edges (0.6 to 102.95 um
+The shield is a square of Metal1 fingers from 0.6 um inside the marker's edges (0.6 to 85.1 um
 for the record's spiral), 1.0 um wide with 0.8 um slots,
 running across the spiral's current in each of the four quadrants. The fingers of a quadrant
 are joined by a 2 um spine along its outer edge, and the spines are broken at the top right
@@ -301,12 +304,12 @@ The deck reads w and s as the smallest width and space of the TopMetal2 in the c
 the number of TopMetal2 pieces, and d from the edges of the core's extent that touch no pin,
 less 2 (nr_r - 1) s + 2 nr_r w. With both leads on the left side, the left edge
 and the two edges that meet it drop out, and only the right edge (d_out) is left. For the
-record's spiral this gives w = 2.15 um, s = 3.2 um, d = 87 - 2 x 2.15 = 82.7 um and nr_r = 1.
+record's spiral this gives w = 2 um, s = 2 um, d = 70.5 - 2 x 2 = 66.5 um and nr_r = 1.
 `cicala.layout.spiral.deck_reading` computes the same reading from the drawn cell, and
 `cicala.netlist` writes it onto the schematic's `inductor2` instance:
 
 ```
-XL1 VDD PK VSS inductor2 w=2.15u s=3.2u d=82.7u nr_r=1
+XL1 VDD PK VSS inductor2 w=2u s=2u d=66.5u nr_r=1
 ```
 
 The true turn count, d_out and d_in stay in the design record, for the model. The deck numbers
@@ -315,7 +318,7 @@ terminal.
 
 ## Core
 
-One nmos PCell per transistor carries all of its fingers (ng = 67 for M1 and 76 for M3). Sources drop on Metal1 to
+One nmos PCell per transistor carries all of its fingers (ng = 14 for M1 and 18 for M3). Sources drop on Metal1 to
 the ties, drains rise to Metal2 straps, and each gate is a poly bar with a contact on every
 finger. RL and RD are turned so that one contact faces their transistor and the other faces
 the spiral's side. A ptap1 guard ring of four 1 um PCells surrounds the devices, and a fifth
@@ -334,9 +337,9 @@ above LA, which is the case for the record's spiral, so that PK takes a straight
 `inductor2` subcircuit: Ls, Rs0 and an R-L ladder fitted to the skin and eddy loss, Cs for the
 underpass, and Cox1 and Cox2 to the shield, with the kit deck's reading of the cell as the
 defaults of its formal parameters. `doc/model.md` explains the model and its checks. For the
-record's spiral it gives 2.329 nH by the current sheet, 7.84 Ohm at DC and 17.9 Ohm at 5 GHz
-by the skin and eddy terms, 0.42 fF of Cs, 82.9 fF of Cox and a self-resonance of 17.82 GHz
-with LB grounded (`python -m cicala.spiral` and `make model` at a5a2867).
+record's spiral it gives 2.148 nH by the current sheet, 7.45 Ohm at DC and 16.9 Ohm at 5 GHz
+by the skin and eddy terms, 0.41 fF of Cs, 26.5 fF of Cox and a self-resonance of 33.3 GHz
+with LB grounded (`python -m cicala.spiral` and `make model` for the record of 188ee78).
 
 Magic does not agree with the model's shunt capacitance. Extracted alone with the kit's
 technology, the first-cut `spiral` cell gives 26.3 fF in all, against the model's 62.3 fF,
@@ -352,23 +355,24 @@ Neither reading of L or C can be taken as the true one, so the model file carrie
 reading of each, and two global parameters of the model file select them. Both are 0 by
 default.
 
-| Parameter | At 1 | Record's spiral (`make views` at a5a2867) |
+| Parameter | At 1 | Record's spiral (`make views` for the record of 188ee78) |
 |---|---|---|
-| `spiral_l` | every inductance of the ladder is scaled to the Greenhouse sum over the drawn winding (the slow spiral) | 2.263 nH against 2.329 nH, a factor of 0.972 |
-| `spiral_c` | Cfast1 and Cfast2 add, at LA and LB, the difference up to Magic's extraction of the `spiral` cell without its fill-block layers (the fast spiral) | 63.8 fF against 82.9 fF, so Cfast1 and Cfast2 stay at 0 |
+| `spiral_l` | every inductance of the ladder is scaled to the Greenhouse sum over the drawn winding (the slow spiral) | 2.075 nH against 2.148 nH, a factor of 0.966 |
+| `spiral_c` | Cfast1 and Cfast2 add, at LA and LB, the difference up to Magic's extraction of the `spiral` cell without its fill-block layers (the fast spiral) | 53.2 fF against 26.5 fF, so Cfast1 and Cfast2 are 13.3 fF each |
 
 The fast spiral takes the larger of the two capacitances, so a spiral whose Magic reading is
-under the model's keeps the model's, as the record's spiral does. Cfast1 and Cfast2 do not
+under the model's keeps the model's. The record's spiral reads twice the model's capacitance in
+Magic. Cfast1 and Cfast2 do not
 scale with shunt, because the extracted netlist sets shunt=0 and carries Cox1 and Cox2 as plain
 capacitors beside the instance. `make views` makes both readings each time it writes the
 model: the Greenhouse sum is read from the same GDS, and Magic runs on a copy of the `spiral`
 cell in `build/models/magic/`, which takes about half a second. A `[[corner]]` of
 `signoff/tia.toml` sets either through `params`. `tests/test_spiral_corners.py` runs one AC point of the
 extracted netlist's spiral through `signoff sim` at each setting. On the current record the
-slow spiral lowers L at 1 GHz by 2.5 percent (Greenhouse factor 0.972), under the 3 percent that
-the first test asks of the two readings before it holds each to 0.2 percent, so that test is a
-listed miss (`cicala:tests:spiral_corners:slow_spiral_contrast`), and the other two pass. The fast
-spiral leaves the 41.4 fF at each end unchanged, because Magic reads less than the model.
+slow spiral lowers L at 1 GHz by 3.4 percent (Greenhouse factor 0.966), over the 3 percent that
+the test asks of the two readings before it holds each to 0.2 percent, and the fast spiral raises
+the capacitance at each end from 13.2 fF to 26.6 fF, so the path that adds capacitance is
+exercised too.
 
 ## Extracted netlist
 
@@ -376,7 +380,7 @@ Magic cannot extract the inductor, so `tia` is signed off on `build/pex/tia.spic
 `make pex` composes:
 
 1. `signoff extract signoff/tia.toml tia_core` writes Magic's netlist of the core, with its
-   devices and 69.9 fF of wiring capacitance (`tia_core.wiring_fF` of the run below).
+   devices and 38.7 fF of wiring capacitance (`tia_core.wiring_fF` of the run below).
 2. `cicala.pex` copies that subcircuit, finds the nets that the spiral's LA and LB pins land
    on (a KLayout connectivity run on `tia` with everything inside the marker cut away, so the
    spiral cannot join the two), and places one `inductor2` between them with shunt=0.
@@ -385,9 +389,9 @@ Magic cannot extract the inductor, so `tia` is signed off on `build/pex/tia.spic
 ```
 .subckt tia IN OUT VDD VSS
 Xcore IN OUT PK VDD VSS tia_core
-XL1 VDD PK VSS inductor2 w=2.15u s=3.2u d=82.7u nr_r=1 shunt=0
-Cox1_l1 VDD VSS 4.14229e-14
-Cox2_l1 PK VSS 4.14229e-14
+XL1 VDD PK VSS inductor2 w=2u s=2u d=66.5u nr_r=1 shunt=0
+Cox1_l1 VDD VSS 1.32319e-14
+Cox2_l1 PK VSS 1.32319e-14
 .ends tia
 ```
 
@@ -429,11 +433,10 @@ flows in RF, so the two are equal.
 The corner set (`designs/corners.toml`) holds the specification's three corners and fourteen
 crossings of their ranges. `make crossings` runs the ac, noise and op benches once at every
 member on the extracted netlist and writes `doc/crossings.md`. In the run named there, every
-crossing meets every row. The least transimpedance is 54.98 dBOhm with ss transistors, bcs
-passives, 85 C and 1.14 V (ss_hot_low_bcs), the least bandwidth 5.98 GHz at ff, 85 C, 1.14 V
-with wcs passives (ff_hot_low_wcs), with the same at ss in the same conditions (ss_hot_low),
-the most supply current 9.38 mA at ff, 85 C, 1.26 V with bcs passives (ff_hot_high), and the
-most peaking 1.01 dB at ff, -40 C, 1.26 V (ff_cold_high).
+crossing meets every row. The least transimpedance is 54.87 dBOhm with ss transistors, bcs
+passives, 85 C and 1.14 V (ss_hot_low_bcs), the least bandwidth 6.31 GHz at ss, 85 C, 1.14 V
+with wcs passives (ss_hot_low), the most supply current 9.85 mA at ff, 85 C, 1.26 V with bcs
+passives (ff_hot_high), and the most peaking 1.31 dB at ff, -40 C, 1.26 V (ff_cold_high).
 
 Sign-off holds the ends of the supply as rows of `signoff/tia.toml` with `at = {vdd = ...}` on
 the kept corners ss_hot_bcs, ss_hot and ff_hot, so the specification's own rows go on gating at
@@ -446,9 +449,10 @@ and 1.26 V, and 4.60 GHz in the worst slow-spiral sample), which is why the bloc
 -40, 27 and 85 C, 1.14, 1.2 and 1.26 V, and the passives at wcs, typ and bcs together), at the
 model's spiral and at both second readings, and writes `doc/cube.md`. In the run named there,
 every point meets every row at every reading, and every row is worst at a named crossing. The
-least bandwidth lies at ff_hot_low_wcs with the slow spiral (6.20 GHz in the fast model, which
-reads this design's bandwidth up to 6.6 percent above its extracted runs). The sizing checks every candidate on the same cube before it
-is drawn.
+least bandwidth lies at ss_hot_low with the slow spiral (5.90 GHz in the fast model, which reads
+this design's bandwidth 1.7 to 3.2 percent under its extracted runs), and the most peaking at
+ff_cold_high with the fast spiral (1.36 dB). The sizing checks every candidate on the same cube
+before it is drawn.
 
 `cicala.fastmodel` predicts the same figures from the gm/ID tables, the kit's rppd model and
 the spiral model, by nodal analysis over frequency, with the wiring capacitance of each net
@@ -460,8 +464,11 @@ of the five candidates of the sizing. Over 30 designs drawn from the whole range
 transimpedance and 0.1 percent of bandwidth. Four designs miss the test's 0.3 dB or 5 percent
 and are listed misses. In three of them M3 sits in triode, which the sizing's 0.2 V headroom
 limit rules out, and the tables' 0.1 V steps of VDS are too coarse for its gm and gds there.
-The fourth has a response that runs flat just above -3 dB, so a 0.33 dB error of level moves its
-bandwidth by 13 percent.
+The fourth has a response that falls only 0.42 dB per GHz at its -3 dB point, so a tenth of a
+decibel of level moves its bandwidth by 4.7 percent. These figures are from the run of
+188ee78, after the spiral model's fix, and `make fastmodel-range` asks for no mismatch samples
+since then, because the sizing's mismatch cases name members that the range's corner set does
+not hold.
 
 ## Faults
 
@@ -473,21 +480,24 @@ are planted in the spiral model's source, and each must fail a named test of
 
 | Fault | Patch | Must fail | Caught by, in the run below |
 |---|---|---|---|
-| `feedback_resistor_halved` | RF from 1045 to 522.5 Ohm, 0.5 um wide and 0.75 um long | `spec:transimpedance` | 49.25 dBOhm at ss_hot_bcs |
-| `spiral_outer_turn_removed` | 6 turns, d_out from 87 um to 76.3 um at the same d_in (1.60 nH) | `spec:bandwidth` | 2.59 GHz at ss_hot_slow_spiral |
-| `spiral_inner_turn_removed` | 6 turns at the same d_out of 87 um (2.21 nH) | `spec:bandwidth_slow_spiral_mismatch` | 4.20 GHz in sample 36 at ss_hot_slow_spiral, 17 of 40 samples under 5 GHz |
+| `feedback_resistor_halved` | RF from 789 to 394.5 Ohm, 0.5 um wide and 0.501 um long | `spec:transimpedance` | 48.86 dBOhm at ss_hot_bcs |
+| `spiral_outer_turn_removed` | 7 turns, d_out from 70.5 um to 62.5 um at the same d_in (1.52 nH) | `spec:bandwidth` | 4.03 GHz at ss_hot_slow_spiral |
+| `spiral_inner_turn_removed` | 7 turns at the same d_out of 70.5 um (2.10 nH) | `spec:bandwidth_slow_spiral_mismatch` | not caught, listed |
 | `model_coefficients_swapped` | square and octagon rows of Table 1 swapped | `test_each_shape_against_hand_calculation` | FAILED |
 | `fill_factor_inverted` | (d_out + d_in)/(d_out - d_in) in place of the fill factor | `test_fill_factor_against_hand_calculation` | FAILED |
 | `eddy_term_dropped` | the series resistance without the eddy term | `test_eddy_term_at_5_ghz_on_a_10_mohm_cm_substrate` | FAILED |
-| `shield_deleted` | no shield drawn | `rules: FAIL tia shield: coverage of the spiral's footprint` | coverage 0 percent of the 6,361 um2 footprint |
-| `shield_slots_closed` | every slot closed, so the fingers merge into one plate | `rules: FAIL tia shield: slots` | 0 slots of 196 planned, and one loop of VSS metal around the centre |
+| `shield_deleted` | no shield drawn | `rules: FAIL tia shield: coverage of the spiral's footprint` | coverage 0 percent of the 4,159 um2 footprint |
+| `shield_slots_closed` | every slot closed, so the fingers merge into one plate | `rules: FAIL tia shield: slots` | 0 slots of 156 planned, and one loop of VSS metal around the centre |
 
-The inductances are the model's, printed by the build of each fault. The kept design leans on
-its peaking for bandwidth, so without its outermost turn the bandwidth with the slow spiral at
-ss_hot falls from 5.96 GHz to 2.59 GHz. The innermost of seven turns carries only 5 percent of the
-inductance, and without it the nominal bandwidth there is still 5.33 GHz, over the limit. The
-slow spiral's mismatch samples catch it, so that fault names the mismatch row of sign-off since
-this record, where it named the bandwidth row before.
+The inductances are the model's, printed by the build of each fault. Without its outermost turn
+the bandwidth with the slow spiral at ss_hot falls from 6.28 GHz to 4.03 GHz. The innermost of
+eight turns carries only 2.4 percent of the inductance (2.148 to 2.097 nH), and without it every
+row still holds. A run of the spec rows on the faulted record (`signoff run signoff/tia.toml --only
+spec` on the record of 188ee78 with the patch applied) gave 6.12 GHz nominal at
+ss_hot_slow_spiral and 5.43 GHz in the slow spiral's worst mismatch sample, against 6.28 GHz and
+5.73 GHz for the record. The fault therefore stands in `signoff/pending`
+(`tia:faults:spiral_inner_turn_removed`), and the design is not weakened to catch it. It names
+the slow spiral's mismatch row, which comes nearest.
 
 ## Other photodiodes and bandwidth targets
 
@@ -498,14 +508,15 @@ and the spiral's self-resonance) the two-stage search found no feasible design a
 of its seven studies had a feasible trial, and every descent ended with no feasible design near
 its start. The transimpedance was missed by 6,377 of its 7,035 evaluations and the
 self-resonance by 5,333. `designs/tia300.sized.toml` is still the record of the earlier
-constraints (29,673 um2, made at 5b41ef8), which its first lines name, and it is listed as
-`cicala:tia300:resize`. `tia300` is not signed off as a block.
+constraints (29,673 um2, made at 5b41ef8), which its first lines name. `tia300` is not signed off
+as a block.
 
 `make tradeoff` sizes both photodiodes at 5, 6, 7 and 8 GHz and writes `doc/tradeoff.md`. With
-the two-stage search at a5a2867 it meets 5 GHz for 150 fF at 23,881 um2, more than `make size`
-keeps, whose study of the record's turn count starts from the record. It finds no feasible trial at 6, 7 or 8 GHz for
-150 fF, where the greatest bandwidth found is 5.71 GHz at ss_hot_low, and none at any target for
-300 fF. This is listed as `cicala:optimiser:tradeoff_no_design`.
+the two-stage search at a5a2867, before the hand-design starts and the descent of 188ee78, it met
+5 GHz for 150 fF at 23,881 um2 and found no feasible trial at 6, 7 or 8 GHz for 150 fF, where the
+greatest bandwidth found was 5.71 GHz at ss_hot_low, and none at any target for 300 fF. Neither
+`make tradeoff` nor `make size DESIGN=tia300` has been run with the search of 188ee78, so both
+stay listed as `cicala:optimiser:tradeoff_no_design` and `cicala:tia300:resize`.
 
 ## Status
 

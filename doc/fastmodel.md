@@ -19,48 +19,36 @@ The wiring estimate is designs/wiring.toml, fitted to build/extracted/tia_core.s
 
 | Member | Zt (dBOhm) | BW (GHz) | Peaking (dB) | Noise (uA) | IDD (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|
-| tt | 58.19 / 58.19 (+0.000 dB) | 7.160 / 6.910 (+3.6 %) | 0.11 / 0.09 (+0.015 dB) | 0.449 / 0.448 (+0.1 %) | 7.059 / 7.059 (-0.0 %) | 0.807 / 0.806 (+0.000 V) |
-| ss_hot | 57.68 / 57.67 (+0.001 dB) | **6.480 / 6.127 (+5.8 %)** | 0.00 / 0.00 (+0.001 dB) | 0.513 / 0.514 (-0.1 %) | 6.212 / 6.212 (+0.0 %) | 0.821 / 0.821 (-0.000 V) |
-| ff_cold | 58.52 / 58.51 (+0.003 dB) | 7.640 / 7.425 (+2.9 %) | **1.07 / 0.79 (+0.281 dB)** | 0.385 / 0.384 (+0.2 %) | 7.940 / 7.939 (+0.0 %) | 0.794 / 0.794 (-0.000 V) |
-| ss_cold | 58.93 / 58.93 (+0.005 dB) | **6.548 / 6.234 (+5.0 %)** | 0.02 / 0.01 (+0.006 dB) | 0.389 / 0.389 (+0.1 %) | 5.708 / 5.707 (+0.0 %) | 0.862 / 0.862 (-0.000 V) |
-| ff_hot_low | 56.69 / 56.69 (+0.001 dB) | 7.638 / 7.416 (+3.0 %) | **0.55 / 0.26 (+0.290 dB)** | 0.514 / 0.514 (+0.0 %) | 7.863 / 7.862 (+0.0 %) | 0.712 / 0.712 (-0.000 V) |
-| ss_cold_bcs | 57.04 / 57.03 (+0.003 dB) | 7.732 / 7.515 (+2.9 %) | **0.96 / 0.65 (+0.310 dB)** | 0.405 / 0.404 (+0.1 %) | 6.507 / 6.507 (+0.0 %) | 0.849 / 0.849 (-0.000 V) |
-| ss_hot_bcs | 55.65 / 55.65 (+0.002 dB) | 7.765 / 7.543 (+2.9 %) | **0.63 / 0.31 (+0.317 dB)** | 0.534 / 0.535 (-0.1 %) | 7.072 / 7.072 (+0.0 %) | 0.808 / 0.808 (-0.000 V) |
-| ff_cold_wcs | 60.33 / 60.33 (+0.003 dB) | 6.474 / 6.181 (+4.7 %) | 0.03 / 0.02 (+0.008 dB) | 0.371 / 0.370 (+0.2 %) | 6.946 / 6.945 (+0.0 %) | 0.810 / 0.810 (-0.000 V) |
-| ff_hot_wcs | 59.22 / 59.22 (+0.003 dB) | **6.411 / 6.089 (+5.3 %)** | 0.00 / 0.00 (+0.003 dB) | 0.483 / 0.483 (+0.1 %) | 7.548 / 7.547 (+0.0 %) | 0.764 / 0.764 (-0.000 V) |
-| sf | 57.83 / 57.83 (+0.003 dB) | 7.185 / 6.933 (+3.6 %) | 0.10 / 0.09 (+0.015 dB) | 0.455 / 0.454 (+0.0 %) | 6.716 / 6.716 (+0.0 %) | 0.822 / 0.822 (-0.000 V) |
-| fs | 58.61 / 58.61 (+0.003 dB) | 7.140 / 6.893 (+3.6 %) | 0.12 / 0.10 (+0.016 dB) | 0.442 / 0.441 (+0.1 %) | 7.418 / 7.417 (+0.0 %) | 0.793 / 0.793 (-0.000 V) |
-| ff_hot | 57.30 / 57.29 (+0.002 dB) | 7.671 / 7.452 (+2.9 %) | **0.75 / 0.46 (+0.284 dB)** | 0.502 / 0.502 (+0.1 %) | 8.620 / 8.618 (+0.0 %) | 0.749 / 0.749 (-0.000 V) |
-| ff_hot_low_wcs | 58.63 / 58.62 (+0.003 dB) | **6.324 / 5.976 (+5.8 %)** | 0.00 / 0.00 (+0.000 dB) | 0.495 / 0.496 (-0.0 %) | 6.895 / 6.894 (+0.0 %) | 0.726 / 0.726 (-0.000 V) |
-| ss_hot_low | 57.01 / 57.01 (+0.004 dB) | **6.371 / 5.978 (+6.6 %)** | 0.00 / 0.00 (+0.000 dB) | 0.530 / 0.531 (-0.2 %) | 5.593 / 5.593 (+0.0 %) | 0.782 / 0.782 (+0.000 V) |
-| ss_hot_low_bcs | 54.98 / 54.98 (+0.004 dB) | 7.727 / 7.504 (+3.0 %) | **0.40 / 0.15 (+0.252 dB)** | 0.550 / 0.551 (-0.1 %) | 6.358 / 6.357 (+0.0 %) | 0.770 / 0.770 (-0.000 V) |
-| ff_hot_high | 57.84 / 57.84 (+0.002 dB) | 7.701 / 7.484 (+2.9 %) | **0.92 / 0.64 (+0.280 dB)** | 0.492 / 0.491 (+0.1 %) | 9.386 / 9.384 (+0.0 %) | 0.785 / 0.786 (-0.000 V) |
-| ff_cold_high | 59.12 / 59.12 (+0.003 dB) | 7.674 / 7.460 (+2.9 %) | **1.29 / 1.01 (+0.276 dB)** | 0.377 / 0.376 (+0.3 %) | 8.712 / 8.711 (+0.0 %) | 0.830 / 0.830 (+0.000 V) |
+| tt | 58.19 / 58.19 (+0.002 dB) | 7.223 / 7.374 (-2.0 %) | 0.31 / 0.33 (-0.024 dB) | 0.484 / 0.477 (+1.4 %) | 7.521 / 7.520 (+0.0 %) | 0.737 / 0.737 (-0.000 V) |
+| ss_hot | 57.59 / 57.59 (+0.002 dB) | 6.280 / 6.463 (-2.8 %) | 0.09 / 0.10 (-0.012 dB) | 0.550 / 0.542 (+1.5 %) | 6.708 / 6.707 (+0.0 %) | 0.753 / 0.753 (-0.000 V) |
+| ff_cold | 58.55 / 58.55 (+0.000 dB) | 7.873 / 8.012 (-1.7 %) | 1.00 / 1.11 (-0.102 dB) | 0.418 / 0.413 (+1.3 %) | 8.322 / 8.321 (+0.0 %) | 0.725 / 0.725 (-0.000 V) |
+| ss_cold | 59.09 / 59.09 (+0.004 dB) | 6.416 / 6.581 (-2.5 %) | 0.17 / 0.19 (-0.016 dB) | 0.416 / 0.410 (+1.5 %) | 6.161 / 6.160 (+0.0 %) | 0.799 / 0.799 (-0.000 V) |
+| ff_hot_low | 56.53 / 56.53 (-0.001 dB) | 7.867 / 8.014 (-1.8 %) | 0.45 / 0.54 (-0.094 dB) | 0.559 / 0.551 (+1.3 %) | 8.281 / 8.280 (+0.0 %) | 0.643 / 0.644 (-0.000 V) |
+| ss_cold_bcs | 57.15 / 57.15 (+0.002 dB) | 7.928 / 8.076 (-1.8 %) | 0.78 / 0.88 (-0.108 dB) | 0.438 / 0.432 (+1.3 %) | 6.937 / 6.936 (+0.0 %) | 0.788 / 0.788 (-0.000 V) |
+| ss_hot_bcs | 55.50 / 55.50 (-0.000 dB) | 7.974 / 8.127 (-1.9 %) | 0.41 / 0.48 (-0.063 dB) | 0.581 / 0.574 (+1.3 %) | 7.549 / 7.548 (+0.0 %) | 0.743 / 0.743 (-0.000 V) |
+| ff_cold_wcs | 60.41 / 60.41 (+0.002 dB) | 6.431 / 6.582 (-2.3 %) | 0.21 / 0.23 (-0.018 dB) | 0.397 / 0.392 (+1.4 %) | 7.373 / 7.372 (+0.0 %) | 0.737 / 0.737 (-0.000 V) |
+| ff_hot_wcs | 59.09 / 59.09 (+0.000 dB) | 6.336 / 6.500 (-2.5 %) | 0.12 / 0.14 (-0.014 dB) | 0.519 / 0.512 (+1.5 %) | 8.027 / 8.025 (+0.0 %) | 0.687 / 0.687 (-0.000 V) |
+| sf | 57.84 / 57.84 (+0.002 dB) | 7.230 / 7.383 (-2.1 %) | 0.29 / 0.32 (-0.023 dB) | 0.490 / 0.483 (+1.4 %) | 7.185 / 7.183 (+0.0 %) | 0.755 / 0.755 (-0.000 V) |
+| fs | 58.58 / 58.58 (-0.000 dB) | 7.220 / 7.369 (-2.0 %) | 0.33 / 0.36 (-0.026 dB) | 0.477 / 0.471 (+1.4 %) | 7.871 / 7.870 (+0.0 %) | 0.722 / 0.722 (-0.000 V) |
+| ff_hot | 57.10 / 57.10 (+0.000 dB) | 7.926 / 8.071 (-1.8 %) | 0.63 / 0.73 (-0.102 dB) | 0.547 / 0.540 (+1.3 %) | 9.061 / 9.059 (+0.0 %) | 0.674 / 0.674 (-0.000 V) |
+| ff_hot_low_wcs | 58.52 / 58.52 (+0.000 dB) | 6.206 / 6.377 (-2.7 %) | 0.10 / 0.11 (-0.012 dB) | 0.531 / 0.523 (+1.5 %) | 7.345 / 7.344 (+0.0 %) | 0.655 / 0.655 (-0.000 V) |
+| ss_hot_low | 56.96 / 56.96 (-0.000 dB) | 6.113 / 6.308 (-3.1 %) | 0.06 / 0.07 (-0.010 dB) | 0.565 / 0.557 (+1.5 %) | 6.058 / 6.058 (+0.0 %) | 0.720 / 0.720 (+0.000 V) |
+| ss_hot_low_bcs | 54.87 / 54.87 (+0.002 dB) | 7.908 / 8.064 (-1.9 %) | 0.34 / 0.37 (-0.027 dB) | 0.596 / 0.589 (+1.3 %) | 6.809 / 6.808 (+0.0 %) | 0.711 / 0.711 (-0.000 V) |
+| ff_hot_high | 57.63 / 57.62 (+0.001 dB) | 7.978 / 8.121 (-1.8 %) | 0.80 / 0.90 (-0.104 dB) | 0.537 / 0.531 (+1.3 %) | 9.851 / 9.848 (+0.0 %) | 0.705 / 0.705 (-0.000 V) |
+| ff_cold_high | 59.14 / 59.14 (+0.000 dB) | 7.931 / 8.069 (-1.7 %) | 1.21 / 1.31 (-0.103 dB) | 0.410 / 0.405 (+1.2 %) | 9.113 / 9.112 (+0.0 %) | 0.755 / 0.755 (-0.000 V) |
 
 The record design's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold | +0.005 dB | 0.300 dB |
-| BW (GHz) | ss_hot_low | +6.6 % | 5.0 % |
-| Peaking (dB) | ss_hot_bcs | +0.317 dB | 0.200 dB |
-| Noise (uA) | ff_cold_high | +0.3 % | 10.0 % |
-| IDD (mA) | ff_hot | +0.0 % | 3.0 % |
-| M3 headroom (V) | ff_hot | -0.000 V | none |
+| Zt (dBOhm) | ss_cold | +0.004 dB | 0.300 dB |
+| BW (GHz) | ss_hot_low | -3.1 % | 5.0 % |
+| Peaking (dB) | ss_cold_bcs | -0.108 dB | 0.200 dB |
+| Noise (uA) | ss_hot_low | +1.5 % | 10.0 % |
+| IDD (mA) | ff_hot_high | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot_high | -0.000 V | none |
 
-- miss: ss_hot, BW (GHz) 6.48 against 6.127 extracted (+5.8 %, target 5 percent)
-- miss: ff_cold, Peaking (dB) 1.075 against 0.7937 extracted (+0.281 dB, target 0.2 dB)
-- miss: ss_cold, BW (GHz) 6.548 against 6.234 extracted (+5.0 %, target 5 percent)
-- miss: ff_hot_low, Peaking (dB) 0.5513 against 0.2615 extracted (+0.290 dB, target 0.2 dB)
-- miss: ss_cold_bcs, Peaking (dB) 0.9562 against 0.6463 extracted (+0.310 dB, target 0.2 dB)
-- miss: ss_hot_bcs, Peaking (dB) 0.6274 against 0.31 extracted (+0.317 dB, target 0.2 dB)
-- miss: ff_hot_wcs, BW (GHz) 6.411 against 6.089 extracted (+5.3 %, target 5 percent)
-- miss: ff_hot, Peaking (dB) 0.747 against 0.4628 extracted (+0.284 dB, target 0.2 dB)
-- miss: ff_hot_low_wcs, BW (GHz) 6.324 against 5.976 extracted (+5.8 %, target 5 percent)
-- miss: ss_hot_low, BW (GHz) 6.371 against 5.978 extracted (+6.6 %, target 5 percent)
-- miss: ss_hot_low_bcs, Peaking (dB) 0.4027 against 0.1511 extracted (+0.252 dB, target 0.2 dB)
-- miss: ff_hot_high, Peaking (dB) 0.9247 against 0.645 extracted (+0.280 dB, target 0.2 dB)
-- miss: ff_cold_high, Peaking (dB) 1.285 against 1.009 extracted (+0.276 dB, target 0.2 dB)
+Every member is within every target.
 
 ## A second design (second_design.sized.toml)
 
@@ -101,7 +89,7 @@ Every member is within every target.
 
 ## Designs over the sizing's range
 
-The two designs above are only two points of the range. To see how the model holds over the whole range that the optimiser searches, 30 designs were drawn from the range of `designs/tia150.toml`, uniform over each variable and on its step (seed 20261225), with the same 150 fF photodiode and 100 fF load. Each was drawn, extracted and run with `signoff sim` at tt, ss_hot, ff_cold, as the candidates of a sizing are. The designs need not meet the specification. Their extracted bandwidths run from 1.75 to 9.97 GHz, their peaking reaches 11.5 dB, and M3 is in triode (VDS under VDS,sat) at 10 of the 90 pairs of design and member.
+The two designs above are only two points of the range. To see how the model holds over the whole range that the optimiser searches, 30 designs were drawn from the range of `designs/tia150.toml`, uniform over each variable and on its step (seed 20261225), with the same 150 fF photodiode and 100 fF load. Each was drawn, extracted and run with `signoff sim` at tt, ss_hot, ff_cold, as the candidates of a sizing are. The designs need not meet the specification. Their extracted bandwidths run from 1.74 to 9.97 GHz, their peaking reaches 11.5 dB, and M3 is in triode (VDS under VDS,sat) at 10 of the 90 pairs of design and member.
 
 Only designs that the generator draws and the fast model solves are kept, so 35 of the 65 draws were left out: 22 were refused by the generator (a spiral or a resistor that it cannot draw), 9 had an rppd body under the 0.5 um of Rppd.e, and 4 had no bias point of OUT inside the tables.
 
@@ -128,66 +116,66 @@ Over the 90 pairs of design and member, the differences of the fast model from t
 
 | Figure | Target | Median | 90th percentile of the magnitude | Worst | Worst design | Outside the target |
 |---|---|---|---|---|---|---|
-| Zt (dBOhm) | 0.300 dB | +0.035 dB | 0.153 dB | +1.842 dB | range02 at ff_cold | 8 of 90 |
-| BW (GHz) | 5.0 % | -0.0 % | 2.5 % | -15.1 % | range21 at tt | 2 of 90 |
-| Peaking (dB) | 0.200 dB | +0.000 dB | 0.105 dB | -0.171 dB | range17 at ss_hot | 0 of 90 |
-| Noise (uA) | 10.0 % | +1.1 % | 2.8 % | +4.1 % | range26 at ss_hot | 0 of 90 |
-| IDD (mA) | 3.0 % | -0.1 % | 0.4 % | -0.6 % | range02 at ff_cold | 0 of 90 |
+| Zt (dBOhm) | 0.300 dB | +0.002 dB | 0.174 dB | +1.826 dB | range02 at ff_cold | 8 of 90 |
+| BW (GHz) | 5.0 % | +0.1 % | 2.3 % | -13.5 % | range21 at tt | 2 of 90 |
+| Peaking (dB) | 0.200 dB | +0.000 dB | 0.084 dB | -0.159 dB | range17 at ss_hot | 0 of 90 |
+| Noise (uA) | 10.0 % | +1.2 % | 2.9 % | +4.2 % | range26 at ss_hot | 0 of 90 |
+| IDD (mA) | 3.0 % | +0.0 % | 0.1 % | -0.5 % | range02 at ff_cold | 0 of 90 |
 
 Each design's worst difference over its members, beside its extracted figures at tt; a difference outside its target is in bold:
 
 | Design | Zt at tt (dBOhm) | BW at tt (GHz) | Peaking at tt (dB) | Zt | BW | Peaking | Noise | IDD |
 |---|---|---|---|---|---|---|---|---|
-| range01 | 54.39 | 2.267 | 0.00 | +0.057 dB | -1.4 % | +0.000 dB | +1.5 % | -0.1 % |
-| range02 | 49.13 | 4.339 | 0.00 | **+1.842 dB** | +1.0 % | +0.003 dB | +0.8 % | -0.6 % |
-| range03 | 35.80 | 3.159 | 0.00 | **+1.526 dB** | -0.9 % | +0.000 dB | +1.7 % | -0.4 % |
-| range04 | 53.95 | 6.294 | 0.30 | +0.023 dB | +2.2 % | -0.016 dB | +0.2 % | -0.2 % |
-| range05 | 57.85 | 3.939 | 0.01 | +0.066 dB | +1.5 % | -0.017 dB | +0.3 % | -0.0 % |
-| range06 | 59.13 | 4.627 | 2.05 | +0.008 dB | -0.6 % | +0.014 dB | +1.6 % | -0.3 % |
-| range07 | 56.29 | 3.012 | 0.00 | +0.010 dB | +1.0 % | +0.000 dB | +0.5 % | -0.1 % |
-| range08 | 42.98 | 9.170 | 1.45 | +0.013 dB | +1.2 % | -0.119 dB | +0.4 % | -0.1 % |
-| range09 | 59.93 | 2.920 | 0.00 | +0.025 dB | +0.3 % | +0.000 dB | +0.6 % | -0.2 % |
-| range10 | 46.17 | 5.431 | 0.02 | +0.040 dB | -2.8 % | -0.030 dB | +1.5 % | -0.1 % |
-| range11 | 55.15 | 2.147 | 0.00 | +0.055 dB | -3.1 % | +0.000 dB | +2.1 % | -0.1 % |
-| range12 | 61.66 | 3.566 | 1.08 | +0.028 dB | -1.9 % | -0.027 dB | +1.3 % | -0.1 % |
-| range13 | 63.96 | 2.104 | 0.00 | +0.015 dB | -1.0 % | +0.000 dB | +2.1 % | +0.0 % |
-| range14 | 47.83 | 5.010 | 0.00 | +0.100 dB | -0.5 % | -0.002 dB | -0.4 % | -0.4 % |
-| range15 | 42.41 | 7.456 | 9.39 | +0.016 dB | +1.9 % | -0.125 dB | +1.2 % | +0.0 % |
-| range16 | 49.32 | 6.466 | 4.75 | +0.030 dB | +0.8 % | -0.047 dB | +0.2 % | -0.1 % |
-| range17 | 52.02 | 5.447 | 6.62 | +0.009 dB | +0.1 % | -0.171 dB | +3.3 % | -0.1 % |
-| range18 | 60.70 | 4.223 | 2.03 | +0.004 dB | +1.0 % | +0.110 dB | +0.4 % | -0.3 % |
-| range19 | 59.57 | 4.090 | 0.78 | +0.058 dB | -2.7 % | -0.135 dB | +2.8 % | +0.0 % |
-| range20 | 44.96 | 6.599 | 0.11 | +0.008 dB | +2.4 % | -0.055 dB | +0.6 % | -0.1 % |
-| range21 | 42.95 | 5.931 | 0.00 | +0.071 dB | **-15.1 %** | +0.000 dB | +1.9 % | -0.2 % |
-| range22 | 38.34 | 4.620 | 0.00 | **+1.596 dB** | -1.4 % | +0.000 dB | +1.6 % | -0.6 % |
-| range23 | 65.39 | 2.483 | 0.00 | +0.029 dB | -1.7 % | +0.000 dB | +1.8 % | -0.1 % |
-| range24 | 52.60 | 6.284 | 9.19 | +0.036 dB | +0.8 % | +0.061 dB | +0.8 % | +0.0 % |
-| range25 | 53.06 | 7.065 | 3.51 | +0.064 dB | +0.4 % | -0.094 dB | +0.6 % | -0.2 % |
-| range26 | 52.83 | 1.985 | 0.00 | +0.053 dB | -2.5 % | +0.000 dB | +4.1 % | -0.1 % |
-| range27 | 59.53 | 2.741 | 0.00 | +0.140 dB | +1.7 % | +0.000 dB | +0.3 % | -0.2 % |
-| range28 | 59.96 | 3.729 | 2.95 | +0.040 dB | -2.4 % | -0.104 dB | +4.0 % | -0.4 % |
-| range29 | 53.74 | 4.471 | 0.04 | +0.012 dB | +1.2 % | -0.025 dB | +1.0 % | -0.0 % |
-| range30 | 61.81 | 3.309 | 0.50 | +0.064 dB | -1.1 % | -0.053 dB | +2.7 % | -0.1 % |
+| range01 | 54.44 | 2.257 | 0.00 | +0.005 dB | -0.9 % | +0.000 dB | +1.7 % | +0.0 % |
+| range02 | 49.14 | 4.333 | 0.00 | **+1.826 dB** | +1.1 % | +0.003 dB | +0.9 % | -0.5 % |
+| range03 | 35.82 | 3.157 | 0.00 | **+1.505 dB** | -0.8 % | +0.000 dB | +1.9 % | -0.4 % |
+| range04 | 53.98 | 6.278 | 0.29 | -0.026 dB | +2.6 % | +0.015 dB | +0.3 % | -0.1 % |
+| range05 | 57.91 | 3.922 | 0.01 | +0.001 dB | +1.9 % | -0.014 dB | +0.7 % | +0.0 % |
+| range06 | 59.14 | 4.623 | 2.04 | +0.003 dB | -0.5 % | +0.020 dB | +1.6 % | +0.0 % |
+| range07 | 56.30 | 3.009 | 0.00 | -0.002 dB | +1.0 % | +0.000 dB | +0.5 % | +0.0 % |
+| range08 | 42.99 | 9.172 | 1.45 | +0.004 dB | +1.2 % | -0.116 dB | +0.5 % | +0.0 % |
+| range09 | 59.96 | 2.914 | 0.00 | -0.003 dB | +0.4 % | +0.000 dB | +0.7 % | +0.0 % |
+| range10 | 46.20 | 5.382 | 0.02 | +0.007 dB | -2.4 % | -0.027 dB | +1.7 % | +0.0 % |
+| range11 | 55.20 | 2.134 | 0.00 | +0.004 dB | -2.6 % | +0.000 dB | +2.3 % | +0.0 % |
+| range12 | 61.69 | 3.553 | 1.07 | -0.003 dB | -1.7 % | -0.024 dB | +1.5 % | +0.0 % |
+| range13 | 63.97 | 2.102 | 0.00 | -0.002 dB | -0.9 % | +0.000 dB | +2.1 % | +0.0 % |
+| range14 | 47.92 | 4.945 | 0.00 | -0.004 dB | +0.8 % | -0.001 dB | +0.2 % | +0.0 % |
+| range15 | 42.42 | 7.458 | 9.37 | +0.004 dB | +1.9 % | -0.112 dB | +1.3 % | +0.0 % |
+| range16 | 49.35 | 7.089 | 3.66 | +0.002 dB | +1.0 % | -0.068 dB | +0.5 % | +0.0 % |
+| range17 | 52.02 | 5.447 | 6.61 | +0.005 dB | +0.1 % | -0.159 dB | +3.3 % | +0.0 % |
+| range18 | 60.72 | 4.221 | 2.04 | -0.015 dB | +1.0 % | +0.100 dB | +0.4 % | -0.0 % |
+| range19 | 59.62 | 4.077 | 0.74 | +0.009 dB | -2.3 % | -0.094 dB | +2.9 % | +0.0 % |
+| range20 | 44.97 | 6.591 | 0.11 | +0.002 dB | +2.5 % | -0.054 dB | +0.7 % | +0.0 % |
+| range21 | 43.01 | 5.823 | 0.00 | +0.004 dB | **-13.5 %** | +0.000 dB | +2.3 % | +0.0 % |
+| range22 | 38.34 | 4.615 | 0.00 | **+1.599 dB** | -1.3 % | +0.000 dB | +1.7 % | -0.4 % |
+| range23 | 65.43 | 2.476 | 0.00 | -0.017 dB | -1.4 % | +0.000 dB | +2.0 % | -0.0 % |
+| range24 | 52.64 | 6.770 | 8.12 | +0.003 dB | +1.0 % | +0.075 dB | +0.9 % | +0.0 % |
+| range25 | 53.12 | 7.050 | 3.43 | +0.002 dB | +0.6 % | +0.015 dB | +0.7 % | +0.0 % |
+| range26 | 52.86 | 1.978 | 0.00 | +0.015 dB | -2.1 % | +0.000 dB | +4.2 % | +0.0 % |
+| range27 | 59.51 | 2.735 | 0.00 | +0.165 dB | +1.9 % | +0.000 dB | +0.3 % | -0.2 % |
+| range28 | 60.00 | 3.720 | 2.92 | +0.005 dB | -2.2 % | -0.079 dB | +4.1 % | +0.0 % |
+| range29 | 53.76 | 4.468 | 0.04 | -0.018 dB | +1.3 % | -0.024 dB | +1.1 % | -0.0 % |
+| range30 | 61.87 | 3.239 | 0.45 | +0.005 dB | -0.5 % | -0.029 dB | +2.8 % | +0.0 % |
 
 The tests (tests/test_fastmodel_range.py) hold every design to the transimpedance and bandwidth targets at every member. A design that misses one stands on `signoff/pending` as cicala:tests:fastmodel:DESIGN.
 
-- range02 at tt: Zt (dBOhm) 50.35 fast against 49.13 extracted (+1.224 dB), M3 headroom -0.146 V extracted
-- range02 at ff_cold: Zt (dBOhm) 48.34 fast against 46.5 extracted (+1.842 dB), M3 headroom -0.166 V extracted
-- range03 at tt: Zt (dBOhm) 36.95 fast against 35.8 extracted (+1.150 dB), M3 headroom -0.218 V extracted
-- range03 at ss_hot: Zt (dBOhm) 36.6 fast against 36.19 extracted (+0.416 dB), M3 headroom -0.197 V extracted
-- range03 at ff_cold: Zt (dBOhm) 36.9 fast against 35.38 extracted (+1.526 dB), M3 headroom -0.230 V extracted
-- range21 at tt: BW (GHz) 5.037 fast against 5.931 extracted (-15.1 %), where the fast model's response falls 0.42 dB per GHz, so 0.1 dB of level moves the bandwidth by 4.7 percent
-- range21 at ss_hot: BW (GHz) 3.457 fast against 3.735 extracted (-7.4 %), where the fast model's response falls 1.03 dB per GHz, so 0.1 dB of level moves the bandwidth by 2.8 percent
-- range22 at tt: Zt (dBOhm) 39.94 fast against 38.34 extracted (+1.596 dB), M3 headroom -0.214 V extracted
-- range22 at ss_hot: Zt (dBOhm) 40.89 fast against 39.64 extracted (+1.253 dB), M3 headroom -0.199 V extracted
-- range22 at ff_cold: Zt (dBOhm) 38.26 fast against 36.66 extracted (+1.594 dB), M3 headroom -0.227 V extracted
+- range02 at tt: Zt (dBOhm) 50.35 fast against 49.14 extracted (+1.210 dB), M3 headroom -0.146 V extracted
+- range02 at ff_cold: Zt (dBOhm) 48.34 fast against 46.52 extracted (+1.826 dB), M3 headroom -0.166 V extracted
+- range03 at tt: Zt (dBOhm) 36.95 fast against 35.82 extracted (+1.126 dB), M3 headroom -0.218 V extracted
+- range03 at ss_hot: Zt (dBOhm) 36.6 fast against 36.21 extracted (+0.389 dB), M3 headroom -0.197 V extracted
+- range03 at ff_cold: Zt (dBOhm) 36.9 fast against 35.4 extracted (+1.505 dB), M3 headroom -0.230 V extracted
+- range21 at tt: BW (GHz) 5.037 fast against 5.823 extracted (-13.5 %), where the fast model's response falls 0.42 dB per GHz, so 0.1 dB of level moves the bandwidth by 4.7 percent
+- range21 at ss_hot: BW (GHz) 3.457 fast against 3.691 extracted (-6.3 %), where the fast model's response falls 1.03 dB per GHz, so 0.1 dB of level moves the bandwidth by 2.8 percent
+- range22 at tt: Zt (dBOhm) 39.94 fast against 38.34 extracted (+1.599 dB), M3 headroom -0.214 V extracted
+- range22 at ss_hot: Zt (dBOhm) 40.89 fast against 39.63 extracted (+1.256 dB), M3 headroom -0.199 V extracted
+- range22 at ff_cold: Zt (dBOhm) 38.26 fast against 36.66 extracted (+1.596 dB), M3 headroom -0.227 V extracted
 
 Every transimpedance miss is at a member where M3 is in triode. There the tables' VDS axis, which starts at 0.1 V in steps of 0.1 V, is too coarse for the linear interpolation of gm/gds, and the post-stage gain gm3 / (gds3 + 1 / (RD + R_spiral)) comes out high. The sizing holds the headroom of M3 to at least 0.2 V, so such a design is never kept, but the search does rank it.
 
 Over the pairs without a bandwidth miss, 0.1 dB of level moves the bandwidth by at most 2.1 percent. On a flatter response the same error of level costs more.
 
-The list is tests/cases/range_designs.toml, made by `python -m cicala.fastmodel_range draw designs/tia150.toml tests/cases/range_designs.toml --count 30 --seed 20261225`. The extracted figures are tests/cases/range_figures.csv (commit de01a68, date 2026-12-25 17:37 UTC), made by `python -m cicala.fastmodel_range run tests/cases/range_designs.toml tests/cases/range_figures.csv --build build/fastmodel_range --workers 3` (30 designs at tt, ss_hot, ff_cold, 3 workers, 150 s). It runs `cicala.candidates` on each design: the generator, `signoff extract` of tia_core, the spiral model's composition and one `signoff sim` of ac, noise and op with no mismatch samples. That run also covers any corner of signoff/tia.toml outside the list's members, whose figures are not read.
+The list is tests/cases/range_designs.toml, made by `python -m cicala.fastmodel_range draw designs/tia150.toml tests/cases/range_designs.toml --count 30 --seed 20261225`. The extracted figures are tests/cases/range_figures.csv (commit 188ee78+changes, date 2026-12-26 12:09 UTC), made by `python -m cicala.fastmodel_range run tests/cases/range_designs.toml tests/cases/range_figures.csv --build build/fastmodel_range --workers 4` (30 designs at tt, ss_hot, ff_cold, 4 workers, 122 s). It runs `cicala.candidates` on each design: the generator, `signoff extract` of tia_core, the spiral model's composition and one `signoff sim` of ac, noise and op with no mismatch samples. That run also covers any corner of signoff/tia.toml outside the list's members, whose figures are not read.
 
 ## Run
 
-The record design's extracted figures are tests/cases/extracted_figures.csv (commit 0fb75a8+changes, date 2026-12-26 06:43 UTC). The fast model read the tables sg13_lv_nmos_mos_ff_-40C.npz, sg13_lv_nmos_mos_ff_85C.npz, sg13_lv_nmos_mos_fs_27C.npz, sg13_lv_nmos_mos_sf_27C.npz, sg13_lv_nmos_mos_ss_-40C.npz, sg13_lv_nmos_mos_ss_85C.npz, sg13_lv_nmos_mos_tt_27C.npz and the wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9).
+The record design's extracted figures are tests/cases/extracted_figures.csv (commit 188ee78+changes, date 2026-12-26 11:55 UTC). The fast model read the tables sg13_lv_nmos_mos_ff_-40C.npz, sg13_lv_nmos_mos_ff_85C.npz, sg13_lv_nmos_mos_fs_27C.npz, sg13_lv_nmos_mos_sf_27C.npz, sg13_lv_nmos_mos_ss_-40C.npz, sg13_lv_nmos_mos_ss_85C.npz, sg13_lv_nmos_mos_tt_27C.npz and the wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9).

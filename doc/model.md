@@ -88,24 +88,24 @@ well but not used, because the eddy term is four orders of magnitude below the m
 
 ```
 .param spiral_l=0 spiral_c=0
-.subckt inductor2 LA LB SUB w=2.15u s=3.2u d=82.7u nr_r=1 shunt=1
-Ls LA n1 {1.77252e-09*(1-0.0284386*spiral_l)}
-Rs0 n1 n2 9.45976
-R1 n2 n3 5.41634
-L1 n2 n3 {6.32414e-10*(1-0.0284386*spiral_l)}
-R2 n3 LB 21.9301
-L2 n3 LB {2.80443e-10*(1-0.0284386*spiral_l)}
-Cs LA LB 4.19517e-16
-Cfast1 LA SUB {spiral_c*0}
-Cfast2 LB SUB {spiral_c*0}
-Cox1 LA SUB {shunt*4.14229e-14}
-Cox2 LB SUB {shunt*4.14229e-14}
+.subckt inductor2 LA LB SUB w=2u s=2u d=66.5u nr_r=1 shunt=1
+Ls LA n1 {1.62593e-09*(1-0.034248*spiral_l)}
+Rs0 n1 n2 8.97569
+R1 n2 n3 5.12702
+L1 n2 n3 {5.90581e-10*(1-0.034248*spiral_l)}
+R2 n3 LB 20.6776
+L2 n3 LB {2.62738e-10*(1-0.034248*spiral_l)}
+Cs LA LB 4.14882e-16
+Cfast1 LA SUB {spiral_c*1.33487e-14}
+Cfast2 LB SUB {spiral_c*1.33487e-14}
+Cox1 LA SUB {shunt*1.32319e-14}
+Cox2 LB SUB {shunt*1.32319e-14}
 .ends inductor2
 ```
 
 This is `models/inductor2.spice` without its comment lines, the model of the spiral in the
-design record (7 turns, w = 2.15 um, s = 3.2 um, d_out = 87 um), as `make views` wrote it at
-a5a2867. The formal parameters w, s, d and nr_r carry the kit deck's reading of the cell
+design record (8 turns, w = 2 um, s = 2 um, d_out = 70.5 um), as `make views` wrote it for the
+record of 188ee78. The formal parameters w, s, d and nr_r carry the kit deck's reading of the cell
 and are not used inside. shunt scales the shunt branch, so that the extracted netlist can set
 it to 0 and carry Cox1 and Cox2 as plain capacitors.
 
@@ -114,13 +114,13 @@ it to 0 and carry Cox1 and Cox2 as plain capacitors.
 The global parameters `spiral_l` and `spiral_c` select the second reading of L and of C, so
 that a corner can hold the block where the two readings differ. Both are 0 in the model file.
 `spiral_l = 1` scales Ls, L1 and L2 together by the Greenhouse sum over the drawn winding
-(section "Greenhouse check") over the current sheet, 0.934 for the record's spiral. The ladder's
+(section "Greenhouse check") over the current sheet, 0.966 for the record's spiral. The ladder's
 L is not flat (the table below), but below its branch corners every inductance counts in full,
 so its low-frequency L moves by exactly that factor. `spiral_c = 1` switches on Cfast1 and
 Cfast2, which bring the shunt capacitance up to Magic's extraction of the `spiral` cell without
-its fill-block layers. Where Magic reads less than the model, they stay at zero, and this is the
-case for the record's spiral (91.4 fF against the model's 103 fF, `make views` at a9a6dc7), so
-its fast spiral is the model's own. Cfast1 and Cfast2 are not scaled by shunt, since
+its fill-block layers. Where Magic reads less than the model, they stay at zero. For the record's
+spiral Magic reads 53.2 fF against the model's 26.5 fF, so Cfast1 and Cfast2 add 13.3 fF at each
+end (`make views` for the record of 188ee78). Cfast1 and Cfast2 are not scaled by shunt, since
 the extracted netlist sets shunt to 0.
 
 ### Ladder
@@ -141,10 +141,9 @@ on 50 Ohm cm:
 | 10.31 | 10.886 | 11.099 | -8.1 % |
 | 20.00 | 14.619 | 14.137 | -9.9 % |
 
-Rs0 follows eq. 4 at 100 MHz, so it lies over the DC resistance, by 1.74 Ohm for the
-record's spiral (10.14 Ohm against 8.40 Ohm). Even if all of the 7.57 mA that the block draws
-at tt in the sign-off run went through the spiral, this would move the operating point by
-13 mV.
+Rs0 follows eq. 4 at 100 MHz, so it lies over the DC resistance, by 1.53 Ohm for the
+record's spiral (8.98 Ohm against 7.45 Ohm). Even if all of the 7.5 mA that the block draws at
+tt in the sign-off run went through the spiral, this would move the operating point by 11 mV.
 
 ### Capacitance
 
@@ -159,6 +158,17 @@ C / eps = 1.15 w / h + 2.80 (t / h)^0.222, which is 39.1 aF/um at t/h = 3/9.73. 
 0.8 um slots are far narrower than its depth, so it is taken as a plane. For the first cut the
 footprint is 9,116 um2 and its free edges 723 um, which gives 62.3 fF. Counting the fringe on
 both edges of every track instead would give about 135 fF.
+
+The gaps are closed by sizing the TopMetal2 out and back in by half a space and one step of the
+5 nm grid. The diagonal sides lie on the grid, so some of their gaps come out a few nanometres
+wider than the space, and before 188ee78 the sizing closed only gaps up to one nanometre over it.
+Of 151 random spirals of the sizing's range that the generator drew (seed 1, a run outside the
+tests at 188ee78), 39 then kept some diagonal gaps open and were read with the fringe of every
+edge. The record of 7d27ecf was one of them: its spiral read 82.9 fF, against 37.2 fF at a
+space 50 nm wider or narrower. That Cox also stood in the extracted netlist and at the slow
+spiral's corner, where more capacitance at PK reads as more bandwidth, so that block was signed
+off on a capacitance 30 percent over Magic's. `tests/test_model.py` holds four such spirals,
+the record's among them, to the ring and rim sums of this section within 6 percent.
 
 Magic does not agree. Extracted alone with the kit's technology, the first-cut cell gives
 26.3 fF, and 89.4 fF without the fill-block layers (runs of `cicala.magic` on 2026-12-25). The
@@ -203,32 +213,31 @@ fill factor inverted, the eddy term dropped) must each fail one named test there
 ## The design's spiral
 
 `make model` prints L, R, Q and the self-resonance of the spiral in `build/gds/tia.gds` and
-draws them in `build/model/spiral_model.png`. For the record's spiral (7 turns, w = 2.15 um,
-s = 3.2 um, d_out = 87 um, d_in = 18.5 um) it gave at a5a2867: current-sheet L 2.329 nH,
-DC resistance 7.84 Ohm, Cs 0.42 fF, Cox 82.9 fF and a self-resonance of 17.82 GHz with LB
-grounded. That is under the 20 GHz budget of four times the bandwidth, and over the 17.5 GHz
-(3.5 times) that the sizing holds with the fast spiral's capacitance. No row of sign-off holds
-either budget, and the block meets its bandwidth rows with this spiral in the sign-off run
-(The tia front end, Status). Above the resonance the port reads capacitive, so the table stops
-at 10 GHz.
+draws them in `build/model/spiral_model.png`. For the record's spiral (8 turns, w = 2 um,
+s = 2 um, d_out = 70.5 um, d_in = 10.5 um) it gave for the record of 188ee78: current-sheet L
+2.148 nH, DC resistance 7.45 Ohm, Cs 0.41 fF, Cox 26.5 fF and a self-resonance of 33.3 GHz with
+LB grounded. With Magic's 53.2 fF in place of Cox (the fast spiral) the resonance is 23.4 GHz,
+over the 20 GHz budget of four times the bandwidth and the 17.5 GHz (3.5 times) that the sizing
+holds. No row of sign-off holds either budget, and `tests/test_model.py` holds the model's own
+resonance to the 20 GHz budget.
 
 | f (GHz) | L at the port (nH) | R at the port (Ohm) | Q |
 |---|---|---|---|
-| 0.1 | 2.678 | 9.491 | 0.18 |
-| 1 | 2.467 | 11.590 | 1.34 |
-| 2 | 2.272 | 14.126 | 2.02 |
-| 5 | 2.232 | 20.947 | 3.35 |
-| 7 | 2.370 | 28.392 | 3.67 |
-| 10 | 2.813 | 50.575 | 3.50 |
+| 0.1 | 2.475 | 9.004 | 0.17 |
+| 1 | 2.276 | 10.896 | 1.31 |
+| 2 | 2.080 | 13.077 | 2.00 |
+| 5 | 1.940 | 17.460 | 3.49 |
+| 7 | 1.937 | 20.810 | 4.09 |
+| 10 | 1.981 | 27.027 | 4.61 |
+| 20 | 2.645 | 71.749 | 4.63 |
 
 The Greenhouse sum over the same drawn spiral (`cicala.greenhouse.read_spiral` on
-`build/gds/spiral.gds` after `make views` at a5a2867) gives 2.263 nH, which is 4.20 percent
-under the current sheet at the turns and diameters read back from that GDS (2.362 nH for 7.000
-turns, d_out = 87.46 um and d_in = 18.96 um, so rho = 0.64). The Greenhouse sweep
-(`doc/greenhouse.md`) holds every point at s = 5 um, where the two agree within 6 percent except
-one hexagon. The record's spiral lies outside the sweep's 200 um and 5 um, and its own test holds
-it within 6 percent (`tests/test_greenhouse.py`). The two records before it missed that test, by
--6.41 percent (6 turns, d_out = 89 um) and -7.26 percent (3 turns, d_out = 173 um).
+`build/gds/spiral.gds` after `make views` for the record of 188ee78) gives 2.075 nH, which is
+4.36 percent under the current sheet at the turns and diameters read back from that GDS
+(2.169 nH for 8.000 turns, d_out = 70.74 um and d_in = 10.74 um, so rho = 0.74). The Greenhouse
+sweep (`doc/greenhouse.md`) holds every point at s = 5 um, where the two agree within 6 percent
+except one hexagon. The record's spiral lies outside the sweep's 200 um and 5 um, and its own
+test holds it within 6 percent (`tests/test_greenhouse.py`).
 
 ## Greenhouse check
 

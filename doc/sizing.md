@@ -89,17 +89,17 @@ The rooms for mismatch in force were measured by `python -m cicala.optimise desi
 
 ### Round 1
 
-The search ran in two stages on 4 workers. The first is one study for each turn count, 600 trials each: optuna 5.1.0 TPESampler (multivariate, seed 20261225) for 400 trials, then 200 trials that each step from the least feasible area so far, or from the least violation while none is feasible (one to three variables, continuous ones by 8 percent rms, seed 20261225), one job. It took 84 s of wall time.
+The search ran in two stages on 4 workers. The first is one study for each turn count, 600 trials each: optuna 5.1.0 TPESampler (multivariate, seed 20261225) for 400 trials, then 200 trials that each step from the least feasible area so far, or from the least violation while none is feasible (one to three variables, continuous ones by 8 percent rms, seed 20261225), one job. It took 100 s of wall time.
 
 | Turns | Trials | Feasible | Least feasible area (um2) | Seconds |
 |---|---|---|---|---|
-| 2 | 600 | 0 | no feasible design | 32 |
-| 3 | 600 | 0 | no feasible design | 34 |
-| 4 | 600 | 0 | no feasible design | 37 |
-| 5 | 600 | 0 | no feasible design | 35 |
-| 6 | 600 | 0 | no feasible design | 43 |
-| 7 | 600 | 0 | no feasible design | 48 |
-| 8 | 600 | 0 | no feasible design | 44 |
+| 2 | 600 | 0 | no feasible design | 38 |
+| 3 | 600 | 0 | no feasible design | 41 |
+| 4 | 600 | 0 | no feasible design | 46 |
+| 5 | 600 | 0 | no feasible design | 42 |
+| 6 | 600 | 0 | no feasible design | 53 |
+| 7 | 600 | 0 | no feasible design | 55 |
+| 8 | 600 | 0 | no feasible design | 52 |
 
 Each study's first trial is the hand design of its turn count (`cicala.hand`), so that no study starts from the record that the sizing replaces. It is made at the typical member from the tables: M1 at VGS 0.71 V and 3.43 mA for a core gain of 3.28 with 325 fF at IN (4 passes); RL 143 Ohm and RF 475 Ohm for 333 Ohm in the core, M3 58 um at 3.43 mA and RD 72 Ohm for a gain of 1.70. Its spiral has the range's least track and space, and the least d_out that gives the held bandwidth there within the held peaking.
 
@@ -113,17 +113,17 @@ Each study's first trial is the hand design of its turn count (`cicala.hand`), s
 | 7 | 7 turns of 2 um at 2 um, d_out 60 um for 5.65 GHz at tt | 7,790 | -1.459 | Height over the -3 dB line |
 | 8 | 8 turns of 2 um at 2 um, d_out 68 um for 7.20 GHz at tt | 9,285 | -0.331 | Transimpedance |
 
-The second stage descends from the least feasible area of each study, or from its hand design where it has none (from its least violation where it has neither). The spiral's d_out is stepped down on its grid by 4 um until a level finds no feasible design, and is then bisected between the least level that held and the greatest that missed under it, down to one step of the grid. At each level the other variables are re-solved for the largest worst-case margin, by linear programming over the slopes of every member's constraints inside a trust region of 0.004 to 0.3 of each range, and by single steps to the best neighbour where those stall, and then each neighbouring turn count and finger width with its own linear steps, until every constraint keeps 1 percent or nothing gains. A level that misses is tried once more with one more turn, its track and space narrowed so that the inner diameter stays, and a winding that no longer fits a level's d_out is narrowed the same way. An infeasible start is first re-solved with d_out free. Within a level the fast spiral takes the estimate of Magic's capacitance scaled to Magic's reading at the level's start, and the level's result is judged again with Magic's own reading; a result that Magic's reading refuses is solved again from a scale taken at itself, at most 2 times. At the least d_out the area is trimmed by steps that keep every constraint (relative steps of 0.12, 0.04, 0.01). A descent makes at most 9,000 evaluations, of which the start may take 40 percent and each later level 20 percent. The descents took 326 s of wall time.
+The second stage descends from the least feasible area of each study, or from its hand design where it has none (from its least violation where it has neither). The spiral's d_out is stepped down on its grid, first by 4 um and by twice the last step after each level that holds, up to 4 first steps, until a level finds no feasible design, and is then bisected between the least level that held and the greatest that missed under it, down to one step of the grid, where the lower end is tried once more from one step above before it stands. At each level the other variables are re-solved for the largest worst-case margin, by linear programming over the slopes of every member's constraints inside a trust region of 0.004 to 0.3 of each range. Where those stall on a design that misses (by less than 0.05 of a limit, after the start), single steps to the best neighbour follow, and then each neighbouring turn count and finger width with its own linear steps, until every constraint keeps 1 percent, the linear steps stall on a design that holds, or nothing gains. A level that misses is tried once more with one more turn, its track and space narrowed so that the inner diameter stays, and a winding that no longer fits a level's d_out is narrowed the same way. Where that misses too, one more turn is tried once from each turn count at about the same inductance with d_out free, and the descent goes on from it where it holds with a smaller d_out. An infeasible start is first re-solved with d_out free, and with one more turn at a time while it stays infeasible. Within a level the fast spiral takes the estimate of Magic's capacitance scaled to Magic's reading at the level's start, and the level's result is judged again with Magic's own reading; a result that Magic's reading refuses is solved again from a scale taken at itself, at most 2 times. Once the start holds, and again at the least d_out, every combination of M1's and M3's finger widths is tried at the same total widths, from the least area up, each re-solved with 3 percent of the evaluations, and the first that holds with less area is kept. At the least d_out the area is then lowered by linear programming steps that keep every linearised constraint at a slack of 0.002, and trimmed by single steps that keep every constraint (relative steps of 0.12, 0.04, 0.01). A descent makes at most 9,000 evaluations, of which the start may take 40 percent, each later level 20 percent, and 30 percent is kept for the least d_out. percent. The descents took 412 s of wall time.
 
 | Start | Start trial | Start area (um2) | Levels | Least d_out (um) | Area (um2) | Evaluations | Seconds | End |
 |---|---|---|---|---|---|---|---|---|
-| 2 turns, least violation | 0 | 25,848 | 20 | 70.5 | 9,318 | 4,436 | 163 | the least feasible d_out is bracketed to its grid of 0.5 um |
-| 3 turns, least violation | 0 | 13,115 | 25 | 71 | 9,426 | 6,379 | 225 | the least feasible d_out is bracketed to its grid of 0.5 um |
-| 4 turns, least violation | 0 | 9,678 | 26 | 70.5 | 9,133 | 6,630 | 220 | the least feasible d_out is bracketed to its grid of 0.5 um |
-| 5 turns, least violation | 0 | 8,522 | 20 | 71 | 9,163 | 6,517 | 220 | the least feasible d_out is bracketed to its grid of 0.5 um |
-| 6 turns, least violation | 0 | 7,790 | 21 | 70.5 | 9,342 | 5,410 | 163 | the least feasible d_out is bracketed to its grid of 0.5 um |
-| 7 turns, least violation | 0 | 7,790 | 11 | 71 | 9,273 | 2,879 | 91 | the least feasible d_out is bracketed to its grid of 0.5 um |
-| 8 turns, least violation | 0 | 9,285 | 8 | 71.5 | 9,340 | 1,801 | 55 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 2 turns, hand design | 0 | 25,848 | 20 | 70.5 | 9,318 | 4,436 | 203 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 3 turns, hand design | 0 | 13,115 | 25 | 71 | 9,426 | 6,379 | 282 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 4 turns, hand design | 0 | 9,678 | 26 | 70.5 | 9,133 | 6,630 | 270 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 5 turns, hand design | 0 | 8,522 | 20 | 71 | 9,163 | 6,517 | 263 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 6 turns, hand design | 0 | 7,790 | 21 | 70.5 | 9,342 | 5,410 | 208 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 7 turns, hand design | 0 | 7,790 | 11 | 71 | 9,273 | 2,879 | 110 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 8 turns, hand design | 0 | 9,285 | 8 | 71.5 | 9,340 | 1,801 | 64 | the least feasible d_out is bracketed to its grid of 0.5 um |
 
 Of 38,252 evaluations in both stages, 636 met every constraint, 36897 missed at least one, 710 asked for a spiral or resistor that the generator refuses, and 9 had a bias point outside the tables. A trial that misses carries its violation as its constraint values, and one that cannot be drawn or modelled fails and carries no area. The least feasible area is 9,133 um2, from the study of 4 turns.
 
@@ -165,7 +165,7 @@ Candidates, each from the trial named, least estimated area first:
 
 It is written to `designs/tia150.sized.toml`.
 
-Candidate 1 of round 1 is kept: 9,133 um2 drawn, 9,133 um2 estimated (+0.00 percent). The record that it replaces was 8,944 um2, so the area changes by +2.1 percent.
+Candidate 1 of round 1 is kept: 9,133 um2 drawn, 9,133 um2 estimated (+0.00 percent). The record that it replaces was 9,133 um2, so the area changes by +0.0 percent.
 
 Its fast-model figures against its extracted run, at every member and at sign-off's spiral corners (fast model / extracted (difference)):
 
@@ -269,7 +269,7 @@ The marker sets most of the block's area, so every micrometre that it adds aroun
 
 #### Candidate 1
 
-Area: 9,133 um2 estimated, 9,133 um2 drawn (+0.00 percent). Extracted and simulated in 82 s.
+Area: 9,133 um2 estimated, 9,133 um2 drawn (+0.00 percent). Extracted and simulated in 88 s.
 
 
 Candidate 1's worst differences:
@@ -291,7 +291,7 @@ Every member meets every row.
 
 #### Candidate 2
 
-Area: 9,139 um2 estimated, 9,139 um2 drawn (+0.00 percent). Extracted and simulated in 82 s.
+Area: 9,139 um2 estimated, 9,139 um2 drawn (+0.00 percent). Extracted and simulated in 87 s.
 
 
 Candidate 2's worst differences:
@@ -313,7 +313,7 @@ Every member meets every row.
 
 #### Candidate 3
 
-Area: 9,144 um2 estimated, 9,144 um2 drawn (+0.00 percent). Extracted and simulated in 81 s.
+Area: 9,144 um2 estimated, 9,144 um2 drawn (+0.00 percent). Extracted and simulated in 88 s.
 
 
 Candidate 3's worst differences:
@@ -335,7 +335,7 @@ Every member meets every row.
 
 #### Candidate 4
 
-Area: 9,149 um2 estimated, 9,149 um2 drawn (+0.00 percent). Extracted and simulated in 81 s.
+Area: 9,149 um2 estimated, 9,149 um2 drawn (+0.00 percent). Extracted and simulated in 88 s.
 
 
 Candidate 4's worst differences:
@@ -357,7 +357,7 @@ Every member meets every row.
 
 #### Candidate 5
 
-Area: 9,155 um2 estimated, 9,155 um2 drawn (+0.00 percent). Extracted and simulated in 76 s.
+Area: 9,155 um2 estimated, 9,155 um2 drawn (+0.00 percent). Extracted and simulated in 85 s.
 
 
 Candidate 5's worst differences:
@@ -379,14 +379,14 @@ Every member meets every row.
 
 ## Run
 
-Commit 7d27ecf+changes, 2026-12-26 11:26 UTC, `python -m cicala.optimise designs/tia150.toml --build build/size --workers 4 --doc doc/sizing.md --rooms designs/tia150.rooms.toml`. Tables build/tables, wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9). In the studies the fast spiral first takes the estimate of Magic's capacitance from the drawn TopMetal2 (designs/shunt_estimate.toml, 5.8 percent rms and 11.9 percent at worst on spirals held out of its fit), and a trial that then meets every constraint is solved again with Magic's reading of its drawn spiral. A descent starts from Magic's reading; within a level its trials take the estimate scaled to Magic's reading at the level's start, and the level's result is judged with Magic's own.
+Commit 188ee78+changes, 2026-12-26 12:11 UTC, `python -m cicala.optimise designs/tia150.toml --build build/size --workers 4 --doc doc/sizing.md --rooms designs/tia150.rooms.toml`. Tables build/tables, wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9). In the studies the fast spiral first takes the estimate of Magic's capacitance from the drawn TopMetal2 (designs/shunt_estimate.toml, 5.8 percent rms and 11.9 percent at worst on spirals held out of its fit), and a trial that then meets every constraint is solved again with Magic's reading of its drawn spiral. A descent starts from Magic's reading; within a level its trials take the estimate scaled to Magic's reading at the level's start, and the level's result is judged with Magic's own.
 
 | Step | Seconds |
 |---|---|
-| whole sizing | 638 |
-| round 1, studies | 84 |
-| round 1, descents | 326 |
-| round 1, candidates | 402 |
+| whole sizing | 784 |
+| round 1, studies | 100 |
+| round 1, descents | 412 |
+| round 1, candidates | 436 |
 
 ## Seed spread
 
@@ -402,5 +402,6 @@ Commit 7d27ecf+changes, 2026-12-26 11:26 UTC, `python -m cicala.optimise designs
 
 Not every seed kept a design, so the spread is not known.
 The budget of one whole sizing is 600 s on 4 cores; seeds 1, 2, 4 went over it.
+
 
 
