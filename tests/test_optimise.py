@@ -222,7 +222,6 @@ SHORT_TRIALS = 800
 SEED_SPREAD = 0.03
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:optimiser:seed_spread")
 def test_the_kept_area_does_not_hang_on_the_seed():
     areas = benchmark_areas((ROOT / "doc" / "sizing.md").read_text())
     assert len(areas) == 5, f"doc/sizing.md gives {len(areas)} seeds' kept areas, make benchmark runs five"

@@ -99,27 +99,30 @@ netgen and KLayout, and the kit under `PDK_ROOT` (ihp-sg13g2), are taken from th
 
 ## Status
 
-`signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record that `make size` wrote. DRC and LVS of `tia_core` and `tia` pass, and every
+`signoff run signoff/tia.toml` ends in SIGNOFF OPEN on the record that `make size` wrote: every
+check passes but one fault, the removal of the spiral's innermost turn, which no row catches and
+which stands in `signoff/pending`. DRC and LVS of `tia_core` and `tia` pass, and every
 row of the specification holds on the extracted netlist at tt, ss_hot, ff_cold, ss_hot_bcs and
 ff_hot, at the slow spiral (Greenhouse inductance) at ss_hot and at the fast spiral (Magic's
 capacitance) at ff_cold, at 1.14 V where the transimpedance and bandwidth are least and at
 1.26 V where the supply current is greatest, with 40 mismatch samples at tt, ss_hot, ff_cold, the
-slow spiral and both 1.14 V cases. The eight faults are caught. The block measures 16,030 um2
-(`doc/design.md`), against 45,206 um2 for the record that the single search had kept before the
-sizing ran in two stages. `make crossings` runs the corner set on the
-extracted netlist (`doc/crossings.md`) and `make cube` the fast model over the whole cube
-(`doc/cube.md`). The optimiser holds all 17 members of the corner set at each of the spiral's
-three readings, the room for mismatch that the last candidates' samples measured, and every
-point of the cube, with a fast model whose errors against extracted runs are in
-`doc/fastmodel.md`. It runs one study for each turn count and then a deterministic descent of
-d_out from each study's best trial (`doc/sizing.md`). `make benchmark` runs
-the whole sizing with five fixed seeds, and at 5917bc4 they kept 17,856, 13,967 and 19,770 um2
-while two kept no design (`doc/sizing.md`, Seed spread), so the least area still depends on the
-seed, a listed miss.
-Under this sizing's constraints `make size DESIGN=tia300` finds no feasible design, `make
-tradeoff` meets only 5 GHz for 150 fF, and the record's spiral resonates at 17.82 GHz, over the 3.5 times the
-bandwidth that the sizing holds but under the plan's 20 GHz budget; each is a listed miss
-(`doc/design.md`). The spiral is drawn without jogs, and the same generator draws nine corners of its
+slow spiral and both 1.14 V cases. Seven of the eight faults are caught. The block measures
+9,133 um2 (`doc/design.md`), against 16,030 um2 for the record before it. `make crossings` runs
+the corner set on the extracted netlist (`doc/crossings.md`) and `make cube` the fast model over
+the whole cube (`doc/cube.md`). The optimiser holds all 17 members of the corner set at each of
+the spiral's three readings, the room for mismatch that the last candidates' samples measured,
+and every point of the cube, with a fast model whose errors against extracted runs are in
+`doc/fastmodel.md`. It runs one study for each turn count, each starting from a hand design, and
+then a deterministic descent of d_out from each study's best trial (`doc/sizing.md`). The five
+fixed seeds of the benchmark's whole sizings (`scripts/benchmark_sizing.py`, the last step of
+`make benchmark`) all keep 9,044 um2 at 188ee78, since no study finds a feasible
+trial and every descent starts from its hand design (`doc/sizing.md`, Seed spread); that is what
+`make size` now keeps from the committed rooms for mismatch, which the record's own candidates
+measured, while the record was sized with the rooms of the round before. A whole sizing takes
+610 to 712 s on four cores, over the 600 s budget, a listed miss. `make size DESIGN=tia300` and
+`make tradeoff` have not been run with this search; before it they found no feasible design for
+300 fF and met only 5 GHz for 150 fF, each a listed miss (`doc/design.md`). The record's spiral
+resonates at 23.4 GHz with Magic's capacitance, over the plan's 20 GHz budget. The spiral is drawn without jogs, and the same generator draws nine corners of its
 range, which pass the kit's DRC and LVS in CI. The spiral model carries the current sheet for
 the square, hexagon and octagon and the general polygon, the skin and eddy loss in a fitted
 R-L ladder, and the substrate network for a spiral without a shield. The Greenhouse check compares

@@ -105,6 +105,15 @@ design, between 9,133 and 9,426 um2, each at 8 turns of 2 um and d_out from 70.5
 extraction, and the least of them, 9,133 um2, was kept. The whole sizing took 638 s on 4 workers
 besides the tables, over the plan's 10 minutes (`cicala:optimiser:sizing_budget`).
 
+The answer no longer hangs on the seed. The benchmark's whole sizings with five fixed seeds
+(`scripts/benchmark_sizing.py` at 188ee78, `doc/sizing.md`, Seed spread) all kept 9,044 um2,
+because no study of any seed found a feasible trial, so every descent started from the same hand
+design. The descent alone from the five fixed starts of `tests/cases/descent_starts.toml` (3 to 7
+turns, tracks of 2 to 4 um) ends within 3 percent of their least area in CI. The benchmark held
+the rooms for mismatch that the record's own candidates measured, while the record was sized with
+those of the round before, which is why it keeps 9,044 um2 and not the record's 9,133 um2. A
+`make size` on a fresh clone gives the benchmark's answer.
+
 The record replaces one of 16,030 um2 (a 7-turn spiral of 87 um, 3.2 um space), which the search
 had kept only because its 6-turn study started from the record before it. That block was also
 signed off on a spiral capacitance that the model had read wrongly. The model closes the gaps
@@ -520,38 +529,40 @@ stay listed as `cicala:optimiser:tradeoff_no_design` and `cicala:tia300:resize`.
 
 ## Status
 
-`signoff run signoff/tia.toml` ends in SIGNOFF PASS on the record of `doc/sizing.md`, drawn by
-a5a2867 (run in main on 2026-12-26): DRC and LVS pass for `tia_core` and `tia`, pex and every
-bench run on the extracted netlist, every row of spec holds, and the eight faults are caught.
+`signoff run signoff/tia.toml` ends in SIGNOFF OPEN on the record of `doc/sizing.md`, drawn at
+188ee78 (run in main on 2026-12-26): DRC and LVS pass for `tia_core` and `tia`, pex and every
+bench run on the extracted netlist, every row of spec holds, and seven of the eight faults are
+caught. The removal of the innermost spiral turn is not caught (Faults) and is the one item on
+`signoff/pending` that the run fails.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs | ff_hot | ss_hot, slow spiral | ff_cold, fast spiral |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance (dBOhm) | at least 54 | 58.19 | 57.67 | 58.51 | 55.65 | 57.29 | 57.67 | 58.51 |
-| bandwidth (GHz) | at least 5 | 6.91 | 6.13 | 7.43 | 7.54 | 7.45 | 5.96 | 7.43 |
-| peaking (dB) | at most 1.5 | 0.09 | 0.00 | 0.79 | 0.31 | 0.46 | 0.00 | 0.79 |
-| noise (uA rms) | at most 1.2 | 0.448 | 0.514 | 0.384 | 0.535 | 0.502 | 0.514 | 0.384 |
-| supply current (mA) | at most 10 | 7.06 | 6.21 | 7.94 | 7.07 | 8.62 | 6.21 | 7.94 |
-| area (um2) | at most 50,000 | 16,030 | | | | | | |
-| bandwidth, stretch (GHz) | at least 7 | 6.91 | 6.13 | 7.43 | 7.54 | 7.45 | 5.96 | 7.43 |
-| PSRR at 1 GHz (dB) | none | 2.58 | 2.62 | 2.54 | 2.46 | 2.58 | 2.65 | 2.54 |
-| group delay ripple (ps) | none | 21.6 | 19.0 | 36.2 | 26.7 | 30.5 | 20.2 | 36.2 |
+| transimpedance (dBOhm) | at least 54 | 58.19 | 57.59 | 58.55 | 55.50 | 57.10 | 57.59 | 58.55 |
+| bandwidth (GHz) | at least 5 | 7.37 | 6.46 | 8.01 | 8.13 | 8.07 | 6.28 | 8.01 |
+| peaking (dB) | at most 1.5 | 0.33 | 0.10 | 1.11 | 0.48 | 0.73 | 0.07 | 1.26 |
+| noise (uA rms) | at most 1.2 | 0.477 | 0.542 | 0.413 | 0.574 | 0.540 | 0.542 | 0.413 |
+| supply current (mA) | at most 10 | 7.52 | 6.71 | 8.32 | 7.55 | 9.06 | 6.71 | 8.32 |
+| area (um2) | at most 50,000 | 9,133 | | | | | | |
+| bandwidth, stretch (GHz) | at least 7 | 7.37 | 6.46 | 8.01 | 8.13 | 8.07 | 6.28 | 8.01 |
+| PSRR at 1 GHz (dB) | none | 3.53 | 3.52 | 3.53 | 3.42 | 3.58 | 3.55 | 3.52 |
+| group delay ripple (ps) | none | 21.4 | 8.3 | 33.6 | 24.5 | 28.2 | 7.3 | 35.8 |
 
-The fast spiral equals the model's own here, because Magic reads less shunt capacitance (63.8 fF)
-than the model (82.9 fF). The project's own rows at the ends of the supply hold: 54.98 dBOhm at
-ss_hot_bcs and 1.14 V, 5.98 GHz at ss_hot and 1.14 V, and 9.38 mA at ff_hot and 1.26 V. Over 40
-mismatch samples every row holds at every case:
+The fast spiral adds Magic's larger capacitance (53.2 fF against the model's 26.5 fF), which
+raises the peaking at ff_cold from 1.11 to 1.26 dB. The project's own rows at the ends of the
+supply hold: 54.87 dBOhm at ss_hot_bcs and 1.14 V, 6.31 GHz at ss_hot and 1.14 V, and 9.85 mA at
+ff_hot and 1.26 V. Over 40 mismatch samples every row holds at every case:
 
 | Case | Transimpedance (dBOhm) | Bandwidth (GHz) |
 |---|---|---|
-| tt | 57.85 to 58.60 (sigma 0.179 dB) | 6.71 to 7.05 (sigma 0.085 GHz) |
-| ss_hot | 57.33 to 58.10 | 5.77 to 6.35 |
-| ff_cold | 58.18 to 58.91 | 7.26 to 7.54 |
-| ss_hot, slow spiral | | 5.50 to 6.22 |
-| ss_hot, 1.14 V | | 5.54 to 6.23 |
-| ss_hot_bcs, 1.14 V | 54.64 to 55.39 | |
+| tt | 57.86 to 58.84 (sigma 0.233 dB) | 7.01 to 7.50 (sigma 0.129 GHz) |
+| ss_hot | 57.25 to 58.26 | 5.95 to 6.64 |
+| ff_cold | 58.24 to 59.18 | 7.71 to 8.12 |
+| ss_hot, slow spiral | | 5.73 to 6.48 |
+| ss_hot, 1.14 V | | 5.75 to 6.50 |
+| ss_hot_bcs, 1.14 V | 54.54 to 55.53 | |
 
-The least margins are the worst slow-spiral sample's bandwidth at ss_hot (0.50 GHz), the
-transimpedance's worst sample at ss_hot_bcs and 1.14 V (0.64 dB) and the supply current at
-1.26 V (0.62 mA). The PSRR at 1 GHz is about 2.6 dB, and the specification sets no limit on it.
-The block misses only the stretch bandwidth of 7 GHz, which gates nothing. The own items that
-are not built yet, and the listed misses, stand in `signoff/pending`.
+The least margins are the transimpedance's worst sample at ss_hot_bcs and 1.14 V (0.54 dB), the
+supply current at 1.26 V (0.15 mA) and the worst slow-spiral sample's bandwidth at ss_hot
+(0.73 GHz). The PSRR at 1 GHz is about 3.5 dB, and the specification sets no limit on it. The
+block misses only the stretch bandwidth of 7 GHz at the slow corners, which gates nothing. The
+own items that are not built yet, and the listed misses, stand in `signoff/pending`.

@@ -390,18 +390,15 @@ Commit 188ee78+changes, 2026-12-26 12:11 UTC, `python -m cicala.optimise designs
 
 ## Seed spread
 
-`make benchmark` ran the whole sizing of `designs/tia150.toml` once for each of 5 fixed seeds on 4 cores (cores 0, 1, 2, 3), at commit 5917bc4, 2026-12-26 07:05 UTC. The tables were built once, in 150 s, and each sizing read them. A seed that kept no design shows the sizing's last words.
+`make benchmark` ran the whole sizing of `designs/tia150.toml` once for each of 5 fixed seeds on 4 cores (cores 0, 1, 2, 3), at commit 188ee78, 2026-12-26 11:45 UTC. The tables were built once, in 111 s, and each sizing read them. A seed that kept no design shows the sizing's last words.
 
 | Seed | Kept area (um2) | Sizing (s) | Sizing and tables (s) |
 |---|---|---|---|
-| 20261225 | none (size: round 1: no trial of 7035 met every constraint and the cube in the fast model; ac.zt_db was missed most often (6148 trials); nothing written) | 166 | 316 |
-| 1 | 17,856 | 526 | 676 |
-| 2 | 13,967 | 579 | 729 |
-| 3 | none (size: round 1: no trial of 6995 met every constraint and the cube in the fast model; ac.zt_db was missed most often (6127 trials); nothing written) | 219 | 370 |
-| 4 | 19,770 | 642 | 793 |
+| 20261225 | 9,044 | 610 | 721 |
+| 1 | 9,044 | 643 | 754 |
+| 2 | 9,044 | 640 | 751 |
+| 3 | 9,044 | 712 | 823 |
+| 4 | 9,044 | 626 | 737 |
 
-Not every seed kept a design, so the spread is not known.
-The budget of one whole sizing is 600 s on 4 cores; seeds 1, 2, 4 went over it.
-
-
-
+The greatest kept area is 0.0 percent over the least, within the 3 percent that the sizing must hold.
+The budget of one whole sizing is 600 s on 4 cores; seeds 20261225, 1, 2, 3, 4 went over it.
