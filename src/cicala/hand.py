@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from cicala import gmid
+from cicala import descent, gmid
 
 TYPICAL = "tt"
 DEVICE = "sg13_lv_nmos"
@@ -39,9 +39,8 @@ class Hand:
     steps: list  # what each step chose, for the report
 
 
-def _grid(value, low, high, step):
-    value = min(high, max(low, value))
-    return round(low + round((value - low) / step) * step, 6)
+def _grid(value, low, high, step=None):
+    return descent.Axis("", low, high, step).snap(value)
 
 
 def _held(evaluator, figure):
@@ -93,7 +92,7 @@ def core(evaluator, table):
     sizes = {}
     for prefix, width in (("m1", width_m), ("m3", width3_m)):
         sizes.update({f"{prefix}_finger_width_um": FINGER_WIDTH_UM,
-                      f"{prefix}_fingers": int(_grid(width * 1e6 / FINGER_WIDTH_UM, *ranges[f"{prefix}_fingers"], 1)),
+                      f"{prefix}_fingers": _grid(width * 1e6 / FINGER_WIDTH_UM, *ranges[f"{prefix}_fingers"]),
                       f"{prefix}_length_um": LENGTH_UM})
     for prefix, ohms in (("rl", load), ("rf", feedback), ("rd", drain_load)):
         sizes[f"{prefix}_ohms"] = _grid(ohms, *ranges[f"{prefix}_ohms"], grid["ohms"])
