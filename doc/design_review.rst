@@ -488,3 +488,75 @@ changed plan by one fresh reviewer who had only the requirements and the plan. N
        section 10).
      - Not built yet (issue 25). The planned test is an import check over ``src/cicala``
        that finds no cycle and no import of a later package.
+
+The spiral's inductance in band
+-------------------------------
+
+L1 was found by holding the signed-off block (main at c9cc725) at ff_cold with the spiral's reactance
+at its own readings. The changed plan (sections 1.4, 2.3, 2.4 and 5: a ladder that holds the current
+sheet, the metals' temperature coefficients, the inductance bench and the fast spiral at the current
+sheet) then went to one fresh reviewer, who had only the requirements and the changed plan and
+worked the record's spiral and a linear stand-in of the post-stage in ngspice. I1 to I6 are its
+findings. No limit moved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - The ladder gave 1.90 nH at 5 GHz against the current sheet's 2.148 nH, so the drawn spiral
+       peaked 2.10 dB at ff_cold, not 1.11 dB.
+     - The ladder holds the current sheet, and the block was re-sized.
+     - The two inductance rows of ``signoff run``.
+   * - I1
+     - high
+     - The worst peaking that the readings allow, ff at -40 C and 1.26 V with Magic's capacitance and
+       the current sheet flat, was held by no row. The fast model put the earlier record at 3.40 dB
+       there, 0.55 dB over the case that was held, against a guard of 0.3 dB.
+     - The peaking rows hold ff_cold and ff_cold_fast_spiral at 1.2 V and 1.26 V. The fast model's
+       fast spiral takes the current sheet flat across the band, and the peaking's margin is the
+       fast model's measured 0.12 dB. A first re-sizing without these peaked 1.54 dB there.
+     - ``signoff run`` with the two peaking rows at four cases each; ``make cube``.
+   * - I2
+     - medium
+     - Every reading takes the metals at their typical sheet resistance and width. At the
+       specification's minima and maxima (TopMetal2 7.5 to 14.5 mOhm, a width delta of -0.34 to
+       +0.14 um) the stand-in peaked 1.50 dB at ff_cold where it peaked 1.36 dB, and lost 2.7 percent
+       of bandwidth at ss_hot.
+     - None here. No corner of the block moves the metals.
+     - Listed as ``cicala:model:resistance:metal_spread``.
+   * - I3
+     - medium
+     - Eq. 4 was called a reading of the resistance but gated no row, and at 85 C it gives 19.0 Ohm
+       at 5 GHz against the ladder's 9.5 Ohm. In the stand-in the bandwidth at ss_hot fell 2.8 percent
+       with it. A two-dimensional solve of the current in the 2 um x 3 um track gave 1.14 times the
+       DC resistance at 5 GHz, where eq. 4 gives 2.57 times.
+     - The bench holds the bandwidth with eq. 4 and the Greenhouse sum at ss_hot at 1.2 V and
+       1.14 V, and 40 mismatch samples at 1.14 V. The ladder stays under eq. 4 in band, a listed miss.
+     - ``bandwidth_greenhouse_eq4_resistance`` and its mismatch row; ``cicala:tests:loss:ladder_resistance``.
+   * - I4
+     - low
+     - Least loss is not always worst for peaking. In the stand-in eq. 4's resistance peaked more
+       than the ladder's at ff_cold with the Greenhouse sum (1.192 against 1.169 dB).
+     - The bench holds the peaking with eq. 4's resistance as well.
+     - ``peaking_sheet_eq4_resistance`` at the four peaking cases.
+   * - I5
+     - low
+     - Proximity between turns takes away more inductance than the track's internal inductance at
+       high frequency (0.112 against 0.050 nH/mm by 100 GHz in the reviewer's solve). In band the
+       effect is small, 0.85 Ohm of rise at 5 GHz against the ladder's 0.70 Ohm.
+     - None. The rows hold the current sheet flat, which covers a smaller L, and eq. 4, which covers
+       a larger R.
+     - The inductance bench's rows.
+   * - I6
+     - low
+     - The bench left out the underpass's 0.4 fF across the spiral, which moved the peaking by
+       0.011 dB in the stand-in.
+     - The reading's impedance takes Cs across it.
+     - ``tests/test_inductance_bench.py::test_the_figures_of_a_run_against_a_hand_calculation``.

@@ -78,13 +78,15 @@ def test_result_with_an_error_is_never_a_pass():
 
 
 # slow: draws, extracts and simulates the first-cut record at every member and 40 mismatch samples at
-# ss_hot, about a minute, against the crossings of its signed-off block (doc/crossings.md at be9f620)
+# ss_hot, about a minute, against make schematics pex and signoff sim of the same record in a clone of
+# 37b4241 with the spiral model that holds the current sheet in band (53.362 dBOhm at ss_hot_bcs, 7.1175 GHz
+# at tt)
 def test_first_cut_record_against_its_signed_off_build(tmp_path):
     result = check(ROOT / "tests" / "cases" / "first_cut.sized.toml", tmp_path / "first_cut", cases=("ss_hot",))
     assert result.error is None
     assert sorted(result.figures) == sorted([member.name for member in load_corner_set()] + list(SPIRAL_CASES))
-    assert result.figures["ss_hot_bcs"]["ac.zt_db"] == pytest.approx(53.32, rel=0.005)
-    assert result.figures["tt"]["ac.bw_ghz"] == pytest.approx(6.796, rel=0.005)
+    assert result.figures["ss_hot_bcs"]["ac.zt_db"] == pytest.approx(53.362, rel=0.005)
+    assert result.figures["tt"]["ac.bw_ghz"] == pytest.approx(7.1175, rel=0.005)
     assert result.drawn_area_um2 > 0
     # the nominal line of the mismatch run is the same run as the corner's own
     drop = result.mismatch["ss_hot"]["ac.bw_ghz"]

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FIGURES = Path(__file__).resolve().parent / "cases" / "extracted_figures.csv"
 
 # what signoff sim printed for op at ss_hot in the run that wrote extracted_figures.csv
-PRINTED_OP_SS_HOT = "op ss_hot: idd_ma=6.707, m3_headroom_v=0.75305"
+PRINTED_OP_SS_HOT = "op ss_hot: idd_ma=6.7771, m3_headroom_v=0.64498"
 
 
 @pytest.fixture(scope="module")
@@ -48,8 +48,11 @@ def test_each_crossing_once_and_no_specification_corner_twice(members):
 def test_configuration_keeps_the_sign_off_cells_and_benches(members):
     written = tomllib.loads(configuration(members)[0])
     original = tomllib.loads((ROOT / CONFIG).read_text())
-    for key in ("spice", "cell", "bench"):
+    for key in ("spice", "cell"):
         assert written[key] == original[key]
+    # the decks, without the command benches, which read the sign-off build's own layout
+    assert written["bench"] == [bench for bench in original["bench"] if "deck" in bench]
+    assert [bench["name"] for bench in original["bench"] if "deck" not in bench] == ["inductance"]
     assert "fault" not in written and "rebuilt" not in written
 
 
@@ -91,7 +94,7 @@ def test_worst_is_least_under_a_min_and_greatest_under_a_max():
 # printed lines and files
 
 def test_printed_line_is_read():
-    assert parse_printed(PRINTED_OP_SS_HOT, "op", "ss_hot") == {"op.idd_ma": "6.707", "op.m3_headroom_v": "0.75305"}
+    assert parse_printed(PRINTED_OP_SS_HOT, "op", "ss_hot") == {"op.idd_ma": "6.7771", "op.m3_headroom_v": "0.64498"}
 
 
 def test_missing_figure_is_an_error():

@@ -103,6 +103,14 @@ def test_worst_pick_refuses_nan_and_unknown_sense():
 
 # The design through the tables
 
+def spiral_dc_by_hand(circuit):
+    """The spiral's track and underpass at each member's temperature, by their coefficients, and the vias."""
+    loss = circuit.spiral.model.loss
+    rise = np.array([corner.temp_c for corner in circuit.corners]) - 27
+    return loss.track_dc_ohm * (1 + loss.metal_tc * rise) + loss.underpass_ohm * (1 + loss.underpass_tc * rise) + \
+        loss.fixed_ohm - loss.underpass_ohm
+
+
 def test_midband_transimpedance_by_hand(solved):
     circuit, figures, state = solved
     design = circuit.design
@@ -113,7 +121,7 @@ def test_midband_transimpedance_by_hand(solved):
 
     # core: vx / i = (1 - gm1 RF) / (1/RL + gds1 + gm1); post-stage: gm3 over gds3 and RD plus the spiral
     core = (1 - m1["gm"] * rf) / (1 / rl + m1["gds"] + m1["gm"])
-    post = m3["gm"] / (m3["gds"] + 1 / (rd + circuit.spiral.dc_ohm))
+    post = m3["gm"] / (m3["gds"] + 1 / (rd + spiral_dc_by_hand(circuit)))
     hand = 20 * np.log10(np.abs(core) * post)
     for index, name in enumerate(names):
         print(f"{name}: fast model {figures['zt_db'][index]:.3f} dBOhm, hand {hand[index]:.3f} dBOhm")
@@ -124,7 +132,7 @@ def test_supply_current_is_the_sum_of_both_branches(solved):
     circuit, figures, state = solved
     vdd = np.array([corner.vdd for corner in circuit.corners])
     core = (vdd - state.vx) / circuit.resistors["RL"][0]
-    post = (vdd - state.vout) / (circuit.resistors["RD"][0] + circuit.spiral.dc_ohm)
+    post = (vdd - state.vout) / (circuit.resistors["RD"][0] + spiral_dc_by_hand(circuit))
     assert figures["idd_ma"] == pytest.approx((core + post) * 1e3, rel=1e-9)
 
 

@@ -17,10 +17,10 @@ LISTED = fastmodel_range.read_list(DESIGNS)
 
 # designs outside a target, listed on signoff/pending as cicala:tests:fastmodel:DESIGN
 MISSES = {
-    "range02": "Zt +1.21 dB at tt and +1.83 dB at ff_cold, with M3 in triode",
-    "range03": "Zt +1.13, +0.39 and +1.50 dB at tt, ss_hot and ff_cold, with M3 in triode",
-    "range21": "BW -13.5 percent at tt and -6.3 percent at ss_hot, on a response that falls 0.4 dB per GHz at -3 dB",
-    "range22": "Zt +1.60, +1.25 and +1.60 dB at tt, ss_hot and ff_cold, with M3 in triode",
+    "range02": "Zt +1.15 dB at tt and +1.77 dB at ff_cold, with M3 in triode",
+    "range03": "Zt +1.11, +0.39 and +1.49 dB at tt, ss_hot and ff_cold, with M3 in triode",
+    "range21": "BW -6.1 percent at tt and -7.6 percent at ss_hot, on a response that falls 0.67 and 0.90 dB per GHz at -3 dB",
+    "range22": "Zt +1.60, +1.26 and +1.61 dB at tt, ss_hot and ff_cold, with M3 in triode",
 }
 
 
@@ -146,7 +146,8 @@ def test_supply_current_by_hand(solved, tables):
 
     # M1's gate sits at its drain through RF, which carries no DC
     vx = _falling_root(lambda v: (1.2 - v) / ohms["RL"] - current(m1, v, v), 0.1, 1.2)
-    load = ohms["RD"] + circuit.spiral.dc_ohm
+    # the spiral at 27 C, its DC resistance of the kit's sheet resistances
+    load = ohms["RD"] + circuit.spiral.model.loss.dc_ohm
     vout = _falling_root(lambda v: (1.2 - v) / load - current(m3, v, vx), 0.1, 1.2)
     hand = ((1.2 - vx) / ohms["RL"] + (1.2 - vout) / load) * 1e3
     print(f"range13 tt: X {vx:.4f} V, OUT {vout:.4f} V, IDD {hand:.3f} mA by hand, {figures['idd_ma'][0]:.3f} mA fast")

@@ -32,15 +32,21 @@ def test_the_hand_core_draws_the_current_and_sits_at_the_gate_voltage_it_chose(e
     assert float(state.vx[typical]) == pytest.approx(vgs, abs=0.04)
 
 
-def test_the_hand_spiral_is_the_least_that_reaches_the_bandwidth(evaluator):
-    made = hand.design(evaluator, 6)
+@pytest.mark.parametrize("turns", [6, 8])
+def test_the_hand_spiral_is_the_least_that_reaches_the_bandwidth(evaluator, turns):
+    made = hand.design(evaluator, turns)
     typical = evaluator.names.index("tt")
     held = evaluator.member_bounds["ac.bw_ghz"][typical]
     assert "the most that it reaches" not in made.steps[-1]
     assert evaluator(made.sizes).figures["bw_ghz"][typical] >= held
     step = evaluator.inputs.steps["spiral_outer_um"]
-    smaller = dict(made.sizes, spiral_outer_um=made.sizes["spiral_outer_um"] - 4 * step)
-    found = evaluator(smaller)
+    least = evaluator.inputs.ranges["spiral_outer_um"][0]
+    smaller = made.sizes["spiral_outer_um"] - 4 * step
+    # at the range's least d_out no smaller spiral is searched
+    if smaller < least:
+        assert made.sizes["spiral_outer_um"] == least
+        return
+    found = evaluator(dict(made.sizes, spiral_outer_um=smaller))
     assert found.error is not None or found.figures["bw_ghz"][typical] < held
 
 

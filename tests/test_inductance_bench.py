@@ -13,9 +13,9 @@ PHOTODIODE, PK = 150e-15, 50e-15
 LOAD = 100e-15
 
 
-def header(spiral_l=0):
-    return "\n".join(["* gm_spiral", ".temp 27", ".param vdd=1.2", f".param spiral_l={spiral_l}",
-                      f'.include "{CASES / "gm_spiral_model.spice"}"']) + "\n"
+def header(spiral_l=0, model="gm_spiral_model.spice", temp=27):
+    return "\n".join(["* gm_spiral", f".temp {temp}", ".param vdd=1.2", f".param spiral_l={spiral_l}",
+                      f'.include "{CASES / model}"']) + "\n"
 
 
 def hand_zt(frequency, spiral):
@@ -144,7 +144,7 @@ def test_no_current_through_the_spiral_fails():
 
 
 def test_the_bench_needs_signoff_s_files(monkeypatch, capsys):
-    for key in ("HEADER", "NETLIST", "DIR"):
+    for key in ("HEADER", "NETLIST", "DIR", "TEMP"):
         monkeypatch.delenv(f"SIGNOFF_{key}", raising=False)
     assert bench.main([]) == 1
     assert "not set" in capsys.readouterr().err
@@ -152,7 +152,7 @@ def test_the_bench_needs_signoff_s_files(monkeypatch, capsys):
 
 def test_the_readings_of_a_missing_layout_fail(tmp_path):
     with pytest.raises(bench.InductanceBenchError, match="no such file"):
-        bench.readings_h(tmp_path / "none.gds")
+        bench.readings(tmp_path / "none.gds")
 
 
 def test_the_readings_are_the_model_s_own(tia_gds):
@@ -162,10 +162,41 @@ def test_the_readings_are_the_model_s_own(tia_gds):
 
     import klayout.db as db
 
-    readings = bench.readings_h(tia_gds)
+    # the spiral cell alone, as make views writes it beside tia
+    readings = bench.readings(tia_gds.parent / "spiral.gds")
     kit = load_kit()
     layout = db.Layout()
     layout.read(str(tia_gds))
     assert readings["sheet"] == load_spiral(tia_gds, kit).inductance_h
     assert readings["greenhouse"] == total_h(read_cell(layout.cell("spiral"), kit).winding)
     assert 0.9 < readings["greenhouse"] / readings["sheet"] < 1.0
+    assert readings["loss"] == load_spiral(tia_gds, kit).loss
+    assert readings["series_f"] == load_spiral(tia_gds, kit).series_f
+
+
+def test_the_figures_of_a_run_against_a_hand_calculation(tmp_path):
+    from cicala.spiral import Loss
+
+    # eq. 4 of a 100 um track of 2 um at 11 mOhm and 3 um, 1 Ohm of underpass at 3700 ppm/K, at 85 C
+    loss = Loss(track_um=100.0, width_um=2.0, sheet_ohm=0.011, thickness_um=3.0, fixed_ohm=1.0, turns=2,
+                average_um=50.0, fill=0.5, substrate_ohm_cm=50.0, insulation_um=11.63, underpass_ohm=1.0,
+                metal_tc=3.8e-3, underpass_tc=3.7e-3)
+    drawn = {"sheet": 2.5e-9, "greenhouse": 2.2e-9, "loss": loss, "series_f": 10e-15}
+    figures = bench.measure(header(model="gm_spiral_model_cs.spice", temp=85), NETLIST, tmp_path, drawn, 85.0)
+
+    frequency = bench.read_response(tmp_path / "photodiode" / "response.txt")[0]
+    omega = 2 * np.pi * frequency
+
+    def spiral(resistance, henry):
+        return 1 / (1 / (resistance + 1j * omega * henry) + 1j * omega * 10e-15)
+
+    eq4 = loss.ohms_at(frequency, 85.0)
+    for name, henry in (("sheet", 2.5e-9), ("greenhouse", 2.2e-9)):
+        for suffix, resistance in (("", 20.0), ("_eq4", eq4)):
+            level = 20 * np.log10(abs(hand_zt(frequency, spiral(resistance, henry))))
+            assert figures[f"peaking_{name}{suffix}_db"] == pytest.approx(bench.peaking_db(level), abs=1e-3)
+            assert figures[f"zt_{name}{suffix}_db"] == pytest.approx(level[0], abs=1e-4)
+    assert figures["model_l_5g_nh"] == pytest.approx(2.0, rel=1e-5)
+    assert figures["model_r_5g_ohm"] == pytest.approx(20.0, rel=1e-5)
+    assert figures["eq4_r_5g_ohm"] == pytest.approx(float(loss.ohms_at(5e9, 85.0)), rel=1e-3)
+    assert figures["peaking_sheet_db"] > figures["peaking_greenhouse_db"]

@@ -4,8 +4,8 @@ import pytest
 
 import pypdf
 
-from cicala.kit import (ITF, PROCESS_SPEC, KitError, kit_root, load_kit, parse_substrate, read_itf, read_layers,
-                        read_rppd, read_rppd_model, read_substrate, stack)
+from cicala.kit import (ITF, PROCESS_SPEC, KitError, kit_root, load_kit, parse_metal_tc, parse_substrate, read_itf,
+                        read_layers, read_metal_tc, read_rppd, read_rppd_model, read_substrate, stack)
 
 
 @pytest.fixture(scope="module")
@@ -269,3 +269,41 @@ def test_substrate_bad_text(text, words):
 def test_substrate_good_text():
     substrate = parse_substrate(f"{GOOD_RSBLK}\n{GOOD_SILICON}", "spec.pdf")
     assert (substrate.target_ohm_cm, substrate.permittivity) == (50.0, 11.9)
+
+
+# Temperature coefficients of the metals
+
+def test_metal_temperature_coefficients(kit):
+    # Process specification, section 2.13: TC1RSMET1 3400, TC1RSMET2 to 5 3500, TC1RSTM1 3700, TC1RSTM2 3800 ppm/K
+    assert kit.metal_tc("TopMetal2") == pytest.approx(3.8e-3, rel=1e-12)
+    assert kit.metal_tc("TopMetal1") == pytest.approx(3.7e-3, rel=1e-12)
+    assert kit.metal_tc("Metal1") == pytest.approx(3.4e-3, rel=1e-12)
+    assert kit.metal_tc("Metal5") == pytest.approx(3.5e-3, rel=1e-12)
+    with pytest.raises(KitError, match="no temperature coefficient of GatPoly"):
+        kit.metal_tc("GatPoly")
+
+
+GOOD_TC = "\n".join(f"TC1RS{key} ppm/K {value} A.af" for key, value in
+                    (("MET1", 3400), ("MET2", 3500), ("MET3", 3500), ("MET4", 3500), ("MET5", 3500), ("TM1", 3700),
+                     ("TM2", 3800)))
+
+
+def test_metal_temperature_coefficients_by_text():
+    assert parse_metal_tc(GOOD_TC, "spec.pdf")["TopMetal2"] == pytest.approx(3.8e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, words", [
+    (GOOD_TC.replace("TC1RSTM2 ppm/K 3800", "TC1RSTM2 ppm/K 38OO"), "TC1RSTM2 = 38OO is not a number"),
+    (GOOD_TC.replace("TC1RSTM2 ppm/K 3800 A.af", ""), "no temperature coefficient of TopMetal2"),
+    (GOOD_TC + "\nTC1RSTM1 ppm/K 3600", "two lines of TC1RSTM1"),
+    ("", "no temperature coefficient of Metal1, Metal2"),
+])
+def test_metal_temperature_coefficients_bad_text(text, words):
+    with pytest.raises(KitError, match="^spec.pdf: ") as caught:
+        parse_metal_tc(text, "spec.pdf")
+    assert words in str(caught.value)
+
+
+def test_metal_temperature_coefficients_missing_file(tmp_path):
+    with pytest.raises(KitError, match="absent.pdf: no such file"):
+        read_metal_tc(tmp_path / "absent.pdf")

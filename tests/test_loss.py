@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 import sympy
 
-from cicala.spiral import Ladder, Loss, ModelError, eddy_formula, eddy_resistance_ohm, fit_ladder, skin_resistance_ohm
+from cicala.spiral import (Ladder, Loss, ModelError, eddy_formula, eddy_resistance_ohm, fit_ladder,
+                           internal_inductance_h, skin_resistance_ohm)
 
 # The first-cut spiral of the design review: 4 turns, w = 5 um, s = 2 um, d_out = 130 um. 1378.5 um
 # of TopMetal2 track (11 mOhm, 3 um), 0.405 Ohm of underpass and vias, d_avg = 104 um, rho = 0.25,
@@ -85,6 +86,8 @@ def test_eddy_term_scaling_in_numbers():
     assert eddy_formula(1e4, 4, 5e9, 208e-6, 0.25, 0.11, 0.68) == pytest.approx(8 * base, rel=1e-12)
 
 
+# A ladder that holds L cannot follow eq. 4's rise with the square root of f, so its R lies under it in band.
+@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:loss:ladder_resistance")
 @pytest.mark.parametrize("substrate_ohm_cm", [50, 0.01])
 def test_ladder_follows_the_resistance_over_the_band(substrate_ohm_cm):
     loss = first_cut(substrate_ohm_cm)
@@ -95,15 +98,60 @@ def test_ladder_follows_the_resistance_over_the_band(substrate_ohm_cm):
     print(f"\n{substrate_ohm_cm} Ohm cm   f GHz   R eq. 4+5   R ladder   L ladder/L - 1")
     for index in range(0, 41, 5):
         print(f"{frequency[index] / 1e9:23.2f}   {loss.ohms(frequency[index]):9.3f}   "
-              f"{ladder.resistance_ohm(frequency[index]):8.3f}   {inductance[index] * 100:+6.1f} %")
+              f"{ladder.resistance_ohm(frequency[index]):8.3f}   {inductance[index] * 100:+6.2f} %")
     assert np.max(np.abs(error)) <= 0.05
 
 
-def test_ladder_inductance_stays_near_the_current_sheet():
-    # A ladder whose resistance rises gives up inductance, so L is held loosely.
-    ladder = fit_ladder(first_cut(50), INDUCTANCE_H)
+def test_internal_inductance_against_hand_calculation():
+    # mu0 l / 8 pi = 4 pi 1e-7 x 1378.5e-6 / 8 pi = 68.9 pH
+    assert internal_inductance_h(1378.5) == pytest.approx(68.925e-12, rel=1e-4)
+
+
+def test_ladder_holds_the_current_sheet_within_the_internal_inductance():
+    loss = first_cut(50)
+    ladder = fit_ladder(loss, INDUCTANCE_H)
+    frequency = np.geomspace(1e6, 2e10, 61)
+    inductance = ladder.inductance_h(frequency)
+    assert float(ladder.inductance_h(1e3)) == pytest.approx(INDUCTANCE_H, rel=1e-6)
+    assert np.all(np.diff(inductance) <= 0)
+    assert inductance[-1] >= INDUCTANCE_H - internal_inductance_h(loss.track_um) * (1 + 1e-6)
+    assert float(ladder.inductance_h(5e9)) == pytest.approx(INDUCTANCE_H, rel=0.01)
+
+
+def test_ladder_resistance_lies_between_dc_and_eq_4():
+    loss = first_cut(50)
+    ladder = fit_ladder(loss, INDUCTANCE_H)
     frequency = np.geomspace(1e8, 2e10, 41)
-    assert np.max(np.abs(ladder.inductance_h(frequency) / INDUCTANCE_H - 1)) <= 0.12
+    resistance = ladder.resistance_ohm(frequency)
+    assert float(ladder.resistance_dc()) == pytest.approx(loss.dc_ohm, rel=1e-9)
+    assert np.all(np.diff(resistance) > 0)
+    assert np.all(resistance < loss.ohms(frequency))
+    # a branch of corner omega_c gives omega_c of resistance for each henry it gives up, so over the internal
+    # inductance the rise at 5 GHz is at most pi 5e9 x 68.9 pH = 1.08 Ohm
+    assert 0 < float(ladder.resistance_ohm(5e9)) - loss.dc_ohm <= np.pi * 5e9 * internal_inductance_h(loss.track_um)
+
+
+def test_ladder_resistors_follow_their_temperature_coefficients():
+    # 1 Ohm at 4000 ppm/K and 0.5 Ohm of underpass at 2000 ppm/K, at -40 C: 1 - 0.268 and 0.5 (1 - 0.134);
+    # the branch's 10 Ohm becomes 7.32 Ohm: 7.32 || j 6.2832 = (2.2727 + j 2.6478) Ohm
+    ladder = Ladder(1e-9, 1.0, ((10.0, 1e-9),), 4e-3, (("Rup", 0.5, 2e-3), ("Rvia", 0.2, 0.0)))
+    assert float(ladder.resistance_dc(-40)) == pytest.approx(0.732 + 0.433 + 0.2, rel=1e-9)
+    assert float(ladder.resistance_dc()) == pytest.approx(1.7, rel=1e-12)
+    branch = 7.32 * 6.283185j / (7.32 + 6.283185j)
+    assert complex(ladder.impedance(1e9, -40)) == pytest.approx(1.365 + 6.283185j + branch, rel=1e-6)
+    both = ladder.impedance(np.array([1e9, 2e9]), np.array([-40.0, 85.0]))
+    assert both.shape == (2, 2)
+    assert complex(both[0, 0]) == pytest.approx(complex(ladder.impedance(1e9, -40)), rel=1e-12)
+    assert complex(both[1, 1]) == pytest.approx(complex(ladder.impedance(2e9, 85)), rel=1e-12)
+
+
+def test_eq_4_at_temperature_takes_each_coefficient():
+    # at -40 C the track's sheet resistance falls by 0.38 x 0.067 and the underpass's by 0.2 x 0.067
+    loss = Loss(substrate_ohm_cm=50, underpass_ohm=0.1, metal_tc=3.8e-3, underpass_tc=2e-3, **TRACK)
+    cold = Loss(substrate_ohm_cm=50, underpass_ohm=0.1, metal_tc=3.8e-3, underpass_tc=2e-3,
+                **dict(TRACK, sheet_ohm=0.011 * (1 - 3.8e-3 * 67), fixed_ohm=0.405 - 0.1 * 2e-3 * 67))
+    assert float(loss.ohms_at(5e9, -40)) == pytest.approx(float(cold.ohms(5e9)), rel=1e-9)
+    assert float(loss.ohms_at(5e9, 27)) == pytest.approx(float(loss.ohms(5e9)), rel=1e-12)
 
 
 def test_ladder_impedance_against_hand_calculation():

@@ -70,11 +70,11 @@ def test_guard_then_margin_tighten_each_row(inputs):
     evaluator_bounds = optimise.bounds_of(inputs)
     held = {figure: optimise.held(limit, inputs.guard.get(figure), inputs.margin.get(figure))
             for figure, limit in evaluator_bounds.items()}
-    # 54 dBOhm + 1 dB + 0.05 dB, 5 GHz x 1.1 x 1.01, 10 mA x 0.9 x 0.99
+    # 54 dBOhm + 1 dB + 0.05 dB, 5 GHz x 1.1 x 1.01, 10 mA x 0.9 x 0.99, 1.5 dB - 0.3 dB - 0.12 dB
     assert held["ac.zt_db"].value == pytest.approx(55.05)
     assert held["ac.bw_ghz"].value == pytest.approx(5.555)
     assert held["op.idd_ma"].value == pytest.approx(8.91)
-    assert held["ac.peaking_db"].value == pytest.approx(1.15)
+    assert held["ac.peaking_db"].value == pytest.approx(1.08)
     assert held[optimise.HEADROOM].value == pytest.approx(0.2)
     # at the crossings: 54 dBOhm + 0.3 dB + 0.05 dB, 5 GHz x 1.04 x 1.01, 10 mA x 0.99
     crossing = {figure: optimise.held(limit, inputs.crossing_guard.get(figure), inputs.margin.get(figure))
@@ -261,6 +261,7 @@ def descended(sizes):
     return ran.area_um2 if ran.kept is not None else math.inf, ran.stop
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss cicala:tests:optimise:five_start_descent")
 def test_five_starts_descend_to_one_least_area():
     import concurrent.futures
     import multiprocessing

@@ -129,28 +129,28 @@ def tia(tia_gds):
 
 def test_tia_by_hand(tia):
     # Boxes printed with klayout from Activ and pSD of tia (no NWell, PWell block, nSD block or DigiSub is
-    # drawn). The tie is the guard ring, Activ under pSD: its hole spans x -19.845 to -6.1 and y 29.76 to
-    # 45.08, and a tie strip (y 38.58 to 39.58) runs across it from the ring's left side to x -9.565. The two
-    # N+ areas are the transistors' Activ strips, 4 um high, one on each side of the tie strip, M1's 14 fingers
-    # below and M3's 18 above. Both start at x -19.245 and end left of -9.565, so the strip lies straight over
-    # or under every point of each.
-    # Lower area, x -19.245 to -11.805 and y 33.98 to 37.98: the farthest point is midway between the ring's
-    # bottom strip at 29.76 and the tie strip at 38.58, (38.58 - 29.76) / 2 = 4.41 um from both, at y 34.17
-    # inside the area. The left end is only 0.6 um from the ring's left side, but the right end is
-    # -6.1 + 11.805 = 5.705 um from the right side, and at that height every point from x -15.435 (4.41 um
-    # from the left side) to the right end lies 4.41 um from the nearest tie, so its figure is 4.41 um.
-    # Upper area, x -19.245 to -9.765 and y 40.48 to 44.48: the farthest point is midway between the strip's
-    # top at 39.58 and the ring at 45.08, at 5.5 / 2 = 2.75 um, which lies inside the area and away from both
-    # ends of it (the right end is 3.665 um from the ring), so its figure is 2.75 um. The finding is the
-    # larger, the lower area's 4.41 um.
+    # drawn). The tie is the guard ring, Activ under pSD: its hole spans x -19.095 to -6.1 and y 29.495 to
+    # 44.325, and a tie strip (y 37.825 to 38.825) runs across it from the ring's left side to x -9.325. The
+    # two N+ areas are the transistors' Activ strips, 4 um high, one on each side of the tie strip, M1's 15
+    # fingers below and M3's 17 above. Both start at x -18.495 and end left of -9.325, so the strip lies
+    # straight over or under every point of each.
+    # Lower area, x -18.495 to -10.545 and y 33.225 to 37.225: the farthest point is midway between the
+    # ring's bottom strip at 29.495 and the tie strip at 37.825, (37.825 - 29.495) / 2 = 4.165 um from both,
+    # at y 33.66 inside the area. The left end is only 0.6 um from the ring's left side, but the right end is
+    # -6.1 + 10.545 = 4.445 um from the right side, and at that height every point from x -14.93 (4.165 um
+    # from the left side) to the right end lies 4.165 um from the nearest tie, so its figure is 4.165 um.
+    # Upper area, x -18.495 to -9.525 and y 39.725 to 43.725: the farthest point is midway between the
+    # strip's top at 38.825 and the ring at 44.325, at 5.5 / 2 = 2.75 um, which lies inside the area and away
+    # from both ends of it (the right end is 3.425 um from the ring), so its figure is 2.75 um. The finding is
+    # the larger, the lower area's 4.165 um.
     lower, upper = distances(tia)
-    assert lower.box == pytest.approx((-19.245, 33.98, -11.805, 37.98))
-    assert lower.distance == pytest.approx(4.41, abs=0.005)
-    assert lower.where[1] == pytest.approx((29.76 + 38.58) / 2, abs=0.005)
-    assert upper.box == pytest.approx((-19.245, 40.48, -9.765, 44.48))
+    assert lower.box == pytest.approx((-18.495, 33.225, -10.545, 37.225))
+    assert lower.distance == pytest.approx(4.165, abs=0.005)
+    assert lower.where[1] == pytest.approx((29.495 + 37.825) / 2, abs=0.005)
+    assert upper.box == pytest.approx((-18.495, 39.725, -9.525, 43.725))
     assert upper.distance == pytest.approx(2.75, abs=0.005)
-    assert upper.where[1] == pytest.approx((39.58 + 45.08) / 2, abs=0.005)
+    assert upper.where[1] == pytest.approx((38.825 + 44.325) / 2, abs=0.005)
 
     finding = measure(tia)
-    assert finding.value == pytest.approx(4.41, abs=0.005)
+    assert finding.value == pytest.approx(4.165, abs=0.005)
     assert finding.holds

@@ -62,27 +62,27 @@ def test_footprint_and_coverage_against_a_hand_calculation(built):
     flat = Flat(built, "tia")
     marker = shield.marker_of(flat)
     area = shield.footprint(flat, marker).area() * 1e-6
-    # A regular octagon 70.5 um across flats: 2 (sqrt 2 - 1) d^2 = 4,117 um2. The outer edge of the winding,
+    # A regular octagon 71.5 um across flats: 2 (sqrt 2 - 1) d^2 = 4,235 um2. The outer edge of the winding,
     # printed with klayout from TopMetal2 of tia, steps in by an eighth of the pitch, (2 + 2) / 8 = 0.5 um, at
-    # every side. Its sides lie 37.25 (left), 36.75, 36.25 (top), 35.75, 35.25 (right), 34.75, 34.25 (bottom)
-    # and 33.75 um from the marker's centre (42.85, 42.85). An octagon on those sides holds sqrt 2 times the
-    # sum of the products of neighbouring distances less the sum of their squares, 4,171 um2. The left side
-    # starts at the bottom of the LA lead, 9.7 um below the centre, and under it the edge steps 4 um in to the
-    # second turn's left side (33.25 um) down to the lower diagonal, 14.48 um below the centre. That takes off
-    # a trapezoid of 4 x (0.78 + 4.78) / 2 = 11 um2, so the footprint is 4,159 um2, 1 percent over the regular
-    # octagon.
-    assert area == pytest.approx(2 * (math.sqrt(2) - 1) * 70.5 ** 2, rel=0.03)
+    # every side. Its sides lie 37.75 (left), 37.25, 36.75 (top), 36.25, 35.75 (right), 35.25, 34.75 (bottom)
+    # and 34.25 um from the marker's centre (43.35, 43.35). An octagon on those sides holds sqrt 2 times the
+    # sum of the products of neighbouring distances less the sum of their squares, 4,289 um2. The left side
+    # starts at the bottom of the LA lead, 10.48 um below the centre, and under it the edge steps 4 um in to
+    # the second turn's left side (33.75 um) down to the lower diagonal, 14.69 um below the centre. That takes
+    # off a trapezoid of 4 x (0.21 + 4.21) / 2 = 9 um2, so the footprint is 4,280 um2, 1 percent over the
+    # regular octagon.
+    assert area == pytest.approx(2 * (math.sqrt(2) - 1) * 71.5 ** 2, rel=0.03)
     # The closed shield leaves open a strip along each of the four half-diagonals, each as long as the
     # apothem of the diagonal side it meets, because the diagonal meets a 45 degree side square on:
-    # 36.75 + 35.75 + 34.75 + 33.75 = 141.0 um in all. Printed with klayout from Metal1 of the spiral cell,
+    # 37.25 + 36.25 + 35.25 + 34.25 = 143.0 um in all. Printed with klayout from Metal1 of the spiral cell,
     # the fingers sit on a 1.8 um pitch (1.0 um finger, 0.8 um slot) and stop 0.57 um short of the diagonal
-    # at their far corner (the outermost on the left, y 5.45 to 6.45, ends at x 4.88, and the diagonal
-    # y = x crosses its bottom edge at x 5.45). Each closed slot stops where the finger outside it does, so
+    # at their far corner (the outermost on the left, y 5.95 to 6.95, ends at x 5.38, and the diagonal
+    # y = x crosses its bottom edge at x 5.95). Each closed slot stops where the finger outside it does, so
     # the edge is a staircase of 1.8 um steps that lies a mean of 0.57 + 1.8 / 2 = 1.47 um from the diagonal
     # along the fingers. That is 1.47 x cos 45 = 1.04 um square to it on each quadrant's side, so the strip is
-    # 2.08 um wide and 141.0 x 2.08 = 293 um2 is left open of 4,159, or 93.0 percent covered.
+    # 2.08 um wide and 143.0 x 2.08 = 297 um2 is left open of 4,280, or 93.1 percent covered.
     coverage = findings(built)["coverage"].value
-    assert coverage == pytest.approx(93.0, abs=2.0)
+    assert coverage == pytest.approx(93.1, abs=2.0)
 
 
 # the two shield faults, on a copy of the layout
@@ -138,12 +138,11 @@ def test_one_finger_cut_from_vss_is_just_past_the_limit(built, tmp_path, kit):
     assert found["fingers"].value == 1 and not found["fingers"].holds
 
 
-# Around the marker (0 to 85.7 um square) and the core (x from -20.875), at least 1 um clear of every shape
-# of tia. The stubs land on the bottom and top strips of the core's guard ring in Metal1, y 28.76 to 29.76
-# and 45.08 to 46.08, where they meet its left side at x -20.845 to -19.845, and touch no other metal.
-RING = [(-23, 45.23, -22, 91), (-23, 90, 91, 91), (90, -6, 91, 91), (-23, -6, 91, -5), (-23, -6, -22, 29.61)]
-STUBS = [(-23, 45.23, -20.22, 45.93), (-23, 28.91, -20.22, 29.61)]
-
+# Around the marker (0 to 86.7 um square) and the core (x from -20.125), at least 1 um clear of every shape
+# of tia. The stubs land on the bottom and top strips of the core's guard ring in Metal1, y 28.495 to 29.495
+# and 44.325 to 45.325, where they meet its left side at x -20.095 to -19.095, and touch no other metal.
+RING = [(-23, 44.475, -22, 91), (-23, 90, 91, 91), (90, -6, 91, 91), (-23, -6, 91, -5), (-23, -6, -22, 29.345)]
+STUBS = [(-23, 44.475, -19.47, 45.175), (-23, 28.645, -19.47, 29.345)]
 
 def ringed(stubs):
     def change(metal, marker):
@@ -156,7 +155,7 @@ def ringed(stubs):
 
 
 def test_a_ring_closed_through_the_core_fails(built, tmp_path, kit):
-    # The left side is open between y 29.61 and 45.23, so the ring closes only through the guard ring's VSS
+    # The left side is open between y 29.345 and 44.475, so the ring closes only through the guard ring's VSS
     # strips, which join through its left side inside tia_core.
     found = findings(edited(built, tmp_path / "ring.gds", kit, ringed(STUBS)))
     assert found["loops"].value == 1 and not found["loops"].holds

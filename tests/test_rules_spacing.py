@@ -146,21 +146,19 @@ def test_metal1_space_on_tia_against_a_hand_measurement(tia, kit):
     flat = Flat(tia, "tia", kit=kit)
     metal1 = flat.region("Metal1")
 
-    # Merged Metal1 of tia printed with klayout, in um: the VSS rail (-19.845, 38.580; -9.565, 39.580) across
-    # the guard ring, 1.0 um high so wide, and above it the 0.3 um strip (-18.970, 39.950; -10.040, 40.250),
-    # which runs beside the rail for its whole length, 18.970 - 10.040 = 8.93 um. The space between them is
-    # 39.950 - 39.580 = 0.370 um. The next spaces beside wide Metal1 over a run above 1 um are two 0.67 um
-    # notches, each between the ring's left side (x -19.845) and a 0.16 um strap from x -19.175 that runs
-    # 4.6 um down from the rail or from the ring's top strip.
-    rail = db.Box(um(-19.845), um(38.580), um(-9.565), um(39.580))
-    strip = db.Box(um(-18.970), um(39.950), um(-10.040), um(40.250))
+    # Merged Metal1 of tia printed with klayout, in um: the VSS rail (-20.095, 37.825; -9.325, 38.825) across
+    # the guard ring, 1.0 um high so wide, and above it the 0.3 um strip (-18.220, 39.195; -9.800, 39.495),
+    # which runs beside the rail for its whole length, 18.220 - 9.800 = 8.42 um. The space between them is
+    # 39.195 - 38.825 = 0.370 um.
+    rail = db.Box(um(-20.095), um(37.825), um(-9.325), um(38.825))
+    strip = db.Box(um(-18.220), um(39.195), um(-9.800), um(39.495))
     assert (db.Region(rail) - metal1).is_empty(), "the rail has moved: measure it again"
     assert (db.Region(strip) ^ metal1.interacting(db.Region(strip))).is_empty(), "the strip has moved: measure it again"
-    hand = 39.950 - 39.580
+    hand = 39.195 - 38.825
 
     result = finding(tia, kit, "M1.e", layers=("Metal1",), required=("Metal1",))
     assert result.value == pytest.approx(hand, abs=0.01)
-    assert result.where == pytest.approx(((-18.970 - 10.040) / 2, (39.580 + 39.950) / 2), abs=0.001)
+    assert result.where == pytest.approx(((-18.220 - 9.800) / 2, (38.825 + 39.195) / 2), abs=0.001)
     assert result.holds
 
 

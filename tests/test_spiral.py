@@ -412,21 +412,21 @@ def test_a_track_whose_diagonal_comes_out_wide_needs_the_wide_space():
     assert spiral.SpiralGeometry(4, 5.0, 2.0, 150.0, "square").width_um == 5.0
 
 
-# what the marker adds around the record's spiral: 8 turns, w = s = 2 um, d_out = 70.5 um
+# what the marker adds around the record's spiral: 8 turns, w = s = 2 um, d_out = 71.5 um
 
 def test_overheads_of_the_record_against_a_hand_calculation():
     geometry = spiral.read_design(DESIGN)
     rows = {row.item: row for row in spiral.overheads(geometry)}
     plan = spiral._plan(geometry)
 
-    # The first side's outer flat lies (d_out + w + s) / 2 = 37.25 um from the centre, and the marker's
+    # The first side's outer flat lies (d_out + w + s) / 2 = 37.75 um from the centre, and the marker's
     # left edge a margin past it, so the lead spans exactly the margin.
-    margin = plan.marker / 2000 - 37.25
+    margin = plan.marker / 2000 - 37.75
     assert rows["LA lead, marker's left edge to the first side"].um == pytest.approx(margin, abs=1e-9)
     assert rows["TopMetal2 to the left edge"].um == pytest.approx(margin, abs=1e-9)
 
-    # Each side steps in by (w + s) / 8 = 0.5 um, so the top, right and bottom flats lie at 37.25 - 1.0 =
-    # 36.25, 37.25 - 2.0 = 35.25 and 37.25 - 3.0 = 34.25 um, all on the 5 nm grid with nothing to round. The
+    # Each side steps in by (w + s) / 8 = 0.5 um, so the top, right and bottom flats lie at 37.75 - 1.0 =
+    # 36.75, 37.75 - 2.0 = 35.75 and 37.75 - 3.0 = 34.75 um, all on the 5 nm grid with nothing to round. The
     # square marker leaves 1.0, 2.0 and 3.0 um more on those sides.
     for side, extra in (("top", 1.0), ("right", 2.0), ("bottom", 3.0)):
         assert rows[f"TopMetal2 to the {side} edge"].um == pytest.approx(margin + extra, abs=1e-9)

@@ -167,9 +167,8 @@ def test_slow_spiral_inductance_against_greenhouse(runs, model, tmp_path):
     layout.write(str(tmp_path / "spiral.gds"), options)
     greenhouse_nh = total_h(read_spiral(tmp_path / "spiral.gds", load_kit()).winding) * 1e9
 
-    # The ladder's L is not flat (3.67 nH at 10 MHz against 3.22 nH from the current sheet), since
-    # its fit weighs the resistance first. Below the branch corners every inductance of the ladder
-    # counts in full, so the slow spiral's ratio there is exactly the ratio of the two readings.
+    # Below the branch's corner every inductance of the ladder counts in full, so the slow spiral's ratio
+    # there is exactly the ratio of the two readings.
     ratio = runs["tt_slow_spiral"]["l_low_nh"] / runs["tt"]["l_low_nh"]
     print(f"slow over nominal at {LOW_HZ:g} Hz: {ratio:.4f}; Greenhouse {greenhouse_nh:.4f} nH over the current "
           f"sheet {model.inductance_h * 1e9:.4f} nH: {greenhouse_nh / (model.inductance_h * 1e9):.4f}")

@@ -9,7 +9,8 @@ DEFAULT = Path(__file__).resolve().parents[2] / "designs" / "corners.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
 KINDS = ("spec", "crossing")
-# the spiral's readings: cicala's model, the slow spiral (Greenhouse L) and the fast one (Magic's C)
+# the spiral's readings: cicala's model, the slow spiral (Greenhouse L) and the fast one (current-sheet L flat in
+# band, and Magic's C)
 SPIRALS = ("model", "slow", "fast")
 CUBE_KEYS = ("processes", "temperatures", "supplies", "passives")
 # the low-voltage devices' range, which the members are held to as well

@@ -133,6 +133,10 @@ def configuration(members, config=CONFIG, root=ROOT):
         if not own.get(key):
             raise CrossingsError(f"{config}: no [[{key}]] entries")
         for entry in own[key]:
+            # the project's command benches read the drawn layout of the configuration's own build, and the
+            # crossings and candidates run decks alone
+            if key == "bench" and "deck" not in entry:
+                continue
             lines += table_lines(f"[[{key}]]", entry)
     # the configuration's own corners, which crossings_of has held to the corner set, and the other crossings
     own_corners = {entry["name"]: entry for entry in own.get("corner", [])}

@@ -150,7 +150,7 @@ def report(cube, members, found, record, command, commit, date, seconds, names=N
              f"temperature, supply and passives (`ss_85C_1.14V_wcs`). The fast model of `{record}` was solved at "
              f"every point with each of the spiral's readings ({spirals}), "
              f"{len(members)} evaluations in all. The slow spiral takes the Greenhouse inductance and the fast one "
-             "Magic's larger shunt capacitance.",
+             "the current sheet's inductance flat across the band with Magic's larger shunt capacitance.",
              "",
              "These are fast-model figures with no guard band and no mismatch, not extracted runs. The corner set's "
              "crossings should sit where a row is worst. The last column names the member of the corner set at "

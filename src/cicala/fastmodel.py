@@ -106,24 +106,33 @@ class Spiral:
     """The spiral seen from PK with LA on VDD, which is AC ground."""
     model: object
 
-    @property
-    def dc_ohm(self):
-        return self.model.ladder.dc_ohm
+    def dc_ohm(self, temp_c):
+        """Resistance at DC, one value for each temperature."""
+        return self.model.ladder.resistance_dc(np.asarray(temp_c, float))
 
-    def admittance(self, frequency_hz, reading="model"):
-        """At cicala's model, the slow spiral (Greenhouse L) or the fast one (Magic's C), as the model file's
-        spiral_l and spiral_c select them."""
+    def admittance(self, frequency_hz, reading="model", temp_c=27.0):
+        """At cicala's model, the slow spiral or the fast one, with the metal at temp_c.
+
+        The model and the slow spiral are the subcircuit's ladder, whose inductances spiral_l = 1 scales to
+        the Greenhouse sum. The fast spiral has the current sheet flat across the band, where the ladder gives
+        up the track's internal inductance, with the ladder's resistance and Magic's capacitance.
+        """
         if reading not in SPIRALS:
             raise FastModelError(f"unknown spiral reading '{reading}'")
         omega = 2 * np.pi * frequency_hz
-        ladder = self.model.ladder_at(1 if reading == "slow" else 0)
-        shunt = self.model.shunt_f / 2 + (self.model.fast_extra_f / 2 if reading == "fast" else 0.0)
-        return 1 / ladder.impedance(frequency_hz) + 1j * omega * (self.model.series_f + shunt)
+        model = self.model
+        if reading == "fast":
+            series = model.ladder.resistance_ohm(frequency_hz, temp_c) + 1j * omega * model.inductance_h
+        else:
+            series = model.ladder_at(1 if reading == "slow" else 0).impedance(frequency_hz, temp_c)
+        shunt = model.shunt_f / 2 + (model.fast_extra_f / 2 if reading == "fast" else 0.0)
+        return 1 / series + 1j * omega * (model.series_f + shunt)
 
-    def admittances(self, frequency_hz, readings):
+    def admittances(self, frequency_hz, readings, temps_c):
         """One row a member, shape (members, frequencies)."""
-        rows = {reading: self.admittance(frequency_hz, reading) for reading in set(readings)}
-        return np.stack([rows[reading] for reading in readings])
+        rows = {(reading, temp): self.admittance(frequency_hz, reading, temp)
+                for reading, temp in set(zip(readings, temps_c))}
+        return np.stack([rows[key] for key in zip(readings, temps_c)])
 
 
 def spiral_of(design, kit, readings=False, magic_ratio=None, magic_estimate=None):
@@ -267,7 +276,7 @@ def bias(circuit):
     vdd = np.array([corner.vdd for corner in circuit.corners])
     m1, m3 = circuit.design.transistors["M1"], circuit.design.transistors["M3"]
     rl = circuit.resistors["RL"][0]
-    load = circuit.resistors["RD"][0] + circuit.spiral.dc_ohm
+    load = circuit.resistors["RD"][0] + circuit.spiral.dc_ohm([corner.temp_c for corner in circuit.corners])
     floor = np.full(len(names), max(circuit.m1.vds[0], circuit.m1.vgs[0]))
     top = np.minimum(vdd, min(circuit.m1.vds[-1], circuit.m1.vgs[-1]))
 
@@ -388,7 +397,8 @@ def network(circuit, state, frequency_hz):
         net.noise_current(drain, None, thermal * values["gamma"] * values["gm"])
 
     # spiral, LA on VDD
-    spiral = circuit.spiral.admittances(net.frequency, [corner.spiral for corner in corners])
+    spiral = circuit.spiral.admittances(net.frequency, [corner.spiral for corner in corners],
+                                        [corner.temp_c for corner in corners])
     net.admittance(PK, None, spiral)
     net.noise_current(PK, None, thermal[:, None] * spiral.real)
 

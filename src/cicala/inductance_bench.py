@@ -1,10 +1,11 @@
-"""Bench of the spiral's inductance readings: the block's transimpedance with the spiral's reactance held at
-the current-sheet inductance and at the Greenhouse sum, whatever inductance the model's ladder gives in band.
+"""Bench of the spiral's readings: the block's transimpedance with the spiral's reactance held at the
+current-sheet inductance and at the Greenhouse sum, whatever inductance the model's ladder gives in band,
+and with its resistance either the model's or that of eq. 4 at the corner's temperature.
 
 Two AC runs of the netlist, the photodiode's and one with 1 A into the spiral's LB net, give the block
 seen from the spiral's port. The spiral's own series impedance is measured in the first run through a 0 V
-source at LA, and the spiral is then replaced in the arithmetic by one with the same resistance and the
-reading's inductance, so the block keeps its operating point and every other element.
+source at LA, and the spiral is then replaced in the arithmetic by one of the reading's inductance, so the
+block keeps its operating point and every other element.
 """
 
 import argparse
@@ -22,6 +23,7 @@ SWEEP = "ac dec 100 1e8 5e10"
 SENSE = "Vsense_l1"
 PROBE = "Iprobe_l1"
 READINGS = ("sheet", "greenhouse")
+# eq. 4 is the one reading of the resistance besides the model's, which a flat L holds under it
 
 
 class InductanceBenchError(Exception):
@@ -130,11 +132,20 @@ def with_spiral(frequency, photodiode, probe, model, reading):
     return out_in - out_probe * added * lb
 
 
-def reading_impedance(frequency, model, henry):
-    """The model's resistance with the reactance of a flat inductance."""
+def reading_impedance(frequency, resistance, henry, series_f=0.0):
+    """A resistance (the model's, or eq. 4's) with the reactance of a flat inductance, and the underpass's
+    capacitance across both."""
     if not (math.isfinite(henry) and henry > 0):
         raise InductanceBenchError(f"inductance {henry} H: must be positive")
-    return model.real + 2j * np.pi * frequency * henry
+    if not (math.isfinite(series_f) and series_f >= 0):
+        raise InductanceBenchError(f"capacitance {series_f} F: must not be negative")
+    omega = 2 * np.pi * frequency
+    return 1 / (1 / (np.real(resistance) + 1j * omega * henry) + 1j * omega * series_f)
+
+
+def without_capacitance(frequency, impedance, series_f):
+    """The series impedance with the underpass's capacitance taken off."""
+    return 1 / (1 / impedance - 2j * np.pi * frequency * series_f)
 
 
 def peaking_db(level_db):
@@ -163,34 +174,26 @@ def inductance_at(frequency, impedance, at_hz):
 
 # Readings of the drawn spiral
 
-def readings_h(gds, cell_name="spiral"):
-    """Current-sheet inductance and Greenhouse sum of the spiral drawn in a GDS file."""
-    import klayout.db as db
-
+def readings(gds):
+    """Current-sheet inductance, Greenhouse sum, the eq. 4 loss and the underpass's capacitance of the spiral
+    in a GDS file of the spiral cell alone."""
     from cicala import greenhouse
     from cicala.kit import KitError, load_kit
-    from cicala.spiral import ModelError, model_of, read_back
+    from cicala.spiral import ModelError, load_spiral
 
-    path = Path(gds)
-    if not path.is_file():
-        raise InductanceBenchError(f"{path}: no such file")
-    layout = db.Layout()
-    layout.read(str(path))
-    if not layout.has_cell(cell_name):
-        raise InductanceBenchError(f"{path}: no cell {cell_name}")
-    cell = layout.cell(cell_name)
     try:
         kit = load_kit()
-        sheet = model_of(read_back(cell, kit), kit).inductance_h
-        winding = greenhouse.read_cell(cell, kit).winding
+        model = load_spiral(gds, kit)
+        winding = greenhouse.read_spiral(gds, kit).winding
     except (KitError, ModelError, greenhouse.GreenhouseError) as error:
-        raise InductanceBenchError(f"{path}: {error}") from None
-    return {"sheet": sheet, "greenhouse": greenhouse.total_h(winding)}
+        raise InductanceBenchError(str(error)) from None
+    return {"sheet": model.inductance_h, "greenhouse": greenhouse.total_h(winding), "loss": model.loss,
+            "series_f": model.series_f}
 
 
 # Runs
 
-def measure(header, netlist, folder, readings):
+def measure(header, netlist, folder, drawn, temp_c):
     """Figures of the block at each reading; folder holds the two runs."""
     folder = Path(folder)
     runs = {}
@@ -207,33 +210,41 @@ def measure(header, netlist, folder, readings):
         raise InductanceBenchError("the two runs swept different frequencies")
 
     model = series_impedance(photodiode[1], photodiode[2])
-    figures = {"model_l_5g_nh": inductance_at(frequency, model, 5e9) * 1e9,
-               "model_r_5g_ohm": float(np.interp(math.log(5e9), np.log(frequency), model.real))}
+    ladder = without_capacitance(frequency, model, drawn["series_f"])
+    eq4 = drawn["loss"].ohms_at(frequency, temp_c)
+    figures = {"model_l_5g_nh": inductance_at(frequency, ladder, 5e9) * 1e9,
+               "model_r_5g_ohm": float(np.interp(math.log(5e9), np.log(frequency), ladder.real)),
+               "eq4_r_5g_ohm": float(np.interp(math.log(5e9), np.log(frequency), eq4))}
     for name in READINGS:
-        zt = with_spiral(frequency, photodiode[:2], probe[:2], model,
-                         reading_impedance(frequency, model, readings[name]))
-        level = 20 * np.log10(np.abs(zt))
-        figures[f"{name}_nh"] = readings[name] * 1e9
-        figures[f"zt_{name}_db"] = float(level[0])
-        figures[f"peaking_{name}_db"] = peaking_db(level)
-        figures[f"bw_{name}_ghz"] = bandwidth_ghz(frequency, level)
+        figures[f"{name}_nh"] = drawn[name] * 1e9
+        for resistance, suffix in ((ladder, ""), (eq4, "_eq4")):
+            zt = with_spiral(frequency, photodiode[:2], probe[:2], model,
+                             reading_impedance(frequency, resistance, drawn[name], drawn["series_f"]))
+            level = 20 * np.log10(np.abs(zt))
+            figures[f"zt_{name}{suffix}_db"] = float(level[0])
+            figures[f"peaking_{name}{suffix}_db"] = peaking_db(level)
+            figures[f"bw_{name}{suffix}_ghz"] = bandwidth_ghz(frequency, level)
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cicala.inductance_bench", description=__doc__)
-    parser.add_argument("--gds", default="build/gds/tia.gds", help="the layout whose spiral gives the readings")
+    parser.add_argument("--gds", default="build/gds/spiral.gds", help="the spiral cell that make views writes")
     options = parser.parse_args(argv)
     try:
-        paths = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("HEADER", "NETLIST", "DIR")}
+        paths = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("HEADER", "NETLIST", "DIR", "TEMP")}
         missing = [key for key, value in paths.items() if not value]
         if missing:
             raise InductanceBenchError(f"SIGNOFF_{', SIGNOFF_'.join(missing)} not set: signoff runs this bench")
         for key in ("HEADER", "NETLIST"):
             if not Path(paths[key]).is_file():
                 raise InductanceBenchError(f"{paths[key]}: no such file")
+        try:
+            temp_c = float(paths["TEMP"])
+        except ValueError:
+            raise InductanceBenchError(f"SIGNOFF_TEMP = {paths['TEMP']} is not a number") from None
         figures = measure(Path(paths["HEADER"]).read_text(), Path(paths["NETLIST"]).read_text(), paths["DIR"],
-                          readings_h(options.gds))
+                          readings(options.gds), temp_c)
     except InductanceBenchError as error:
         print(f"inductance bench: {error}", file=sys.stderr)
         return 1

@@ -123,6 +123,13 @@ class Kit:
     def substrate(self):
         return read_substrate(self.root / PROCESS_SPEC)
 
+    def metal_tc(self, name):
+        """Temperature coefficient of a metal's sheet resistance, per K."""
+        coefficients = read_metal_tc(self.root / PROCESS_SPEC)
+        if name not in coefficients:
+            raise KitError(f"{self.root / PROCESS_SPEC}: no temperature coefficient of {name}")
+        return coefficients[name]
+
 
 @functools.lru_cache(maxsize=None)
 def _rule_table(path):
@@ -264,18 +271,48 @@ SILICON = re.compile(r"eR\s*=\s*(\S+?),\s*s\s*=\s*\S+\s*(?:Wcm|\u03a9cm|Ohmcm)")
 
 
 @functools.lru_cache(maxsize=None)
-def read_substrate(path):
-    """RSBLK (minimum, target, maximum) from section 2.13 of the process specification, and the
-    silicon permittivity from the cross-section in its section 1.2."""
+def _pdf_text(path):
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: no such file")
     try:
         pages = pypdf.PdfReader(path).pages
-        text = "\n".join(page.extract_text() for page in pages)
+        return "\n".join(page.extract_text() for page in pages)
     except (pypdf.errors.PyPdfError, ValueError, KeyError) as error:
         raise KitError(f"{path}: cannot read the PDF ({error})") from None
-    return parse_substrate(text, path)
+
+
+def read_substrate(path):
+    """RSBLK (minimum, target, maximum) from section 2.13 of the process specification, and the
+    silicon permittivity from the cross-section in its section 1.2."""
+    return parse_substrate(_pdf_text(path), path)
+
+
+# the sheet resistances' temperature coefficients in section 2.13, as "TC1RSTM2 ppm/K 3800"
+METAL_TC = re.compile(r"TC1RS(MET[1-5]|TM1|TM2)\s+ppm/K\s+(\S+)")
+METAL_NAMES = {"MET1": "Metal1", "MET2": "Metal2", "MET3": "Metal3", "MET4": "Metal4", "MET5": "Metal5",
+               "TM1": "TopMetal1", "TM2": "TopMetal2"}
+
+
+def read_metal_tc(path):
+    """TC1 of each metal's sheet resistance from section 2.13 of the process specification, per K."""
+    return parse_metal_tc(_pdf_text(path), path)
+
+
+def parse_metal_tc(text, source):
+    coefficients = {}
+    for key, value in METAL_TC.findall(text):
+        name = METAL_NAMES[key]
+        if name in coefficients:
+            raise KitError(f"{source}: two lines of TC1RS{key}")
+        try:
+            coefficients[name] = float(value) * 1e-6
+        except ValueError:
+            raise KitError(f"{source}: TC1RS{key} = {value} is not a number") from None
+    missing = [name for name in METAL_NAMES.values() if name not in coefficients]
+    if missing:
+        raise KitError(f"{source}: no temperature coefficient of {', '.join(missing)}")
+    return coefficients
 
 
 def parse_substrate(text, source):

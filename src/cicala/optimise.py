@@ -989,7 +989,8 @@ def inputs_lines(inputs, evaluator):
              f"{len(evaluator.corners)} members of `{inputs.corner_set}`: the specification's corners "
              f"({', '.join(_members(evaluator, True))}) and the crossings ({', '.join(_members(evaluator, False))}), "
              "and each member at the three readings of the spiral: cicala's model, the slow spiral (the Greenhouse "
-             "inductance) and the fast spiral (Magic's capacitance where it is larger), "
+             "inductance) and the fast spiral (the current sheet's inductance flat across the band, and Magic's "
+             "capacitance where it is larger), "
              f"{len(evaluator.members)} cases in all.",
              "",
              "| Variable | Range | Step |",

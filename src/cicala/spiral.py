@@ -29,7 +29,8 @@ COEFFICIENTS = {
 FIT_LOW_HZ = 1e8
 FIT_HIGH_HZ = 2e10
 FIT_POINTS = 41
-RESISTANCE_WEIGHT = 4
+# ngspice's TNOM; the process specification's coefficients are taken about 300 K
+NOMINAL_C = 27.0
 
 
 class ModelError(Exception):
@@ -138,14 +139,31 @@ class Loss:
     fill: float
     substrate_ohm_cm: float
     insulation_um: float
+    # of fixed_ohm, the TopMetal1 underpass, and the temperature coefficients (per K) of it and of the track;
+    # the rest of fixed_ohm is the TopVia2 array, for which the kit gives no coefficient
+    underpass_ohm: float = 0.0
+    metal_tc: float = 0.0
+    underpass_tc: float = 0.0
+
+    @property
+    def track_dc_ohm(self):
+        return self.sheet_ohm * self.track_um / self.width_um
 
     @property
     def dc_ohm(self):
-        return self.sheet_ohm * self.track_um / self.width_um + self.fixed_ohm
+        return self.track_dc_ohm + self.fixed_ohm
 
     def metal_ohm(self, frequency_hz):
         return skin_resistance_ohm(self.track_um, self.width_um, self.sheet_ohm, self.thickness_um,
                                    frequency_hz) + self.fixed_ohm
+
+    def ohms_at(self, frequency_hz, temp_c):
+        """Eq. 4 with the track's sheet resistance at temp_c, the fixed parts at theirs, and eq. 5."""
+        rise = temp_c - NOMINAL_C
+        track = skin_resistance_ohm(self.track_um, self.width_um, self.sheet_ohm * (1 + self.metal_tc * rise),
+                                    self.thickness_um, frequency_hz)
+        return track + self.underpass_ohm * (1 + self.underpass_tc * rise) + \
+            (self.fixed_ohm - self.underpass_ohm) + self.eddy_ohm(frequency_hz)
 
     def eddy_ohm(self, frequency_hz):
         return eddy_resistance_ohm(self.turns, self.average_um, self.fill, frequency_hz,
@@ -157,56 +175,88 @@ class Loss:
 
 # R-L ladder
 
+def internal_inductance_h(track_um):
+    """Inductance inside a track carrying a uniform current, mu0 l / 8 pi, all that skin effect can take away."""
+    return MU0 * track_um * 1e-6 / (8 * math.pi)
+
+
 @dataclasses.dataclass(frozen=True)
 class Ladder:
-    """Ls and Rs0 in series with branches of R parallel to L."""
+    """Ls and Rs0 in series with branches of R parallel to L, then fixed resistors.
+
+    Rs0 and the branches' resistors are the TopMetal2 track and carry tc1; fixed holds (name, ohms, tc1)
+    of the underpass and the vias.
+    """
     series_h: float
     dc_ohm: float
     branches: tuple
+    tc1: float = 0.0
+    fixed: tuple = ()
 
-    def impedance(self, frequency_hz):
+    def _scale(self, temp_c):
+        return 1 + self.tc1 * (np.asarray(temp_c, float) - NOMINAL_C)
+
+    def resistance_dc(self, temp_c=NOMINAL_C):
+        """Resistance at DC, one value for each temperature."""
+        rise = np.asarray(temp_c, float) - NOMINAL_C
+        return self.dc_ohm * self._scale(temp_c) + sum(ohms * (1 + tc1 * rise) for _, ohms, tc1 in self.fixed)
+
+    def impedance(self, frequency_hz, temp_c=NOMINAL_C):
         omega = 2 * np.pi * _frequencies(frequency_hz)
-        impedance = self.dc_ohm + 1j * omega * self.series_h
+        if np.ndim(temp_c):
+            omega = omega[None, :]
+            scale = self._scale(temp_c)[:, None]
+            direct = self.resistance_dc(temp_c)[:, None]
+        else:
+            scale, direct = self._scale(temp_c), self.resistance_dc(temp_c)
+        impedance = direct + 1j * omega * self.series_h
         for ohms, henry in self.branches:
+            ohms = ohms * scale
             impedance = impedance + ohms * 1j * omega * henry / (ohms + 1j * omega * henry)
         return impedance
 
-    def resistance_ohm(self, frequency_hz):
-        return self.impedance(frequency_hz).real
+    def resistance_ohm(self, frequency_hz, temp_c=NOMINAL_C):
+        return self.impedance(frequency_hz, temp_c).real
 
-    def inductance_h(self, frequency_hz):
-        return self.impedance(frequency_hz).imag / (2 * np.pi * _frequencies(frequency_hz))
+    def inductance_h(self, frequency_hz, temp_c=NOMINAL_C):
+        return self.impedance(frequency_hz, temp_c).imag / (2 * np.pi * _frequencies(frequency_hz))
 
 
 def fit_ladder(loss, inductance_h, low_hz=FIT_LOW_HZ, high_hz=FIT_HIGH_HZ, points=FIT_POINTS):
-    """Rs0, Ls and two R-L branches that follow loss.ohms(f) and the inductance over the band.
+    """Ls, Rs0 and one R-L branch of the track that hold the current-sheet inductance and follow eq. 4 plus
+    eq. 5 as closely as that allows, with the underpass and the vias as fixed resistors.
 
-    A branch that adds resistance at high frequency gives up its inductance there, so
-    the inductance cannot stay flat while the resistance rises as eq. 4 says. The fit
-    weighs the resistance four times the inductance. Eq. 4 already rises as sqrt(f) at
-    0.1 GHz, so Rs0 is fitted too and lies above the DC resistance.
+    A branch of corner omega_c adds resistance only by giving up inductance, dR = omega_c dL, and skin effect
+    can take away no more than the track's internal inductance. So the ladder has the current-sheet L and the
+    track's DC resistance at DC, the branch holds the internal inductance, which L loses as f rises, and its
+    resistor is fitted to eq. 4. Eq. 4 rises as the square root of f, which no ladder with a flat L follows,
+    so the ladder stays under it in band. A second branch lands on the same corner.
     """
     frequency = np.geomspace(low_hz, high_hz, points)
-    target = loss.ohms(frequency)
-    rise = max(target[-1] - target[0], 1e-3 * target[0])
+    via_ohm = loss.fixed_ohm - loss.underpass_ohm
+    target = loss.ohms(frequency) - loss.fixed_ohm
+    internal = internal_inductance_h(loss.track_um)
+    if not 0 < internal < inductance_h:
+        raise ModelError(f"internal inductance {internal:.3g} H of a {loss.track_um:g} um track against "
+                         f"{inductance_h:.3g} H: no ladder")
 
     def ladder(values):
-        dc, first, second, first_h, second_h, series_h = np.exp(values)
-        return Ladder(series_h, dc, ((first, first_h), (second, second_h)))
+        return Ladder(inductance_h - internal, loss.track_dc_ohm, ((math.exp(values[0]), internal),), loss.metal_tc,
+                      (("Rup", loss.underpass_ohm, loss.underpass_tc), ("Rvia", via_ohm, 0.0)))
 
     def residuals(values):
-        impedance = ladder(values).impedance(frequency)
-        return np.concatenate([RESISTANCE_WEIGHT * (impedance.real / target - 1),
-                               impedance.imag / (2 * np.pi * frequency * inductance_h) - 1])
+        return (ladder(values).resistance_ohm(frequency) - loss.fixed_ohm) / target - 1
 
-    # branch corners at 1 and 10 GHz, or else at 0.5 and 40 GHz
-    for low_corner, high_corner in ((1e9, 1e10), (5e8, 4e10)):
-        start = np.log([target[0], 0.4 * rise, 0.6 * rise, 0.4 * rise / (2 * np.pi * low_corner),
-                        0.6 * rise / (2 * np.pi * high_corner), inductance_h])
-        result = least_squares(residuals, start, method="lm", xtol=1e-12, ftol=1e-12, max_nfev=4000)
-        if result.success:
-            return ladder(result.x)
-    raise ModelError(f"the R-L ladder fit did not converge: {result.message}")
+    # the branch's corner at 1 GHz, or at 50 GHz
+    best = None
+    for corner in (1e9, 5e10):
+        result = least_squares(residuals, [math.log(2 * np.pi * corner * internal)], method="trf",
+                               bounds=([-15], [15]), xtol=1e-12, ftol=1e-12, max_nfev=2000)
+        if result.success and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise ModelError(f"the R-L ladder fit did not converge: {result.message}")
+    return ladder(best.x)
 
 
 # Capacitance
@@ -372,13 +422,13 @@ class Model:
         if not spiral_l:
             return self.ladder
         scale = self.slow_scale
-        return Ladder(self.ladder.series_h * scale, self.ladder.dc_ohm,
-                      tuple((ohms, henry * scale) for ohms, henry in self.ladder.branches))
+        return dataclasses.replace(self.ladder, series_h=self.ladder.series_h * scale,
+                                   branches=tuple((ohms, henry * scale) for ohms, henry in self.ladder.branches))
 
-    def port_impedance(self, frequency_hz):
+    def port_impedance(self, frequency_hz, temp_c=NOMINAL_C):
         """Impedance at LA with LB and SUB grounded."""
         omega = 2 * np.pi * _frequencies(frequency_hz)
-        admittance = 1 / self.ladder.impedance(frequency_hz) + 1j * omega * self.series_f
+        admittance = 1 / self.ladder.impedance(frequency_hz, temp_c) + 1j * omega * self.series_f
         shunt = 1 / (1j * omega * self.shunt_f / 2)
         if not self.spiral.shielded:
             shunt = shunt + 1 / (1 / (2 * self.substrate_ohm) + 1j * omega * self.substrate_f / 2)
@@ -401,7 +451,8 @@ class Model:
 
 
 def loss_of(spiral, kit):
-    """Series loss of the drawn spiral: TopMetal2 by eq. 4, underpass and vias at DC, eddy by eq. 5."""
+    """Series loss of the drawn spiral: TopMetal2 by eq. 4, underpass and vias at DC, eddy by eq. 5, and the
+    metals' temperature coefficients from the process specification."""
     top = kit.conductor("TopMetal2")
     underpass = kit.conductor("TopMetal1").sheet_ohm * spiral.underpass_area_um2 / spiral.underpass_width_um ** 2
     vias = kit.via("TopVia2").ohms / spiral.vias
@@ -416,6 +467,9 @@ def loss_of(spiral, kit):
         fill=fill_factor(spiral.outer_um, spiral.inner_um),
         substrate_ohm_cm=kit.substrate().target_ohm_cm,
         insulation_um=kit.height_um("TopMetal2"),
+        underpass_ohm=underpass,
+        metal_tc=kit.metal_tc("TopMetal2"),
+        underpass_tc=kit.metal_tc("TopMetal1"),
     )
 
 
@@ -449,28 +503,37 @@ def _si(value):
 
 def subcircuit(model, source):
     spiral, ladder, reading = model.spiral, model.ladder, model.spiral.reading
-    (first_ohm, first_h), (second_ohm, second_h) = ladder.branches
     half = _si(model.shunt_f / 2)
     scale = f"(1{model.slow_scale - 1:+.6g}*spiral_l)"
     extra = _si(model.fast_extra_f / 2)
+    track_tc = f" tc1={ladder.tc1:.6g}"
     lines = [
         f"* Generated by cicala.spiral from {source}: {spiral.shape}, {spiral.turns} turns, "
         f"w = {spiral.width_um:g} um, s = {spiral.space_um:g} um, d_out = {spiral.outer_um:g} um",
-        f"* L = {model.inductance_h * 1e9:.4g} nH, R = {model.resistance_ohm:.4g} Ohm at DC and "
-        f"{float(model.loss.ohms(5e9)):.4g} Ohm at 5 GHz, Cs = {model.series_f * 1e15:.4g} fF, "
-        f"Cox = {model.shunt_f * 1e15:.4g} fF, SRF = {model.resonance_hz / 1e9:.4g} GHz",
-        f"* spiral_l = 1: L = {model.greenhouse_h * 1e9:.4g} nH, the Greenhouse sum over the drawn winding",
+        f"* L = {float(ladder.inductance_h(1e6)) * 1e9:.4g} nH and R = {float(ladder.resistance_dc()):.4g} Ohm at DC, "
+        f"{float(ladder.inductance_h(5e9)) * 1e9:.4g} nH and {float(ladder.resistance_ohm(5e9)):.4g} Ohm at 5 GHz, "
+        f"at 27 C; Cs = {model.series_f * 1e15:.4g} fF, Cox = {model.shunt_f * 1e15:.4g} fF, "
+        f"SRF = {model.resonance_hz / 1e9:.4g} GHz",
+        f"* the current sheet gives {model.inductance_h * 1e9:.4g} nH and eq. 4 {float(model.loss.ohms(5e9)):.4g} Ohm "
+        f"at 5 GHz; the resistors carry the metals' tc1 of the process specification",
+        f"* spiral_l = 1: L = {model.greenhouse_h * 1e9:.4g} nH at DC, the Greenhouse sum over the drawn winding",
         f"* spiral_c = 1: Cox = {(model.shunt_f + model.fast_extra_f) * 1e15:.4g} fF, Magic's extraction "
         f"without the fill-block layers ({model.magic_f * 1e15:.4g} fF) where it is the larger",
         ".param spiral_l=0 spiral_c=0",
         f".subckt inductor2 LA LB SUB w={reading['w']:.6g}u s={reading['s']:.6g}u d={reading['d']:.6g}u "
         f"nr_r={reading['nr_r']} shunt=1",
         f"Ls LA n1 {{{_si(ladder.series_h)}*{scale}}}",
-        f"Rs0 n1 n2 {_si(ladder.dc_ohm)}",
-        f"R1 n2 n3 {_si(first_ohm)}",
-        f"L1 n2 n3 {{{_si(first_h)}*{scale}}}",
-        f"R2 n3 LB {_si(second_ohm)}",
-        f"L2 n3 LB {{{_si(second_h)}*{scale}}}",
+        f"Rs0 n1 n2 {_si(ladder.dc_ohm)}{track_tc}",
+    ]
+    node = 2
+    for index, (ohms, henry) in enumerate(ladder.branches, 1):
+        lines += [f"R{index} n{node} n{node + 1} {_si(ohms)}{track_tc}",
+                  f"L{index} n{node} n{node + 1} {{{_si(henry)}*{scale}}}"]
+        node += 1
+    nodes = [f"n{node + index}" for index in range(len(ladder.fixed))] + ["LB"]
+    for (name, ohms, tc1), first, second in zip(ladder.fixed, nodes, nodes[1:]):
+        lines.append(f"{name} {first} {second} {_si(ohms)}" + (f" tc1={tc1:.6g}" if tc1 else ""))
+    lines += [
         f"Cs LA LB {_si(model.series_f)}",
         "* the fast spiral's extra capacitance stands whatever shunt is, since the extracted",
         "* netlist sets shunt=0 and carries Cox1 and Cox2 as plain elements",

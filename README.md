@@ -106,26 +106,29 @@ row of the specification holds on the extracted netlist at tt, ss_hot, ff_cold, 
 ff_hot, at the slow spiral (Greenhouse inductance) at ss_hot and at the fast spiral (Magic's
 capacitance) at ff_cold, at 1.14 V where the transimpedance and bandwidth are least and at
 1.26 V where the supply current is greatest, with 40 mismatch samples at tt, ss_hot, ff_cold, the
-slow spiral and both 1.14 V cases. Seven of the eight faults are caught. The block measures
-9,133 um2 (`doc/design.md`), against 16,030 um2 for the record before it. `make crossings` runs
-the corner set on the extracted netlist (`doc/crossings.md`) and `make cube` the fast model over
-the whole cube (`doc/cube.md`). The optimiser holds all 17 members of the corner set at each of
+slow spiral and both 1.14 V cases. The inductance bench holds the peaking at ff_cold, with the
+spiral's reactance at the current sheet and at the Greenhouse sum and with Magic's capacitance, at
+1.2 V and 1.26 V, and the bandwidth with eq. 4's resistance at ss_hot, whatever the model's ladder
+gives in band. Seven of the eight faults are caught. The block measures 9,262 um2
+(`doc/design.md`). The spiral model holds the current sheet's inductance in band and carries the
+kit's temperature coefficients of the metals, so its resistance stays under eq. 4 in band, a listed
+miss whose second reading the inductance bench holds (`doc/model.md`). `make crossings` runs the
+corner set on the extracted netlist (`doc/crossings.md`) and `make cube` the fast model over the
+whole cube (`doc/cube.md`). The optimiser holds all 17 members of the corner set at each of
 the spiral's three readings, the room for mismatch that the last candidates' samples measured,
 and every point of the cube, with a fast model whose errors against extracted runs are in
 `doc/fastmodel.md`. It runs one study for each turn count, each starting from a hand design, and
 then a deterministic descent of d_out from each study's best trial (`doc/sizing.md`). The five
 fixed seeds of the benchmark's whole sizings (`scripts/benchmark_sizing.py`, the last step of
-`make benchmark`) all keep 9,044 um2 at 188ee78, since no study finds a feasible
-trial and every descent starts from its hand design (`doc/sizing.md`, Seed spread); that is what
-`make size` now keeps from the committed rooms for mismatch, which the record's own candidates
-measured, while the record was sized with the rooms of the round before. A whole sizing takes
-610 to 712 s on four cores, over the 600 s budget, a listed miss. `make size DESIGN=tia300` and
-`make tradeoff` have not been run with this search; before it they found no feasible design for
-300 fF and met only 5 GHz for 150 fF, each a listed miss (`doc/design.md`). The record's spiral
-resonates at 23.4 GHz with Magic's capacitance, over the plan's 20 GHz budget. The spiral is drawn without jogs, and the same generator draws nine corners of its
-range, which pass the kit's DRC and LVS in CI. The spiral model carries the current sheet for
-the square, hexagon and octagon and the general polygon, the skin and eddy loss in a fitted
-R-L ladder, and the substrate network for a spiral without a shield. The Greenhouse check compares
+`make benchmark`) all kept 9,044 um2 at 188ee78, with the spiral model of that time, and have not
+been run with the present one. A whole sizing takes 757 s on four cores, over the 600 s budget, a
+listed miss. `make size DESIGN=tia300` and `make tradeoff` have not been run with this search;
+before it they found no feasible design for 300 fF and met only 5 GHz for 150 fF, each a listed
+miss (`doc/design.md`). The record's spiral resonates at 20.5 GHz with Magic's capacitance, over
+the plan's 20 GHz budget. The spiral is drawn without jogs, and the same generator draws nine
+corners of its range, which pass the kit's DRC and LVS in CI. The spiral model carries the current
+sheet for the square, hexagon and octagon and the general polygon, the skin and eddy loss in an R-L
+ladder, and the substrate network for a spiral without a shield. The Greenhouse check compares
 the current sheet with an independent sum over the generator's own GDS at all 72 sweep points,
 and six of them differ by more than 6 percent (`doc/greenhouse.md`). `make rules` measures the ground shield, LU.b and the wide-line spacing on `tia` and the nine
 corner spirals, and every rule holds (`doc/rules.md`). The views are not built yet. Each of those, and each listed

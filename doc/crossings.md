@@ -9,20 +9,20 @@ Each figure is held to the specification's row at the corners (the table of the 
 
 | Crossing | Crosses | Process | Temperature | Supply | Passives | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA) | Supply current (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | slow and cold | ss | -40 C | 1.2 V | wcs | 59.09 | 6.581 | 0.19 | 0.410 | 6.160 | 0.799 |
-| ff_hot_low | fast and hot at low supply | ff | 85 C | 1.14 V | bcs | 56.53 | 8.014 | 0.54 | 0.551 | 8.280 | 0.644 |
-| ss_cold_bcs | passives against transistors, cold | ss | -40 C | 1.2 V | bcs | 57.15 | 8.076 | 0.88 | 0.432 | 6.936 | 0.788 |
-| ss_hot_bcs | passives against transistors, hot | ss | 85 C | 1.2 V | bcs | 55.50 | 8.127 | 0.48 | 0.574 | 7.548 | 0.743 |
-| ff_cold_wcs | passives against transistors, cold | ff | -40 C | 1.2 V | wcs | 60.41 | 6.582 | 0.23 | 0.392 | 7.372 | 0.737 |
-| ff_hot_wcs | passives against transistors, hot | ff | 85 C | 1.2 V | wcs | 59.09 | 6.500 | 0.14 | 0.512 | 8.025 | 0.687 |
-| sf | skewed | sf | 27 C | 1.2 V | typical | 57.84 | 7.383 | 0.32 | 0.483 | 7.183 | 0.755 |
-| fs | skewed | fs | 27 C | 1.2 V | typical | 58.58 | 7.369 | 0.36 | 0.471 | 7.870 | 0.722 |
-| ff_hot | most supply current at 1.2 V | ff | 85 C | 1.2 V | bcs | 57.10 | 8.071 | 0.73 | 0.540 | 9.059 | 0.674 |
-| ff_hot_low_wcs | least headroom of M3 | ff | 85 C | 1.14 V | wcs | 58.52 | 6.377 | 0.11 | 0.523 | 7.344 | 0.655 |
-| ss_hot_low | least bandwidth | ss | 85 C | 1.14 V | wcs | 56.96 | 6.308 | 0.07 | 0.557 | 6.058 | 0.720 |
-| ss_hot_low_bcs | least transimpedance | ss | 85 C | 1.14 V | bcs | 54.87 | 8.064 | 0.37 | 0.589 | 6.808 | 0.711 |
-| ff_hot_high | most supply current | ff | 85 C | 1.26 V | bcs | 57.62 | 8.121 | 0.90 | 0.531 | 9.848 | 0.705 |
-| ff_cold_high | most peaking | ff | -40 C | 1.26 V | bcs | 59.14 | 8.069 | 1.31 | 0.405 | 9.112 | 0.755 |
+| ss_cold | slow and cold | ss | -40 C | 1.2 V | wcs | 59.04 | 6.599 | 0.00 | 0.470 | 6.225 | 0.707 |
+| ff_hot_low | fast and hot at low supply | ff | 85 C | 1.14 V | bcs | 56.54 | 7.805 | 0.24 | 0.640 | 8.293 | 0.530 |
+| ss_cold_bcs | passives against transistors, cold | ss | -40 C | 1.2 V | bcs | 57.11 | 8.006 | 0.75 | 0.500 | 6.965 | 0.701 |
+| ss_hot_bcs | passives against transistors, hot | ss | 85 C | 1.2 V | bcs | 55.59 | 7.878 | 0.22 | 0.666 | 7.586 | 0.639 |
+| ff_cold_wcs | passives against transistors, cold | ff | -40 C | 1.2 V | wcs | 60.29 | 6.607 | 0.00 | 0.450 | 7.425 | 0.629 |
+| ff_hot_wcs | passives against transistors, hot | ff | 85 C | 1.2 V | wcs | 59.05 | 6.371 | 0.00 | 0.589 | 8.076 | 0.559 |
+| sf | skewed | sf | 27 C | 1.2 V | typical | 57.84 | 7.269 | 0.00 | 0.558 | 7.232 | 0.652 |
+| fs | skewed | fs | 27 C | 1.2 V | typical | 58.54 | 7.268 | 0.00 | 0.543 | 7.908 | 0.610 |
+| ff_hot | most supply current at 1.2 V | ff | 85 C | 1.2 V | bcs | 57.10 | 7.863 | 0.40 | 0.627 | 9.069 | 0.551 |
+| ff_hot_low_wcs | least headroom of M3 | ff | 85 C | 1.14 V | wcs | 58.49 | 6.261 | 0.00 | 0.601 | 7.393 | 0.538 |
+| ss_hot_low | least bandwidth | ss | 85 C | 1.14 V | wcs | 57.02 | 6.186 | 0.00 | 0.639 | 6.123 | 0.622 |
+| ss_hot_low_bcs | least transimpedance | ss | 85 C | 1.14 V | bcs | 54.97 | 7.813 | 0.04 | 0.683 | 6.845 | 0.617 |
+| ff_hot_high | most supply current | ff | 85 C | 1.26 V | bcs | 57.61 | 7.915 | 0.54 | 0.616 | 9.855 | 0.571 |
+| ff_cold_high | most peaking | ff | -40 C | 1.26 V | bcs | 59.02 | 8.027 | 1.08 | 0.469 | 9.117 | 0.642 |
 
 ## Specification corners
 
@@ -30,23 +30,23 @@ For reference, the same run at the specification's corners:
 
 | Corner | Process | Temperature | Supply | Passives | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA) | Supply current (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 27 C | 1.2 V | typical | 58.19 | 7.374 | 0.33 | 0.477 | 7.520 | 0.737 |
-| ss_hot | ss | 85 C | 1.2 V | wcs | 57.59 | 6.463 | 0.10 | 0.542 | 6.707 | 0.753 |
-| ff_cold | ff | -40 C | 1.2 V | bcs | 58.55 | 8.012 | 1.11 | 0.413 | 8.321 | 0.725 |
+| tt | tt | 27 C | 1.2 V | typical | 58.17 | 7.267 | 0.00 | 0.550 | 7.563 | 0.630 |
+| ss_hot | ss | 85 C | 1.2 V | wcs | 57.65 | 6.321 | 0.00 | 0.623 | 6.777 | 0.645 |
+| ff_cold | ff | -40 C | 1.2 V | bcs | 58.44 | 7.972 | 0.91 | 0.477 | 8.330 | 0.621 |
 
 ## Worst of all members
 
 | Figure | Limit | Worst | Member |
 |---|---|---|---|
-| Transimpedance (dBOhm) | at least 54 dBOhm | 54.87 | ss_hot_low_bcs |
-| Bandwidth (GHz) | at least 5 GHz | 6.308 | ss_hot_low |
-| Peaking (dB) | at most 1.5 dB | 1.31 | ff_cold_high |
-| Noise (uA) | at most 1.2 uA | 0.589 | ss_hot_low_bcs |
-| Supply current (mA) | at most 10 mA | 9.848 | ff_hot_high |
-| M3 headroom (V) | at least 0.2 V | 0.644 | ff_hot_low |
+| Transimpedance (dBOhm) | at least 54 dBOhm | 54.97 | ss_hot_low_bcs |
+| Bandwidth (GHz) | at least 5 GHz | 6.186 | ss_hot_low |
+| Peaking (dB) | at most 1.5 dB | 1.08 | ff_cold_high |
+| Noise (uA) | at most 1.2 uA | 0.683 | ss_hot_low_bcs |
+| Supply current (mA) | at most 10 mA | 9.855 | ff_hot_high |
+| M3 headroom (V) | at least 0.2 V | 0.530 | ff_hot_low |
 
 ## Misses
 
 Every crossing meets every limit.
 
-Run: commit 188ee78+changes, 2026-12-26 11:55 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.
+Run: commit 37b4241+changes, 2026-12-26 20:44 UTC, `python -m cicala.crossings --build build/crossings --figures tests/cases/extracted_figures.csv --doc doc/crossings.md`, one `signoff sim` at a time.

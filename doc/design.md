@@ -11,13 +11,13 @@ peaking node.
 
 | Cell | Contents | Size |
 |---|---|---|
-| `spiral` | the spiral, its TopMetal1 underpass, the slotted Metal1 shield and the IND marker | 85.7 um x 85.7 um |
-| `tia_core` | M1, M3, RL, RF and RD from the SG13_dev PCells, a ptap1 guard ring, the routing and the pads that meet the spiral's leads | 20.875 um x 45.51 um (the VSS run down to the shield's lead sets the height) |
-| `tia` | both cells abutted at x = 0, where the core ends and the marker starts, with the port labels; no wiring of its own | 106.575 um x 85.7 um, 9,133 um2 |
+| `spiral` | the spiral, its TopMetal1 underpass, the slotted Metal1 shield and the IND marker | 86.7 um x 86.7 um |
+| `tia_core` | M1, M3, RL, RF and RD from the SG13_dev PCells, a ptap1 guard ring, the routing and the pads that meet the spiral's leads | 20.125 um x 44.755 um (the VSS run down to the shield's lead sets the height) |
+| `tia` | both cells abutted at x = 0, where the core ends and the marker starts, with the port labels; no wiring of its own | 106.825 um x 86.7 um, 9,262 um2 |
 
 The sizes in the table are the bounding boxes of the cells in the GDS that `make views` writes
-from the record (read with klayout.db on the record of 188ee78), and `make views` prints the same
-area for `tia` (9,133 um2).
+from the record (read with klayout.db on the record of 37b4241), and `make views` prints the same
+area for `tia` (9,262 um2).
 
 ## Sizes
 
@@ -26,8 +26,9 @@ whose first lines name the command and commit that made it, and `doc/sizing.md` 
 run. The optimiser minimises the estimated area of `tia`, the bounding box of the spiral's
 marker and the core as the generator places them (`cicala.area`). It holds every constraint at
 each of the 17 members of the corner set, and each member at three readings of the spiral: the
-model's own, the slow spiral (the Greenhouse inductance) and the fast spiral (Magic's
-capacitance where it is the larger), 51 cases in all.
+model's own, the slow spiral (the Greenhouse inductance) and the fast spiral (the current sheet's
+inductance held flat across the band, where the model's ladder gives up the track's internal
+inductance, with Magic's capacitance where it is the larger), 51 cases in all.
 
 | Row | Limit | At the specification's corners | At the crossings |
 |---|---|---|---|
@@ -50,8 +51,10 @@ The height over the -3 dB line matters because the samples raise the 100 MHz tra
 and with it the -3 dB line, while the response at 5 GHz hardly moves. A response that runs
 flat just above -3 dB then loses a gigahertz of bandwidth for a few tenths of a decibel. On top
 of all this the fast model keeps its own largest error against extracted runs (1 percent of
-bandwidth, 0.05 dB of transimpedance, peaking and height, 2 percent of noise, 1 percent of
-supply current).
+bandwidth, 0.05 dB of transimpedance and height, 0.12 dB of peaking, 2 percent of noise, 1 percent
+of supply current). The fast model reads the peaking 0.08 to 0.11 dB under the extracted runs of
+the last two records (`doc/fastmodel.md` and `doc/sizing.md`, Kept design), which the peaking's
+margin covers.
 
 The search runs in two stages. The first is one optuna study for each turn count from 2 to 8,
 600 trials each with the TPE sampler and the committed seed, of which the last 200 step from the
@@ -98,56 +101,56 @@ row with its guard band and every sample at the plain limit is kept. When none d
 of the cases that missed are raised to what the five showed and the search runs again, up to
 three rounds.
 
-The record comes from `make size` on 188ee78 (`doc/sizing.md`). None of the seven studies found a
-feasible trial, so every descent started from its hand design. All seven found a feasible
-design, between 9,133 and 9,426 um2, each at 8 turns of 2 um and d_out from 70.5 to 71.5 um or at
-7 turns of the same track. All five candidates held every row and every mismatch sample after
-extraction, and the least of them, 9,133 um2, was kept. The whole sizing took 638 s on 4 workers
-besides the tables, over the plan's 10 minutes (`cicala:optimiser:sizing_budget`).
+The record comes from `make size` on 37b4241 (`doc/sizing.md`). None of the seven studies found a
+feasible trial, so every descent started from its hand design. The descents from the hand designs
+of 2 to 5 turns each found a feasible design, between 9,262 and 9,456 um2, and those of 6, 7 and 8
+turns found none near their start. The five candidates are all 8 turns of 2 um at d_out = 71.5 um.
+All five held every row and every mismatch sample after extraction, and the least of them,
+9,262 um2, was kept. The whole sizing took 757 s
+on 4 workers besides the tables, over the plan's 10 minutes (`cicala:optimiser:sizing_budget`).
+The record was sized with the rooms for mismatch that the candidates of an earlier sizing on the
+same commit measured, and `designs/tia150.rooms.toml` holds those of its own candidates, so a
+`make size` on a fresh clone starts from those.
 
-The answer no longer hangs on the seed. The benchmark's whole sizings with five fixed seeds
-(`scripts/benchmark_sizing.py` at 188ee78, `doc/sizing.md`, Seed spread) all kept 9,044 um2,
-because no study of any seed found a feasible trial, so every descent started from the same hand
-design. The descent alone from the five fixed starts of `tests/cases/descent_starts.toml` (3 to 7
-turns, tracks of 2 to 4 um) ends within 3 percent of their least area in CI. The benchmark held
-the rooms for mismatch that the record's own candidates measured, while the record was sized with
-those of the round before, which is why it keeps 9,044 um2 and not the record's 9,133 um2. A
-`make size` on a fresh clone gives the benchmark's answer.
+The record replaces one of 9,133 um2 (8 turns of 2 um at d_out = 70.5 um, RD 41 Ohm), which was
+signed off on a spiral model whose R-L ladder gave 2.48 nH at 1 MHz and 1.90 nH at 5 GHz against
+the current sheet's 2.148 nH, and whose resistors had no temperature coefficient. Held with the
+spiral's reactance at the current sheet, that block peaked 2.10 dB at ff_cold. The new record
+has a larger RD (71 Ohm against 41 Ohm), a smaller RF (561 Ohm against 789 Ohm) and one more
+micrometre of d_out, which damps the post-stage at ff_cold at the cost of 1.4 percent of area.
 
-The record replaces one of 16,030 um2 (a 7-turn spiral of 87 um, 3.2 um space), which the search
-had kept only because its 6-turn study started from the record before it. That block was also
-signed off on a spiral capacitance that the model had read wrongly. The model closes the gaps
-between turns before it sums the fringe, and some diagonal gaps of that spiral came out a few
-nanometres wider than the space on the 5 nm grid, so the model read it with the fringe of every
-edge, 82.9 fF, against 37.2 fF at a space 50 nm either side and Magic's 63.8 fF. The model now
-closes gaps up to one grid step over the space (The spiral model, Capacitance, in `doc/model.md`).
-With the corrected capacitance the fast model puts the old record's height over the -3 dB line at
-ss_hot_low with the slow spiral at 0.42 dB, under the 0.70 dB that the sizing holds there with the
-rooms of this record's candidates, so the old record no longer meets the sizing's constraints.
+The benchmark's whole sizings with five fixed seeds (`scripts/benchmark_sizing.py`,
+`doc/sizing.md`, Seed spread) were run at 188ee78, with the spiral model of that time, and all
+kept 9,044 um2. They have not been run with the present model. The descent alone from the five
+fixed starts of `tests/cases/descent_starts.toml` (3 to 7 turns, tracks of 2 to 4 um) ended within
+3 percent of their least area then, but under the present constraints four of the five find no
+feasible design and one ends at 10,140 um2 with its evaluations spent, a listed miss
+(`cicala:tests:optimise:five_start_descent`). `make size` reached the record only from the hand
+designs of 2 to 5 turns, so whether the answer hangs on the start is open again.
 
-The fast model reads the kept design's bandwidth 1.7 to 3.2 percent under the extracted runs and
-its peaking up to 0.12 dB under them (`doc/sizing.md`, Kept design), within the targets of
-5 percent and 0.2 dB. The margins that the search keeps are still the fixed ones of the inputs.
+The fast model reads the kept design's bandwidth 1.4 to 2.4 percent under the extracted runs and
+its peaking up to 0.09 dB under them (`doc/sizing.md`, Kept design), within the targets of
+5 percent and 0.2 dB.
 
 | Device | Model | Size | Role |
 |---|---|---|---|
-| M1 | sg13_lv_nmos | 14 fingers of 4 um, L = 0.13 um | core, gate IN, drain X |
-| RL | rppd | w = 2.1 um, l = 1.045 um (162 Ohm) | core load, VDD to X |
-| RF | rppd | w = 0.5 um, l = 1.28 um (789 Ohm) | feedback, X to IN |
-| M3 | sg13_lv_nmos | 18 fingers of 4 um, L = 0.13 um | post-stage, gate X, drain OUT |
-| RD | rppd | w = 4.9 um, l = 0.505 um (41 Ohm) | post-stage load, OUT to PK |
-| L1 | spiral | 8 turns, w = 2 um, s = 2 um, d_out = 70.5 um | peaking, LA at VDD, LB at PK |
+| M1 | sg13_lv_nmos | 15 fingers of 4 um, L = 0.13 um | core, gate IN, drain X |
+| RL | rppd | w = 1.9 um, l = 0.805 um (146 Ohm) | core load, VDD to X |
+| RF | rppd | w = 0.5 um, l = 0.83 um (561 Ohm) | feedback, X to IN |
+| M3 | sg13_lv_nmos | 17 fingers of 4 um, L = 0.13 um | post-stage, gate X, drain OUT |
+| RD | rppd | w = 2.8 um, l = 0.5 um (71 Ohm) | post-stage load, OUT to PK |
+| L1 | spiral | 8 turns, w = 2 um, s = 2 um, d_out = 71.5 um | peaking, LA at VDD, LB at PK |
 
 The sizes are copied from the record of the sizing run named in `doc/sizing.md`. The rppd
 lengths are computed from the kit's sheet resistance at res_typ (260 Ohm per square) and its
 contact resistance, and `tests/test_rppd_sim.py` holds each against an ngspice operating
-point of the kit's model within 1 percent. The spiral model gives 2.148 nH (2.075 nH by the
-Greenhouse sum), 7.45 Ohm at DC, 26.5 fF of shunt capacitance (Magic reads 53.2 fF) and a
-self-resonance of 33.3 GHz with LB grounded, or 23.4 GHz with Magic's capacitance
-(`python -m cicala.spiral` and `make model` for the record of 188ee78). RF sits at the kit's
-narrowest rppd, M1 and M3 at the shortest length and the widest finger of the tables, and the
-spiral at the most turns and the least track and space of the range (`doc/sizing.md`, Bounds of
-the range).
+point of the kit's model within 1 percent. The spiral model gives 2.236 nH at DC and 2.224 nH at
+5 GHz (2.158 nH by the Greenhouse sum), 7.60 Ohm at DC and 8.32 Ohm at 5 GHz at 27 C, 27.1 fF of
+shunt capacitance (Magic reads 54.4 fF) and a self-resonance of 28.8 GHz with LB grounded, or
+20.5 GHz with Magic's capacitance (`python -m cicala.spiral` and `make model` for the record of
+37b4241). RF sits at the kit's narrowest rppd, RD at its shortest body, M1 and M3 at the shortest
+length and the widest finger of the tables, and the spiral at the most turns and the least track
+and space of the range (`doc/sizing.md`, Bounds of the range).
 
 The kept spiral resonates over the plan's budget of four times the bandwidth target (20 GHz) even
 with Magic's capacitance, and the sizing holds 3.5 times (17.5 GHz) with it, the value that its
@@ -173,7 +176,7 @@ and s.
 With this drawing the first side's outer edge lies (d_out + w + s)/2 from the centre and the
 right side's outer edge d_out/2, so d_out is the outer diameter across flats averaged over the
 outer turn, and d_in = d_out - 2 n w - 2 (n - 1) s likewise. For the record's spiral the first
-side is at 37.25 um and the right side at 35.25 um.
+side is at 37.75 um and the right side at 35.75 um.
 
 The inner end is a horizontal face on the left side of the innermost turn, placed just past
 that side's lower corner so that the whole w x w landing is straight track. TopVia2 of
@@ -197,12 +200,12 @@ Both leads end on the left edge of the marker, where the core abuts:
 
 | End | Layer | y on the left edge | Net |
 |---|---|---|---|
-| LA, outer end | TopMetal2 | 33.15 to 35.15 um | VDD |
-| LB, underpass | TopMetal1 | 40.83 to 42.83 um | PK |
+| LA, outer end | TopMetal2 | 32.87 to 34.87 um | VDD |
+| LB, underpass | TopMetal1 | 41.125 to 43.125 um | PK |
 | shield tap | Metal1 | 0.6 to 5.6 um | VSS |
 
 The marker is a square centred on the spiral, 5.6 um past the first side's outer edge on
-every side (85.7 um for the record's spiral). The 5.6 um comes from the shield. It reaches
+every side (86.7 um for the record's spiral). The 5.6 um comes from the shield. It reaches
 5 um past the winding, and a Metal1 line wider than 10 um outside the marker needs 0.6 um from
 it (M1.f). That is more than the 5 um that a TopMetal2 line wider than 5 um needs from the
 turns (TM2.bR), which the kit's deck checks only from TopMetal2 outside the marker, so the
@@ -216,7 +219,7 @@ from the marker's centre. The top, right and bottom of the marker therefore lie 
 (w + s)/2 and 3 (w + s)/4 further from the winding than the margin needs, each side rounded to
 the 5 nm grid. For the record's spiral (w + s = 4 um) nothing rounds, and they are 1, 2 and
 3 um. `python -m cicala.layout.spiral --overheads` lists what the marker adds around a
-design's spiral, with the rule or reason for each. For the spiral in the record of 188ee78:
+design's spiral, with the rule or reason for each. For the spiral in the record of 37b4241:
 
 | Item | um | Rule or reason |
 |---|---|---|
@@ -237,7 +240,7 @@ rules included, on the previous record's spiral (3 turns, d_out = 173 um) with 6
 the left, top and right edges of the marker from outside. The deck finds nothing. Moved 0.1 um
 into the marker, the Metal1 breaks M1.f on all three edges.
 
-The shield is a square of Metal1 fingers from 0.6 um inside the marker's edges (0.6 to 85.1 um
+The shield is a square of Metal1 fingers from 0.6 um inside the marker's edges (0.6 to 86.1 um
 for the record's spiral), 1.0 um wide with 0.8 um slots,
 running across the spiral's current in each of the four quadrants. The fingers of a quadrant
 are joined by a 2 um spine along its outer edge, and the spines are broken at the top right
@@ -313,12 +316,12 @@ The deck reads w and s as the smallest width and space of the TopMetal2 in the c
 the number of TopMetal2 pieces, and d from the edges of the core's extent that touch no pin,
 less 2 (nr_r - 1) s + 2 nr_r w. With both leads on the left side, the left edge
 and the two edges that meet it drop out, and only the right edge (d_out) is left. For the
-record's spiral this gives w = 2 um, s = 2 um, d = 70.5 - 2 x 2 = 66.5 um and nr_r = 1.
+record's spiral this gives w = 2 um, s = 2 um, d = 71.5 - 2 x 2 = 67.5 um and nr_r = 1.
 `cicala.layout.spiral.deck_reading` computes the same reading from the drawn cell, and
 `cicala.netlist` writes it onto the schematic's `inductor2` instance:
 
 ```
-XL1 VDD PK VSS inductor2 w=2u s=2u d=66.5u nr_r=1
+XL1 VDD PK VSS inductor2 w=2u s=2u d=67.5u nr_r=1
 ```
 
 The true turn count, d_out and d_in stay in the design record, for the model. The deck numbers
@@ -343,12 +346,16 @@ above LA, which is the case for the record's spiral, so that PK takes a straight
 ## Spiral model
 
 `cicala.spiral` reads the `spiral` cell back from the GDS, measures it and writes the
-`inductor2` subcircuit: Ls, Rs0 and an R-L ladder fitted to the skin and eddy loss, Cs for the
-underpass, and Cox1 and Cox2 to the shield, with the kit deck's reading of the cell as the
-defaults of its formal parameters. `doc/model.md` explains the model and its checks. For the
-record's spiral it gives 2.148 nH by the current sheet, 7.45 Ohm at DC and 16.9 Ohm at 5 GHz
-by the skin and eddy terms, 0.41 fF of Cs, 26.5 fF of Cox and a self-resonance of 33.3 GHz
-with LB grounded (`python -m cicala.spiral` and `make model` for the record of 188ee78).
+`inductor2` subcircuit: Ls and Rs0 in series with one R-L branch that carries the track's internal
+inductance, the underpass and the vias as fixed resistors, each resistor with the kit's
+temperature coefficient of its metal, Cs for the underpass, and Cox1 and Cox2 to the shield, with
+the kit deck's reading of the cell as the defaults of its formal parameters. The subcircuit holds
+the current sheet's inductance, so its resistance stays under eq. 4 in band. `doc/model.md`
+explains the model and its checks. For the record's spiral at 27 C the subcircuit has 2.236 nH
+and 7.595 Ohm at DC and 2.224 nH and 8.316 Ohm at 5 GHz, where the current sheet gives 2.236 nH
+and eq. 4 17.25 Ohm, with 0.41 fF of Cs, 27.1 fF of Cox and a self-resonance of 28.8 GHz with LB
+grounded. At -40 C it has 5.944 Ohm at DC and 6.769 Ohm at 5 GHz (`python -m cicala.spiral` and
+`make model` for the record of 37b4241).
 
 Magic does not agree with the model's shunt capacitance. Extracted alone with the kit's
 technology, the first-cut `spiral` cell gives 26.3 fF in all, against the model's 62.3 fF,
@@ -364,10 +371,10 @@ Neither reading of L or C can be taken as the true one, so the model file carrie
 reading of each, and two global parameters of the model file select them. Both are 0 by
 default.
 
-| Parameter | At 1 | Record's spiral (`make views` for the record of 188ee78) |
+| Parameter | At 1 | Record's spiral (`make views` for the record of 37b4241) |
 |---|---|---|
-| `spiral_l` | every inductance of the ladder is scaled to the Greenhouse sum over the drawn winding (the slow spiral) | 2.075 nH against 2.148 nH, a factor of 0.966 |
-| `spiral_c` | Cfast1 and Cfast2 add, at LA and LB, the difference up to Magic's extraction of the `spiral` cell without its fill-block layers (the fast spiral) | 53.2 fF against 26.5 fF, so Cfast1 and Cfast2 are 13.3 fF each |
+| `spiral_l` | every inductance of the ladder is scaled to the Greenhouse sum over the drawn winding (the slow spiral) | 2.158 nH against 2.236 nH, a factor of 0.965 |
+| `spiral_c` | Cfast1 and Cfast2 add, at LA and LB, the difference up to Magic's extraction of the `spiral` cell without its fill-block layers (the fast spiral) | 54.4 fF against 27.1 fF, so Cfast1 and Cfast2 are 13.6 fF each |
 
 The fast spiral takes the larger of the two capacitances, so a spiral whose Magic reading is
 under the model's keeps the model's. The record's spiral reads twice the model's capacitance in
@@ -378,9 +385,9 @@ model: the Greenhouse sum is read from the same GDS, and Magic runs on a copy of
 cell in `build/models/magic/`, which takes about half a second. A `[[corner]]` of
 `signoff/tia.toml` sets either through `params`. `tests/test_spiral_corners.py` runs one AC point of the
 extracted netlist's spiral through `signoff sim` at each setting. On the current record the
-slow spiral lowers L at 1 GHz by 3.4 percent (Greenhouse factor 0.966), over the 3 percent that
+slow spiral lowers L at 1 GHz by 3.5 percent (Greenhouse factor 0.965), over the 3 percent that
 the test asks of the two readings before it holds each to 0.2 percent, and the fast spiral raises
-the capacitance at each end from 13.2 fF to 26.6 fF, so the path that adds capacitance is
+the capacitance at each end from 13.6 fF to 27.2 fF, so the path that adds capacitance is
 exercised too.
 
 ## Extracted netlist
@@ -389,7 +396,7 @@ Magic cannot extract the inductor, so `tia` is signed off on `build/pex/tia.spic
 `make pex` composes:
 
 1. `signoff extract signoff/tia.toml tia_core` writes Magic's netlist of the core, with its
-   devices and 38.7 fF of wiring capacitance (`tia_core.wiring_fF` of the run below).
+   devices and 36.8 fF of wiring capacitance (`tia_core.wiring_fF` of the run below).
 2. `cicala.pex` copies that subcircuit, finds the nets that the spiral's LA and LB pins land
    on (a KLayout connectivity run on `tia` with everything inside the marker cut away, so the
    spiral cannot join the two), and places one `inductor2` between them with shunt=0.
@@ -398,9 +405,9 @@ Magic cannot extract the inductor, so `tia` is signed off on `build/pex/tia.spic
 ```
 .subckt tia IN OUT VDD VSS
 Xcore IN OUT PK VDD VSS tia_core
-XL1 VDD PK VSS inductor2 w=2u s=2u d=66.5u nr_r=1 shunt=0
-Cox1_l1 VDD VSS 1.32319e-14
-Cox2_l1 PK VSS 1.32319e-14
+XL1 VDD PK VSS inductor2 w=2u s=2u d=67.5u nr_r=1 shunt=0
+Cox1_l1 VDD VSS 1.35512e-14
+Cox2_l1 PK VSS 1.35512e-14
 .ends tia
 ```
 
@@ -420,6 +427,7 @@ across it, loads OUT with 100 fF, and prints its figures as `name = value`.
 | `noise.sp` | `in_rms_ua` | input-referred noise from 1 MHz to 5 GHz in 1 MHz steps, integrated as a power (`set sqrnoise`) |
 | `op.sp` | `idd_ma`, `m3_headroom_v` | current out of VDD at the operating point; VDS of M3 less its VDS,sat, from a one-finger replica of M3 set to M3's gate and drain voltages by a second operating point |
 | `psrr.sp` | `psrr_db` | 1 V of AC on VDD, IN loaded only by the photodiode capacitance, at 1 GHz |
+| `inductance` (`cicala.inductance_bench`) | `peaking_sheet_db`, `peaking_greenhouse_db`, `peaking_sheet_eq4_db`, `bw_greenhouse_eq4_ghz` and the rest of each reading | the block with the spiral's reactance at the current sheet or the Greenhouse sum, flat across the band, and its resistance the model's or eq. 4's at the corner's temperature, by superposition of two AC runs |
 
 The noise sweep is linear because ngspice's decade sweep of a noise analysis ends short of
 5 GHz. `tests/test_benches.py` runs each bench through `cicala.bench`, which composes a run
@@ -428,6 +436,23 @@ folder the way signoff does, on small circuits in `tests/cases/` with a known an
 Q = 1.5 (4.03 dB of peaking), the noise of a 1 kOhm resistor (0.288 uA), a 1.2 kOhm supply
 resistor (1.000 mA) and a 90/10 Ohm divider (20.0 dB). A circuit with no crossing below
 50 GHz voids the ac run.
+
+The inductance bench is a command of its own, because the model's ladder cannot hold the current
+sheet's L flat while its resistance rises as eq. 4 does (`doc/model.md`, Ladder), and the block
+must hold at either reading of the spiral. It runs the extracted netlist twice at a corner, with
+1 A of AC into IN and with 1 A into the spiral's LB net (PK), and measures the spiral's own series
+impedance through a 0 V source at LA. The block is linear about its operating point, and LA is
+on VDD, which is AC ground, so a spiral of another series impedance Z_r in place of the model's Z_m
+is an admittance Y = 1/Z_r - 1/Z_m from PK to ground, and the transimpedance becomes
+v_out - v_out' Y v_pk / (1 + v_pk' Y), where v_out and v_pk are the first run's and v_out' and v_pk'
+the second's. Z_r takes the underpass's Cs across it as the model does. The readings of L (the
+current sheet and the Greenhouse sum) and eq. 4's loss come from the drawn spiral in
+`build/gds/spiral.gds`. The header that signoff hands a command sets the corner's parameters before
+it includes the model file, whose own `.param` line would reset them, so the bench sets them
+again at the end of its decks. On the record of 188ee78, superposition and a direct AC run of the
+block with 198 pH in series with the spiral lay 4.6e-8 dB apart, and
+`tests/test_inductance_bench.py` holds the bench against a hand calculation of a transconductor
+into a series R-L, with and without Cs, at both readings and at 85 C.
 
 The op bench is generated from the record (`cicala.netlist`), because its replica of M3 must
 carry M3's finger width and L, and signoff's rebuilt check holds the committed copy to it. The
@@ -442,15 +467,20 @@ flows in RF, so the two are equal.
 The corner set (`designs/corners.toml`) holds the specification's three corners and fourteen
 crossings of their ranges. `make crossings` runs the ac, noise and op benches once at every
 member on the extracted netlist and writes `doc/crossings.md`. In the run named there, every
-crossing meets every row. The least transimpedance is 54.87 dBOhm with ss transistors, bcs
-passives, 85 C and 1.14 V (ss_hot_low_bcs), the least bandwidth 6.31 GHz at ss, 85 C, 1.14 V
-with wcs passives (ss_hot_low), the most supply current 9.85 mA at ff, 85 C, 1.26 V with bcs
-passives (ff_hot_high), and the most peaking 1.31 dB at ff, -40 C, 1.26 V (ff_cold_high).
+crossing meets every row. The least transimpedance is 54.97 dBOhm with ss transistors, bcs
+passives, 85 C and 1.14 V (ss_hot_low_bcs), the least bandwidth 6.19 GHz at ss, 85 C, 1.14 V
+with wcs passives (ss_hot_low), the most supply current 9.86 mA at ff, 85 C, 1.26 V with bcs
+passives (ff_hot_high), and the most peaking 1.08 dB at ff, -40 C, 1.26 V (ff_cold_high).
 
 Sign-off holds the ends of the supply as rows of `signoff/tia.toml` with `at = {vdd = ...}` on
 the kept corners ss_hot_bcs, ss_hot and ff_hot, so the specification's own rows go on gating at
 1.2 V. The mismatch samples run where the tail is longest: at the specification's three
-corners, at 1.14 V on ss_hot and ss_hot_bcs, and with the slow spiral at ss_hot. The record of
+corners, at 1.14 V on ss_hot and ss_hot_bcs, and with the slow spiral at ss_hot. The inductance
+bench's rows hold the peaking at ff_cold and ff_cold_fast_spiral, each at 1.2 V and 1.26 V, with
+the spiral's reactance at the current sheet and at the Greenhouse sum and its resistance the
+model's, and with the current sheet and eq. 4's resistance. They hold the bandwidth with the
+Greenhouse sum and eq. 4's resistance at ss_hot at 1.2 V and 1.14 V, with 40 mismatch samples at
+1.14 V. Peaking is greatest at 1.26 V with Magic's capacitance, and bandwidth least at 1.14 V. The record of
 f9c5d8f missed three of these cases (53.97 dBOhm at ss_hot_bcs and 1.14 V, 10.07 mA at ff_hot
 and 1.26 V, and 4.60 GHz in the worst slow-spiral sample), which is why the block was re-sized.
 
@@ -458,10 +488,11 @@ and 1.26 V, and 4.60 GHz in the worst slow-spiral sample), which is why the bloc
 -40, 27 and 85 C, 1.14, 1.2 and 1.26 V, and the passives at wcs, typ and bcs together), at the
 model's spiral and at both second readings, and writes `doc/cube.md`. In the run named there,
 every point meets every row at every reading, and every row is worst at a named crossing. The
-least bandwidth lies at ss_hot_low with the slow spiral (5.90 GHz in the fast model, which reads
-this design's bandwidth 1.7 to 3.2 percent under its extracted runs), and the most peaking at
-ff_cold_high with the fast spiral (1.36 dB). The sizing checks every candidate on the same cube
-before it is drawn.
+least bandwidth lies at ss_hot_low with the slow spiral (5.85 GHz in the fast model, which reads
+this design's bandwidth 1.4 to 2.4 percent under its extracted runs), and the most peaking at
+ff_cold_high with the fast spiral (1.26 dB in the fast model, which reads the peaking up to
+0.09 dB under the extracted runs). The sizing checks every candidate on the same cube before it
+is drawn.
 
 `cicala.fastmodel` predicts the same figures from the gm/ID tables, the kit's rppd model and
 the spiral model, by nodal analysis over frequency, with the wiring capacitance of each net
@@ -473,9 +504,10 @@ of the five candidates of the sizing. Over 30 designs drawn from the whole range
 transimpedance and 0.1 percent of bandwidth. Four designs miss the test's 0.3 dB or 5 percent
 and are listed misses. In three of them M3 sits in triode, which the sizing's 0.2 V headroom
 limit rules out, and the tables' 0.1 V steps of VDS are too coarse for its gm and gds there.
-The fourth has a response that falls only 0.42 dB per GHz at its -3 dB point, so a tenth of a
-decibel of level moves its bandwidth by 4.7 percent. These figures are from the run of
-188ee78, after the spiral model's fix, and `make fastmodel-range` asks for no mismatch samples
+The fourth has a response that falls only 0.67 and 0.90 dB per GHz at its -3 dB point at tt and
+ss_hot, so a tenth of a decibel of level moves its bandwidth by 2.4 and 3.2 percent. These
+figures are from the run of the design list on 37b4241, with the spiral model that holds the
+current sheet in band, and `make fastmodel-range` asks for no mismatch samples
 since then, because the sizing's mismatch cases name members that the range's corner set does
 not hold.
 
@@ -489,24 +521,25 @@ are planted in the spiral model's source, and each must fail a named test of
 
 | Fault | Patch | Must fail | Caught by, in the run below |
 |---|---|---|---|
-| `feedback_resistor_halved` | RF from 789 to 394.5 Ohm, 0.5 um wide and 0.501 um long | `spec:transimpedance` | 48.86 dBOhm at ss_hot_bcs |
-| `spiral_outer_turn_removed` | 7 turns, d_out from 70.5 um to 62.5 um at the same d_in (1.52 nH) | `spec:bandwidth` | 4.03 GHz at ss_hot_slow_spiral |
-| `spiral_inner_turn_removed` | 7 turns at the same d_out of 70.5 um (2.10 nH) | `spec:bandwidth_slow_spiral_mismatch` | not caught, listed |
+| `feedback_resistor_halved` | RF from 561 to 280.5 Ohm, widened from 0.5 um to 0.8 um so that it is 0.603 um long | `spec:transimpedance` | 48.74 dBOhm at ss_hot_bcs |
+| `spiral_outer_turn_removed` | 7 turns, d_out from 71.5 um to 63.5 um at the same d_in (1.59 nH) | `spec:bandwidth` | 4.46 GHz at ss_hot_slow_spiral |
+| `spiral_inner_turn_removed` | 7 turns at the same d_out of 71.5 um (2.17 nH) | `spec:bandwidth_slow_spiral_mismatch` | not caught, listed |
 | `model_coefficients_swapped` | square and octagon rows of Table 1 swapped | `test_each_shape_against_hand_calculation` | FAILED |
 | `fill_factor_inverted` | (d_out + d_in)/(d_out - d_in) in place of the fill factor | `test_fill_factor_against_hand_calculation` | FAILED |
 | `eddy_term_dropped` | the series resistance without the eddy term | `test_eddy_term_at_5_ghz_on_a_10_mohm_cm_substrate` | FAILED |
-| `shield_deleted` | no shield drawn | `rules: FAIL tia shield: coverage of the spiral's footprint` | coverage 0 percent of the 4,159 um2 footprint |
-| `shield_slots_closed` | every slot closed, so the fingers merge into one plate | `rules: FAIL tia shield: slots` | 0 slots of 156 planned, and one loop of VSS metal around the centre |
+| `shield_deleted` | no shield drawn | `rules: FAIL tia shield: coverage of the spiral's footprint` | coverage 0 percent of the 4,280 um2 footprint |
+| `shield_slots_closed` | every slot closed, so the fingers merge into one plate | `rules: FAIL tia shield: slots` | 0 slots of 164 planned, and one loop of VSS metal around the centre |
 
 The inductances are the model's, printed by the build of each fault. Without its outermost turn
-the bandwidth with the slow spiral at ss_hot falls from 6.28 GHz to 4.03 GHz. The innermost of
-eight turns carries only 2.4 percent of the inductance (2.148 to 2.097 nH), and without it every
+the bandwidth with the slow spiral at ss_hot falls from 6.16 GHz to 4.46 GHz. The innermost of
+eight turns carries only 2.8 percent of the inductance (2.236 to 2.174 nH), and without it every
 row still holds. A run of the spec rows on the faulted record (`signoff run signoff/tia.toml --only
-spec` on the record of 188ee78 with the patch applied) gave 6.12 GHz nominal at
-ss_hot_slow_spiral and 5.43 GHz in the slow spiral's worst mismatch sample, against 6.28 GHz and
-5.73 GHz for the record. The fault therefore stands in `signoff/pending`
-(`tia:faults:spiral_inner_turn_removed`), and the design is not weakened to catch it. It names
-the slow spiral's mismatch row, which comes nearest.
+spec` on the record of 37b4241 with the patch applied) gave 5.98 GHz nominal at
+ss_hot_slow_spiral and 5.31 GHz in the slow spiral's worst mismatch sample, against 6.16 GHz and
+5.50 GHz for the record. With eq. 4's resistance and the Greenhouse sum its worst sample at ss_hot
+and 1.14 V is 5.07 GHz, the nearest that any row comes. The fault therefore stands in
+`signoff/pending` (`tia:faults:spiral_inner_turn_removed`), and the design is not weakened to
+catch it. It names the slow spiral's mismatch row.
 
 ## Other photodiodes and bandwidth targets
 
@@ -524,45 +557,58 @@ as a block.
 the two-stage search at a5a2867, before the hand-design starts and the descent of 188ee78, it met
 5 GHz for 150 fF at 23,881 um2 and found no feasible trial at 6, 7 or 8 GHz for 150 fF, where the
 greatest bandwidth found was 5.71 GHz at ss_hot_low, and none at any target for 300 fF. Neither
-`make tradeoff` nor `make size DESIGN=tia300` has been run with the search of 188ee78, so both
+`make tradeoff` nor `make size DESIGN=tia300` has been run with the search of 188ee78 or with the
+spiral model that holds the current sheet in band, so both
 stay listed as `cicala:optimiser:tradeoff_no_design` and `cicala:tia300:resize`.
 
 ## Status
 
 `signoff run signoff/tia.toml` ends in SIGNOFF OPEN on the record of `doc/sizing.md`, drawn at
-188ee78 (run in main on 2026-12-26): DRC and LVS pass for `tia_core` and `tia`, pex and every
+37b4241 (run in main on 2026-12-26): DRC and LVS pass for `tia_core` and `tia`, pex and every
 bench run on the extracted netlist, every row of spec holds, and seven of the eight faults are
 caught. The removal of the innermost spiral turn is not caught (Faults) and is the one item on
 `signoff/pending` that the run fails.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs | ff_hot | ss_hot, slow spiral | ff_cold, fast spiral |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance (dBOhm) | at least 54 | 58.19 | 57.59 | 58.55 | 55.50 | 57.10 | 57.59 | 58.55 |
-| bandwidth (GHz) | at least 5 | 7.37 | 6.46 | 8.01 | 8.13 | 8.07 | 6.28 | 8.01 |
-| peaking (dB) | at most 1.5 | 0.33 | 0.10 | 1.11 | 0.48 | 0.73 | 0.07 | 1.26 |
-| noise (uA rms) | at most 1.2 | 0.477 | 0.542 | 0.413 | 0.574 | 0.540 | 0.542 | 0.413 |
-| supply current (mA) | at most 10 | 7.52 | 6.71 | 8.32 | 7.55 | 9.06 | 6.71 | 8.32 |
-| area (um2) | at most 50,000 | 9,133 | | | | | | |
-| bandwidth, stretch (GHz) | at least 7 | 7.37 | 6.46 | 8.01 | 8.13 | 8.07 | 6.28 | 8.01 |
-| PSRR at 1 GHz (dB) | none | 3.53 | 3.52 | 3.53 | 3.42 | 3.58 | 3.55 | 3.52 |
-| group delay ripple (ps) | none | 21.4 | 8.3 | 33.6 | 24.5 | 28.2 | 7.3 | 35.8 |
+| transimpedance (dBOhm) | at least 54 | 58.17 | 57.65 | 58.44 | 55.59 | 57.10 | 57.65 | 58.44 |
+| bandwidth (GHz) | at least 5 | 7.27 | 6.32 | 7.97 | 7.88 | 7.86 | 6.16 | 8.01 |
+| peaking (dB) | at most 1.5 | 0.00 | 0.00 | 0.91 | 0.22 | 0.40 | 0.00 | 1.11 |
+| noise (uA rms) | at most 1.2 | 0.550 | 0.623 | 0.477 | 0.666 | 0.627 | 0.623 | 0.477 |
+| supply current (mA) | at most 10 | 7.56 | 6.78 | 8.33 | 7.59 | 9.07 | 6.78 | 8.33 |
+| area (um2) | at most 50,000 | 9,262 | | | | | | |
+| bandwidth, stretch (GHz) | at least 7 | 7.27 | 6.32 | 7.97 | 7.88 | 7.86 | 6.16 | 8.01 |
+| PSRR at 1 GHz (dB) | none | 5.66 | 5.70 | 5.56 | 5.60 | 5.87 | 5.74 | 5.54 |
+| group delay ripple (ps) | none | 14.9 | 7.0 | 24.6 | 16.5 | 18.5 | 5.3 | 26.8 |
 
-The fast spiral adds Magic's larger capacitance (53.2 fF against the model's 26.5 fF), which
-raises the peaking at ff_cold from 1.11 to 1.26 dB. The project's own rows at the ends of the
-supply hold: 54.87 dBOhm at ss_hot_bcs and 1.14 V, 6.31 GHz at ss_hot and 1.14 V, and 9.85 mA at
-ff_hot and 1.26 V. Over 40 mismatch samples every row holds at every case:
+The fast spiral adds Magic's larger capacitance (54.4 fF against the model's 27.1 fF), which
+raises the peaking at ff_cold from 0.91 to 1.11 dB. The project's own rows at the ends of the
+supply hold: 54.97 dBOhm at ss_hot_bcs and 1.14 V, 6.19 GHz at ss_hot and 1.14 V, and 9.86 mA at
+ff_hot and 1.26 V. The inductance bench's rows hold too:
+
+| Case | Peaking, current sheet (dB) | Peaking, Greenhouse sum (dB) | Peaking, current sheet and eq. 4 (dB) |
+|---|---|---|---|
+| ff_cold | 0.96 | 0.72 | 0.98 |
+| ff_cold, 1.26 V | 1.14 | 0.89 | 1.13 |
+| ff_cold, fast spiral | 1.17 | 0.90 | 1.12 |
+| ff_cold, fast spiral, 1.26 V | 1.35 | 1.08 | 1.27 |
+
+With the Greenhouse sum and eq. 4's resistance the bandwidth at ss_hot is 5.90 GHz, and 5.76 GHz
+at 1.14 V. Over 40 mismatch samples every row holds at every case:
 
 | Case | Transimpedance (dBOhm) | Bandwidth (GHz) |
 |---|---|---|
-| tt | 57.86 to 58.84 (sigma 0.233 dB) | 7.01 to 7.50 (sigma 0.129 GHz) |
-| ss_hot | 57.25 to 58.26 | 5.95 to 6.64 |
-| ff_cold | 58.24 to 59.18 | 7.71 to 8.12 |
-| ss_hot, slow spiral | | 5.73 to 6.48 |
-| ss_hot, 1.14 V | | 5.75 to 6.50 |
-| ss_hot_bcs, 1.14 V | 54.54 to 55.53 | |
+| tt | 57.67 to 58.94 (sigma 0.299 dB) | 6.81 to 7.54 (sigma 0.157 GHz) |
+| ss_hot | 57.12 to 58.45 | 5.70 to 6.68 |
+| ff_cold | 57.96 to 59.18 | 7.60 to 8.19 |
+| ss_hot, slow spiral | | 5.50 to 6.54 |
+| ss_hot, 1.14 V | | 5.52 to 6.56 |
+| ss_hot, 1.14 V, Greenhouse sum and eq. 4 | | 5.19 to 6.11 |
+| ss_hot_bcs, 1.14 V | 54.47 to 55.74 | |
 
-The least margins are the transimpedance's worst sample at ss_hot_bcs and 1.14 V (0.54 dB), the
-supply current at 1.26 V (0.15 mA) and the worst slow-spiral sample's bandwidth at ss_hot
-(0.73 GHz). The PSRR at 1 GHz is about 3.5 dB, and the specification sets no limit on it. The
+The least margins are the transimpedance's worst sample at ss_hot_bcs and 1.14 V (0.47 dB), the
+supply current at 1.26 V (0.14 mA), the bandwidth's worst sample with eq. 4's resistance at ss_hot
+and 1.14 V (0.19 GHz) and the peaking with the current sheet and Magic's capacitance at ff_cold and
+1.26 V (0.15 dB). The PSRR at 1 GHz is about 5.7 dB, and the specification sets no limit on it. The
 block misses only the stretch bandwidth of 7 GHz at the slow corners, which gates nothing. The
 own items that are not built yet, and the listed misses, stand in `signoff/pending`.

@@ -19,77 +19,77 @@ The wiring estimate is designs/wiring.toml, fitted to build/extracted/tia_core.s
 
 | Member | Zt (dBOhm) | BW (GHz) | Peaking (dB) | Noise (uA) | IDD (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|
-| tt | 58.19 / 58.19 (+0.002 dB) | 7.223 / 7.374 (-2.0 %) | 0.31 / 0.33 (-0.024 dB) | 0.484 / 0.477 (+1.4 %) | 7.521 / 7.520 (+0.0 %) | 0.737 / 0.737 (-0.000 V) |
-| ss_hot | 57.59 / 57.59 (+0.002 dB) | 6.280 / 6.463 (-2.8 %) | 0.09 / 0.10 (-0.012 dB) | 0.550 / 0.542 (+1.5 %) | 6.708 / 6.707 (+0.0 %) | 0.753 / 0.753 (-0.000 V) |
-| ff_cold | 58.55 / 58.55 (+0.000 dB) | 7.873 / 8.012 (-1.7 %) | 1.00 / 1.11 (-0.102 dB) | 0.418 / 0.413 (+1.3 %) | 8.322 / 8.321 (+0.0 %) | 0.725 / 0.725 (-0.000 V) |
-| ss_cold | 59.09 / 59.09 (+0.004 dB) | 6.416 / 6.581 (-2.5 %) | 0.17 / 0.19 (-0.016 dB) | 0.416 / 0.410 (+1.5 %) | 6.161 / 6.160 (+0.0 %) | 0.799 / 0.799 (-0.000 V) |
-| ff_hot_low | 56.53 / 56.53 (-0.001 dB) | 7.867 / 8.014 (-1.8 %) | 0.45 / 0.54 (-0.094 dB) | 0.559 / 0.551 (+1.3 %) | 8.281 / 8.280 (+0.0 %) | 0.643 / 0.644 (-0.000 V) |
-| ss_cold_bcs | 57.15 / 57.15 (+0.002 dB) | 7.928 / 8.076 (-1.8 %) | 0.78 / 0.88 (-0.108 dB) | 0.438 / 0.432 (+1.3 %) | 6.937 / 6.936 (+0.0 %) | 0.788 / 0.788 (-0.000 V) |
-| ss_hot_bcs | 55.50 / 55.50 (-0.000 dB) | 7.974 / 8.127 (-1.9 %) | 0.41 / 0.48 (-0.063 dB) | 0.581 / 0.574 (+1.3 %) | 7.549 / 7.548 (+0.0 %) | 0.743 / 0.743 (-0.000 V) |
-| ff_cold_wcs | 60.41 / 60.41 (+0.002 dB) | 6.431 / 6.582 (-2.3 %) | 0.21 / 0.23 (-0.018 dB) | 0.397 / 0.392 (+1.4 %) | 7.373 / 7.372 (+0.0 %) | 0.737 / 0.737 (-0.000 V) |
-| ff_hot_wcs | 59.09 / 59.09 (+0.000 dB) | 6.336 / 6.500 (-2.5 %) | 0.12 / 0.14 (-0.014 dB) | 0.519 / 0.512 (+1.5 %) | 8.027 / 8.025 (+0.0 %) | 0.687 / 0.687 (-0.000 V) |
-| sf | 57.84 / 57.84 (+0.002 dB) | 7.230 / 7.383 (-2.1 %) | 0.29 / 0.32 (-0.023 dB) | 0.490 / 0.483 (+1.4 %) | 7.185 / 7.183 (+0.0 %) | 0.755 / 0.755 (-0.000 V) |
-| fs | 58.58 / 58.58 (-0.000 dB) | 7.220 / 7.369 (-2.0 %) | 0.33 / 0.36 (-0.026 dB) | 0.477 / 0.471 (+1.4 %) | 7.871 / 7.870 (+0.0 %) | 0.722 / 0.722 (-0.000 V) |
-| ff_hot | 57.10 / 57.10 (+0.000 dB) | 7.926 / 8.071 (-1.8 %) | 0.63 / 0.73 (-0.102 dB) | 0.547 / 0.540 (+1.3 %) | 9.061 / 9.059 (+0.0 %) | 0.674 / 0.674 (-0.000 V) |
-| ff_hot_low_wcs | 58.52 / 58.52 (+0.000 dB) | 6.206 / 6.377 (-2.7 %) | 0.10 / 0.11 (-0.012 dB) | 0.531 / 0.523 (+1.5 %) | 7.345 / 7.344 (+0.0 %) | 0.655 / 0.655 (-0.000 V) |
-| ss_hot_low | 56.96 / 56.96 (-0.000 dB) | 6.113 / 6.308 (-3.1 %) | 0.06 / 0.07 (-0.010 dB) | 0.565 / 0.557 (+1.5 %) | 6.058 / 6.058 (+0.0 %) | 0.720 / 0.720 (+0.000 V) |
-| ss_hot_low_bcs | 54.87 / 54.87 (+0.002 dB) | 7.908 / 8.064 (-1.9 %) | 0.34 / 0.37 (-0.027 dB) | 0.596 / 0.589 (+1.3 %) | 6.809 / 6.808 (+0.0 %) | 0.711 / 0.711 (-0.000 V) |
-| ff_hot_high | 57.63 / 57.62 (+0.001 dB) | 7.978 / 8.121 (-1.8 %) | 0.80 / 0.90 (-0.104 dB) | 0.537 / 0.531 (+1.3 %) | 9.851 / 9.848 (+0.0 %) | 0.705 / 0.705 (-0.000 V) |
-| ff_cold_high | 59.14 / 59.14 (+0.000 dB) | 7.931 / 8.069 (-1.7 %) | 1.21 / 1.31 (-0.103 dB) | 0.410 / 0.405 (+1.2 %) | 9.113 / 9.112 (+0.0 %) | 0.755 / 0.755 (-0.000 V) |
+| tt | 58.17 / 58.17 (+0.000 dB) | 7.143 / 7.267 (-1.7 %) | 0.00 / 0.00 (+0.000 dB) | 0.556 / 0.550 (+1.0 %) | 7.564 / 7.563 (+0.0 %) | 0.630 / 0.630 (+0.000 V) |
+| ss_hot | 57.65 / 57.65 (+0.000 dB) | 6.179 / 6.321 (-2.2 %) | 0.00 / 0.00 (+0.000 dB) | 0.630 / 0.623 (+1.2 %) | 6.778 / 6.777 (+0.0 %) | 0.645 / 0.645 (-0.000 V) |
+| ff_cold | 58.44 / 58.44 (-0.001 dB) | 7.851 / 7.972 (-1.5 %) | 0.82 / 0.91 (-0.086 dB) | 0.482 / 0.477 (+0.9 %) | 8.331 / 8.330 (+0.0 %) | 0.621 / 0.621 (-0.000 V) |
+| ss_cold | 59.03 / 59.04 (-0.001 dB) | 6.468 / 6.599 (-2.0 %) | 0.00 / 0.00 (+0.000 dB) | 0.475 / 0.470 (+1.1 %) | 6.225 / 6.225 (+0.0 %) | 0.707 / 0.707 (-0.000 V) |
+| ff_hot_low | 56.54 / 56.54 (+0.000 dB) | 7.680 / 7.805 (-1.6 %) | 0.16 / 0.24 (-0.083 dB) | 0.646 / 0.640 (+1.0 %) | 8.295 / 8.293 (+0.0 %) | 0.530 / 0.530 (-0.000 V) |
+| ss_cold_bcs | 57.11 / 57.11 (+0.003 dB) | 7.881 / 8.006 (-1.6 %) | 0.66 / 0.75 (-0.093 dB) | 0.504 / 0.500 (+1.0 %) | 6.967 / 6.965 (+0.0 %) | 0.701 / 0.701 (-0.000 V) |
+| ss_hot_bcs | 55.59 / 55.59 (+0.001 dB) | 7.750 / 7.878 (-1.6 %) | 0.12 / 0.22 (-0.091 dB) | 0.673 / 0.666 (+1.0 %) | 7.588 / 7.586 (+0.0 %) | 0.639 / 0.639 (-0.000 V) |
+| ff_cold_wcs | 60.29 / 60.29 (+0.000 dB) | 6.483 / 6.607 (-1.9 %) | 0.00 / 0.00 (+0.000 dB) | 0.455 / 0.450 (+1.1 %) | 7.427 / 7.425 (+0.0 %) | 0.629 / 0.629 (-0.000 V) |
+| ff_hot_wcs | 59.05 / 59.05 (-0.003 dB) | 6.238 / 6.371 (-2.1 %) | 0.00 / 0.00 (+0.000 dB) | 0.595 / 0.589 (+1.1 %) | 8.078 / 8.076 (+0.0 %) | 0.559 / 0.559 (-0.000 V) |
+| sf | 57.84 / 57.84 (-0.000 dB) | 7.142 / 7.269 (-1.7 %) | 0.00 / 0.00 (+0.000 dB) | 0.563 / 0.558 (+1.0 %) | 7.233 / 7.232 (+0.0 %) | 0.652 / 0.652 (-0.000 V) |
+| fs | 58.54 / 58.54 (+0.000 dB) | 7.144 / 7.268 (-1.7 %) | 0.00 / 0.00 (+0.000 dB) | 0.549 / 0.543 (+1.0 %) | 7.909 / 7.908 (+0.0 %) | 0.610 / 0.610 (-0.000 V) |
+| ff_hot | 57.10 / 57.10 (-0.002 dB) | 7.739 / 7.863 (-1.6 %) | 0.31 / 0.40 (-0.084 dB) | 0.633 / 0.627 (+1.0 %) | 9.071 / 9.069 (+0.0 %) | 0.551 / 0.551 (-0.000 V) |
+| ff_hot_low_wcs | 58.49 / 58.49 (-0.000 dB) | 6.124 / 6.261 (-2.2 %) | 0.00 / 0.00 (+0.000 dB) | 0.608 / 0.601 (+1.1 %) | 7.395 / 7.393 (+0.0 %) | 0.538 / 0.538 (-0.000 V) |
+| ss_hot_low | 57.02 / 57.02 (+0.000 dB) | 6.038 / 6.186 (-2.4 %) | 0.00 / 0.00 (+0.000 dB) | 0.647 / 0.639 (+1.2 %) | 6.124 / 6.123 (+0.0 %) | 0.622 / 0.622 (+0.000 V) |
+| ss_hot_low_bcs | 54.96 / 54.97 (-0.001 dB) | 7.684 / 7.813 (-1.6 %) | 0.00 / 0.04 (-0.036 dB) | 0.690 / 0.683 (+1.0 %) | 6.845 / 6.845 (+0.0 %) | 0.617 / 0.617 (+0.000 V) |
+| ff_hot_high | 57.61 / 57.61 (-0.004 dB) | 7.791 / 7.915 (-1.6 %) | 0.45 / 0.54 (-0.084 dB) | 0.622 / 0.616 (+1.0 %) | 9.857 / 9.855 (+0.0 %) | 0.571 / 0.571 (-0.000 V) |
+| ff_cold_high | 59.02 / 59.02 (+0.001 dB) | 7.907 / 8.027 (-1.5 %) | 1.00 / 1.08 (-0.084 dB) | 0.473 / 0.469 (+0.9 %) | 9.119 / 9.117 (+0.0 %) | 0.642 / 0.642 (-0.000 V) |
 
 The record design's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold | +0.004 dB | 0.300 dB |
-| BW (GHz) | ss_hot_low | -3.1 % | 5.0 % |
-| Peaking (dB) | ss_cold_bcs | -0.108 dB | 0.200 dB |
-| Noise (uA) | ss_hot_low | +1.5 % | 10.0 % |
-| IDD (mA) | ff_hot_high | +0.0 % | 3.0 % |
-| M3 headroom (V) | ff_hot_high | -0.000 V | none |
+| Zt (dBOhm) | ff_hot_high | -0.004 dB | 0.300 dB |
+| BW (GHz) | ss_hot_low | -2.4 % | 5.0 % |
+| Peaking (dB) | ss_cold_bcs | -0.093 dB | 0.200 dB |
+| Noise (uA) | ss_hot_low | +1.2 % | 10.0 % |
+| IDD (mA) | ff_hot_low | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot_low | -0.000 V | none |
 
 Every member is within every target.
 
 ## A second design (second_design.sized.toml)
 
-The same wiring estimate, scaled by device width, on a design that it was not fitted to. The extracted figures are tests/cases/second_design_figures.csv (commit ea213ae+changes, date 2026-12-25 21:20 UTC); they were made by `make schematics pex` and `python -m cicala.crossings` in a clone whose record was replaced by this file.
+The same wiring estimate, scaled by device width, on a design that it was not fitted to. The extracted figures are tests/cases/second_design_figures.csv (commit 37b4241+changes, date 2026-12-26 19:41 UTC); they were made by `make schematics pex` and `python -m cicala.crossings` in a clone whose record was replaced by this file.
 
 | Member | Zt (dBOhm) | BW (GHz) | Peaking (dB) | Noise (uA) | IDD (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|
-| tt | 56.66 / 56.62 (+0.045 dB) | 3.916 / 3.954 (-1.0 %) | 0.00 / 0.00 (+0.000 dB) | 0.645 / 0.642 (+0.5 %) | 4.302 / 4.308 (-0.1 %) | 0.747 / 0.747 (-0.000 V) |
-| ss_hot | 56.73 / 56.68 (+0.049 dB) | 3.306 / 3.335 (-0.9 %) | 0.00 / 0.00 (+0.000 dB) | 0.724 / 0.720 (+0.6 %) | 3.800 / 3.805 (-0.1 %) | 0.756 / 0.756 (-0.000 V) |
-| ff_cold | 56.45 / 56.40 (+0.046 dB) | 4.792 / 4.843 (-1.1 %) | 0.00 / 0.00 (+0.000 dB) | 0.563 / 0.560 (+0.4 %) | 4.838 / 4.844 (-0.1 %) | 0.744 / 0.744 (-0.000 V) |
-| ss_cold | 57.73 / 57.69 (+0.045 dB) | 3.525 / 3.557 (-0.9 %) | 0.00 / 0.00 (+0.000 dB) | 0.550 / 0.546 (+0.6 %) | 3.500 / 3.505 (-0.1 %) | 0.809 / 0.809 (-0.000 V) |
-| ff_hot_low | 54.90 / 54.86 (+0.046 dB) | 4.343 / 4.393 (-1.1 %) | 0.00 / 0.00 (+0.000 dB) | 0.755 / 0.752 (+0.4 %) | 4.799 / 4.804 (-0.1 %) | 0.655 / 0.655 (-0.000 V) |
-| ss_cold_bcs | 55.24 / 55.19 (+0.050 dB) | 4.722 / 4.775 (-1.1 %) | 0.00 / 0.00 (+0.000 dB) | 0.593 / 0.590 (+0.4 %) | 4.056 / 4.060 (-0.1 %) | 0.806 / 0.806 (-0.000 V) |
-| ss_hot_bcs | 54.15 / 54.10 (+0.049 dB) | 4.381 / 4.433 (-1.2 %) | 0.00 / 0.00 (+0.000 dB) | 0.783 / 0.780 (+0.4 %) | 4.398 / 4.403 (-0.1 %) | 0.755 / 0.755 (-0.000 V) |
-| ff_cold_wcs | 58.86 / 58.82 (+0.046 dB) | 3.556 / 3.586 (-0.8 %) | 0.00 / 0.00 (+0.000 dB) | 0.524 / 0.521 (+0.6 %) | 4.166 / 4.171 (-0.1 %) | 0.746 / 0.747 (-0.000 V) |
-| ff_hot_wcs | 57.98 / 57.93 (+0.047 dB) | 3.343 / 3.372 (-0.9 %) | 0.00 / 0.00 (+0.000 dB) | 0.682 / 0.678 (+0.6 %) | 4.508 / 4.514 (-0.1 %) | 0.688 / 0.688 (-0.000 V) |
-| sf | 56.40 / 56.35 (+0.048 dB) | 3.912 / 3.950 (-1.0 %) | 0.00 / 0.00 (+0.000 dB) | 0.653 / 0.650 (+0.5 %) | 4.117 / 4.122 (-0.1 %) | 0.765 / 0.765 (-0.000 V) |
-| fs | 57.03 / 56.98 (+0.047 dB) | 3.940 / 3.977 (-0.9 %) | 0.00 / 0.00 (+0.000 dB) | 0.635 / 0.632 (+0.5 %) | 4.494 / 4.499 (-0.1 %) | 0.732 / 0.732 (-0.000 V) |
-| ff_hot | 55.50 / 55.45 (+0.045 dB) | 4.464 / 4.514 (-1.1 %) | 0.00 / 0.00 (+0.000 dB) | 0.734 / 0.730 (+0.4 %) | 5.231 / 5.238 (-0.1 %) | 0.687 / 0.687 (-0.000 V) |
-| ff_hot_low_wcs | 57.39 / 57.34 (+0.048 dB) | 3.268 / 3.296 (-0.9 %) | 0.00 / 0.00 (+0.000 dB) | 0.701 / 0.697 (+0.6 %) | 4.141 / 4.146 (-0.1 %) | 0.656 / 0.656 (-0.000 V) |
-| ss_hot_low | 56.06 / 56.01 (+0.051 dB) | 3.217 / 3.246 (-0.9 %) | 0.00 / 0.00 (+0.000 dB) | 0.750 / 0.746 (+0.5 %) | 3.445 / 3.449 (-0.1 %) | 0.723 / 0.723 (-0.000 V) |
-| ss_hot_low_bcs | 53.48 / 53.43 (+0.049 dB) | 4.241 / 4.292 (-1.2 %) | 0.00 / 0.00 (+0.000 dB) | 0.812 / 0.809 (+0.4 %) | 3.980 / 3.985 (-0.1 %) | 0.722 / 0.722 (-0.000 V) |
-| ff_hot_high | 56.04 / 56.00 (+0.045 dB) | 4.576 / 4.626 (-1.1 %) | 0.00 / 0.00 (+0.000 dB) | 0.716 / 0.713 (+0.4 %) | 5.668 / 5.675 (-0.1 %) | 0.718 / 0.718 (-0.000 V) |
-| ff_cold_high | 57.05 / 57.00 (+0.046 dB) | 4.923 / 4.974 (-1.0 %) | 0.00 / 0.00 (+0.000 dB) | 0.549 / 0.547 (+0.4 %) | 5.280 / 5.286 (-0.1 %) | 0.775 / 0.775 (-0.000 V) |
+| tt | 56.62 / 56.62 (+0.001 dB) | 3.965 / 3.986 (-0.5 %) | 0.00 / 0.00 (+0.000 dB) | 0.646 / 0.641 (+0.7 %) | 4.303 / 4.303 (+0.0 %) | 0.748 / 0.748 (-0.000 V) |
+| ss_hot | 56.73 / 56.72 (+0.004 dB) | 3.299 / 3.315 (-0.5 %) | 0.00 / 0.00 (+0.000 dB) | 0.724 / 0.719 (+0.7 %) | 3.800 / 3.800 (+0.0 %) | 0.756 / 0.756 (-0.000 V) |
+| ff_cold | 56.36 / 56.36 (+0.003 dB) | 5.005 / 5.034 (-0.6 %) | 0.00 / 0.00 (+0.000 dB) | 0.563 / 0.560 (+0.6 %) | 4.839 / 4.839 (+0.0 %) | 0.746 / 0.746 (-0.000 V) |
+| ss_cold | 57.66 / 57.66 (+0.000 dB) | 3.551 / 3.568 (-0.5 %) | 0.00 / 0.00 (+0.000 dB) | 0.550 / 0.546 (+0.8 %) | 3.501 / 3.501 (+0.0 %) | 0.811 / 0.811 (-0.000 V) |
+| ff_hot_low | 54.90 / 54.90 (+0.002 dB) | 4.436 / 4.467 (-0.7 %) | 0.00 / 0.00 (+0.000 dB) | 0.755 / 0.750 (+0.6 %) | 4.799 / 4.798 (+0.0 %) | 0.655 / 0.655 (-0.000 V) |
+| ss_cold_bcs | 55.15 / 55.14 (+0.005 dB) | 4.925 / 4.958 (-0.7 %) | 0.00 / 0.00 (+0.000 dB) | 0.593 / 0.590 (+0.6 %) | 4.057 / 4.056 (+0.0 %) | 0.808 / 0.808 (-0.000 V) |
+| ss_hot_bcs | 54.15 / 54.15 (+0.004 dB) | 4.482 / 4.514 (-0.7 %) | 0.00 / 0.00 (+0.000 dB) | 0.783 / 0.778 (+0.6 %) | 4.398 / 4.397 (+0.0 %) | 0.755 / 0.755 (-0.000 V) |
+| ff_cold_wcs | 58.79 / 58.79 (+0.003 dB) | 3.584 / 3.599 (-0.4 %) | 0.00 / 0.00 (+0.000 dB) | 0.524 / 0.520 (+0.8 %) | 4.167 / 4.167 (+0.0 %) | 0.749 / 0.749 (-0.000 V) |
+| ff_hot_wcs | 57.98 / 57.98 (+0.002 dB) | 3.339 / 3.354 (-0.4 %) | 0.00 / 0.00 (+0.000 dB) | 0.682 / 0.677 (+0.8 %) | 4.508 / 4.508 (+0.0 %) | 0.688 / 0.688 (-0.000 V) |
+| sf | 56.36 / 56.36 (+0.004 dB) | 3.960 / 3.982 (-0.5 %) | 0.00 / 0.00 (+0.000 dB) | 0.653 / 0.649 (+0.7 %) | 4.117 / 4.117 (+0.0 %) | 0.766 / 0.766 (-0.000 V) |
+| fs | 56.99 / 56.99 (+0.003 dB) | 3.991 / 4.011 (-0.5 %) | 0.00 / 0.00 (+0.000 dB) | 0.635 / 0.631 (+0.7 %) | 4.494 / 4.494 (+0.0 %) | 0.733 / 0.733 (-0.000 V) |
+| ff_hot | 55.50 / 55.50 (+0.001 dB) | 4.575 / 4.605 (-0.6 %) | 0.00 / 0.00 (+0.000 dB) | 0.734 / 0.729 (+0.6 %) | 5.231 / 5.231 (+0.0 %) | 0.687 / 0.687 (-0.000 V) |
+| ff_hot_low_wcs | 57.39 / 57.39 (+0.003 dB) | 3.260 / 3.275 (-0.5 %) | 0.00 / 0.00 (+0.000 dB) | 0.702 / 0.696 (+0.7 %) | 4.141 / 4.140 (+0.0 %) | 0.656 / 0.656 (-0.000 V) |
+| ss_hot_low | 56.06 / 56.05 (+0.005 dB) | 3.206 / 3.222 (-0.5 %) | 0.00 / 0.00 (+0.000 dB) | 0.751 / 0.745 (+0.7 %) | 3.445 / 3.445 (+0.0 %) | 0.723 / 0.723 (-0.000 V) |
+| ss_hot_low_bcs | 53.48 / 53.48 (+0.003 dB) | 4.321 / 4.354 (-0.8 %) | 0.00 / 0.00 (+0.000 dB) | 0.812 / 0.807 (+0.6 %) | 3.980 / 3.980 (+0.0 %) | 0.722 / 0.722 (-0.000 V) |
+| ff_hot_high | 56.04 / 56.04 (+0.001 dB) | 4.704 / 4.733 (-0.6 %) | 0.00 / 0.00 (+0.000 dB) | 0.716 / 0.711 (+0.6 %) | 5.668 / 5.668 (+0.0 %) | 0.718 / 0.718 (+0.000 V) |
+| ff_cold_high | 56.96 / 56.96 (+0.003 dB) | 5.160 / 5.187 (-0.5 %) | 0.00 / 0.00 (+0.000 dB) | 0.549 / 0.546 (+0.6 %) | 5.282 / 5.281 (+0.0 %) | 0.777 / 0.777 (-0.000 V) |
 
 The second design's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_hot_low | +0.051 dB | 0.300 dB |
-| BW (GHz) | ss_hot_low_bcs | -1.2 % | 5.0 % |
+| Zt (dBOhm) | ss_cold_bcs | +0.005 dB | 0.300 dB |
+| BW (GHz) | ss_hot_low_bcs | -0.8 % | 5.0 % |
 | Peaking (dB) | tt | +0.000 dB | 0.200 dB |
-| Noise (uA) | ff_cold_wcs | +0.6 % | 10.0 % |
-| IDD (mA) | ss_cold | -0.1 % | 3.0 % |
+| Noise (uA) | ff_cold_wcs | +0.8 % | 10.0 % |
+| IDD (mA) | ss_cold_bcs | +0.0 % | 3.0 % |
 | M3 headroom (V) | ff_hot_low_wcs | -0.000 V | none |
 
 Every member is within every target.
 
 ## Designs over the sizing's range
 
-The two designs above are only two points of the range. To see how the model holds over the whole range that the optimiser searches, 30 designs were drawn from the range of `designs/tia150.toml`, uniform over each variable and on its step (seed 20261225), with the same 150 fF photodiode and 100 fF load. Each was drawn, extracted and run with `signoff sim` at tt, ss_hot, ff_cold, as the candidates of a sizing are. The designs need not meet the specification. Their extracted bandwidths run from 1.74 to 9.97 GHz, their peaking reaches 11.5 dB, and M3 is in triode (VDS under VDS,sat) at 10 of the 90 pairs of design and member.
+The two designs above are only two points of the range. To see how the model holds over the whole range that the optimiser searches, 30 designs were drawn from the range of `designs/tia150.toml`, uniform over each variable and on its step (seed 20261225), with the same 150 fF photodiode and 100 fF load. Each was drawn, extracted and run with `signoff sim` at tt, ss_hot, ff_cold, as the candidates of a sizing are. The designs need not meet the specification. Their extracted bandwidths run from 1.70 to 10.17 GHz, their peaking reaches 13.8 dB, and M3 is in triode (VDS under VDS,sat) at 10 of the 90 pairs of design and member.
 
 Only designs that the generator draws and the fast model solves are kept, so 35 of the 65 draws were left out: 22 were refused by the generator (a spiral or a resistor that it cannot draw), 9 had an rppd body under the 0.5 um of Rppd.e, and 4 had no bias point of OUT inside the tables.
 
@@ -116,9 +116,9 @@ Over the 90 pairs of design and member, the differences of the fast model from t
 
 | Figure | Target | Median | 90th percentile of the magnitude | Worst | Worst design | Outside the target |
 |---|---|---|---|---|---|---|
-| Zt (dBOhm) | 0.300 dB | +0.002 dB | 0.174 dB | +1.826 dB | range02 at ff_cold | 8 of 90 |
-| BW (GHz) | 5.0 % | +0.1 % | 2.3 % | -13.5 % | range21 at tt | 2 of 90 |
-| Peaking (dB) | 0.200 dB | +0.000 dB | 0.084 dB | -0.159 dB | range17 at ss_hot | 0 of 90 |
+| Zt (dBOhm) | 0.300 dB | +0.002 dB | 0.133 dB | +1.767 dB | range02 at ff_cold | 8 of 90 |
+| BW (GHz) | 5.0 % | +0.1 % | 2.4 % | -7.6 % | range21 at ss_hot | 2 of 90 |
+| Peaking (dB) | 0.200 dB | +0.000 dB | 0.101 dB | -0.150 dB | range08 at ss_hot | 0 of 90 |
 | Noise (uA) | 10.0 % | +1.2 % | 2.9 % | +4.2 % | range26 at ss_hot | 0 of 90 |
 | IDD (mA) | 3.0 % | +0.0 % | 0.1 % | -0.5 % | range02 at ff_cold | 0 of 90 |
 
@@ -126,56 +126,56 @@ Each design's worst difference over its members, beside its extracted figures at
 
 | Design | Zt at tt (dBOhm) | BW at tt (GHz) | Peaking at tt (dB) | Zt | BW | Peaking | Noise | IDD |
 |---|---|---|---|---|---|---|---|---|
-| range01 | 54.44 | 2.257 | 0.00 | +0.005 dB | -0.9 % | +0.000 dB | +1.7 % | +0.0 % |
-| range02 | 49.14 | 4.333 | 0.00 | **+1.826 dB** | +1.1 % | +0.003 dB | +0.9 % | -0.5 % |
-| range03 | 35.82 | 3.157 | 0.00 | **+1.505 dB** | -0.8 % | +0.000 dB | +1.9 % | -0.4 % |
-| range04 | 53.98 | 6.278 | 0.29 | -0.026 dB | +2.6 % | +0.015 dB | +0.3 % | -0.1 % |
-| range05 | 57.91 | 3.922 | 0.01 | +0.001 dB | +1.9 % | -0.014 dB | +0.7 % | +0.0 % |
-| range06 | 59.14 | 4.623 | 2.04 | +0.003 dB | -0.5 % | +0.020 dB | +1.6 % | +0.0 % |
-| range07 | 56.30 | 3.009 | 0.00 | -0.002 dB | +1.0 % | +0.000 dB | +0.5 % | +0.0 % |
-| range08 | 42.99 | 9.172 | 1.45 | +0.004 dB | +1.2 % | -0.116 dB | +0.5 % | +0.0 % |
-| range09 | 59.96 | 2.914 | 0.00 | -0.003 dB | +0.4 % | +0.000 dB | +0.7 % | +0.0 % |
-| range10 | 46.20 | 5.382 | 0.02 | +0.007 dB | -2.4 % | -0.027 dB | +1.7 % | +0.0 % |
-| range11 | 55.20 | 2.134 | 0.00 | +0.004 dB | -2.6 % | +0.000 dB | +2.3 % | +0.0 % |
-| range12 | 61.69 | 3.553 | 1.07 | -0.003 dB | -1.7 % | -0.024 dB | +1.5 % | +0.0 % |
-| range13 | 63.97 | 2.102 | 0.00 | -0.002 dB | -0.9 % | +0.000 dB | +2.1 % | +0.0 % |
-| range14 | 47.92 | 4.945 | 0.00 | -0.004 dB | +0.8 % | -0.001 dB | +0.2 % | +0.0 % |
-| range15 | 42.42 | 7.458 | 9.37 | +0.004 dB | +1.9 % | -0.112 dB | +1.3 % | +0.0 % |
-| range16 | 49.35 | 7.089 | 3.66 | +0.002 dB | +1.0 % | -0.068 dB | +0.5 % | +0.0 % |
-| range17 | 52.02 | 5.447 | 6.61 | +0.005 dB | +0.1 % | -0.159 dB | +3.3 % | +0.0 % |
-| range18 | 60.72 | 4.221 | 2.04 | -0.015 dB | +1.0 % | +0.100 dB | +0.4 % | -0.0 % |
-| range19 | 59.62 | 4.077 | 0.74 | +0.009 dB | -2.3 % | -0.094 dB | +2.9 % | +0.0 % |
-| range20 | 44.97 | 6.591 | 0.11 | +0.002 dB | +2.5 % | -0.054 dB | +0.7 % | +0.0 % |
-| range21 | 43.01 | 5.823 | 0.00 | +0.004 dB | **-13.5 %** | +0.000 dB | +2.3 % | +0.0 % |
-| range22 | 38.34 | 4.615 | 0.00 | **+1.599 dB** | -1.3 % | +0.000 dB | +1.7 % | -0.4 % |
-| range23 | 65.43 | 2.476 | 0.00 | -0.017 dB | -1.4 % | +0.000 dB | +2.0 % | -0.0 % |
-| range24 | 52.64 | 6.770 | 8.12 | +0.003 dB | +1.0 % | +0.075 dB | +0.9 % | +0.0 % |
-| range25 | 53.12 | 7.050 | 3.43 | +0.002 dB | +0.6 % | +0.015 dB | +0.7 % | +0.0 % |
-| range26 | 52.86 | 1.978 | 0.00 | +0.015 dB | -2.1 % | +0.000 dB | +4.2 % | +0.0 % |
-| range27 | 59.51 | 2.735 | 0.00 | +0.165 dB | +1.9 % | +0.000 dB | +0.3 % | -0.2 % |
-| range28 | 60.00 | 3.720 | 2.92 | +0.005 dB | -2.2 % | -0.079 dB | +4.1 % | +0.0 % |
-| range29 | 53.76 | 4.468 | 0.04 | -0.018 dB | +1.3 % | -0.024 dB | +1.1 % | -0.0 % |
-| range30 | 61.87 | 3.239 | 0.45 | +0.005 dB | -0.5 % | -0.029 dB | +2.8 % | +0.0 % |
+| range01 | 54.41 | 2.230 | 0.00 | +0.004 dB | -1.0 % | +0.000 dB | +1.7 % | +0.0 % |
+| range02 | 49.29 | 4.364 | 0.00 | **+1.767 dB** | +1.2 % | +0.000 dB | +0.9 % | -0.5 % |
+| range03 | 35.87 | 3.153 | 0.00 | **+1.491 dB** | -0.8 % | +0.000 dB | +1.9 % | -0.4 % |
+| range04 | 53.96 | 6.450 | 0.29 | -0.025 dB | +2.6 % | +0.033 dB | +0.3 % | -0.1 % |
+| range05 | 57.86 | 4.086 | 0.00 | +0.002 dB | +2.0 % | -0.001 dB | +0.7 % | +0.0 % |
+| range06 | 59.06 | 4.715 | 2.41 | +0.003 dB | -0.6 % | +0.039 dB | +1.6 % | +0.0 % |
+| range07 | 56.27 | 2.986 | 0.00 | -0.002 dB | +1.0 % | +0.000 dB | +0.5 % | +0.0 % |
+| range08 | 42.85 | 9.433 | 2.87 | +0.004 dB | +1.4 % | -0.150 dB | +0.5 % | +0.0 % |
+| range09 | 59.94 | 2.903 | 0.00 | -0.003 dB | +0.4 % | +0.000 dB | +0.7 % | +0.0 % |
+| range10 | 46.06 | 5.686 | 0.00 | +0.007 dB | -3.0 % | +0.000 dB | +1.7 % | +0.0 % |
+| range11 | 55.19 | 2.118 | 0.00 | +0.004 dB | -2.6 % | +0.000 dB | +2.3 % | +0.0 % |
+| range12 | 61.56 | 3.683 | 0.90 | -0.002 dB | -1.8 % | -0.033 dB | +1.5 % | -0.0 % |
+| range13 | 63.96 | 2.097 | 0.00 | -0.002 dB | -0.9 % | +0.000 dB | +2.1 % | +0.0 % |
+| range14 | 47.88 | 5.069 | 0.00 | -0.003 dB | +1.0 % | +0.000 dB | +0.2 % | +0.0 % |
+| range15 | 42.29 | 7.424 | 11.12 | +0.004 dB | +1.9 % | -0.101 dB | +1.3 % | +0.0 % |
+| range16 | 49.25 | 7.078 | 4.90 | +0.003 dB | +1.0 % | -0.069 dB | +0.5 % | +0.0 % |
+| range17 | 51.82 | 5.459 | 8.36 | +0.005 dB | +0.0 % | -0.145 dB | +3.3 % | +0.0 % |
+| range18 | 60.64 | 4.311 | 2.45 | -0.014 dB | +0.9 % | +0.118 dB | +0.4 % | +0.0 % |
+| range19 | 59.54 | 4.184 | 1.02 | +0.009 dB | -2.1 % | -0.109 dB | +2.9 % | +0.0 % |
+| range20 | 44.92 | 6.721 | 0.01 | +0.003 dB | +3.1 % | -0.059 dB | +0.7 % | +0.0 % |
+| range21 | 42.97 | 6.660 | 0.00 | +0.003 dB | **-7.6 %** | +0.000 dB | +2.3 % | +0.0 % |
+| range22 | 38.39 | 4.614 | 0.00 | **+1.612 dB** | -1.3 % | +0.000 dB | +1.7 % | -0.5 % |
+| range23 | 65.42 | 2.472 | 0.00 | -0.018 dB | -1.4 % | +0.000 dB | +2.0 % | -0.0 % |
+| range24 | 52.53 | 6.769 | 9.15 | +0.003 dB | +1.0 % | +0.091 dB | +0.9 % | +0.0 % |
+| range25 | 53.06 | 7.052 | 4.17 | +0.001 dB | +0.6 % | +0.025 dB | +0.7 % | +0.0 % |
+| range26 | 52.80 | 1.933 | 0.00 | +0.014 dB | -2.2 % | +0.000 dB | +4.2 % | +0.0 % |
+| range27 | 59.57 | 2.717 | 0.00 | +0.119 dB | +1.9 % | +0.000 dB | +0.3 % | -0.1 % |
+| range28 | 59.85 | 3.804 | 3.50 | +0.004 dB | -2.2 % | -0.090 dB | +4.1 % | +0.0 % |
+| range29 | 53.71 | 4.672 | 0.00 | -0.016 dB | +1.7 % | -0.021 dB | +1.1 % | -0.0 % |
+| range30 | 61.73 | 3.458 | 0.24 | +0.004 dB | -0.4 % | -0.030 dB | +2.8 % | +0.0 % |
 
 The tests (tests/test_fastmodel_range.py) hold every design to the transimpedance and bandwidth targets at every member. A design that misses one stands on `signoff/pending` as cicala:tests:fastmodel:DESIGN.
 
-- range02 at tt: Zt (dBOhm) 50.35 fast against 49.14 extracted (+1.210 dB), M3 headroom -0.146 V extracted
-- range02 at ff_cold: Zt (dBOhm) 48.34 fast against 46.52 extracted (+1.826 dB), M3 headroom -0.166 V extracted
-- range03 at tt: Zt (dBOhm) 36.95 fast against 35.82 extracted (+1.126 dB), M3 headroom -0.218 V extracted
-- range03 at ss_hot: Zt (dBOhm) 36.6 fast against 36.21 extracted (+0.389 dB), M3 headroom -0.197 V extracted
-- range03 at ff_cold: Zt (dBOhm) 36.9 fast against 35.4 extracted (+1.505 dB), M3 headroom -0.230 V extracted
-- range21 at tt: BW (GHz) 5.037 fast against 5.823 extracted (-13.5 %), where the fast model's response falls 0.42 dB per GHz, so 0.1 dB of level moves the bandwidth by 4.7 percent
-- range21 at ss_hot: BW (GHz) 3.457 fast against 3.691 extracted (-6.3 %), where the fast model's response falls 1.03 dB per GHz, so 0.1 dB of level moves the bandwidth by 2.8 percent
-- range22 at tt: Zt (dBOhm) 39.94 fast against 38.34 extracted (+1.599 dB), M3 headroom -0.214 V extracted
-- range22 at ss_hot: Zt (dBOhm) 40.89 fast against 39.63 extracted (+1.256 dB), M3 headroom -0.199 V extracted
-- range22 at ff_cold: Zt (dBOhm) 38.26 fast against 36.66 extracted (+1.596 dB), M3 headroom -0.227 V extracted
+- range02 at tt: Zt (dBOhm) 50.44 fast against 49.29 extracted (+1.154 dB), M3 headroom -0.144 V extracted
+- range02 at ff_cold: Zt (dBOhm) 48.62 fast against 46.85 extracted (+1.767 dB), M3 headroom -0.163 V extracted
+- range03 at tt: Zt (dBOhm) 36.98 fast against 35.87 extracted (+1.112 dB), M3 headroom -0.218 V extracted
+- range03 at ss_hot: Zt (dBOhm) 36.6 fast against 36.21 extracted (+0.391 dB), M3 headroom -0.197 V extracted
+- range03 at ff_cold: Zt (dBOhm) 37 fast against 35.51 extracted (+1.491 dB), M3 headroom -0.229 V extracted
+- range21 at tt: BW (GHz) 6.256 fast against 6.66 extracted (-6.1 %), where the fast model's response falls 0.67 dB per GHz, so 0.1 dB of level moves the bandwidth by 2.4 percent
+- range21 at ss_hot: BW (GHz) 3.493 fast against 3.781 extracted (-7.6 %), where the fast model's response falls 0.90 dB per GHz, so 0.1 dB of level moves the bandwidth by 3.2 percent
+- range22 at tt: Zt (dBOhm) 39.98 fast against 38.39 extracted (+1.595 dB), M3 headroom -0.214 V extracted
+- range22 at ss_hot: Zt (dBOhm) 40.89 fast against 39.63 extracted (+1.257 dB), M3 headroom -0.199 V extracted
+- range22 at ff_cold: Zt (dBOhm) 38.38 fast against 36.77 extracted (+1.612 dB), M3 headroom -0.226 V extracted
 
 Every transimpedance miss is at a member where M3 is in triode. There the tables' VDS axis, which starts at 0.1 V in steps of 0.1 V, is too coarse for the linear interpolation of gm/gds, and the post-stage gain gm3 / (gds3 + 1 / (RD + R_spiral)) comes out high. The sizing holds the headroom of M3 to at least 0.2 V, so such a design is never kept, but the search does rank it.
 
-Over the pairs without a bandwidth miss, 0.1 dB of level moves the bandwidth by at most 2.1 percent. On a flatter response the same error of level costs more.
+Over the pairs without a bandwidth miss, 0.1 dB of level moves the bandwidth by at most 2.4 percent. On a flatter response the same error of level costs more.
 
-The list is tests/cases/range_designs.toml, made by `python -m cicala.fastmodel_range draw designs/tia150.toml tests/cases/range_designs.toml --count 30 --seed 20261225`. The extracted figures are tests/cases/range_figures.csv (commit 188ee78+changes, date 2026-12-26 12:09 UTC), made by `python -m cicala.fastmodel_range run tests/cases/range_designs.toml tests/cases/range_figures.csv --build build/fastmodel_range --workers 4` (30 designs at tt, ss_hot, ff_cold, 4 workers, 122 s). It runs `cicala.candidates` on each design: the generator, `signoff extract` of tia_core, the spiral model's composition and one `signoff sim` of ac, noise and op with no mismatch samples. That run also covers any corner of signoff/tia.toml outside the list's members, whose figures are not read.
+The list is tests/cases/range_designs.toml, made by `python -m cicala.fastmodel_range draw designs/tia150.toml tests/cases/range_designs.toml --count 30 --seed 20261225`. The extracted figures are tests/cases/range_figures.csv (commit 37b4241+changes, date 2026-12-26 19:39 UTC), made by `python -m cicala.fastmodel_range run tests/cases/range_designs.toml tests/cases/range_figures.csv --build build/fastmodel_range --workers 2` (30 designs at tt, ss_hot, ff_cold, 2 workers, 331 s). It runs `cicala.candidates` on each design: the generator, `signoff extract` of tia_core, the spiral model's composition and one `signoff sim` of ac, noise and op with no mismatch samples. That run also covers any corner of signoff/tia.toml outside the list's members, whose figures are not read.
 
 ## Run
 
-The record design's extracted figures are tests/cases/extracted_figures.csv (commit 188ee78+changes, date 2026-12-26 11:55 UTC). The fast model read the tables sg13_lv_nmos_mos_ff_-40C.npz, sg13_lv_nmos_mos_ff_85C.npz, sg13_lv_nmos_mos_fs_27C.npz, sg13_lv_nmos_mos_sf_27C.npz, sg13_lv_nmos_mos_ss_-40C.npz, sg13_lv_nmos_mos_ss_85C.npz, sg13_lv_nmos_mos_tt_27C.npz and the wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9).
+The record design's extracted figures are tests/cases/extracted_figures.csv (commit 37b4241+changes, date 2026-12-26 20:44 UTC). The fast model read the tables sg13_lv_nmos_mos_ff_-40C.npz, sg13_lv_nmos_mos_ff_85C.npz, sg13_lv_nmos_mos_fs_27C.npz, sg13_lv_nmos_mos_sf_27C.npz, sg13_lv_nmos_mos_ss_-40C.npz, sg13_lv_nmos_mos_ss_85C.npz, sg13_lv_nmos_mos_tt_27C.npz and the wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9).

@@ -84,66 +84,88 @@ z_ins and z_sub held fixed. Written out, the z terms turn these into f^1.95 and 
 The model uses the RSBLK target. The minimum and maximum (37.5 and 62.5 Ohm cm) are read as
 well but not used, because the eddy term is four orders of magnitude below the metal.
 
+The metals' resistance follows temperature with the coefficients of section 2.13 of the process
+specification, 3800 ppm/K for TopMetal2 and 3700 ppm/K for TopMetal1, about 300 K. The kit gives
+none for TopVia2, so the vias keep their value. At -40 C the track is 25 percent less resistive
+than at 27 C, and at 85 C 22 percent more. `Loss.ohms_at` evaluates eq. 4 with the sheet
+resistance at the temperature, and the subcircuit's resistors carry the same coefficients as
+ngspice's tc1 about its TNOM of 27 C, 0.15 K from the specification's 300 K.
+
 ## The pi subcircuit
 
 ```
 .param spiral_l=0 spiral_c=0
-.subckt inductor2 LA LB SUB w=2u s=2u d=66.5u nr_r=1 shunt=1
-Ls LA n1 {1.62593e-09*(1-0.034248*spiral_l)}
-Rs0 n1 n2 8.97569
-R1 n2 n3 5.12702
-L1 n2 n3 {5.90581e-10*(1-0.034248*spiral_l)}
-R2 n3 LB 20.6776
-L2 n3 LB {2.62738e-10*(1-0.034248*spiral_l)}
+.subckt inductor2 LA LB SUB w=2u s=2u d=67.5u nr_r=1 shunt=1
+Ls LA n1 {2.18041e-09*(1-0.0348218*spiral_l)}
+Rs0 n1 n2 6.13844 tc1=0.0038
+R1 n2 n3 3.33874 tc1=0.0038
+L1 n2 n3 {5.5804e-11*(1-0.0348218*spiral_l)}
+Rup n3 n4 0.3564 tc1=0.0037
+Rvia n4 LB 1.1
 Cs LA LB 4.14882e-16
-Cfast1 LA SUB {spiral_c*1.33487e-14}
-Cfast2 LB SUB {spiral_c*1.33487e-14}
-Cox1 LA SUB {shunt*1.32319e-14}
-Cox2 LB SUB {shunt*1.32319e-14}
+Cfast1 LA SUB {spiral_c*1.3641e-14}
+Cfast2 LB SUB {spiral_c*1.3641e-14}
+Cox1 LA SUB {shunt*1.35512e-14}
+Cox2 LB SUB {shunt*1.35512e-14}
 .ends inductor2
 ```
 
 This is `models/inductor2.spice` without its comment lines, the model of the spiral in the
-design record (8 turns, w = 2 um, s = 2 um, d_out = 70.5 um), as `make views` wrote it for the
-record of 188ee78. The formal parameters w, s, d and nr_r carry the kit deck's reading of the cell
-and are not used inside. shunt scales the shunt branch, so that the extracted netlist can set
-it to 0 and carry Cox1 and Cox2 as plain capacitors.
+design record (8 turns, w = 2 um, s = 2 um, d_out = 71.5 um), as `make views` wrote it for the
+record of 37b4241. Ls and L1 together are the current sheet's 2.236 nH, L1 is the track's internal
+inductance, Rs0 the track's DC resistance and R1 the branch that the ladder fit sets (section
+"Ladder"). The formal parameters w, s, d and nr_r carry the kit deck's reading of the cell and are
+not used inside. shunt scales the shunt branch, so that the extracted netlist can set it to 0 and
+carry Cox1 and Cox2 as plain capacitors. The first comment lines of the file give the subcircuit's
+own L and R at DC and at 5 GHz, here 2.236 nH and 7.595 Ohm, and 2.224 nH and 8.316 Ohm at 27 C,
+beside eq. 4's 17.25 Ohm at 5 GHz.
 
 ### Slow and fast spiral
 
 The global parameters `spiral_l` and `spiral_c` select the second reading of L and of C, so
 that a corner can hold the block where the two readings differ. Both are 0 in the model file.
-`spiral_l = 1` scales Ls, L1 and L2 together by the Greenhouse sum over the drawn winding
-(section "Greenhouse check") over the current sheet, 0.966 for the record's spiral. The ladder's
-L is not flat (the table below), but below its branch corners every inductance counts in full,
-so its low-frequency L moves by exactly that factor. `spiral_c = 1` switches on Cfast1 and
+`spiral_l = 1` scales Ls and L1 together by the Greenhouse sum over the drawn winding (section
+"Greenhouse check") over the current sheet, 0.965 for the record's spiral, so the subcircuit's L
+moves by exactly that factor at every frequency. `spiral_c = 1` switches on Cfast1 and
 Cfast2, which bring the shunt capacitance up to Magic's extraction of the `spiral` cell without
 its fill-block layers. Where Magic reads less than the model, they stay at zero. For the record's
-spiral Magic reads 53.2 fF against the model's 26.5 fF, so Cfast1 and Cfast2 add 13.3 fF at each
-end (`make views` for the record of 188ee78). Cfast1 and Cfast2 are not scaled by shunt, since
+spiral Magic reads 54.4 fF against the model's 27.1 fF, so Cfast1 and Cfast2 add 13.6 fF at each
+end (`make views` for the record of 37b4241). Cfast1 and Cfast2 are not scaled by shunt, since
 the extracted netlist sets shunt to 0.
 
 ### Ladder
 
-Ls, Rs0 and two R-L branches are fitted to eq. 4 plus eq. 5 and to the current-sheet L at 41
-points from 0.1 to 20 GHz, with the resistance weighted four times the inductance. A branch
-that adds resistance at high frequency gives up its inductance there, so no ladder can hold L
-flat while R rises as the square root of f. The fit keeps R within 5 percent over the band and
-lets L move. The table is from `pytest -s tests/test_loss.py` on 2026-12-25, for the first cut
-on 50 Ohm cm:
+A branch of R parallel to L adds resistance only by giving up inductance. Below its corner
+omega_c = R/L it adds omega^2 L^2 / R of resistance and loses omega^2 L^3 / R^2 of
+inductance, so dR = omega_c dL, and no causal network keeps L flat while R rises as the
+square root of f, as eq. 4 does. Skin effect can take away no more than the track's internal
+inductance, mu0 l / 8 pi, which is 0.069 nH for the first cut's 1,378.5 um. The subcircuit
+therefore holds the current sheet and lets the resistance fall short of eq. 4. Ls is the current
+sheet less the internal inductance, one branch carries the internal inductance, and its resistor
+is fitted to eq. 4 plus eq. 5 of the track at 41 points from 0.1 to 20 GHz. Rs0 is the track's
+DC resistance, and the underpass and the vias follow as fixed resistors. L is the current sheet
+at DC and falls by at most the internal inductance as f rises. A second branch fitted the same
+way lands on the same corner, so one is kept. The table is from
+`pytest -s --runxfail tests/test_loss.py -k follows` on the first cut at 50 Ohm cm, whose
+branch has its corner at 9.06 GHz:
 
 | f (GHz) | R of eq. 4 + 5 (Ohm) | R of the ladder (Ohm) | L of the ladder against the current sheet |
 |---|---|---|---|
-| 0.10 | 3.962 | 4.132 | +8.7 % |
-| 0.38 | 4.504 | 4.394 | +7.2 % |
-| 1.41 | 5.684 | 5.785 | -0.6 % |
-| 5.32 | 8.392 | 8.238 | -6.1 % |
-| 10.31 | 10.886 | 11.099 | -8.1 % |
-| 20.00 | 14.619 | 14.137 | -9.9 % |
+| 0.10 | 3.962 | 3.438 | -0.00 % |
+| 0.38 | 4.504 | 3.444 | -0.00 % |
+| 1.41 | 5.684 | 3.531 | -0.07 % |
+| 5.32 | 8.392 | 4.443 | -0.71 % |
+| 10.31 | 10.886 | 5.652 | -1.56 % |
+| 20.00 | 14.619 | 6.693 | -2.30 % |
 
-Rs0 follows eq. 4 at 100 MHz, so it lies over the DC resistance, by 1.53 Ohm for the
-record's spiral (8.98 Ohm against 7.45 Ohm). Even if all of the 7.5 mA that the block draws at
-tt in the sign-off run went through the spiral, this would move the operating point by 11 mV.
+The test that held the ladder's resistance within 5 percent of eq. 4 stays in as a listed miss
+(`cicala:tests:loss:ladder_resistance`), with the two that hold the port's Q to the hand value
+from eq. 4. Eq. 4 is kept as a second reading of the resistance. The inductance bench of sign-off
+holds the block with the spiral's resistance at eq. 4 and its reactance at the current sheet or the
+Greenhouse sum (`doc/design.md`, Benches), and the fast model's slow spiral takes eq. 4 with the
+Greenhouse sum (`doc/design.md`, Sizes). A two-dimensional solve of the current in the record's
+2 um x 3 um track, made by the review of this ladder, gave 1.14 times the DC resistance at
+5 GHz, where eq. 4 gives 2.57 times and the ladder 1.12 times (`doc/design_review.rst`, I3).
 
 ### Capacitance
 
@@ -200,9 +222,13 @@ simulation where ngspice can give one:
 | L of the drawn spiral | first cut | 2.4911 nH | `test_model.py` |
 | R, eq. 4 | first cut, 5 GHz | 7.8032 Ohm of track | `test_loss.py` |
 | R, eq. 5 | first cut, 5 GHz, 10 mOhm cm | 0.79545 Ohm | `test_loss.py` |
-| Q | first cut, 2 GHz | 2 pi f L / R = 4.99, within 10 percent | `test_model.py` |
+| Q | first cut, 2 GHz | 2 pi f L / R = 4.99 from eq. 4, within 10 percent (a listed miss, the ladder stays under eq. 4) | `test_model.py` |
 | SRF | first cut | 1 / (2 pi sqrt(L (Cs + Cox/2))) = 17.71 GHz, within 8 percent | `test_model.py` |
 | port impedance | first cut, 1 and 5 GHz, with and without shield | ngspice on the emitted subcircuit, within 1 percent | `test_model.py` |
+| port impedance at temperature | first cut, 5 GHz, -40 and 85 C | ngspice's tc1 on the emitted subcircuit, within 1 percent | `test_model.py` |
+| internal inductance | 1,378.5 um of track | mu0 l / 8 pi = 68.9 pH | `test_loss.py` |
+| ladder at temperature | 1 Ohm at 4000 ppm/K, 0.5 Ohm at 2000 ppm/K, a 10 Ohm branch, -40 C | 1.365 Ohm and the branch at 7.32 Ohm | `test_loss.py` |
+| metals' tc1 | the kit's process specification | 3800 ppm/K (TopMetal2), 3700 ppm/K (TopMetal1) | `test_kit.py` |
 | substrate network | 8,960 um2 at 50 Ohm cm, eps 11.9 | 2340.6 Ohm and 22.51 fF | `test_model.py` |
 | RSBLK and silicon eR | the kit's process specification | 37.5, 50 and 62.5 Ohm cm; 11.9 | `test_kit.py` |
 
@@ -214,27 +240,32 @@ fill factor inverted, the eddy term dropped) must each fail one named test there
 
 `make model` prints L, R, Q and the self-resonance of the spiral in `build/gds/tia.gds` and
 draws them in `build/model/spiral_model.png`. For the record's spiral (8 turns, w = 2 um,
-s = 2 um, d_out = 70.5 um, d_in = 10.5 um) it gave for the record of 188ee78: current-sheet L
-2.148 nH, DC resistance 7.45 Ohm, Cs 0.41 fF, Cox 26.5 fF and a self-resonance of 33.3 GHz with
-LB grounded. With Magic's 53.2 fF in place of Cox (the fast spiral) the resonance is 23.4 GHz,
+s = 2 um, d_out = 71.5 um, d_in = 11.5 um) it gave for the record of 37b4241: current-sheet L
+2.236 nH, DC resistance 7.595 Ohm, Cs 0.41 fF, Cox 27.1 fF and a self-resonance of 28.8 GHz with
+LB grounded. With Magic's 54.4 fF in place of Cox (the fast spiral) the resonance is 20.5 GHz,
 over the 20 GHz budget of four times the bandwidth and the 17.5 GHz (3.5 times) that the sizing
 holds. No row of sign-off holds either budget, and `tests/test_model.py` holds the model's own
-resonance to the 20 GHz budget.
+resonance to the 20 GHz budget. The port's L rises toward the resonance, because Cox and Cs are
+across it, while the ladder's own L falls from 2.236 nH at DC to 2.224 nH at 5 GHz.
 
-| f (GHz) | L at the port (nH) | R at the port (Ohm) | Q |
-|---|---|---|---|
-| 0.1 | 2.475 | 9.004 | 0.17 |
-| 1 | 2.276 | 10.896 | 1.31 |
-| 2 | 2.080 | 13.077 | 2.00 |
-| 5 | 1.940 | 17.460 | 3.49 |
-| 7 | 1.937 | 20.810 | 4.09 |
-| 10 | 1.981 | 27.027 | 4.61 |
-| 20 | 2.645 | 71.749 | 4.63 |
+| f (GHz) | L at the port (nH) | R at the port (Ohm) | Q | R of eq. 4 and 5 (Ohm) |
+|---|---|---|---|---|
+| 0.1 | 2.235 | 7.595 | 0.18 | 8.657 |
+| 1 | 2.238 | 7.650 | 1.84 | 11.321 |
+| 2 | 2.244 | 7.813 | 3.61 | 13.163 |
+| 5 | 2.293 | 8.851 | 8.14 | 17.251 |
+| 7 | 2.357 | 9.918 | 10.45 | 19.465 |
+| 10 | 2.511 | 12.114 | 13.02 | 22.385 |
+| 20 | 4.228 | 38.572 | 13.77 | 30.220 |
+
+At -40 C the subcircuit has 5.944 Ohm at DC and 6.769 Ohm at 5 GHz, and at 85 C 9.024 and
+9.661 Ohm, with its L at 5 GHz at 2.218 and 2.227 nH (`cicala.spiral.Ladder` for the record of
+37b4241).
 
 The Greenhouse sum over the same drawn spiral (`cicala.greenhouse.read_spiral` on
-`build/gds/spiral.gds` after `make views` for the record of 188ee78) gives 2.075 nH, which is
-4.36 percent under the current sheet at the turns and diameters read back from that GDS
-(2.169 nH for 8.000 turns, d_out = 70.74 um and d_in = 10.74 um, so rho = 0.74). The Greenhouse
+`build/gds/spiral.gds` after `make views` for the record of 37b4241) gives 2.158 nH, which is
+4.48 percent under the current sheet at the turns and diameters read back from that GDS
+(2.260 nH for 8.000 turns, d_out = 71.76 um and d_in = 11.76 um, so rho = 0.72). The Greenhouse
 sweep (`doc/greenhouse.md`) holds every point at s = 5 um, where the two agree within 6 percent
 except one hexagon. The record's spiral lies outside the sweep's 200 um and 5 um, and its own
 test holds it within 6 percent (`tests/test_greenhouse.py`).

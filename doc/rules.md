@@ -38,11 +38,11 @@ A probe of the rule on spirals drawn at the edge of the range found a fault in t
 
 ## Figures
 
-Figures of the commands that `make rules` runs, on 2026-12-26 on the record of 188ee78, with `tia` drawn from it by the generator of that commit and the spiral's marker 5.6 um past its first side. Every rule holds on all ten layouts. Spaces in um, with the margin and whether the place lies inside the marker.
+Figures of the commands that `make rules` runs, on 2026-12-26 on the record of 37b4241, with `tia` drawn from it by the generator of that commit and the spiral's marker 5.6 um past its first side. Every rule holds on all ten layouts. Spaces in um, with the margin and whether the place lies inside the marker.
 
 | Layout | Coverage (percent) | Slots (planned) | Fingers cut | Loops | LU.b (um) | M1.e | M2.e | TM2.bR |
 |---|---|---|---|---|---|---|---|---|
-| tia | 93.08 | 156 (156) | 0 | 0 | 4.41 at (-13.621, 34.170) | 0.37, +0.15 | 0.765, +0.525 | no line wider than 5 um |
+| tia | 93.16 | 164 (164) | 0 | 0 | 4.165 at (-12.738, 33.660) | 0.37, +0.15 | 0.76, +0.52 | no line wider than 5 um |
 | spiral_n2_w2_open | 91.93 | 132 (132) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
 | spiral_n6_w2_full | 91.93 | 132 (132) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
 | spiral_n8_w2_full | 93.89 | 184 (184) | 0 | 0 | no N+ | 0.80, +0.58, inside | no wide line | no line wider than 5 um |
@@ -61,8 +61,8 @@ The hand figures below were worked from boxes printed with klayout on `tia` as d
 
 | Rule | Hand measurement | Rule |
 |---|---|---|
-| LU.b | The lower N+ area, M1's (x -19.245 to -11.805, y 33.98 to 37.98), lies between the guard ring's inner edge at y 29.76 and a tie strip whose bottom is at y 38.58, and the strip runs over all of it. Its farthest points lie midway, at y 34.17 inside the area, (38.58 - 29.76) / 2 = 4.41 um from both. The upper area, M3's (x -19.245 to -9.765, y 40.48 to 44.48), sits between the strip's top at 39.58 and the ring at 45.08, so its farthest point lies midway, 5.5 / 2 = 2.75 um. | 4.41 um, upper area 2.75 um |
-| M1.e | The VSS rail (y 38.58 to 39.58, 1 um wide) and a 0.3 um strip from y 39.95 run side by side for 8.93 um, 39.95 - 39.58 = 0.370 um apart. | 0.37 um |
-| shield coverage | A regular octagon 70.5 um across flats has 2 (sqrt 2 - 1) 70.5^2 = 4,117 um2. The winding's sides step in by an eighth of the 4 um pitch at every side, from 37.25 um to 33.75 um from the centre, and an octagon on those sides holds 4,171 um2. Below the LA lead the left side steps 4 um in to the second turn, which takes off 11 um2, so the footprint is about 4,159 um2. The fingers stop short of the four half-diagonals and leave a strip about 2.08 um wide open along each. The four strips are 141 um long in all, so 141 x 2.08 = 293 um2 is open, or 93.0 percent covered. | 4,159 um2, 93.08 percent |
+| LU.b | The lower N+ area, M1's (x -18.495 to -10.545, y 33.225 to 37.225), lies between the guard ring's inner edge at y 29.495 and a tie strip whose bottom is at y 37.825, and the strip runs over all of it. Its farthest points lie midway, at y 33.66 inside the area, (37.825 - 29.495) / 2 = 4.165 um from both. The upper area, M3's (x -18.495 to -9.525, y 39.725 to 43.725), sits between the strip's top at 38.825 and the ring at 44.325, so its farthest point lies midway, 5.5 / 2 = 2.75 um. | 4.165 um, upper area 2.75 um |
+| M1.e | The VSS rail (y 37.825 to 38.825, 1 um wide) and a 0.3 um strip from y 39.195 run side by side for 8.42 um, 39.195 - 38.825 = 0.370 um apart. | 0.37 um |
+| shield coverage | A regular octagon 71.5 um across flats has 2 (sqrt 2 - 1) 71.5^2 = 4,235 um2. The winding's sides step in by an eighth of the 4 um pitch at every side, from 37.75 um to 34.25 um from the centre, and an octagon on those sides holds 4,289 um2. Below the LA lead the left side steps 4 um in to the second turn, which takes off 9 um2, so the footprint is about 4,280 um2. The fingers stop short of the four half-diagonals and leave a strip about 2.08 um wide open along each. The four strips are 143 um long in all, so 143 x 2.08 = 297 um2 is open, or 93.1 percent covered. | 4,280 um2, 93.16 percent |
 
-The tests hold these to 5 nm, 10 nm, 3 percent and 2 points respectively (`tests/test_rules_latchup.py`, `tests/test_rules_spacing.py`, `tests/test_rules_shield.py`). The redraw for the record of 188ee78 (an 8-turn spiral of d_out 70.5 um, M1 of 14 fingers and M3 of 18, all 4 um wide) moved and shrank the core, so the boxes in these tests and the ring of the shield rule's tests were measured again. The marker shrank from 103.55 to 85.7 um square. The core is placed against the spiral's leads, which now lie lower, so its guard ring moved down by 10.99 um at the bottom and 8.37 um at the top, and its left side moved 30.38 um to the right with the transistors' shorter strips. LU.b rose from 1.6 to 4.41 um. The N+ areas are now 4 um high instead of 1 um, so M1's area reaches the point midway between the ring and the tie strip, where the old one stopped 1.6 um under the strip. M1.e stays at 0.37 um. Coverage fell from 94.39 to 93.08 percent, because the open strips along the diagonals are a larger share of the smaller footprint.
+The tests hold these to 5 nm, 10 nm, 3 percent and 2 points respectively (`tests/test_rules_latchup.py`, `tests/test_rules_spacing.py`, `tests/test_rules_shield.py`). The redraw for the record of 37b4241 (an 8-turn spiral of d_out 71.5 um, M1 of 15 fingers and M3 of 17, all 4 um wide) moved the core, so the boxes in these tests and the ring of the shield rule's tests were measured again. The marker grew from 85.7 to 86.7 um square, and the core's guard ring now spans y 28.495 to 45.325 with its left side at x -20.095. LU.b fell from 4.41 to 4.165 um, because the tie strip now lies 8.33 um over the ring's bottom strip where it lay 8.82 um over it. M1.e stays at 0.37 um. Coverage rose from 93.08 to 93.16 percent with the larger footprint.

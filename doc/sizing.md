@@ -30,7 +30,7 @@ At the specification's corners each row is held with a guard band for the layout
 |---|---|---|---|---|
 | Transimpedance | at least 54 dBOhm | 1 dBOhm | 0.3 dBOhm | 0.05 dBOhm |
 | Bandwidth | at least 5 GHz | 10 percent | 4 percent | 1 percent |
-| Peaking | at most 1.5 dB | 0.3 dB | none | 0.05 dB |
+| Peaking | at most 1.5 dB | 0.3 dB | none | 0.12 dB |
 | Noise | at most 1.2 uA | 10 percent | none | 2 percent |
 | Supply current | at most 10 mA | 10 percent | none | 1 percent |
 | M3 headroom | at least 0.2 V | none | none | none |
@@ -41,166 +41,166 @@ What the search holds at each member in the fast model. A spiral reading is list
 
 | Member | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA) | Supply current (mA) | M3 headroom (V) | Height over the -3 dB line (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | at least 55.05 | at least 5.555 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.725 |
-| ss_hot | at least 55.05 | at least 5.712 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.755 |
-| ff_cold | at least 55.05 | at least 5.555 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.686 |
-| ss_cold | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| ff_hot_low | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| ss_cold_bcs | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| ss_hot_bcs | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| ff_cold_wcs | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| ff_hot_wcs | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| sf | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| fs | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| ff_hot | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| ff_hot_low_wcs | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| ss_hot_low | at least 54.84 | at least 5.785 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.755 |
-| ss_hot_low_bcs | at least 54.82 | at least 5.473 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.695 |
-| ff_hot_high | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| ff_cold_high | at least 54.35 | at least 5.252 | at most 1.45 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
-| ss_hot_slow_spiral | at least 55.05 | at least 5.781 | at most 1.15 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.755 |
+| tt | at least 55.05 | at least 5.559 | at most 1.08 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.7729 |
+| ss_hot | at least 55.05 | at least 5.769 | at most 1.08 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.8122 |
+| ff_cold | at least 55.05 | at least 5.555 | at most 1.08 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.7281 |
+| ss_cold | at least 54.35 | at least 5.252 | at most 1.38 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
+| ff_hot_low | at least 54.35 | at least 5.252 | at most 1.38 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
+| ss_cold_bcs | at least 54.35 | at least 5.252 | at most 1.38 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
+| ss_hot_bcs | at least 54.35 | at least 5.252 | at most 1.38 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
+| ff_cold_wcs | at least 54.35 | at least 5.252 | at most 1.38 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
+| ff_hot_wcs | at least 54.35 | at least 5.252 | at most 1.38 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
+| sf | at least 54.35 | at least 5.252 | at most 1.38 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
+| fs | at least 54.35 | at least 5.252 | at most 1.38 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
+| ff_hot | at least 54.35 | at least 5.252 | at most 1.38 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
+| ff_hot_low_wcs | at least 54.35 | at least 5.252 | at most 1.38 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
+| ss_hot_low | at least 54.88 | at least 5.821 | at most 1.38 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.8088 |
+| ss_hot_low_bcs | at least 54.85 | at least 5.533 | at most 1.38 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.7297 |
+| ff_hot_high | at least 54.35 | at least 5.252 | at most 1.38 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
+| ff_cold_high | at least 54.35 | at least 5.252 | at most 1.38 | at most 1.176 | at most 9.9 | at least 0.2 | at least 0.05 |
+| ss_hot_slow_spiral | at least 55.05 | at least 5.797 | at most 1.08 | at most 1.058 | at most 8.91 | at least 0.2 | at least 0.808 |
 
 ## Rooms for mismatch
 
-The rooms for mismatch in force were measured by `python -m cicala.optimise designs/tia150.toml --build build/size --workers 4 --doc doc/sizing.md --rooms designs/tia150.rooms.toml, round 1, on commit 7d27ecf+changes, 2026-12-26 10:49 UTC`. Each is the drop from the nominal to the worst of the samples of an extracted design, or three sigmas where that is larger. At a member that has one, the bandwidth and transimpedance are held at the limit plus the room where that is tighter than the guard band, and the height over the -3 dB line at 5 GHz is held at the room. A spiral reading of a member takes the member's room unless it has one of its own.
+The rooms for mismatch in force were measured by `python -m cicala.optimise designs/tia150.toml --build build/size --workers 6 --doc doc/sizing.md --rooms designs/tia150.rooms.toml, round 1, on commit 37b4241+changes, 2026-12-26 19:38 UTC`. Each is the drop from the nominal to the worst of the samples of an extracted design, or three sigmas where that is larger. At a member that has one, the bandwidth and transimpedance are held at the limit plus the room where that is tighter than the guard band, and the height over the -3 dB line at 5 GHz is held at the room. A spiral reading of a member takes the member's room unless it has one of its own.
 
 | Case | Figure | Nominal | Worst sample | Drop | Sigma | Room |
 |---|---|---|---|---|---|---|
-| ff_cold | Bandwidth (GHz) | 8.01 | 7.627 (sample 33) | 0.383 | 0.102 | 0.383 |
-| ff_cold | Height over the -3 dB line (dB) | 4.004 | 3.377 | 0.627 | 0.212 | 0.636 |
-| ff_cold | Transimpedance (dB) | 58.25 | 57.8 (sample 20) | 0.451 | 0.25 | 0.75 |
-| ss_hot | Bandwidth (GHz) | 6.445 | 5.789 (sample 9) | 0.656 | 0.204 | 0.656 |
-| ss_hot | Height over the -3 dB line (dB) | 1.363 | 0.6764 | 0.687 | 0.235 | 0.705 |
-| ss_hot | Transimpedance (dB) | 57.44 | 56.95 (sample 20) | 0.489 | 0.263 | 0.789 |
-| ss_hot_low | Bandwidth (GHz) | 6.282 | 5.554 (sample 9) | 0.728 | 0.223 | 0.728 |
-| ss_hot_low | Height over the -3 dB line (dB) | 1.13 | 0.4415 | 0.689 | 0.235 | 0.705 |
-| ss_hot_low | Transimpedance (dB) | 56.81 | 56.32 (sample 20) | 0.49 | 0.265 | 0.795 |
-| ss_hot_low_bcs | Bandwidth (GHz) | 8.073 | 7.654 (sample 33) | 0.419 | 0.115 | 0.419 |
-| ss_hot_low_bcs | Height over the -3 dB line (dB) | 3.207 | 2.586 | 0.621 | 0.215 | 0.645 |
-| ss_hot_low_bcs | Transimpedance (dB) | 54.7 | 54.23 (sample 20) | 0.475 | 0.257 | 0.771 |
-| ss_hot_slow_spiral | Bandwidth (GHz) | 6.26 | 5.536 (sample 9) | 0.724 | 0.224 | 0.724 |
-| ss_hot_slow_spiral | Height over the -3 dB line (dB) | 1.123 | 0.4385 | 0.685 | 0.235 | 0.705 |
-| ss_hot_slow_spiral | Transimpedance (dB) | 57.44 | 56.95 (sample 20) | 0.489 | 0.263 | 0.789 |
-| tt | Bandwidth (GHz) | 7.365 | 6.907 (sample 33) | 0.458 | 0.125 | 0.458 |
-| tt | Height over the -3 dB line (dB) | 2.732 | 2.072 | 0.66 | 0.225 | 0.675 |
-| tt | Transimpedance (dB) | 57.97 | 57.49 (sample 20) | 0.476 | 0.257 | 0.771 |
+| ff_cold | Bandwidth (GHz) | 8.077 | 7.669 (sample 37) | 0.408 | 0.103 | 0.408 |
+| ff_cold | Height over the -3 dB line (dB) | 4.069 | 3.391 | 0.678 | 0.175 | 0.678 |
+| ff_cold | Transimpedance (dB) | 58.22 | 57.8 (sample 33) | 0.42 | 0.252 | 0.756 |
+| ss_hot | Bandwidth (GHz) | 6.238 | 5.526 (sample 7) | 0.712 | 0.18 | 0.712 |
+| ss_hot | Height over the -3 dB line (dB) | 1.277 | 0.5151 | 0.762 | 0.199 | 0.762 |
+| ss_hot | Transimpedance (dB) | 57.44 | 57.04 (sample 33) | 0.406 | 0.275 | 0.825 |
+| ss_hot_low | Bandwidth (GHz) | 6.074 | 5.312 (sample 7) | 0.763 | 0.193 | 0.763 |
+| ss_hot_low | Height over the -3 dB line (dB) | 1.048 | 0.2888 | 0.759 | 0.198 | 0.759 |
+| ss_hot_low | Transimpedance (dB) | 56.81 | 56.39 (sample 33) | 0.416 | 0.277 | 0.831 |
+| ss_hot_low_bcs | Bandwidth (GHz) | 7.898 | 7.42 (sample 7) | 0.478 | 0.123 | 0.478 |
+| ss_hot_low_bcs | Height over the -3 dB line (dB) | 2.99 | 2.311 | 0.68 | 0.176 | 0.68 |
+| ss_hot_low_bcs | Transimpedance (dB) | 54.8 | 54.42 (sample 33) | 0.381 | 0.266 | 0.798 |
+| ss_hot_slow_spiral | Bandwidth (GHz) | 6.117 | 5.378 (sample 7) | 0.739 | 0.187 | 0.739 |
+| ss_hot_slow_spiral | Height over the -3 dB line (dB) | 1.122 | 0.3643 | 0.758 | 0.198 | 0.758 |
+| ss_hot_slow_spiral | Transimpedance (dB) | 57.44 | 57.04 (sample 33) | 0.405 | 0.275 | 0.825 |
+| tt | Bandwidth (GHz) | 7.299 | 6.795 (sample 7) | 0.504 | 0.13 | 0.504 |
+| tt | Height over the -3 dB line (dB) | 2.716 | 1.994 | 0.723 | 0.187 | 0.723 |
+| tt | Transimpedance (dB) | 57.95 | 57.53 (sample 33) | 0.415 | 0.264 | 0.792 |
 
 ## Rounds
 
 ### Round 1
 
-The search ran in two stages on 4 workers. The first is one study for each turn count, 600 trials each: optuna 5.1.0 TPESampler (multivariate, seed 20261225) for 400 trials, then 200 trials that each step from the least feasible area so far, or from the least violation while none is feasible (one to three variables, continuous ones by 8 percent rms, seed 20261225), one job. It took 100 s of wall time.
+The search ran in two stages on 4 workers. The first is one study for each turn count, 600 trials each: optuna 5.1.0 TPESampler (multivariate, seed 20261225) for 400 trials, then 200 trials that each step from the least feasible area so far, or from the least violation while none is feasible (one to three variables, continuous ones by 8 percent rms, seed 20261225), one job. It took 111 s of wall time.
 
 | Turns | Trials | Feasible | Least feasible area (um2) | Seconds |
 |---|---|---|---|---|
-| 2 | 600 | 0 | no feasible design | 38 |
-| 3 | 600 | 0 | no feasible design | 41 |
-| 4 | 600 | 0 | no feasible design | 46 |
-| 5 | 600 | 0 | no feasible design | 42 |
-| 6 | 600 | 0 | no feasible design | 53 |
-| 7 | 600 | 0 | no feasible design | 55 |
-| 8 | 600 | 0 | no feasible design | 52 |
+| 2 | 600 | 0 | no feasible design | 51 |
+| 3 | 600 | 0 | no feasible design | 53 |
+| 4 | 600 | 0 | no feasible design | 51 |
+| 5 | 600 | 0 | no feasible design | 55 |
+| 6 | 600 | 0 | no feasible design | 57 |
+| 7 | 600 | 0 | no feasible design | 53 |
+| 8 | 600 | 0 | no feasible design | 48 |
 
-Each study's first trial is the hand design of its turn count (`cicala.hand`), so that no study starts from the record that the sizing replaces. It is made at the typical member from the tables: M1 at VGS 0.71 V and 3.43 mA for a core gain of 3.28 with 325 fF at IN (4 passes); RL 143 Ohm and RF 475 Ohm for 333 Ohm in the core, M3 58 um at 3.43 mA and RD 72 Ohm for a gain of 1.70. Its spiral has the range's least track and space, and the least d_out that gives the held bandwidth there within the held peaking.
+Each study's first trial is the hand design of its turn count (`cicala.hand`), so that no study starts from the record that the sizing replaces. It is made at the typical member from the tables: M1 at VGS 0.71 V and 3.43 mA for a core gain of 3.29 with 325 fF at IN (4 passes); RL 143 Ohm and RF 475 Ohm for 333 Ohm in the core, M3 58 um at 3.43 mA and RD 72 Ohm for a gain of 1.70. Its spiral has the range's least track and space, and the least d_out that gives the held bandwidth there within the held peaking.
 
 | Turns | Spiral | Area (um2) | Worst margin | Worst constraint |
 |---|---|---|---|---|
-| 2 | 2 turns of 2 um at 2 um, d_out 132 um for 5.57 GHz at tt | 25,848 | -1.725 | Height over the -3 dB line |
-| 3 | 3 turns of 2 um at 2 um, d_out 86 um for 5.60 GHz at tt | 13,115 | -1.677 | Height over the -3 dB line |
-| 4 | 4 turns of 2 um at 2 um, d_out 70 um for 5.67 GHz at tt | 9,678 | -1.593 | Height over the -3 dB line |
-| 5 | 5 turns of 2 um at 2 um, d_out 64 um for 5.79 GHz at tt | 8,522 | -1.468 | Height over the -3 dB line |
-| 6 | 6 turns of 2 um at 2 um, d_out 60 um for 5.59 GHz at tt | 7,790 | -1.565 | Height over the -3 dB line |
-| 7 | 7 turns of 2 um at 2 um, d_out 60 um for 5.65 GHz at tt | 7,790 | -1.459 | Height over the -3 dB line |
-| 8 | 8 turns of 2 um at 2 um, d_out 68 um for 7.20 GHz at tt | 9,285 | -0.331 | Transimpedance |
+| 2 | 2 turns of 2 um at 2 um, d_out 122 um for 5.62 GHz at tt | 22,720 | -1.962 | Height over the -3 dB line |
+| 3 | 3 turns of 2 um at 2 um, d_out 80 um for 5.57 GHz at tt | 11,766 | -1.929 | Height over the -3 dB line |
+| 4 | 4 turns of 2 um at 2 um, d_out 66 um for 5.68 GHz at tt | 8,899 | -1.830 | Height over the -3 dB line |
+| 5 | 5 turns of 2 um at 2 um, d_out 60 um for 5.67 GHz at tt | 7,790 | -1.787 | Height over the -3 dB line |
+| 6 | 6 turns of 2 um at 2 um, d_out 60 um for 6.17 GHz at tt | 7,790 | -1.481 | Height over the -3 dB line |
+| 7 | 7 turns of 2 um at 2 um, d_out 60 um for 6.30 GHz at tt | 7,790 | -1.346 | Height over the -3 dB line |
+| 8 | 8 turns of 2 um at 2 um, d_out 68 um for 8.23 GHz at tt | 9,285 | -0.336 | Transimpedance |
 
-The second stage descends from the least feasible area of each study, or from its hand design where it has none (from its least violation where it has neither). The spiral's d_out is stepped down on its grid, first by 4 um and by twice the last step after each level that holds, up to 4 first steps, until a level finds no feasible design, and is then bisected between the least level that held and the greatest that missed under it, down to one step of the grid, where the lower end is tried once more from one step above before it stands. At each level the other variables are re-solved for the largest worst-case margin, by linear programming over the slopes of every member's constraints inside a trust region of 0.004 to 0.3 of each range. Where those stall on a design that misses (by less than 0.05 of a limit, after the start), single steps to the best neighbour follow, and then each neighbouring turn count and finger width with its own linear steps, until every constraint keeps 1 percent, the linear steps stall on a design that holds, or nothing gains. A level that misses is tried once more with one more turn, its track and space narrowed so that the inner diameter stays, and a winding that no longer fits a level's d_out is narrowed the same way. Where that misses too, one more turn is tried once from each turn count at about the same inductance with d_out free, and the descent goes on from it where it holds with a smaller d_out. An infeasible start is first re-solved with d_out free, and with one more turn at a time while it stays infeasible. Within a level the fast spiral takes the estimate of Magic's capacitance scaled to Magic's reading at the level's start, and the level's result is judged again with Magic's own reading; a result that Magic's reading refuses is solved again from a scale taken at itself, at most 2 times. Once the start holds, and again at the least d_out, every combination of M1's and M3's finger widths is tried at the same total widths, from the least area up, each re-solved with 3 percent of the evaluations, and the first that holds with less area is kept. At the least d_out the area is then lowered by linear programming steps that keep every linearised constraint at a slack of 0.002, and trimmed by single steps that keep every constraint (relative steps of 0.12, 0.04, 0.01). A descent makes at most 9,000 evaluations, of which the start may take 40 percent, each later level 20 percent, and 30 percent is kept for the least d_out. percent. The descents took 412 s of wall time.
+The second stage descends from the least feasible area of each study, or from its hand design where it has none (from its least violation where it has neither). The spiral's d_out is stepped down on its grid, first by 4 um and by twice the last step after each level that holds, up to 4 first steps, until a level finds no feasible design, and is then bisected between the least level that held and the greatest that missed under it, down to one step of the grid, where the lower end is tried once more from one step above before it stands. At each level the other variables are re-solved for the largest worst-case margin, by linear programming over the slopes of every member's constraints inside a trust region of 0.004 to 0.3 of each range. Where those stall on a design that misses (by less than 0.05 of a limit, after the start), single steps to the best neighbour follow, and then each neighbouring turn count and finger width with its own linear steps, until every constraint keeps 1 percent, the linear steps stall on a design that holds, or nothing gains. A level that misses is tried once more with one more turn, its track and space narrowed so that the inner diameter stays, and a winding that no longer fits a level's d_out is narrowed the same way. Where that misses too, one more turn is tried once from each turn count at about the same inductance with d_out free, and the descent goes on from it where it holds with a smaller d_out. An infeasible start is first re-solved with d_out free, and with one more turn at a time while it stays infeasible. Within a level the fast spiral takes the estimate of Magic's capacitance scaled to Magic's reading at the level's start, and the level's result is judged again with Magic's own reading; a result that Magic's reading refuses is solved again from a scale taken at itself, at most 2 times. Once the start holds, and again at the least d_out, every combination of M1's and M3's finger widths is tried at the same total widths, from the least area up, each re-solved with 3 percent of the evaluations, and the first that holds with less area is kept. At the least d_out the area is then lowered by linear programming steps that keep every linearised constraint at a slack of 0.002, and trimmed by single steps that keep every constraint (relative steps of 0.12, 0.04, 0.01). A descent makes at most 9,000 evaluations, of which the start may take 40 percent, each later level 20 percent, and 30 percent is kept for the least d_out. percent. The descents took 366 s of wall time.
 
 | Start | Start trial | Start area (um2) | Levels | Least d_out (um) | Area (um2) | Evaluations | Seconds | End |
 |---|---|---|---|---|---|---|---|---|
-| 2 turns, hand design | 0 | 25,848 | 20 | 70.5 | 9,318 | 4,436 | 203 | the least feasible d_out is bracketed to its grid of 0.5 um |
-| 3 turns, hand design | 0 | 13,115 | 25 | 71 | 9,426 | 6,379 | 282 | the least feasible d_out is bracketed to its grid of 0.5 um |
-| 4 turns, hand design | 0 | 9,678 | 26 | 70.5 | 9,133 | 6,630 | 270 | the least feasible d_out is bracketed to its grid of 0.5 um |
-| 5 turns, hand design | 0 | 8,522 | 20 | 71 | 9,163 | 6,517 | 263 | the least feasible d_out is bracketed to its grid of 0.5 um |
-| 6 turns, hand design | 0 | 7,790 | 21 | 70.5 | 9,342 | 5,410 | 208 | the least feasible d_out is bracketed to its grid of 0.5 um |
-| 7 turns, hand design | 0 | 7,790 | 11 | 71 | 9,273 | 2,879 | 110 | the least feasible d_out is bracketed to its grid of 0.5 um |
-| 8 turns, hand design | 0 | 9,285 | 8 | 71.5 | 9,340 | 1,801 | 64 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 2 turns, hand design | 0 | 22,720 | 16 | 72 | 9,343 | 6,608 | 335 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 3 turns, hand design | 0 | 11,766 | 15 | 71.5 | 9,262 | 5,452 | 287 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 4 turns, hand design | 0 | 8,899 | 12 | 71.5 | 9,456 | 4,738 | 245 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 5 turns, hand design | 0 | 7,790 | 14 | 71 | 9,293 | 6,425 | 331 | the least feasible d_out is bracketed to its grid of 0.5 um |
+| 6 turns, hand design | 0 | 7,790 | 2 | none | no feasible design | 1,547 | 92 | no feasible design near the start, with d_out free |
+| 7 turns, hand design | 0 | 7,790 | 1 | none | no feasible design | 874 | 54 | no feasible design near the start, with d_out free |
+| 8 turns, hand design | 0 | 9,285 | 1 | none | no feasible design | 580 | 35 | no feasible design near the start, with d_out free |
 
-Of 38,252 evaluations in both stages, 636 met every constraint, 36897 missed at least one, 710 asked for a spiral or resistor that the generator refuses, and 9 had a bias point outside the tables. A trial that misses carries its violation as its constraint values, and one that cannot be drawn or modelled fails and carries no area. The least feasible area is 9,133 um2, from the study of 4 turns.
+Of 30,424 evaluations in both stages, 214 met every constraint, 29359 missed at least one, 844 asked for a spiral or resistor that the generator refuses, and 7 had a bias point outside the tables. A trial that misses carries its violation as its constraint values, and one that cannot be drawn or modelled fails and carries no area. The least feasible area is 9,262 um2, from the study of 3 turns.
 
 | Constraint | Evaluations that missed it |
 |---|---|
-| Height over the -3 dB line | 27572 |
-| Transimpedance | 24732 |
-| Bandwidth | 18572 |
-| Supply current | 17963 |
-| Peaking | 14037 |
-| RD body length | 11074 |
-| Spiral self-resonance | 1965 |
-| Area | 362 |
-| M3 headroom | 238 |
-| Noise | 124 |
-| RF body length | 89 |
-| RL body length | 51 |
+| Height over the -3 dB line | 20439 |
+| Transimpedance | 20324 |
+| Bandwidth | 19485 |
+| Supply current | 13254 |
+| Peaking | 11014 |
+| RD body length | 8980 |
+| Spiral self-resonance | 4657 |
+| M3 headroom | 610 |
+| Area | 307 |
+| RF body length | 264 |
+| Noise | 117 |
+| RL body length | 9 |
 
 Candidates, each from the trial named, least estimated area first:
 
 | Device | Candidate 1 | Candidate 2 | Candidate 3 | Candidate 4 | Candidate 5 |
 |---|---|---|---|---|---|
-| M1 (fingers x width, L) | 14 x 4 um, 0.13 um | 14 x 4 um, 0.13 um | 14 x 4 um, 0.13 um | 14 x 4 um, 0.13 um | 14 x 4 um, 0.13 um |
-| M3 (fingers x width, L) | 18 x 4 um, 0.13 um | 18 x 4 um, 0.13 um | 18 x 4 um, 0.13 um | 18 x 4 um, 0.13 um | 18 x 4 um, 0.13 um |
-| RL | 162 Ohm, 2.1 um wide | 162 Ohm, 2.2 um wide | 162 Ohm, 2.3 um wide | 162 Ohm, 2.4 um wide | 162 Ohm, 2.5 um wide |
-| RF | 789 Ohm, 0.5 um wide | 789 Ohm, 0.5 um wide | 789 Ohm, 0.5 um wide | 789 Ohm, 0.5 um wide | 789 Ohm, 0.5 um wide |
-| RD | 41 Ohm, 4.9 um wide | 41 Ohm, 4.9 um wide | 41 Ohm, 4.9 um wide | 41 Ohm, 4.9 um wide | 41 Ohm, 4.9 um wide |
-| spiral (n, w, s, d_out) | 8, 2 um, 2 um, 70.5 um | 8, 2 um, 2 um, 70.5 um | 8, 2 um, 2 um, 70.5 um | 8, 2 um, 2 um, 70.5 um | 8, 2 um, 2 um, 70.5 um |
+| M1 (fingers x width, L) | 15 x 4 um, 0.13 um | 15 x 4 um, 0.13 um | 15 x 4 um, 0.13 um | 15 x 4 um, 0.13 um | 15 x 4 um, 0.13 um |
+| M3 (fingers x width, L) | 17 x 4 um, 0.13 um | 17 x 4 um, 0.13 um | 17 x 4 um, 0.13 um | 17 x 4 um, 0.13 um | 17 x 4 um, 0.13 um |
+| RL | 146 Ohm, 1.9 um wide | 146 Ohm, 2 um wide | 147 Ohm, 2 um wide | 146 Ohm, 2.1 um wide | 147 Ohm, 2.1 um wide |
+| RF | 561 Ohm, 0.5 um wide | 561 Ohm, 0.5 um wide | 561 Ohm, 0.5 um wide | 561 Ohm, 0.5 um wide | 561 Ohm, 0.5 um wide |
+| RD | 71 Ohm, 2.8 um wide | 71 Ohm, 2.8 um wide | 71 Ohm, 2.8 um wide | 71 Ohm, 2.8 um wide | 71 Ohm, 2.8 um wide |
+| spiral (n, w, s, d_out) | 8, 2 um, 2 um, 71.5 um | 8, 2 um, 2 um, 71.5 um | 8, 2 um, 2 um, 71.5 um | 8, 2 um, 2 um, 71.5 um | 8, 2 um, 2 um, 71.5 um |
 
 | Candidate | Trial | Estimated area (um2) | Drawn area (um2) | Verdict |
 |---|---|---|---|---|
-| 1 | 21622 | 9,133 | 9,133 | kept |
-| 2 | 21601 | 9,139 | 9,139 | passes |
-| 3 | 21580 | 9,144 | 9,144 | passes |
-| 4 | 21559 | 9,149 | 9,149 | passes |
-| 5 | 21538 | 9,155 | 9,155 | passes |
+| 1 | 16237 | 9,262 | 9,262 | kept |
+| 2 | 16216 | 9,266 | 9,266 | passes |
+| 3 | 16236 | 9,267 | 9,267 | passes |
+| 4 | 16195 | 9,271 | 9,271 | passes |
+| 5 | 16215 | 9,272 | 9,272 | passes |
 
 ## Kept design
 
 It is written to `designs/tia150.sized.toml`.
 
-Candidate 1 of round 1 is kept: 9,133 um2 drawn, 9,133 um2 estimated (+0.00 percent). The record that it replaces was 9,133 um2, so the area changes by +0.0 percent.
+Candidate 1 of round 1 is kept: 9,262 um2 drawn, 9,262 um2 estimated (+0.00 percent). The record that it replaces was 8,713 um2, so the area changes by +6.3 percent.
 
 Its fast-model figures against its extracted run, at every member and at sign-off's spiral corners (fast model / extracted (difference)):
 
 | Member | Zt (dBOhm) | BW (GHz) | Peaking (dB) | Noise (uA) | IDD (mA) | M3 headroom (V) |
 |---|---|---|---|---|---|---|
-| tt | 58.19 / 58.19 (+0.002 dB) | 7.223 / 7.374 (-2.0 %) | 0.31 / 0.33 (-0.024 dB) | 0.484 / 0.477 (+1.4 %) | 7.521 / 7.520 (+0.0 %) | 0.737 / 0.737 (-0.000 V) |
-| ss_hot | 57.59 / 57.59 (+0.002 dB) | 6.280 / 6.463 (-2.8 %) | 0.09 / 0.10 (-0.012 dB) | 0.550 / 0.542 (+1.5 %) | 6.708 / 6.707 (+0.0 %) | 0.753 / 0.753 (-0.000 V) |
-| ff_cold | 58.55 / 58.55 (+0.000 dB) | 7.873 / 8.012 (-1.7 %) | 1.00 / 1.11 (-0.102 dB) | 0.418 / 0.413 (+1.3 %) | 8.322 / 8.321 (+0.0 %) | 0.725 / 0.725 (-0.000 V) |
-| ss_cold | 59.09 / 59.09 (+0.004 dB) | 6.416 / 6.581 (-2.5 %) | 0.17 / 0.19 (-0.016 dB) | 0.416 / 0.410 (+1.5 %) | 6.161 / 6.160 (+0.0 %) | 0.799 / 0.799 (-0.000 V) |
-| ff_hot_low | 56.53 / 56.53 (-0.001 dB) | 7.867 / 8.014 (-1.8 %) | 0.45 / 0.54 (-0.094 dB) | 0.559 / 0.551 (+1.3 %) | 8.281 / 8.280 (+0.0 %) | 0.643 / 0.644 (-0.000 V) |
-| ss_cold_bcs | 57.15 / 57.15 (+0.002 dB) | 7.928 / 8.076 (-1.8 %) | 0.78 / 0.88 (-0.108 dB) | 0.438 / 0.432 (+1.3 %) | 6.937 / 6.936 (+0.0 %) | 0.788 / 0.788 (-0.000 V) |
-| ss_hot_bcs | 55.50 / 55.50 (-0.000 dB) | 7.974 / 8.127 (-1.9 %) | 0.41 / 0.48 (-0.063 dB) | 0.581 / 0.574 (+1.3 %) | 7.549 / 7.548 (+0.0 %) | 0.743 / 0.743 (-0.000 V) |
-| ff_cold_wcs | 60.41 / 60.41 (+0.002 dB) | 6.431 / 6.582 (-2.3 %) | 0.21 / 0.23 (-0.018 dB) | 0.397 / 0.392 (+1.4 %) | 7.373 / 7.372 (+0.0 %) | 0.737 / 0.737 (-0.000 V) |
-| ff_hot_wcs | 59.09 / 59.09 (+0.000 dB) | 6.336 / 6.500 (-2.5 %) | 0.12 / 0.14 (-0.014 dB) | 0.519 / 0.512 (+1.5 %) | 8.027 / 8.025 (+0.0 %) | 0.687 / 0.687 (-0.000 V) |
-| sf | 57.84 / 57.84 (+0.002 dB) | 7.230 / 7.383 (-2.1 %) | 0.29 / 0.32 (-0.023 dB) | 0.490 / 0.483 (+1.4 %) | 7.185 / 7.183 (+0.0 %) | 0.755 / 0.755 (-0.000 V) |
-| fs | 58.58 / 58.58 (-0.000 dB) | 7.220 / 7.369 (-2.0 %) | 0.33 / 0.36 (-0.026 dB) | 0.477 / 0.471 (+1.4 %) | 7.871 / 7.870 (+0.0 %) | 0.722 / 0.722 (-0.000 V) |
-| ff_hot | 57.10 / 57.10 (+0.000 dB) | 7.926 / 8.071 (-1.8 %) | 0.63 / 0.73 (-0.102 dB) | 0.547 / 0.540 (+1.3 %) | 9.061 / 9.059 (+0.0 %) | 0.674 / 0.674 (-0.000 V) |
-| ff_hot_low_wcs | 58.52 / 58.52 (+0.000 dB) | 6.206 / 6.377 (-2.7 %) | 0.10 / 0.11 (-0.012 dB) | 0.531 / 0.523 (+1.5 %) | 7.345 / 7.344 (+0.0 %) | 0.655 / 0.655 (-0.000 V) |
-| ss_hot_low | 56.96 / 56.96 (-0.000 dB) | 6.113 / 6.308 (-3.1 %) | 0.06 / 0.07 (-0.010 dB) | 0.565 / 0.557 (+1.5 %) | 6.058 / 6.058 (+0.0 %) | 0.720 / 0.720 (+0.000 V) |
-| ss_hot_low_bcs | 54.87 / 54.87 (+0.002 dB) | 7.908 / 8.064 (-1.9 %) | 0.34 / 0.37 (-0.027 dB) | 0.596 / 0.589 (+1.3 %) | 6.809 / 6.808 (+0.0 %) | 0.711 / 0.711 (-0.000 V) |
-| ff_hot_high | 57.63 / 57.62 (+0.001 dB) | 7.978 / 8.121 (-1.8 %) | 0.80 / 0.90 (-0.104 dB) | 0.537 / 0.531 (+1.3 %) | 9.851 / 9.848 (+0.0 %) | 0.705 / 0.705 (-0.000 V) |
-| ff_cold_high | 59.14 / 59.14 (+0.000 dB) | 7.931 / 8.069 (-1.7 %) | 1.21 / 1.31 (-0.103 dB) | 0.410 / 0.405 (+1.2 %) | 9.113 / 9.112 (+0.0 %) | 0.755 / 0.755 (-0.000 V) |
-| ss_hot_slow_spiral | 57.59 / 57.59 (+0.002 dB) | 6.090 / 6.285 (-3.1 %) | 0.06 / 0.07 (-0.010 dB) | 0.550 / 0.542 (+1.5 %) | 6.708 / 6.707 (+0.0 %) | 0.753 / 0.753 (-0.000 V) |
-| ff_cold_fast_spiral | 58.55 / 58.55 (+0.000 dB) | 7.878 / 8.014 (-1.7 %) | 1.15 / 1.26 (-0.111 dB) | 0.418 / 0.413 (+1.3 %) | 8.322 / 8.321 (+0.0 %) | 0.725 / 0.725 (-0.000 V) |
+| tt | 58.17 / 58.17 (+0.000 dB) | 7.143 / 7.267 (-1.7 %) | 0.00 / 0.00 (+0.000 dB) | 0.556 / 0.550 (+1.0 %) | 7.564 / 7.563 (+0.0 %) | 0.630 / 0.630 (+0.000 V) |
+| ss_hot | 57.65 / 57.65 (+0.000 dB) | 6.179 / 6.321 (-2.2 %) | 0.00 / 0.00 (+0.000 dB) | 0.630 / 0.623 (+1.2 %) | 6.778 / 6.777 (+0.0 %) | 0.645 / 0.645 (-0.000 V) |
+| ff_cold | 58.44 / 58.44 (-0.001 dB) | 7.851 / 7.972 (-1.5 %) | 0.82 / 0.91 (-0.086 dB) | 0.482 / 0.477 (+0.9 %) | 8.331 / 8.330 (+0.0 %) | 0.621 / 0.621 (-0.000 V) |
+| ss_cold | 59.03 / 59.04 (-0.001 dB) | 6.468 / 6.599 (-2.0 %) | 0.00 / 0.00 (+0.000 dB) | 0.475 / 0.470 (+1.1 %) | 6.225 / 6.225 (+0.0 %) | 0.707 / 0.707 (-0.000 V) |
+| ff_hot_low | 56.54 / 56.54 (+0.000 dB) | 7.680 / 7.805 (-1.6 %) | 0.16 / 0.24 (-0.083 dB) | 0.646 / 0.640 (+1.0 %) | 8.295 / 8.293 (+0.0 %) | 0.530 / 0.530 (-0.000 V) |
+| ss_cold_bcs | 57.11 / 57.11 (+0.003 dB) | 7.881 / 8.006 (-1.6 %) | 0.66 / 0.75 (-0.093 dB) | 0.504 / 0.500 (+1.0 %) | 6.967 / 6.965 (+0.0 %) | 0.701 / 0.701 (-0.000 V) |
+| ss_hot_bcs | 55.59 / 55.59 (+0.001 dB) | 7.750 / 7.878 (-1.6 %) | 0.12 / 0.22 (-0.091 dB) | 0.673 / 0.666 (+1.0 %) | 7.588 / 7.586 (+0.0 %) | 0.639 / 0.639 (-0.000 V) |
+| ff_cold_wcs | 60.29 / 60.29 (+0.000 dB) | 6.483 / 6.607 (-1.9 %) | 0.00 / 0.00 (+0.000 dB) | 0.455 / 0.450 (+1.1 %) | 7.427 / 7.425 (+0.0 %) | 0.629 / 0.629 (-0.000 V) |
+| ff_hot_wcs | 59.05 / 59.05 (-0.003 dB) | 6.238 / 6.371 (-2.1 %) | 0.00 / 0.00 (+0.000 dB) | 0.595 / 0.589 (+1.1 %) | 8.078 / 8.076 (+0.0 %) | 0.559 / 0.559 (-0.000 V) |
+| sf | 57.84 / 57.84 (-0.000 dB) | 7.142 / 7.269 (-1.7 %) | 0.00 / 0.00 (+0.000 dB) | 0.563 / 0.558 (+1.0 %) | 7.233 / 7.232 (+0.0 %) | 0.652 / 0.652 (-0.000 V) |
+| fs | 58.54 / 58.54 (+0.000 dB) | 7.144 / 7.268 (-1.7 %) | 0.00 / 0.00 (+0.000 dB) | 0.549 / 0.543 (+1.0 %) | 7.909 / 7.908 (+0.0 %) | 0.610 / 0.610 (-0.000 V) |
+| ff_hot | 57.10 / 57.10 (-0.002 dB) | 7.739 / 7.863 (-1.6 %) | 0.31 / 0.40 (-0.084 dB) | 0.633 / 0.627 (+1.0 %) | 9.071 / 9.069 (+0.0 %) | 0.551 / 0.551 (-0.000 V) |
+| ff_hot_low_wcs | 58.49 / 58.49 (-0.000 dB) | 6.124 / 6.261 (-2.2 %) | 0.00 / 0.00 (+0.000 dB) | 0.608 / 0.601 (+1.1 %) | 7.395 / 7.393 (+0.0 %) | 0.538 / 0.538 (-0.000 V) |
+| ss_hot_low | 57.02 / 57.02 (+0.000 dB) | 6.038 / 6.186 (-2.4 %) | 0.00 / 0.00 (+0.000 dB) | 0.647 / 0.639 (+1.2 %) | 6.124 / 6.123 (+0.0 %) | 0.622 / 0.622 (+0.000 V) |
+| ss_hot_low_bcs | 54.96 / 54.97 (-0.001 dB) | 7.684 / 7.813 (-1.6 %) | 0.00 / 0.04 (-0.036 dB) | 0.690 / 0.683 (+1.0 %) | 6.845 / 6.845 (+0.0 %) | 0.617 / 0.617 (+0.000 V) |
+| ff_hot_high | 57.61 / 57.61 (-0.004 dB) | 7.791 / 7.915 (-1.6 %) | 0.45 / 0.54 (-0.084 dB) | 0.622 / 0.616 (+1.0 %) | 9.857 / 9.855 (+0.0 %) | 0.571 / 0.571 (-0.000 V) |
+| ff_cold_high | 59.02 / 59.02 (+0.001 dB) | 7.907 / 8.027 (-1.5 %) | 1.00 / 1.08 (-0.084 dB) | 0.473 / 0.469 (+0.9 %) | 9.119 / 9.117 (+0.0 %) | 0.642 / 0.642 (-0.000 V) |
+| ss_hot_slow_spiral | 57.65 / 57.65 (+0.000 dB) | 6.010 / 6.159 (-2.4 %) | 0.00 / 0.00 (+0.000 dB) | 0.631 / 0.623 (+1.2 %) | 6.778 / 6.777 (+0.0 %) | 0.645 / 0.645 (-0.000 V) |
+| ff_cold_fast_spiral | 58.44 / 58.44 (-0.001 dB) | 7.898 / 8.008 (-1.4 %) | 1.08 / 1.11 (-0.032 dB) | 0.482 / 0.477 (+0.9 %) | 8.331 / 8.330 (+0.0 %) | 0.621 / 0.621 (-0.000 V) |
 
 The kept design's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold | +0.004 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | -3.1 % | 5.0 % |
-| Peaking (dB) | ff_cold_fast_spiral | -0.111 dB | 0.200 dB |
-| Noise (uA) | ss_hot_low | +1.5 % | 10.0 % |
-| IDD (mA) | ff_hot_high | +0.0 % | 3.0 % |
-| M3 headroom (V) | ff_hot_high | -0.000 V | none |
+| Zt (dBOhm) | ff_hot_high | -0.004 dB | 0.300 dB |
+| BW (GHz) | ss_hot_slow_spiral | -2.4 % | 5.0 % |
+| Peaking (dB) | ss_cold_bcs | -0.093 dB | 0.200 dB |
+| Noise (uA) | ss_hot_low | +1.2 % | 10.0 % |
+| IDD (mA) | ff_hot_low | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot_low | -0.000 V | none |
 
 Every member is within every target.
 
@@ -208,35 +208,35 @@ Its 40 mismatch samples, extracted:
 
 | Case | Figure | Nominal | Worst sample | Drop | Sigma |
 |---|---|---|---|---|---|
-| tt | Bandwidth (GHz) | 7.374 | 7.01 (sample 7) | 0.363 | 0.129 |
-| tt | Height over the -3 dB line (dB) | 2.772 | 2.243 | 0.529 | 0.192 |
-| tt | Transimpedance (dB) | 58.19 | 57.86 (sample 8) | 0.33 | 0.233 |
-| ss_hot | Bandwidth (GHz) | 6.463 | 5.952 (sample 25) | 0.511 | 0.18 |
-| ss_hot | Height over the -3 dB line (dB) | 1.411 | 0.8577 | 0.553 | 0.201 |
-| ss_hot | Transimpedance (dB) | 57.59 | 57.25 (sample 8) | 0.339 | 0.241 |
-| ff_cold | Bandwidth (GHz) | 8.012 | 7.708 (sample 7) | 0.305 | 0.107 |
-| ff_cold | Height over the -3 dB line (dB) | 4.024 | 3.524 | 0.499 | 0.182 |
-| ff_cold | Transimpedance (dB) | 58.55 | 58.24 (sample 8) | 0.311 | 0.225 |
-| ss_hot_slow_spiral | Bandwidth (GHz) | 6.285 | 5.726 (sample 7) | 0.559 | 0.197 |
-| ss_hot_slow_spiral | Height over the -3 dB line (dB) | 1.171 | 0.6196 | 0.551 | 0.2 |
-| ss_hot_slow_spiral | Transimpedance (dB) | 57.59 | 57.25 (sample 8) | 0.339 | 0.241 |
-| ss_hot_low | Bandwidth (GHz) | 6.308 | 5.749 (sample 7) | 0.559 | 0.196 |
-| ss_hot_low | Height over the -3 dB line (dB) | 1.18 | 0.6259 | 0.554 | 0.2 |
-| ss_hot_low | Transimpedance (dB) | 56.96 | 56.62 (sample 8) | 0.34 | 0.243 |
-| ss_hot_low_bcs | Bandwidth (GHz) | 8.064 | 7.729 (sample 7) | 0.335 | 0.12 |
-| ss_hot_low_bcs | Height over the -3 dB line (dB) | 3.21 | 2.714 | 0.495 | 0.182 |
-| ss_hot_low_bcs | Transimpedance (dB) | 54.87 | 54.54 (sample 8) | 0.328 | 0.234 |
+| tt | Bandwidth (GHz) | 7.267 | 6.81 (sample 24) | 0.458 | 0.157 |
+| tt | Height over the -3 dB line (dB) | 2.672 | 2.034 | 0.638 | 0.228 |
+| tt | Transimpedance (dB) | 58.17 | 57.67 (sample 23) | 0.502 | 0.299 |
+| ss_hot | Bandwidth (GHz) | 6.321 | 5.702 (sample 24) | 0.619 | 0.211 |
+| ss_hot | Height over the -3 dB line (dB) | 1.373 | 0.6933 | 0.679 | 0.244 |
+| ss_hot | Transimpedance (dB) | 57.65 | 57.12 (sample 23) | 0.522 | 0.311 |
+| ff_cold | Bandwidth (GHz) | 7.972 | 7.6 (sample 24) | 0.372 | 0.129 |
+| ff_cold | Height over the -3 dB line (dB) | 3.885 | 3.292 | 0.592 | 0.211 |
+| ff_cold | Transimpedance (dB) | 58.44 | 57.96 (sample 23) | 0.482 | 0.287 |
+| ss_hot_slow_spiral | Bandwidth (GHz) | 6.159 | 5.498 (sample 24) | 0.66 | 0.226 |
+| ss_hot_slow_spiral | Height over the -3 dB line (dB) | 1.152 | 0.4783 | 0.674 | 0.242 |
+| ss_hot_slow_spiral | Transimpedance (dB) | 57.65 | 57.12 (sample 23) | 0.523 | 0.311 |
+| ss_hot_low | Bandwidth (GHz) | 6.186 | 5.524 (sample 24) | 0.662 | 0.225 |
+| ss_hot_low | Height over the -3 dB line (dB) | 1.174 | 0.4931 | 0.681 | 0.244 |
+| ss_hot_low | Transimpedance (dB) | 57.02 | 56.5 (sample 23) | 0.526 | 0.313 |
+| ss_hot_low_bcs | Bandwidth (GHz) | 7.813 | 7.392 (sample 24) | 0.421 | 0.146 |
+| ss_hot_low_bcs | Height over the -3 dB line (dB) | 3.001 | 2.401 | 0.6 | 0.217 |
+| ss_hot_low_bcs | Transimpedance (dB) | 54.97 | 54.47 (sample 23) | 0.497 | 0.3 |
 
 Its worst point of each row over the cube, fast model, every spiral reading:
 
 | Row | Limit | Worst | Point |
 |---|---|---|---|
-| Transimpedance (dBOhm) | at least 54 dBOhm | 54.87 | ss_85C_1.14V_bcs, slow spiral |
-| Bandwidth (GHz) | at least 5 GHz | 5.895 | ss_85C_1.14V_wcs, slow spiral |
-| Peaking (dB) | at most 1.5 dB | 1.36 | ff_-40C_1.26V_bcs, fast spiral |
-| Noise (uA) | at most 1.2 uA | 0.597 | ss_85C_1.14V_bcs, slow spiral |
-| Supply current (mA) | at most 10 mA | 9.851 | ff_85C_1.26V_bcs, model spiral |
-| M3 headroom (V) | at least 0.2 V | 0.643 | ff_85C_1.14V_bcs, model spiral |
+| Transimpedance (dBOhm) | at least 54 dBOhm | 54.96 | ss_85C_1.14V_bcs, slow spiral |
+| Bandwidth (GHz) | at least 5 GHz | 5.849 | ss_85C_1.14V_wcs, slow spiral |
+| Peaking (dB) | at most 1.5 dB | 1.26 | ff_-40C_1.26V_bcs, fast spiral |
+| Noise (uA) | at most 1.2 uA | 0.690 | ss_85C_1.14V_bcs, slow spiral |
+| Supply current (mA) | at most 10 mA | 9.857 | ff_85C_1.26V_bcs, model spiral |
+| M3 headroom (V) | at least 0.2 V | 0.530 | ff_85C_1.14V_bcs, model spiral |
 
 ### Bounds of the range
 
@@ -269,19 +269,19 @@ The marker sets most of the block's area, so every micrometre that it adds aroun
 
 #### Candidate 1
 
-Area: 9,133 um2 estimated, 9,133 um2 drawn (+0.00 percent). Extracted and simulated in 88 s.
+Area: 9,262 um2 estimated, 9,262 um2 drawn (+0.00 percent). Extracted and simulated in 89 s.
 
 
 Candidate 1's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold | +0.004 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | -3.1 % | 5.0 % |
-| Peaking (dB) | ff_cold_fast_spiral | -0.111 dB | 0.200 dB |
-| Noise (uA) | ss_hot_low | +1.5 % | 10.0 % |
-| IDD (mA) | ff_hot_high | +0.0 % | 3.0 % |
-| M3 headroom (V) | ff_hot_high | -0.000 V | none |
+| Zt (dBOhm) | ff_hot_high | -0.004 dB | 0.300 dB |
+| BW (GHz) | ss_hot_slow_spiral | -2.4 % | 5.0 % |
+| Peaking (dB) | ss_cold_bcs | -0.093 dB | 0.200 dB |
+| Noise (uA) | ss_hot_low | +1.2 % | 10.0 % |
+| IDD (mA) | ff_hot_low | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot_low | -0.000 V | none |
 
 Every member is within every target.
 
@@ -291,19 +291,19 @@ Every member meets every row.
 
 #### Candidate 2
 
-Area: 9,139 um2 estimated, 9,139 um2 drawn (+0.00 percent). Extracted and simulated in 87 s.
+Area: 9,266 um2 estimated, 9,266 um2 drawn (+0.00 percent). Extracted and simulated in 88 s.
 
 
 Candidate 2's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold | +0.004 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | -3.1 % | 5.0 % |
-| Peaking (dB) | ff_cold_fast_spiral | -0.111 dB | 0.200 dB |
-| Noise (uA) | ss_hot_low | +1.5 % | 10.0 % |
-| IDD (mA) | ff_hot_high | +0.0 % | 3.0 % |
-| M3 headroom (V) | ff_hot_high | -0.000 V | none |
+| Zt (dBOhm) | ff_hot_high | -0.004 dB | 0.300 dB |
+| BW (GHz) | ss_hot_slow_spiral | -2.4 % | 5.0 % |
+| Peaking (dB) | ss_cold_bcs | -0.093 dB | 0.200 dB |
+| Noise (uA) | ss_hot_low | +1.2 % | 10.0 % |
+| IDD (mA) | ff_hot_low | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot_low | -0.000 V | none |
 
 Every member is within every target.
 
@@ -313,19 +313,19 @@ Every member meets every row.
 
 #### Candidate 3
 
-Area: 9,144 um2 estimated, 9,144 um2 drawn (+0.00 percent). Extracted and simulated in 88 s.
+Area: 9,267 um2 estimated, 9,267 um2 drawn (+0.00 percent). Extracted and simulated in 89 s.
 
 
 Candidate 3's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold | +0.003 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | -3.1 % | 5.0 % |
-| Peaking (dB) | ff_cold_fast_spiral | -0.111 dB | 0.200 dB |
-| Noise (uA) | ss_hot_low | +1.5 % | 10.0 % |
-| IDD (mA) | ff_hot_high | +0.0 % | 3.0 % |
-| M3 headroom (V) | ff_hot_high | -0.000 V | none |
+| Zt (dBOhm) | ff_hot_high | -0.003 dB | 0.300 dB |
+| BW (GHz) | ss_hot_slow_spiral | -2.4 % | 5.0 % |
+| Peaking (dB) | ss_cold_bcs | -0.093 dB | 0.200 dB |
+| Noise (uA) | ss_hot_low | +1.2 % | 10.0 % |
+| IDD (mA) | ff_hot_low_wcs | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot_low | -0.000 V | none |
 
 Every member is within every target.
 
@@ -335,19 +335,19 @@ Every member meets every row.
 
 #### Candidate 4
 
-Area: 9,149 um2 estimated, 9,149 um2 drawn (+0.00 percent). Extracted and simulated in 88 s.
+Area: 9,271 um2 estimated, 9,271 um2 drawn (-0.00 percent). Extracted and simulated in 88 s.
 
 
 Candidate 4's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold | +0.004 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | -3.1 % | 5.0 % |
-| Peaking (dB) | ff_cold_fast_spiral | -0.111 dB | 0.200 dB |
-| Noise (uA) | ss_hot_low | +1.5 % | 10.0 % |
-| IDD (mA) | ff_hot_high | +0.0 % | 3.0 % |
-| M3 headroom (V) | ff_hot_high | -0.000 V | none |
+| Zt (dBOhm) | ff_hot_high | -0.004 dB | 0.300 dB |
+| BW (GHz) | ss_hot_slow_spiral | -2.4 % | 5.0 % |
+| Peaking (dB) | ss_cold_bcs | -0.093 dB | 0.200 dB |
+| Noise (uA) | ss_hot_low | +1.2 % | 10.0 % |
+| IDD (mA) | ff_hot_low | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot_low | -0.000 V | none |
 
 Every member is within every target.
 
@@ -357,19 +357,19 @@ Every member meets every row.
 
 #### Candidate 5
 
-Area: 9,155 um2 estimated, 9,155 um2 drawn (+0.00 percent). Extracted and simulated in 85 s.
+Area: 9,272 um2 estimated, 9,272 um2 drawn (-0.00 percent). Extracted and simulated in 86 s.
 
 
 Candidate 5's worst differences:
 
 | Figure | Member | Difference | Target |
 |---|---|---|---|
-| Zt (dBOhm) | ss_cold | +0.004 dB | 0.300 dB |
-| BW (GHz) | ss_hot_slow_spiral | -3.1 % | 5.0 % |
-| Peaking (dB) | ff_cold_fast_spiral | -0.111 dB | 0.200 dB |
-| Noise (uA) | ss_hot_low | +1.5 % | 10.0 % |
-| IDD (mA) | ff_hot_high | +0.0 % | 3.0 % |
-| M3 headroom (V) | ff_hot_high | -0.000 V | none |
+| Zt (dBOhm) | ff_hot_high | -0.004 dB | 0.300 dB |
+| BW (GHz) | ss_hot_slow_spiral | -2.4 % | 5.0 % |
+| Peaking (dB) | ss_cold_bcs | -0.093 dB | 0.200 dB |
+| Noise (uA) | ss_hot_low | +1.2 % | 10.0 % |
+| IDD (mA) | ff_hot_low_wcs | +0.0 % | 3.0 % |
+| M3 headroom (V) | ff_hot_low | -0.000 V | none |
 
 Every member is within every target.
 
@@ -379,14 +379,14 @@ Every member meets every row.
 
 ## Run
 
-Commit 188ee78+changes, 2026-12-26 12:11 UTC, `python -m cicala.optimise designs/tia150.toml --build build/size --workers 4 --doc doc/sizing.md --rooms designs/tia150.rooms.toml`. Tables build/tables, wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9). In the studies the fast spiral first takes the estimate of Magic's capacitance from the drawn TopMetal2 (designs/shunt_estimate.toml, 5.8 percent rms and 11.9 percent at worst on spirals held out of its fit), and a trial that then meets every constraint is solved again with Magic's reading of its drawn spiral. A descent starts from Magic's reading; within a level its trials take the estimate scaled to Magic's reading at the level's start, and the level's result is judged with Magic's own.
+Commit 37b4241+changes, 2026-12-26 20:16 UTC, `python -m cicala.optimise designs/tia150.toml --build build/size --workers 4 --doc doc/sizing.md --rooms designs/tia150.rooms.toml`. Tables build/tables, wiring estimate designs/wiring.toml, fitted to build/extracted/tia_core.spice (sha256 122a3c2e314d1cb9). In the studies the fast spiral first takes the estimate of Magic's capacitance from the drawn TopMetal2 (designs/shunt_estimate.toml, 5.8 percent rms and 11.9 percent at worst on spirals held out of its fit), and a trial that then meets every constraint is solved again with Magic's reading of its drawn spiral. A descent starts from Magic's reading; within a level its trials take the estimate scaled to Magic's reading at the level's start, and the level's result is judged with Magic's own.
 
 | Step | Seconds |
 |---|---|
-| whole sizing | 784 |
-| round 1, studies | 100 |
-| round 1, descents | 412 |
-| round 1, candidates | 436 |
+| whole sizing | 757 |
+| round 1, studies | 111 |
+| round 1, descents | 366 |
+| round 1, candidates | 440 |
 
 ## Seed spread
 
@@ -402,3 +402,6 @@ Commit 188ee78+changes, 2026-12-26 12:11 UTC, `python -m cicala.optimise designs
 
 The greatest kept area is 0.0 percent over the least, within the 3 percent that the sizing must hold.
 The budget of one whole sizing is 600 s on 4 cores; seeds 20261225, 1, 2, 3, 4 went over it.
+
+
+
