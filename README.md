@@ -9,9 +9,9 @@ over a slotted Metal1 ground shield.
 
 | Port | Direction | Description |
 |---|---|---|
-| IN | input | photodiode current; the DC level is the VGS of M1 |
+| IN | input | photodiode current; the DC level is the VGS of M1. The specification's figures hold with no average photocurrent, because the block has no DC restore, and with the 150 fF as all the capacitance at IN, a pad's and the wiring's included |
 | OUT | output | voltage output, drain of M3, into 100 fF |
-| VDD | supply | 1.2 V; also the LA end of the spiral |
+| VDD | supply | 1.2 V, decoupled to VSS next to the block, which holds no decoupling of its own; the figures are taken with a stiff supply. VDD is also the LA end of the spiral |
 | VSS | ground | substrate, shield and every source |
 
 cicala sizes the block itself. The inputs (`designs/tia150.toml`: photodiode and load
