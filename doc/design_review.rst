@@ -521,7 +521,7 @@ findings. No limit moved.
        there, 0.55 dB over the case that was held, against a guard of 0.3 dB.
      - The peaking rows hold ff_cold and ff_cold_fast_spiral at 1.2 V and 1.26 V. The fast model's
        fast spiral takes the current sheet flat across the band, and the peaking's margin is the
-       fast model's measured 0.12 dB. A first re-sizing without these peaked 1.54 dB there.
+       fast model's measured 0.12 dB.
      - ``signoff run`` with the two peaking rows at four cases each; ``make cube``.
    * - I2
      - medium

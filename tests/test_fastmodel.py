@@ -351,3 +351,30 @@ def test_height_takes_the_least_point_before_the_end():
     assert fastmodel.height(frequency, level, 5e9)[0] == pytest.approx(0.5, abs=0.01)
     with pytest.raises(fastmodel.FastModelError):
         fastmodel.height(frequency, level, 1e11)
+
+
+# The spiral's three readings, from the model's own parts
+
+def test_each_spiral_reading_from_the_model_s_parts():
+    from cicala.kit import load_kit
+    design = load_design(PROJECT / "tests/cases/first_cut.sized.toml")
+    spiral = fastmodel.spiral_of(design, load_kit(), readings=True, magic_ratio=2.0)
+    model = spiral.model
+    frequency = np.array([1e9, 5e9])
+    omega = 2 * np.pi * frequency
+
+    # the fast spiral: the ladder's resistance at -40 C, the current sheet flat, Magic's capacitance
+    fast = 1 / (model.ladder.resistance_ohm(frequency, -40) + 1j * omega * model.inductance_h) + \
+        1j * omega * (model.series_f + model.shunt_f)
+    assert spiral.admittance(frequency, "fast", -40) == pytest.approx(fast, rel=1e-12)
+    # the slow spiral: the ladder scaled to the Greenhouse sum at 85 C, the model's capacitance
+    slow = 1 / model.ladder_at(1).impedance(frequency, 85) + 1j * omega * (model.series_f + model.shunt_f / 2)
+    assert spiral.admittance(frequency, "slow", 85) == pytest.approx(slow, rel=1e-12)
+    # the model at 27 C, and the metal's temperature moves its resistance
+    nominal = 1 / model.ladder.impedance(frequency) + 1j * omega * (model.series_f + model.shunt_f / 2)
+    assert spiral.admittance(frequency, "model", 27.0) == pytest.approx(nominal, rel=1e-12)
+    cold = 1 / spiral.admittance(frequency, "model", -40) - 1 / spiral.admittance(frequency, "model", 85)
+    assert np.all(cold.real < 0)
+    rows = spiral.admittances(frequency, ["fast", "slow", "model"], [-40, 85, 27.0])
+    assert rows == pytest.approx(np.stack([fast, slow, nominal]), rel=1e-12)
+    assert float(spiral.dc_ohm(-40)) == pytest.approx(float(model.ladder.resistance_dc(-40)), rel=1e-12)

@@ -112,13 +112,6 @@ The record was sized with the rooms for mismatch that the candidates of an earli
 same commit measured, and `designs/tia150.rooms.toml` holds those of its own candidates, so a
 `make size` on a fresh clone starts from those.
 
-The record replaces one of 9,133 um2 (8 turns of 2 um at d_out = 70.5 um, RD 41 Ohm), which was
-signed off on a spiral model whose R-L ladder gave 2.48 nH at 1 MHz and 1.90 nH at 5 GHz against
-the current sheet's 2.148 nH, and whose resistors had no temperature coefficient. Held with the
-spiral's reactance at the current sheet, that block peaked 2.10 dB at ff_cold. The new record
-has a larger RD (71 Ohm against 41 Ohm), a smaller RF (561 Ohm against 789 Ohm) and one more
-micrometre of d_out, which damps the post-stage at ff_cold at the cost of 1.4 percent of area.
-
 The benchmark's whole sizings with five fixed seeds (`scripts/benchmark_sizing.py`,
 `doc/sizing.md`, Seed spread) were run at 188ee78, with the spiral model of that time, and all
 kept 9,044 um2. They have not been run with the present model. The descent alone from the five
