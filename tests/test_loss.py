@@ -154,6 +154,12 @@ def test_eq_4_at_temperature_takes_each_coefficient():
     assert float(loss.ohms_at(5e9, 27)) == pytest.approx(float(loss.ohms(5e9)), rel=1e-12)
 
 
+def test_ladder_inductance_stays_near_the_current_sheet():
+    ladder = fit_ladder(first_cut(50), INDUCTANCE_H)
+    frequency = np.geomspace(1e8, 2e10, 41)
+    assert np.max(np.abs(ladder.inductance_h(frequency) / INDUCTANCE_H - 1)) <= 0.12
+
+
 def test_ladder_impedance_against_hand_calculation():
     # 1 Ohm + j 2 pi 1e9 x 1 nH + (10 Ohm || j 2 pi 1e9 x 1 nH = j 6.2832 Ohm)
     ladder = Ladder(1e-9, 1.0, ((10.0, 1e-9),))

@@ -198,7 +198,7 @@ def test_instance_line_runs_against_the_model(tmp_path, model):
         ".endc",
         ".end",
     ]) + "\n", tmp_path)
-    # the ladder's inductance at 100 MHz, a few percent over the current sheet
+    # the ladder's inductance at 100 MHz, the current sheet
     assert figures["inductance_nh"] == pytest.approx(float(model.ladder.inductance_h(1e8)) * 1e9, rel=0.01)
     assert figures["inductance_nh"] == pytest.approx(model.inductance_h * 1e9, rel=0.12)
 
