@@ -22,8 +22,9 @@ from cicala.bench import BenchError, simulate
 SWEEP = "ac dec 100 1e8 5e10"
 SENSE = "Vsense_l1"
 PROBE = "Iprobe_l1"
+# each inductance is taken with the model's resistance, which a ladder that holds L keeps under eq. 4, and
+# with eq. 4's
 READINGS = ("sheet", "greenhouse")
-# eq. 4 is the one reading of the resistance besides the model's, which a flat L holds under it
 
 
 class InductanceBenchError(Exception):

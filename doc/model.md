@@ -158,7 +158,7 @@ branch has its corner at 9.06 GHz:
 | 10.31 | 10.886 | 5.652 | -1.56 % |
 | 20.00 | 14.619 | 6.693 | -2.30 % |
 
-The test that held the ladder's resistance within 5 percent of eq. 4 stays in as a listed miss
+The test that holds the ladder's resistance within 5 percent of eq. 4 stays in as a listed miss
 (`cicala:tests:loss:ladder_resistance`), with the two that hold the port's Q to the hand value
 from eq. 4. Eq. 4 is kept as a second reading of the resistance. The inductance bench of sign-off
 holds the block with the spiral's resistance at eq. 4 and its reactance at the current sheet or the
